@@ -1,0 +1,55 @@
+# ---------------------------------------------------------------------------
+# Makefile : characterise, merge and test the lpflow library
+# ---------------------------------------------------------------------------
+
+CARGO_TARGET_DIR ?= build/target
+export CARGO_TARGET_DIR
+
+EPAV    := $(CARGO_TARGET_DIR)/release/epav
+CELLS   ?= cells/lpflow.toml
+JOBS    ?= $(shell nproc)
+LIBRARY := build/lib/epav__tt_025C_1v80.lib
+
+.PHONY: all build char merge test unit steprule read map signoff pending-check clean
+
+all: merge
+
+build:
+	cargo build --release --locked
+
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
+
+char: build
+	$(EPAV) char --cells $(CELLS) --jobs $(JOBS)
+
+merge: char
+	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+test: unit steprule read map pending-check signoff
+
+unit:
+	cargo test --release --locked
+
+steprule: build
+	$(EPAV) steprule --cells $(CELLS) --jobs $(JOBS)
+
+read:
+	tcl/read.sh $(LIBRARY) build/lib/cells/*.lib
+
+map:
+	tcl/map.sh $(LIBRARY)
+
+pending-check: build
+	$(EPAV) pending --misses build/char/misses.txt signoff/pending
+
+signoff:
+	signoff run signoff/epav.toml
+
+clean:
+	rm -rf build/lib build/char build/runs build/signoff

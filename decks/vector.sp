@@ -1,0 +1,5 @@
+* vector {{point}}: {{label}}
+{{alter}}
+reset
+op
+{{prints}}

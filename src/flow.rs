@@ -1,0 +1,297 @@
+// ---------------------------------------------------------------------------
+// flow.rs : characterisation run over the cell list
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+use anyhow::{anyhow, bail, Context, Result};
+use indicatif::{MultiProgress, ProgressBar, ProgressStyle};
+use rayon::prelude::*;
+
+use crate::cell::{self, Cell};
+use crate::char::{self, Bars, CellOutcome, Job, Miss};
+use crate::deck::Bench;
+use crate::kit::{self, shipped::Shipped, Paths};
+use crate::spec::{self, CellEntry, Spec};
+use crate::spice::Runner;
+
+// ---------------------------------------------------------------------------
+// Set-up
+// ---------------------------------------------------------------------------
+
+pub struct Context_ {
+    pub root: PathBuf,
+    pub build: PathBuf,
+    pub spec: Spec,
+    pub cells: Vec<CellEntry>,
+    pub paths: Paths,
+    pub shipped: Shipped,
+    pub section: kit::Section,
+    pub runner: Runner,
+    pub bars: Bars,
+}
+
+/// Margin under signoff's arc bar that the between-point check holds, to leave
+/// room for the difference between two simulations of one point.
+pub const BETWEEN_MARGIN: f64 = 0.8;
+
+#[derive(serde::Deserialize)]
+struct SignoffLimits {
+    limits: SignoffBars,
+}
+
+#[derive(serde::Deserialize)]
+struct SignoffBars {
+    arc_error_pct: f64,
+    arc_error_ps: f64,
+}
+
+pub fn read_bars(path: &Path) -> Result<Bars> {
+    let text = fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let limits: SignoffLimits = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    Ok(Bars { pct: limits.limits.arc_error_pct, ps: limits.limits.arc_error_ps, margin: BETWEEN_MARGIN })
+}
+
+pub fn setup(root: &Path, build: &Path, cell_list: &Path) -> Result<Context_> {
+    let spec = spec::read_spec(&root.join("spec/limits.toml"))?;
+    let cells = spec::read_cells(cell_list)?;
+    let paths = Paths::from_spec(&spec)?;
+    let shipped = kit::shipped::read(&paths.liberty)?;
+    if (shipped.nom_voltage - spec.corner.voltage).abs() > 1e-9 || (shipped.nom_temperature - spec.corner.temperature).abs() > 1e-9 {
+        bail!(
+            "shipped library is at {} V {} C, the spec's corner at {} V {} C",
+            shipped.nom_voltage, shipped.nom_temperature, spec.corner.voltage, spec.corner.temperature
+        );
+    }
+    let section = kit::read_section(&paths.models, &spec.corner.section)?;
+    let runner = Runner::new(build)?;
+    let bars = read_bars(&root.join("signoff/epav.limits.toml"))?;
+    Ok(Context_ { root: root.to_path_buf(), build: build.to_path_buf(), spec, cells, paths, shipped, section, runner, bars })
+}
+
+pub fn bench(context: &Context_, subckt: &kit::Subckt) -> Result<Bench> {
+    let models = kit::include_set(&context.section, &subckt.models())?;
+    let files = kit::include_closure(&models)?;
+    let mut supplies = Vec::new();
+    for port in &subckt.ports {
+        if let Some(volts) = context.shipped.voltage_map.get(port) {
+            supplies.push((port.clone(), *volts));
+        }
+    }
+    Ok(Bench {
+        cell: subckt.name.clone(),
+        netlist: subckt.text.clone(),
+        ports: subckt.ports.clone(),
+        models,
+        files,
+        params: context.section.params.clone(),
+        supplies,
+        vdd: context.spec.corner.voltage,
+        temperature: context.spec.corner.temperature,
+        templates: context.root.join("decks"),
+    })
+}
+
+pub fn model(context: &Context_, entry: &CellEntry) -> Result<(Bench, Cell)> {
+    let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
+    let bench = bench(context, &subckt)?;
+    let (width, height) = kit::lef::read_size(&context.paths.lef, &entry.name)?;
+    let cell = cell::model(entry, &subckt, &context.shipped, &bench, &context.runner, width * height)?;
+    Ok((bench, cell))
+}
+
+// ---------------------------------------------------------------------------
+// Characterisation
+// ---------------------------------------------------------------------------
+
+pub struct Summary {
+    pub outcomes: Vec<(String, Result<CellOutcome>)>,
+}
+
+pub fn characterise(context: &Context_, jobs: usize) -> Result<Summary> {
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let bars = MultiProgress::new();
+    let style = ProgressStyle::with_template("{prefix:>7} {bar:30} {pos}/{len} {msg}").map_err(|e| anyhow!("{e}"))?;
+    let cells_bar = bars.add(ProgressBar::new(context.cells.len() as u64).with_style(style.clone()).with_prefix("cells"));
+    let points_bar = bars.add(ProgressBar::new(0).with_style(style).with_prefix("points"));
+    let progress = |count: usize| points_bar.inc(count as u64);
+    let results = Mutex::new(Vec::new());
+
+    pool.install(|| {
+        context.cells.par_iter().for_each(|entry| {
+            let outcome = (|| -> Result<CellOutcome> {
+                let (bench, cell) = model(context, entry)?;
+                let shipped_cell = context.shipped.cell(&entry.name)?;
+                let planned: usize = cell
+                    .arcs
+                    .iter()
+                    .map(|arc| shipped_cell.grid(&arc.output, &arc.input).map(|(s, l)| 2 * s.len() * l.len()).unwrap_or(0))
+                    .sum();
+                points_bar.inc_length(planned as u64);
+                let job = Job {
+                    bench: &bench,
+                    cell: &cell,
+                    shipped: &context.shipped,
+                    shipped_cell,
+                    runner: &context.runner,
+                    bars: context.bars,
+                    seed: crate::deck::seed(context.spec.monte_carlo.table_seed, "nominal", "-", &entry.name, 0),
+                    progress: &progress,
+                };
+                char::characterise(&job)
+            })();
+            cells_bar.inc(1);
+            cells_bar.set_message(entry.name.trim_start_matches("sky130_fd_sc_hd__").to_string());
+            results.lock().unwrap().push((entry.name.clone(), outcome));
+        })
+    });
+    cells_bar.finish();
+    points_bar.finish();
+
+    let mut outcomes = results.into_inner().unwrap();
+    let order: BTreeMap<&String, usize> = context.cells.iter().enumerate().map(|(i, c)| (&c.name, i)).collect();
+    outcomes.sort_by_key(|(name, _)| order[name]);
+    Ok(Summary { outcomes })
+}
+
+/// Writes one library per characterised cell, and the list of misses.
+pub fn write(context: &Context_, summary: &Summary, library: &str) -> Result<Vec<Miss>> {
+    // libraries of this run's cells only, so a run of one cell keeps the others
+    let folder = context.build.join("lib/cells");
+    fs::create_dir_all(&folder)?;
+    for (name, _) in &summary.outcomes {
+        let path = folder.join(format!("{name}.lib"));
+        if path.exists() {
+            fs::remove_file(&path)?;
+        }
+    }
+    let mut misses = Vec::new();
+    let mut notes = String::new();
+    for (name, outcome) in &summary.outcomes {
+        match outcome {
+            Ok(outcome) => {
+                misses.extend(outcome.misses.iter().cloned());
+                fs::create_dir_all(context.build.join("char"))?;
+                fs::write(context.build.join(format!("char/{name}.points")), outcome.points.join("\n") + "\n")?;
+                for note in &outcome.notes {
+                    notes += &format!("{note}\n");
+                }
+                if outcome.result.arcs.is_empty() {
+                    misses.push(Miss { cell: name.clone(), arc: "*".into(), reason: "no arc characterised".into() });
+                    continue;
+                }
+                let text = crate::liberty::write_library(&context.shipped, library, std::slice::from_ref(&outcome.result))?;
+                fs::write(folder.join(format!("{name}.lib")), text)?;
+            }
+            Err(error) => misses.push(Miss { cell: name.clone(), arc: "*".into(), reason: format!("{error:#}") }),
+        }
+    }
+    let mut list = String::new();
+    for miss in &misses {
+        list += &format!("{}/{}\t{}\n", miss.cell, miss.arc, miss.reason.replace('\n', " "));
+    }
+    fs::create_dir_all(context.build.join("char"))?;
+    fs::write(context.build.join("char/misses.txt"), &list)?;
+    fs::write(context.build.join("char/grids.txt"), &notes)?;
+    let log = context.runner.stats.lock().unwrap().log.join("\n");
+    fs::write(context.build.join("char/runs.tsv"), log + "\n")?;
+    Ok(misses)
+}
+
+// ---------------------------------------------------------------------------
+// Merge
+// ---------------------------------------------------------------------------
+
+/// Merges complete per-cell libraries into one. Headers must agree apart from
+/// their delay templates, which are joined ahead of the first cell.
+pub fn merge(inputs: &[PathBuf], output: &Path) -> Result<()> {
+    use liberty_parser::ast::{GroupItem, LibertyAst};
+    let mut merged: Option<(String, String, Vec<GroupItem>)> = None;
+    let mut first_header: Vec<GroupItem> = Vec::new();
+    let header_of = |items: &[GroupItem]| -> Vec<GroupItem> {
+        items
+            .iter()
+            .filter(|item| !matches!(item, GroupItem::Group(kind, _, _) if kind == "cell" || kind == "lu_table_template"))
+            .cloned()
+            .collect()
+    };
+    for path in inputs {
+        let text = fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let ast = LibertyAst::from_string(&text).map_err(|e| anyhow!("{}: {e:?}", path.display()))?;
+        let [GroupItem::Group(kind, name, items)] = ast.0.as_slice() else {
+            bail!("{}: expected one library group", path.display());
+        };
+        if kind != "library" {
+            bail!("{}: top group is {kind}, not library", path.display());
+        }
+        match &mut merged {
+            None => {
+                first_header = header_of(items);
+                merged = Some((kind.clone(), name.clone(), items.clone()));
+            }
+            Some((_, first_name, target)) => {
+                if *name != *first_name || header_of(items) != first_header {
+                    bail!("{}: header differs from {}", path.display(), inputs[0].display());
+                }
+                for item in items {
+                    let GroupItem::Group(kind, name, _) = item else { continue };
+                    let known = target.iter().any(|t| matches!(t, GroupItem::Group(k, n, _) if k == kind && n == name));
+                    match kind.as_str() {
+                        "lu_table_template" if known => {}
+                        "lu_table_template" => {
+                            let at = target
+                                .iter()
+                                .position(|t| matches!(t, GroupItem::Group(k, _, _) if k == "cell"))
+                                .unwrap_or(target.len());
+                            target.insert(at, item.clone());
+                        }
+                        "cell" if known => bail!("{}: cell {name} is in two inputs", path.display()),
+                        "cell" => target.push(item.clone()),
+                        _ => {}
+                    }
+                }
+            }
+        }
+    }
+    let (kind, name, items) = merged.ok_or_else(|| anyhow!("nothing to merge"))?;
+    let mut text = String::new();
+    crate::liberty::render(&GroupItem::Group(kind, name, items), 0, &mut text);
+    fs::write(output, text)?;
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Step rule
+// ---------------------------------------------------------------------------
+
+pub fn step_rule(context: &Context_, jobs: usize) -> Result<Vec<char::StepCheck>> {
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let results: Vec<Result<Vec<char::StepCheck>>> = pool.install(|| {
+        context
+            .cells
+            .par_iter()
+            .map(|entry| {
+                let (bench, cell) = model(context, entry)?;
+                let job = Job {
+                    bench: &bench,
+                    cell: &cell,
+                    shipped: &context.shipped,
+                    shipped_cell: context.shipped.cell(&entry.name)?,
+                    runner: &context.runner,
+                    bars: context.bars,
+                    seed: crate::deck::seed(context.spec.monte_carlo.table_seed, "nominal", "-", &entry.name, 0),
+                    progress: &|_| {},
+                };
+                char::step_rule(&job)
+            })
+            .collect()
+    });
+    let mut checks = Vec::new();
+    for result in results {
+        checks.extend(result?);
+    }
+    Ok(checks)
+}

@@ -1,0 +1,13 @@
+// ---------------------------------------------------------------------------
+// lib.rs : epav crate root
+// ---------------------------------------------------------------------------
+
+pub mod cell;
+pub mod char;
+pub mod deck;
+pub mod flow;
+pub mod kit;
+pub mod liberty;
+pub mod qa;
+pub mod spec;
+pub mod spice;

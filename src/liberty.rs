@@ -1,0 +1,886 @@
+// ---------------------------------------------------------------------------
+// liberty.rs : Liberty writer for characterised cells
+// ---------------------------------------------------------------------------
+
+use std::collections::{BTreeSet, HashSet};
+
+use anyhow::{bail, Context, Result};
+use liberty_parser::ast::{GroupItem, Value};
+
+use crate::cell::{Cell, Direction};
+use crate::char::{ArcTables, CellResult, Table};
+use crate::kit::shipped::{unquote, Shipped};
+
+// ---------------------------------------------------------------------------
+// Library
+// ---------------------------------------------------------------------------
+
+/// Full library text: the shipped header, new delay templates, then the cells.
+pub fn write_library(
+    shipped: &Shipped,
+    library_name: &str,
+    cells: &[CellResult],
+) -> Result<String> {
+    // table sizes in use
+    let mut sizes = BTreeSet::new();
+    for result in cells {
+        for arc in &result.arcs {
+            for (kind, table) in tables(arc) {
+                check_table(table).with_context(|| {
+                    format!(
+                        "cell {} {} to {} {}",
+                        result.cell.name, arc.arc.input, arc.arc.output, kind
+                    )
+                })?;
+                sizes.insert((table.index_1.len(), table.index_2.len()));
+            }
+        }
+    }
+
+    let mut items = header_items(shipped, &sizes);
+    for result in cells {
+        let cell =
+            cell_item(shipped, result).with_context(|| format!("cell {}", result.cell.name))?;
+        items.push(cell);
+    }
+
+    let library = GroupItem::Group("library".to_string(), quote(library_name), items);
+    let mut text = String::new();
+    render(&library, 0, &mut text);
+    Ok(text)
+}
+
+/// Shipped header with its lookup templates swapped for ours.
+fn header_items(shipped: &Shipped, sizes: &BTreeSet<(usize, usize)>) -> Vec<GroupItem> {
+    let (_, _, items) = shipped.header.clone().into_group_item().group();
+    let (attributes, groups): (Vec<GroupItem>, Vec<GroupItem>) = items
+        .into_iter()
+        .partition(|item| !matches!(item, GroupItem::Group(..)));
+
+    // templates still named by a kept group
+    let is_template = |kind: &str| kind == "lu_table_template" || kind == "power_lut_template";
+    let referenced: HashSet<String> = groups
+        .iter()
+        .filter_map(|item| match item {
+            GroupItem::Group(kind, name, _) if !is_template(kind) => Some(unquote(name)),
+            _ => None,
+        })
+        .collect();
+
+    // groups, new templates where the old ones stood
+    let mut new_templates: Vec<GroupItem> = sizes.iter().map(|&size| template(size)).collect();
+    let mut kept_groups = Vec::new();
+    for item in groups {
+        if let GroupItem::Group(kind, name, _) = &item {
+            if is_template(kind) {
+                kept_groups.append(&mut new_templates);
+                if !referenced.contains(&unquote(name)) {
+                    continue;
+                }
+            }
+        }
+        kept_groups.push(item);
+    }
+    kept_groups.splice(0..0, new_templates);
+
+    // An attribute naming a group (default_wire_load, default_operating_conditions)
+    // goes after the groups, because readers resolve it when they meet it.
+    let group_names: HashSet<String> = kept_groups
+        .iter()
+        .filter_map(|item| match item {
+            GroupItem::Group(_, name, _) => Some(unquote(name)),
+            _ => None,
+        })
+        .collect();
+    let names_group = |item: &GroupItem| match item {
+        GroupItem::SimpleAttr(_, Value::String(text) | Value::Expression(text)) => {
+            group_names.contains(text)
+        }
+        _ => false,
+    };
+    let (late, early): (Vec<GroupItem>, Vec<GroupItem>) =
+        attributes.into_iter().partition(|item| names_group(item));
+
+    let mut header = early;
+    header.extend(kept_groups);
+    header.extend(late);
+    header
+}
+
+/// Delay template named del_1_{rows}_{columns} with placeholder indices.
+fn template((rows, columns): (usize, usize)) -> GroupItem {
+    let placeholder =
+        |count: usize| Value::FloatGroup((1..=count).map(|point| point as f64).collect());
+    GroupItem::Group(
+        "lu_table_template".to_string(),
+        quote(&template_name(rows, columns)),
+        vec![
+            text("variable_1", "input_net_transition"),
+            text("variable_2", "total_output_net_capacitance"),
+            GroupItem::ComplexAttr("index_1".to_string(), vec![placeholder(rows)]),
+            GroupItem::ComplexAttr("index_2".to_string(), vec![placeholder(columns)]),
+        ],
+    )
+}
+
+fn template_name(rows: usize, columns: usize) -> String {
+    format!("del_1_{}_{}", rows, columns)
+}
+
+// ---------------------------------------------------------------------------
+// Cells
+// ---------------------------------------------------------------------------
+
+fn cell_item(shipped: &Shipped, result: &CellResult) -> Result<GroupItem> {
+    let cell = &result.cell;
+    check_number("area", cell.area)?;
+    let mut items = vec![GroupItem::SimpleAttr(
+        "area".to_string(),
+        Value::Float(cell.area),
+    )];
+
+    // power pins
+    for pg_pin in &cell.pg_pins {
+        if !shipped.voltage_map.contains_key(&pg_pin.voltage_name) {
+            bail!(
+                "pg_pin {} voltage_name {} is not in the voltage_map",
+                pg_pin.name,
+                pg_pin.voltage_name
+            );
+        }
+        items.push(GroupItem::Group(
+            "pg_pin".to_string(),
+            quote(&pg_pin.name),
+            vec![
+                text("pg_type", &pg_pin.pg_type),
+                text("voltage_name", &pg_pin.voltage_name),
+            ],
+        ));
+    }
+
+    // arcs must join known pins
+    for arc in &result.arcs {
+        if !has_pin(cell, &arc.arc.input, Direction::Input) {
+            bail!("arc input {} is not an input pin", arc.arc.input);
+        }
+        if !has_pin(cell, &arc.arc.output, Direction::Output) {
+            bail!("arc output {} is not an output pin", arc.arc.output);
+        }
+    }
+
+    // storage element
+    if let Some(latch) = &cell.latch {
+        for pin in [&latch.data, &latch.enable] {
+            if !has_pin(cell, pin, Direction::Input) {
+                bail!("latch pin {} is not an input pin", pin);
+            }
+        }
+        items.push(GroupItem::Group(
+            "latch".to_string(),
+            format!("{}, {}", quote("IQ"), quote("IQ_N")),
+            vec![text("data_in", &latch.data), text("enable", &latch.enable)],
+        ));
+    }
+
+    // signal pins
+    for pin in &cell.pins {
+        let pg_names: Vec<&str> = cell
+            .pg_pins
+            .iter()
+            .map(|pg_pin| pg_pin.name.as_str())
+            .collect();
+        for related in [&pin.related_power_pin, &pin.related_ground_pin] {
+            if !pg_names.contains(&related.as_str()) {
+                bail!(
+                    "pin {} is related to {}, which is not a pg_pin",
+                    pin.name,
+                    related
+                );
+            }
+        }
+        let mut pin_items = Vec::new();
+        match pin.direction {
+            Direction::Input => {
+                let cap = result
+                    .caps
+                    .get(&pin.name)
+                    .with_context(|| format!("no capacitance for input {}", pin.name))?;
+                check_number("rise capacitance", cap.rise)?;
+                check_number("fall capacitance", cap.fall)?;
+                pin_items.push(text("direction", "input"));
+                pin_items.push(number("capacitance", (cap.rise + cap.fall) / 2.0));
+                pin_items.push(number("rise_capacitance", cap.rise));
+                pin_items.push(number("fall_capacitance", cap.fall));
+                if cell
+                    .latch
+                    .as_ref()
+                    .is_some_and(|latch| latch.enable == pin.name)
+                {
+                    pin_items.push(text("clock", "true"));
+                }
+                pin_items.push(text("related_power_pin", &pin.related_power_pin));
+                pin_items.push(text("related_ground_pin", &pin.related_ground_pin));
+            }
+            Direction::Output => {
+                let function = cell
+                    .functions
+                    .get(&pin.name)
+                    .with_context(|| format!("no function for output {}", pin.name))?;
+                let arcs: Vec<&ArcTables> = result
+                    .arcs
+                    .iter()
+                    .filter(|arc| arc.arc.output == pin.name)
+                    .collect();
+                let max_capacitance = arcs
+                    .iter()
+                    .flat_map(|arc| tables(arc))
+                    .flat_map(|(_, table)| table.index_2.iter().copied())
+                    .reduce(f64::max)
+                    .with_context(|| format!("no arcs to output {}", pin.name))?;
+                pin_items.push(text("direction", "output"));
+                pin_items.push(text("function", function));
+                pin_items.push(text("related_power_pin", &pin.related_power_pin));
+                pin_items.push(text("related_ground_pin", &pin.related_ground_pin));
+                pin_items.push(number("max_capacitance", max_capacitance));
+                pin_items.extend(arcs.into_iter().map(timing_item));
+            }
+        }
+        items.push(GroupItem::Group(
+            "pin".to_string(),
+            quote(&pin.name),
+            pin_items,
+        ));
+    }
+
+    Ok(GroupItem::Group(
+        "cell".to_string(),
+        quote(&cell.name),
+        items,
+    ))
+}
+
+fn has_pin(cell: &Cell, name: &str, direction: Direction) -> bool {
+    cell.pins
+        .iter()
+        .any(|pin| pin.name == name && pin.direction == direction)
+}
+
+fn timing_item(arc: &ArcTables) -> GroupItem {
+    let mut items = vec![
+        text("related_pin", &arc.arc.input),
+        text("timing_type", arc.arc.timing_type.liberty()),
+        text("timing_sense", arc.arc.sense.liberty()),
+    ];
+    for (kind, table) in tables(arc) {
+        items.push(GroupItem::Group(
+            kind.to_string(),
+            quote(&template_name(table.index_1.len(), table.index_2.len())),
+            vec![
+                GroupItem::ComplexAttr(
+                    "index_1".to_string(),
+                    vec![Value::FloatGroup(table.index_1.clone())],
+                ),
+                GroupItem::ComplexAttr(
+                    "index_2".to_string(),
+                    vec![Value::FloatGroup(table.index_2.clone())],
+                ),
+                GroupItem::ComplexAttr(
+                    "values".to_string(),
+                    table
+                        .values
+                        .iter()
+                        .cloned()
+                        .map(Value::FloatGroup)
+                        .collect(),
+                ),
+            ],
+        ));
+    }
+    GroupItem::Group("timing".to_string(), String::new(), items)
+}
+
+fn tables(arc: &ArcTables) -> [(&'static str, &Table); 4] {
+    [
+        ("cell_rise", &arc.cell_rise),
+        ("cell_fall", &arc.cell_fall),
+        ("rise_transition", &arc.rise_transition),
+        ("fall_transition", &arc.fall_transition),
+    ]
+}
+
+// ---------------------------------------------------------------------------
+// Checks
+// ---------------------------------------------------------------------------
+
+fn check_table(table: &Table) -> Result<()> {
+    for (name, index) in [("index_1", &table.index_1), ("index_2", &table.index_2)] {
+        if index.is_empty() {
+            bail!("{} is empty", name);
+        }
+        for &point in index {
+            check_number(name, point)?;
+        }
+        if index.windows(2).any(|pair| pair[1] <= pair[0]) {
+            bail!("{} is not increasing", name);
+        }
+    }
+    if table.values.len() != table.index_1.len()
+        || table
+            .values
+            .iter()
+            .any(|row| row.len() != table.index_2.len())
+    {
+        bail!(
+            "values are not {} by {}",
+            table.index_1.len(),
+            table.index_2.len()
+        );
+    }
+    for &value in table.values.iter().flatten() {
+        check_number("values", value)?;
+    }
+    Ok(())
+}
+
+fn check_number(what: &str, value: f64) -> Result<()> {
+    if !value.is_finite() {
+        bail!("{} is {}", what, value);
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Text
+// ---------------------------------------------------------------------------
+
+fn quote(name: &str) -> String {
+    format!("\"{}\"", name)
+}
+
+fn text(name: &str, value: &str) -> GroupItem {
+    GroupItem::SimpleAttr(name.to_string(), Value::String(value.to_string()))
+}
+
+fn number(name: &str, value: f64) -> GroupItem {
+    GroupItem::SimpleAttr(name.to_string(), Value::Float(value))
+}
+
+pub fn render(item: &GroupItem, level: usize, out: &mut String) {
+    let indent = "    ".repeat(level);
+    match item {
+        GroupItem::SimpleAttr(name, value) => {
+            out.push_str(&format!("{}{} : {};\n", indent, name, format_value(value)));
+        }
+        GroupItem::ComplexAttr(name, values) => {
+            // rows of a table one per line
+            let separator = if values.len() > 1
+                && values
+                    .iter()
+                    .all(|value| matches!(value, Value::FloatGroup(_)))
+            {
+                format!(", \\\n{}{}", indent, " ".repeat(name.len() + 1))
+            } else {
+                ", ".to_string()
+            };
+            let joined: Vec<String> = values.iter().map(format_value).collect();
+            out.push_str(&format!(
+                "{}{}({});\n",
+                indent,
+                name,
+                joined.join(&separator)
+            ));
+        }
+        GroupItem::Group(kind, name, items) => {
+            if kind == "cell" {
+                out.push('\n');
+            }
+            out.push_str(&format!("{}{} ({}) {{\n", indent, kind, name));
+            for child in items {
+                render(child, level + 1, out);
+            }
+            out.push_str(&format!("{}}}\n", indent));
+        }
+        GroupItem::Comment(comment) => {
+            out.push_str(&format!("{}/* {} */\n", indent, comment.trim()));
+        }
+    }
+}
+
+fn format_value(value: &Value) -> String {
+    match value {
+        Value::Bool(flag) => flag.to_string(),
+        Value::Float(number) => format_number(*number),
+        Value::FloatGroup(numbers) => {
+            let joined: Vec<String> = numbers
+                .iter()
+                .map(|&number| format_number(number))
+                .collect();
+            quote(&joined.join(", "))
+        }
+        Value::String(string) => quote(string),
+        Value::Expression(expression) => expression.clone(),
+    }
+}
+
+/// Ten significant digits, exponent form outside 1e-4 to 1e6.
+fn format_number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".to_string();
+    }
+    let rounded: f64 = format!("{:.9e}", value)
+        .parse()
+        .expect("a formatted float parses back");
+    if (1e-4..1e6).contains(&rounded.abs()) {
+        format!("{}", rounded)
+    } else {
+        format!("{:e}", rounded)
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeMap;
+
+    use liberty_parser::liberty::Group;
+
+    use super::*;
+    use crate::cell::{Arc, Latch, PgPin, Sense, SignalPin, TimingType};
+    use crate::char::PinCap;
+    use crate::kit::shipped;
+
+    const SMALL: &str = include_str!("../tests/cases/liberty_small.lib");
+
+    /// Table whose every entry differs, offset per table.
+    fn table(rows: usize, columns: usize, offset: f64) -> Table {
+        Table {
+            index_1: (0..rows).map(|i| 0.01 * 3f64.powi(i as i32)).collect(),
+            index_2: (0..columns).map(|j| 0.0005 * 4f64.powi(j as i32)).collect(),
+            values: (0..rows)
+                .map(|i| {
+                    (0..columns)
+                        .map(|j| offset + 0.1 * i as f64 + 0.01 * j as f64 + 1.234567e-4)
+                        .collect()
+                })
+                .collect(),
+        }
+    }
+
+    fn arc_tables(
+        input: &str,
+        output: &str,
+        kind: TimingType,
+        sense: Sense,
+        size: (usize, usize),
+        offset: f64,
+    ) -> ArcTables {
+        ArcTables {
+            arc: Arc {
+                input: input.to_string(),
+                output: output.to_string(),
+                timing_type: kind,
+                sense,
+                side_states: Vec::new(),
+            },
+            cell_rise: table(size.0, size.1, offset),
+            cell_fall: table(size.0, size.1, offset + 1.0),
+            rise_transition: table(size.0, size.1, offset + 2.0),
+            fall_transition: table(size.0, size.1, offset + 3.0),
+        }
+    }
+
+    fn pin(name: &str, direction: Direction) -> SignalPin {
+        SignalPin {
+            name: name.to_string(),
+            direction,
+            related_power_pin: "PWR".to_string(),
+            related_ground_pin: "GND".to_string(),
+        }
+    }
+
+    fn supplies() -> Vec<PgPin> {
+        vec![
+            PgPin {
+                name: "PWR".to_string(),
+                pg_type: "primary_power".to_string(),
+                voltage_name: "PWR".to_string(),
+            },
+            PgPin {
+                name: "GND".to_string(),
+                pg_type: "primary_ground".to_string(),
+                voltage_name: "GND".to_string(),
+            },
+        ]
+    }
+
+    /// Isolation gate, X = A & !SLEEP, on a 2 by 3 grid.
+    fn isolate() -> CellResult {
+        let arcs = vec![
+            arc_tables(
+                "A",
+                "X",
+                TimingType::Combinational,
+                Sense::Positive,
+                (2, 3),
+                0.0,
+            ),
+            arc_tables(
+                "SLEEP",
+                "X",
+                TimingType::Combinational,
+                Sense::Negative,
+                (2, 3),
+                10.0,
+            ),
+        ];
+        CellResult {
+            cell: Cell {
+                name: "nokit_isolate".to_string(),
+                ports: ["A", "SLEEP", "GND", "PWR", "X"].map(String::from).to_vec(),
+                pg_pins: supplies(),
+                pins: vec![
+                    pin("A", Direction::Input),
+                    pin("SLEEP", Direction::Input),
+                    pin("X", Direction::Output),
+                ],
+                functions: BTreeMap::from([("X".to_string(), "(A&!SLEEP)".to_string())]),
+                arcs: arcs.iter().map(|arc| arc.arc.clone()).collect(),
+                latch: None,
+                area: 3.75,
+            },
+            arcs,
+            caps: BTreeMap::from([
+                (
+                    "A".to_string(),
+                    PinCap {
+                        rise: 0.0016,
+                        fall: 0.0014,
+                    },
+                ),
+                (
+                    "SLEEP".to_string(),
+                    PinCap {
+                        rise: 0.0021,
+                        fall: 0.0023,
+                    },
+                ),
+            ]),
+        }
+    }
+
+    /// Transparent-high latch on a 3 by 2 grid.
+    fn hold() -> CellResult {
+        let arcs = vec![
+            arc_tables(
+                "D",
+                "Q",
+                TimingType::Combinational,
+                Sense::Positive,
+                (3, 2),
+                20.0,
+            ),
+            arc_tables(
+                "SLEEP_B",
+                "Q",
+                TimingType::RisingEdge,
+                Sense::Non,
+                (3, 2),
+                30.0,
+            ),
+        ];
+        CellResult {
+            cell: Cell {
+                name: "nokit_hold".to_string(),
+                ports: ["D", "SLEEP_B", "GND", "PWR", "Q"]
+                    .map(String::from)
+                    .to_vec(),
+                pg_pins: supplies(),
+                pins: vec![
+                    pin("D", Direction::Input),
+                    pin("SLEEP_B", Direction::Input),
+                    pin("Q", Direction::Output),
+                ],
+                functions: BTreeMap::from([("Q".to_string(), "IQ".to_string())]),
+                arcs: arcs.iter().map(|arc| arc.arc.clone()).collect(),
+                latch: Some(Latch {
+                    data: "D".to_string(),
+                    enable: "SLEEP_B".to_string(),
+                }),
+                area: 5.0,
+            },
+            arcs,
+            caps: BTreeMap::from([
+                (
+                    "D".to_string(),
+                    PinCap {
+                        rise: 0.0011,
+                        fall: 0.0012,
+                    },
+                ),
+                (
+                    "SLEEP_B".to_string(),
+                    PinCap {
+                        rise: 0.0017,
+                        fall: 0.0015,
+                    },
+                ),
+            ]),
+        }
+    }
+
+    fn close(left: f64, right: f64) -> bool {
+        (left - right).abs() <= 1e-9 * left.abs().max(right.abs())
+    }
+
+    fn written() -> String {
+        let small = shipped::parse(SMALL).unwrap();
+        write_library(&small, "nokit_written", &[isolate(), hold()]).unwrap()
+    }
+
+    fn library(text: &str) -> Group {
+        liberty_parser::parse_lib(text).unwrap().0.remove(0)
+    }
+
+    #[test]
+    fn header_conventions_survive() {
+        let text = written();
+        let back = shipped::parse(&text).unwrap();
+        let small = shipped::parse(SMALL).unwrap();
+        assert_eq!(back.name, "nokit_written");
+        assert_eq!(back.thresholds, small.thresholds);
+        assert_eq!(back.waveform, small.waveform);
+        assert_eq!(back.voltage_map, small.voltage_map);
+        assert_eq!(
+            (back.time_unit_ns, back.cap_unit_pf),
+            (small.time_unit_ns, small.cap_unit_pf)
+        );
+        assert_eq!(
+            (back.nom_voltage, back.nom_temperature),
+            (small.nom_voltage, small.nom_temperature)
+        );
+
+        // order readers rely on
+        let first_group = text.find(") {\n        ").unwrap();
+        assert!(text.find("define(").unwrap() < first_group);
+        assert!(
+            text.find("wire_load (\"Tiny\")").unwrap() < text.find("default_wire_load :").unwrap()
+        );
+        assert!(
+            text.find("operating_conditions (").unwrap()
+                < text.find("default_operating_conditions").unwrap()
+        );
+    }
+
+    #[test]
+    fn templates_replaced() {
+        let library = library(&written());
+        let names: BTreeSet<String> = library
+            .iter_subgroups_of_type("lu_table_template")
+            .map(|group| unquote(&group.name))
+            .collect();
+        let expected: BTreeSet<String> = ["del_1_2_3", "del_1_3_2", "ramp_template"]
+            .map(String::from)
+            .into();
+        assert_eq!(names, expected);
+        assert_eq!(
+            library.iter_subgroups_of_type("power_lut_template").count(),
+            0
+        );
+
+        let template = library
+            .iter_subgroups_of_type("lu_table_template")
+            .find(|group| unquote(&group.name) == "del_1_2_3")
+            .unwrap();
+        assert_eq!(
+            template.simple_attribute("variable_1"),
+            Some(&Value::String("input_net_transition".to_string()))
+        );
+        assert_eq!(
+            template.simple_attribute("variable_2"),
+            Some(&Value::String("total_output_net_capacitance".to_string()))
+        );
+        assert_eq!(
+            template.complex_attribute("index_1"),
+            Some(&vec![Value::FloatGroup(vec![1.0, 2.0])])
+        );
+        assert_eq!(
+            template.complex_attribute("index_2"),
+            Some(&vec![Value::FloatGroup(vec![1.0, 2.0, 3.0])])
+        );
+    }
+
+    #[test]
+    fn arcs_and_tables() {
+        let back = shipped::parse(&written()).unwrap();
+        let cell = back.cell("nokit_isolate").unwrap();
+        assert_eq!(cell.area, 3.75);
+        assert_eq!(cell.timings.len(), 2);
+        let sleep = cell
+            .timings
+            .iter()
+            .find(|timing| timing.related_pin == "SLEEP")
+            .unwrap();
+        assert_eq!(sleep.pin, "X");
+        assert_eq!(sleep.timing_type, "combinational");
+        assert_eq!(sleep.timing_sense.as_deref(), Some("negative_unate"));
+        let expected = isolate().arcs[1].cell_fall.clone();
+        let fall = &sleep.tables["cell_fall"];
+        assert_eq!(fall.index_1, expected.index_1);
+        assert_eq!(fall.index_2, expected.index_2);
+        assert!(close(fall.values[1][2], expected.values[1][2]));
+        assert!(close(fall.values[0][0], expected.values[0][0]));
+        assert!(!close(fall.values[0][2], fall.values[1][0]));
+        let a = cell
+            .timings
+            .iter()
+            .find(|timing| timing.related_pin == "A")
+            .unwrap();
+        assert_eq!(a.timing_sense.as_deref(), Some("positive_unate"));
+        assert!(close(
+            a.tables["fall_transition"].values[1][1],
+            3.0 + 0.1 + 0.01 + 1.234567e-4
+        ));
+
+        let latch = back.cell("nokit_hold").unwrap();
+        let enable = latch
+            .timings
+            .iter()
+            .find(|timing| timing.related_pin == "SLEEP_B")
+            .unwrap();
+        assert_eq!(enable.timing_type, "rising_edge");
+        assert_eq!(enable.timing_sense.as_deref(), Some("non_unate"));
+        assert_eq!(enable.tables["rise_transition"].values.len(), 3);
+        assert_eq!(latch.grid("Q", "D").unwrap().1.len(), 2);
+    }
+
+    #[test]
+    fn pins_and_latch() {
+        let text = written();
+        let back = shipped::parse(&text).unwrap();
+        let cell = back.cell("nokit_isolate").unwrap();
+        let a = &cell.pins[0];
+        assert_eq!((a.name.as_str(), a.direction.as_str()), ("A", "input"));
+        assert!(close(a.capacitance.unwrap(), 0.0015));
+        assert_eq!(a.rise_capacitance, Some(0.0016));
+        assert_eq!(a.fall_capacitance, Some(0.0014));
+        assert_eq!(a.related_power_pin.as_deref(), Some("PWR"));
+        assert_eq!(a.related_ground_pin.as_deref(), Some("GND"));
+        let x = &cell.pins[2];
+        assert_eq!(x.direction, "output");
+        assert_eq!(x.function.as_deref(), Some("(A&!SLEEP)"));
+        assert_eq!(cell.pg_types["GND"], "primary_ground");
+
+        // raw groups for what the reader does not keep
+        let library = library(&text);
+        let isolate_group = library.get_cell("\"nokit_isolate\"").unwrap();
+        let output = isolate_group.get_pin("\"X\"").unwrap();
+        assert_eq!(
+            output.simple_attribute("max_capacitance"),
+            Some(&Value::Float(0.0005 * 16.0))
+        );
+        assert!(isolate_group
+            .get_pin("\"SLEEP\"")
+            .unwrap()
+            .simple_attribute("clock")
+            .is_none());
+
+        let hold_group = library.get_cell("\"nokit_hold\"").unwrap();
+        let latch = hold_group.iter_subgroups_of_type("latch").next().unwrap();
+        assert_eq!(latch.name, "\"IQ\", \"IQ_N\"");
+        assert_eq!(
+            latch.simple_attribute("data_in"),
+            Some(&Value::String("D".to_string()))
+        );
+        assert_eq!(
+            latch.simple_attribute("enable"),
+            Some(&Value::String("SLEEP_B".to_string()))
+        );
+        let enable = hold_group.get_pin("\"SLEEP_B\"").unwrap();
+        assert_eq!(
+            enable.simple_attribute("clock"),
+            Some(&Value::String("true".to_string()))
+        );
+        assert!(hold_group
+            .get_pin("\"D\"")
+            .unwrap()
+            .simple_attribute("clock")
+            .is_none());
+        assert_eq!(
+            hold_group
+                .get_pin("\"Q\"")
+                .unwrap()
+                .simple_attribute("function"),
+            Some(&Value::String("IQ".to_string()))
+        );
+    }
+
+    #[test]
+    fn bad_results_fail() {
+        let small = shipped::parse(SMALL).unwrap();
+
+        let mut ragged = isolate();
+        ragged.arcs[0].cell_rise.values[1].pop();
+        assert!(write_library(&small, "nokit", &[ragged]).is_err());
+
+        let mut no_cap = isolate();
+        no_cap.caps.remove("SLEEP");
+        let error = write_library(&small, "nokit", &[no_cap]).unwrap_err();
+        assert!(format!("{:#}", error).contains("SLEEP"));
+
+        let mut no_function = isolate();
+        no_function.cell.functions.clear();
+        assert!(write_library(&small, "nokit", &[no_function]).is_err());
+
+        let mut unknown_supply = isolate();
+        unknown_supply.cell.pg_pins[0].voltage_name = "VDDX".to_string();
+        assert!(write_library(&small, "nokit", &[unknown_supply]).is_err());
+
+        let mut not_a_number = isolate();
+        not_a_number.arcs[1].fall_transition.values[0][1] = f64::NAN;
+        assert!(write_library(&small, "nokit", &[not_a_number]).is_err());
+    }
+
+    #[test]
+    fn number_text() {
+        assert_eq!(format_number(0.0), "0");
+        assert_eq!(format_number(25.0), "25");
+        assert_eq!(format_number(0.0230506), "0.0230506");
+        assert_eq!(format_number(0.123456789012), "0.123456789");
+        assert_eq!(format_number(-1.5e-5), "-1.5e-5");
+        assert_eq!(format_number(1234567.0), "1.234567e6");
+    }
+
+    #[test]
+    fn kit_header() {
+        let Ok(root) = std::env::var("PDK_ROOT") else {
+            eprintln!("PDK_ROOT not set, kit header not checked");
+            return;
+        };
+        let path = std::path::Path::new(&root)
+            .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+        let kit = shipped::read(&path).unwrap();
+        let mut result = isolate();
+        for pg_pin in &mut result.cell.pg_pins {
+            pg_pin.name = if pg_pin.name == "PWR" { "VPWR" } else { "VGND" }.to_string();
+            pg_pin.voltage_name = pg_pin.name.clone();
+        }
+        for pin in &mut result.cell.pins {
+            pin.related_power_pin = "VPWR".to_string();
+            pin.related_ground_pin = "VGND".to_string();
+        }
+        let text = write_library(&kit, "nokit_tt", &[result]).unwrap();
+        let back = shipped::parse(&text).unwrap();
+        assert_eq!(back.thresholds, kit.thresholds);
+        assert_eq!(back.waveform, kit.waveform);
+        assert_eq!(back.voltage_map, kit.voltage_map);
+        let library = library(&text);
+        let names: Vec<String> = library
+            .iter_subgroups_of_type("lu_table_template")
+            .map(|group| unquote(&group.name))
+            .collect();
+        assert_eq!(names, vec!["del_1_2_3", "driver_waveform_template"]);
+    }
+}

@@ -1,0 +1,21 @@
+* ---------------------------------------------------------------------------
+* epav_cases.spice : made-up cells for the cell-model tests
+* ---------------------------------------------------------------------------
+
+* two-input NAND of kit devices
+.subckt epav_case_nand2 A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 Y A mid VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+
+* AND with an inverted input, Y = A & !B, built as NOR(!A, B)
+.subckt epav_case_andn A B VGND VNB VPB VPWR Y
+X0 an A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X1 an A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X2 top an VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X3 Y B top VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X4 Y an VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X5 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends

@@ -1,0 +1,251 @@
+// ---------------------------------------------------------------------------
+// ngspice.rs : tests that run ngspice on the kit
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+use epav::cell::{self, Direction, Sense, TimingType};
+use epav::char::{self, Job, Point};
+use epav::deck::Template;
+use epav::flow::{self, Context_};
+use epav::spec::CellEntry;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn context(tag: &str) -> Context_ {
+    let build = root().join("build/test").join(tag);
+    flow::setup(&root(), &build, &root().join("cells/lpflow.toml")).expect("set-up")
+}
+
+fn entry(name: &str) -> CellEntry {
+    let context_cells = epav::spec::read_cells(&root().join("cells/lpflow.toml")).unwrap();
+    context_cells.into_iter().find(|c| c.name == name).unwrap()
+}
+
+fn job<'a>(context: &'a Context_, bench: &'a epav::deck::Bench, cell: &'a cell::Cell) -> Job<'a> {
+    Job {
+        bench,
+        cell,
+        shipped: &context.shipped,
+        shipped_cell: context.shipped.cell(&cell.name).unwrap(),
+        runner: &context.runner,
+        bars: context.bars,
+        seed: 1,
+        progress: &|_| {},
+    }
+}
+
+/// One measured point with the step rule's window from a pilot at the same point.
+fn measure(job: &Job, point: &Point, edit: &dyn Fn(String) -> String) -> epav::char::Measure {
+    let edge = char::stimulus(job.cell, job.shipped, job.bench.vdd, point, job.fastest().unwrap()).unwrap().1;
+    let ramp = char::ramp_length(job.shipped, point.slew);
+    let pilot_window = char::pilot_window(job.input_2080(point.slew), ramp, edge);
+    let run = |window: char::Window| {
+        let deck = char::arc_deck(job.bench, job.cell, job.shipped, std::slice::from_ref(point), &[window], 0, 1, (0, 0)).unwrap();
+        let outcome = job.runner.run(&edit(deck.text), &job.bench.files, &deck.names).unwrap();
+        char::read_points(&outcome, 1).remove(0)
+    };
+    let pilot = run(pilot_window).expect("pilot");
+    run(char::window_from_pilot(job.input_2080(point.slew), ramp, edge, &pilot)).expect("measured")
+}
+
+// ---------------------------------------------------------------------------
+// Include set
+// ---------------------------------------------------------------------------
+
+/// The include set gives the same delay as the whole section, for a cell of
+/// continuous FETs and for the latch with its special FET.
+#[test]
+fn include_set_equals_whole_section() {
+    let context = context("include");
+    for name in ["sky130_fd_sc_hd__lpflow_clkinvkapwr_4", "sky130_fd_sc_hd__lpflow_inputisolatch_1"] {
+        let (bench, cell) = flow::model(&context, &entry(name)).unwrap();
+        let job = job(&context, &bench, &cell);
+        let (slews, loads) = job.shipped_cell.grid(&cell.arcs[0].output, &cell.arcs[0].input).unwrap();
+        let point = job.points_for(0, &[slews[3]], &[loads[3]]).unwrap().remove(0);
+        let subset = measure(&job, &point, &|text| text);
+        let models = bench.models_text(0, 0);
+        let whole = format!(".lib \"{}\" {}\n", context.paths.models.display(), context.spec.corner.section);
+        let full = measure(&job, &point, &|text| text.replace(&models, &whole));
+        let relative = (subset.delay - full.delay).abs() / full.delay.abs();
+        assert!(relative <= 1e-6, "{name}: {} s with the include set, {} s with the section", subset.delay, full.delay);
+        assert!(bench.models.len() < context.section.includes.len(), "{name}: include set {:?}", bench.models);
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Latch template
+// ---------------------------------------------------------------------------
+
+/// Q forced to the new D before the sequence still gives a measured edge,
+/// because the template writes the opposite value first.
+#[test]
+fn latch_edge_measured_when_q_starts_at_new_value() {
+    let context = context("latch");
+    let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_inputisolatch_1")).unwrap();
+    let job = job(&context, &bench, &cell);
+    let enable = cell.arcs.iter().position(|a| a.timing_type == TimingType::RisingEdge).unwrap();
+    let (slews, loads) = job.shipped_cell.grid("Q", "SLEEP_B").unwrap();
+    for output_rise in [true, false] {
+        let points = job.points_for(enable, &[slews[2]], &[loads[2]]).unwrap();
+        let point = points.into_iter().find(|p| p.output_rise == output_rise).unwrap();
+        let new = if output_rise { bench.vdd } else { 0.0 };
+        let forced = measure(&job, &point, &|text| text.replace(".control", &format!(".ic v(Q)={new}\n.control")));
+        char::check_start(&forced, output_rise, bench.vdd).expect("start level");
+        assert!(forced.delay > 0.0 && forced.delay < 5e-9, "delay {}", forced.delay);
+    }
+}
+
+/// An output held near mid-rail before the edge fails the start check.
+#[test]
+fn latch_mid_rail_start_fails() {
+    let context = context("midrail");
+    let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_inputisolatch_1")).unwrap();
+    let job = job(&context, &bench, &cell);
+    let enable = cell.arcs.iter().position(|a| a.timing_type == TimingType::RisingEdge).unwrap();
+    let (slews, loads) = job.shipped_cell.grid("Q", "SLEEP_B").unwrap();
+    let point = job.points_for(enable, &[slews[2]], &[loads[2]]).unwrap().remove(0);
+    // a stiff divider holds Q near half the supply
+    let divider = "rup Q VPWR 300\nrdown Q VGND 300\n.control";
+    let edge = char::stimulus(&cell, &context.shipped, bench.vdd, &point, job.fastest().unwrap()).unwrap().1;
+    let window = char::pilot_window(job.input_2080(point.slew), char::ramp_length(&context.shipped, point.slew), edge);
+    let deck = char::arc_deck(&bench, &cell, &context.shipped, &[point.clone()], &[window], 0, 1, (0, 0)).unwrap();
+    let outcome = context.runner.run(&deck.text.replace(".control", divider), &bench.files, &deck.names).unwrap();
+    let result = char::read_points(&outcome, 1).remove(0);
+    let failed = match result {
+        Err(_) => true,
+        Ok(measure) => char::check_start(&measure, point.output_rise, bench.vdd).is_err(),
+    };
+    assert!(failed, "a mid-rail start was measured");
+}
+
+// ---------------------------------------------------------------------------
+// Function inference
+// ---------------------------------------------------------------------------
+
+#[test]
+fn function_of_made_up_cells() {
+    let context = context("function");
+    let netlist = root().join("tests/cases/epav_cases.spice");
+    let cases = [
+        ("epav_case_nand2", "(!A) | (!B)", [Sense::Negative, Sense::Negative]),
+        ("epav_case_andn", "(A&!B)", [Sense::Positive, Sense::Negative]),
+    ];
+    for (name, function, senses) in cases {
+        let subckt = epav::kit::read_subckt(&netlist, name).unwrap();
+        let bench = flow::bench(&context, &subckt).unwrap();
+        let entry = CellEntry { name: name.into(), kind: None, data: None, enable: None };
+        let cell = cell::model(&entry, &subckt, &context.shipped, &bench, &context.runner, 1.0).unwrap();
+        assert_eq!(cell.functions["Y"], function, "{name}");
+        let found: Vec<Sense> = cell.arcs.iter().map(|a| a.sense).collect();
+        assert_eq!(found, senses, "{name}");
+        let output = cell.pins.iter().find(|p| p.name == "Y").unwrap();
+        assert_eq!(output.direction, Direction::Output);
+        assert_eq!(output.related_power_pin, "VPWR");
+        assert_eq!(output.related_ground_pin, "VGND");
+    }
+}
+
+/// The kapwr cells take their related power pin from KAPWR, as their devices connect.
+#[test]
+fn kapwr_cells_relate_to_kapwr() {
+    let context = context("kapwr");
+    for name in ["sky130_fd_sc_hd__lpflow_clkinvkapwr_4", "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"] {
+        let (_, cell) = flow::model(&context, &entry(name)).unwrap();
+        for pin in &cell.pins {
+            assert_eq!(pin.related_power_pin, "KAPWR", "{name} {}", pin.name);
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Pin capacitance against a second simulation
+// ---------------------------------------------------------------------------
+
+fn rc_delay(context: &Context_, bench: &epav::deck::Bench, pin: &str, sides: &str, load: &str, rise: bool) -> f64 {
+    let template = Template::load(&root().join("tests/cases"), "rc_pin.sp").unwrap();
+    let (from, to) = if rise { (0.0, bench.vdd) } else { (bench.vdd, 0.0) };
+    let values = BTreeMap::from([
+        ("cell", bench.cell.clone()),
+        ("pin", pin.to_string()),
+        ("models", bench.models_text(0, 0)),
+        ("netlist", bench.netlist.clone()),
+        ("temperature", bench.temperature.to_string()),
+        ("supplies", bench.supplies_text()),
+        ("sides", sides.to_string()),
+        ("from", from.to_string()),
+        ("to", to.to_string()),
+        ("resistance", "20k".to_string()),
+        ("load", load.to_string()),
+        ("stop", "3n".to_string()),
+        ("half", (bench.vdd / 2.0).to_string()),
+        ("level", (if rise { 0.9 } else { 0.1 } * bench.vdd).to_string()),
+        ("edge", if rise { "rise" } else { "fall" }.to_string()),
+    ]);
+    let deck = template.fill(&values).unwrap();
+    let outcome = context.runner.run(&deck, &bench.files, &["t90".to_string()]).unwrap();
+    outcome.get("t90").unwrap()
+}
+
+/// The written rise and fall capacitance of one pin, stepped through 20 kohm,
+/// reaches 90% of the swing within 20% of the time the pin itself takes, which
+/// a factor of 2 in the charge or the swing fails. The 90% point is taken
+/// because charge over swing averages the whole swing, Miller charge included.
+#[test]
+fn pin_capacitance_matches_rc_delay() {
+    let context = context("rc");
+    let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_clkinvkapwr_4")).unwrap();
+    let job = job(&context, &bench, &cell);
+    let caps = char::pin_caps(&job).unwrap();
+    let (_, loads) = job.shipped_cell.grid("Y", "A").unwrap();
+    let output_load = format!("xdut A KAPWR VGND VNB VPB VPWR Y {}\ncy Y 0 {}p", cell.name, loads[loads.len() / 2]);
+    assert_eq!(bench.ports, ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+    for (rise, written) in [(true, caps["A"].rise), (false, caps["A"].fall)] {
+        let pin = rc_delay(&context, &bench, "A", "", &output_load, rise);
+        let ideal = rc_delay(&context, &bench, "A", "", &format!("cideal A 0 {written}p"), rise);
+        let ratio = ideal / pin;
+        eprintln!("rise {rise}: {written} pF, ideal {ideal:.4e} s, pin {pin:.4e} s, ratio {ratio:.3}");
+        assert!((0.8..=1.2).contains(&ratio), "rise {rise}: {written} pF gives {ideal} s, the pin {pin} s");
+        // a capacitor twice the written one is caught
+        let doubled = rc_delay(&context, &bench, "A", "", &format!("cideal A 0 {}p", 2.0 * written), rise);
+        assert!(!(0.8..=1.2).contains(&(doubled / pin)));
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Cache
+// ---------------------------------------------------------------------------
+
+const SMALL_DECK: &str = "* cache test\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet current = i(v1)\nprint current\n.endc\n.end\n";
+
+#[test]
+fn cache_keys_and_failures() {
+    let build = root().join("build/test/cache");
+    let _ = std::fs::remove_dir_all(&build);
+    let runner = epav::spice::Runner::new(&build).unwrap();
+    let names = vec!["current".to_string()];
+
+    // a clean deck is cached; the same text is served from the cache
+    let first = runner.run(SMALL_DECK, &[], &names).unwrap();
+    assert!((first.get("current").unwrap() + 1e-3).abs() < 1e-9);
+    runner.run(SMALL_DECK, &[], &names).unwrap();
+    assert_eq!(runner.stats.lock().unwrap().cached, 1);
+
+    // a failed deck is never cached
+    let broken = SMALL_DECK.replace("r1 a 0 1k", "r1 a 0 1k 2k 3k");
+    assert!(!runner.run(&broken, &[], &names).unwrap().is_clean());
+    assert!(!runner.run(&broken, &[], &names).unwrap().is_clean());
+    assert_eq!(runner.stats.lock().unwrap().failed, 2);
+
+    // the key follows the deck text and the content of an included file
+    let include = build.join("included.spice");
+    std::fs::write(&include, "* one\n").unwrap();
+    let key = runner.key(SMALL_DECK, &[include.clone()]).unwrap();
+    assert_ne!(key, runner.key(&SMALL_DECK.replace("1k", "2k"), &[include.clone()]).unwrap());
+    std::fs::write(&include, "* two\n").unwrap();
+    assert_ne!(key, runner.key(SMALL_DECK, &[include]).unwrap());
+    assert!(runner.version.contains("ngspice-"));
+}
