@@ -9,8 +9,8 @@ Epav design review
 1. Findings
 ===========
 
-The plan was reviewed before design work, and a second review of the plan and the
-specification followed. Each finding below gives its failing case, its severity, the fix or the
+Rows 1 to 10 are the findings of the design review of the plan, and rows 11 to 15 are the
+cases of a second reading of the plan and the specification. Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 

@@ -148,11 +148,14 @@ pub fn ramp(shipped: &Shipped, vdd: f64, slew_ns: f64, start: f64, rise: bool) -
         .collect()
 }
 
+/// Time from the first to the last breakpoint of one ramp, in seconds. The
+/// header is read only if its driver waveform has points, so this has them.
 pub fn ramp_length(shipped: &Shipped, slew_ns: f64) -> f64 {
     let points = shipped.waveform.points(slew_ns);
-    let first = points.first().map(|p| p.0).unwrap_or(0.0);
-    let last = points.last().map(|p| p.0).unwrap_or(0.0);
-    (last - first) * shipped.time_unit_ns * 1e-9
+    match (points.first(), points.last()) {
+        (Some(first), Some(last)) => (last.0 - first.0) * shipped.time_unit_ns * 1e-9,
+        _ => f64::NAN,
+    }
 }
 
 fn rail(vdd: f64, high: bool) -> f64 {
@@ -402,6 +405,19 @@ pub fn check_start(measure: &Measure, output_rise: bool, vdd: f64) -> Result<()>
     Ok(())
 }
 
+/// Limits of a measured point: a positive transition shorter than the run, and
+/// a delay that starts after the input edge begins and ends inside the run.
+pub fn check_limits(measure: &Measure, edge: f64, window: &Window) -> Result<()> {
+    let span = window.stop - edge;
+    if !(measure.transition > 0.0 && measure.transition < span) {
+        bail!("transition {:.4e} s outside (0, {span:.4e}) s", measure.transition);
+    }
+    if !(measure.delay > -span && measure.delay < span) {
+        bail!("delay {:.4e} s outside (-{span:.4e}, {span:.4e}) s", measure.delay);
+    }
+    Ok(())
+}
+
 /// Window of the measured run from the pilot: step from the smaller 20-80% time,
 /// stop after the output has surely crossed its last threshold.
 pub fn window_from_pilot(input_2080: f64, ramp: f64, edge: f64, pilot: &Measure) -> Window {
@@ -425,6 +441,17 @@ pub fn library_values(measure: &Measure, thresholds: &Thresholds, time_unit_ns: 
 // ---------------------------------------------------------------------------
 // Interpolation
 // ---------------------------------------------------------------------------
+
+/// The side state with the largest delay, with its own transition.
+pub fn slowest(values: &[(f64, f64)]) -> Option<(f64, f64)> {
+    let mut best: Option<(f64, f64)> = None;
+    for &(delay, transition) in values {
+        if best.is_none_or(|(d, _)| delay > d) {
+            best = Some((delay, transition));
+        }
+    }
+    best
+}
 
 /// Bilinear interpolation as timing tools do, with linear extrapolation past the ends.
 pub fn interpolate(table: &Table, x: f64, y: f64) -> Result<f64> {
@@ -591,11 +618,13 @@ impl<'a> Job<'a> {
 
         let mut measured = Vec::new();
         let mut windows = Vec::new();
+        let mut edges = Vec::new();
         for point in &fresh {
             let edge = stimulus(self.cell, self.shipped, self.bench.vdd, point, self.fastest()?)?.1;
             match store.pilot_estimate(point) {
                 Ok(pilot) => {
                     measured.push(point.clone());
+                    edges.push(edge);
                     windows.push(window_from_pilot(self.input_2080(point.slew), ramp_length(self.shipped, point.slew), edge, &pilot));
                 }
                 Err(error) => {
@@ -613,9 +642,10 @@ impl<'a> Job<'a> {
             .runner
             .run(&deck.text, &self.bench.files, &deck.names)
             .with_context(|| format!("{} round {round}", self.cell.name))?;
-        for ((point, result), window) in measured.iter().zip(read_points(&outcome, measured.len())).zip(&windows) {
+        for (((point, result), window), edge) in measured.iter().zip(read_points(&outcome, measured.len())).zip(&windows).zip(&edges) {
             let checked = result.and_then(|m| {
                 check_start(&m, point.output_rise, self.bench.vdd)?;
+                check_limits(&m, *edge, window)?;
                 Ok(m)
             });
             store.measures.insert(point.key(), checked.map_err(|e| format!("{e:#}")));
@@ -655,7 +685,7 @@ impl<'a> Job<'a> {
     fn value(&self, store: &Store, arc_index: usize, output_rise: bool, slew: f64, load: f64) -> Result<(f64, f64)> {
         let arc = &self.cell.arcs[arc_index];
         let input_rise = input_edge(self.cell, arc, output_rise)?;
-        let mut slowest: Option<(f64, f64)> = None;
+        let mut values = Vec::new();
         for side in sides_for_edge(self.cell, arc, output_rise)? {
             let point = Point { arc: arc_index, side, output_rise, input_rise, slew, load };
             let measure = match store.measures.get(&point.key()) {
@@ -663,12 +693,9 @@ impl<'a> Job<'a> {
                 Some(Err(reason)) => bail!("{}: {reason}", point.key()),
                 None => bail!("{}: not simulated", point.key()),
             };
-            let (delay, transition) = library_values(measure, &self.shipped.thresholds, self.shipped.time_unit_ns);
-            if slowest.is_none_or(|(d, _)| delay > d) {
-                slowest = Some((delay, transition));
-            }
+            values.push(library_values(measure, &self.shipped.thresholds, self.shipped.time_unit_ns));
         }
-        slowest.ok_or_else(|| anyhow!("no side state gives this edge"))
+        slowest(&values).ok_or_else(|| anyhow!("no side state gives this edge"))
     }
 
     fn tables(&self, store: &Store, arc_index: usize, grid: &Grid) -> Result<ArcTables> {
@@ -1151,6 +1178,71 @@ mod tests {
     fn step_rule_points_are_first_middle_last() {
         let points = step_rule_points(&[1.0, 2.0, 3.0], &[10.0, 20.0, 30.0, 40.0]);
         assert_eq!(points, [(1.0, 10.0), (2.0, 30.0), (3.0, 40.0)]);
+    }
+
+    #[test]
+    fn measure_limits() {
+        let window = Window { step: 1e-12, stop: 1.2e-9 };
+        let at = |delay: f64, transition: f64| Measure { delay, transition, start: 0.0 };
+        // the span after an edge at 0.2 ns is 1 ns
+        assert!(check_limits(&at(0.5e-9, 0.1e-9), 0.2e-9, &window).is_ok());
+        assert!(check_limits(&at(0.5e-9, 0.999e-9), 0.2e-9, &window).is_ok());
+        assert!(check_limits(&at(0.5e-9, 1.001e-9), 0.2e-9, &window).is_err());
+        assert!(check_limits(&at(0.5e-9, 0.0), 0.2e-9, &window).is_err());
+        assert!(check_limits(&at(0.5e-9, -1e-12), 0.2e-9, &window).is_err());
+        assert!(check_limits(&at(-0.999e-9, 0.1e-9), 0.2e-9, &window).is_ok());
+        assert!(check_limits(&at(-1.001e-9, 0.1e-9), 0.2e-9, &window).is_err());
+        assert!(check_limits(&at(1.001e-9, 0.1e-9), 0.2e-9, &window).is_err());
+        assert!(check_limits(&at(f64::NAN, 0.1e-9), 0.2e-9, &window).is_err());
+    }
+
+    #[test]
+    fn slowest_side_state_either_order() {
+        assert_eq!(slowest(&[(2.0, 0.5), (3.0, 0.4)]), Some((3.0, 0.4)));
+        assert_eq!(slowest(&[(3.0, 0.4), (2.0, 0.5)]), Some((3.0, 0.4)));
+        assert_eq!(slowest(&[]), None);
+    }
+
+    #[test]
+    fn worst_ratio_either_order() {
+        let grid = Grid { slews: vec![0.0, 2.0, 6.0], loads: vec![1.0, 3.0] };
+        let mut ratios = BTreeMap::new();
+        ratios.insert(grid_key(1.0, 2.0), 0.3);
+        ratios.insert(grid_key(4.0, 2.0), 0.7);
+        assert_eq!(worst_ratio(&grid, &ratios), 0.7);
+        ratios.insert(grid_key(1.0, 2.0), 0.9);
+        assert_eq!(worst_ratio(&grid, &ratios), 0.9);
+        // a ratio of a cell no longer in the grid is not counted
+        ratios.insert(grid_key(3.0, 2.0), 5.0);
+        assert_eq!(worst_ratio(&grid, &ratios), 0.9);
+    }
+
+    #[test]
+    fn pilot_estimate_interpolates() {
+        let grid = Grid { slews: vec![0.1, 0.2, 0.4], loads: vec![1.0, 3.0] };
+        let table = table();
+        let mut values = BTreeMap::new();
+        for (i, &slew) in grid.slews.iter().enumerate() {
+            for (j, &load) in grid.loads.iter().enumerate() {
+                let delay = table.values[i][j];
+                values.insert(grid_key(slew, load), Ok(Measure { delay, transition: 2.0 * delay, start: 0.0 }));
+            }
+        }
+        let mut store = Store { measures: BTreeMap::new(), windows: BTreeMap::new(), pilots: BTreeMap::new() };
+        store.pilots.insert((0, 0, true), PilotTable { grid: grid.clone(), values });
+        let point = |slew: f64, load: f64| Point { arc: 0, side: 0, output_rise: true, input_rise: true, slew, load };
+        for (slew, load) in [(0.15, 1.5), (0.35, 3.0), (0.35, 2.0)] {
+            let estimate = store.pilot_estimate(&point(slew, load)).unwrap();
+            let expected = interpolate(&table, slew, load).unwrap();
+            assert!((estimate.delay - expected).abs() < 1e-12);
+            assert!((estimate.transition - 2.0 * expected).abs() < 1e-12);
+        }
+        // outside the kit grid, another edge, or a failed pilot corner
+        assert!(store.pilot_estimate(&point(0.5, 2.0)).is_err());
+        assert!(store.pilot_estimate(&Point { output_rise: false, ..point(0.15, 1.5) }).is_err());
+        store.pilots.get_mut(&(0, 0, true)).unwrap().values.insert(grid_key(0.4, 3.0), Err("failed".into()));
+        assert!(store.pilot_estimate(&point(0.35, 2.0)).is_err());
+        assert!(store.pilot_estimate(&point(0.15, 1.5)).is_ok());
     }
 
     #[test]

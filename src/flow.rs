@@ -125,11 +125,11 @@ pub fn characterise(context: &Context_, jobs: usize) -> Result<Summary> {
             let outcome = (|| -> Result<CellOutcome> {
                 let (bench, cell) = model(context, entry)?;
                 let shipped_cell = context.shipped.cell(&entry.name)?;
-                let planned: usize = cell
-                    .arcs
-                    .iter()
-                    .map(|arc| shipped_cell.grid(&arc.output, &arc.input).map(|(s, l)| 2 * s.len() * l.len()).unwrap_or(0))
-                    .sum();
+                let mut planned = 0;
+                for arc in &cell.arcs {
+                    let (slews, loads) = shipped_cell.grid(&arc.output, &arc.input)?;
+                    planned += 2 * slews.len() * loads.len();
+                }
                 points_bar.inc_length(planned as u64);
                 let job = Job {
                     bench: &bench,
@@ -145,6 +145,16 @@ pub fn characterise(context: &Context_, jobs: usize) -> Result<Summary> {
             })();
             cells_bar.inc(1);
             cells_bar.set_message(entry.name.trim_start_matches("sky130_fd_sc_hd__").to_string());
+            // bars draw only on a terminal, so logs get a line a cell
+            if cells_bar.is_hidden() {
+                eprintln!(
+                    "char: cells {}/{}, points {} ({} done)",
+                    cells_bar.position(),
+                    context.cells.len(),
+                    points_bar.position(),
+                    entry.name.trim_start_matches("sky130_fd_sc_hd__")
+                );
+            }
             results.lock().unwrap().push((entry.name.clone(), outcome));
         })
     });

@@ -203,6 +203,10 @@ fn driver_waveform(group: &Group) -> Result<DriverWaveform> {
     if values.len() != index_1.len() || values.iter().any(|row| row.len() != index_2.len()) {
         bail!("values are not {} by {}", index_1.len(), index_2.len());
     }
+    // a ramp needs a start and an end, and slews to interpolate between
+    if index_1.len() < 2 || index_2.len() < 2 {
+        bail!("a driver waveform needs two slews and two voltages at least");
+    }
     Ok(DriverWaveform {
         index_1,
         index_2,
@@ -703,6 +707,14 @@ mod tests {
         let orphan = SMALL.replace("cell_fall (\"grid_2_3\")", "cell_fall (\"grid_9_9\")");
         assert!(parse(&orphan).is_err());
         assert!(parse("library (\"x\") { ").is_err());
+
+        // a driver waveform of one slew has nothing to interpolate
+        let single = SMALL
+            .replace("index_1(\"0.02, 0.1, 0.4\");", "index_1(\"0.02\");")
+            .replace("values(\"0.0, 0.02, 0.05\", \\\n            \"0.0, 0.08, 0.2\", \\\n            \"0.0, 0.35, 0.7\");", "values(\"0.0, 0.02, 0.05\");");
+        assert_ne!(single, SMALL);
+        let message = format!("{:#}", parse(&single).expect_err("single slew"));
+        assert!(message.contains("two slews"), "{message}");
     }
 
     #[test]
