@@ -249,3 +249,71 @@ fn cache_keys_and_failures() {
     assert_ne!(key, runner.key(SMALL_DECK, &[include]).unwrap());
     assert!(runner.version.contains("ngspice-"));
 }
+
+// ---------------------------------------------------------------------------
+// Side states
+// ---------------------------------------------------------------------------
+
+/// Where several side states sensitise an arc, each is run and the table holds
+/// the slowest, with that state's own transition.
+#[test]
+fn slowest_side_state_is_written() {
+    use epav::kit::shipped::{ShippedCell, ShippedTable, ShippedTiming};
+    let context = context("sides");
+    let netlist = root().join("tests/cases/epav_cases.spice");
+    let subckt = epav::kit::read_subckt(&netlist, "epav_case_andor").unwrap();
+    let bench = flow::bench(&context, &subckt).unwrap();
+    let entry = CellEntry { name: "epav_case_andor".into(), kind: None, data: None, enable: None };
+    let cell = cell::model(&entry, &subckt, &context.shipped, &bench, &context.runner, 1.0).unwrap();
+    assert_eq!(cell.functions["Y"], "(A&B) | (A&C)");
+    let arc = cell.arcs.iter().position(|a| a.input == "A").unwrap();
+    assert_eq!(cell.arcs[arc].side_states.len(), 3);
+
+    // a 2x2 grid of this test's own
+    let grid = ShippedTable { index_1: vec![0.05, 0.2], index_2: vec![0.002, 0.01], values: vec![vec![0.0; 2]; 2] };
+    let timings = cell
+        .arcs
+        .iter()
+        .map(|a| ShippedTiming {
+            pin: a.output.clone(),
+            related_pin: a.input.clone(),
+            timing_type: "combinational".into(),
+            timing_sense: None,
+            tables: BTreeMap::from([("cell_rise".to_string(), grid.clone())]),
+            violation_delay_degrade_pct: None,
+        })
+        .collect();
+    let shipped_cell = ShippedCell { name: cell.name.clone(), area: 1.0, pg_types: BTreeMap::new(), pins: Vec::new(), timings };
+    let job = Job {
+        bench: &bench,
+        cell: &cell,
+        shipped: &context.shipped,
+        shipped_cell: &shipped_cell,
+        runner: &context.runner,
+        bars: context.bars,
+        seed: 1,
+        progress: &|_| {},
+    };
+    let outcome = char::characterise(&job).unwrap();
+    let tables = outcome.result.arcs.iter().find(|t| t.arc.input == "A").unwrap();
+
+    // delays of every side state at the first grid point, from the point list
+    let key = |side: usize, edge: &str| format!("{arc}:{side}:{edge}:{:.9e}:{:.9e}", 0.05, 0.002);
+    let mut distinct = 0;
+    for (edge, table, transitions) in [("r", &tables.cell_rise, &tables.rise_transition), ("f", &tables.cell_fall, &tables.fall_transition)] {
+        let mut measured = Vec::new();
+        for side in 0..3 {
+            let line = outcome.points.iter().find(|l| l.starts_with(&format!("{}\t", key(side, edge)))).unwrap();
+            let fields: Vec<f64> = line.split('\t').skip(1).take(2).map(|v| v.parse().unwrap()).collect();
+            measured.push((fields[0] * 1e9, fields[1] * 1e9));
+        }
+        let slowest = char::slowest(&measured).unwrap();
+        assert!((table.values[0][0] - slowest.0).abs() < 1e-6, "{edge}: {measured:?} against {}", table.values[0][0]);
+        assert!((transitions.values[0][0] - slowest.1).abs() < 1e-6);
+        if measured.iter().any(|m| (m.0 - slowest.0).abs() > 1e-4) {
+            distinct += 1;
+        }
+    }
+    // the states differ, so the choice matters
+    assert!(distinct > 0);
+}

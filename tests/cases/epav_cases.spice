@@ -19,3 +19,15 @@ X3 Y B top VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X4 Y an VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 X5 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 .ends
+
+* Y = A & (B | C), three side states sensitise A
+.subckt epav_case_andor A B C VGND VNB VPB VPWR Y
+X0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 n1 B up VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 up C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X3 n1 A down VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 down B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X5 down C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X6 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X7 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
