@@ -22,7 +22,7 @@ use crate::spice::Runner;
 // Set-up
 // ---------------------------------------------------------------------------
 
-pub struct Context_ {
+pub struct Setup {
     pub root: PathBuf,
     pub build: PathBuf,
     pub spec: Spec,
@@ -55,7 +55,7 @@ pub fn read_bars(path: &Path) -> Result<Bars> {
     Ok(Bars { pct: limits.limits.arc_error_pct, ps: limits.limits.arc_error_ps, margin: BETWEEN_MARGIN })
 }
 
-pub fn setup(root: &Path, build: &Path, cell_list: &Path) -> Result<Context_> {
+pub fn setup(root: &Path, build: &Path, cell_list: &Path) -> Result<Setup> {
     let spec = spec::read_spec(&root.join("spec/limits.toml"))?;
     let cells = spec::read_cells(cell_list)?;
     let paths = Paths::from_spec(&spec)?;
@@ -69,10 +69,10 @@ pub fn setup(root: &Path, build: &Path, cell_list: &Path) -> Result<Context_> {
     let section = kit::read_section(&paths.models, &spec.corner.section)?;
     let runner = Runner::new(build)?;
     let bars = read_bars(&root.join("signoff/epav.limits.toml"))?;
-    Ok(Context_ { root: root.to_path_buf(), build: build.to_path_buf(), spec, cells, paths, shipped, section, runner, bars })
+    Ok(Setup { root: root.to_path_buf(), build: build.to_path_buf(), spec, cells, paths, shipped, section, runner, bars })
 }
 
-pub fn bench(context: &Context_, subckt: &kit::Subckt) -> Result<Bench> {
+pub fn bench(context: &Setup, subckt: &kit::Subckt) -> Result<Bench> {
     let models = kit::include_set(&context.section, &subckt.models())?;
     let files = kit::include_closure(&models)?;
     let mut supplies = Vec::new();
@@ -95,7 +95,7 @@ pub fn bench(context: &Context_, subckt: &kit::Subckt) -> Result<Bench> {
     })
 }
 
-pub fn model(context: &Context_, entry: &CellEntry) -> Result<(Bench, Cell)> {
+pub fn model(context: &Setup, entry: &CellEntry) -> Result<(Bench, Cell)> {
     let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
     let bench = bench(context, &subckt)?;
     let (width, height) = kit::lef::read_size(&context.paths.lef, &entry.name)?;
@@ -111,7 +111,7 @@ pub struct Summary {
     pub outcomes: Vec<(String, Result<CellOutcome>)>,
 }
 
-pub fn characterise(context: &Context_, jobs: usize) -> Result<Summary> {
+pub fn characterise(context: &Setup, jobs: usize) -> Result<Summary> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
     let bars = MultiProgress::new();
     let style = ProgressStyle::with_template("{prefix:>7} {bar:30} {pos}/{len} {msg}").map_err(|e| anyhow!("{e}"))?;
@@ -168,7 +168,7 @@ pub fn characterise(context: &Context_, jobs: usize) -> Result<Summary> {
 }
 
 /// Writes one library per characterised cell, and the list of misses.
-pub fn write(context: &Context_, summary: &Summary, library: &str) -> Result<Vec<Miss>> {
+pub fn write(context: &Setup, summary: &Summary, library: &str) -> Result<Vec<Miss>> {
     // libraries of this run's cells only, so a run of one cell keeps the others
     let folder = context.build.join("lib/cells");
     fs::create_dir_all(&folder)?;
@@ -277,7 +277,7 @@ pub fn merge(inputs: &[PathBuf], output: &Path) -> Result<()> {
 // Step rule
 // ---------------------------------------------------------------------------
 
-pub fn step_rule(context: &Context_, jobs: usize) -> Result<Vec<char::StepCheck>> {
+pub fn step_rule(context: &Setup, jobs: usize) -> Result<Vec<char::StepCheck>> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
     let results: Vec<Result<Vec<char::StepCheck>>> = pool.install(|| {
         context

@@ -8,14 +8,14 @@ use std::path::PathBuf;
 use epav::cell::{self, Direction, Sense, TimingType};
 use epav::char::{self, Job, Point};
 use epav::deck::Template;
-use epav::flow::{self, Context_};
+use epav::flow::{self, Setup};
 use epav::spec::CellEntry;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-fn context(tag: &str) -> Context_ {
+fn context(tag: &str) -> Setup {
     let build = root().join("build/test").join(tag);
     flow::setup(&root(), &build, &root().join("cells/lpflow.toml")).expect("set-up")
 }
@@ -25,7 +25,7 @@ fn entry(name: &str) -> CellEntry {
     context_cells.into_iter().find(|c| c.name == name).unwrap()
 }
 
-fn job<'a>(context: &'a Context_, bench: &'a epav::deck::Bench, cell: &'a cell::Cell) -> Job<'a> {
+fn job<'a>(context: &'a Setup, bench: &'a epav::deck::Bench, cell: &'a cell::Cell) -> Job<'a> {
     Job {
         bench,
         cell,
@@ -165,7 +165,7 @@ fn kapwr_cells_relate_to_kapwr() {
 // Pin capacitance against a second simulation
 // ---------------------------------------------------------------------------
 
-fn rc_delay(context: &Context_, bench: &epav::deck::Bench, pin: &str, sides: &str, load: &str, rise: bool) -> f64 {
+fn rc_delay(context: &Setup, bench: &epav::deck::Bench, pin: &str, sides: &str, load: &str, rise: bool) -> f64 {
     let template = Template::load(&root().join("tests/cases"), "rc_pin.sp").unwrap();
     let (from, to) = if rise { (0.0, bench.vdd) } else { (bench.vdd, 0.0) };
     let values = BTreeMap::from([

@@ -52,5 +52,24 @@ smaller of the input and output 20-80% times. Tables start on the kit grid and g
 point where a cell's centre, simulated, misses bilinear interpolation by more than 0.8 of
 signoff's arc bar.
 
+Pin capacitance is the charge drawn from the input source over a rising and then a falling
+ramp at the middle slew of the kit grid, with the middle load on the output, divided by the
+supply. Each integral runs until the cell has settled, so it holds the Miller charge of the
+output edge, and rise and fall differ only by leakage.
+
 The decks are SPICE templates in `decks/`, and results are cached in `build/cache`, keyed by
 deck text, included files and the ngspice version.
+
+## 4. Crates
+
+The crates below were chosen over writing the same code here.
+
+| crate | used for |
+|---|---|
+| liberty-parser | reading the shipped Liberty and merging written ones, through its generic group tree |
+| clap | the command line |
+| indicatif | progress of cells and points |
+| rayon | the worker pool, one ngspice run a worker |
+| sha2 | the cache key and deck seeds |
+| serde, toml | the spec, the cell list and the signoff limits |
+| anyhow | errors with their context |
