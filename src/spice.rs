@@ -45,7 +45,9 @@ impl Outcome {
 /// ngspice status lines that hold '=' but no result.
 const STATUS_LINES: [&str; 2] = ["doing analysis at temp", "reference value"];
 
-const DECK_FAULTS: [&str; 6] = ["error", "interrupted", "timestep too small", "singular", "aborted", "fatal"];
+/// Words that void a whole deck. A warning counts, because ngspice warns where it
+/// drops part of a deck (an unreadable seed, an unknown option).
+const DECK_FAULTS: [&str; 7] = ["error", "warning", "interrupted", "timestep too small", "singular", "aborted", "fatal"];
 
 pub fn parse_output(stdout: &str, stderr: &str, status_ok: bool, expected: &[String]) -> Outcome {
     let wanted: BTreeSet<&str> = expected.iter().map(String::as_str).collect();
@@ -342,6 +344,14 @@ mod tests {
     #[test]
     fn timestep_too_small_voids_deck() {
         let outcome = parse_output("doAnalyses: TRAN:  Timestep too small\np1_d = 1e-11\n", "", true, &names(&["p1_d"]));
+        assert!(outcome.get("p1_d").is_err());
+    }
+
+    #[test]
+    fn warning_voids_deck() {
+        let outcome = parse_output("p1_d = 1e-11\n", "Warning: Cannot convert 'option seed' to seed value, skipped!\n", true, &names(&["p1_d"]));
+        assert!(outcome.get("p1_d").is_err());
+        let outcome = parse_output("p1_d = 1e-11\nWarning: unknown option\n", "", true, &names(&["p1_d"]));
         assert!(outcome.get("p1_d").is_err());
     }
 
