@@ -108,8 +108,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - Each Monte Carlo part is to be budgeted by run count before it lands, with CI's share
        cut to fit 45 minutes at 2 cores and the full set left to ``make check``.
-     - Not built yet. The rule stands in the part:sigma and part:dies rows. NLDM alone took
-       the figure in the closing note of this change.
+     - Not built yet. The rule stands in the part:sigma and part:dies rows. Without the Monte
+       Carlo parts, ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit bc669fb took
+       695 cpu-s (452 of them NLDM) and 394 s wall.
    * - 13
      - The reference sigma of the unseen-point gate is undefined. A plain 200-sample sigma at
        62 ps spreads by 3.1 ps against a 1.5 ps gate, and a regression sharing the product's
