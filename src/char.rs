@@ -546,7 +546,6 @@ struct PilotTable {
 
 struct Store {
     measures: BTreeMap<String, Result<Measure, String>>,
-    windows: BTreeMap<String, Window>,
     pilots: BTreeMap<(usize, usize, bool), PilotTable>,
 }
 
@@ -649,7 +648,6 @@ impl<'a> Job<'a> {
                 Ok(m)
             });
             store.measures.insert(point.key(), checked.map_err(|e| format!("{e:#}")));
-            store.windows.insert(point.key(), *window);
         }
         (self.progress)(measured.len());
         Ok(())
@@ -762,12 +760,9 @@ pub fn edge_midpoints(grid: &Grid, i: usize, j: usize) -> [(f64, f64); 4] {
 
 /// Worst centre ratio over the cells of the final grid.
 fn worst_ratio(grid: &Grid, ratios: &BTreeMap<String, f64>) -> f64 {
-    centres(grid).iter().filter_map(|c| ratios.get(&cell_key(grid, c.0, c.1))).fold(f64::NAN, |w, r| if w.is_nan() || *r > w { *r } else { w })
+    centres(grid).iter().filter_map(|c| ratios.get(&grid_key(c.0, c.1))).fold(f64::NAN, |w, r| if w.is_nan() || *r > w { *r } else { w })
 }
 
-fn cell_key(_grid: &Grid, slew: f64, load: f64) -> String {
-    grid_key(slew, load)
-}
 
 pub struct CellOutcome {
     pub result: CellResult,
@@ -780,7 +775,7 @@ pub struct CellOutcome {
 
 pub fn characterise(job: &Job) -> Result<CellOutcome> {
     let cell = job.cell;
-    let mut store = Store { measures: BTreeMap::new(), windows: BTreeMap::new(), pilots: BTreeMap::new() };
+    let mut store = Store { measures: BTreeMap::new(), pilots: BTreeMap::new() };
     let mut grids = Vec::new();
     for arc in &cell.arcs {
         let (slews, loads) = job.shipped_cell.grid(&arc.output, &arc.input)?;
@@ -798,7 +793,7 @@ pub fn characterise(job: &Job) -> Result<CellOutcome> {
         let mut wanted = Vec::new();
         for (a, grid) in grids.iter().enumerate().filter(|(a, _)| open[*a]) {
             wanted.extend(job.points_for(a, &grid.slews, &grid.loads)?);
-            for (slew, load) in centres(grid).into_iter().filter(|c| !passed[a].contains(&cell_key(grid, c.0, c.1))) {
+            for (slew, load) in centres(grid).into_iter().filter(|c| !passed[a].contains(&grid_key(c.0, c.1))) {
                 wanted.extend(job.points_for(a, &[slew], &[load])?);
             }
         }
@@ -819,15 +814,15 @@ pub fn characterise(job: &Job) -> Result<CellOutcome> {
                 for i in 0..grid.slews.len() - 1 {
                     for j in 0..grid.loads.len() - 1 {
                         let centre = (midpoint(grid.slews[i], grid.slews[i + 1]), midpoint(grid.loads[j], grid.loads[j + 1]));
-                        if passed[a].contains(&cell_key(grid, centre.0, centre.1)) {
+                        if passed[a].contains(&grid_key(centre.0, centre.1)) {
                             continue;
                         }
                         let ratio = job.ratio(&store, a, &tables, centre.0, centre.1)?;
-                        ratios[a].insert(cell_key(grid, centre.0, centre.1), ratio);
+                        ratios[a].insert(grid_key(centre.0, centre.1), ratio);
                         if ratio > job.bars.margin {
                             cells.push((i, j));
                         } else {
-                            passed[a].insert(cell_key(grid, centre.0, centre.1));
+                            passed[a].insert(grid_key(centre.0, centre.1));
                         }
                     }
                 }
@@ -841,8 +836,9 @@ pub fn characterise(job: &Job) -> Result<CellOutcome> {
                 }
             }
         }
+        // the last round only reports, so it needs no edge midpoints
         let mut wanted = Vec::new();
-        for a in (0..cell.arcs.len()).filter(|&a| open[a]) {
+        for a in (0..cell.arcs.len()).filter(|&a| open[a] && round < REFINE_ROUNDS) {
             for &(i, j) in &failing[a] {
                 for (slew, load) in edge_midpoints(&grids[a], i, j) {
                     wanted.extend(job.points_for(a, &[slew], &[load])?);
@@ -1228,7 +1224,7 @@ mod tests {
                 values.insert(grid_key(slew, load), Ok(Measure { delay, transition: 2.0 * delay, start: 0.0 }));
             }
         }
-        let mut store = Store { measures: BTreeMap::new(), windows: BTreeMap::new(), pilots: BTreeMap::new() };
+        let mut store = Store { measures: BTreeMap::new(), pilots: BTreeMap::new() };
         store.pilots.insert((0, 0, true), PilotTable { grid: grid.clone(), values });
         let point = |slew: f64, load: f64| Point { arc: 0, side: 0, output_rise: true, input_rise: true, slew, load };
         for (slew, load) in [(0.15, 1.5), (0.35, 3.0), (0.35, 2.0)] {

@@ -334,25 +334,18 @@ mod tests {
     }
 
     #[test]
-    fn ngspice_error_voids_deck() {
-        let outcome = parse_output("p1_d = 1e-11\n", "Error: incomplete or empty netlist\n", true, &names(&["p1_d"]));
-        assert!(outcome.get("p1_d").is_err());
-        let outcome = parse_output("p1_d = 1e-11\n", "", false, &names(&["p1_d"]));
-        assert!(outcome.get("p1_d").is_err());
-    }
-
-    #[test]
-    fn timestep_too_small_voids_deck() {
-        let outcome = parse_output("doAnalyses: TRAN:  Timestep too small\np1_d = 1e-11\n", "", true, &names(&["p1_d"]));
-        assert!(outcome.get("p1_d").is_err());
-    }
-
-    #[test]
-    fn warning_voids_deck() {
-        let outcome = parse_output("p1_d = 1e-11\n", "Warning: Cannot convert 'option seed' to seed value, skipped!\n", true, &names(&["p1_d"]));
-        assert!(outcome.get("p1_d").is_err());
-        let outcome = parse_output("p1_d = 1e-11\nWarning: unknown option\n", "", true, &names(&["p1_d"]));
-        assert!(outcome.get("p1_d").is_err());
+    fn deck_faults_void_the_deck() {
+        let cases = [
+            ("p1_d = 1e-11\n", "Error: incomplete or empty netlist\n", true),
+            ("p1_d = 1e-11\n", "", false),
+            ("doAnalyses: TRAN:  Timestep too small\np1_d = 1e-11\n", "", true),
+            ("p1_d = 1e-11\n", "Warning: Cannot convert 'option seed' to seed value, skipped!\n", true),
+            ("p1_d = 1e-11\nWarning: unknown option\n", "", true),
+        ];
+        for (stdout, stderr, status_ok) in cases {
+            let outcome = parse_output(stdout, stderr, status_ok, &names(&["p1_d"]));
+            assert!(outcome.get("p1_d").is_err(), "{stdout:?} {stderr:?} {status_ok}");
+        }
     }
 
     #[test]
