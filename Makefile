@@ -10,7 +10,7 @@ CELLS   ?= cells/lpflow.toml
 JOBS    ?= $(shell nproc)
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char merge test unit steprule read map signoff pending-check clean
+.PHONY: all build char merge test unit steprule confirm read map coverage signoff pending-check clean
 
 all: merge
 
@@ -31,13 +31,16 @@ merge: char
 # Tests
 # ---------------------------------------------------------------------------
 
-test: unit steprule read map pending-check signoff
+test: unit steprule confirm read map pending-check coverage signoff
 
 unit:
 	cargo test --release --locked
 
 steprule: build
 	$(EPAV) steprule --cells $(CELLS) --jobs $(JOBS)
+
+confirm: build
+	$(EPAV) confirm --cells $(CELLS) --jobs $(JOBS)
 
 read:
 	tcl/read.sh $(LIBRARY) build/lib/cells/*.lib
@@ -48,8 +51,12 @@ map:
 pending-check: build
 	$(EPAV) pending --misses build/char/misses.txt signoff/pending
 
+coverage: build
+	$(EPAV) coverage --library $(LIBRARY) --report build/report/proof.md \
+		--run "make coverage at $$(git describe --always --dirty 2>/dev/null || echo 'an unversioned tree')" signoff/pending
+
 signoff:
 	signoff run signoff/epav.toml
 
 clean:
-	rm -rf build/lib build/char build/runs build/signoff
+	rm -rf build/lib build/char build/runs build/signoff build/report

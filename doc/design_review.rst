@@ -59,16 +59,22 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - Every shipped hold_falling of the latch is negative, so a search from zero never
        brackets it and returns about 0 with no error.
      - high
-     - The search spans negative offsets, simulates both ends first, and makes an unbracketed
-       arc a miss.
-     - Not built yet (part:constraints).
+     - The search spans from minus the sum of both ramps and the D to Q delay up to a relaxed
+       offset, simulates both ends first, and leaves out an unbracketed timing group, which then
+       stands on ``signoff/pending``.
+     - Tests ``negative_hold_of_made_up_latch`` (a made-up latch with a slow data path, holds of
+       -0.31 and -0.49 ns found), ``unbracketed_range_misses`` (the kit latch with ranges that
+       miss the boundary at either end) and ``bisect`` unit tests. The kit latch's
+       ``fall_constraint`` of ``hold_falling`` came out between -0.51 and +0.05 ns.
    * - 6
      - One pass rule for setup, hold and pulse width puts hold on the flip boundary, which
        signoff's run 30% short then fails.
      - medium
      - Hold passes when Q moves less than 10% of its swing. Setup and pulse width use
        ``violation_delay_degrade_pct``.
-     - Not built yet (part:constraints).
+     - ``epav confirm`` runs the largest figure of each of the five tables again in a deck of
+       its own and needs it to work at the figure and fail 30% short. signoff's ``arcs`` items
+       for the latch's setup, hold and pulse width pass.
    * - 7
      - Seeds from run, cell and sample alone repeat draws across factorial cells and dies.
      - medium

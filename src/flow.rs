@@ -141,7 +141,11 @@ pub fn characterise(context: &Setup, jobs: usize) -> Result<Summary> {
                     seed: crate::deck::seed(context.spec.monte_carlo.table_seed, "nominal", "-", &entry.name, 0),
                     progress: &progress,
                 };
-                char::characterise(&job)
+                let rules = char::constraint::Rules {
+                    halvings: char::constraint::HALVINGS,
+                    hold_glitch_pct: context.spec.constraints.hold_glitch_pct,
+                };
+                char::characterise_all(&job, rules)
             })();
             cells_bar.inc(1);
             cells_bar.set_message(entry.name.trim_start_matches("sky130_fd_sc_hd__").to_string());
@@ -186,6 +190,9 @@ pub fn write(context: &Setup, summary: &Summary, library: &str) -> Result<Vec<Mi
                 misses.extend(outcome.misses.iter().cloned());
                 fs::create_dir_all(context.build.join("char"))?;
                 fs::write(context.build.join(format!("char/{name}.points")), outcome.points.join("\n") + "\n")?;
+                if !outcome.constraint_points.is_empty() {
+                    fs::write(context.build.join(format!("char/{name}.constraints")), outcome.constraint_points.join("\n") + "\n")?;
+                }
                 for note in &outcome.notes {
                     notes += &format!("{note}\n");
                 }
@@ -304,4 +311,51 @@ pub fn step_rule(context: &Setup, jobs: usize) -> Result<Vec<char::StepCheck>> {
         checks.extend(result?);
     }
     Ok(checks)
+}
+
+// ---------------------------------------------------------------------------
+// Constraints run again
+// ---------------------------------------------------------------------------
+
+/// A second simulation of every latch's written constraint tables.
+pub fn confirm(context: &Setup, jobs: usize) -> Result<Vec<char::constraint::Confirmation>> {
+    latches(context, jobs, &char::constraint::confirm)
+}
+
+/// Every latch's constraint search at its own step against the table step rule's.
+pub fn constraint_step_rule(context: &Setup, jobs: usize) -> Result<Vec<char::constraint::StepCheck>> {
+    latches(context, jobs, &char::constraint::step_check)
+}
+
+type LatchCheck<T> = dyn Fn(&Job, &kit::shipped::ShippedCell, char::constraint::Rules) -> Result<Vec<T>> + Sync;
+
+/// Runs `check` on each latch of the cell list against its written library.
+fn latches<T: Send>(context: &Setup, jobs: usize, check: &LatchCheck<T>) -> Result<Vec<T>> {
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let rules = char::constraint::Rules {
+        halvings: char::constraint::HALVINGS,
+        hold_glitch_pct: context.spec.constraints.hold_glitch_pct,
+    };
+    let mut all = Vec::new();
+    for entry in context.cells.iter().filter(|e| e.kind.as_deref() == Some("latch")) {
+        let path = context.build.join(format!("lib/cells/{}.lib", entry.name));
+        let written = kit::shipped::read(&path)?;
+        let (bench, cell) = model(context, entry)?;
+        let job = Job {
+            bench: &bench,
+            cell: &cell,
+            shipped: &context.shipped,
+            shipped_cell: context.shipped.cell(&entry.name)?,
+            runner: &context.runner,
+            bars: context.bars,
+            seed: crate::deck::seed(context.spec.monte_carlo.table_seed, "nominal", "-", &entry.name, 0),
+            progress: &|_| {},
+        };
+        let found = pool.install(|| check(&job, written.cell(&entry.name)?, rules))?;
+        all.extend(found);
+    }
+    if all.is_empty() {
+        bail!("no latch in the cell list has constraints to run again");
+    }
+    Ok(all)
 }

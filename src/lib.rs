@@ -9,5 +9,6 @@ pub mod flow;
 pub mod kit;
 pub mod liberty;
 pub mod qa;
+pub mod report;
 pub mod spec;
 pub mod spice;

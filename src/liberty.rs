@@ -8,6 +8,7 @@ use anyhow::{bail, Context, Result};
 use liberty_parser::ast::{GroupItem, Value};
 
 use crate::cell::{Cell, Direction};
+use crate::char::constraint::ConstraintTables;
 use crate::char::{ArcTables, CellResult, Table};
 use crate::kit::shipped::{unquote, Shipped};
 
@@ -21,9 +22,20 @@ pub fn write_library(
     library_name: &str,
     cells: &[CellResult],
 ) -> Result<String> {
-    // table sizes in use
+    // table shapes in use
     let mut sizes = BTreeSet::new();
     for result in cells {
+        for group in &result.constraints {
+            if constraint_tables(group).is_empty() {
+                bail!("cell {} {} of {} has no table", result.cell.name, group.kind.timing_type(), group.pin);
+            }
+            for (kind, table) in constraint_tables(group) {
+                check_constraint(group, table).with_context(|| {
+                    format!("cell {} {} of {} {}", result.cell.name, group.kind.timing_type(), group.pin, kind)
+                })?;
+                sizes.insert(Shape::of_constraint(table));
+            }
+        }
         for arc in &result.arcs {
             for (kind, table) in tables(arc) {
                 check_table(table).with_context(|| {
@@ -32,7 +44,7 @@ pub fn write_library(
                         result.cell.name, arc.arc.input, arc.arc.output, kind
                     )
                 })?;
-                sizes.insert((table.index_1.len(), table.index_2.len()));
+                sizes.insert(Shape::Delay(table.index_1.len(), table.index_2.len()));
             }
         }
     }
@@ -51,7 +63,7 @@ pub fn write_library(
 }
 
 /// Shipped header with its lookup templates swapped for ours.
-fn header_items(shipped: &Shipped, sizes: &BTreeSet<(usize, usize)>) -> Vec<GroupItem> {
+fn header_items(shipped: &Shipped, sizes: &BTreeSet<Shape>) -> Vec<GroupItem> {
     let (_, _, items) = shipped.header.clone().into_group_item().group();
     let (attributes, groups): (Vec<GroupItem>, Vec<GroupItem>) = items
         .into_iter()
@@ -68,7 +80,7 @@ fn header_items(shipped: &Shipped, sizes: &BTreeSet<(usize, usize)>) -> Vec<Grou
         .collect();
 
     // groups, new templates where the old ones stood
-    let mut new_templates: Vec<GroupItem> = sizes.iter().map(|&size| template(size)).collect();
+    let mut new_templates: Vec<GroupItem> = sizes.iter().map(|&shape| template(shape)).collect();
     let mut kept_groups = Vec::new();
     for item in groups {
         if let GroupItem::Group(kind, name, _) = &item {
@@ -107,24 +119,58 @@ fn header_items(shipped: &Shipped, sizes: &BTreeSet<(usize, usize)>) -> Vec<Grou
     header
 }
 
-/// Delay template named del_1_{rows}_{columns} with placeholder indices.
-fn template((rows, columns): (usize, usize)) -> GroupItem {
-    let placeholder =
-        |count: usize| Value::FloatGroup((1..=count).map(|point| point as f64).collect());
-    GroupItem::Group(
-        "lu_table_template".to_string(),
-        quote(&template_name(rows, columns)),
-        vec![
-            text("variable_1", "input_net_transition"),
-            text("variable_2", "total_output_net_capacitance"),
-            GroupItem::ComplexAttr("index_1".to_string(), vec![placeholder(rows)]),
-            GroupItem::ComplexAttr("index_2".to_string(), vec![placeholder(columns)]),
-        ],
-    )
+/// Shape of a lookup table, which names its template.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+enum Shape {
+    Delay(usize, usize),
+    Constraint(usize, usize),
+    Pulse(usize),
 }
 
-fn template_name(rows: usize, columns: usize) -> String {
-    format!("del_1_{}_{}", rows, columns)
+impl Shape {
+    fn of_constraint(table: &Table) -> Shape {
+        if table.index_2.is_empty() {
+            Shape::Pulse(table.index_1.len())
+        } else {
+            Shape::Constraint(table.index_1.len(), table.index_2.len())
+        }
+    }
+
+    fn name(self) -> String {
+        match self {
+            Shape::Delay(rows, columns) => format!("del_1_{rows}_{columns}"),
+            Shape::Constraint(rows, columns) => format!("vio_{rows}_{columns}"),
+            Shape::Pulse(rows) => format!("constraint_{rows}"),
+        }
+    }
+}
+
+/// A template with placeholder indices.
+fn template(shape: Shape) -> GroupItem {
+    let placeholder =
+        |count: usize| Value::FloatGroup((1..=count).map(|point| point as f64).collect());
+    let index = |name: &str, count: usize| {
+        GroupItem::ComplexAttr(name.to_string(), vec![placeholder(count)])
+    };
+    let items = match shape {
+        Shape::Delay(rows, columns) => vec![
+            text("variable_1", "input_net_transition"),
+            text("variable_2", "total_output_net_capacitance"),
+            index("index_1", rows),
+            index("index_2", columns),
+        ],
+        Shape::Constraint(rows, columns) => vec![
+            text("variable_1", "related_pin_transition"),
+            text("variable_2", "constrained_pin_transition"),
+            index("index_1", rows),
+            index("index_2", columns),
+        ],
+        Shape::Pulse(rows) => vec![
+            text("variable_1", "related_pin_transition"),
+            index("index_1", rows),
+        ],
+    };
+    GroupItem::Group("lu_table_template".to_string(), quote(&shape.name()), items)
 }
 
 // ---------------------------------------------------------------------------
@@ -220,6 +266,9 @@ fn cell_item(shipped: &Shipped, result: &CellResult) -> Result<GroupItem> {
                 }
                 pin_items.push(text("related_power_pin", &pin.related_power_pin));
                 pin_items.push(text("related_ground_pin", &pin.related_ground_pin));
+                for group in result.constraints.iter().filter(|group| group.pin == pin.name) {
+                    pin_items.push(constraint_item(group));
+                }
             }
             Direction::Output => {
                 let function = cell
@@ -274,7 +323,7 @@ fn timing_item(arc: &ArcTables) -> GroupItem {
     for (kind, table) in tables(arc) {
         items.push(GroupItem::Group(
             kind.to_string(),
-            quote(&template_name(table.index_1.len(), table.index_2.len())),
+            quote(&Shape::Delay(table.index_1.len(), table.index_2.len()).name()),
             vec![
                 GroupItem::ComplexAttr(
                     "index_1".to_string(),
@@ -297,6 +346,49 @@ fn timing_item(arc: &ArcTables) -> GroupItem {
         ));
     }
     GroupItem::Group("timing".to_string(), String::new(), items)
+}
+
+/// A setup, hold or pulse width group: rise_constraint for the constrained
+/// pin's rising edge (a high pulse for pulse width), fall_constraint for its fall.
+fn constraint_item(group: &ConstraintTables) -> GroupItem {
+    let mut items = vec![
+        text("related_pin", &group.related_pin),
+        text("timing_type", group.kind.timing_type()),
+        number("violation_delay_degrade_pct", group.degrade_pct),
+    ];
+    for (kind, table) in constraint_tables(group) {
+        let mut indices = vec![GroupItem::ComplexAttr(
+            "index_1".to_string(),
+            vec![Value::FloatGroup(table.index_1.clone())],
+        )];
+        if !table.index_2.is_empty() {
+            indices.push(GroupItem::ComplexAttr(
+                "index_2".to_string(),
+                vec![Value::FloatGroup(table.index_2.clone())],
+            ));
+        }
+        indices.push(GroupItem::ComplexAttr(
+            "values".to_string(),
+            table.values.iter().cloned().map(Value::FloatGroup).collect(),
+        ));
+        items.push(GroupItem::Group(
+            kind.to_string(),
+            quote(&Shape::of_constraint(table).name()),
+            indices,
+        ));
+    }
+    GroupItem::Group("timing".to_string(), String::new(), items)
+}
+
+fn constraint_tables(group: &ConstraintTables) -> Vec<(&'static str, &Table)> {
+    let mut tables = Vec::new();
+    if let Some(table) = &group.rise {
+        tables.push(("rise_constraint", table));
+    }
+    if let Some(table) = &group.fall {
+        tables.push(("fall_constraint", table));
+    }
+    tables
 }
 
 fn tables(arc: &ArcTables) -> [(&'static str, &Table); 4] {
@@ -338,6 +430,23 @@ fn check_table(table: &Table) -> Result<()> {
     }
     for &value in table.values.iter().flatten() {
         check_number("values", value)?;
+    }
+    Ok(())
+}
+
+/// A constraint table is 2-D, or one row over index_1 for a pulse width.
+fn check_constraint(group: &ConstraintTables, table: &Table) -> Result<()> {
+    check_number("violation_delay_degrade_pct", group.degrade_pct)?;
+    if !table.index_2.is_empty() {
+        return check_table(table);
+    }
+    check_table(&Table {
+        index_1: table.index_1.clone(),
+        index_2: vec![0.0],
+        values: table.values.first().map(|row| row.iter().map(|&v| vec![v]).collect()).unwrap_or_default(),
+    })?;
+    if table.values.len() != 1 {
+        bail!("a one-axis table has {} rows", table.values.len());
     }
     Ok(())
 }
@@ -449,6 +558,7 @@ mod tests {
 
     use super::*;
     use crate::cell::{Arc, Latch, PgPin, Sense, SignalPin, TimingType};
+    use crate::char::constraint::Kind;
     use crate::char::PinCap;
     use crate::kit::shipped;
 
@@ -568,6 +678,7 @@ mod tests {
                     },
                 ),
             ]),
+            constraints: Vec::new(),
         }
     }
 
@@ -628,6 +739,34 @@ mod tests {
                     },
                 ),
             ]),
+            constraints: vec![
+                constraint(Kind::Setup, "D", Some(-0.2), Some(0.3)),
+                constraint(Kind::Hold, "D", Some(0.1), Some(-0.4)),
+                constraint(Kind::Pulse, "SLEEP_B", Some(0.15), None),
+            ],
+        }
+    }
+
+    /// Constraint tables whose every entry differs; a pulse width is one row.
+    fn constraint(kind: Kind, pin: &str, rise: Option<f64>, fall: Option<f64>) -> ConstraintTables {
+        let make = |offset: f64| {
+            let mut table = table(3, 2, offset);
+            table.index_1 = vec![0.01, 0.5, 1.5];
+            if kind == Kind::Pulse {
+                table.index_2.clear();
+                table.values = vec![table.values.iter().map(|row| row[0]).collect()];
+            } else {
+                table.index_2 = vec![0.01, 0.5];
+            }
+            table
+        };
+        ConstraintTables {
+            pin: pin.to_string(),
+            related_pin: "SLEEP_B".to_string(),
+            kind,
+            rise: rise.map(make),
+            fall: fall.map(make),
+            degrade_pct: 10.0,
         }
     }
 
@@ -681,7 +820,7 @@ mod tests {
             .iter_subgroups_of_type("lu_table_template")
             .map(|group| unquote(&group.name))
             .collect();
-        let expected: BTreeSet<String> = ["del_1_2_3", "del_1_3_2", "ramp_template"]
+        let expected: BTreeSet<String> = ["constraint_3", "del_1_2_3", "del_1_3_2", "ramp_template", "vio_3_2"]
             .map(String::from)
             .into();
         assert_eq!(names, expected);
@@ -748,7 +887,7 @@ mod tests {
         let enable = latch
             .timings
             .iter()
-            .find(|timing| timing.related_pin == "SLEEP_B")
+            .find(|timing| timing.related_pin == "SLEEP_B" && timing.pin == "Q")
             .unwrap();
         assert_eq!(enable.timing_type, "rising_edge");
         assert_eq!(enable.timing_sense.as_deref(), Some("non_unate"));
@@ -815,6 +954,69 @@ mod tests {
                 .simple_attribute("function"),
             Some(&Value::String("IQ".to_string()))
         );
+    }
+
+    #[test]
+    fn constraint_groups() {
+        let text = written();
+        let back = shipped::parse(&text).unwrap();
+        let latch = back.cell("nokit_hold").unwrap();
+        let expected = hold();
+        for group in &expected.constraints {
+            let timing = latch
+                .timings
+                .iter()
+                .find(|t| t.timing_type == group.kind.timing_type())
+                .unwrap();
+            assert_eq!((timing.pin.as_str(), timing.related_pin.as_str()), (group.pin.as_str(), "SLEEP_B"));
+            assert_eq!(timing.timing_sense, None);
+            assert_eq!(timing.violation_delay_degrade_pct, Some(10.0));
+            for (kind, table) in [("rise_constraint", &group.rise), ("fall_constraint", &group.fall)] {
+                let Some(table) = table else {
+                    assert!(!timing.tables.contains_key(kind), "{kind}");
+                    continue;
+                };
+                let read = &timing.tables[kind];
+                assert_eq!(read.index_1, table.index_1);
+                assert_eq!(read.index_2, table.index_2);
+                assert_eq!(read.values.len(), table.values.len());
+                for (row, written_row) in read.values.iter().zip(&table.values) {
+                    assert!(row.iter().zip(written_row).all(|(a, b)| close(*a, *b)), "{kind} {row:?}");
+                }
+                let variables: &[&str] = if group.kind == Kind::Pulse {
+                    &["related_pin_transition"]
+                } else {
+                    &["related_pin_transition", "constrained_pin_transition"]
+                };
+                assert_eq!(read.variables, variables);
+            }
+        }
+        // rise and fall differ, and a negative figure survives
+        let setup = latch.timings.iter().find(|t| t.timing_type == "setup_falling").unwrap();
+        assert!(setup.tables["rise_constraint"].values[0][0] < 0.0);
+        assert!(!close(setup.tables["rise_constraint"].values[2][1], setup.tables["fall_constraint"].values[2][1]));
+    }
+
+    #[test]
+    fn bad_constraints_fail() {
+        let small = shipped::parse(SMALL).unwrap();
+        let mut not_a_number = hold();
+        not_a_number.constraints[1].fall.as_mut().unwrap().values[2][0] = f64::INFINITY;
+        assert!(write_library(&small, "nokit", &[not_a_number]).is_err());
+        let mut two_rows = hold();
+        let pulse = two_rows.constraints[2].rise.as_mut().unwrap();
+        pulse.values.push(pulse.values[0].clone());
+        assert!(write_library(&small, "nokit", &[two_rows]).is_err());
+        let mut short_row = hold();
+        short_row.constraints[2].rise.as_mut().unwrap().values[0].pop();
+        assert!(write_library(&small, "nokit", &[short_row]).is_err());
+        let mut no_table = hold();
+        no_table.constraints[0].rise = None;
+        no_table.constraints[0].fall = None;
+        assert!(write_library(&small, "nokit", &[no_table]).is_err());
+        let mut no_degrade = hold();
+        no_degrade.constraints[0].degrade_pct = f64::NAN;
+        assert!(write_library(&small, "nokit", &[no_degrade]).is_err());
     }
 
     #[test]

@@ -40,10 +40,29 @@ enum Command {
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
     },
+    /// Run each latch's written constraints again, at the figure and 30% short of it
+    Confirm {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+    },
     /// Check the pending list against the misses of the last run
     Pending {
         #[arg(long, default_value = "build/char/misses.txt")]
         misses: PathBuf,
+        list: PathBuf,
+    },
+    /// Hold every shipped arc of the listed cells to the written library and the
+    /// pending list, and write the findings into the proof report
+    Coverage {
+        #[arg(long)]
+        library: PathBuf,
+        #[arg(long, default_value = "build/report/proof.md")]
+        report: PathBuf,
+        /// The run that made the library, for the report
+        #[arg(long)]
+        run: String,
         list: PathBuf,
     },
     /// Merge per-cell libraries into one
@@ -100,7 +119,63 @@ fn run() -> Result<ExitCode> {
                 );
             }
             println!("steprule: {} of {} figures within 0.1 ps or 0.2%", checks.len() - failed, checks.len());
-            if failed > 0 || checks.is_empty() {
+
+            // latch constraints, where the cell list has a latch
+            let mut constraint_failed = 0;
+            let latches = context.cells.iter().any(|e| e.kind.as_deref() == Some("latch"));
+            let constraints = if latches { flow::constraint_step_rule(&context, jobs)? } else { Vec::new() };
+            let figure = |found: &Result<epav::char::constraint::Found, String>| match found {
+                Ok(found) => format!("{:.3} ps (bracket {:.3} ps)", found.value * 1e12, found.resolution * 1e12),
+                Err(reason) => format!("no figure ({reason})"),
+            };
+            for check in &constraints {
+                if !check.passes() {
+                    constraint_failed += 1;
+                }
+                println!(
+                    "{} {}: {} at the constraint step, {} at the table step",
+                    if check.passes() { "pass" } else { "FAIL" },
+                    check.label,
+                    figure(&check.coarse),
+                    figure(&check.fine)
+                );
+            }
+            if latches {
+                println!(
+                    "steprule: {} of {} constraint figures within their last bracket of the table step's",
+                    constraints.len() - constraint_failed,
+                    constraints.len()
+                );
+            }
+            if failed > 0 || checks.is_empty() || constraint_failed > 0 {
+                return Ok(ExitCode::FAILURE);
+            }
+        }
+        Command::Confirm { cells, jobs } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let found = flow::confirm(&context, jobs)?;
+            let mut failed = 0;
+            for case in &found {
+                let verdict = |result: &Result<bool, String>| match result {
+                    Ok(true) => "yes".to_string(),
+                    Ok(false) => "no".to_string(),
+                    Err(reason) => format!("no figure ({reason})"),
+                };
+                if !case.passes() {
+                    failed += 1;
+                }
+                println!(
+                    "{} {}: works at {:.4} ns {}, disturbed at {:.4} ns {}",
+                    if case.passes() { "pass" } else { "FAIL" },
+                    case.label,
+                    case.figure,
+                    verdict(&case.works),
+                    case.short,
+                    verdict(&case.disturbed)
+                );
+            }
+            println!("confirm: {} of {} constraint tables work at their figure and fail 30% short", found.len() - failed, found.len());
+            if failed > 0 {
                 return Ok(ExitCode::FAILURE);
             }
         }
@@ -109,6 +184,32 @@ fn run() -> Result<ExitCode> {
             let misses = epav::qa::parse_misses(&std::fs::read_to_string(&misses)?)?;
             epav::qa::check_pending(&rows, &misses, "epav", "tt")?;
             println!("pending: {} rows, {} misses, all listed, no accuracy gate", rows.len(), misses.len());
+        }
+        Command::Coverage { library, report, run, list } => {
+            let spec = epav::spec::read_spec(&cli.root.join("spec/limits.toml"))?;
+            let paths = epav::kit::Paths::from_spec(&spec)?;
+            let kit = epav::kit::shipped::read(&paths.liberty)?;
+            let written = epav::kit::shipped::read(&library)?;
+            let rows = epav::qa::parse_pending(&std::fs::read_to_string(&list)?)?;
+            let (findings, faults) = epav::qa::coverage(&kit, &written, &spec.cells.required, &rows, "epav", &spec.corner.name)?;
+            if let Some(folder) = report.parent() {
+                std::fs::create_dir_all(folder)?;
+            }
+            std::fs::write(&report, epav::report::findings(&findings, &faults, &run, written.time_unit_ns))?;
+            let written_count = findings.iter().filter(|f| f.standing == epav::qa::Standing::Written).count();
+            println!(
+                "coverage: {} shipped arcs, {written_count} written, {} listed, {} faults; findings in {}",
+                findings.iter().filter(|f| f.standing != epav::qa::Standing::Extra).count(),
+                findings.iter().filter(|f| matches!(f.standing, epav::qa::Standing::Listed(_) | epav::qa::Standing::CellListed)).count(),
+                faults.len(),
+                report.display()
+            );
+            for fault in &faults {
+                println!("  {fault}");
+            }
+            if !faults.is_empty() {
+                return Ok(ExitCode::FAILURE);
+            }
         }
         Command::Merge { output, inputs } => {
             flow::merge(&inputs, &output)?;

@@ -6,6 +6,8 @@ use std::collections::BTreeSet;
 
 use anyhow::{bail, Result};
 
+use crate::kit::shipped::{Shipped, ShippedTable, ShippedTiming};
+
 /// signoff checks that are accuracy gates, and the project's own gate prefix.
 const GATE_CHECKS: [&str; 2] = ["reference", "arcs"];
 const GATE_PREFIX: &str = "gate:";
@@ -101,6 +103,155 @@ pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corn
     Ok(())
 }
 
+// ---------------------------------------------------------------------------
+// Arc coverage against the shipped library
+// ---------------------------------------------------------------------------
+
+/// How a shipped arc, or a written one, stands.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Standing {
+    Written,
+    /// On the pending list with this reason.
+    Listed(String),
+    /// The whole cell stands on the pending list.
+    CellListed,
+    /// Written, but the kit ships no such arc.
+    Extra,
+    Missing,
+}
+
+/// One arc of a listed cell against the shipped library.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Finding {
+    pub cell: String,
+    /// RELATED->PIN/TIMING_TYPE
+    pub arc: String,
+    pub standing: Standing,
+    pub kit_sense: Option<String>,
+    pub sense: Option<String>,
+    /// Median of |written - kit| / kit over the kit's points of the four NLDM tables, in percent.
+    pub nldm_median_pct: Option<f64>,
+    /// Written minus kit over the kit's points of every constraint table, in library time units.
+    pub constraint: Vec<(String, f64, f64, f64)>,
+}
+
+/// Key of a timing group against one of its related pins.
+pub fn arc_key(timing: &ShippedTiming, related: &str) -> String {
+    format!("{related}->{}/{}", timing.pin, timing.timing_type)
+}
+
+fn keyed(timings: &[ShippedTiming]) -> Vec<(String, &ShippedTiming)> {
+    let mut keys = Vec::new();
+    for timing in timings {
+        for related in timing.related_pin.split_whitespace() {
+            keys.push((arc_key(timing, related), timing));
+        }
+    }
+    keys
+}
+
+/// A table's value at one point: bilinear, or linear for one axis.
+pub fn table_value(table: &ShippedTable, x: f64, y: Option<f64>) -> Result<f64> {
+    let values = if table.index_2.is_empty() {
+        table.values.first().map(|row| row.iter().map(|&v| vec![v]).collect()).unwrap_or_default()
+    } else {
+        table.values.clone()
+    };
+    let index_2 = if table.index_2.is_empty() { vec![0.0] } else { table.index_2.clone() };
+    let lookup = crate::char::Table { index_1: table.index_1.clone(), index_2, values };
+    crate::char::interpolate(&lookup, x, y.unwrap_or(0.0))
+}
+
+fn median(mut values: Vec<f64>) -> Option<f64> {
+    if values.is_empty() || values.iter().any(|v| !v.is_finite()) {
+        return None;
+    }
+    values.sort_by(f64::total_cmp);
+    let n = values.len();
+    Some(if n % 2 == 1 { values[n / 2] } else { 0.5 * (values[n / 2 - 1] + values[n / 2]) })
+}
+
+/// Written against kit at every point of the kit's tables of one kind.
+fn compare(kit: &ShippedTiming, written: &ShippedTiming, kinds: &[&str]) -> Result<Vec<(String, f64, f64, f64)>> {
+    let mut points = Vec::new();
+    for kind in kinds {
+        let (Some(kit_table), Some(table)) = (kit.tables.get(*kind), written.tables.get(*kind)) else { continue };
+        for (i, &x) in kit_table.index_1.iter().enumerate() {
+            if kit_table.index_2.is_empty() {
+                let ours = table_value(table, x, None)?;
+                points.push((format!("{kind} {x}"), kit_table.values[0][i], ours, ours - kit_table.values[0][i]));
+                continue;
+            }
+            for (j, &y) in kit_table.index_2.iter().enumerate() {
+                let ours = table_value(table, x, Some(y))?;
+                points.push((format!("{kind} {x} {y}"), kit_table.values[i][j], ours, ours - kit_table.values[i][j]));
+            }
+        }
+    }
+    Ok(points)
+}
+
+/// Every arc the kit ships for the listed cells must be written, or stand on
+/// the pending list under arc:CELL/ARC with its measured error, or belong to a
+/// cell that stands there whole. Returns the findings and the faults.
+pub fn coverage(kit: &Shipped, written: &Shipped, cells: &[String], rows: &[Row], name: &str, corner: &str) -> Result<(Vec<Finding>, Vec<String>)> {
+    let mut findings = Vec::new();
+    let mut faults = Vec::new();
+    for cell in cells {
+        let shipped = kit.cell(cell)?;
+        let whole = rows.iter().any(|r| r.key == format!("{name}:liberty:{cell}/{corner}/present"));
+        let written_cell = written.cells.get(cell);
+        if written_cell.is_none() && !whole {
+            faults.push(format!("{cell} is neither written nor on the pending list"));
+        }
+        let ours = written_cell.map(|c| keyed(&c.timings)).unwrap_or_default();
+        for (key, timing) in keyed(&shipped.timings) {
+            let mut finding = Finding {
+                cell: cell.clone(),
+                arc: key.clone(),
+                standing: Standing::Missing,
+                kit_sense: timing.timing_sense.clone(),
+                sense: None,
+                nldm_median_pct: None,
+                constraint: Vec::new(),
+            };
+            if let Some((_, mine)) = ours.iter().find(|(k, _)| *k == key) {
+                finding.standing = Standing::Written;
+                finding.sense = mine.timing_sense.clone();
+                let delays = compare(timing, mine, &["cell_rise", "cell_fall", "rise_transition", "fall_transition"])?;
+                finding.nldm_median_pct = median(delays.iter().map(|p| 100.0 * (p.3 / p.1).abs()).collect());
+                finding.constraint = compare(timing, mine, &["rise_constraint", "fall_constraint"])?;
+            } else if let Some(row) = rows.iter().find(|r| r.key == format!("arc:{cell}/{key}")) {
+                if row.reason.contains("error") {
+                    finding.standing = Standing::Listed(row.reason.clone());
+                } else {
+                    faults.push(format!("arc:{cell}/{key} does not give its measured error"));
+                }
+            } else if whole && written_cell.is_none() {
+                finding.standing = Standing::CellListed;
+            } else {
+                faults.push(format!("{cell} {key} is shipped, but neither written nor on the pending list"));
+            }
+            findings.push(finding);
+        }
+        let theirs = keyed(&shipped.timings);
+        for (key, mine) in &ours {
+            if !theirs.iter().any(|(k, _)| k == key) {
+                findings.push(Finding {
+                    cell: cell.clone(),
+                    arc: key.clone(),
+                    standing: Standing::Extra,
+                    kit_sense: None,
+                    sense: mine.timing_sense.clone(),
+                    nldm_median_pct: None,
+                    constraint: Vec::new(),
+                });
+            }
+        }
+    }
+    Ok((findings, faults))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -139,6 +290,136 @@ mod tests {
     fn stale_arc_row_fails() {
         let list = rows("arc:nokit_inv/A->Y  between-point error 1.2 of the bar\n");
         assert!(check_pending(&list, &[], "epav", "tt").is_err());
+    }
+
+    const SMALL: &str = include_str!("../tests/cases/liberty_small.lib");
+
+    fn small() -> Shipped {
+        crate::kit::shipped::parse(SMALL).unwrap()
+    }
+
+    fn cells() -> Vec<String> {
+        vec!["nokit_inv".to_string(), "nokit_keeper".to_string()]
+    }
+
+    #[test]
+    fn library_covers_itself() {
+        let (findings, faults) = coverage(&small(), &small(), &cells(), &[], "epav", "tt").unwrap();
+        assert!(faults.is_empty(), "{faults:?}");
+        assert!(findings.iter().all(|f| f.standing == Standing::Written));
+        let inverter = findings.iter().find(|f| f.arc == "IN->OUT/combinational").unwrap();
+        assert_eq!(inverter.nldm_median_pct, Some(0.0));
+        assert_eq!(inverter.sense, inverter.kit_sense);
+        let hold = findings.iter().find(|f| f.arc.ends_with("/hold_rising")).unwrap();
+        assert_eq!(hold.constraint.len(), 3);
+        assert!(hold.constraint.iter().all(|p| p.3 == 0.0));
+    }
+
+    #[test]
+    fn removed_arc_fails_unless_listed() {
+        let mut written = small();
+        let removed = written.cells.get_mut("nokit_keeper").unwrap().timings.remove(0);
+        let key = format!("arc:nokit_keeper/{}", arc_key(&removed, &removed.related_pin));
+        let (_, faults) = coverage(&small(), &written, &cells(), &[], "epav", "tt").unwrap();
+        assert_eq!(faults.len(), 1, "{faults:?}");
+        assert!(faults[0].contains("hold_rising"));
+
+        let listed = rows(&format!("{key}  no figure and no error measured: the low end passes\n"));
+        let (findings, faults) = coverage(&small(), &written, &cells(), &listed, "epav", "tt").unwrap();
+        assert!(faults.is_empty(), "{faults:?}");
+        assert!(findings.iter().any(|f| matches!(f.standing, Standing::Listed(_))));
+
+        let no_error = rows(&format!("{key}  not built\n"));
+        assert_eq!(coverage(&small(), &written, &cells(), &no_error, "epav", "tt").unwrap().1.len(), 1);
+
+        // an arc of another timing type does not stand in for it
+        let mut retyped = small();
+        retyped.cells.get_mut("nokit_keeper").unwrap().timings[0].timing_type = "setup_rising".into();
+        let (findings, faults) = coverage(&small(), &retyped, &cells(), &[], "epav", "tt").unwrap();
+        assert_eq!(faults.len(), 1);
+        assert!(findings.iter().any(|f| f.standing == Standing::Extra));
+    }
+
+    #[test]
+    fn missing_cell_fails_unless_listed() {
+        let mut written = small();
+        written.cells.remove("nokit_inv");
+        let (_, faults) = coverage(&small(), &written, &cells(), &[], "epav", "tt").unwrap();
+        assert_eq!(faults.len(), 2, "{faults:?}");
+        let listed = rows("epav:liberty:nokit_inv/tt/present  not characterised\n");
+        let (findings, faults) = coverage(&small(), &written, &cells(), &listed, "epav", "tt").unwrap();
+        assert!(faults.is_empty(), "{faults:?}");
+        assert!(findings.iter().any(|f| f.standing == Standing::CellListed));
+        // a cell the kit does not ship cannot be judged
+        assert!(coverage(&small(), &written, &["nokit_nand".to_string()], &[], "epav", "tt").is_err());
+    }
+
+    #[test]
+    fn differences_against_the_kit() {
+        // every delay table 20% fast, and one constraint point 5 ps late
+        let mut written = small();
+        for table in written.cells.get_mut("nokit_inv").unwrap().timings[0].tables.values_mut() {
+            for value in table.values.iter_mut().flatten() {
+                *value *= 0.8;
+            }
+        }
+        let keeper = written.cells.get_mut("nokit_keeper").unwrap();
+        keeper.timings[0].tables.get_mut("rise_constraint").unwrap().values[0][1] += 0.005;
+        let (findings, faults) = coverage(&small(), &written, &cells(), &[], "epav", "tt").unwrap();
+        assert!(faults.is_empty());
+        let inverter = findings.iter().find(|f| f.arc == "IN->OUT/combinational").unwrap();
+        assert!((inverter.nldm_median_pct.unwrap() - 20.0).abs() < 1e-9);
+        let hold = findings.iter().find(|f| f.arc.ends_with("/hold_rising")).unwrap();
+        let moved: Vec<f64> = hold.constraint.iter().map(|p| p.3).collect();
+        assert!((moved[1] - 0.005).abs() < 1e-12 && moved[0] == 0.0 && moved[2] == 0.0, "{moved:?}");
+    }
+
+    #[test]
+    fn table_values_off_the_grid() {
+        let table = ShippedTable {
+            variables: vec!["a".into(), "b".into()],
+            index_1: vec![1.0, 2.0, 4.0],
+            index_2: vec![10.0, 20.0],
+            values: vec![vec![1.0, 2.0], vec![3.0, 5.0], vec![4.0, 9.0]],
+        };
+        // off the grid in both axes, and in the last interval
+        assert!((table_value(&table, 1.5, Some(15.0)).unwrap() - 2.75).abs() < 1e-12);
+        assert!((table_value(&table, 3.0, Some(20.0)).unwrap() - 7.0).abs() < 1e-12);
+        assert!((table_value(&table, 3.0, Some(15.0)).unwrap() - 5.25).abs() < 1e-12);
+        let line = ShippedTable { variables: vec!["a".into()], index_1: vec![1.0, 2.0, 4.0], index_2: Vec::new(), values: vec![vec![1.0, 3.0, 4.0]] };
+        assert!((table_value(&line, 3.0, None).unwrap() - 3.5).abs() < 1e-12);
+        assert!((table_value(&line, 1.25, None).unwrap() - 1.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn medians() {
+        assert_eq!(median(vec![3.0, 1.0, 2.0]), Some(2.0));
+        assert_eq!(median(vec![4.0, 1.0, 3.0, 2.0]), Some(2.5));
+        assert_eq!(median(vec![]), None);
+        assert_eq!(median(vec![1.0, f64::NAN]), None);
+    }
+
+    /// The listed cells' arcs in the kit's own library, which covers itself,
+    /// and the same library with the latch's pulse width taken out.
+    #[test]
+    fn kit_arcs_of_the_listed_cells() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = crate::spec::read_spec(&root.join("spec/limits.toml")).unwrap();
+        let paths = crate::kit::Paths::from_spec(&spec).expect("PDK_ROOT names the kit");
+        let kit = crate::kit::shipped::read(&paths.liberty).unwrap();
+        let (findings, faults) = coverage(&kit, &kit, &spec.cells.required, &[], "epav", "tt").unwrap();
+        assert!(faults.is_empty(), "{faults:?}");
+        let arcs: Vec<&str> = findings.iter().filter(|f| f.cell.ends_with("inputisolatch_1")).map(|f| f.arc.as_str()).collect();
+        for arc in ["SLEEP_B->D/setup_falling", "SLEEP_B->D/hold_falling", "SLEEP_B->SLEEP_B/min_pulse_width", "D->Q/combinational", "SLEEP_B->Q/rising_edge"] {
+            assert!(arcs.contains(&arc), "{arc} not in {arcs:?}");
+        }
+
+        let mut written = kit.clone();
+        let latch = written.cells.get_mut("sky130_fd_sc_hd__lpflow_inputisolatch_1").unwrap();
+        latch.timings.retain(|t| t.timing_type != "min_pulse_width");
+        let (_, faults) = coverage(&kit, &written, &spec.cells.required, &[], "epav", "tt").unwrap();
+        assert_eq!(faults.len(), 1, "{faults:?}");
+        assert!(faults[0].contains("SLEEP_B->SLEEP_B/min_pulse_width"));
     }
 
     #[test]

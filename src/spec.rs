@@ -18,6 +18,7 @@ pub struct Spec {
     pub ci: Ci,
     pub monte_carlo: MonteCarlo,
     pub reference: Reference,
+    pub constraints: Constraints,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -50,6 +51,11 @@ pub struct MonteCarlo {
 #[derive(Clone, Debug, Deserialize)]
 pub struct Reference {
     pub median_error_pct: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct Constraints {
+    pub hold_glitch_pct: f64,
 }
 
 pub fn read_spec(path: &Path) -> Result<Spec> {

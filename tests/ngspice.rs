@@ -270,7 +270,9 @@ fn slowest_side_state_is_written() {
     assert_eq!(cell.arcs[arc].side_states.len(), 3);
 
     // a 2x2 grid of this test's own
-    let grid = ShippedTable { index_1: vec![0.05, 0.2], index_2: vec![0.002, 0.01], values: vec![vec![0.0; 2]; 2] };
+    let grid = ShippedTable {
+        variables: vec!["input_net_transition".into(), "total_output_net_capacitance".into()],
+        index_1: vec![0.05, 0.2], index_2: vec![0.002, 0.01], values: vec![vec![0.0; 2]; 2] };
     let timings = cell
         .arcs
         .iter()
@@ -316,4 +318,137 @@ fn slowest_side_state_is_written() {
     }
     // the states differ, so the choice matters
     assert!(distinct > 0);
+}
+
+// ---------------------------------------------------------------------------
+// Latch constraints
+// ---------------------------------------------------------------------------
+
+/// Kit-like timing groups on small grids of this test's own: delay arcs from D
+/// and SLEEP_B, and setup, hold and pulse width on one point.
+fn latch_timings() -> Vec<epav::kit::shipped::ShippedTiming> {
+    use epav::kit::shipped::{ShippedTable, ShippedTiming};
+    let delay = ShippedTable {
+        variables: vec!["input_net_transition".into(), "total_output_net_capacitance".into()],
+        index_1: vec![0.05, 0.2],
+        index_2: vec![0.002, 0.01],
+        values: vec![vec![0.0; 2]; 2],
+    };
+    let mut timings: Vec<ShippedTiming> = [("D", "combinational"), ("SLEEP_B", "rising_edge")]
+        .iter()
+        .map(|(input, kind)| ShippedTiming {
+            pin: "Q".into(),
+            related_pin: input.to_string(),
+            timing_type: kind.to_string(),
+            timing_sense: None,
+            tables: BTreeMap::from([("cell_rise".to_string(), delay.clone())]),
+            violation_delay_degrade_pct: None,
+        })
+        .collect();
+    let point = ShippedTable {
+        variables: vec!["related_pin_transition".into(), "constrained_pin_transition".into()],
+        index_1: vec![0.05],
+        index_2: vec![0.05],
+        values: vec![vec![0.0]],
+    };
+    let pulse = ShippedTable { variables: vec!["related_pin_transition".into()], index_2: Vec::new(), ..point.clone() };
+    for (pin, kind, table) in [("D", "setup_falling", &point), ("D", "hold_falling", &point), ("SLEEP_B", "min_pulse_width", &pulse)] {
+        let mut tables = BTreeMap::from([("rise_constraint".to_string(), table.clone())]);
+        if kind != "min_pulse_width" {
+            tables.insert("fall_constraint".to_string(), table.clone());
+        }
+        timings.push(ShippedTiming {
+            pin: pin.into(),
+            related_pin: "SLEEP_B".into(),
+            timing_type: kind.into(),
+            timing_sense: None,
+            tables,
+            violation_delay_degrade_pct: Some(10.0),
+        });
+    }
+    timings
+}
+
+/// A latch whose data path is slower than its enable path has a negative hold,
+/// which the search from minus both ramps and the delay finds.
+#[test]
+fn negative_hold_of_made_up_latch() {
+    use epav::char::constraint::{Kind, Rules, HALVINGS};
+    use epav::kit::shipped::ShippedCell;
+    let context = context("negative-hold");
+    let netlist = root().join("tests/cases/epav_cases.spice");
+    let subckt = epav::kit::read_subckt(&netlist, "epav_case_slow_latch").unwrap();
+    let bench = flow::bench(&context, &subckt).unwrap();
+    let entry = CellEntry { name: subckt.name.clone(), kind: Some("latch".into()), data: Some("D".into()), enable: Some("SLEEP_B".into()) };
+    let shipped_cell = ShippedCell { name: subckt.name.clone(), area: 1.0, pg_types: BTreeMap::new(), pins: Vec::new(), timings: latch_timings() };
+    let mut shipped = context.shipped.clone();
+    shipped.cells.insert(subckt.name.clone(), shipped_cell.clone());
+    let cell = cell::model(&entry, &subckt, &shipped, &bench, &context.runner, 1.0).unwrap();
+    let job = Job {
+        bench: &bench,
+        cell: &cell,
+        shipped: &shipped,
+        shipped_cell: &shipped_cell,
+        runner: &context.runner,
+        bars: context.bars,
+        seed: 1,
+        progress: &|_| {},
+    };
+    let rules = Rules { halvings: HALVINGS, hold_glitch_pct: context.spec.constraints.hold_glitch_pct };
+    let outcome = char::characterise_all(&job, rules).unwrap();
+    assert!(outcome.misses.is_empty(), "{:?}", outcome.misses);
+    let group = |kind: Kind| outcome.result.constraints.iter().find(|c| c.kind == kind).unwrap();
+    let hold = group(Kind::Hold);
+    let setup = group(Kind::Setup);
+    for (rise, hold_table, setup_table) in [(true, &hold.rise, &setup.rise), (false, &hold.fall, &setup.fall)] {
+        let hold_ns = hold_table.as_ref().unwrap().values[0][0];
+        let setup_ns = setup_table.as_ref().unwrap().values[0][0];
+        eprintln!("D {}: setup {setup_ns:.4} ns, hold {hold_ns:.4} ns", if rise { "rise" } else { "fall" });
+        assert!(hold_ns < -0.05, "hold {hold_ns} ns");
+        // the window of a working latch is open: setup plus hold is positive
+        assert!(setup_ns + hold_ns > 0.0);
+    }
+    assert!(group(Kind::Pulse).rise.as_ref().unwrap().values[0][0] > 0.0);
+}
+
+/// A range whose low end already passes, or whose relaxed end still fails,
+/// gives no figure.
+#[test]
+fn unbracketed_range_misses() {
+    use epav::char::constraint::{Kind, Pins, Rules, Search, Testbench, HALVINGS, STEP_SHARE};
+    let context = context("bracket");
+    let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_inputisolatch_1")).unwrap();
+    let job = job(&context, &bench, &cell);
+    let thresholds = &context.shipped.thresholds;
+    let testbench = Testbench {
+        job: &job,
+        pins: Pins { data: "D", enable: "SLEEP_B", vdd: bench.vdd, input_rise: thresholds.input_rise, input_fall: thresholds.input_fall },
+        output: "Q",
+        load: 0.0005,
+        output_rise: thresholds.output_rise,
+        output_fall: thresholds.output_fall,
+        degrade_pct: 10.0,
+        rules: Rules { halvings: HALVINGS, hold_glitch_pct: context.spec.constraints.hold_glitch_pct },
+        step_share: STEP_SHARE,
+    };
+    // the D-rise hold at 10 ps slews lies near zero, and the setup too
+    let search = |kind: Kind, low: f64, high: f64| Search {
+        kind,
+        rise: true,
+        related_slew: 0.01,
+        constrained_slew: 0.01,
+        delay: 0.1e-9,
+        transition: 0.03e-9,
+        low,
+        high,
+    };
+    let searches = [search(Kind::Hold, 0.1e-9, 0.6e-9), search(Kind::Hold, -0.6e-9, 0.6e-9)];
+    let found = testbench.search("bracket hold", &searches);
+    let reason = found[0].0.as_ref().unwrap_err();
+    assert!(reason.contains("low end"), "{reason}");
+    assert!(found[1].0.is_ok());
+    let searches = [search(Kind::Setup, -0.6e-9, -0.1e-9)];
+    let found = testbench.search("bracket setup", &searches);
+    let reason = found[0].0.as_ref().unwrap_err();
+    assert!(reason.contains("relaxed end"), "{reason}");
 }

@@ -38,6 +38,8 @@ pub struct DriverWaveform {
 /// One table as written, index_2 empty and a single row for 1-D tables.
 #[derive(Clone, Debug, PartialEq)]
 pub struct ShippedTable {
+    /// variable_1 and variable_2 of its template, empty for a scalar.
+    pub variables: Vec<String>,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub values: Vec<Vec<f64>>,
@@ -90,8 +92,13 @@ pub struct Shipped {
     pub cells: BTreeMap<String, ShippedCell>,
 }
 
-/// Template name to its index_1 and index_2.
-type Templates = BTreeMap<String, [Vec<f64>; 2]>;
+/// A lookup template's variables and its index_1 and index_2.
+struct Template {
+    variables: Vec<String>,
+    indices: [Vec<f64>; 2],
+}
+
+type Templates = BTreeMap<String, Template>;
 
 /// Timing tables kept from each arc.
 const TABLE_KINDS: [&str; 6] = [
@@ -166,7 +173,13 @@ fn library_from_group(library: Group) -> Result<Shipped> {
     for template in library.iter_subgroups_of_type("lu_table_template") {
         let index_1 = optional_floats(template, "index_1")?;
         let index_2 = optional_floats(template, "index_2")?;
-        templates.insert(unquote(&template.name), [index_1, index_2]);
+        let mut variables = Vec::new();
+        for attribute in ["variable_1", "variable_2", "variable_3"] {
+            if let Some(variable) = optional_text(template, attribute)? {
+                variables.push(variable);
+            }
+        }
+        templates.insert(unquote(&template.name), Template { variables, indices: [index_1, index_2] });
     }
 
     // cells
@@ -302,12 +315,20 @@ fn table_from_group(group: &Group, templates: &Templates) -> Result<ShippedTable
             return Ok(own);
         }
         match template {
-            Some(indices) => Ok(indices[axis].clone()),
+            Some(template) => Ok(template.indices[axis].clone()),
             None => bail!("missing {} and no template {}", attribute, template_name),
         }
     };
     let index_1 = index(0)?;
     let index_2 = index(1)?;
+    let variables = match template {
+        Some(template) => template.variables.clone(),
+        None if template_name == "scalar" => Vec::new(),
+        None => bail!("no template {}", template_name),
+    };
+    if variables.len() != usize::from(!index_1.is_empty()) + usize::from(!index_2.is_empty()) {
+        bail!("template {} has {} variables for {} indices", template_name, variables.len(), usize::from(!index_1.is_empty()) + usize::from(!index_2.is_empty()));
+    }
     let values = rows(group)?;
 
     // shape check
@@ -326,6 +347,7 @@ fn table_from_group(group: &Group, templates: &Templates) -> Result<ShippedTable
     }
 
     Ok(ShippedTable {
+        variables,
         index_1,
         index_2,
         values,
@@ -650,6 +672,7 @@ mod tests {
         assert_eq!(fall.index_1, vec![1.0, 2.0]);
         assert_eq!(fall.index_2, vec![1.0, 2.0, 3.0]);
         assert_eq!(fall.values[0][0], 0.012);
+        assert_eq!(fall.variables, ["input_net_transition", "total_output_net_capacitance"]);
 
         // constraint arc, 1-D
         let keeper = shipped.cell("nokit_keeper").unwrap();
@@ -659,6 +682,7 @@ mod tests {
         assert_eq!(hold.violation_delay_degrade_pct, Some(10.0));
         let constraint = &hold.tables["rise_constraint"];
         assert_eq!(constraint.index_1, vec![0.02, 0.2, 0.9]);
+        assert_eq!(constraint.variables, ["related_pin_transition"]);
         assert!(constraint.index_2.is_empty());
         assert_eq!(constraint.values, vec![vec![-0.01, -0.02, -0.03]]);
     }

@@ -31,3 +31,23 @@ X5 down C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X6 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X7 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
+
+* latch, Q = D while SLEEP_B is high, whose data reaches the pass gate through
+* a loaded inverter, so data may change before SLEEP_B falls and still be held
+.subckt epav_case_slow_latch D SLEEP_B VGND VNB VPB VPWR Q
+X0 en_b SLEEP_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X1 en_b SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X2 dn D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X3 dn D VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X4 VGND dn VGND VNB sky130_fd_pr__nfet_01v8 w=2e+06u l=2e+06u
+X5 s SLEEP_B dn VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X6 s en_b dn VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X7 Q s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X8 Q s VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X9 qi s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X10 qi s VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X11 k1 qi VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X12 s SLEEP_B k1 VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X13 s en_b k2 VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X14 k2 qi VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends

@@ -1,6 +1,8 @@
 // ---------------------------------------------------------------------------
-// char.rs : nominal NLDM tables and pin capacitance
+// char/mod.rs : nominal NLDM tables and pin capacitance
 // ---------------------------------------------------------------------------
+
+pub mod constraint;
 
 use std::collections::BTreeMap;
 
@@ -39,6 +41,7 @@ pub struct CellResult {
     pub cell: Cell,
     pub arcs: Vec<ArcTables>,
     pub caps: BTreeMap<String, PinCap>,
+    pub constraints: Vec<constraint::ConstraintTables>,
 }
 
 use std::collections::BTreeSet;
@@ -133,7 +136,7 @@ pub fn sides_for_edge(cell: &Cell, arc: &Arc, output_rise: bool) -> Result<Vec<u
 // Waveforms
 // ---------------------------------------------------------------------------
 
-type Pwl = Vec<(f64, f64)>;
+pub type Pwl = Vec<(f64, f64)>;
 
 /// Breakpoints of one input ramp from `start`, per the library's driver waveform.
 pub fn ramp(shipped: &Shipped, vdd: f64, slew_ns: f64, start: f64, rise: bool) -> Pwl {
@@ -771,6 +774,19 @@ pub struct CellOutcome {
     pub misses: Vec<Miss>,
     /// Per arc: kit grid size, written grid size, worst between-point ratio.
     pub notes: Vec<String>,
+    /// Every constraint search: its point, range, figure or fault.
+    pub constraint_points: Vec<String>,
+}
+
+/// Nominal tables of every arc and, for a latch, its constraints.
+pub fn characterise_all(job: &Job, rules: constraint::Rules) -> Result<CellOutcome> {
+    let mut outcome = characterise(job)?;
+    let found = constraint::characterise(job, &outcome.result, rules)?;
+    outcome.result.constraints = found.tables;
+    outcome.misses.extend(found.misses);
+    outcome.notes.extend(found.notes);
+    outcome.constraint_points = found.points.iter().map(constraint::Point::line).collect();
+    Ok(outcome)
 }
 
 pub fn characterise(job: &Job) -> Result<CellOutcome> {
@@ -912,7 +928,7 @@ pub fn characterise(job: &Job) -> Result<CellOutcome> {
     let mut misses = Vec::new();
     let mut notes = Vec::new();
     for (a, arc) in cell.arcs.iter().enumerate() {
-        let label = format!("{}->{}", arc.input, arc.output);
+        let label = format!("{}->{}/{}", arc.input, arc.output, arc.timing_type.liberty());
         match &failures[a] {
             Some(reason) => misses.push(Miss { cell: cell.name.clone(), arc: label, reason: reason.clone() }),
             None => {
@@ -940,7 +956,13 @@ pub fn characterise(job: &Job) -> Result<CellOutcome> {
             Err(reason) => format!("{key}\t{reason}"),
         })
         .collect();
-    Ok(CellOutcome { result: CellResult { cell: cell.clone(), arcs, caps }, points, misses, notes })
+    Ok(CellOutcome {
+        result: CellResult { cell: cell.clone(), arcs, caps, constraints: Vec::new() },
+        points,
+        misses,
+        notes,
+        constraint_points: Vec::new(),
+    })
 }
 
 /// Time for the output to settle after each edge of the capacitance run.

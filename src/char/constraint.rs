@@ -1,0 +1,1240 @@
+// ---------------------------------------------------------------------------
+// constraint.rs : latch setup, hold and pulse width by bisection
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+
+use anyhow::{anyhow, bail, Context, Result};
+use rayon::prelude::*;
+
+use super::{frame, interpolate, ramp, ramp_length, Block, CellResult, Job, Miss, Pwl, Table, Window};
+use super::{EDGE_START, LATCH_SETTLE};
+use crate::deck::seconds;
+use crate::kit::shipped::ShippedTable;
+
+// ---------------------------------------------------------------------------
+// Search settings
+// ---------------------------------------------------------------------------
+
+/// Halvings of every search after its two ends.
+pub const HALVINGS: usize = 14;
+/// Largest step as a share of the smaller of the input and output 20-80% times.
+/// A pass or fail needs less than a delay does, so this is coarser than the
+/// tables' step; `epav steprule` holds it to theirs at every table's middle.
+pub const STEP_SHARE: f64 = 0.05;
+/// Offset past the sum of both ramps and the delay at which the latch is taken as relaxed.
+pub const RELAXED_MARGIN: f64 = 0.5e-9;
+/// Time after the last edge for Q to settle, besides twice its delay.
+pub const SETTLE: f64 = 0.5e-9;
+/// A start or stored level must lie within this share of the swing from its rail.
+pub const RAIL_SHARE: f64 = 0.1;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Kind {
+    Setup,
+    Hold,
+    Pulse,
+}
+
+impl Kind {
+    /// Liberty timing_type for a latch that is transparent while its enable is high.
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            Kind::Setup => "setup_falling",
+            Kind::Hold => "hold_falling",
+            Kind::Pulse => "min_pulse_width",
+        }
+    }
+}
+
+/// One constraint timing group. Tables are indexed by related pin transition,
+/// then constrained pin transition; a pulse width table has one row.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ConstraintTables {
+    pub pin: String,
+    pub related_pin: String,
+    pub kind: Kind,
+    pub rise: Option<Table>,
+    pub fall: Option<Table>,
+    pub degrade_pct: f64,
+}
+
+/// Figures of the specification and of the shipped timing groups.
+#[derive(Clone, Copy, Debug)]
+pub struct Rules {
+    pub halvings: usize,
+    pub hold_glitch_pct: f64,
+}
+
+// ---------------------------------------------------------------------------
+// Bisection
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Stage {
+    Relaxed,
+    Low,
+    Halving(usize),
+}
+
+/// The least passing offset found, and the width of its last bracket.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Found {
+    pub value: f64,
+    pub resolution: f64,
+}
+
+/// Verdicts of one batch: per search, pass or fail, or the reason it has none.
+pub type Verdicts = Vec<Result<bool, String>>;
+
+/// Least passing offset of every search at once. The relaxed (high) ends run
+/// first and must pass, the low ends next and must fail, then each bracket is
+/// halved a fixed number of times and its passing end kept. `judge` gets one
+/// offset per search, None where the search has already ended.
+pub fn bisect(
+    ranges: &[(f64, f64)],
+    halvings: usize,
+    judge: &mut dyn FnMut(Stage, &[Option<f64>]) -> Result<Verdicts>,
+) -> Vec<Result<Found, String>> {
+    let mut state: Vec<Result<(f64, f64), String>> = ranges
+        .iter()
+        .map(|&(low, high)| {
+            if low.is_finite() && high.is_finite() && low < high {
+                Ok((low, high))
+            } else {
+                Err(format!("search range [{low:e}, {high:e}] s is empty"))
+            }
+        })
+        .collect();
+
+    let mut round = |state: &mut Vec<Result<(f64, f64), String>>, stage: Stage| {
+        let offsets: Vec<Option<f64>> = state
+            .iter()
+            .map(|s| {
+                s.as_ref().ok().map(|&(low, high)| match stage {
+                    Stage::Relaxed => high,
+                    Stage::Low => low,
+                    Stage::Halving(_) => 0.5 * (low + high),
+                })
+            })
+            .collect();
+        let verdicts = match judge(stage, &offsets) {
+            Ok(v) if v.len() == offsets.len() => v,
+            Ok(v) => vec![Err(format!("{} verdicts for {} searches", v.len(), offsets.len())); offsets.len()],
+            Err(error) => vec![Err(format!("{error:#}")); offsets.len()],
+        };
+        for ((entry, offset), verdict) in state.iter_mut().zip(&offsets).zip(verdicts) {
+            let (Ok((low, high)), Some(offset)) = (entry.clone(), *offset) else { continue };
+            *entry = match (stage, verdict) {
+                (_, Err(reason)) => Err(reason),
+                (Stage::Relaxed, Ok(true)) | (Stage::Low, Ok(false)) => Ok((low, high)),
+                (Stage::Relaxed, Ok(false)) => Err(format!(
+                    "the relaxed end at {:.4} ns fails, so the search range does not bracket the boundary",
+                    high * 1e9
+                )),
+                (Stage::Low, Ok(true)) => Err(format!(
+                    "the low end at {:.4} ns passes, so the search range does not bracket the boundary",
+                    low * 1e9
+                )),
+                (Stage::Halving(_), Ok(true)) => Ok((low, offset)),
+                (Stage::Halving(_), Ok(false)) => Ok((offset, high)),
+            };
+        }
+    };
+
+    round(&mut state, Stage::Relaxed);
+    round(&mut state, Stage::Low);
+    for k in 0..halvings {
+        round(&mut state, Stage::Halving(k));
+    }
+    state.into_iter().map(|s| s.map(|(low, high)| Found { value: high, resolution: high - low })).collect()
+}
+
+// ---------------------------------------------------------------------------
+// Searches
+// ---------------------------------------------------------------------------
+
+/// One point of one table: the offset is a setup or hold time, or a pulse width.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Search {
+    pub kind: Kind,
+    /// Edge of the constrained pin for setup and hold, of the output for pulse width.
+    pub rise: bool,
+    /// Row and column of the table, in library units.
+    pub related_slew: f64,
+    pub constrained_slew: f64,
+    /// Nominal delay and output transition at this point, in seconds, from the cell's tables.
+    pub delay: f64,
+    pub transition: f64,
+    pub low: f64,
+    pub high: f64,
+}
+
+/// Search range: from minus the sum of both ramps and the delay up to a relaxed
+/// offset. A pulse starts from zero width, which peaks at half the swing.
+pub fn range(kind: Kind, related_ramp: f64, constrained_ramp: f64, delay: f64) -> (f64, f64) {
+    match kind {
+        Kind::Setup | Kind::Hold => {
+            let span = related_ramp + constrained_ramp + delay;
+            (-span, span + RELAXED_MARGIN)
+        }
+        Kind::Pulse => (0.0, related_ramp + delay + RELAXED_MARGIN),
+    }
+}
+
+/// Time at which a waveform first crosses `level` in the given direction.
+pub fn crossing(wave: &[(f64, f64)], level: f64, rise: bool) -> Result<f64> {
+    for pair in wave.windows(2) {
+        let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+        let crosses = if rise { v0 < level && v1 >= level } else { v0 > level && v1 <= level };
+        if crosses {
+            return Ok(t0 + (level - v0) / (v1 - v0) * (t1 - t0));
+        }
+    }
+    bail!("waveform never crosses {level} V {}", if rise { "rising" } else { "falling" })
+}
+
+/// Value of a PWL held flat before its first and after its last point.
+fn value_at(wave: &[(f64, f64)], time: f64) -> f64 {
+    let first = wave[0];
+    let last = wave[wave.len() - 1];
+    if time <= first.0 {
+        return first.1;
+    }
+    if time >= last.0 {
+        return last.1;
+    }
+    for pair in wave.windows(2) {
+        let ((t0, v0), (t1, v1)) = (pair[0], pair[1]);
+        if time <= t1 {
+            return if t1 > t0 { v0 + (time - t0) / (t1 - t0) * (v1 - v0) } else { v1 };
+        }
+    }
+    last.1
+}
+
+/// A high pulse from a rising and a falling ramp. Where the ramps overlap the
+/// pulse is cut at their meeting point, so a pulse narrower than its ramps
+/// does not reach the rail.
+pub fn pulse(rising: &[(f64, f64)], falling: &[(f64, f64)]) -> Pwl {
+    let mut times: Vec<f64> = rising.iter().chain(falling).map(|p| p.0).collect();
+    times.sort_by(f64::total_cmp);
+    times.dedup_by(|a, b| (*a - *b).abs() < 1e-16);
+    let gap = |t: f64| value_at(rising, t) - value_at(falling, t);
+    let mut all = times.clone();
+    for pair in times.windows(2) {
+        let (g0, g1) = (gap(pair[0]), gap(pair[1]));
+        if g0 * g1 < 0.0 {
+            all.push(pair[0] + g0 / (g0 - g1) * (pair[1] - pair[0]));
+        }
+    }
+    all.sort_by(f64::total_cmp);
+    all.dedup_by(|a, b| (*a - *b).abs() < 1e-16);
+    all.into_iter().map(|t| (t, value_at(rising, t).min(value_at(falling, t)))).collect()
+}
+
+/// Waveforms and times of one run.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Stimulus {
+    pub waves: BTreeMap<String, Pwl>,
+    /// Start of the measured edges, where Q must still sit at its old rail.
+    pub edge: f64,
+    /// Threshold crossing of the reference edge: the data edge, or the pulse's rising edge.
+    pub reference: f64,
+    /// Last ramp's end.
+    pub last: f64,
+}
+
+/// Pins and levels the stimulus needs.
+pub struct Pins<'a> {
+    pub data: &'a str,
+    pub enable: &'a str,
+    pub vdd: f64,
+    pub input_rise: f64,
+    pub input_fall: f64,
+}
+
+/// Setup and hold: enable high with the old data from time zero, so Q starts
+/// at the old level; the data edge and the enable's fall are placed `offset`
+/// apart at their thresholds. Pulse width: the old value is written and held,
+/// the data changes, then the enable pulses high for `offset`.
+pub fn stimulus(job: &Job, pins: &Pins, search: &Search, offset: f64) -> Result<Stimulus> {
+    let shipped = job.shipped;
+    let vdd = pins.vdd;
+    let old = if search.rise { 0.0 } else { vdd };
+    let threshold = |rise: bool| if rise { pins.input_rise } else { pins.input_fall } * vdd;
+    let edge_at = |slew: f64, rise: bool| -> Result<f64> { crossing(&ramp(shipped, vdd, slew, 0.0, rise), threshold(rise), rise) };
+    let fastest = job.fastest()?;
+
+    match search.kind {
+        Kind::Setup | Kind::Hold => {
+            let data_crossing = edge_at(search.constrained_slew, search.rise)?;
+            let enable_crossing = edge_at(search.related_slew, false)?;
+            // enable crossing at zero, data crossing before it (setup) or after it (hold)
+            let data_at = if search.kind == Kind::Setup { -offset } else { offset };
+            let shift = EDGE_START - (data_at - data_crossing).min(-enable_crossing);
+            let data_start = data_at - data_crossing + shift;
+            let enable_start = -enable_crossing + shift;
+            let mut data = vec![(0.0, old)];
+            data.extend(ramp(shipped, vdd, search.constrained_slew, data_start, search.rise));
+            let mut enable = vec![(0.0, vdd)];
+            enable.extend(ramp(shipped, vdd, search.related_slew, enable_start, false));
+            let last = (data_start + ramp_length(shipped, search.constrained_slew))
+                .max(enable_start + ramp_length(shipped, search.related_slew));
+            Ok(Stimulus {
+                waves: BTreeMap::from([(pins.data.to_string(), data), (pins.enable.to_string(), enable)]),
+                edge: EDGE_START,
+                reference: data_at + shift,
+                last,
+            })
+        }
+        Kind::Pulse => {
+            let fast = ramp_length(shipped, fastest);
+            let change = EDGE_START + fast + LATCH_SETTLE;
+            let start = change + fast + LATCH_SETTLE;
+            let rising = ramp(shipped, vdd, search.related_slew, start, true);
+            let rise_at = start + edge_at(search.related_slew, true)?;
+            let fall_start = rise_at + offset - edge_at(search.related_slew, false)?;
+            let falling = ramp(shipped, vdd, search.related_slew, fall_start, false);
+            let mut enable = vec![(0.0, vdd)];
+            enable.extend(ramp(shipped, vdd, fastest, EDGE_START, false));
+            let high = pulse(&rising, &falling);
+            let last = high.last().map(|p| p.0).ok_or_else(|| anyhow!("empty pulse"))?;
+            enable.extend(high);
+            let mut data = vec![(0.0, old)];
+            data.extend(ramp(shipped, vdd, fastest, change, search.rise));
+            Ok(Stimulus {
+                waves: BTreeMap::from([(pins.data.to_string(), data), (pins.enable.to_string(), enable)]),
+                edge: start,
+                reference: rise_at,
+                last,
+            })
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Verdicts
+// ---------------------------------------------------------------------------
+
+/// Q's levels in one run, in volts.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Reading {
+    pub start: f64,
+    pub settled: f64,
+    /// Q at the degraded time (capture) or its furthest move toward the new level (glitch).
+    pub probe: Option<f64>,
+}
+
+fn near_rail(volts: f64, high: bool, vdd: f64) -> bool {
+    let distance = if high { vdd - volts } else { volts };
+    distance <= RAIL_SHARE * vdd
+}
+
+/// Q must sit within 10% of its old rail before the edges.
+pub fn check_start(start: f64, new_high: bool, vdd: f64) -> Result<()> {
+    if !start.is_finite() || !near_rail(start, !new_high, vdd) {
+        bail!("Q at {start:.3} V before the edges, not within 10% of its old rail");
+    }
+    Ok(())
+}
+
+/// Whether Q started at its old rail, and pass or fail. Setup and pulse width
+/// pass when Q has crossed its output threshold by the degraded time and has
+/// stored the new level; hold passes when Q moved less than the glitch share.
+pub fn judge(kind: Kind, new_high: bool, reading: &Reading, vdd: f64, output_level: f64, glitch_pct: f64) -> Result<bool> {
+    check_start(reading.start, new_high, vdd)?;
+    if !reading.settled.is_finite() {
+        bail!("Q not measured at the end of the run");
+    }
+    match kind {
+        Kind::Setup | Kind::Pulse => {
+            let probe = reading.probe.ok_or_else(|| anyhow!("no reading at the degraded time"))?;
+            if !probe.is_finite() {
+                bail!("Q not measured at the degraded time");
+            }
+            let crossed = if new_high { probe >= output_level } else { probe <= output_level };
+            Ok(crossed && near_rail(reading.settled, new_high, vdd))
+        }
+        Kind::Hold => {
+            let extreme = reading.probe.ok_or_else(|| anyhow!("no extreme of Q"))?;
+            if !extreme.is_finite() {
+                bail!("Q's extreme not measured");
+            }
+            let moved = if new_high { extreme } else { vdd - extreme };
+            Ok(moved < glitch_pct / 100.0 * vdd)
+        }
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Decks
+// ---------------------------------------------------------------------------
+
+/// What a group of searches shares: the cell's pins, the load and the rules.
+pub struct Testbench<'a> {
+    pub job: &'a Job<'a>,
+    pub pins: Pins<'a>,
+    pub output: &'a str,
+    /// Load on Q in library units.
+    pub load: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub degrade_pct: f64,
+    pub rules: Rules,
+    /// Largest step as a share of the smaller 20-80% time.
+    pub step_share: f64,
+}
+
+impl Testbench<'_> {
+    /// The smaller of the searched inputs' and the output's 20-80% times.
+    fn shortest(&self, search: &Search) -> f64 {
+        let library = |slew: f64| self.job.input_2080(slew);
+        let inputs = match search.kind {
+            Kind::Setup | Kind::Hold => library(search.related_slew).min(library(search.constrained_slew)),
+            Kind::Pulse => library(search.related_slew),
+        };
+        inputs.min(search.transition)
+    }
+
+    fn step(&self, search: &Search) -> f64 {
+        self.step_share * self.shortest(search)
+    }
+
+    fn output_level(&self, search: &Search) -> f64 {
+        let new_high = self.new_high(search);
+        let share = if new_high { self.output_rise } else { self.output_fall };
+        share * self.pins.vdd
+    }
+
+    /// The level Q moves toward: the data edge's for setup and hold, the output edge's for pulse width.
+    fn new_high(&self, search: &Search) -> bool {
+        search.rise
+    }
+
+    /// One block of a deck and the names it prints.
+    fn block(&self, index: usize, search: &Search, offset: f64, stage: Stage, delay: Option<f64>) -> Result<Block> {
+        let stimulus = stimulus(self.job, &self.pins, search, offset)?;
+        let step = self.step(search);
+        let settle = SETTLE + 2.0 * (search.delay + search.transition);
+        let degraded = delay.map(|d| stimulus.reference + (1.0 + self.degrade_pct / 100.0) * d);
+        let end = degraded.map_or(stimulus.last, |t| t.max(stimulus.last)) + settle;
+        let window = Window { step, stop: end };
+        let stop = window.aligned_stop();
+        let point = format!("p{index}");
+        let new_high = self.new_high(search);
+        let edge_word = |rise: bool| if rise { "rise" } else { "fall" }.to_string();
+        let label = format!(
+            "{} {} related {} constrained {} offset {:.6e} {:?}",
+            search.kind.timing_type(),
+            edge_word(search.rise),
+            search.related_slew,
+            search.constrained_slew,
+            offset,
+            stage
+        );
+        let mut fields = BTreeMap::from([
+            ("point", point.clone()),
+            ("label", label),
+            ("step", seconds(step)),
+            ("stop", seconds(stop)),
+            ("output", self.output.to_string()),
+            ("edge", seconds(stimulus.edge)),
+            ("settled", seconds(stop - step)),
+        ]);
+        let (template, suffixes): (&'static str, &[&str]) = match (search.kind, stage) {
+            (Kind::Hold, _) => {
+                fields.insert("extreme", if new_high { "max" } else { "min" }.to_string());
+                ("glitch.sp", &["v", "x", "e"])
+            }
+            (_, Stage::Relaxed) => {
+                let (reference, reference_rise) = match search.kind {
+                    Kind::Pulse => (self.pins.enable, true),
+                    _ => (self.pins.data, search.rise),
+                };
+                let level = if reference_rise { self.pins.input_rise } else { self.pins.input_fall } * self.pins.vdd;
+                fields.insert("reference", reference.to_string());
+                fields.insert("reference_level", format!("{level}"));
+                fields.insert("reference_edge", edge_word(reference_rise));
+                fields.insert("output_level", format!("{}", self.output_level(search)));
+                fields.insert("output_edge", edge_word(new_high));
+                ("relaxed.sp", &["d", "v", "e"])
+            }
+            _ => {
+                let degraded = degraded.ok_or_else(|| anyhow!("no relaxed delay for the degraded time"))?;
+                fields.insert("degraded", seconds(degraded));
+                ("capture.sp", &["v", "a", "e"])
+            }
+        };
+        let names = suffixes.iter().map(|s| format!("{point}{s}")).collect();
+        Ok(Block { waves: stimulus.waves, load: self.load, template, fields, names })
+    }
+
+    /// Runs one batch of offsets as one deck and judges each. Relaxed runs of
+    /// setup and pulse width also return Q's delay.
+    fn run(&self, title: &str, searches: &[Search], offsets: &[Option<f64>], stage: Stage, delays: &[Option<f64>]) -> Result<(Verdicts, Vec<Option<f64>>)> {
+        let mut blocks = Vec::new();
+        let mut members = Vec::new();
+        for (k, (search, offset)) in searches.iter().zip(offsets).enumerate() {
+            if let Some(offset) = offset {
+                blocks.push(self.block(blocks.len(), search, *offset, stage, delays[k])?);
+                members.push(k);
+            }
+        }
+        let mut verdicts: Verdicts = vec![Err("not run".to_string()); searches.len()];
+        let mut measured = vec![None; searches.len()];
+        if blocks.is_empty() {
+            return Ok((verdicts, measured));
+        }
+        let job = self.job;
+        let mut deck = frame(job.bench, job.cell, job.shipped, &blocks, 0, job.seed, (0, 0))?;
+        deck.text = deck.text.replacen("sample 0", &format!("sample 0 {title} {stage:?}"), 1);
+        let outcome = job.runner.run(&deck.text, &job.bench.files, &deck.names).with_context(|| format!("{} {title}", job.cell.name))?;
+        for (index, &k) in members.iter().enumerate() {
+            let search = &searches[k];
+            let get = |suffix: &str| outcome.get(&format!("p{index}{suffix}"));
+            let verdict = (|| -> Result<bool> {
+                let relaxed_capture = stage == Stage::Relaxed && search.kind != Kind::Hold;
+                let probe = match (search.kind, relaxed_capture) {
+                    (Kind::Hold, _) => Some(get("x")?),
+                    (_, true) => None,
+                    (_, false) => Some(get("a")?),
+                };
+                let reading = Reading { start: get("v")?, settled: get("e")?, probe };
+                if relaxed_capture && outcome.errors.is_empty() && get("d").is_err() {
+                    // Q never crossed in a run that otherwise measured: the relaxed end fails
+                    check_start(reading.start, self.new_high(search), self.pins.vdd)?;
+                    return Ok(false);
+                }
+                let delay = if relaxed_capture { Some(get("d")?) } else { None };
+                if let Some(delay) = delay {
+                    if !(delay.is_finite() && delay > 0.0) {
+                        bail!("relaxed delay {delay:e} s is not positive");
+                    }
+                    measured[k] = Some(delay);
+                    // the relaxed run defines the delay, so only its start and stored level are judged
+                    let stored = Reading { probe: Some(if self.new_high(search) { self.pins.vdd } else { 0.0 }), ..reading };
+                    return judge(search.kind, self.new_high(search), &stored, self.pins.vdd, self.output_level(search), self.rules.hold_glitch_pct);
+                }
+                judge(search.kind, self.new_high(search), &reading, self.pins.vdd, self.output_level(search), self.rules.hold_glitch_pct)
+            })();
+            verdicts[k] = verdict.map_err(|e| format!("{e:#}"));
+        }
+        Ok((verdicts, measured))
+    }
+
+    /// Bisection of one group of searches, one deck a stage.
+    pub fn search(&self, title: &str, searches: &[Search]) -> Vec<(Result<Found, String>, Option<f64>)> {
+        let ranges: Vec<(f64, f64)> = searches.iter().map(|s| (s.low, s.high)).collect();
+        let mut delays: Vec<Option<f64>> = vec![None; searches.len()];
+        let found = bisect(&ranges, self.rules.halvings, &mut |stage, offsets| {
+            let (verdicts, measured) = self.run(title, searches, offsets, stage, &delays)?;
+            if stage == Stage::Relaxed {
+                delays = measured;
+            }
+            Ok(verdicts)
+        });
+        found.into_iter().zip(delays).collect()
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Latch constraints of one cell
+// ---------------------------------------------------------------------------
+
+/// Every searched point with its outcome, for the report.
+#[derive(Clone, Debug)]
+pub struct Point {
+    pub search: Search,
+    pub found: Result<Found, String>,
+    pub relaxed_delay: Option<f64>,
+}
+
+impl Point {
+    /// Kind, edge, related and constrained slews (library units), range, figure and
+    /// last bracket (ps), relaxed delay (ps), or the fault.
+    pub fn line(&self) -> String {
+        let search = &self.search;
+        let head = format!(
+            "{}\t{}\t{}\t{}\t{:.3}\t{:.3}",
+            search.kind.timing_type(),
+            if search.rise { "rise" } else { "fall" },
+            search.related_slew,
+            search.constrained_slew,
+            search.low * 1e12,
+            search.high * 1e12
+        );
+        let delay = self.relaxed_delay.map_or("-".to_string(), |d| format!("{:.3}", d * 1e12));
+        match &self.found {
+            Ok(found) => format!("{head}\t{:.3}\t{:.4}\t{delay}", found.value * 1e12, found.resolution * 1e12),
+            Err(reason) => format!("{head}\t-\t-\t{delay}\t{reason}"),
+        }
+    }
+}
+
+pub struct Outcome {
+    pub tables: Vec<ConstraintTables>,
+    pub misses: Vec<Miss>,
+    pub notes: Vec<String>,
+    pub points: Vec<Point>,
+}
+
+/// The shipped group's table of this edge, with its axes checked.
+fn shipped_table<'a>(job: &'a Job, pin: &str, related: &str, kind: Kind, table: &str) -> Result<Option<(&'a ShippedTable, f64)>> {
+    let timing = job
+        .shipped_cell
+        .timings
+        .iter()
+        .find(|t| t.pin == pin && t.related_pin.split_whitespace().any(|r| r == related) && t.timing_type == kind.timing_type())
+        .ok_or_else(|| anyhow!("{}: the kit ships no {} of {pin} against {related} to take its grid from", job.cell.name, kind.timing_type()))?;
+    let Some(shipped) = timing.tables.get(table) else {
+        return Ok(None);
+    };
+    let expected: &[&str] = match kind {
+        Kind::Pulse => &["related_pin_transition"],
+        _ => &["related_pin_transition", "constrained_pin_transition"],
+    };
+    if shipped.variables != expected {
+        bail!("{}: {} {table} is indexed by {:?}, expected {expected:?}", job.cell.name, kind.timing_type(), shipped.variables);
+    }
+    let degrade = timing
+        .violation_delay_degrade_pct
+        .ok_or_else(|| anyhow!("{}: {} has no violation_delay_degrade_pct", job.cell.name, kind.timing_type()))?;
+    Ok(Some((shipped, degrade)))
+}
+
+fn arc_table<'a>(nominal: &'a CellResult, input: &str, rise: bool, delay: bool) -> Result<&'a Table> {
+    let arc = nominal
+        .arcs
+        .iter()
+        .find(|a| a.arc.input == input)
+        .ok_or_else(|| anyhow!("{}: no characterised arc from {input}", nominal.cell.name))?;
+    Ok(match (delay, rise) {
+        (true, true) => &arc.cell_rise,
+        (true, false) => &arc.cell_fall,
+        (false, true) => &arc.rise_transition,
+        (false, false) => &arc.fall_transition,
+    })
+}
+
+/// Setup, hold and high pulse width of the latch on the kit's constraint grids.
+pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Outcome> {
+    let cell = job.cell;
+    let Some(latch) = cell.latch.as_ref() else {
+        return Ok(Outcome { tables: Vec::new(), misses: Vec::new(), notes: Vec::new(), points: Vec::new() });
+    };
+    let (_, load) = output_and_load(job)?;
+    let seconds_of = |library: f64| library * job.shipped.time_unit_ns * 1e-9;
+
+    // searches, grouped by timing group and edge
+    struct Group {
+        kind: Kind,
+        pin: String,
+        related: String,
+        table: &'static str,
+        grid: (Vec<f64>, Vec<f64>),
+        degrade: f64,
+        searches: Vec<Search>,
+    }
+    let mut groups = Vec::new();
+    for kind in [Kind::Setup, Kind::Hold, Kind::Pulse] {
+        let (pin, reference) = match kind {
+            Kind::Pulse => (&latch.enable, &latch.enable),
+            _ => (&latch.data, &latch.data),
+        };
+        for (table, rise) in [("rise_constraint", true), ("fall_constraint", false)] {
+            let Some((shipped, degrade)) = shipped_table(job, pin, &latch.enable, kind, table)? else { continue };
+            if kind == Kind::Pulse && !rise {
+                bail!("{}: a low pulse width of {pin} is not supported", cell.name);
+            }
+            let related = shipped.index_1.clone();
+            let constrained = if kind == Kind::Pulse { vec![job.fastest()?] } else { shipped.index_2.clone() };
+            // a high pulse stores either level, so both output edges are searched
+            let edges: Vec<bool> = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
+            for edge in edges {
+                let mut searches = Vec::new();
+                for &related_slew in &related {
+                    for &constrained_slew in &constrained {
+                        let slew = if kind == Kind::Pulse { related_slew } else { constrained_slew };
+                        let delay = seconds_of(interpolate(arc_table(nominal, reference, edge, true)?, slew, load)?);
+                        let transition = seconds_of(interpolate(arc_table(nominal, reference, edge, false)?, slew, load)?);
+                        let related_ramp = ramp_length(job.shipped, related_slew);
+                        let constrained_ramp = ramp_length(job.shipped, constrained_slew);
+                        let (low, high) = range(kind, related_ramp, constrained_ramp, delay);
+                        searches.push(Search { kind, rise: edge, related_slew, constrained_slew, delay, transition, low, high });
+                    }
+                }
+                let grid = (related.clone(), if kind == Kind::Pulse { Vec::new() } else { constrained.clone() });
+                groups.push(Group { kind, pin: pin.clone(), related: latch.enable.clone(), table, grid, degrade, searches });
+            }
+        }
+    }
+
+    // one bisection a group, groups in parallel
+    let results: Vec<Vec<(Result<Found, String>, Option<f64>)>> = groups
+        .par_iter()
+        .map(|group| {
+            let bench = testbench(job, group.degrade, rules, STEP_SHARE)?;
+            let edge = if group.searches.first().is_some_and(|s| s.rise) { "rise" } else { "fall" };
+            Ok(bench.search(&format!("{} {} {edge}", group.kind.timing_type(), group.table), &group.searches))
+        })
+        .collect::<Result<_>>()?;
+
+    // tables per timing group; a pulse width keeps the wider of its two output edges
+    let mut points = Vec::new();
+    let mut by_group: BTreeMap<(Kind, &'static str), (Table, Vec<String>, f64, String, String)> = BTreeMap::new();
+    for (group, found) in groups.iter().zip(results) {
+        let (related, constrained) = &group.grid;
+        let columns = constrained.len().max(1);
+        let entry = by_group.entry((group.kind, group.table)).or_insert_with(|| {
+            let rows = if group.kind == Kind::Pulse { 1 } else { related.len() };
+            let width = if group.kind == Kind::Pulse { related.len() } else { columns };
+            (
+                Table { index_1: related.clone(), index_2: constrained.clone(), values: vec![vec![f64::NEG_INFINITY; width]; rows] },
+                Vec::new(),
+                0.0,
+                group.pin.clone(),
+                group.related.clone(),
+            )
+        });
+        for (k, (search, (result, relaxed_delay))) in group.searches.iter().zip(found).enumerate() {
+            let (i, j) = (k / columns, k % columns);
+            match &result {
+                Ok(found) => {
+                    let value = found.value * 1e9 / job.shipped.time_unit_ns;
+                    let slot = if group.kind == Kind::Pulse { &mut entry.0.values[0][i] } else { &mut entry.0.values[i][j] };
+                    *slot = slot.max(value);
+                    entry.2 = f64::max(entry.2, found.resolution);
+                }
+                Err(reason) => entry.1.push(format!(
+                    "{} edge at related {} constrained {}: {reason}",
+                    if search.rise { "rise" } else { "fall" },
+                    search.related_slew,
+                    search.constrained_slew
+                )),
+            }
+            points.push(Point { search: search.clone(), found: result, relaxed_delay });
+        }
+    }
+
+    let mut tables: BTreeMap<Kind, ConstraintTables> = BTreeMap::new();
+    let mut failures: BTreeMap<Kind, Vec<String>> = BTreeMap::new();
+    let mut notes = Vec::new();
+    for ((kind, table_name), (table, reasons, resolution, pin, related)) in by_group {
+        let degrade = groups.iter().find(|g| g.kind == kind).map_or(f64::NAN, |g| g.degrade);
+        let entry = tables.entry(kind).or_insert_with(|| ConstraintTables {
+            pin: pin.clone(),
+            related_pin: related.clone(),
+            kind,
+            rise: None,
+            fall: None,
+            degrade_pct: degrade,
+        });
+        if !reasons.is_empty() {
+            failures.entry(kind).or_default().extend(reasons);
+            continue;
+        }
+        notes.push(format!(
+            "{} {related}->{pin} {} {table_name}: {}x{}, {} halvings, widest last bracket {:.3} ps",
+            cell.name,
+            kind.timing_type(),
+            table.index_1.len(),
+            table.index_2.len().max(1),
+            rules.halvings,
+            resolution * 1e12
+        ));
+        if table_name == "rise_constraint" {
+            entry.rise = Some(table);
+        } else {
+            entry.fall = Some(table);
+        }
+    }
+
+    // a timing group with any point missed is left out whole
+    let mut misses = Vec::new();
+    let mut written = Vec::new();
+    for (kind, group) in tables {
+        match failures.get(&kind) {
+            Some(reasons) => misses.push(Miss {
+                cell: cell.name.clone(),
+                arc: format!("{}->{}/{}", group.related_pin, group.pin, kind.timing_type()),
+                reason: format!("no figure and no error measured: {}", reasons.join("; ")),
+            }),
+            None => written.push(group),
+        }
+    }
+    Ok(Outcome { tables: written, misses, notes, points })
+}
+
+// ---------------------------------------------------------------------------
+// Second simulation of written figures
+// ---------------------------------------------------------------------------
+
+/// Share of its size by which a figure is cut to show the cell disturbed.
+pub const SHORT_SHARE: f64 = 0.3;
+
+/// A written figure run again at itself and cut short.
+#[derive(Clone, Debug)]
+pub struct Confirmation {
+    pub label: String,
+    /// Library units.
+    pub figure: f64,
+    pub short: f64,
+    pub works: Result<bool, String>,
+    pub disturbed: Result<bool, String>,
+}
+
+impl Confirmation {
+    pub fn passes(&self) -> bool {
+        matches!(self.works, Ok(true)) && matches!(self.disturbed, Ok(true))
+    }
+}
+
+/// The figure cut short by 30% of its size, toward the violating side, so a
+/// negative hold moves further below zero.
+pub fn short_of(figure: f64) -> f64 {
+    figure - SHORT_SHARE * figure.abs()
+}
+
+/// Grid point of the largest figure by size, the first among equals.
+pub fn largest(values: &[Vec<f64>]) -> Result<(usize, usize)> {
+    let mut best: Option<(usize, usize, f64)> = None;
+    for (i, row) in values.iter().enumerate() {
+        for (j, &value) in row.iter().enumerate() {
+            if !value.is_finite() {
+                bail!("figure {value} at row {i}, column {j}");
+            }
+            if best.is_none_or(|(_, _, b)| value.abs() > b) {
+                best = Some((i, j, value.abs()));
+            }
+        }
+    }
+    best.map(|(i, j, _)| (i, j)).ok_or_else(|| anyhow!("empty table"))
+}
+
+fn table_of(shipped: &ShippedTable) -> Table {
+    Table { index_1: shipped.index_1.clone(), index_2: shipped.index_2.clone(), values: shipped.values.clone() }
+}
+
+impl Testbench<'_> {
+    /// One run in a deck of its own at the table step rule's step, Q's crossing
+    /// found by `when`: the last crossing of its output threshold for setup and
+    /// pulse width, the first crossing of the glitch level for hold. Returns the
+    /// verdict and, for a relaxed run of setup or pulse width, Q's delay.
+    fn second(&self, search: &Search, offset: f64, delay: Option<f64>) -> Result<(bool, f64)> {
+        let job = self.job;
+        let vdd = self.pins.vdd;
+        let stimulus = stimulus(job, &self.pins, search, offset)?;
+        let step = super::STEP_FRACTION * self.shortest(search);
+        let settle = SETTLE + 2.0 * (search.delay + search.transition);
+        let degraded = delay.map(|d| stimulus.reference + (1.0 + self.degrade_pct / 100.0) * d);
+        let stop = Window { step, stop: degraded.map_or(stimulus.last, |t| t.max(stimulus.last)) + settle }.aligned_stop();
+        let new_high = self.new_high(search);
+        let (level, direction, which) = match search.kind {
+            Kind::Hold => {
+                let glitch = self.rules.hold_glitch_pct / 100.0 * vdd;
+                (if new_high { glitch } else { vdd - glitch }, if new_high { "rise" } else { "fall" }, "1")
+            }
+            _ => (self.output_level(search), if new_high { "rise" } else { "fall" }, "LAST"),
+        };
+        let fields = BTreeMap::from([
+            ("point", "p0".to_string()),
+            ("label", format!("second {} offset {offset:.6e}", search.kind.timing_type())),
+            ("step", seconds(step)),
+            ("stop", seconds(stop)),
+            ("output", self.output.to_string()),
+            ("edge", seconds(stimulus.edge)),
+            ("level", format!("{level}")),
+            ("direction", direction.to_string()),
+            ("which", which.to_string()),
+            ("settled", seconds(stop - step)),
+        ]);
+        let names: Vec<String> = ["v", "c", "e"].iter().map(|s| format!("p0{s}")).collect();
+        let block = Block { waves: stimulus.waves, load: self.load, template: "confirm.sp", fields, names };
+        let deck = frame(job.bench, job.cell, job.shipped, &[block], 0, job.seed, (0, 0))?;
+        let outcome = job.runner.run(&deck.text, &job.bench.files, &deck.names)?;
+
+        // only a crossing may be absent, and only in a run that otherwise measured
+        let start = outcome.get("p0v")?;
+        let settled = outcome.get("p0e")?;
+        if !outcome.errors.is_empty() {
+            bail!("deck failed: {}", outcome.errors.join("; "));
+        }
+        check_start(start, new_high, vdd)?;
+        let crossing = outcome.get("p0c").ok();
+        match search.kind {
+            Kind::Hold => Ok((crossing.is_none(), f64::NAN)),
+            _ => {
+                let Some(time) = crossing else { return Ok((false, f64::NAN)) };
+                let stored = near_rail(settled, new_high, vdd);
+                match degraded {
+                    Some(limit) => Ok((stored && time <= limit, time - stimulus.reference)),
+                    None => Ok((stored, time - stimulus.reference)),
+                }
+            }
+        }
+    }
+}
+
+/// One written table point to run again, with a search for each output edge it covers.
+pub struct Case {
+    pub label: String,
+    pub kind: Kind,
+    pub degrade: f64,
+    /// Library units.
+    pub figure: f64,
+    pub searches: Vec<Search>,
+}
+
+/// Grid point of a table's middle: row and column, or the middle of a single row.
+pub fn middle(values: &[Vec<f64>]) -> Result<(usize, usize)> {
+    let row = values.first().ok_or_else(|| anyhow!("empty table"))?;
+    if row.is_empty() {
+        bail!("empty table");
+    }
+    Ok((values.len() / 2, row.len() / 2))
+}
+
+/// The latch's pins, and the written constraint tables at the point `pick` chooses.
+fn cases(job: &Job, written: &crate::kit::shipped::ShippedCell, pick: &dyn Fn(&[Vec<f64>]) -> Result<(usize, usize)>) -> Result<Vec<Case>> {
+    let cell = job.cell;
+    let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{}: not a latch", cell.name))?;
+    let (output, load) = output_and_load(job)?;
+    let seconds_of = |library: f64| library * job.shipped.time_unit_ns * 1e-9;
+    let nominal = |input: &str, rise: bool, delay: bool| -> Result<Table> {
+        let kind = match (delay, rise) {
+            (true, true) => "cell_rise",
+            (true, false) => "cell_fall",
+            (false, true) => "rise_transition",
+            (false, false) => "fall_transition",
+        };
+        written
+            .timings
+            .iter()
+            .find(|t| t.pin == output && t.related_pin == input)
+            .and_then(|t| t.tables.get(kind))
+            .map(table_of)
+            .ok_or_else(|| anyhow!("{}: no written {kind} from {input}", cell.name))
+    };
+
+    let mut cases = Vec::new();
+    for timing in &written.timings {
+        let kind = match timing.timing_type.as_str() {
+            "setup_falling" => Kind::Setup,
+            "hold_falling" => Kind::Hold,
+            "min_pulse_width" => Kind::Pulse,
+            _ => continue,
+        };
+        let degrade = timing
+            .violation_delay_degrade_pct
+            .ok_or_else(|| anyhow!("{} {}: no violation_delay_degrade_pct", cell.name, timing.timing_type))?;
+        for (name, table) in &timing.tables {
+            let rise = match name.as_str() {
+                "rise_constraint" => true,
+                "fall_constraint" => false,
+                _ => continue,
+            };
+            let (i, j) = pick(&table.values)?;
+            let (related_slew, constrained_slew, figure) = if kind == Kind::Pulse {
+                (table.index_1[j], job.fastest()?, table.values[0][j])
+            } else {
+                (table.index_1[i], table.index_2[j], table.values[i][j])
+            };
+            let reference = if kind == Kind::Pulse { &latch.enable } else { &latch.data };
+            let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
+            let mut searches = Vec::new();
+            for edge in edges {
+                let slew = if kind == Kind::Pulse { related_slew } else { constrained_slew };
+                let delay = seconds_of(interpolate(&nominal(reference, edge, true)?, slew, load)?);
+                let transition = seconds_of(interpolate(&nominal(reference, edge, false)?, slew, load)?);
+                let (low, high) = range(kind, ramp_length(job.shipped, related_slew), ramp_length(job.shipped, constrained_slew), delay);
+                searches.push(Search { kind, rise: edge, related_slew, constrained_slew, delay, transition, low, high });
+            }
+            let label = format!("{} {} {name} at related {related_slew} constrained {constrained_slew}", cell.name, kind.timing_type());
+            cases.push(Case { label, kind, degrade, figure, searches });
+        }
+    }
+    if cases.is_empty() {
+        bail!("{}: the written library has no constraint table", cell.name);
+    }
+    Ok(cases)
+}
+
+/// The latch's output and the first load of its data arc's kit grid.
+fn output_and_load<'a>(job: &'a Job) -> Result<(&'a str, f64)> {
+    let cell = job.cell;
+    let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{}: not a latch", cell.name))?;
+    let output = cell
+        .pins
+        .iter()
+        .find(|p| p.direction == crate::cell::Direction::Output)
+        .ok_or_else(|| anyhow!("{}: latch without an output", cell.name))?;
+    let load = *job.shipped_cell.grid(&output.name, &latch.data)?.1.first().ok_or_else(|| anyhow!("empty load grid"))?;
+    Ok((&output.name, load))
+}
+
+fn testbench<'a>(job: &'a Job, degrade: f64, rules: Rules, step_share: f64) -> Result<Testbench<'a>> {
+    let latch = job.cell.latch.as_ref().ok_or_else(|| anyhow!("{}: not a latch", job.cell.name))?;
+    let (output, load) = output_and_load(job)?;
+    let thresholds = &job.shipped.thresholds;
+    Ok(Testbench {
+        job,
+        pins: Pins { data: &latch.data, enable: &latch.enable, vdd: job.bench.vdd, input_rise: thresholds.input_rise, input_fall: thresholds.input_fall },
+        output,
+        load,
+        output_rise: thresholds.output_rise,
+        output_fall: thresholds.output_fall,
+        degrade_pct: degrade,
+        rules,
+        step_share,
+    })
+}
+
+/// At the largest figure of every written constraint table, a second
+/// simulation: the cell must work at the figure and be disturbed 30% short of it.
+pub fn confirm(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rules) -> Result<Vec<Confirmation>> {
+    let seconds_of = |library: f64| library * job.shipped.time_unit_ns * 1e-9;
+    cases(job, written, &largest)?
+        .par_iter()
+        .map(|case| {
+            let bench = testbench(job, case.degrade, rules, STEP_SHARE)?;
+            let short = short_of(case.figure);
+            let verdicts = |offset: f64| -> Result<Vec<bool>> {
+                case.searches
+                    .iter()
+                    .map(|search| {
+                        let delay = match case.kind {
+                            Kind::Hold => None,
+                            _ => {
+                                let (stored, delay) = bench.second(search, search.high, None)?;
+                                if !stored || !(delay > 0.0) {
+                                    bail!("the relaxed run at {:.4} ns did not store", search.high * 1e9);
+                                }
+                                Some(delay)
+                            }
+                        };
+                        Ok(bench.second(search, seconds_of(offset), delay)?.0)
+                    })
+                    .collect()
+            };
+            // every output edge works at a pulse width, and one fails short of it
+            let works = verdicts(case.figure).map(|v| v.iter().all(|&w| w)).map_err(|e| format!("{e:#}"));
+            let disturbed = verdicts(short).map(|v| v.iter().any(|&w| !w)).map_err(|e| format!("{e:#}"));
+            Ok(Confirmation { label: case.label.clone(), figure: case.figure, short, works, disturbed })
+        })
+        .collect()
+}
+
+/// A constraint searched at the product's step and at the table step rule's.
+#[derive(Clone, Debug, PartialEq)]
+pub struct StepCheck {
+    pub label: String,
+    /// Seconds, or the reason a search has no figure.
+    pub coarse: Result<Found, String>,
+    pub fine: Result<Found, String>,
+}
+
+impl StepCheck {
+    /// Both found, within the wider of their last brackets.
+    pub fn passes(&self) -> bool {
+        match (&self.coarse, &self.fine) {
+            (Ok(coarse), Ok(fine)) => (coarse.value - fine.value).abs() <= coarse.resolution.max(fine.resolution),
+            _ => false,
+        }
+    }
+}
+
+/// At the middle point of every written constraint table, the search at
+/// STEP_SHARE against the same search at the table step rule's share.
+pub fn step_check(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rules) -> Result<Vec<StepCheck>> {
+    let cases = cases(job, written, &middle)?;
+    let results: Vec<Result<Vec<StepCheck>>> = cases
+        .par_iter()
+        .map(|case| {
+            let coarse = testbench(job, case.degrade, rules, STEP_SHARE)?.search(&format!("{} step check", case.label), &case.searches);
+            let fine = testbench(job, case.degrade, rules, super::STEP_FRACTION)?.search(&format!("{} fine step check", case.label), &case.searches);
+            Ok(case
+                .searches
+                .iter()
+                .zip(coarse.into_iter().zip(fine))
+                .map(|(search, ((coarse, _), (fine, _)))| StepCheck {
+                    label: format!("{} {}", case.label, if search.rise { "rise" } else { "fall" }),
+                    coarse,
+                    fine,
+                })
+                .collect())
+        })
+        .collect();
+    let mut checks = Vec::new();
+    for result in results {
+        checks.extend(result?);
+    }
+    Ok(checks)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// A made-up cell whose boundary is `at`: passes at and above it.
+    fn boundary(at: Vec<f64>) -> impl FnMut(Stage, &[Option<f64>]) -> Result<Verdicts> {
+        move |_, offsets| Ok(offsets.iter().zip(&at).map(|(o, a)| Ok(o.is_some_and(|o| o >= *a))).collect())
+    }
+
+    #[test]
+    fn negative_boundary_is_found() {
+        // a negative hold, and a positive one beside it
+        let ranges = [(-1.0e-9, 1.5e-9), (-1.0e-9, 1.5e-9)];
+        let found = bisect(&ranges, 14, &mut boundary(vec![-0.3e-9, 0.2e-9]));
+        let resolution = 2.5e-9 / 16384.0;
+        for (result, expected) in found.iter().zip([-0.3e-9, 0.2e-9]) {
+            let found = result.as_ref().unwrap();
+            assert!((found.resolution - resolution).abs() < 1e-21);
+            // the written end passes and lies within one bracket of the boundary
+            assert!(found.value >= expected && found.value - expected <= resolution, "{found:?}");
+        }
+    }
+
+    #[test]
+    fn unbracketed_ranges_miss() {
+        // boundary below the low end, and above the relaxed end
+        let ranges = [(-0.5e-9, 1.0e-9), (-0.5e-9, 1.0e-9), (-0.5e-9, 1.0e-9)];
+        let found = bisect(&ranges, 8, &mut boundary(vec![-0.6e-9, 1.1e-9, 0.1e-9]));
+        assert!(found[0].as_ref().unwrap_err().contains("low end"));
+        assert!(found[1].as_ref().unwrap_err().contains("relaxed end"));
+        assert!(found[2].is_ok());
+    }
+
+    #[test]
+    fn boundary_just_inside_either_end() {
+        let ranges = [(-1.0e-9, 1.0e-9), (-1.0e-9, 1.0e-9)];
+        let found = bisect(&ranges, 10, &mut boundary(vec![-0.999e-9, 0.999e-9]));
+        assert!(found[0].as_ref().unwrap().value >= -0.999e-9);
+        assert!(found[1].as_ref().unwrap().value >= 0.999e-9);
+        assert!(found[1].as_ref().unwrap().value <= 1.0e-9);
+    }
+
+    #[test]
+    fn failed_runs_and_bad_ranges_miss() {
+        let ranges = [(0.0, 1.0e-9), (1.0e-9, 0.0), (0.0, f64::NAN)];
+        let mut calls = 0;
+        let found = bisect(&ranges, 4, &mut |stage, offsets| {
+            calls += 1;
+            if stage == Stage::Halving(1) {
+                bail!("deck failed");
+            }
+            Ok(offsets.iter().map(|o| Ok(o.is_some_and(|o| o > 0.3e-9))).collect())
+        });
+        assert!(found[0].as_ref().unwrap_err().contains("deck failed"));
+        assert!(found[1].as_ref().unwrap_err().contains("empty"));
+        assert!(found[2].as_ref().unwrap_err().contains("empty"));
+        assert_eq!(calls, 6);
+
+        // a point without a verdict, and a judge that returns too few
+        let found = bisect(&[(0.0, 1.0)], 2, &mut |_, _| Ok(vec![Err("Q not measured".into())]));
+        assert!(found[0].as_ref().unwrap_err().contains("not measured"));
+        let found = bisect(&[(0.0, 1.0), (0.0, 1.0)], 2, &mut |_, _| Ok(vec![Ok(true)]));
+        assert!(found.iter().all(|f| f.is_err()));
+    }
+
+    #[test]
+    fn ranges_span_both_ramps_and_the_delay() {
+        let (low, high) = range(Kind::Hold, 0.8e-9, 0.3e-9, 0.2e-9);
+        assert!((low + 1.3e-9).abs() < 1e-18);
+        assert!((high - 1.3e-9 - RELAXED_MARGIN).abs() < 1e-18);
+        let (low, high) = range(Kind::Pulse, 0.8e-9, 0.3e-9, 0.2e-9);
+        assert_eq!(low, 0.0);
+        assert!((high - 1.0e-9 - RELAXED_MARGIN).abs() < 1e-18);
+    }
+
+    #[test]
+    fn largest_and_middle_points() {
+        // the largest by size, in either order
+        assert_eq!(largest(&[vec![0.1, -0.5], vec![0.4, 0.2]]).unwrap(), (0, 1));
+        assert_eq!(largest(&[vec![0.4, 0.2], vec![0.1, -0.5]]).unwrap(), (1, 1));
+        assert_eq!(largest(&[vec![0.3, -0.3]]).unwrap(), (0, 0));
+        assert!(largest(&[vec![0.1, f64::NAN]]).is_err());
+        assert!(largest(&[]).is_err());
+        assert_eq!(middle(&vec![vec![1.0; 3]; 3]).unwrap(), (1, 1));
+        assert_eq!(middle(&[vec![1.0; 3]]).unwrap(), (0, 1));
+        assert!(middle(&[vec![]]).is_err());
+    }
+
+    #[test]
+    fn cut_short_toward_the_violation() {
+        assert!((short_of(0.5) - 0.35).abs() < 1e-15);
+        assert!((short_of(-0.5) + 0.65).abs() < 1e-15);
+        assert_eq!(short_of(0.0), 0.0);
+    }
+
+    #[test]
+    fn step_check_bar() {
+        let found = |value: f64, resolution: f64| Ok(Found { value, resolution });
+        let check = |coarse, fine| StepCheck { label: String::new(), coarse, fine };
+        assert!(check(found(1.0e-10, 1e-12), found(1.009e-10, 0.5e-12)).passes());
+        assert!(!check(found(1.0e-10, 1e-12), found(1.011e-10, 0.5e-12)).passes());
+        assert!(!check(found(1.011e-10, 0.5e-12), found(1.0e-10, 1e-12)).passes());
+        assert!(!check(Err("no figure".into()), found(1.0e-10, 1e-12)).passes());
+        assert!(!check(found(1.0e-10, 1e-12), Err("no figure".into())).passes());
+    }
+
+    #[test]
+    fn crossings() {
+        let wave = [(0.0, 0.0), (1.0, 0.0), (2.0, 1.8), (3.0, 1.8), (4.0, 0.0)];
+        assert!((crossing(&wave, 0.9, true).unwrap() - 1.5).abs() < 1e-12);
+        assert!((crossing(&wave, 0.45, false).unwrap() - 3.75).abs() < 1e-12);
+        assert!(crossing(&wave, 2.0, true).is_err());
+    }
+
+    #[test]
+    fn pulses_full_and_cut() {
+        // 1 s ramps: a 3 s pulse reaches the rail, a 0.5 s pulse peaks at 0.75 of it
+        let rising = [(0.0, 0.0), (1.0, 1.8)];
+        let wide = pulse(&rising, &[(3.0, 1.8), (4.0, 0.0)]);
+        assert_eq!(wide, vec![(0.0, 0.0), (1.0, 1.8), (3.0, 1.8), (4.0, 0.0)]);
+        let narrow = pulse(&rising, &[(0.5, 1.8), (1.5, 0.0)]);
+        assert_eq!(narrow.len(), 5);
+        let peak = narrow.iter().map(|p| p.1).fold(0.0, f64::max);
+        assert!((peak - 0.75 * 1.8).abs() < 1e-12, "{narrow:?}");
+        assert!((crossing(&narrow, 0.9, true).unwrap() - 0.5).abs() < 1e-12);
+        assert!((crossing(&narrow, 0.9, false).unwrap() - 1.0).abs() < 1e-12);
+        assert_eq!(narrow.last().unwrap().1, 0.0);
+    }
+
+    fn reading(start: f64, settled: f64, probe: f64) -> Reading {
+        Reading { start, settled, probe: Some(probe) }
+    }
+
+    #[test]
+    fn capture_rule() {
+        let vdd = 1.8;
+        // rising Q: crossed at the degraded time and stored
+        assert!(judge(Kind::Setup, true, &reading(0.0, 1.8, 0.91), vdd, 0.9, 10.0).unwrap());
+        assert!(!judge(Kind::Setup, true, &reading(0.0, 1.8, 0.89), vdd, 0.9, 10.0).unwrap());
+        // crossed but fell back
+        assert!(!judge(Kind::Setup, true, &reading(0.0, 1.61, 1.0), vdd, 0.9, 10.0).unwrap());
+        assert!(judge(Kind::Pulse, true, &reading(0.0, 1.63, 1.0), vdd, 0.9, 10.0).unwrap());
+        // falling Q
+        assert!(judge(Kind::Pulse, false, &reading(1.8, 0.0, 0.89), vdd, 0.9, 10.0).unwrap());
+        assert!(!judge(Kind::Pulse, false, &reading(1.8, 0.0, 0.91), vdd, 0.9, 10.0).unwrap());
+        // a start away from the old rail, or a missing reading, has no verdict
+        assert!(judge(Kind::Setup, true, &reading(0.19, 1.8, 1.0), vdd, 0.9, 10.0).is_err());
+        assert!(judge(Kind::Setup, false, &reading(1.61, 0.0, 0.0), vdd, 0.9, 10.0).is_err());
+        assert!(judge(Kind::Setup, true, &reading(0.0, 1.8, f64::NAN), vdd, 0.9, 10.0).is_err());
+        let none = Reading { start: 0.0, settled: 1.8, probe: None };
+        assert!(judge(Kind::Setup, true, &none, vdd, 0.9, 10.0).is_err());
+    }
+
+    #[test]
+    fn glitch_rule() {
+        let vdd = 1.8;
+        // 10% of 1.8 V is 0.18 V, either way
+        assert!(judge(Kind::Hold, true, &reading(0.0, 0.0, 0.179), vdd, 0.9, 10.0).unwrap());
+        assert!(!judge(Kind::Hold, true, &reading(0.0, 0.0, 0.181), vdd, 0.9, 10.0).unwrap());
+        assert!(judge(Kind::Hold, false, &reading(1.8, 1.8, 1.621), vdd, 0.9, 10.0).unwrap());
+        assert!(!judge(Kind::Hold, false, &reading(1.8, 1.8, 1.619), vdd, 0.9, 10.0).unwrap());
+        // overshoot away from the new level is no glitch
+        assert!(judge(Kind::Hold, false, &reading(1.8, 1.8, 1.84), vdd, 0.9, 10.0).unwrap());
+        assert!(judge(Kind::Hold, true, &reading(0.0, 0.0, f64::NAN), vdd, 0.9, 10.0).is_err());
+    }
+}

@@ -13,7 +13,7 @@ Two commands set up a fresh machine and run the work.
 | command | what it does |
 |---|---|
 | `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib` and merges them into `build/lib/epav__tt_025C_1v80.lib` |
-| `make test` | cargo tests, the step rule, the OpenSTA read, the Yosys map, the pending-list check and `signoff run signoff/epav.toml` |
+| `make test` | cargo tests, the step rules, the second simulation of the latch constraints, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone and prints the cpu-seconds of each part and
 `signoff/pending`.
@@ -60,7 +60,54 @@ output edge, and rise and fall differ only by leakage.
 The decks are SPICE templates in `decks/`, and results are cached in `build/cache`, keyed by
 deck text, included files and the ngspice version.
 
-## 4. Crates
+## 4. Latch constraints
+
+The isolation latch is transparent while SLEEP_B is high, so its data pin D gets `setup_falling`
+and `hold_falling` against SLEEP_B, and SLEEP_B gets `min_pulse_width` for a high pulse. Each
+table takes the grid of the kit's own timing group, indexed by the related pin's transition and
+then the constrained pin's. `rise_constraint` is for D rising (for the pulse width, the high
+pulse) and `fall_constraint` for D falling. A figure is the time between the two edges at the
+input thresholds, and Q carries the smallest load of its delay grid.
+
+Every figure is found by bisection over the offset between the two edges. Both ends are run
+first, and then the bracket is halved 14 times. The figure written is the passing end of the
+last bracket, which is 1/16384 of the range: 0.05 to 0.06 ps at 10 ps slews and up to 0.72 ps
+with 1.5 ns on both pins. The rules are listed in the table below.
+
+| figure | search range | passes when |
+|---|---|---|
+| setup | minus the sum of both full ramps and the nominal D to Q delay, up to the same sum plus 0.5 ns | Q crosses its output threshold within `violation_delay_degrade_pct` of its delay at the relaxed end, and stores the new level |
+| hold | as setup | Q moves less than `hold_glitch_pct` of the swing toward the new level |
+| pulse width | from zero width up to the full ramp, the SLEEP_B to Q delay and 0.5 ns | as setup, from SLEEP_B's rising edge, for both levels of D |
+
+The relaxed end must pass and the low end must fail. A range that does not bracket the
+boundary, or a run whose Q does not start within 10% of its old rail, gives no figure, and the
+whole timing group is then left out and listed as `arc:CELL/SLEEP_B->D/setup_falling` (or the
+group's own key) on `signoff/pending`.
+
+A pulse narrower than its ramps is cut where the rising and falling ramps meet, so it does not
+reach the rail. The kit's pulse widths at 0.5 and 1.5 ns equal the full ramp (0.833 and 2.5 ns),
+while at 1.5 ns a pulse that peaks at 54% of the supply already writes this latch. The written
+figures are therefore far below the kit's at those slews.
+
+The step is 5% of the smaller of the searched inputs' and Q's 20-80% times, where the tables
+use 2%. `epav steprule` holds this by running the middle point of every constraint table at both
+steps, and the two figures must lie within one last bracket. `epav confirm` runs the largest
+figure of each written table again in a deck of its own, at the tables' 2% step and with Q's
+crossing found by `meas when`. The cell must work at the figure and fail 30% short of it (a
+negative figure is moved 30% of its size further below zero).
+
+## 5. Arc coverage
+
+`epav coverage` reads every timing group of the listed cells from the kit's library (pin,
+related_pin, timing_type and timing_sense). Each must be written with the same pin, related pin
+and timing type, or stand on `signoff/pending` under `arc:CELL/RELATED->PIN/TIMING_TYPE` with
+its measured error, or belong to a cell that stands there whole. Anything else fails. The
+findings (sense agreement, the median NLDM error against the kit's table, and each constraint
+point against the kit's) are written to `build/report/proof.md`, and a copy is kept in
+`reports/proof.md`. They are reported, not required to be zero.
+
+## 6. Crates
 
 The crates below were chosen over writing the same code here.
 
