@@ -10,7 +10,8 @@ Epav design review
 ===========
 
 Rows 1 to 10 are the findings of the design review of the plan, and rows 11 to 15 are the
-cases of a second reading of the plan and the specification. Each finding below gives its failing case, its severity, the fix or the
+cases of a second reading of the plan and the specification. Rows 16 to 21 are kept for the
+review of the Monte Carlo plan, and row 22 is a case met while building the latch constraints. Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 
@@ -145,3 +146,13 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - Test ``pin_capacitance_matches_rc_delay`` (lpflow_clkinvkapwr_4 pin A, rise and fall,
        and a doubled capacitor that must fail). signoff's ``arcs`` also compares each pin
        within a factor of 1.35.
+   * - 22
+     - A pulse width search that starts at the full ramp (the narrowest pulse that reaches both
+       rails) passes at its low end at 0.5 and 1.5 ns, where a pulse cut at 54% of the supply
+       already writes the latch. The range then does not bracket, and the arc is a miss or a
+       figure clamped to the ramp, as the kit's 0.833 and 2.5 ns are.
+     - medium
+     - A pulse narrower than its ramps is cut where the rising and falling ramps meet, and the
+       search starts from zero width, which peaks at half the supply and fails.
+     - Unit test ``pulses_full_and_cut``. ``epav confirm`` at 1.5 ns: the written 0.178 ns
+       works and 0.125 ns fails.

@@ -103,6 +103,24 @@ pub fn model(context: &Setup, entry: &CellEntry) -> Result<(Bench, Cell)> {
     Ok((bench, cell))
 }
 
+/// The nominal (sample 0) job of one modelled cell.
+pub fn nominal_job<'a>(context: &'a Setup, bench: &'a Bench, cell: &'a Cell, progress: &'a (dyn Fn(usize) + Sync)) -> Result<Job<'a>> {
+    Ok(Job {
+        bench,
+        cell,
+        shipped: &context.shipped,
+        shipped_cell: context.shipped.cell(&cell.name)?,
+        runner: &context.runner,
+        bars: context.bars,
+        seed: crate::deck::seed(context.spec.monte_carlo.table_seed, "nominal", "-", &cell.name, 0),
+        progress,
+    })
+}
+
+pub fn rules(context: &Setup) -> char::constraint::Rules {
+    char::constraint::Rules { halvings: char::constraint::HALVINGS, hold_glitch_pct: context.spec.constraints.hold_glitch_pct }
+}
+
 // ---------------------------------------------------------------------------
 // Characterisation
 // ---------------------------------------------------------------------------
@@ -131,21 +149,8 @@ pub fn characterise(context: &Setup, jobs: usize) -> Result<Summary> {
                     planned += 2 * slews.len() * loads.len();
                 }
                 points_bar.inc_length(planned as u64);
-                let job = Job {
-                    bench: &bench,
-                    cell: &cell,
-                    shipped: &context.shipped,
-                    shipped_cell,
-                    runner: &context.runner,
-                    bars: context.bars,
-                    seed: crate::deck::seed(context.spec.monte_carlo.table_seed, "nominal", "-", &entry.name, 0),
-                    progress: &progress,
-                };
-                let rules = char::constraint::Rules {
-                    halvings: char::constraint::HALVINGS,
-                    hold_glitch_pct: context.spec.constraints.hold_glitch_pct,
-                };
-                char::characterise_all(&job, rules)
+                let job = nominal_job(context, &bench, &cell, &progress)?;
+                char::characterise_all(&job, rules(context))
             })();
             cells_bar.inc(1);
             cells_bar.set_message(entry.name.trim_start_matches("sky130_fd_sc_hd__").to_string());
@@ -292,16 +297,7 @@ pub fn step_rule(context: &Setup, jobs: usize) -> Result<Vec<char::StepCheck>> {
             .par_iter()
             .map(|entry| {
                 let (bench, cell) = model(context, entry)?;
-                let job = Job {
-                    bench: &bench,
-                    cell: &cell,
-                    shipped: &context.shipped,
-                    shipped_cell: context.shipped.cell(&entry.name)?,
-                    runner: &context.runner,
-                    bars: context.bars,
-                    seed: crate::deck::seed(context.spec.monte_carlo.table_seed, "nominal", "-", &entry.name, 0),
-                    progress: &|_| {},
-                };
+                let job = nominal_job(context, &bench, &cell, &|_| {})?;
                 char::step_rule(&job)
             })
             .collect()
@@ -332,26 +328,13 @@ type LatchCheck<T> = dyn Fn(&Job, &kit::shipped::ShippedCell, char::constraint::
 /// Runs `check` on each latch of the cell list against its written library.
 fn latches<T: Send>(context: &Setup, jobs: usize, check: &LatchCheck<T>) -> Result<Vec<T>> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
-    let rules = char::constraint::Rules {
-        halvings: char::constraint::HALVINGS,
-        hold_glitch_pct: context.spec.constraints.hold_glitch_pct,
-    };
     let mut all = Vec::new();
     for entry in context.cells.iter().filter(|e| e.kind.as_deref() == Some("latch")) {
         let path = context.build.join(format!("lib/cells/{}.lib", entry.name));
         let written = kit::shipped::read(&path)?;
         let (bench, cell) = model(context, entry)?;
-        let job = Job {
-            bench: &bench,
-            cell: &cell,
-            shipped: &context.shipped,
-            shipped_cell: context.shipped.cell(&entry.name)?,
-            runner: &context.runner,
-            bars: context.bars,
-            seed: crate::deck::seed(context.spec.monte_carlo.table_seed, "nominal", "-", &entry.name, 0),
-            progress: &|_| {},
-        };
-        let found = pool.install(|| check(&job, written.cell(&entry.name)?, rules))?;
+        let job = nominal_job(context, &bench, &cell, &|_| {})?;
+        let found = pool.install(|| check(&job, written.cell(&entry.name)?, rules(context)))?;
         all.extend(found);
     }
     if all.is_empty() {

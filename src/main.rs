@@ -195,7 +195,8 @@ fn run() -> Result<ExitCode> {
             if let Some(folder) = report.parent() {
                 std::fs::create_dir_all(folder)?;
             }
-            std::fs::write(&report, epav::report::findings(&findings, &faults, &run, written.time_unit_ns))?;
+            let text = format!("# Epav proof report\n\n{}", epav::report::findings(&findings, &faults, &run, written.time_unit_ns));
+            std::fs::write(&report, text)?;
             let written_count = findings.iter().filter(|f| f.standing == epav::qa::Standing::Written).count();
             println!(
                 "coverage: {} shipped arcs, {written_count} written, {} listed, {} faults; findings in {}",

@@ -71,8 +71,9 @@ input thresholds, and Q carries the smallest load of its delay grid.
 
 Every figure is found by bisection over the offset between the two edges. Both ends are run
 first, and then the bracket is halved 14 times. The figure written is the passing end of the
-last bracket, which is 1/16384 of the range: 0.05 to 0.06 ps at 10 ps slews and up to 0.72 ps
-with 1.5 ns on both pins. The rules are listed in the table below.
+last bracket, which is 1/16384 of the range. In `.ci/run` at commit e554465 it was 0.05 to
+0.06 ps wide at 10 ps slews and at most 0.72 ps with 1.5 ns on both pins. The rules are listed
+in the table below.
 
 | figure | search range | passes when |
 |---|---|---|
@@ -87,8 +88,8 @@ group's own key) on `signoff/pending`.
 
 A pulse narrower than its ramps is cut where the rising and falling ramps meet, so it does not
 reach the rail. The kit's pulse widths at 0.5 and 1.5 ns equal the full ramp (0.833 and 2.5 ns),
-while at 1.5 ns a pulse that peaks at 54% of the supply already writes this latch. The written
-figures are therefore far below the kit's at those slews.
+while at 1.5 ns a pulse that peaks at 54% of the supply already wrote this latch in the same
+run (0.178 ns written). The written figures are therefore far below the kit's at those slews.
 
 The step is 5% of the smaller of the searched inputs' and Q's 20-80% times, where the tables
 use 2%. `epav steprule` holds this by running the middle point of every constraint table at both
