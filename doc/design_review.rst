@@ -30,8 +30,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - NLDM, constraints and signoff run on all six cells, and the Monte Carlo parts on the
        fixed sample of spec/limits.toml. Every limit is a count. CI prints cpu-seconds per part.
-     - ``.ci/run`` prints cpu-seconds per part and the 2-core figure. The Monte Carlo parts
-       are not built yet.
+     - ``.ci/run`` prints cpu-seconds per part and the 2-core figure. With the latch
+       constraints, ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit e554465 took
+       1,134 cpu-s (697 of them characterisation, about 240 of those the constraints) and
+       663 s wall. The Monte Carlo parts are not built yet.
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
        200-sample reference spreads by about 3 ps, and a reference sharing the product's code
