@@ -133,16 +133,16 @@ fn run() -> Result<ExitCode> {
                     constraint_failed += 1;
                 }
                 println!(
-                    "{} {}: {} at the constraint step, {} at the table step",
+                    "{} {}: {:.3} ps written, {} at the table step",
                     if check.passes() { "pass" } else { "FAIL" },
                     check.label,
-                    figure(&check.coarse),
+                    check.written * 1e12,
                     figure(&check.fine)
                 );
             }
             if latches {
                 println!(
-                    "steprule: {} of {} constraint figures within their last bracket of the table step's",
+                    "steprule: {} of {} written constraint figures within the last bracket of the table step's search",
                     constraints.len() - constraint_failed,
                     constraints.len()
                 );

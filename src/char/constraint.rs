@@ -1025,51 +1025,59 @@ pub fn confirm(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
         .collect()
 }
 
-/// A constraint searched at the product's step and at the table step rule's.
+/// A written constraint against its search at the table step rule's step.
 #[derive(Clone, Debug, PartialEq)]
 pub struct StepCheck {
     pub label: String,
-    /// Seconds, or the reason a search has no figure.
-    pub coarse: Result<Found, String>,
+    /// Seconds.
+    pub written: f64,
+    /// The widest over the point's output edges, or the reason there is none.
     pub fine: Result<Found, String>,
 }
 
+/// Slack for the written figure's ten significant digits.
+const WRITTEN_SLACK: f64 = 1e-15;
+
 impl StepCheck {
-    /// Both found, within the wider of their last brackets.
+    /// The written figure lies within the fine search's last bracket.
     pub fn passes(&self) -> bool {
-        match (&self.coarse, &self.fine) {
-            (Ok(coarse), Ok(fine)) => (coarse.value - fine.value).abs() <= coarse.resolution.max(fine.resolution),
-            _ => false,
+        match &self.fine {
+            Ok(fine) => (self.written - fine.value).abs() <= fine.resolution + WRITTEN_SLACK,
+            Err(_) => false,
         }
     }
 }
 
-/// At the middle point of every written constraint table, the search at
+/// At the middle point of every written constraint table, the figure found at
 /// STEP_SHARE against the same search at the table step rule's share.
 pub fn step_check(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rules) -> Result<Vec<StepCheck>> {
-    let cases = cases(job, written, &middle)?;
-    let results: Vec<Result<Vec<StepCheck>>> = cases
+    let seconds_of = |library: f64| library * job.shipped.time_unit_ns * 1e-9;
+    cases(job, written, &middle)?
         .par_iter()
         .map(|case| {
-            let coarse = testbench(job, case.degrade, rules, STEP_SHARE)?.search(&format!("{} step check", case.label), &case.searches);
-            let fine = testbench(job, case.degrade, rules, super::STEP_FRACTION)?.search(&format!("{} fine step check", case.label), &case.searches);
-            Ok(case
-                .searches
-                .iter()
-                .zip(coarse.into_iter().zip(fine))
-                .map(|(search, ((coarse, _), (fine, _)))| StepCheck {
-                    label: format!("{} {}", case.label, if search.rise { "rise" } else { "fall" }),
-                    coarse,
-                    fine,
-                })
-                .collect())
+            let bench = testbench(job, case.degrade, rules, super::STEP_FRACTION)?;
+            let found = bench.search(&format!("{} table step check", case.label), &case.searches);
+            // a pulse width is the wider of its two output edges
+            let mut widest: Option<Found> = None;
+            let mut fault = None;
+            for (result, _) in found {
+                match result {
+                    Ok(f) => {
+                        widest = Some(widest.map_or(f, |w| Found { value: w.value.max(f.value), resolution: w.resolution.max(f.resolution) }))
+                    }
+                    Err(reason) => {
+                        fault.get_or_insert(reason);
+                    }
+                }
+            }
+            let fine = match (fault, widest) {
+                (Some(reason), _) => Err(reason),
+                (None, Some(found)) => Ok(found),
+                (None, None) => Err("no output edge searched".to_string()),
+            };
+            Ok(StepCheck { label: case.label.clone(), written: seconds_of(case.figure), fine })
         })
-        .collect();
-    let mut checks = Vec::new();
-    for result in results {
-        checks.extend(result?);
-    }
-    Ok(checks)
+        .collect()
 }
 
 #[cfg(test)]
@@ -1169,13 +1177,14 @@ mod tests {
 
     #[test]
     fn step_check_bar() {
-        let found = |value: f64, resolution: f64| Ok(Found { value, resolution });
-        let check = |coarse, fine| StepCheck { label: String::new(), coarse, fine };
-        assert!(check(found(1.0e-10, 1e-12), found(1.009e-10, 0.5e-12)).passes());
-        assert!(!check(found(1.0e-10, 1e-12), found(1.011e-10, 0.5e-12)).passes());
-        assert!(!check(found(1.011e-10, 0.5e-12), found(1.0e-10, 1e-12)).passes());
-        assert!(!check(Err("no figure".into()), found(1.0e-10, 1e-12)).passes());
-        assert!(!check(found(1.0e-10, 1e-12), Err("no figure".into())).passes());
+        let check = |written: f64, value: f64| StepCheck { label: String::new(), written, fine: Ok(Found { value, resolution: 1e-12 }) };
+        // within one last bracket either way, and just past it
+        assert!(check(1.0e-10, 1.009e-10).passes());
+        assert!(check(1.009e-10, 1.0e-10).passes());
+        assert!(!check(1.0e-10, 1.0102e-10).passes());
+        assert!(!check(1.0102e-10, 1.0e-10).passes());
+        let none = StepCheck { label: String::new(), written: 1.0e-10, fine: Err("no figure".into()) };
+        assert!(!none.passes());
     }
 
     #[test]

@@ -92,8 +92,8 @@ while at 1.5 ns a pulse that peaks at 54% of the supply already wrote this latch
 run (0.178 ns written). The written figures are therefore far below the kit's at those slews.
 
 The step is 5% of the smaller of the searched inputs' and Q's 20-80% times, where the tables
-use 2%. `epav steprule` holds this by running the middle point of every constraint table at both
-steps, and the two figures must lie within one last bracket. `epav confirm` runs the largest
+use 2%. `epav steprule` holds this by searching the middle point of every constraint table again
+at the tables' step, and the written figure must lie within that search's last bracket. `epav confirm` runs the largest
 figure of each written table again in a deck of its own, at the tables' 2% step and with Q's
 crossing found by `meas when`. The cell must work at the figure and fail 30% short of it (a
 negative figure is moved 30% of its size further below zero).
