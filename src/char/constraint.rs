@@ -603,6 +603,17 @@ fn shipped_table<'a>(job: &'a Job, pin: &str, related: &str, kind: Kind, table: 
     Ok(Some((shipped, degrade)))
 }
 
+/// One search at a table point. `nominal` gives Q's delay (true) or transition
+/// (false) in library units at a slew, from the cell's own tables.
+fn search_at(job: &Job, kind: Kind, edge: bool, related_slew: f64, constrained_slew: f64, nominal: &dyn Fn(bool, f64) -> Result<f64>) -> Result<Search> {
+    let seconds_of = |library: f64| library * job.shipped.time_unit_ns * 1e-9;
+    let slew = if kind == Kind::Pulse { related_slew } else { constrained_slew };
+    let delay = seconds_of(nominal(true, slew)?);
+    let transition = seconds_of(nominal(false, slew)?);
+    let (low, high) = range(kind, ramp_length(job.shipped, related_slew), ramp_length(job.shipped, constrained_slew), delay);
+    Ok(Search { kind, rise: edge, related_slew, constrained_slew, delay, transition, low, high })
+}
+
 fn arc_table<'a>(nominal: &'a CellResult, input: &str, rise: bool, delay: bool) -> Result<&'a Table> {
     let arc = nominal
         .arcs
@@ -624,7 +635,6 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
         return Ok(Outcome { tables: Vec::new(), misses: Vec::new(), notes: Vec::new(), points: Vec::new() });
     };
     let (_, load) = output_and_load(job)?;
-    let seconds_of = |library: f64| library * job.shipped.time_unit_ns * 1e-9;
 
     // searches, grouped by timing group and edge
     struct Group {
@@ -652,16 +662,11 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
             // a high pulse stores either level, so both output edges are searched
             let edges: Vec<bool> = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
             for edge in edges {
+                let estimate = |delay: bool, slew: f64| interpolate(arc_table(nominal, reference, edge, delay)?, slew, load);
                 let mut searches = Vec::new();
                 for &related_slew in &related {
                     for &constrained_slew in &constrained {
-                        let slew = if kind == Kind::Pulse { related_slew } else { constrained_slew };
-                        let delay = seconds_of(interpolate(arc_table(nominal, reference, edge, true)?, slew, load)?);
-                        let transition = seconds_of(interpolate(arc_table(nominal, reference, edge, false)?, slew, load)?);
-                        let related_ramp = ramp_length(job.shipped, related_slew);
-                        let constrained_ramp = ramp_length(job.shipped, constrained_slew);
-                        let (low, high) = range(kind, related_ramp, constrained_ramp, delay);
-                        searches.push(Search { kind, rise: edge, related_slew, constrained_slew, delay, transition, low, high });
+                        searches.push(search_at(job, kind, edge, related_slew, constrained_slew, &estimate)?);
                     }
                 }
                 let grid = (related.clone(), if kind == Kind::Pulse { Vec::new() } else { constrained.clone() });
@@ -681,32 +686,31 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
         .collect::<Result<_>>()?;
 
     // tables per timing group; a pulse width keeps the wider of its two output edges
+    struct Assembly {
+        table: Table,
+        faults: Vec<String>,
+        resolution: f64,
+    }
     let mut points = Vec::new();
-    let mut by_group: BTreeMap<(Kind, &'static str), (Table, Vec<String>, f64, String, String)> = BTreeMap::new();
+    let mut assemblies: BTreeMap<(Kind, &'static str), Assembly> = BTreeMap::new();
     for (group, found) in groups.iter().zip(results) {
         let (related, constrained) = &group.grid;
         let columns = constrained.len().max(1);
-        let entry = by_group.entry((group.kind, group.table)).or_insert_with(|| {
-            let rows = if group.kind == Kind::Pulse { 1 } else { related.len() };
-            let width = if group.kind == Kind::Pulse { related.len() } else { columns };
-            (
-                Table { index_1: related.clone(), index_2: constrained.clone(), values: vec![vec![f64::NEG_INFINITY; width]; rows] },
-                Vec::new(),
-                0.0,
-                group.pin.clone(),
-                group.related.clone(),
-            )
+        let entry = assemblies.entry((group.kind, group.table)).or_insert_with(|| {
+            let (rows, width) = if group.kind == Kind::Pulse { (1, related.len()) } else { (related.len(), columns) };
+            let values = vec![vec![f64::NEG_INFINITY; width]; rows];
+            Assembly { table: Table { index_1: related.clone(), index_2: constrained.clone(), values }, faults: Vec::new(), resolution: 0.0 }
         });
         for (k, (search, (result, relaxed_delay))) in group.searches.iter().zip(found).enumerate() {
             let (i, j) = (k / columns, k % columns);
             match &result {
                 Ok(found) => {
                     let value = found.value * 1e9 / job.shipped.time_unit_ns;
-                    let slot = if group.kind == Kind::Pulse { &mut entry.0.values[0][i] } else { &mut entry.0.values[i][j] };
+                    let slot = if group.kind == Kind::Pulse { &mut entry.table.values[0][i] } else { &mut entry.table.values[i][j] };
                     *slot = slot.max(value);
-                    entry.2 = f64::max(entry.2, found.resolution);
+                    entry.resolution = entry.resolution.max(found.resolution);
                 }
-                Err(reason) => entry.1.push(format!(
+                Err(reason) => entry.faults.push(format!(
                     "{} edge at related {} constrained {}: {reason}",
                     if search.rise { "rise" } else { "fall" },
                     search.related_slew,
@@ -720,28 +724,31 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
     let mut tables: BTreeMap<Kind, ConstraintTables> = BTreeMap::new();
     let mut failures: BTreeMap<Kind, Vec<String>> = BTreeMap::new();
     let mut notes = Vec::new();
-    for ((kind, table_name), (table, reasons, resolution, pin, related)) in by_group {
-        let degrade = groups.iter().find(|g| g.kind == kind).map_or(f64::NAN, |g| g.degrade);
+    for ((kind, table_name), assembly) in assemblies {
+        let group = groups.iter().find(|g| g.kind == kind).ok_or_else(|| anyhow!("no search of {}", kind.timing_type()))?;
         let entry = tables.entry(kind).or_insert_with(|| ConstraintTables {
-            pin: pin.clone(),
-            related_pin: related.clone(),
+            pin: group.pin.clone(),
+            related_pin: group.related.clone(),
             kind,
             rise: None,
             fall: None,
-            degrade_pct: degrade,
+            degrade_pct: group.degrade,
         });
-        if !reasons.is_empty() {
-            failures.entry(kind).or_default().extend(reasons);
+        if !assembly.faults.is_empty() {
+            failures.entry(kind).or_default().extend(assembly.faults);
             continue;
         }
+        let table = assembly.table;
         notes.push(format!(
-            "{} {related}->{pin} {} {table_name}: {}x{}, {} halvings, widest last bracket {:.3} ps",
+            "{} {}->{} {} {table_name}: {}x{}, {} halvings, widest last bracket {:.3} ps",
             cell.name,
+            group.related,
+            group.pin,
             kind.timing_type(),
             table.index_1.len(),
             table.index_2.len().max(1),
             rules.halvings,
-            resolution * 1e12
+            assembly.resolution * 1e12
         ));
         if table_name == "rise_constraint" {
             entry.rise = Some(table);
@@ -900,7 +907,6 @@ fn cases(job: &Job, written: &crate::kit::shipped::ShippedCell, pick: &dyn Fn(&[
     let cell = job.cell;
     let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{}: not a latch", cell.name))?;
     let (output, load) = output_and_load(job)?;
-    let seconds_of = |library: f64| library * job.shipped.time_unit_ns * 1e-9;
     let nominal = |input: &str, rise: bool, delay: bool| -> Result<Table> {
         let kind = match (delay, rise) {
             (true, true) => "cell_rise",
@@ -944,11 +950,8 @@ fn cases(job: &Job, written: &crate::kit::shipped::ShippedCell, pick: &dyn Fn(&[
             let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
             let mut searches = Vec::new();
             for edge in edges {
-                let slew = if kind == Kind::Pulse { related_slew } else { constrained_slew };
-                let delay = seconds_of(interpolate(&nominal(reference, edge, true)?, slew, load)?);
-                let transition = seconds_of(interpolate(&nominal(reference, edge, false)?, slew, load)?);
-                let (low, high) = range(kind, ramp_length(job.shipped, related_slew), ramp_length(job.shipped, constrained_slew), delay);
-                searches.push(Search { kind, rise: edge, related_slew, constrained_slew, delay, transition, low, high });
+                let estimate = |delay: bool, slew: f64| interpolate(&nominal(reference, edge, delay)?, slew, load);
+                searches.push(search_at(job, kind, edge, related_slew, constrained_slew, &estimate)?);
             }
             let label = format!("{} {} {name} at related {related_slew} constrained {constrained_slew}", cell.name, kind.timing_type());
             cases.push(Case { label, kind, degrade, figure, searches });
