@@ -1,6 +1,5 @@
 * capture {{point}}: {{label}}
 {{alter}}
-reset
 tran {{step}} {{stop}} 0 {{step}}
 meas tran {{point}}v find v({{output}}) at={{edge}}
 meas tran {{point}}a find v({{output}}) at={{degraded}}

@@ -1,6 +1,5 @@
 * confirm {{point}}: {{label}}
 {{alter}}
-reset
 tran {{step}} {{stop}} 0 {{step}}
 meas tran {{point}}v find v({{output}}) at={{edge}}
 meas tran {{point}}c when v({{output}})={{level}} td={{edge}} {{direction}}={{which}}

@@ -1,6 +1,5 @@
 * glitch {{point}}: {{label}}
 {{alter}}
-reset
 tran {{step}} {{stop}} 0 {{step}}
 meas tran {{point}}v find v({{output}}) at={{edge}}
 meas tran {{point}}x {{extreme}} v({{output}}) from={{edge}} to={{settled}}

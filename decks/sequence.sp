@@ -1,5 +1,4 @@
 * sequence {{point}}: {{label}}
 {{alter}}
-reset
 tran {{step}} {{stop}} 0 {{step}}
 {{finds}}

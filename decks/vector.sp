@@ -1,5 +1,4 @@
 * vector {{point}}: {{label}}
 {{alter}}
-reset
 op
 {{prints}}

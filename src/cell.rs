@@ -362,11 +362,17 @@ mod tests {
 // Cell model from simulation
 // ---------------------------------------------------------------------------
 
-use crate::char::{frame, Block};
+use crate::bench::{self, frame, Block, Dut, Frame, LATCH_SEQUENCE};
 use crate::deck::{seconds, Bench};
 use crate::kit::shipped::Shipped;
 use crate::spec::CellEntry;
 use crate::spice::Runner;
+
+/// The cell as deck framing sees it.
+pub fn dut(cell: &Cell) -> Dut {
+    let pins = |direction| cell.pins.iter().filter(|p| p.direction == direction).map(|p| p.name.clone()).collect();
+    Dut { name: cell.name.clone(), inputs: pins(Direction::Input), outputs: pins(Direction::Output) }
+}
 
 fn inputs_of(pins: &[SignalPin]) -> Vec<String> {
     pins.iter().filter(|p| p.direction == Direction::Input).map(|p| p.name.clone()).collect()
@@ -384,7 +390,7 @@ pub fn operating_points(
         cell.pins.iter().filter(|p| p.direction == Direction::Output).map(|p| p.name.clone()).collect();
     let mut blocks = Vec::new();
     for (index, vector) in vectors.iter().enumerate() {
-        let waves = vector.iter().map(|(pin, high)| (pin.clone(), vec![(0.0, if *high { bench.vdd } else { 0.0 })])).collect();
+        let waves = bench::side_levels(vector, bench.vdd);
         let names: Vec<String> = (0..outputs.len()).map(|k| format!("o{index}x{k}")).collect();
         let prints = outputs
             .iter()
@@ -399,7 +405,7 @@ pub fn operating_points(
         ]);
         blocks.push(Block { waves, load: 0.0, template: "vector.sp", fields, names });
     }
-    let deck = frame(bench, cell, shipped, &blocks, 0, 1, (0, 0))?;
+    let deck = frame(bench, &dut(cell), shipped, &blocks, &Frame::nominal(bench, 1))?;
     let outcome = runner.run(&deck.text, &bench.files, &deck.names)?;
     let mut levels = Vec::new();
     for index in 0..vectors.len() {
@@ -489,19 +495,6 @@ pub fn model(
     Ok(cell)
 }
 
-/// Expected output of the write-and-hold sequence at each probe.
-pub const LATCH_SEQUENCE: [(bool, bool, bool); 8] = [
-    // enable, data, output
-    (true, false, false),
-    (true, true, true),
-    (false, true, true),
-    (false, false, true),
-    (true, false, false),
-    (false, false, false),
-    (false, true, false),
-    (true, true, true),
-];
-
 /// Runs the sequence, one step a nanosecond, and checks the output near the end of each step.
 pub fn confirm_latch(
     bench: &Bench,
@@ -513,21 +506,7 @@ pub fn confirm_latch(
     output: &str,
 ) -> Result<()> {
     let step = 1e-9;
-    let ramp = 20e-12;
-    let mut enable_wave = Vec::new();
-    let mut data_wave = Vec::new();
-    let volts = |high: bool| if high { bench.vdd } else { 0.0 };
-    for (k, (e, d, _)) in LATCH_SEQUENCE.iter().enumerate() {
-        let start = k as f64 * step;
-        if k == 0 {
-            enable_wave.push((0.0, volts(*e)));
-            data_wave.push((0.0, volts(*d)));
-        } else {
-            let (e0, d0, _) = LATCH_SEQUENCE[k - 1];
-            enable_wave.extend([(start, volts(e0)), (start + ramp, volts(*e))]);
-            data_wave.extend([(start, volts(d0)), (start + ramp, volts(*d))]);
-        }
-    }
+    let (enable_wave, data_wave) = bench::latch_sequence(bench.vdd, step, 20e-12);
     let names: Vec<String> = (0..LATCH_SEQUENCE.len()).map(|k| format!("q{k}")).collect();
     let finds = names
         .iter()
@@ -546,7 +525,7 @@ pub fn confirm_latch(
     let loads = shipped.cell(&cell.name).ok().and_then(|c| c.grid(output, enable).ok()).map(|(_, l)| l[0]);
     let load = loads.ok_or_else(|| anyhow!("{}: no kit grid for {enable} -> {output}", cell.name))?;
     let block = Block { waves, load, template: "sequence.sp", fields, names: names.clone() };
-    let deck = frame(bench, cell, shipped, &[block], 0, 1, (0, 0))?;
+    let deck = frame(bench, &dut(cell), shipped, &[block], &Frame::nominal(bench, 1))?;
     let outcome = runner.run(&deck.text, &bench.files, &names)?;
     for (k, (_, _, expected)) in LATCH_SEQUENCE.iter().enumerate() {
         let volts = outcome.get(&names[k])?;

@@ -2,6 +2,7 @@
 // lib.rs : epav crate root
 // ---------------------------------------------------------------------------
 
+pub mod bench;
 pub mod cell;
 pub mod char;
 pub mod deck;
@@ -10,5 +11,6 @@ pub mod kit;
 pub mod liberty;
 pub mod qa;
 pub mod report;
+pub mod sigma;
 pub mod spec;
 pub mod spice;

@@ -5,6 +5,7 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
+use epav::bench::{self as stimulus, Frame};
 use epav::cell::{self, Direction, Sense, TimingType};
 use epav::char::{self, Job, Point};
 use epav::deck::Template;
@@ -41,10 +42,10 @@ fn job<'a>(context: &'a Setup, bench: &'a epav::deck::Bench, cell: &'a cell::Cel
 /// One measured point with the step rule's window from a pilot at the same point.
 fn measure(job: &Job, point: &Point, edit: &dyn Fn(String) -> String) -> epav::char::Measure {
     let edge = char::stimulus(job.cell, job.shipped, job.bench.vdd, point, job.fastest().unwrap()).unwrap().1;
-    let ramp = char::ramp_length(job.shipped, point.slew);
+    let ramp = stimulus::ramp_length(job.shipped, point.slew);
     let pilot_window = char::pilot_window(job.input_2080(point.slew), ramp, edge);
-    let run = |window: char::Window| {
-        let deck = char::arc_deck(job.bench, job.cell, job.shipped, std::slice::from_ref(point), &[window], 0, 1, (0, 0)).unwrap();
+    let run = |window: stimulus::Window| {
+        let deck = char::arc_deck(job.bench, job.cell, job.shipped, std::slice::from_ref(point), &[window], &Frame::nominal(job.bench, 1)).unwrap();
         let outcome = job.runner.run(&edit(deck.text), &job.bench.files, &deck.names).unwrap();
         char::read_points(&outcome, 1).remove(0)
     };
@@ -111,8 +112,8 @@ fn latch_mid_rail_start_fails() {
     // a stiff divider holds Q near half the supply
     let divider = "rup Q VPWR 300\nrdown Q VGND 300\n.control";
     let edge = char::stimulus(&cell, &context.shipped, bench.vdd, &point, job.fastest().unwrap()).unwrap().1;
-    let window = char::pilot_window(job.input_2080(point.slew), char::ramp_length(&context.shipped, point.slew), edge);
-    let deck = char::arc_deck(&bench, &cell, &context.shipped, &[point.clone()], &[window], 0, 1, (0, 0)).unwrap();
+    let window = char::pilot_window(job.input_2080(point.slew), stimulus::ramp_length(&context.shipped, point.slew), edge);
+    let deck = char::arc_deck(&bench, &cell, &context.shipped, &[point.clone()], &[window], &Frame::nominal(&bench, 1)).unwrap();
     let outcome = context.runner.run(&deck.text.replace(".control", divider), &bench.files, &deck.names).unwrap();
     let result = char::read_points(&outcome, 1).remove(0);
     let failed = match result {

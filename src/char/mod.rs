@@ -45,10 +45,10 @@ pub struct CellResult {
 }
 
 use std::collections::BTreeSet;
-use std::fmt::Write as _;
 
 use anyhow::{anyhow, bail, Context, Result};
 
+use crate::bench::{self, frame, rail, ramp, ramp_length, Block, Deck, Frame, Pwl, Window, EDGE_START};
 use crate::cell::{Sense, TimingType};
 use crate::deck::{seconds, Bench};
 use crate::kit::shipped::{Shipped, ShippedCell, Thresholds};
@@ -66,10 +66,6 @@ pub const PILOT_STEP_MIN: f64 = 1e-12;
 pub const PILOT_STEP_MAX: f64 = 10e-12;
 /// Time the pilot waits after the input ramp.
 pub const PILOT_WINDOW: f64 = 6e-9;
-/// Start of the measured edge.
-pub const EDGE_START: f64 = 0.2e-9;
-/// Settling time around the latch's preparatory edges.
-pub const LATCH_SETTLE: f64 = 0.4e-9;
 /// Refinement rounds of the between-point check.
 pub const REFINE_ROUNDS: usize = 3;
 
@@ -133,41 +129,8 @@ pub fn sides_for_edge(cell: &Cell, arc: &Arc, output_rise: bool) -> Result<Vec<u
 }
 
 // ---------------------------------------------------------------------------
-// Waveforms
+// Stimulus
 // ---------------------------------------------------------------------------
-
-pub type Pwl = Vec<(f64, f64)>;
-
-/// Breakpoints of one input ramp from `start`, per the library's driver waveform.
-pub fn ramp(shipped: &Shipped, vdd: f64, slew_ns: f64, start: f64, rise: bool) -> Pwl {
-    shipped
-        .waveform
-        .points(slew_ns)
-        .into_iter()
-        .map(|(time, fraction)| {
-            let volts = if rise { fraction * vdd } else { (1.0 - fraction) * vdd };
-            (start + time * shipped.time_unit_ns * 1e-9, volts)
-        })
-        .collect()
-}
-
-/// Time from the first to the last breakpoint of one ramp, in seconds. The
-/// header is read only if its driver waveform has points, so this has them.
-pub fn ramp_length(shipped: &Shipped, slew_ns: f64) -> f64 {
-    let points = shipped.waveform.points(slew_ns);
-    match (points.first(), points.last()) {
-        (Some(first), Some(last)) => (last.0 - first.0) * shipped.time_unit_ns * 1e-9,
-        _ => f64::NAN,
-    }
-}
-
-fn rail(vdd: f64, high: bool) -> f64 {
-    if high {
-        vdd
-    } else {
-        0.0
-    }
-}
 
 /// Every input's waveform for one point, and the time its measured edge starts.
 pub fn stimulus(
@@ -179,36 +142,24 @@ pub fn stimulus(
 ) -> Result<(BTreeMap<String, Pwl>, f64)> {
     let arc = &cell.arcs[point.arc];
     let side = &arc.side_states[point.side];
-    let mut waves = BTreeMap::new();
+    let mut levels = BTreeMap::new();
     for pin in cell.pins.iter().filter(|p| p.direction == crate::cell::Direction::Input) {
         if pin.name == arc.input {
             continue;
         }
         let high = *side.get(&pin.name).ok_or_else(|| anyhow!("{}: no side level for {}", cell.name, pin.name))?;
-        waves.insert(pin.name.clone(), vec![(0.0, rail(vdd, high))]);
+        levels.insert(pin.name.clone(), high);
     }
+    let mut waves = bench::side_levels(&levels, vdd);
 
     let edge = match arc.timing_type {
         TimingType::Combinational => {
-            let mut wave = vec![(0.0, rail(vdd, !point.input_rise))];
-            wave.extend(ramp(shipped, vdd, point.slew, EDGE_START, point.input_rise));
-            waves.insert(arc.input.clone(), wave);
+            waves.insert(arc.input.clone(), bench::input_edge(shipped, vdd, point.slew, point.input_rise));
             EDGE_START
         }
         TimingType::RisingEdge => {
-            // Writes the opposite value first: enable high with the old data, enable
-            // low, new data, then the measured enable edge.
             let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{}: edge arc without a latch", cell.name))?;
-            let new = point.output_rise;
-            let fast = ramp_length(shipped, fastest);
-            let close = EDGE_START;
-            let change = close + fast + LATCH_SETTLE;
-            let edge = change + fast + LATCH_SETTLE;
-            let mut enable = vec![(0.0, vdd)];
-            enable.extend(ramp(shipped, vdd, fastest, close, false));
-            enable.extend(ramp(shipped, vdd, point.slew, edge, true));
-            let mut data = vec![(0.0, rail(vdd, !new))];
-            data.extend(ramp(shipped, vdd, fastest, change, new));
+            let (enable, data, edge) = bench::latch_write(shipped, vdd, fastest, point.slew, point.output_rise);
             waves.insert(latch.enable.clone(), enable);
             waves.insert(latch.data.clone(), data);
             edge
@@ -221,129 +172,7 @@ pub fn stimulus(
 // Arc deck
 // ---------------------------------------------------------------------------
 
-/// Step and stop time of one point, in seconds.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Window {
-    pub step: f64,
-    pub stop: f64,
-}
-
-impl Window {
-    /// Stop time on a whole number of steps. ngspice can fail with "timestep too
-    /// small" on the last step of a run whose stop falls just past a step.
-    pub fn aligned_stop(&self) -> f64 {
-        (self.stop / self.step).ceil() * self.step
-    }
-}
-
-pub struct Deck {
-    pub text: String,
-    pub names: Vec<String>,
-    pub edges: Vec<f64>,
-}
-
-fn param(pin: &str, what: char, k: usize) -> String {
-    format!("{}_{what}{k}", pin.to_ascii_lowercase())
-}
-
-/// One transient of a deck: its input waveforms, load, and the point template's fields.
-pub struct Block {
-    pub waves: BTreeMap<String, Pwl>,
-    pub load: f64,
-    pub template: &'static str,
-    pub fields: BTreeMap<&'static str, String>,
-    pub names: Vec<String>,
-}
-
-/// A deck of one sample from its blocks. Every input is a PWL source whose
-/// breakpoints are parameters, altered before each transient.
-pub fn frame(bench: &Bench, cell: &Cell, shipped: &Shipped, blocks: &[Block], sample: usize, seed: u64, switches: (u8, u8)) -> Result<Deck> {
-    let pins = |direction| -> Vec<String> {
-        cell.pins.iter().filter(|p| p.direction == direction).map(|p| p.name.clone()).collect()
-    };
-    let inputs = pins(crate::cell::Direction::Input);
-    let outputs = pins(crate::cell::Direction::Output);
-    let first = blocks.first().ok_or_else(|| anyhow!("{}: a deck without points", cell.name))?;
-    let breakpoints = blocks.iter().flat_map(|b| b.waves.values().map(Vec::len)).max().unwrap_or(1);
-    let farads = |load: f64| load * 1e-12 * shipped.cap_unit_pf;
-
-    // pad every waveform to the same breakpoint count
-    let padded = |block: &Block, pin: &str| -> Result<Pwl> {
-        let mut wave = block.waves.get(pin).cloned().ok_or_else(|| anyhow!("{}: no waveform for {pin}", cell.name))?;
-        let (mut time, volts) = *wave.last().ok_or_else(|| anyhow!("{}: empty waveform for {pin}", cell.name))?;
-        while wave.len() < breakpoints {
-            time += 1e-12;
-            wave.push((time, volts));
-        }
-        Ok(wave)
-    };
-
-    let mut sources = String::new();
-    let mut defaults = String::new();
-    for pin in &inputs {
-        let wave = padded(first, pin)?;
-        let mut pwl = String::new();
-        for (k, (time, volts)) in wave.iter().enumerate() {
-            write!(pwl, " '{}' '{}'", param(pin, 't', k), param(pin, 'v', k))?;
-            writeln!(defaults, ".param {}={} {}={}", param(pin, 't', k), seconds(*time), param(pin, 'v', k), volts)?;
-        }
-        writeln!(sources, "v{pin} {pin} 0 pwl({pwl} )")?;
-    }
-    sources += &defaults;
-
-    let mut loads = String::new();
-    for pin in &outputs {
-        writeln!(loads, "c{pin} {pin} 0 'load_{}'", pin.to_ascii_lowercase())?;
-        writeln!(loads, ".param load_{}={}", pin.to_ascii_lowercase(), farads(first.load))?;
-    }
-
-    let mut text = String::new();
-    let mut names = Vec::new();
-    for block in blocks {
-        let mut alter = String::new();
-        for pin in &inputs {
-            for (k, (time, volts)) in padded(block, pin)?.iter().enumerate() {
-                writeln!(alter, "alterparam {}={}", param(pin, 't', k), seconds(*time))?;
-                writeln!(alter, "alterparam {}={}", param(pin, 'v', k), volts)?;
-            }
-        }
-        for pin in &outputs {
-            writeln!(alter, "alterparam load_{}={}", pin.to_ascii_lowercase(), farads(block.load))?;
-        }
-        let mut fields = block.fields.clone();
-        fields.insert("alter", alter.trim_end().to_string());
-        text += &bench.template(block.template)?.fill(&fields)?;
-        names.extend(block.names.iter().cloned());
-    }
-
-    let values = BTreeMap::from([
-        ("cell", cell.name.clone()),
-        ("sample", sample.to_string()),
-        ("seed", seed.to_string()),
-        ("models", bench.models_text(switches.0, switches.1)),
-        ("netlist", bench.netlist.clone()),
-        ("temperature", format!("{}", bench.temperature)),
-        ("supplies", bench.supplies_text()),
-        ("inputs", sources),
-        ("ports", bench.ports.join(" ")),
-        ("loads", loads),
-        ("points", text),
-    ]);
-    let text = bench.template("arc.sp")?.fill(&values)?;
-    Ok(Deck { text, names, edges: Vec::new() })
-}
-
-#[allow(clippy::too_many_arguments)]
-pub fn arc_deck(
-    bench: &Bench,
-    cell: &Cell,
-    shipped: &Shipped,
-    points: &[Point],
-    windows: &[Window],
-    sample: usize,
-    seed: u64,
-    switches: (u8, u8),
-) -> Result<Deck> {
+pub fn arc_deck(bench: &Bench, cell: &Cell, shipped: &Shipped, points: &[Point], windows: &[Window], settings: &Frame) -> Result<Deck> {
     let fastest = *shipped.waveform.index_1.first().ok_or_else(|| anyhow!("empty driver waveform"))?;
     let thresholds = &shipped.thresholds;
     let vdd = bench.vdd;
@@ -380,7 +209,7 @@ pub fn arc_deck(
         blocks.push(Block { waves, load: point.load, template: "point.sp", fields, names });
         edges.push(edge);
     }
-    let mut deck = frame(bench, cell, shipped, &blocks, sample, seed, switches)?;
+    let mut deck = frame(bench, &crate::cell::dut(cell), shipped, &blocks, settings)?;
     deck.edges = edges;
     Ok(deck)
 }
@@ -638,7 +467,7 @@ impl<'a> Job<'a> {
         if measured.is_empty() {
             return Ok(());
         }
-        let mut deck = arc_deck(self.bench, self.cell, self.shipped, &measured, &windows, 0, self.seed, (0, 0))?;
+        let mut deck = arc_deck(self.bench, self.cell, self.shipped, &measured, &windows, &Frame::nominal(self.bench, self.seed))?;
         deck.text = deck.text.replacen("sample 0", &format!("sample 0 round {round}"), 1);
         let outcome = self
             .runner
@@ -667,7 +496,7 @@ impl<'a> Job<'a> {
             let edge = stimulus(self.cell, self.shipped, self.bench.vdd, point, self.fastest()?)?.1;
             windows.push(pilot_window(self.input_2080(point.slew), ramp_length(self.shipped, point.slew), edge));
         }
-        let mut deck = arc_deck(self.bench, self.cell, self.shipped, &points, &windows, 0, self.seed, (0, 0))?;
+        let mut deck = arc_deck(self.bench, self.cell, self.shipped, &points, &windows, &Frame::nominal(self.bench, self.seed))?;
         deck.text = deck.text.replacen("sample 0", "sample 0 pilot", 1);
         let outcome = self.runner.run(&deck.text, &self.bench.files, &deck.names).with_context(|| format!("{} pilot", self.cell.name))?;
         for (point, result) in points.iter().zip(read_points(&outcome, points.len())) {
@@ -1016,7 +845,7 @@ pub fn pin_caps(job: &Job) -> Result<BTreeMap<String, PinCap>> {
         return Ok(BTreeMap::new());
     }
 
-    let deck = frame(job.bench, cell, job.shipped, &blocks, 0, job.seed, (0, 0))?;
+    let deck = frame(job.bench, &crate::cell::dut(cell), job.shipped, &blocks, &Frame::nominal(job.bench, job.seed))?;
     let outcome = job.runner.run(&deck.text, &job.bench.files, &deck.names).with_context(|| format!("{} capacitance", cell.name))?;
     let mut caps = BTreeMap::new();
     for (index, pin) in pins.iter().enumerate() {
@@ -1086,7 +915,7 @@ pub fn step_rule(job: &Job) -> Result<Vec<StepCheck>> {
         edges.push(edge);
     }
     let run = |windows: &[Window], title: &str| -> Result<Vec<Measure>> {
-        let mut deck = arc_deck(job.bench, cell, job.shipped, &points, windows, 0, job.seed, (0, 0))?;
+        let mut deck = arc_deck(job.bench, cell, job.shipped, &points, windows, &Frame::nominal(job.bench, job.seed))?;
         deck.text = deck.text.replacen("sample 0", &format!("sample 0 {title}"), 1);
         let outcome = job.runner.run(&deck.text, &job.bench.files, &deck.names)?;
         read_points(&outcome, points.len()).into_iter().collect::<Result<Vec<_>>>().with_context(|| format!("{} {title}", cell.name))
