@@ -599,6 +599,7 @@ mod tests {
             cell_fall: table(size.0, size.1, offset + 1.0),
             rise_transition: table(size.0, size.1, offset + 2.0),
             fall_transition: table(size.0, size.1, offset + 3.0),
+            sigma: None,
         }
     }
 

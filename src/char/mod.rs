@@ -27,6 +27,17 @@ pub struct ArcTables {
     pub cell_fall: Table,
     pub rise_transition: Table,
     pub fall_transition: Table,
+    /// POCV sigma of a Monte Carlo cell, each table on its own grid.
+    pub sigma: Option<SigmaTables>,
+}
+
+/// Local-variation sigma of delay and transition, in library time units.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SigmaTables {
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
 }
 
 /// Input pin capacitance in pF, charge over swing.
@@ -548,7 +559,7 @@ impl<'a> Job<'a> {
             Ok(tables)
         };
         let [cell_rise, cell_fall, rise_transition, fall_transition] = make()?;
-        Ok(ArcTables { arc: self.cell.arcs[arc_index].clone(), cell_rise, cell_fall, rise_transition, fall_transition })
+        Ok(ArcTables { arc: self.cell.arcs[arc_index].clone(), cell_rise, cell_fall, rise_transition, fall_transition, sigma: None })
     }
 
     /// Worst error ratio of the four tables at one point against its simulation.
