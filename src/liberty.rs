@@ -9,8 +9,8 @@ use liberty_parser::ast::{GroupItem, Value};
 
 use crate::cell::{Cell, Direction};
 use crate::char::constraint::ConstraintTables;
-use crate::char::{ArcTables, CellResult, Table};
-use crate::kit::shipped::{unquote, Shipped};
+use crate::char::{ArcTables, CellResult, SigmaTables, Table};
+use crate::kit::shipped::{unquote, Shipped, ShippedTable};
 
 // ---------------------------------------------------------------------------
 // Library
@@ -37,13 +37,15 @@ pub fn write_library(
             }
         }
         for arc in &result.arcs {
+            let label = |kind: &str| {
+                format!("cell {} {} to {} {}", result.cell.name, arc.arc.input, arc.arc.output, kind)
+            };
             for (kind, table) in tables(arc) {
-                check_table(table).with_context(|| {
-                    format!(
-                        "cell {} {} to {} {}",
-                        result.cell.name, arc.arc.input, arc.arc.output, kind
-                    )
-                })?;
+                check_table(table).with_context(|| label(kind))?;
+                sizes.insert(Shape::Delay(table.index_1.len(), table.index_2.len()));
+            }
+            for (kind, table) in arc.sigma.iter().flat_map(sigma_tables) {
+                check_sigma(table).with_context(|| label(kind))?;
                 sizes.insert(Shape::Delay(table.index_1.len(), table.index_2.len()));
             }
         }
@@ -321,31 +323,40 @@ fn timing_item(arc: &ArcTables) -> GroupItem {
         text("timing_sense", arc.arc.sense.liberty()),
     ];
     for (kind, table) in tables(arc) {
-        items.push(GroupItem::Group(
-            kind.to_string(),
-            quote(&Shape::Delay(table.index_1.len(), table.index_2.len()).name()),
-            vec![
-                GroupItem::ComplexAttr(
-                    "index_1".to_string(),
-                    vec![Value::FloatGroup(table.index_1.clone())],
-                ),
-                GroupItem::ComplexAttr(
-                    "index_2".to_string(),
-                    vec![Value::FloatGroup(table.index_2.clone())],
-                ),
-                GroupItem::ComplexAttr(
-                    "values".to_string(),
-                    table
-                        .values
-                        .iter()
-                        .cloned()
-                        .map(Value::FloatGroup)
-                        .collect(),
-                ),
-            ],
-        ));
+        items.push(delay_item(kind, Vec::new(), table));
+    }
+    for (kind, table) in arc.sigma.iter().flat_map(sigma_tables) {
+        items.push(delay_item(kind, vec![text("sigma_type", SIGMA_TYPE)], table));
     }
     GroupItem::Group("timing".to_string(), String::new(), items)
+}
+
+/// A slew by load table after its leading attributes.
+fn delay_item(kind: &str, mut items: Vec<GroupItem>, table: &Table) -> GroupItem {
+    items.extend([
+        GroupItem::ComplexAttr(
+            "index_1".to_string(),
+            vec![Value::FloatGroup(table.index_1.clone())],
+        ),
+        GroupItem::ComplexAttr(
+            "index_2".to_string(),
+            vec![Value::FloatGroup(table.index_2.clone())],
+        ),
+        GroupItem::ComplexAttr(
+            "values".to_string(),
+            table
+                .values
+                .iter()
+                .cloned()
+                .map(Value::FloatGroup)
+                .collect(),
+        ),
+    ]);
+    GroupItem::Group(
+        kind.to_string(),
+        quote(&Shape::Delay(table.index_1.len(), table.index_2.len()).name()),
+        items,
+    )
 }
 
 /// A setup, hold or pulse width group: rise_constraint for the constrained
@@ -400,6 +411,63 @@ fn tables(arc: &ArcTables) -> [(&'static str, &Table); 4] {
     ]
 }
 
+/// One sigma serves both early and late paths.
+const SIGMA_TYPE: &str = "early_and_late";
+
+fn sigma_tables(sigma: &SigmaTables) -> [(&'static str, &Table); 4] {
+    [
+        ("ocv_sigma_cell_rise", &sigma.cell_rise),
+        ("ocv_sigma_cell_fall", &sigma.cell_fall),
+        ("ocv_sigma_rise_transition", &sigma.rise_transition),
+        ("ocv_sigma_fall_transition", &sigma.fall_transition),
+    ]
+}
+
+// ---------------------------------------------------------------------------
+// Reading back
+// ---------------------------------------------------------------------------
+
+/// The four sigma tables of one arc of a written library.
+pub fn read_sigma(library: &Shipped, cell: &str, input: &str, output: &str) -> Result<SigmaTables> {
+    let found = library.cell(cell)?;
+    let timings: Vec<_> = found
+        .timings
+        .iter()
+        .filter(|timing| timing.pin == output && timing.related_pin == input)
+        .filter(|timing| timing.tables.keys().any(|kind| kind.starts_with("ocv_sigma_")))
+        .collect();
+    let [timing] = timings.as_slice() else {
+        bail!("cell {cell} has {} timing groups with sigma from {input} to {output}", timings.len());
+    };
+    let table = |kind: &str| -> Result<Table> {
+        let shipped = timing
+            .tables
+            .get(kind)
+            .with_context(|| format!("cell {cell} {input} to {output} has no {kind}"))?;
+        slew_by_load(shipped).with_context(|| format!("cell {cell} {input} to {output} {kind}"))
+    };
+    Ok(SigmaTables {
+        cell_rise: table("ocv_sigma_cell_rise")?,
+        cell_fall: table("ocv_sigma_cell_fall")?,
+        rise_transition: table("ocv_sigma_rise_transition")?,
+        fall_transition: table("ocv_sigma_fall_transition")?,
+    })
+}
+
+/// A table indexed by input transition, then output load.
+fn slew_by_load(table: &ShippedTable) -> Result<Table> {
+    if table.variables != ["input_net_transition", "total_output_net_capacitance"] {
+        bail!("indexed by {:?}, not input transition and load", table.variables);
+    }
+    let table = Table {
+        index_1: table.index_1.clone(),
+        index_2: table.index_2.clone(),
+        values: table.values.clone(),
+    };
+    check_sigma(&table)?;
+    Ok(table)
+}
+
 // ---------------------------------------------------------------------------
 // Checks
 // ---------------------------------------------------------------------------
@@ -430,6 +498,14 @@ fn check_table(table: &Table) -> Result<()> {
     }
     for &value in table.values.iter().flatten() {
         check_number("values", value)?;
+    }
+    Ok(())
+}
+
+fn check_sigma(table: &Table) -> Result<()> {
+    check_table(table)?;
+    if let Some(value) = table.values.iter().flatten().find(|&&value| value < 0.0) {
+        bail!("sigma {} is negative", value);
     }
     Ok(())
 }
@@ -1044,6 +1120,191 @@ mod tests {
         let mut not_a_number = isolate();
         not_a_number.arcs[1].fall_transition.values[0][1] = f64::NAN;
         assert!(write_library(&small, "nokit", &[not_a_number]).is_err());
+    }
+
+    /// Sigma on a 3 by 4 grid of its own, every entry different, offset per table.
+    fn sigma() -> SigmaTables {
+        let make = |offset: f64| Table {
+            index_1: vec![0.01, 0.1, 0.5],
+            index_2: vec![0.001, 0.01, 0.05, 0.2],
+            values: [
+                [0.002, 0.003, 0.006, 0.011],
+                [0.005, 0.007, 0.010, 0.016],
+                [0.009, 0.012, 0.017, 0.025],
+            ]
+            .iter()
+            .map(|row| row.iter().map(|value| value + offset).collect())
+            .collect(),
+        };
+        SigmaTables {
+            cell_rise: make(0.0),
+            cell_fall: make(0.0001),
+            rise_transition: make(0.0002),
+            fall_transition: make(0.0003),
+        }
+    }
+
+    /// The isolation gate with sigma on its SLEEP arc only.
+    fn isolate_sigma() -> CellResult {
+        let mut result = isolate();
+        result.arcs[1].sigma = Some(sigma());
+        result
+    }
+
+    fn written_sigma() -> String {
+        let small = shipped::parse(SMALL).unwrap();
+        write_library(&small, "nokit_sigma", &[isolate_sigma(), hold()]).unwrap()
+    }
+
+    fn assert_same(kind: &str, read: &Table, expected: &Table) {
+        assert_eq!(read.index_1, expected.index_1, "{kind}");
+        assert_eq!(read.index_2, expected.index_2, "{kind}");
+        assert_eq!(read.values.len(), expected.values.len(), "{kind}");
+        for (row, expected_row) in read.values.iter().zip(&expected.values) {
+            assert_eq!(row.len(), expected_row.len(), "{kind}");
+            assert!(row.iter().zip(expected_row).all(|(a, b)| close(*a, *b)), "{kind} {row:?}");
+        }
+    }
+
+    #[test]
+    fn sigma_round_trip() {
+        let text = written_sigma();
+        let back = shipped::parse(&text).unwrap();
+        let read = read_sigma(&back, "nokit_isolate", "SLEEP", "X").unwrap();
+        let expected = sigma();
+        for ((kind, table), (_, expected)) in sigma_tables(&read).into_iter().zip(sigma_tables(&expected)) {
+            assert_same(kind, table, expected);
+        }
+        assert!(!close(read.cell_rise.values[2][3], read.fall_transition.values[2][3]));
+
+        // arc without sigma, and a cell whose tables are all NLDM
+        let error = read_sigma(&back, "nokit_isolate", "A", "X").unwrap_err();
+        assert!(format!("{error:#}").contains("0 timing groups"), "{error:#}");
+        assert!(read_sigma(&back, "nokit_hold", "D", "Q").is_err());
+        assert!(!written().contains("ocv_sigma"));
+
+        // own template, sigma_type, after the NLDM tables
+        let library = library(&text);
+        assert!(library
+            .iter_subgroups_of_type("lu_table_template")
+            .any(|group| unquote(&group.name) == "del_1_3_4"));
+        let output = library.get_cell("\"nokit_isolate\"").unwrap().get_pin("\"X\"").unwrap();
+        let timing = output
+            .iter_subgroups_of_type("timing")
+            .find(|group| group.simple_attribute("related_pin") == Some(&Value::String("SLEEP".to_string())))
+            .unwrap();
+        let kinds: Vec<&str> = timing.subgroups.iter().map(|group| group.type_.as_str()).collect();
+        assert_eq!(
+            kinds,
+            [
+                "cell_rise",
+                "cell_fall",
+                "rise_transition",
+                "fall_transition",
+                "ocv_sigma_cell_rise",
+                "ocv_sigma_cell_fall",
+                "ocv_sigma_rise_transition",
+                "ocv_sigma_fall_transition"
+            ]
+        );
+        for group in &timing.subgroups[4..] {
+            assert_eq!(unquote(&group.name), "del_1_3_4");
+            assert_eq!(
+                group.simple_attribute("sigma_type"),
+                Some(&Value::String("early_and_late".to_string()))
+            );
+        }
+    }
+
+    #[test]
+    fn bad_sigma_fails() {
+        let small = shipped::parse(SMALL).unwrap();
+        let write = |change: &dyn Fn(&mut SigmaTables)| {
+            let mut result = isolate_sigma();
+            change(result.arcs[1].sigma.as_mut().unwrap());
+            write_library(&small, "nokit", &[result]).map_err(|error| format!("{error:#}"))
+        };
+        let names = |message: &str, kind: &str| {
+            assert!(message.contains("cell nokit_isolate SLEEP to X"), "{message}");
+            assert!(message.contains(kind), "{message}");
+        };
+
+        // zero stands, just below it fails
+        assert!(write(&|sigma| sigma.cell_fall.values[1][2] = 0.0).is_ok());
+        let message = write(&|sigma| sigma.cell_fall.values[1][2] = -1e-12).unwrap_err();
+        names(&message, "ocv_sigma_cell_fall");
+        assert!(message.contains("negative"), "{message}");
+
+        let message = write(&|sigma| sigma.rise_transition.values[0][3] = f64::NAN).unwrap_err();
+        names(&message, "ocv_sigma_rise_transition");
+        let message = write(&|sigma| sigma.cell_rise.values[2][0] = f64::INFINITY).unwrap_err();
+        names(&message, "ocv_sigma_cell_rise");
+
+        // values against indices
+        let message = write(&|sigma| {
+            sigma.fall_transition.values[2].pop();
+        })
+        .unwrap_err();
+        names(&message, "ocv_sigma_fall_transition");
+        let message = write(&|sigma| sigma.cell_rise.index_2.push(0.4)).unwrap_err();
+        names(&message, "ocv_sigma_cell_rise");
+        let message = write(&|sigma| {
+            sigma.cell_fall.values.pop();
+        })
+        .unwrap_err();
+        names(&message, "ocv_sigma_cell_fall");
+    }
+
+    #[test]
+    fn garbled_sigma_not_read() {
+        let text = written_sigma();
+        let read = |text: &str| shipped::parse(text).and_then(|back| read_sigma(&back, "nokit_isolate", "SLEEP", "X"));
+        assert!(read(&text).is_ok());
+
+        let late = text.replacen("sigma_type : \"early_and_late\"", "sigma_type : \"late\"", 1);
+        assert_ne!(late, text);
+        assert!(read(&late).is_err());
+
+        let start = text.find("ocv_sigma_rise_transition").unwrap();
+        let end = start + text[start..].find("ocv_sigma_fall_transition").unwrap();
+        let missing = format!("{}{}", &text[..start], &text[end..]);
+        let message = format!("{:#}", read(&missing).unwrap_err());
+        assert!(message.contains("no ocv_sigma_rise_transition"), "{message}");
+
+        let twice = format!("{}{}", &text[..end], &text[start..]);
+        assert!(read(&twice).is_err());
+
+        let negative = text.replacen("\"0.002, 0.003, 0.006, 0.011\"", "\"0.002, -0.003, 0.006, 0.011\"", 1);
+        assert_ne!(negative, text);
+        let message = format!("{:#}", read(&negative).unwrap_err());
+        assert!(message.contains("negative"), "{message}");
+    }
+
+    /// Bilinear lookups of a sigma table read back from a written library.
+    #[test]
+    fn sigma_interpolation() {
+        let back = shipped::parse(&written_sigma()).unwrap();
+        let table = read_sigma(&back, "nokit_isolate", "SLEEP", "X").unwrap().cell_rise;
+        let at = |slew: f64, load: f64| crate::char::interpolate(&table, slew, load).unwrap();
+
+        // corners all differ
+        let corners = [table.values[0][0], table.values[0][3], table.values[2][0], table.values[2][3]];
+        assert!(corners.iter().enumerate().all(|(i, a)| corners[i + 1..].iter().all(|b| !close(*a, *b))));
+
+        // inside, a third of the way on both axes: (4*2 + 2*5 + 2*3 + 7) / 9 ps
+        assert!(close(at(0.04, 0.004), 0.031 / 9.0));
+
+        // last slew interval, half way, a third on load: (2*(5 + 9) + (7 + 12)) / 6 ps
+        assert!(close(at(0.3, 0.004), 0.047 / 6.0));
+
+        // last load interval, a third on both: (4*6 + 2*10 + 2*11 + 16) / 9 ps
+        assert!(close(at(0.04, 0.1), 0.082 / 9.0));
+
+        // both last, slew 3/4 and load 1/5: 0.2*10 + 0.6*17 + 0.05*16 + 0.15*25 ps
+        assert!(close(at(0.4, 0.08), 0.01675));
+
+        // on a grid point
+        assert!(close(at(0.1, 0.05), 0.010));
     }
 
     #[test]

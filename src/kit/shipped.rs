@@ -101,13 +101,17 @@ struct Template {
 type Templates = BTreeMap<String, Template>;
 
 /// Timing tables kept from each arc.
-const TABLE_KINDS: [&str; 6] = [
+const TABLE_KINDS: [&str; 10] = [
     "cell_rise",
     "cell_fall",
     "rise_transition",
     "fall_transition",
     "rise_constraint",
     "fall_constraint",
+    "ocv_sigma_cell_rise",
+    "ocv_sigma_cell_fall",
+    "ocv_sigma_rise_transition",
+    "ocv_sigma_fall_transition",
 ];
 
 // ---------------------------------------------------------------------------
@@ -286,11 +290,24 @@ fn timing_from_group(pin: &str, group: &Group, templates: &Templates) -> Result<
 
     let mut tables = BTreeMap::new();
     for kind in TABLE_KINDS {
-        if let Some(table_group) = group.iter_subgroups_of_type(kind).next() {
-            let table = table_from_group(table_group, templates)
-                .with_context(|| format!("related_pin {} {}", related_pin, kind))?;
-            tables.insert(kind.to_string(), table);
+        let context = || format!("related_pin {} {}", related_pin, kind);
+        let groups: Vec<&Group> = group.iter_subgroups_of_type(kind).collect();
+        let table_group = match groups.as_slice() {
+            [] => continue,
+            [table_group] => table_group,
+            _ => bail!("{} {} tables", groups.len(), context()),
+        };
+
+        // Separate early and late sigma are not read, and Liberty's default is both.
+        if kind.starts_with("ocv_sigma_") {
+            match optional_text(table_group, "sigma_type").with_context(context)?.as_deref() {
+                None | Some("early_and_late") => {}
+                Some(other) => bail!("{} sigma_type {} is not early_and_late", context(), other),
+            }
         }
+
+        let table = table_from_group(table_group, templates).with_context(context)?;
+        tables.insert(kind.to_string(), table);
     }
 
     Ok(ShippedTiming {
