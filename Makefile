@@ -43,7 +43,7 @@ confirm: build
 	$(EPAV) confirm --cells $(CELLS) --jobs $(JOBS)
 
 read:
-	tcl/read.sh $(LIBRARY) build/lib/cells/*.lib
+	tcl/read.sh $(LIBRARY) build/lib/cells/*.lib tests/cases/pocv_clkinvkapwr_4.lib
 
 map:
 	tcl/map.sh $(LIBRARY)

@@ -1307,6 +1307,27 @@ mod tests {
         assert!(close(at(0.1, 0.05), 0.010));
     }
 
+    /// The OpenSTA case: the written inverter with sigma of 5% of each NLDM table.
+    #[test]
+    fn hand_sigma_library() {
+        let back = shipped::parse(include_str!("../tests/cases/pocv_clkinvkapwr_4.lib")).unwrap();
+        let cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
+        let read = read_sigma(&back, cell, "A", "Y").unwrap();
+        let timing = &back.cell(cell).unwrap().timings[0];
+        for ((kind, sigma), nominal) in sigma_tables(&read)
+            .into_iter()
+            .zip(["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+        {
+            let nominal = &timing.tables[nominal];
+            assert_eq!((&sigma.index_1, &sigma.index_2), (&nominal.index_1, &nominal.index_2), "{kind}");
+            for (row, nominal_row) in sigma.values.iter().zip(&nominal.values) {
+                for (value, delay) in row.iter().zip(nominal_row) {
+                    assert!((value - 0.05 * delay.abs()).abs() <= 1e-6 * value, "{kind} {value} {delay}");
+                }
+            }
+        }
+    }
+
     #[test]
     fn number_text() {
         assert_eq!(format_number(0.0), "0");

@@ -13,7 +13,7 @@ fail() {
 }
 
 # Arguments and tools
-[ $# -gt 0 ] || fail "usage: read.sh FILE..."
+[ $# -gt 0 ] || fail "usage: read.sh MERGED [FILE...]"
 for path in "$@"; do
     [ -f "$path" ] || fail "missing Liberty file $path"
 done
@@ -24,10 +24,12 @@ trap 'rm -f "$log"' EXIT
 
 # One fresh sta per file
 # Every file must stand alone, so none is read in the same process as another.
+# The first file is the merged library, which must give a POCV arrival.
 bad=0
+pocv=required
 for path in "$@"; do
     echo "=== $path"
-    EPAV_LIBS=$(realpath "$path") \
+    EPAV_LIBS=$(realpath "$path") EPAV_POCV=$pocv \
         sta -no_init -no_splash -exit "$here/read.tcl" >"$log" 2>&1
     status=$?
     cat "$log"
@@ -41,7 +43,11 @@ for path in "$@"; do
     elif ! grep -q '^read ' "$log"; then
         echo "read.sh: sta did not confirm reading $path" >&2
         bad=1
+    elif [ $pocv = required ] && ! grep -q '^pocv: y rise .* sigma ' "$log"; then
+        echo "read.sh: sta gave no POCV arrival on $path" >&2
+        bad=1
     fi
+    pocv=optional
 done
 
 exit $bad

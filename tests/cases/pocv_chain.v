@@ -1,0 +1,13 @@
+// ---------------------------------------------------------------------------
+// pocv_chain.v : three-inverter chain for the POCV arrival
+// ---------------------------------------------------------------------------
+
+module pocv_chain (a, y);
+    input  a;
+    output y;
+    wire   n1, n2;
+
+    sky130_fd_sc_hd__lpflow_clkinvkapwr_4 u1 (.A(a),  .Y(n1));
+    sky130_fd_sc_hd__lpflow_clkinvkapwr_4 u2 (.A(n1), .Y(n2));
+    sky130_fd_sc_hd__lpflow_clkinvkapwr_4 u3 (.A(n2), .Y(y));
+endmodule

@@ -24,7 +24,7 @@ The tools below must be on the machine. `.ci/run` installs the Debian packages a
 |---|---|
 | Rust (cargo) | building `epav` |
 | ngspice 45 | every simulation |
-| OpenSTA (`sta`) | reading every written library (`tcl/read.sh`) |
+| OpenSTA (`sta`) | reading every written library and timing a POCV arrival (`tcl/read.sh`) |
 | Yosys | mapping `tests/cases/iso_map.v` onto the merged library (`tcl/map.sh`) |
 | `signoff` | the project's sign-off |
 | sky130A in `$PDK_ROOT` | netlists, device models, the shipped Liberty and LEF |
@@ -108,7 +108,25 @@ findings (sense agreement, the median NLDM error against the kit's table, and ea
 point against the kit's) are written to `build/report/proof.md`, and a copy is kept in
 `reports/proof.md`. They are reported, not required to be zero.
 
-## 6. Crates
+## 6. OpenSTA read
+
+`tcl/read.sh` reads each library in a fresh OpenSTA with `sta::set_pocv_mode normal` set before
+`read_liberty`, because switching POCV on after timing crashed OpenSTA 3.1.0. A Warning or Error
+line fails the read. Where lpflow_clkinvkapwr_4 carries all four `ocv_sigma_*` tables, the
+three-stage chain `tests/cases/pocv_chain.v` is timed from a 0.05 ns input ramp into 0.02 pF,
+and the arrival at its output is printed for both edges as mean, sigma and the late arrival at
+OpenSTA's quantile (3 by default). The merged library, given first, must report this arrival
+with a sigma above zero. A per-cell library without sigma tables is read and says in one line
+that it reports no arrival.
+
+`tests/cases/pocv_clkinvkapwr_4.lib` is the written lpflow_clkinvkapwr_4 with made-up sigma
+tables of 5% of each NLDM value (of its size, for the one negative cell_fall), read by `make read`
+beside the written libraries. Its rise
+arrival is 0.1111090 ns with a sigma of 0.0032434 ns, which is 5% of the three stage delays
+(0.0407044, 0.0291797 and 0.0412249 ns) added in quadrature, and doubling every sigma table
+doubles the sigma and leaves the mean unchanged.
+
+## 7. Crates
 
 The crates below were chosen over writing the same code here.
 
