@@ -120,11 +120,11 @@ with a sigma above zero. A per-cell library without sigma tables is read and say
 that it reports no arrival.
 
 `tests/cases/pocv_clkinvkapwr_4.lib` is the written lpflow_clkinvkapwr_4 with made-up sigma
-tables of 5% of each NLDM value (of its size, for the one negative cell_fall), read by `make read`
-beside the written libraries. Its rise
-arrival is 0.1111090 ns with a sigma of 0.0032434 ns, which is 5% of the three stage delays
-(0.0407044, 0.0291797 and 0.0412249 ns) added in quadrature, and doubling every sigma table
-doubles the sigma and leaves the mean unchanged.
+tables of 5% of each NLDM value (of its size, for the one negative cell_fall), read by
+`make read` beside the written libraries. Its rise arrival is 0.1111090 ns with a sigma of
+0.0032434 ns, which is 5% of the three stage delays (0.0407044, 0.0291797 and 0.0412249 ns)
+added in quadrature, and doubling every sigma table doubles the sigma and leaves the mean
+unchanged.
 
 ## 7. Crates
 
