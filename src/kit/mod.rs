@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod lef;
+pub mod mismatch;
 pub mod shipped;
 
 use std::collections::{BTreeMap, BTreeSet};
