@@ -8,6 +8,8 @@ export CARGO_TARGET_DIR
 EPAV    := $(CARGO_TARGET_DIR)/release/epav
 CELLS   ?= cells/lpflow.toml
 JOBS    ?= $(shell nproc)
+# cells with POCV sigma tables: all, ci (the spec's [ci] cells) or none
+MC      ?= all
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
 .PHONY: all build char merge test unit steprule confirm read map coverage signoff pending-check clean
@@ -22,7 +24,7 @@ build:
 # ---------------------------------------------------------------------------
 
 char: build
-	$(EPAV) char --cells $(CELLS) --jobs $(JOBS)
+	$(EPAV) char --cells $(CELLS) --jobs $(JOBS) --monte-carlo $(MC)
 
 merge: char
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib
@@ -37,7 +39,7 @@ unit:
 	cargo test --release --locked
 
 steprule: build
-	$(EPAV) steprule --cells $(CELLS) --jobs $(JOBS)
+	$(EPAV) steprule --cells $(CELLS) --jobs $(JOBS) --monte-carlo $(MC)
 
 confirm: build
 	$(EPAV) confirm --cells $(CELLS) --jobs $(JOBS)

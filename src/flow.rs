@@ -15,6 +15,7 @@ use crate::cell::{self, Cell};
 use crate::char::{self, Bars, CellOutcome, Job, Miss};
 use crate::deck::Bench;
 use crate::kit::{self, shipped::Shipped, Paths};
+use crate::sigma;
 use crate::spec::{self, CellEntry, Spec};
 use crate::spice::Runner;
 
@@ -129,7 +130,39 @@ pub struct Summary {
     pub outcomes: Vec<(String, Result<CellOutcome>)>,
 }
 
-pub fn characterise(context: &Setup, jobs: usize) -> Result<Summary> {
+/// Sigma tables of one characterised cell from its Monte Carlo samples.
+pub fn monte_carlo(context: &Setup, entry: &CellEntry, job: &Job, outcome: &mut CellOutcome) -> Result<()> {
+    let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
+    let variables = kit::mismatch::variables(&subckt, &job.bench.models, "xdut")?;
+    let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;
+    let mismatch = sigma::Mismatch { variables, sigmas, groups: kit::mismatch::finger_groups(&subckt) };
+    let settings = sigma::Settings::from_spec(&context.spec);
+    let sampler = sigma::Sampler::new(job, &outcome.result, &mismatch, &settings, sigma::SWITCHES);
+    let found = sigma::characterise(&sampler)?;
+    outcome.notes.push(format!(
+        "{}: {} samples a point, {} point edges raised to {}",
+        entry.name, found.samples, found.raised, settings.raised_samples
+    ));
+    outcome.notes.extend(found.notes.iter().cloned());
+    outcome.sigma_rows = found.rows.clone();
+    let mut result = outcome.result.clone();
+    sigma::apply(&mut result, found, &mut outcome.misses);
+    outcome.result = result;
+    Ok(())
+}
+
+/// Cells that get Monte Carlo sigma tables: every listed cell, the spec's [ci] cells, or none.
+pub fn monte_carlo_cells(context: &Setup, which: &str) -> Result<Vec<String>> {
+    let listed = context.cells.iter().map(|c| c.name.clone());
+    Ok(match which {
+        "all" => listed.collect(),
+        "ci" => listed.filter(|name| context.spec.ci.cells.contains(name)).collect(),
+        "none" => Vec::new(),
+        other => bail!("--monte-carlo takes all, ci or none, not '{other}'"),
+    })
+}
+
+pub fn characterise(context: &Setup, jobs: usize, monte_carlo_cells: &[String]) -> Result<Summary> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
     let bars = MultiProgress::new();
     let style = ProgressStyle::with_template("{prefix:>7} {bar:30} {pos}/{len} {msg}").map_err(|e| anyhow!("{e}"))?;
@@ -150,7 +183,11 @@ pub fn characterise(context: &Setup, jobs: usize) -> Result<Summary> {
                 }
                 points_bar.inc_length(planned as u64);
                 let job = nominal_job(context, &bench, &cell, &progress)?;
-                char::characterise_all(&job, rules(context))
+                let mut outcome = char::characterise_all(&job, rules(context))?;
+                if monte_carlo_cells.contains(&entry.name) {
+                    monte_carlo(context, entry, &job, &mut outcome).with_context(|| format!("{} Monte Carlo", entry.name))?;
+                }
+                Ok(outcome)
             })();
             cells_bar.inc(1);
             cells_bar.set_message(entry.name.trim_start_matches("sky130_fd_sc_hd__").to_string());
@@ -195,6 +232,11 @@ pub fn write(context: &Setup, summary: &Summary, library: &str) -> Result<Vec<Mi
                 misses.extend(outcome.misses.iter().cloned());
                 fs::create_dir_all(context.build.join("char"))?;
                 fs::write(context.build.join(format!("char/{name}.points")), outcome.points.join("\n") + "\n")?;
+                if !outcome.sigma_rows.is_empty() {
+                    fs::create_dir_all(context.build.join("char/sigma"))?;
+                    let rows = format!("{}\n{}\n", sigma::TSV_HEADER, outcome.sigma_rows.join("\n"));
+                    fs::write(context.build.join(format!("char/sigma/{name}.tsv")), rows)?;
+                }
                 if !outcome.constraint_points.is_empty() {
                     fs::write(context.build.join(format!("char/{name}.constraints")), outcome.constraint_points.join("\n") + "\n")?;
                 }
@@ -307,6 +349,30 @@ pub fn step_rule(context: &Setup, jobs: usize) -> Result<Vec<char::StepCheck>> {
         checks.extend(result?);
     }
     Ok(checks)
+}
+
+/// The Monte Carlo step against the table step, same seeds, for each chosen cell.
+pub fn sigma_step(context: &Setup, jobs: usize, chosen: &[String]) -> Result<Vec<sigma::StepFigure>> {
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let mut figures = Vec::new();
+    for entry in context.cells.iter().filter(|e| chosen.contains(&e.name)) {
+        let (bench, cell) = model(context, entry)?;
+        let job = nominal_job(context, &bench, &cell, &|_| {})?;
+        let found = pool.install(|| -> Result<Vec<sigma::StepFigure>> {
+            let nominal = char::characterise_all(&job, rules(context))?;
+            let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
+            let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut")?;
+            let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;
+            let mismatch = sigma::Mismatch { variables, sigmas, groups: kit::mismatch::finger_groups(&subckt) };
+            let coarse_settings = sigma::Settings::from_spec(&context.spec);
+            let fine_settings = sigma::Settings { step_fraction: char::STEP_FRACTION, ..coarse_settings.clone() };
+            let coarse = sigma::Sampler::new(&job, &nominal.result, &mismatch, &coarse_settings, sigma::SWITCHES);
+            let fine = sigma::Sampler::new(&job, &nominal.result, &mismatch, &fine_settings, sigma::SWITCHES);
+            sigma::step_test(&coarse, &fine)
+        })?;
+        figures.extend(found);
+    }
+    Ok(figures)
 }
 
 // ---------------------------------------------------------------------------

@@ -32,13 +32,20 @@ enum Command {
         /// Parallel ngspice runs
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+        /// Cells with POCV sigma tables: all, ci (the spec's [ci] cells) or none
+        #[arg(long, default_value = "all")]
+        monte_carlo: String,
     },
-    /// Hold the step rule to fine-step runs at three points of every arc
+    /// Hold the step rule to fine-step runs at three points of every arc, and the
+    /// Monte Carlo step to the table step with the same seeds
     Steprule {
         #[arg(long, default_value = "cells/lpflow.toml")]
         cells: PathBuf,
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+        /// Cells whose Monte Carlo step is held: all, ci or none
+        #[arg(long, default_value = "all")]
+        monte_carlo: String,
     },
     /// Run each latch's written constraints again, at the figure and 30% short of it
     Confirm {
@@ -90,10 +97,11 @@ fn main() -> ExitCode {
 fn run() -> Result<ExitCode> {
     let cli = Cli::parse();
     match cli.command {
-        Command::Char { cells, jobs } => {
+        Command::Char { cells, jobs, monte_carlo } => {
             let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
             let library = format!("epav__{}", context.shipped.name.trim_start_matches("sky130_fd_sc_hd__"));
-            let summary = flow::characterise(&context, jobs)?;
+            let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
+            let summary = flow::characterise(&context, jobs, &chosen)?;
             let misses = flow::write(&context, &summary, &library)?;
             let stats = context.runner.stats.lock().unwrap().clone();
             println!(
@@ -104,8 +112,9 @@ fn run() -> Result<ExitCode> {
                 println!("miss: {}/{} {}", miss.cell, miss.arc, miss.reason);
             }
         }
-        Command::Steprule { cells, jobs } => {
+        Command::Steprule { cells, jobs, monte_carlo } => {
             let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
             let checks = flow::step_rule(&context, jobs)?;
             let mut failed = 0;
             for check in &checks {
@@ -147,7 +156,35 @@ fn run() -> Result<ExitCode> {
                     constraints.len()
                 );
             }
-            if failed > 0 || checks.is_empty() || constraint_failed > 0 {
+
+            // Monte Carlo step, against a tenth of the sigma gate
+            let bar = context.spec.sigma.error_ps / 10.0;
+            let figures = flow::sigma_step(&context, jobs, &chosen)?;
+            let mut step_failed = 0;
+            let mut text = String::new();
+            for figure in &figures {
+                let passes = figure.difference() <= bar;
+                if !passes {
+                    step_failed += 1;
+                }
+                let line = format!(
+                    "{} {}: sigma {:.4} ps at the Monte Carlo step, {:.4} ps at the table step",
+                    if passes { "pass" } else { "FAIL" },
+                    figure.label,
+                    figure.coarse_ps,
+                    figure.fine_ps
+                );
+                println!("{line}");
+                text += &format!("{line}\n");
+            }
+            if !chosen.is_empty() {
+                let worst = epav::sigma::worst_step(&figures)?;
+                println!("steprule: {} of {} sigma figures within {bar:.3} ps, worst {:.4} ps ({})", figures.len() - step_failed, figures.len(), worst.difference(), worst.label);
+                text = format!("worst_ps {:.4}\nworst {}\nbar_ps {bar}\n{text}", worst.difference(), worst.label);
+                std::fs::create_dir_all(cli.build.join("char/sigma"))?;
+                std::fs::write(cli.build.join("char/sigma/step.txt"), text)?;
+            }
+            if failed > 0 || checks.is_empty() || constraint_failed > 0 || step_failed > 0 {
                 return Ok(ExitCode::FAILURE);
             }
         }

@@ -18,6 +18,7 @@ pub struct Spec {
     pub ci: Ci,
     pub monte_carlo: MonteCarlo,
     pub reference: Reference,
+    pub sigma: Sigma,
     pub constraints: Constraints,
 }
 
@@ -44,8 +45,19 @@ pub struct Ci {
 
 #[derive(Clone, Debug, Deserialize)]
 pub struct MonteCarlo {
+    pub table_samples: usize,
+    pub raised_samples: usize,
+    pub raise_spread_ps: f64,
+    pub check_samples: usize,
     pub table_seed: u64,
     pub check_seed: u64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct Sigma {
+    pub error_ps: f64,
+    pub refine_ps: f64,
+    pub device_sigma_pct: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]

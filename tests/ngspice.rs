@@ -453,3 +453,67 @@ fn unbracketed_range_misses() {
     let reason = found[0].0.as_ref().unwrap_err();
     assert!(reason.contains("relaxed end"), "{reason}");
 }
+
+// ---------------------------------------------------------------------------
+// Monte Carlo sample decks
+// ---------------------------------------------------------------------------
+
+/// Nominal tables of made-up values, only for the sample windows.
+fn flat_result(cell: &cell::Cell, context: &Setup) -> char::CellResult {
+    let flat = |value: f64| {
+        let (slews, loads) = context.shipped.cell(&cell.name).unwrap().grid(&cell.arcs[0].output, &cell.arcs[0].input).unwrap();
+        char::Table { values: vec![vec![value; loads.len()]; slews.len()], index_1: slews, index_2: loads }
+    };
+    let arcs = cell
+        .arcs
+        .iter()
+        .map(|arc| char::ArcTables {
+            arc: arc.clone(),
+            cell_rise: flat(0.3),
+            cell_fall: flat(0.3),
+            rise_transition: flat(0.3),
+            fall_transition: flat(0.3),
+            sigma: None,
+        })
+        .collect();
+    char::CellResult { cell: cell.clone(), arcs, caps: BTreeMap::new(), constraints: Vec::new() }
+}
+
+/// Two sample decks print different draws of one device, the same sample prints
+/// the same draws in another deck, and the switch-off run prints no spread.
+#[test]
+fn sample_decks_draw_per_sample() {
+    use epav::sigma::{self, Mismatch, Sampler, Settings, Switches};
+    let context = context("sigma");
+    let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_clkinvkapwr_4")).unwrap();
+    let job = job(&context, &bench, &cell);
+    let subckt = epav::kit::read_subckt(&context.paths.netlist, &cell.name).unwrap();
+    let variables = epav::kit::mismatch::variables(&subckt, &bench.models, "xdut").unwrap();
+    let sigmas = epav::kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build).unwrap();
+    let mismatch = Mismatch { variables, sigmas, groups: epav::kit::mismatch::finger_groups(&subckt) };
+    let settings = Settings::from_spec(&context.spec);
+    let nominal = flat_result(&cell, &context);
+    let point = |load: f64| Point { arc: 0, side: 0, output_rise: false, input_rise: true, slew: 0.0531329, load };
+
+    let sampler = Sampler::new(&job, &nominal, &mismatch, &settings, sigma::SWITCHES);
+    sampler.run(&[point(0.005)], 0..2).unwrap();
+    let (first, second) = (sampler.draws_of(0).unwrap(), sampler.draws_of(1).unwrap());
+    assert_eq!(first.len(), 10);
+    assert_ne!(first[2], second[2], "delvto of X2 must differ between samples");
+    assert!(first.iter().chain(&second).all(|d| d.is_finite()));
+
+    // another deck of sample 0 (another point) prints the same draws
+    sampler.run(&[point(0.02)], 0..1).unwrap();
+    assert_eq!(sampler.draws_of(0).unwrap(), first);
+
+    // mismatch off: every draw sits at its nominal, and the regressors drop out
+    let off = Sampler::new(&job, &nominal, &mismatch, &settings, Switches { process: 0, mismatch: 0 });
+    off.run(&[point(0.005)], 0..3).unwrap();
+    for (k, variable) in mismatch.variables.iter().enumerate() {
+        let nominal = mismatch.sigmas[&variable.geometry_key()].nominal;
+        assert!((off.draws_of(2).unwrap()[k] - nominal).abs() < 1e-9 * nominal.abs().max(1e-3));
+    }
+    let figure = off.figure(0, false, 0.0531329, 0.005, 0..3).unwrap();
+    assert_eq!(figure.delay.kept.len(), 0);
+
+}

@@ -616,6 +616,8 @@ pub struct CellOutcome {
     pub notes: Vec<String>,
     /// Every constraint search: its point, range, figure or fault.
     pub constraint_points: Vec<String>,
+    /// Every sigma figure of a Monte Carlo cell, as TSV rows.
+    pub sigma_rows: Vec<String>,
 }
 
 /// Nominal tables of every arc and, for a latch, its constraints.
@@ -802,6 +804,7 @@ pub fn characterise(job: &Job) -> Result<CellOutcome> {
         misses,
         notes,
         constraint_points: Vec::new(),
+        sigma_rows: Vec::new(),
     })
 }
 

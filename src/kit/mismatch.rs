@@ -741,7 +741,10 @@ pub fn device_sigmas(section: &Section, variables: &[Variable], runner: &Runner,
 
     // model copies with AGAUSS as a parameter
     let closure = kit::include_closure(&include_set)?;
-    let copies = mirror(&closure, &build.join("kit/agauss"))?;
+    // absolute, because each deck runs in its own folder
+    let folder = build.join("kit/agauss");
+    fs::create_dir_all(&folder)?;
+    let copies = mirror(&closure, &folder.canonicalize()?)?;
     let copy_of: BTreeMap<&PathBuf, &PathBuf> = closure.iter().zip(&copies).collect();
     let mut models_text = String::new();
     let mut switches = 0;

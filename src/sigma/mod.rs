@@ -3,3 +3,802 @@
 // ---------------------------------------------------------------------------
 
 pub mod estimate;
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write as _;
+use std::ops::Range;
+use std::sync::Mutex;
+
+use anyhow::{anyhow, bail, Context, Result};
+use rayon::prelude::*;
+
+use crate::bench::{ramp_length, Framing, Frame, Window};
+use crate::char::{self, ArcTables, CellResult, Job, Measure, Miss, Point, SigmaTables, Table};
+use crate::kit::mismatch::{DeviceSigma, Variable};
+use estimate::{Estimate, Regressor};
+
+// ---------------------------------------------------------------------------
+// Settings
+// ---------------------------------------------------------------------------
+
+/// Monte Carlo switches of the sample decks: local mismatch only.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Switches {
+    pub process: u8,
+    pub mismatch: u8,
+}
+
+pub const SWITCHES: Switches = Switches { process: 0, mismatch: 1 };
+
+/// Largest step of a sample deck as a share of the smaller 20-80% time.
+pub const STEP_FRACTION: f64 = 0.05;
+/// Share of the nominal delay and output 20-80% time that a sample's window
+/// runs past its input ramp. Samples move by a few sigma, a few percent of the
+/// delay, so the nominal table's doubled window is not needed.
+pub const WINDOW_SHARE: f64 = 1.3;
+/// A grid cell whose largest corner sigma exceeds this has its centre run.
+pub const CENTRE_SIGMA_PS: f64 = 1.2;
+/// Rounds of grid refinement.
+pub const REFINE_ROUNDS: usize = 2;
+/// Pairs-bootstrap resamples of each figure.
+pub const RESAMPLES: usize = 200;
+
+#[derive(Clone, Debug)]
+pub struct Settings {
+    pub table_samples: usize,
+    pub raised_samples: usize,
+    pub raise_spread_ps: f64,
+    pub refine_ps: f64,
+    pub seed: u64,
+    pub step_fraction: f64,
+}
+
+impl Settings {
+    pub fn from_spec(spec: &crate::spec::Spec) -> Settings {
+        Settings {
+            table_samples: spec.monte_carlo.table_samples,
+            raised_samples: spec.monte_carlo.raised_samples,
+            raise_spread_ps: spec.monte_carlo.raise_spread_ps,
+            refine_ps: spec.sigma.refine_ps,
+            seed: spec.monte_carlo.table_seed,
+            step_fraction: STEP_FRACTION,
+        }
+    }
+}
+
+/// Printed variables of one cell, their device sigmas and finger groups.
+pub struct Mismatch {
+    pub variables: Vec<Variable>,
+    pub sigmas: BTreeMap<String, DeviceSigma>,
+    pub groups: Vec<Vec<String>>,
+}
+
+impl Mismatch {
+    /// Regressors: one per finger group and variable name.
+    pub fn regressor_count(&self) -> usize {
+        self.regressor_members().len()
+    }
+
+    /// Indices into `variables` of each regressor, with its name.
+    fn regressor_members(&self) -> Vec<(String, Vec<usize>)> {
+        let mut regressors = Vec::new();
+        for group in &self.groups {
+            let mut names: Vec<&str> = Vec::new();
+            for variable in self.variables.iter().filter(|v| group.contains(&v.device)) {
+                if !names.contains(&variable.name.as_str()) {
+                    names.push(&variable.name);
+                }
+            }
+            for name in names {
+                let members: Vec<usize> =
+                    (0..self.variables.len()).filter(|&k| group.contains(&self.variables[k].device) && self.variables[k].name == name).collect();
+                regressors.push((format!("{}:{name}", group.join("+")), members));
+            }
+        }
+        regressors
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Sample store
+// ---------------------------------------------------------------------------
+
+/// Runs sample decks and keeps each point's measure and each sample's draws.
+pub struct Sampler<'a> {
+    pub job: &'a Job<'a>,
+    pub nominal: &'a CellResult,
+    pub mismatch: &'a Mismatch,
+    pub settings: &'a Settings,
+    pub switches: Switches,
+    measures: Mutex<BTreeMap<(String, usize), Result<Measure, String>>>,
+    draws: Mutex<BTreeMap<usize, Vec<f64>>>,
+}
+
+/// Name of variable `k` in a sample deck.
+fn draw_name(k: usize) -> String {
+    format!("m{k}")
+}
+
+impl<'a> Sampler<'a> {
+    pub fn new(job: &'a Job<'a>, nominal: &'a CellResult, mismatch: &'a Mismatch, settings: &'a Settings, switches: Switches) -> Sampler<'a> {
+        Sampler { job, nominal, mismatch, settings, switches, measures: Mutex::new(BTreeMap::new()), draws: Mutex::new(BTreeMap::new()) }
+    }
+
+    fn nominal_tables(&self, point: &Point) -> Result<&ArcTables> {
+        let arc = &self.job.cell.arcs[point.arc];
+        self.nominal
+            .arcs
+            .iter()
+            .find(|t| t.arc.input == arc.input && t.arc.output == arc.output && t.arc.timing_type == arc.timing_type)
+            .ok_or_else(|| anyhow!("{}: no nominal tables for {} -> {}", self.job.cell.name, arc.input, arc.output))
+    }
+
+    /// Step and stop of a point from the nominal delay and transition there.
+    pub fn window(&self, point: &Point, edge: f64) -> Result<Window> {
+        let tables = self.nominal_tables(point)?;
+        let (delay, transition) =
+            if point.output_rise { (&tables.cell_rise, &tables.rise_transition) } else { (&tables.cell_fall, &tables.fall_transition) };
+        let shipped = self.job.shipped;
+        let seconds = shipped.time_unit_ns * 1e-9;
+        let delay = char::interpolate(delay, point.slew, point.load)? * seconds;
+        let output_2080 = char::interpolate(transition, point.slew, point.load)? * shipped.thresholds.slew_derate * seconds;
+        let input_2080 = self.job.input_2080(point.slew);
+        if !(delay.is_finite() && output_2080 > 0.0) {
+            bail!("{}: no nominal delay and transition at {}", self.job.cell.name, point.key());
+        }
+        let step = self.settings.step_fraction * input_2080.min(output_2080);
+        let stop = edge + ramp_length(shipped, point.slew) + WINDOW_SHARE * (delay.max(0.0) + output_2080) + 20e-12;
+        Ok(Window { step, stop })
+    }
+
+    fn seed(&self, sample: usize) -> u64 {
+        crate::deck::seed(self.settings.seed, "sigma", "-", &self.job.cell.name, sample)
+    }
+
+    /// Control lines that print every device variable before the first point.
+    fn prints(&self) -> String {
+        let mut text = String::from("* mismatch draws\n");
+        for (k, variable) in self.mismatch.variables.iter().enumerate() {
+            let _ = writeln!(text, "let {} = {}\nprint {}", draw_name(k), variable.vector, draw_name(k));
+        }
+        text
+    }
+
+    /// Runs every sample of `samples` for the points it lacks, one deck a sample.
+    pub fn run(&self, points: &[Point], samples: Range<usize>) -> Result<()> {
+        let job = self.job;
+        let fastest = job.fastest()?;
+        let models = job.bench.models_text(self.switches.process, self.switches.mismatch);
+        let prints = self.prints();
+        samples.into_par_iter().try_for_each(|sample| -> Result<()> {
+            let fresh: Vec<Point> = {
+                let measures = self.measures.lock().unwrap();
+                let mut seen = BTreeSet::new();
+                points.iter().filter(|p| !measures.contains_key(&(p.key(), sample)) && seen.insert(p.key())).cloned().collect()
+            };
+            if fresh.is_empty() {
+                return Ok(());
+            }
+            let mut windows = Vec::new();
+            let mut edges = Vec::new();
+            for point in &fresh {
+                let edge = char::stimulus(job.cell, job.shipped, job.bench.vdd, point, fastest)?.1;
+                windows.push(self.window(point, edge)?);
+                edges.push(edge);
+            }
+            let frame = Frame {
+                sample,
+                seed: self.seed(sample),
+                models: models.clone(),
+                framing: Framing::Alter,
+                preamble: prints.clone(),
+            };
+            let deck = char::arc_deck(job.bench, job.cell, job.shipped, &fresh, &windows, &frame)?;
+            let mut names = deck.names.clone();
+            names.extend((0..self.mismatch.variables.len()).map(draw_name));
+            let outcome = job.runner.run(&deck.text, &job.bench.files, &names).with_context(|| format!("{} sample {sample}", job.cell.name))?;
+
+            // the draws of a sample never change from deck to deck
+            let drawn = (0..self.mismatch.variables.len())
+                .map(|k| outcome.get(&draw_name(k)))
+                .collect::<Result<Vec<f64>>>()
+                .with_context(|| format!("{} sample {sample} draws", job.cell.name))?;
+            {
+                let mut draws = self.draws.lock().unwrap();
+                match draws.get(&sample) {
+                    Some(before) if *before != drawn => bail!("{} sample {sample}: draws differ between two decks", job.cell.name),
+                    Some(_) => {}
+                    None => {
+                        draws.insert(sample, drawn);
+                    }
+                }
+            }
+
+            let mut measures = self.measures.lock().unwrap();
+            for (((point, result), window), edge) in fresh.iter().zip(char::read_points(&outcome, fresh.len())).zip(&windows).zip(&edges) {
+                let checked = result.and_then(|m| {
+                    char::check_start(&m, point.output_rise, job.bench.vdd)?;
+                    char::check_limits(&m, *edge, window)?;
+                    Ok(m)
+                });
+                measures.insert((point.key(), sample), checked.map_err(|e| format!("{e:#}")));
+            }
+            Ok(())
+        })
+    }
+
+    /// Printed draws of one sample, once a deck of it has run.
+    pub fn draws_of(&self, sample: usize) -> Option<Vec<f64>> {
+        self.draws.lock().unwrap().get(&sample).cloned()
+    }
+
+    /// Measures of one point over `samples`, in seconds.
+    fn series(&self, point: &Point, samples: Range<usize>) -> Result<Vec<Measure>> {
+        let measures = self.measures.lock().unwrap();
+        samples
+            .map(|sample| match measures.get(&(point.key(), sample)) {
+                Some(Ok(m)) => Ok(*m),
+                Some(Err(reason)) => bail!("{} sample {sample}: {reason}", point.key()),
+                None => bail!("{} sample {sample}: not simulated", point.key()),
+            })
+            .collect()
+    }
+
+    /// Regressors of `samples`, from the printed draws standardised by device sigma.
+    pub fn regressors(&self, samples: Range<usize>) -> Result<Vec<Regressor>> {
+        let draws = self.draws.lock().unwrap();
+        let rows = samples
+            .clone()
+            .map(|sample| draws.get(&sample).ok_or_else(|| anyhow!("sample {sample}: no draws")))
+            .collect::<Result<Vec<_>>>()?;
+        let mismatch = self.mismatch;
+        let mut standardised = Vec::new();
+        for (k, variable) in mismatch.variables.iter().enumerate() {
+            let key = variable.geometry_key();
+            let device = mismatch.sigmas.get(&key).ok_or_else(|| anyhow!("no device sigma for {key}"))?;
+            let printed: Vec<f64> = rows.iter().map(|row| row[k]).collect();
+            moves(self.switches, &printed, device.nominal).with_context(|| format!("{} {}", variable.device, variable.name))?;
+            standardised.push(estimate::standardise(&printed, device.nominal, device.sigma)?);
+        }
+        mismatch
+            .regressor_members()
+            .into_iter()
+            .map(|(name, members)| {
+                let columns: Vec<Vec<f64>> = members.iter().map(|&k| standardised[k].clone()).collect();
+                estimate::regressor(&name, &columns)
+            })
+            .collect()
+    }
+}
+
+/// Draws that all sit at the nominal value (zero once standardised) while
+/// mismatch is on mean the deck drew nothing.
+pub fn moves(switches: Switches, printed: &[f64], nominal: f64) -> Result<()> {
+    if switches.mismatch == 1 && printed.iter().all(|&p| p == nominal) {
+        bail!("draws are all zero while mismatch is on");
+    }
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Figures of one point
+// ---------------------------------------------------------------------------
+
+/// Delay and transition sigma of one arc, edge, slew and load, the slowest side
+/// state by mean delay.
+#[derive(Clone, Debug)]
+pub struct Figure {
+    pub arc: usize,
+    pub output_rise: bool,
+    pub slew: f64,
+    pub load: f64,
+    pub side: usize,
+    pub delay: Estimate,
+    pub transition: Estimate,
+}
+
+impl Figure {
+    pub fn worst_spread(&self) -> f64 {
+        self.delay.delta_spread.max(self.transition.delta_spread)
+    }
+}
+
+fn grid_key(slew: f64, load: f64) -> String {
+    format!("{slew:.9e}:{load:.9e}")
+}
+
+/// Every side state's point of one arc, edge, slew and load.
+fn side_points(job: &Job, arc: usize, output_rise: bool, slew: f64, load: f64) -> Result<Vec<Point>> {
+    let cell = job.cell;
+    let input_rise = char::input_edge(cell, &cell.arcs[arc], output_rise)?;
+    Ok(char::sides_for_edge(cell, &cell.arcs[arc], output_rise)?
+        .into_iter()
+        .map(|side| Point { arc, side, output_rise, input_rise, slew, load })
+        .collect())
+}
+
+impl Sampler<'_> {
+    /// Sigma of delay and transition in picoseconds at one point, over `samples`.
+    pub fn figure(&self, arc: usize, output_rise: bool, slew: f64, load: f64, samples: Range<usize>) -> Result<Figure> {
+        let job = self.job;
+        let regressors = self.regressors(samples.clone())?;
+        let bootstrap = estimate::Settings { resamples: RESAMPLES, seed: self.settings.seed };
+        let mut slowest: Option<(usize, f64, Vec<Measure>)> = None;
+        for point in side_points(job, arc, output_rise, slew, load)? {
+            let series = self.series(&point, samples.clone())?;
+            let mean = series.iter().map(|m| m.delay).sum::<f64>() / series.len() as f64;
+            if slowest.as_ref().is_none_or(|(_, best, _)| mean > *best) {
+                slowest = Some((point.side, mean, series));
+            }
+        }
+        let (side, _, series) = slowest.ok_or_else(|| anyhow!("no side state gives this edge"))?;
+        let picoseconds = 1e12;
+        let delays: Vec<f64> = series.iter().map(|m| m.delay * picoseconds).collect();
+        let transitions: Vec<f64> = series.iter().map(|m| m.transition / job.shipped.thresholds.slew_derate * picoseconds).collect();
+        let delay = estimate::estimate(&delays, &regressors, &bootstrap).context("delay sigma")?;
+        let transition = estimate::estimate(&transitions, &regressors, &bootstrap).context("transition sigma")?;
+        Ok(Figure { arc, output_rise, slew, load, side, delay, transition })
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Sigma tables of one cell
+// ---------------------------------------------------------------------------
+
+/// Delay and transition sigma of one figure.
+fn pair(figure: &Figure) -> [f64; 2] {
+    [figure.delay.sigma, figure.transition.sigma]
+}
+
+/// Whether a centre misses the mean of its four corners by more than `refine_ps`
+/// in delay or transition sigma.
+pub fn centre_misses(centre: [f64; 2], corners: [[f64; 2]; 4], refine_ps: f64) -> bool {
+    (0..2).any(|t| (centre[t] - 0.25 * corners.iter().map(|c| c[t]).sum::<f64>()).abs() > refine_ps)
+}
+
+/// Whether a grid cell's largest corner sigma asks for its centre.
+pub fn centre_needed(corners: [[f64; 2]; 4]) -> bool {
+    corners.iter().flatten().any(|&s| s > CENTRE_SIGMA_PS)
+}
+
+/// Inserts a value into a sorted index, once.
+fn insert_sorted(index: &mut Vec<f64>, value: f64) {
+    if index.iter().all(|v| (v - value).abs() > 1e-12 * value.abs().max(1e-12)) {
+        index.push(value);
+        index.sort_by(f64::total_cmp);
+    }
+}
+
+pub struct CellSigma {
+    /// Per arc of the nominal result: its sigma tables, or why it has none.
+    pub tables: Vec<Result<SigmaTables, String>>,
+    /// Every estimated figure, as TSV rows.
+    pub rows: Vec<String>,
+    pub notes: Vec<String>,
+    pub samples: usize,
+    pub raised: usize,
+}
+
+pub const TSV_HEADER: &str = "arc\tedge\twhat\tslew\tload\tsamples\tsigma_ps\tplain_ps\tdelta_spread_ps\tbootstrap_ps\tplain_bootstrap_ps\tr_squared";
+
+/// Label of an arc as the miss list names it.
+pub fn arc_label(tables: &ArcTables) -> String {
+    format!("{}->{}/{}", tables.arc.input, tables.arc.output, tables.arc.timing_type.liberty())
+}
+
+/// The sigma grid of one arc and output edge. The rise tables (cell_rise,
+/// rise_transition) and the fall tables each carry their own index, so an edge's
+/// grid grows only where that edge needs it.
+struct EdgeState {
+    /// Index into the cell's arcs.
+    arc: usize,
+    output_rise: bool,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    figures: BTreeMap<String, Figure>,
+    judged: BTreeSet<String>,
+    failure: Option<String>,
+}
+
+impl EdgeState {
+    fn grid_points(&self) -> Vec<(f64, f64)> {
+        self.slews.iter().flat_map(|&s| self.loads.iter().map(move |&l| (s, l))).filter(|p| !self.figures.contains_key(&grid_key(p.0, p.1))).collect()
+    }
+
+    fn corners(&self, i: usize, j: usize) -> Result<[[f64; 2]; 4]> {
+        let mut corners = [[0.0; 2]; 4];
+        for (k, (di, dj)) in [(0, 0), (1, 0), (0, 1), (1, 1)].into_iter().enumerate() {
+            let figure = self.figures.get(&grid_key(self.slews[i + di], self.loads[j + dj])).ok_or_else(|| anyhow!("grid point not estimated"))?;
+            corners[k] = pair(figure);
+        }
+        Ok(corners)
+    }
+
+    /// Centres of the cells that ask for one and are not judged yet.
+    fn centres(&self) -> Result<Vec<(usize, usize, (f64, f64))>> {
+        let mut centres = Vec::new();
+        for i in 0..self.slews.len() - 1 {
+            for j in 0..self.loads.len() - 1 {
+                let centre = (0.5 * (self.slews[i] + self.slews[i + 1]), 0.5 * (self.loads[j] + self.loads[j + 1]));
+                if !self.judged.contains(&grid_key(centre.0, centre.1)) && centre_needed(self.corners(i, j)?) {
+                    centres.push((i, j, centre));
+                }
+            }
+        }
+        Ok(centres)
+    }
+
+    /// Delay and transition tables in library time units.
+    fn tables(&self, time_unit_ns: f64) -> Result<(Table, Table)> {
+        let scale = 1e-3 / time_unit_ns;
+        let make = |pick: &dyn Fn(&Figure) -> f64| -> Result<Table> {
+            let mut values = Vec::new();
+            for &slew in &self.slews {
+                let mut row = Vec::new();
+                for &load in &self.loads {
+                    let figure = self.figures.get(&grid_key(slew, load)).ok_or_else(|| anyhow!("grid point not estimated"))?;
+                    row.push(pick(figure) * scale);
+                }
+                values.push(row);
+            }
+            Ok(Table { index_1: self.slews.clone(), index_2: self.loads.clone(), values })
+        };
+        Ok((make(&|f| f.delay.sigma)?, make(&|f| f.transition.sigma)?))
+    }
+}
+
+impl Sampler<'_> {
+    /// First samples of every point: the table count, or three a regressor where that is more.
+    pub fn base_samples(&self) -> usize {
+        self.settings.table_samples.max(estimate::SAMPLES_PER_REGRESSOR * self.mismatch.regressor_count())
+    }
+
+    /// Figures at the given points of each edge grid, raised where the analytic
+    /// spread exceeds its bar. Every grid's points run in the same decks. A grid
+    /// whose figures fail is marked and left alone after. Returns how many
+    /// figures were raised.
+    fn measure(&self, states: &mut [EdgeState], wanted: &[Vec<(f64, f64)>]) -> Result<usize> {
+        let base = self.base_samples();
+        let raised_samples = self.settings.raised_samples;
+        let mut points = Vec::new();
+        for (state, wanted) in states.iter().zip(wanted).filter(|(s, _)| s.failure.is_none()) {
+            for &(slew, load) in wanted {
+                points.extend(side_points(self.job, state.arc, state.output_rise, slew, load)?);
+            }
+        }
+        self.run(&points, 0..base)?;
+
+        // every figure that needs more samples, raised together
+        let spread = |figure: &Figure| figure.worst_spread() > self.settings.raise_spread_ps && raised_samples > base;
+        let mut found: Vec<Vec<Figure>> = vec![Vec::new(); states.len()];
+        let mut more = Vec::new();
+        for (a, state) in states.iter_mut().enumerate().filter(|(_, s)| s.failure.is_none()) {
+            let attempt = (|| -> Result<()> {
+                for &(slew, load) in &wanted[a] {
+                    let figure = self.figure(state.arc, state.output_rise, slew, load, 0..base)?;
+                    if spread(&figure) {
+                        more.extend(side_points(self.job, state.arc, state.output_rise, slew, load)?);
+                    }
+                    found[a].push(figure);
+                }
+                Ok(())
+            })();
+            if let Err(error) = attempt {
+                state.failure = Some(format!("{error:#}"));
+            }
+        }
+        if !more.is_empty() {
+            self.run(&more, base..raised_samples)?;
+        }
+        let mut raised = 0;
+        for (state, figures) in states.iter_mut().zip(found).filter(|(s, _)| s.failure.is_none()) {
+            let attempt = (|| -> Result<usize> {
+                let mut count = 0;
+                for mut figure in figures {
+                    if spread(&figure) {
+                        figure = self.figure(state.arc, state.output_rise, figure.slew, figure.load, 0..raised_samples)?;
+                        count += 1;
+                    }
+                    state.figures.insert(grid_key(figure.slew, figure.load), figure);
+                }
+                Ok(count)
+            })();
+            match attempt {
+                Ok(count) => raised += count,
+                Err(error) => state.failure = Some(format!("{error:#}")),
+            }
+        }
+        Ok(raised)
+    }
+
+    /// One refinement round of every grid: runs the centres the grids ask for,
+    /// and grows each grid where its centre misses. Returns whether any grid grew
+    /// and how many figures were raised.
+    fn refine(&self, states: &mut [EdgeState]) -> Result<(bool, usize)> {
+        let mut centres = Vec::new();
+        for state in states.iter_mut() {
+            let found = if state.failure.is_none() { state.centres() } else { Ok(Vec::new()) };
+            match found {
+                Ok(found) => centres.push(found),
+                Err(error) => {
+                    state.failure = Some(format!("{error:#}"));
+                    centres.push(Vec::new());
+                }
+            }
+        }
+        let wanted: Vec<Vec<(f64, f64)>> = centres.iter().map(|c| c.iter().map(|c| c.2).collect()).collect();
+        let raised = self.measure(states, &wanted)?;
+        let mut grew = false;
+        for (state, centres) in states.iter_mut().zip(centres).filter(|(s, _)| s.failure.is_none()) {
+            // judged on the grid as it stood, grown after
+            let mut missed = Vec::new();
+            for (i, j, (slew, load)) in centres {
+                let key = grid_key(slew, load);
+                state.judged.insert(key.clone());
+                let centre = pair(&state.figures[&key]);
+                match state.corners(i, j) {
+                    Ok(corners) if centre_misses(centre, corners, self.settings.refine_ps) => missed.push((slew, load)),
+                    Ok(_) => {}
+                    Err(error) => {
+                        state.failure = Some(format!("{error:#}"));
+                        break;
+                    }
+                }
+            }
+            for (slew, load) in missed {
+                insert_sorted(&mut state.slews, slew);
+                insert_sorted(&mut state.loads, load);
+                grew = true;
+            }
+        }
+        Ok((grew, raised))
+    }
+}
+
+/// Sigma tables of every arc of a characterised cell.
+pub fn characterise(sampler: &Sampler) -> Result<CellSigma> {
+    let job = sampler.job;
+    let cell = job.cell;
+    let mut states = Vec::new();
+    for tables in &sampler.nominal.arcs {
+        let arc = cell
+            .arcs
+            .iter()
+            .position(|a| a.input == tables.arc.input && a.output == tables.arc.output && a.timing_type == tables.arc.timing_type)
+            .ok_or_else(|| anyhow!("{}: arc {} not in the cell model", cell.name, arc_label(tables)))?;
+        let (slews, loads) = job.shipped_cell.grid(&tables.arc.output, &tables.arc.input)?;
+        for output_rise in [true, false] {
+            states.push(EdgeState {
+                arc,
+                output_rise,
+                slews: slews.clone(),
+                loads: loads.clone(),
+                figures: BTreeMap::new(),
+                judged: BTreeSet::new(),
+                failure: None,
+            });
+        }
+    }
+
+    // every kit grid point of every arc and edge in one deck a sample
+    let base = sampler.base_samples();
+    let mut first = Vec::new();
+    for state in &states {
+        for (slew, load) in state.grid_points() {
+            first.extend(side_points(job, state.arc, state.output_rise, slew, load)?);
+        }
+    }
+    sampler.run(&first, 0..base)?;
+
+    let mut raised = 0;
+    let mut notes = Vec::new();
+    for round in 0..=REFINE_ROUNDS {
+        let wanted: Vec<Vec<(f64, f64)>> = states.iter().map(EdgeState::grid_points).collect();
+        raised += sampler.measure(&mut states, &wanted)?;
+        if round == REFINE_ROUNDS {
+            break;
+        }
+        let (grew, centre_raised) = sampler.refine(&mut states)?;
+        raised += centre_raised;
+        if !grew {
+            break;
+        }
+    }
+
+    // rows, notes and tables, two edge grids an arc
+    let edge = |rise: bool| if rise { "rise" } else { "fall" };
+    let mut rows = Vec::new();
+    let mut tables = Vec::new();
+    for (pair, nominal) in states.chunks(2).zip(&sampler.nominal.arcs) {
+        let label = arc_label(nominal);
+        let (kit_slews, kit_loads) = job.shipped_cell.grid(&nominal.arc.output, &nominal.arc.input)?;
+        for state in pair {
+            if let Some(reason) = &state.failure {
+                notes.push(format!("{} {label} {}: no sigma ({reason})", cell.name, edge(state.output_rise)));
+                continue;
+            }
+            for figure in state.figures.values() {
+                for (what, estimate) in [("delay", &figure.delay), ("transition", &figure.transition)] {
+                    rows.push(format!(
+                        "{label}\t{}\t{what}\t{}\t{}\t{}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.6}",
+                        edge(figure.output_rise),
+                        figure.slew,
+                        figure.load,
+                        estimate.samples,
+                        estimate.sigma,
+                        estimate.plain,
+                        estimate.delta_spread,
+                        estimate.bootstrap_spread,
+                        estimate.plain_bootstrap_spread,
+                        estimate.r_squared
+                    ));
+                }
+            }
+            let left = state.centres()?.len();
+            notes.push(format!(
+                "{} {label} {}: sigma grid {}x{} (kit {}x{}), {} points estimated, {left} cells with a corner above {CENTRE_SIGMA_PS} ps not judged after {REFINE_ROUNDS} rounds",
+                cell.name,
+                edge(state.output_rise),
+                state.slews.len(),
+                state.loads.len(),
+                kit_slews.len(),
+                kit_loads.len(),
+                state.figures.len()
+            ));
+        }
+        let built = (|| -> Result<SigmaTables> {
+            for state in pair {
+                if let Some(reason) = &state.failure {
+                    bail!("{} edge: {reason}", edge(state.output_rise));
+                }
+            }
+            let (cell_rise, rise_transition) = pair[0].tables(job.shipped.time_unit_ns)?;
+            let (cell_fall, fall_transition) = pair[1].tables(job.shipped.time_unit_ns)?;
+            Ok(SigmaTables { cell_rise, cell_fall, rise_transition, fall_transition })
+        })();
+        tables.push(built.map_err(|e| format!("{e:#}")));
+    }
+    Ok(CellSigma { tables, rows, notes, samples: base, raised })
+}
+
+/// Puts each arc's sigma tables into the cell's result, or moves the arc to the
+/// misses with its reason.
+pub fn apply(result: &mut CellResult, sigma: CellSigma, misses: &mut Vec<Miss>) {
+    let mut kept = Vec::new();
+    for (mut tables, found) in std::mem::take(&mut result.arcs).into_iter().zip(sigma.tables) {
+        match found {
+            Ok(sigma) => {
+                tables.sigma = Some(sigma);
+                kept.push(tables);
+            }
+            Err(reason) => misses.push(Miss { cell: result.cell.name.clone(), arc: arc_label(&tables), reason: format!("sigma: {reason}") }),
+        }
+    }
+    result.arcs = kept;
+}
+
+// ---------------------------------------------------------------------------
+// Monte Carlo step against the table step
+// ---------------------------------------------------------------------------
+
+/// One figure at the Monte Carlo step and at the nominal table step, same seeds.
+#[derive(Clone, Debug)]
+pub struct StepFigure {
+    pub label: String,
+    pub coarse_ps: f64,
+    pub fine_ps: f64,
+}
+
+impl StepFigure {
+    pub fn difference(&self) -> f64 {
+        (self.coarse_ps - self.fine_ps).abs()
+    }
+}
+
+/// Holds the Monte Carlo step to the table step: at three points of every arc
+/// (first, middle and last of the kit grid), both edges, delay and transition.
+pub fn step_test(coarse: &Sampler, fine: &Sampler) -> Result<Vec<StepFigure>> {
+    let job = coarse.job;
+    let base = coarse.base_samples();
+    let mut arcs = Vec::new();
+    let mut table_points = Vec::new();
+    let mut step_points = Vec::new();
+    for nominal in &coarse.nominal.arcs {
+        let arc = job
+            .cell
+            .arcs
+            .iter()
+            .position(|a| a.input == nominal.arc.input && a.output == nominal.arc.output && a.timing_type == nominal.arc.timing_type)
+            .ok_or_else(|| anyhow!("arc not in the cell model"))?;
+        let (slews, loads) = job.shipped_cell.grid(&nominal.arc.output, &nominal.arc.input)?;
+        for &slew in &slews {
+            for &load in &loads {
+                for output_rise in [true, false] {
+                    table_points.extend(side_points(job, arc, output_rise, slew, load)?);
+                }
+            }
+        }
+        for (slew, load) in char::step_rule_points(&slews, &loads) {
+            for output_rise in [true, false] {
+                step_points.extend(side_points(job, arc, output_rise, slew, load)?);
+            }
+            arcs.push((arc, nominal, slew, load));
+        }
+    }
+
+    // the table's own first decks, then the step points at the table step
+    coarse.run(&table_points, 0..base)?;
+    fine.run(&step_points, 0..base)?;
+    for sample in 0..base {
+        if coarse.draws.lock().unwrap().get(&sample) != fine.draws.lock().unwrap().get(&sample) {
+            bail!("{} sample {sample}: draws differ between the two steps", job.cell.name);
+        }
+    }
+
+    let mut figures = Vec::new();
+    for (arc, nominal, slew, load) in arcs {
+        for output_rise in [true, false] {
+            let a = coarse.figure(arc, output_rise, slew, load, 0..base)?;
+            let b = fine.figure(arc, output_rise, slew, load, 0..base)?;
+            let label = format!("{} {} {} slew {slew} load {load}", job.cell.name, arc_label(nominal), if output_rise { "rise" } else { "fall" });
+            figures.push(StepFigure { label: format!("{label} delay"), coarse_ps: a.delay.sigma, fine_ps: b.delay.sigma });
+            figures.push(StepFigure { label: format!("{label} transition"), coarse_ps: a.transition.sigma, fine_ps: b.transition.sigma });
+        }
+    }
+    Ok(figures)
+}
+
+/// The largest step difference, or an error for an empty list.
+pub fn worst_step(figures: &[StepFigure]) -> Result<&StepFigure> {
+    figures.iter().max_by(|a, b| a.difference().total_cmp(&b.difference())).ok_or_else(|| anyhow!("no step figures"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn centre_rule_just_past_its_bar() {
+        let corners = [[1.0, 2.0], [3.0, 4.0], [5.0, 6.0], [7.0, 9.0]];
+        // mean of the corners: 4 and 5.25
+        assert!(!centre_misses([4.3, 5.25], corners, 0.3 + 1e-9));
+        assert!(centre_misses([4.3 + 1e-6, 5.25], corners, 0.3));
+        assert!(centre_misses([4.0, 5.25 - 0.31], corners, 0.3));
+        assert!(!centre_misses([4.0, 5.25 - 0.29], corners, 0.3));
+    }
+
+    #[test]
+    fn centre_needed_past_its_sigma() {
+        let mut corners = [[1.0; 2]; 4];
+        assert!(!centre_needed(corners));
+        corners[3][1] = CENTRE_SIGMA_PS + 1e-9;
+        assert!(centre_needed(corners));
+        corners[3][1] = CENTRE_SIGMA_PS;
+        assert!(!centre_needed(corners));
+    }
+
+    #[test]
+    fn zero_draws_with_mismatch_on_fail() {
+        let off = Switches { process: 0, mismatch: 0 };
+        assert!(moves(SWITCHES, &[0.1, 0.1, 0.1], 0.1).is_err());
+        assert!(moves(SWITCHES, &[0.1, 0.1, 0.1 + 1e-12], 0.1).is_ok());
+        assert!(moves(off, &[0.1, 0.1, 0.1], 0.1).is_ok());
+    }
+
+    #[test]
+    fn grid_gains_a_point_once() {
+        let mut index = vec![0.1, 0.5];
+        insert_sorted(&mut index, 0.3);
+        insert_sorted(&mut index, 0.3);
+        assert_eq!(index, vec![0.1, 0.3, 0.5]);
+    }
+
+    #[test]
+    fn worst_step_in_both_orders() {
+        let a = StepFigure { label: "a".into(), coarse_ps: 10.0, fine_ps: 10.1 };
+        let b = StepFigure { label: "b".into(), coarse_ps: 20.0, fine_ps: 19.7 };
+        assert_eq!(worst_step(&[a.clone(), b.clone()]).unwrap().label, "b");
+        assert_eq!(worst_step(&[b, a]).unwrap().label, "b");
+        assert!(worst_step(&[]).is_err());
+    }
+}
