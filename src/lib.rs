@@ -5,6 +5,7 @@
 pub mod bench;
 pub mod cell;
 pub mod char;
+pub mod check;
 pub mod deck;
 pub mod flow;
 pub mod kit;

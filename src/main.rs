@@ -8,7 +8,7 @@ use std::process::ExitCode;
 use anyhow::Result;
 use clap::{Parser, Subcommand};
 
-use epav::flow;
+use epav::{check, flow};
 
 #[derive(Parser)]
 #[command(name = "epav", about = "Liberty characteriser for the sky130 lpflow cells")]
@@ -64,6 +64,25 @@ enum Command {
         #[arg(long)]
         run: String,
         list: PathBuf,
+    },
+    /// Device sigmas from printed mismatch draws of every geometry of the cell
+    /// list, written as a table, or drawn afresh and held to a written table
+    Draws {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        /// Draws a geometry
+        #[arg(long)]
+        count: usize,
+        #[arg(long)]
+        seed: u64,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Table to write
+        #[arg(long, required_unless_present = "verify", conflicts_with = "verify")]
+        output: Option<PathBuf>,
+        /// Table to hold the fresh draws to
+        #[arg(long)]
+        verify: Option<PathBuf>,
     },
     /// Merge per-cell libraries into one
     Merge {
@@ -210,6 +229,48 @@ fn run() -> Result<ExitCode> {
             }
             if !faults.is_empty() {
                 return Ok(ExitCode::FAILURE);
+            }
+        }
+        Command::Draws { cells, count, seed, jobs, output, verify } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            if let Some(path) = verify {
+                let table = check::draws::read_table(&path)?;
+                if table.seed == seed {
+                    anyhow::bail!("fresh draws need a seed other than the table's {}", table.seed);
+                }
+                let rows = check::draws::rows(&context, count, seed, jobs)?;
+                let found = check::draws::verify(&table, &rows)?;
+                let failed = found.iter().filter(|f| !f.holds()).count();
+                for fresh in &found {
+                    println!(
+                        "{} {}: fresh {:.6e} +- {:.2e}, table {:.6e} +- {:.2e}, {:.2} standard errors apart",
+                        if fresh.holds() { "pass" } else { "FAIL" },
+                        fresh.key, fresh.fresh, fresh.fresh_error, fresh.table, fresh.table_error, fresh.errors
+                    );
+                }
+                let cpu = context.runner.stats.lock().unwrap().cpu_seconds;
+                println!(
+                    "draws: {} of {} device sigmas from {count} fresh draws (seed {seed}) within {} standard errors of {} ({:.1} cpu-s)",
+                    found.len() - failed, found.len(), check::draws::FRESH_ERRORS, path.display(), cpu
+                );
+                if failed > 0 {
+                    return Ok(ExitCode::FAILURE);
+                }
+            } else if let Some(path) = output {
+                let command = format!("epav {}", std::env::args().skip(1).collect::<Vec<_>>().join(" "));
+                let commit = check::draws::commit(&cli.root)?;
+                let rows = check::draws::rows(&context, count, seed, jobs)?;
+                let cpu_seconds = context.runner.stats.lock().unwrap().cpu_seconds;
+                let table = check::draws::Table { command, commit, seed, count, cpu_seconds, device: rows };
+                table.validate()?;
+                if let Some(folder) = path.parent() {
+                    std::fs::create_dir_all(folder)?;
+                }
+                std::fs::write(&path, table.text()?)?;
+                for row in &table.device {
+                    println!("{}: sigma {:.6e} +- {:.2e} ({:.3}%), mean {:.3e}, {} draws", row.key, row.sigma, row.standard_error, 100.0 * row.relative_error(), row.mean, row.count);
+                }
+                println!("draws: {} device sigmas written to {} ({cpu_seconds:.1} cpu-s in ngspice)", table.device.len(), path.display());
             }
         }
         Command::Merge { output, inputs } => {

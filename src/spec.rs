@@ -19,6 +19,7 @@ pub struct Spec {
     pub monte_carlo: MonteCarlo,
     pub reference: Reference,
     pub constraints: Constraints,
+    pub sigma: Sigma,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -46,11 +47,19 @@ pub struct Ci {
 pub struct MonteCarlo {
     pub table_seed: u64,
     pub check_seed: u64,
+    pub check_samples: usize,
 }
 
 #[derive(Clone, Debug, Deserialize)]
 pub struct Reference {
     pub median_error_pct: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct Sigma {
+    pub error_ps: f64,
+    pub refine_ps: f64,
+    pub device_sigma_pct: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
