@@ -84,6 +84,27 @@ enum Command {
         #[arg(long)]
         verify: Option<PathBuf>,
     },
+    /// Hold the written sigma tables to an independent Monte Carlo run at
+    /// points that no table run uses
+    Check {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        /// Folder of the written per-cell libraries
+        #[arg(long, default_value = "build/lib/cells")]
+        library_dir: PathBuf,
+        /// Device sigmas from printed draws
+        #[arg(long, default_value = "tests/cases/device_draws.toml")]
+        draws: PathBuf,
+        /// Folder of the sigma tables' per-point spreads and step figure
+        #[arg(long, default_value = "build/char/sigma")]
+        sigma_dir: PathBuf,
+        #[arg(long, default_value = "build/report/check.md")]
+        report: PathBuf,
+        #[arg(long, default_value = "build/check/misses.txt")]
+        misses: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+    },
     /// Merge per-cell libraries into one
     Merge {
         #[arg(long)]
@@ -271,6 +292,66 @@ fn run() -> Result<ExitCode> {
                     println!("{}: sigma {:.6e} +- {:.2e} ({:.3}%), mean {:.3e}, {} draws", row.key, row.sigma, row.standard_error, 100.0 * row.relative_error(), row.mean, row.count);
                 }
                 println!("draws: {} device sigmas written to {} ({cpu_seconds:.1} cpu-s in ngspice)", table.device.len(), path.display());
+            }
+        }
+        Command::Check { cells, library_dir, draws, sigma_dir, report, misses, jobs } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let table = check::draws::read_table(&draws)?;
+            let samples = context.spec.monte_carlo.check_samples;
+            let error_ps = context.spec.sigma.error_ps;
+            let inputs = check::Inputs { context: &context, library_dir: &library_dir, sigma_dir: &sigma_dir, draws: &table, samples, jobs };
+            let checked = check::run(&inputs)?;
+            for figure in &checked.figures {
+                println!("{}", figure.line(error_ps));
+            }
+            let budget = checked.worst.map(|k| (&checked.figures[k], &checked.budget));
+            match budget {
+                Some((figure, Ok(budget))) => {
+                    println!("worst: {}", figure.line(error_ps));
+                    for (part, value) in budget.rows(error_ps) {
+                        println!("  {part}: {value}");
+                    }
+                }
+                Some((_, Err(reason))) => println!("worst: no error budget: {reason}"),
+                None => println!("worst: no figure was measured"),
+            }
+            let found = check::gate::misses(&checked.figures, &checked.planned_misses, error_ps);
+            let run = check::gate::Run {
+                cells: context.cells.iter().map(|c| c.name.clone()).collect(),
+                samples,
+                seed: context.spec.monte_carlo.check_seed,
+                draws: format!("{} ({}, seed {}, {} draws a geometry)", draws.display(), table.commit, table.seed, table.count),
+                library_dir: library_dir.display().to_string(),
+                error_ps,
+                figures: checked.figures.len(),
+                tail: checked.tail,
+                resamples: checked.resamples,
+                cpu_seconds: checked.cpu_seconds.clone(),
+            };
+            for (path, text) in [
+                (&report, check::gate::report(&run, &checked.figures, budget, &found)),
+                (&misses, found.iter().map(|(name, reason)| format!("{name}\t{reason}\n")).collect::<String>()),
+            ] {
+                if let Some(folder) = path.parent() {
+                    std::fs::create_dir_all(folder)?;
+                }
+                std::fs::write(path, text)?;
+            }
+            for (name, reason) in &found {
+                println!("miss: {name} {reason}");
+            }
+            for (cell, cpu) in &checked.cpu_seconds {
+                println!("check: {cell} {samples} samples, {cpu:.1} cpu-s in ngspice");
+            }
+            let passed = checked.figures.iter().filter(|f| f.verdict(error_ps) == check::gate::Verdict::Pass).count();
+            println!(
+                "check: {passed} of {} figures within {error_ps} ps, {} arcs missed; report in {}",
+                checked.figures.len(),
+                found.len(),
+                report.display()
+            );
+            if !found.is_empty() || checked.figures.is_empty() || checked.budget.is_err() {
+                return Ok(ExitCode::FAILURE);
             }
         }
         Command::Merge { output, inputs } => {

@@ -3,8 +3,13 @@
 // ---------------------------------------------------------------------------
 
 pub mod draws;
+pub mod gate;
+pub mod library;
+pub mod points;
+pub mod reference;
+pub mod regression;
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::PathBuf;
 
 use anyhow::{anyhow, bail, Result};
@@ -115,4 +120,156 @@ mod tests {
         assert_eq!(short_number(spice_number("1e+06u").unwrap()), "1");
         assert_eq!(short_number(0.15), "0.15");
     }
+}
+
+// ---------------------------------------------------------------------------
+// The check
+// ---------------------------------------------------------------------------
+
+use std::path::Path;
+
+use anyhow::Context;
+use rayon::prelude::*;
+
+use self::gate::{Budget, Figure, Measured};
+use self::library::What;
+
+/// Inputs of one check run.
+pub struct Inputs<'a> {
+    pub context: &'a Setup,
+    pub library_dir: &'a Path,
+    pub sigma_dir: &'a Path,
+    pub draws: &'a draws::Table,
+    pub samples: usize,
+    pub jobs: usize,
+}
+
+pub struct Checked {
+    pub figures: Vec<Figure>,
+    /// Arcs left out before any deck ran: cell, arc and reason.
+    pub planned_misses: Vec<(String, String, String)>,
+    pub worst: Option<usize>,
+    pub budget: Result<Budget, String>,
+    pub tail: f64,
+    pub resamples: usize,
+    pub cpu_seconds: Vec<(String, f64)>,
+}
+
+/// Figures a cell's arcs give: two edges, four points, delay and transition.
+pub const FIGURES_AN_ARC: usize = 2 * 4 * 2;
+
+/// Reference sigma of every figure of every cell against its written table.
+pub fn run(inputs: &Inputs) -> Result<Checked> {
+    let context = inputs.context;
+    let section = mismatch_section(context)?;
+    let time_unit_ps = context.shipped.time_unit_ns * 1e3;
+
+    // plans first, so the family of figures is known before any interval
+    let mut plans = Vec::new();
+    let mut planned_misses = Vec::new();
+    let mut family = 0;
+    for entry in &context.cells {
+        match reference::plan(context, entry, &section, inputs.draws, inputs.library_dir) {
+            Ok(plan) => {
+                family += FIGURES_AN_ARC * plan.cell.arcs.len();
+                for (arc, reason) in &plan.misses {
+                    planned_misses.push((entry.name.clone(), arc.clone(), reason.clone()));
+                }
+                plans.push(plan);
+            }
+            Err(error) => {
+                family += FIGURES_AN_ARC;
+                planned_misses.push((entry.name.clone(), "*".to_string(), format!("{error:#}")));
+            }
+        }
+    }
+    let tail = regression::tail(family)?;
+    let resamples = regression::resamples_for(tail);
+
+    let mut figures = Vec::new();
+    let mut cpu_seconds = Vec::new();
+    let mut plans_by_cell = BTreeMap::new();
+    for plan in &plans {
+        let before = context.runner.stats.lock().unwrap().cpu_seconds;
+        let samples = reference::run_samples(context, plan, inputs.samples, inputs.jobs)?;
+        cpu_seconds.push((plan.cell.name.clone(), context.runner.stats.lock().unwrap().cpu_seconds - before));
+        let columns = reference::draws(&samples).and_then(|draws| regression::regressors(&draws, &plan.variables));
+        let series = reference::series(plan, &samples, context.shipped.thresholds.slew_derate);
+        let found: Vec<Figure> = series
+            .par_iter()
+            .enumerate()
+            .map(|(k, series)| {
+                let edge = &plan.edges[series.edge];
+                let point = edge.points[series.point];
+                let result = (|| -> Result<Measured> {
+                    let values = series.values.as_ref().map_err(|e| anyhow::anyhow!("{e}"))?;
+                    let (_, columns) = columns.as_ref().map_err(|e| anyhow::anyhow!("{e:#}"))?;
+                    let seed = crate::deck::seed(context.spec.monte_carlo.check_seed, "bootstrap", &edge.label, &plan.cell.name, k);
+                    let fit = regression::fit(values, columns)?;
+                    let table = match series.what {
+                        What::Delay => &edge.delay_sigma,
+                        What::Transition => &edge.transition_sigma,
+                    };
+                    Ok(Measured {
+                        reference: fit.sigma,
+                        spread: regression::regression_spread(values, columns, seed)?,
+                        plain: regression::plain_sigma(values)?,
+                        interval: regression::plain_interval(values, tail, seed)?,
+                        r_squared: fit.r_squared,
+                        table: crate::char::interpolate(table, point.slew, point.load)? * time_unit_ps,
+                    })
+                })();
+                Figure {
+                    cell: plan.cell.name.clone(),
+                    arc: edge.label.clone(),
+                    rise: edge.output_rise,
+                    what: series.what,
+                    slew: point.slew,
+                    load: point.load,
+                    result: result.map_err(|e| format!("{e:#}")),
+                }
+            })
+            .collect();
+        figures.extend(found);
+        plans_by_cell.insert(plan.cell.name.clone(), (plan.device_error, plan));
+    }
+
+    // error budget at the worst figure
+    let worst = gate::worst(&figures);
+    let budget = match worst {
+        None => Err("no figure was measured".to_string()),
+        Some(k) => {
+            let figure = &figures[k];
+            let (device_error, plan) = plans_by_cell[&figure.cell];
+            budget(inputs, figure, device_error, plan).map_err(|e| format!("{e:#}"))
+        }
+    };
+    Ok(Checked { figures, planned_misses, worst, budget, tail, resamples, cpu_seconds })
+}
+
+fn budget(inputs: &Inputs, figure: &Figure, device_error: f64, plan: &reference::CellPlan) -> Result<Budget> {
+    let measured = figure.result.as_ref().map_err(|e| anyhow!("{e}"))?;
+    let path = inputs.sigma_dir.join(format!("{}.tsv", figure.cell));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    let rows = library::parse_spreads(&text).with_context(|| format!("in {}", path.display()))?;
+    let edge = plan
+        .edges
+        .iter()
+        .find(|e| e.label == figure.arc && e.output_rise == figure.rise)
+        .ok_or_else(|| anyhow!("no plan of {} {}", figure.arc, figure.edge()))?;
+    let table = match figure.what {
+        What::Delay => &edge.delay_sigma,
+        What::Transition => &edge.transition_sigma,
+    };
+    let table_spread = library::corner_spread(&rows, table, &figure.arc, figure.edge(), figure.what, figure.slew, figure.load)?;
+    let step_path = inputs.sigma_dir.join("step.txt");
+    let step_text = std::fs::read_to_string(&step_path).with_context(|| format!("reading {}", step_path.display()))?;
+    let step = library::parse_step(&step_text).with_context(|| format!("in {}", step_path.display()))?;
+    Ok(Budget {
+        table_spread,
+        reference_spread: measured.spread,
+        device_part: device_error * measured.reference,
+        interpolation: gate::interpolation_bound(inputs.context.spec.sigma.refine_ps),
+        step,
+    })
 }
