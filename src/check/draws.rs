@@ -277,7 +277,7 @@ pub fn draw(context: &Setup, section: &Section, geometries: &[Geometry], count: 
                     values.push(column.with_context(|| format!("{} deck {d}", printer.geometry.name()))?);
                 }
                 let finished = done.fetch_add(1, Ordering::SeqCst) + 1;
-                if finished % 50 == 0 || finished == work.len() {
+                if finished.is_multiple_of(50) || finished == work.len() {
                     eprintln!("draws: {finished}/{} decks", work.len());
                 }
                 Ok(values)

@@ -10,10 +10,13 @@ pub mod reference;
 pub mod regression;
 
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
+use rayon::prelude::*;
 
+use self::gate::{Budget, Figure, Measured};
+use self::library::What;
 use crate::flow::Setup;
 use crate::kit::{self, Section};
 
@@ -97,42 +100,9 @@ pub fn short_number(value: f64) -> String {
     }
 }
 
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn spice_numbers() {
-        assert!((spice_number("420000u").unwrap() - 0.42).abs() < 1e-12);
-        assert!((spice_number("1e+06u").unwrap() - 1.0).abs() < 1e-12);
-        assert!((spice_number("150000u").unwrap() - 0.15).abs() < 1e-12);
-        assert!((spice_number("2.5meg").unwrap() - 2.5e6).abs() < 1e-6);
-        assert_eq!(spice_number("0.15").unwrap(), 0.15);
-        assert!((spice_number("3e-9").unwrap() - 3e-9).abs() < 1e-24);
-        assert!(spice_number("w").is_err());
-        assert!(spice_number("1.2.3u").is_err());
-        assert!(spice_number("4x").is_err());
-    }
-
-    #[test]
-    fn short_numbers() {
-        assert_eq!(short_number(spice_number("420000u").unwrap()), "0.42");
-        assert_eq!(short_number(spice_number("1e+06u").unwrap()), "1");
-        assert_eq!(short_number(0.15), "0.15");
-    }
-}
-
 // ---------------------------------------------------------------------------
 // The check
 // ---------------------------------------------------------------------------
-
-use std::path::Path;
-
-use anyhow::Context;
-use rayon::prelude::*;
-
-use self::gate::{Budget, Figure, Measured};
-use self::library::What;
 
 /// Inputs of one check run.
 pub struct Inputs<'a> {
@@ -272,4 +242,29 @@ fn budget(inputs: &Inputs, figure: &Figure, device_error: f64, plan: &reference:
         interpolation: gate::interpolation_bound(inputs.context.spec.sigma.refine_ps),
         step,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn spice_numbers() {
+        assert!((spice_number("420000u").unwrap() - 0.42).abs() < 1e-12);
+        assert!((spice_number("1e+06u").unwrap() - 1.0).abs() < 1e-12);
+        assert!((spice_number("150000u").unwrap() - 0.15).abs() < 1e-12);
+        assert!((spice_number("2.5meg").unwrap() - 2.5e6).abs() < 1e-6);
+        assert_eq!(spice_number("0.15").unwrap(), 0.15);
+        assert!((spice_number("3e-9").unwrap() - 3e-9).abs() < 1e-24);
+        assert!(spice_number("w").is_err());
+        assert!(spice_number("1.2.3u").is_err());
+        assert!(spice_number("4x").is_err());
+    }
+
+    #[test]
+    fn short_numbers() {
+        assert_eq!(short_number(spice_number("420000u").unwrap()), "0.42");
+        assert_eq!(short_number(spice_number("1e+06u").unwrap()), "1");
+        assert_eq!(short_number(0.15), "0.15");
+    }
 }

@@ -144,8 +144,8 @@ pub fn plan(context: &Setup, entry: &CellEntry, section: &Section, draws: &DrawT
     let mut printers = BTreeMap::new();
     for device in &subckt.devices {
         let geometry = Geometry::of(device)?;
-        if !printers.contains_key(&geometry.name()) {
-            printers.insert(geometry.name(), Printer::new(&geometry, &models.files)?);
+        if let std::collections::btree_map::Entry::Vacant(slot) = printers.entry(geometry.name()) {
+            slot.insert(Printer::new(&geometry, &models.files)?);
         }
     }
     let variables = regression::variables(&subckt, draws, &printers)?;
@@ -394,6 +394,9 @@ pub struct Series {
     pub values: Result<Vec<f64>, String>,
 }
 
+/// Mean delay, side state and the (delay, transition) samples of the slowest side so far.
+type Slowest = (f64, usize, Vec<(f64, f64)>);
+
 /// Delay and transition series of every edge and point. A failed sample or
 /// point voids the figure.
 pub fn series(plan: &CellPlan, samples: &[Result<Sample, String>], slew_derate: f64) -> Vec<Series> {
@@ -402,7 +405,7 @@ pub fn series(plan: &CellPlan, samples: &[Result<Sample, String>], slew_derate: 
         for p in 0..edge.points.len() {
             let indices: Vec<usize> = (0..plan.transients.len()).filter(|&k| plan.transients[k].edge == e && plan.transients[k].point == p).collect();
             let chosen = (|| -> Result<(usize, Vec<(f64, f64)>), String> {
-                let mut best: Option<(f64, usize, Vec<(f64, f64)>)> = None;
+                let mut best: Option<Slowest> = None;
                 for &k in &indices {
                     let mut values = Vec::new();
                     for (s, sample) in samples.iter().enumerate() {

@@ -108,7 +108,53 @@ findings (sense agreement, the median NLDM error against the kit's table, and ea
 point against the kit's) are written to `build/report/proof.md`, and a copy is kept in
 `reports/proof.md`. They are reported, not required to be zero.
 
-## 6. Crates
+## 6. Sigma check at unseen points
+
+`epav check` holds every written sigma table to a Monte Carlo run of its own. For each arc and
+output edge it takes four points that no table run uses, one third of the way into the inner
+interval (the one starting at index (n-2)/2 of the sigma table's own index) or into the last
+interval of each axis. A third is never a table point, a cell centre or a point that
+refinement could add, because refinement only halves intervals. Each cell sample is one deck
+with every side state of every point, framed by `alter`, with the kit's mismatch section
+(`tt_mm`) written as it stands, `check_seed` and `check_samples` from the specification, and a
+step of 0.05 of the smaller of the input and output 20-80% times taken from the written
+nominal tables. The deck prints every device's mismatch draw before its first transient.
+
+The reference sigma is a least-squares fit of each figure on the draws, standardised by the
+device sigmas of a committed table (`tests/cases/device_draws.toml`) and summed over the fingers
+of one transistor. The variance is the sum of the squared slopes, less the residual variance
+times the trace of the slope block of the inverse normal matrix, plus the residual variance.
+A figure passes when it lies within the specification's `error_ps` of the table interpolated
+at the point, and when the regression sigma lies inside the percentile bootstrap interval of
+the plain sample sigma at a family-wise 95% over every checked figure. A missing table, a
+failed point or deck, or an undecided fit fails its arc. The report is written to
+`build/report/check.md`, with the error budget at the worst figure, and the arcs that miss to
+`build/check/misses.txt`. The budget reads the tables' spreads from
+`build/char/sigma/CELL.tsv` and the step figure from `build/char/sigma/step.txt`.
+
+The device sigmas come from printed draws, not from the kit's expressions. `epav draws` runs
+decks of 250 instances of one geometry with nothing but the draws printed, and writes their
+count, mean, sample deviation and its standard error. The committed table holds 200,000 draws
+a geometry (0.16% standard error), made with seed 20261222 in 6,137 cpu-seconds. The table
+below gives its figures.
+
+| geometry (um) | variable | sigma | standard error |
+|---|---|---|---|
+| nfet_01v8 w 0.42 l 0.15 | delvto | 55.62 mV | 0.088 mV |
+| nfet_01v8 w 0.65 l 0.15 | delvto | 32.27 mV | 0.051 mV |
+| pfet_01v8_hvt w 0.42 l 0.15 | delvto | 21.90 mV | 0.035 mV |
+| pfet_01v8_hvt w 0.55 l 0.15 | delvto | 19.16 mV | 0.030 mV |
+| pfet_01v8_hvt w 0.64 l 0.15 | delvto | 17.76 mV | 0.028 mV |
+| pfet_01v8_hvt w 1 l 0.15 | delvto | 14.21 mV | 0.022 mV |
+| special_nfet_01v8 w 0.36 l 0.15 | vth0 | 14.41 mV | 0.023 mV |
+| special_nfet_01v8 w 0.36 l 0.15 | toxe | 0.0615 nm | 0.0001 nm |
+| special_nfet_01v8 w 0.36 l 0.15 | voff | 30.25 mV | 0.048 mV |
+
+`epav draws --verify tests/cases/device_draws.toml --count 2000 --seed M` draws afresh with
+another seed and fails unless every fresh sigma lies within four standard errors (both
+combined) of the table's.
+
+## 7. Crates
 
 The crates below were chosen over writing the same code here.
 
@@ -121,3 +167,5 @@ The crates below were chosen over writing the same code here.
 | sha2 | the cache key and deck seeds |
 | serde, toml | the spec, the cell list and the signoff limits |
 | anyhow | errors with their context |
+| nalgebra | the sigma check's least squares |
+| rand, rand_chacha | the sigma check's seeded bootstrap |
