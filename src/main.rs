@@ -8,7 +8,7 @@ use std::process::ExitCode;
 use anyhow::Result;
 use clap::{Parser, Subcommand};
 
-use epav::flow;
+use epav::{check, flow};
 
 #[derive(Parser)]
 #[command(name = "epav", about = "Liberty characteriser for the sky130 lpflow cells")]
@@ -71,6 +71,46 @@ enum Command {
         #[arg(long)]
         run: String,
         list: PathBuf,
+    },
+    /// Device sigmas from printed mismatch draws of every geometry of the cell
+    /// list, written as a table, or drawn afresh and held to a written table
+    Draws {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        /// Draws a geometry
+        #[arg(long)]
+        count: usize,
+        #[arg(long)]
+        seed: u64,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Table to write
+        #[arg(long, required_unless_present = "verify", conflicts_with = "verify")]
+        output: Option<PathBuf>,
+        /// Table to hold the fresh draws to
+        #[arg(long)]
+        verify: Option<PathBuf>,
+    },
+    /// Hold the written sigma tables to an independent Monte Carlo run at
+    /// points that no table run uses
+    Check {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        /// Folder of the written per-cell libraries
+        #[arg(long, default_value = "build/lib/cells")]
+        library_dir: PathBuf,
+        /// Device sigmas from printed draws
+        #[arg(long, default_value = "tests/cases/device_draws.toml")]
+        draws: PathBuf,
+        /// Folder of the sigma tables' per-point spreads and step figure
+        #[arg(long, default_value = "build/char/sigma")]
+        sigma_dir: PathBuf,
+        #[arg(long, default_value = "build/report/check.md")]
+        report: PathBuf,
+        #[arg(long, default_value = "build/check/misses.txt")]
+        misses: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
     },
     /// Merge per-cell libraries into one
     Merge {
@@ -246,6 +286,108 @@ fn run() -> Result<ExitCode> {
                 println!("  {fault}");
             }
             if !faults.is_empty() {
+                return Ok(ExitCode::FAILURE);
+            }
+        }
+        Command::Draws { cells, count, seed, jobs, output, verify } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            if let Some(path) = verify {
+                let table = check::draws::read_table(&path)?;
+                if table.seed == seed {
+                    anyhow::bail!("fresh draws need a seed other than the table's {}", table.seed);
+                }
+                let rows = check::draws::rows(&context, count, seed, jobs)?;
+                let found = check::draws::verify(&table, &rows)?;
+                let failed = found.iter().filter(|f| !f.holds()).count();
+                for fresh in &found {
+                    println!(
+                        "{} {}: fresh {:.6e} +- {:.2e}, table {:.6e} +- {:.2e}, {:.2} standard errors apart",
+                        if fresh.holds() { "pass" } else { "FAIL" },
+                        fresh.key, fresh.fresh, fresh.fresh_error, fresh.table, fresh.table_error, fresh.errors
+                    );
+                }
+                let cpu = context.runner.stats.lock().unwrap().cpu_seconds;
+                println!(
+                    "draws: {} of {} device sigmas from {count} fresh draws (seed {seed}) within {} standard errors of {} ({:.1} cpu-s)",
+                    found.len() - failed, found.len(), check::draws::FRESH_ERRORS, path.display(), cpu
+                );
+                if failed > 0 {
+                    return Ok(ExitCode::FAILURE);
+                }
+            } else if let Some(path) = output {
+                let command = format!("epav {}", std::env::args().skip(1).collect::<Vec<_>>().join(" "));
+                let commit = check::draws::commit(&cli.root)?;
+                let rows = check::draws::rows(&context, count, seed, jobs)?;
+                let cpu_seconds = context.runner.stats.lock().unwrap().cpu_seconds;
+                let table = check::draws::Table { command, commit, seed, count, cpu_seconds, device: rows };
+                table.validate()?;
+                if let Some(folder) = path.parent() {
+                    std::fs::create_dir_all(folder)?;
+                }
+                std::fs::write(&path, table.text()?)?;
+                for row in &table.device {
+                    println!("{}: sigma {:.6e} +- {:.2e} ({:.3}%), mean {:.3e}, {} draws", row.key, row.sigma, row.standard_error, 100.0 * row.relative_error(), row.mean, row.count);
+                }
+                println!("draws: {} device sigmas written to {} ({cpu_seconds:.1} cpu-s in ngspice)", table.device.len(), path.display());
+            }
+        }
+        Command::Check { cells, library_dir, draws, sigma_dir, report, misses, jobs } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let table = check::draws::read_table(&draws)?;
+            let samples = context.spec.monte_carlo.check_samples;
+            let error_ps = context.spec.sigma.error_ps;
+            let inputs = check::Inputs { context: &context, library_dir: &library_dir, sigma_dir: &sigma_dir, draws: &table, samples, jobs };
+            let checked = check::run(&inputs)?;
+            for figure in &checked.figures {
+                println!("{}", figure.line(error_ps));
+            }
+            let budget = checked.worst.map(|k| (&checked.figures[k], &checked.budget));
+            match budget {
+                Some((figure, Ok(budget))) => {
+                    println!("worst: {}", figure.line(error_ps));
+                    for (part, value) in budget.rows(error_ps) {
+                        println!("  {part}: {value}");
+                    }
+                }
+                Some((_, Err(reason))) => println!("worst: no error budget: {reason}"),
+                None => println!("worst: no figure was measured"),
+            }
+            let found = check::gate::misses(&checked.figures, &checked.planned_misses, error_ps);
+            let run = check::gate::Run {
+                cells: context.cells.iter().map(|c| c.name.clone()).collect(),
+                samples,
+                seed: context.spec.monte_carlo.check_seed,
+                draws: format!("{} ({}, seed {}, {} draws a geometry)", draws.display(), table.commit, table.seed, table.count),
+                library_dir: library_dir.display().to_string(),
+                error_ps,
+                figures: checked.figures.len(),
+                tail: checked.tail,
+                resamples: checked.resamples,
+                cpu_seconds: checked.cpu_seconds.clone(),
+            };
+            for (path, text) in [
+                (&report, check::gate::report(&run, &checked.figures, budget, &found)),
+                (&misses, found.iter().map(|(name, reason)| format!("{name}\t{reason}\n")).collect::<String>()),
+            ] {
+                if let Some(folder) = path.parent() {
+                    std::fs::create_dir_all(folder)?;
+                }
+                std::fs::write(path, text)?;
+            }
+            for (name, reason) in &found {
+                println!("miss: {name} {reason}");
+            }
+            for (cell, cpu) in &checked.cpu_seconds {
+                println!("check: {cell} {samples} samples, {cpu:.1} cpu-s in ngspice");
+            }
+            let passed = checked.figures.iter().filter(|f| f.verdict(error_ps) == check::gate::Verdict::Pass).count();
+            println!(
+                "check: {passed} of {} figures within {error_ps} ps, {} arcs missed; report in {}",
+                checked.figures.len(),
+                found.len(),
+                report.display()
+            );
+            if !found.is_empty() || checked.figures.is_empty() || checked.budget.is_err() {
                 return Ok(ExitCode::FAILURE);
             }
         }
