@@ -10,9 +10,13 @@ CELLS   ?= cells/lpflow.toml
 JOBS    ?= $(shell nproc)
 # cells with POCV sigma tables: all, ci (the spec's [ci] cells) or none
 MC      ?= all
+MC_CELLS = $(if $(filter ci,$(MC)),cells/ci.toml,$(CELLS))
+DRAWS   := tests/cases/device_draws.toml
+# fresh device draws, on a seed other than the committed table's
+FRESH_SEED := 7
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char merge test unit steprule confirm read map coverage signoff pending-check clean
+.PHONY: all build char merge test check unit steprule confirm draws sigma-check read map coverage signoff pending-check clean
 
 all: merge
 
@@ -33,7 +37,10 @@ merge: char
 # Tests
 # ---------------------------------------------------------------------------
 
-test: unit steprule confirm read map pending-check coverage signoff
+test: unit steprule confirm draws sigma-check read map pending-check coverage signoff
+
+# the full proof: every part on every cell of the list
+check: merge test
 
 unit:
 	cargo test --release --locked
@@ -43,6 +50,13 @@ steprule: build
 
 confirm: build
 	$(EPAV) confirm --cells $(CELLS) --jobs $(JOBS)
+
+draws: build
+	$(EPAV) draws --cells $(CELLS) --count 2000 --seed $(FRESH_SEED) --jobs $(JOBS) --verify $(DRAWS)
+
+sigma-check: build
+	$(EPAV) check --cells $(MC_CELLS) --library-dir build/lib/cells --draws $(DRAWS) --sigma-dir build/char/sigma \
+		--report build/report/check.md --misses build/check/misses.txt --jobs $(JOBS)
 
 read:
 	tcl/read.sh $(LIBRARY) build/lib/cells/*.lib tests/cases/pocv_clkinvkapwr_4.lib
@@ -61,4 +75,4 @@ signoff:
 	signoff run signoff/epav.toml
 
 clean:
-	rm -rf build/lib build/char build/runs build/signoff build/report
+	rm -rf build/lib build/char build/check build/runs build/signoff build/report

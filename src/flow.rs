@@ -151,6 +151,21 @@ pub fn monte_carlo(context: &Setup, entry: &CellEntry, job: &Job, outcome: &mut 
     Ok(())
 }
 
+/// Device sigma of every printed variable of the listed cells, from the kit's
+/// expressions, by geometry key.
+pub fn kit_device_sigmas(context: &Setup) -> Result<BTreeMap<String, f64>> {
+    let mut sigmas = BTreeMap::new();
+    for entry in &context.cells {
+        let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
+        let bench = bench(context, &subckt)?;
+        let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut")?;
+        for (key, device) in kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)? {
+            sigmas.insert(key, device.sigma);
+        }
+    }
+    Ok(sigmas)
+}
+
 /// Cells that get Monte Carlo sigma tables: every listed cell, the spec's [ci] cells, or none.
 pub fn monte_carlo_cells(context: &Setup, which: &str) -> Result<Vec<String>> {
     let listed = context.cells.iter().map(|c| c.name.clone());
@@ -365,7 +380,7 @@ pub fn sigma_step(context: &Setup, jobs: usize, chosen: &[String]) -> Result<Vec
             let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;
             let mismatch = sigma::Mismatch { variables, sigmas, groups: kit::mismatch::finger_groups(&subckt) };
             let coarse_settings = sigma::Settings::from_spec(&context.spec);
-            let fine_settings = sigma::Settings { step_fraction: char::STEP_FRACTION, ..coarse_settings.clone() };
+            let fine_settings = sigma::Settings { step_fraction: char::STEP_FRACTION, step_cap: None, ..coarse_settings.clone() };
             let coarse = sigma::Sampler::new(&job, &nominal.result, &mismatch, &coarse_settings, sigma::SWITCHES);
             let fine = sigma::Sampler::new(&job, &nominal.result, &mismatch, &fine_settings, sigma::SWITCHES);
             sigma::step_test(&coarse, &fine)

@@ -311,6 +311,19 @@ fn run() -> Result<ExitCode> {
                     "draws: {} of {} device sigmas from {count} fresh draws (seed {seed}) within {} standard errors of {} ({:.1} cpu-s)",
                     found.len() - failed, found.len(), check::draws::FRESH_ERRORS, path.display(), cpu
                 );
+
+                // the kit's expressions against the printed draws
+                let kit = flow::kit_device_sigmas(&context)?;
+                let pct = context.spec.sigma.device_sigma_pct;
+                let routes = check::draws::compare_routes(&table, &kit, pct)?;
+                for route in &routes {
+                    println!(
+                        "pass {}: kit expression {:.6e}, printed draws {:.6e}, {:.3}% apart",
+                        route.key, route.other, route.table, route.difference_pct
+                    );
+                }
+                let worst = routes.iter().map(|r| r.difference_pct).fold(f64::NAN, f64::max);
+                println!("draws: {} device sigma routes agree within {pct}%, worst {worst:.3}%", routes.len());
                 if failed > 0 {
                     return Ok(ExitCode::FAILURE);
                 }

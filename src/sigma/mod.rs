@@ -32,6 +32,10 @@ pub const SWITCHES: Switches = Switches { process: 0, mismatch: 1 };
 
 /// Largest step of a sample deck as a share of the smaller 20-80% time.
 pub const STEP_FRACTION: f64 = 0.05;
+/// Largest step of a sample deck. At slew 1.5 ns and load 0.78 pF the fraction
+/// alone gave 75 ps, and the rise transition sigma of clkinvkapwr_4 there moved
+/// by 0.22 ps against the table step with the same seeds.
+pub const STEP_CAP: f64 = 20e-12;
 /// Share of the nominal delay and output 20-80% time that a sample's window
 /// runs past its input ramp. Samples move by a few sigma, a few percent of the
 /// delay, so the nominal table's doubled window is not needed.
@@ -39,7 +43,7 @@ pub const WINDOW_SHARE: f64 = 1.3;
 /// A grid cell whose largest corner sigma exceeds this has its centre run.
 pub const CENTRE_SIGMA_PS: f64 = 1.2;
 /// Rounds of grid refinement.
-pub const REFINE_ROUNDS: usize = 2;
+pub const REFINE_ROUNDS: usize = 1;
 /// Pairs-bootstrap resamples of each figure.
 pub const RESAMPLES: usize = 200;
 
@@ -51,6 +55,8 @@ pub struct Settings {
     pub refine_ps: f64,
     pub seed: u64,
     pub step_fraction: f64,
+    /// Largest step of any point, where the fraction alone would exceed it.
+    pub step_cap: Option<f64>,
 }
 
 impl Settings {
@@ -62,6 +68,7 @@ impl Settings {
             refine_ps: spec.sigma.refine_ps,
             seed: spec.monte_carlo.table_seed,
             step_fraction: STEP_FRACTION,
+            step_cap: Some(STEP_CAP),
         }
     }
 }
@@ -147,6 +154,7 @@ impl<'a> Sampler<'a> {
             bail!("{}: no nominal delay and transition at {}", self.job.cell.name, point.key());
         }
         let step = self.settings.step_fraction * input_2080.min(output_2080);
+        let step = self.settings.step_cap.map_or(step, |cap| step.min(cap));
         let stop = edge + ramp_length(shipped, point.slew) + WINDOW_SHARE * (delay.max(0.0) + output_2080) + 20e-12;
         Ok(Window { step, stop })
     }

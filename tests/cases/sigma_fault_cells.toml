@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# sigma_fault_cells.toml : the cell a planted sigma fault's build remakes
+# ---------------------------------------------------------------------------
+
+[[cell]]
+name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4"

@@ -13,10 +13,21 @@ Two commands set up a fresh machine and run the work.
 | command | what it does |
 |---|---|
 | `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib` and merges them into `build/lib/epav__tt_025C_1v80.lib` |
-| `make test` | cargo tests, the step rules, the second simulation of the latch constraints, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
+| `make test` | cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
-`.ci/run` runs both on a clean clone and prints the cpu-seconds of each part and
-`signoff/pending`.
+`.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds of each part and
+`signoff/pending`. `make check` is the full proof: `make` and `make test` with every cell of
+`cells/lpflow.toml` carrying sigma tables.
+
+The variable `MC` chooses the cells that carry POCV sigma tables, and the table below gives
+which cells those are in each run.
+
+| run | `MC` | cells with sigma tables and the sigma check |
+|---|---|---|
+| `make`, `make test`, `make check` | `all` (default) | all six cells of `cells/lpflow.toml` |
+| `.ci/run` | `ci` | the specification's `[ci]` cells, lpflow_clkinvkapwr_4 and lpflow_inputisolatch_1 (`cells/ci.toml`) |
+
+In CI the other four cells are written with their NLDM tables and no sigma tables.
 
 The tools below must be on the machine. `.ci/run` installs the Debian packages among them.
 
@@ -108,7 +119,51 @@ findings (sense agreement, the median NLDM error against the kit's table, and ea
 point against the kit's) are written to `build/report/proof.md`, and a copy is kept in
 `reports/proof.md`. They are reported, not required to be zero.
 
-## 6. OpenSTA read
+## 6. POCV sigma tables
+
+Each Monte Carlo cell gets `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`,
+`ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` in every timing group, with
+`sigma_type : "early_and_late"`. They carry local variation only: the sample decks set
+MC_MM_SWITCH=1 and MC_PR_SWITCH=0 over section `tt`. One deck holds every arc, point and
+output edge of one sample, and moves from point to point by `alter` on the input sources and
+the load capacitor, without `reset`, so the sample's mismatch draws hold over all its points.
+Its `.option seed` is the specification's `table_seed` hashed with the study, the cell and the
+sample. Before its first transient the deck prints every device's mismatch variable: `delvto`
+of the continuous FETs, and `vth0`, `toxe` and `voff` of the latch's special FET. A deck of the
+same sample printed again must give the same draws, and draws that all sit at their nominal
+value while mismatch is on are an error.
+
+The largest step of a sample is 0.05 of the smaller of the input and output 20-80% times,
+taken from the nominal tables, and never more than 20 ps. The stop time is 1.3 times the
+nominal delay plus output 20-80% time past the input ramp. `epav steprule` holds the sigma at
+three points of every arc (first, middle and last of the kit grid) to runs at the nominal
+table step with the same seeds, within a tenth of the specification's `error_ps`, and writes
+the worst figure to `build/char/sigma/step.txt`.
+
+Each draw is standardised by its device sigma, which `kit` takes from the kit's own expression
+for the printed variable. The model files are copied with every AGAUSS call set to a parameter,
+and ngspice evaluates the whole expression with that parameter at 1 and at 0. Devices of one
+model, geometry and nets (the fingers of one transistor) are summed into one regressor. The
+sigma of a figure is a least-squares fit on those regressors: the sum of the squared
+coefficients of unit-variance regressors plus the residual variance, less the residual
+variance times the trace of the slope block of the inverse normal matrix. A regressor that does
+not vary is left out, and fewer than three samples a regressor is an error. Each figure is
+reported with the plain sample sigma, the analytic (delta-method) spread and the pairs-bootstrap
+spreads of both, in `build/char/sigma/CELL.tsv`.
+
+A point takes the specification's `table_samples`, or three samples a regressor where that is
+more (66 for the latch, whose 22 regressors are its 13 continuous FETs and three variables of
+each of its three special FETs). An edge of a point is raised to `raised_samples` where its
+analytic spread exceeds `raise_spread_ps`. The rise tables and the fall tables of an arc each
+carry their own grid, which starts as the kit grid. A cell of the grid whose largest corner
+sigma exceeds 1.2 ps has its centre run, and where the centre misses the mean of its corners by
+more than `refine_ps` the grid gains the centre's slew and load. The grid is refined for one
+round, a count chosen for the CI budget. Cells of the final grid that would still ask for a
+centre are counted in `build/char/grids.txt`, and the sigma check at unseen points judges the
+result. A negative or non-finite sigma fails the write, and an arc whose samples fail is left
+out of the library and named in `build/char/misses.txt`.
+
+## 7. OpenSTA read
 
 `tcl/read.sh` reads each library in a fresh OpenSTA with `sta::set_pocv_mode normal` set before
 `read_liberty`, because switching POCV on after timing crashed OpenSTA 3.1.0. A Warning or Error
@@ -126,7 +181,7 @@ tables of 5% of each NLDM value (of its size, for the one negative cell_fall), r
 added in quadrature, and doubling every sigma table doubles the sigma and leaves the mean
 unchanged.
 
-## 7. Sigma check at unseen points
+## 8. Sigma check at unseen points
 
 `epav check` holds every written sigma table to a Monte Carlo run of its own. For each arc and
 output edge it takes four points that no table run uses, one third of the way into the inner
@@ -170,7 +225,9 @@ below gives its figures.
 
 `epav draws --verify tests/cases/device_draws.toml --count 2000 --seed M` draws afresh with
 another seed and fails unless every fresh sigma lies within four standard errors (both
-combined) of the table's.
+combined) of the table's. The same command then holds the table to the device sigmas of the
+kit's expressions, the route the sigma tables use, within the specification's
+`device_sigma_pct`, and fails where any geometry differs by more.
 
 ## 9. Crates
 
@@ -185,5 +242,6 @@ The crates below were chosen over writing the same code here.
 | sha2 | the cache key and deck seeds |
 | serde, toml | the spec, the cell list and the signoff limits |
 | anyhow | errors with their context |
-| nalgebra | the sigma check's least squares |
-| rand, rand_chacha | the sigma check's seeded bootstrap |
+| nalgebra | least squares of the sigma estimator and of the sigma check |
+| rand, rand_chacha | the seeded bootstraps of the sigma estimator and of the sigma check |
+| rand_distr | normal draws in the tests of both estimators |
