@@ -54,9 +54,11 @@ confirm: build
 draws: build
 	$(EPAV) draws --cells $(CELLS) --count 2000 --seed $(FRESH_SEED) --jobs $(JOBS) --verify $(DRAWS)
 
+# an arc that misses is taken out of its cell's library, which is merged again
 sigma-check: build
-	$(EPAV) check --cells $(MC_CELLS) --library-dir build/lib/cells --draws $(DRAWS) --sigma-dir build/char/sigma \
-		--report build/report/check.md --misses build/check/misses.txt --jobs $(JOBS)
+	status=0; $(EPAV) check --cells $(MC_CELLS) --library-dir build/lib/cells --draws $(DRAWS) --sigma-dir build/char/sigma \
+		--report build/report/check.md --misses build/check/misses.txt --jobs $(JOBS) || status=$$?; \
+	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
 
 read:
 	tcl/read.sh $(LIBRARY) build/lib/cells/*.lib tests/cases/pocv_clkinvkapwr_4.lib

@@ -10,8 +10,9 @@ Epav design review
 ===========
 
 Rows 1 to 10 are the findings of the design review of the plan, and rows 11 to 15 are the
-cases of a second reading of the plan and the specification. Rows 16 to 21 are kept for the
-review of the Monte Carlo plan, and row 22 is a case met while building the latch constraints. Each finding below gives its failing case, its severity, the fix or the
+cases of a second reading of the plan and the specification. Rows 16 to 21 are the findings of
+the review of the Monte Carlo plan, and rows 22 and 23 are cases met while building the latch
+constraints and the sigma tables. Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 
@@ -40,8 +41,12 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        lets the planted faults pass.
      - high
      - The check takes its switch lines from section ``tt_mm`` and its estimator from its own
-       code. Table points are raised from 50 to 200 samples where the spread exceeds 0.5 ps.
-     - Not built yet (part:sigma).
+       code (``src/check``). Table figures are raised to 200 samples where their analytic
+       spread exceeds the specification's ``raise_spread_ps``.
+     - ``epav check`` on lpflow_clkinvkapwr_4 (check seed 2, 200 samples, tables of commit
+       c9d0bcd): 16 of 16 figures within 1.5 ps, worst 0.567 ps at fall delay, slew 1.217 ns,
+       load 0.028 pF, reference spread 0.250 ps. The faults switch-swap, linear-sigma and
+       variance-sigma must fail it on a value (``signoff/epav.toml``).
    * - 3
      - The ten-stage path timed with the depth derates was missing, so no derate reached a
        timed path.
@@ -82,14 +87,18 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - Seeds from run, cell and sample alone repeat draws across factorial cells and dies.
      - medium
      - The seed is a hash of run seed, study, factorial cell or die, cell and sample.
-     - Test ``seeds_differ_by_every_part``. The printed ``delvto`` test comes with the
-       factorial (part:factorial).
+     - Test ``seeds_differ_by_every_part``. Tests ``sample_decks_draw_per_sample`` (two
+       sample decks print different ``delvto`` of X2 of lpflow_clkinvkapwr_4, and another deck
+       of the same sample prints the same draws) and the check's own deck test. The test
+       across factorial cells and dies comes with the factorial (part:factorial).
    * - 8
      - The switch-swap fault changes every Monte Carlo deck and reruns the whole budget.
      - medium
      - A fault's build remakes only the part it tests on one cell.
      - The enable-sense fault remakes lpflow_inputiso1p_1 alone
-       (``tests/cases/fault_cells.toml``). The other faults come with their parts.
+       (``tests/cases/fault_cells.toml``), and each sigma fault remakes the sigma tables of
+       lpflow_clkinvkapwr_4 alone (``tests/cases/sigma_fault_cells.toml``). The early-late
+       fault comes with part:aocv.
    * - 9
      - A clean clone with an empty HOME cannot choose a Rust toolchain.
      - medium
@@ -117,9 +126,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - Each Monte Carlo part is to be budgeted by run count before it lands, with CI's share
        cut to fit 45 minutes at 2 cores and the full set left to ``make check``.
-     - Not built yet. The rule stands in the part:sigma and part:dies rows. Without the Monte
-       Carlo parts, ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit bc669fb took
-       695 cpu-s (452 of them NLDM) and 394 s wall.
+     - ``.ci/run`` prints the sigma tables' cost within the char part, and the check's and
+       the fresh draws' as their own parts. The die study's share is not built yet
+       (part:dies).
    * - 13
      - The reference sigma of the unseen-point gate is undefined. A plain 200-sample sigma at
        62 ps spreads by 3.1 ps against a 1.5 ps gate, and a regression sharing the product's
@@ -128,7 +137,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The check is to use its own draw-regression estimator, each variable's sigma measured
        from many printed draws, with the plain sigma required to agree within its bootstrap
        interval.
-     - Not built yet. The rule stands in the part:sigma row.
+     - ``src/check``: device sigmas from 200,000 printed draws a geometry
+       (``tests/cases/device_draws.toml``), its own least squares, and the regression sigma
+       held inside the plain sigma's percentile bootstrap interval at a family-wise 95%.
+       Unit tests in ``check::regression`` and ``check::gate``.
    * - 14
      - Grid points are added only where signoff's delay and slew check needs them, so a last
        interval where sigma interpolates 3% wrong passes that check and fails the 1.5 ps
@@ -136,8 +148,11 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - The sigma tables are to add grid points where their own between-point check needs
        them, from runs at points other than the gate's, counted in the run budget.
-     - Not built yet. The rule stands in the part:sigma row. The NLDM grids already grow by
-       their own between-point check (``char::characterise``).
+     - Each edge's sigma grid runs the centres of cells with a corner above 1.2 ps and gains
+       the centre's slew and load where it misses by more than ``refine_ps``, for one round
+       (``sigma::characterise``, tests ``centre_rule_just_past_its_bar`` and
+       ``centre_needed_past_its_sigma``). The check's points are never table, centre or
+       dyadic points (``check::points`` tests).
    * - 15
      - No gate compares pin capacitance itself, so a factor of 2 in the charge integral or
        the swing would pass.
@@ -148,6 +163,60 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - Test ``pin_capacitance_matches_rc_delay`` (lpflow_clkinvkapwr_4 pin A, rise and fall,
        and a doubled capacitor that must fail). signoff's ``arcs`` also compares each pin
        within a factor of 1.35.
+   * - 16
+     - A depth-8 chain of lpflow_clkinvkapwr_4 has 80 draws against 50 samples, so a fit draw
+       by draw has no solution, and a plain sigma spreads by 10%.
+     - high
+     - Fingers of one transistor share a regressor (their summed standardised draws), a fit
+       needs three samples a regressor, and the bias of fitted coefficients is taken out by
+       the trace of the inverse normal matrix.
+     - For the tables: ``kit::mismatch::finger_groups`` (lpflow_clkinvkapwr_4 has 2 groups
+       of 10 devices), estimator tests ``three_samples_a_regressor`` and
+       ``hand_calculation``, and the latch's 66 samples (three for each of its 22
+       regressors). The chain fit comes with part:aocv.
+   * - 17
+     - The 1.5 ps budget of the sigma gate did not close at 0.5 ps raising and no grid
+       refinement, and would fail about 23% of the time under fixed seeds.
+     - high
+     - ``raise_spread_ps`` 0.25 and ``refine_ps`` 0.3 in the specification, with the error
+       budget printed by the check at its worst figure.
+     - ``epav check`` prints the budget at the worst figure. On lpflow_clkinvkapwr_4: table
+       spread 0.272 ps, reference spread 0.250 ps, device sigma 0.047 ps, interpolation
+       0.267 ps, Monte Carlo step 0.029 ps, margin 1.156 ps.
+   * - 18
+     - A device sigma from the mismatch term alone drops the NMOS geometry factors (4.15 at
+       w 0.42 um), 13.4 mV where 55.4 mV is printed.
+     - high
+     - ``kit`` evaluates the whole printed expression in ngspice with AGAUSS at 1 and 0. The
+       check's device sigmas come from 200,000 printed draws a geometry, redrawn 2,000 a
+       geometry in CI, and the two routes must agree within ``device_sigma_pct``.
+     - Test ``device_sigmas_from_the_whole_expression`` (55.45 mV, and 13.37 mV must fail),
+       ``tests/cases/device_draws.toml`` (seed 20261222, commit 5a5a337), and
+       ``epav draws --verify`` in CI (fresh draws and the route comparison; the worst route
+       difference, nfet_01v8 w 0.42, is 0.31%).
+   * - 19
+     - A pairs bootstrap at 22 regressors and 50 samples doubles the spread and raises every
+       latch point, and the latch's enable arc was not costed.
+     - high
+     - Raising uses the analytic (delta-method) spread. CI's Monte Carlo cells are
+       lpflow_clkinvkapwr_4 and the latch, with both latch arcs.
+     - Estimator test ``delta_spread_against_simulation`` (the delta spread within 1% of the
+       spread of 400 simulated fits at 50 and 200 samples). ``build/char/grids.txt`` counts
+       the raised figures, and ``.ci/run`` prints the cpu-seconds of each part.
+   * - 20
+     - The early/late swap writes late derates below 1, which a miss rule would drop quietly,
+       and the depth gate compared fitted, not written, derates.
+     - high
+     - A late derate below 1 or an early one above 1 is to fail the write, and the gate is to
+       read the derates back from the written Liberty.
+     - Not built yet (part:aocv and fault:early-late-swap).
+   * - 21
+     - OpenSTA 3.1.0 ends a path at the D pin of a transparent latch, so a ten-stage path
+       through the latch's D is not timed as one path.
+     - medium
+     - The timed path is to launch at the latch's enable edge and run through nine data arcs
+       of the other cells.
+     - Not built yet (part:timed-paths).
    * - 22
      - A pulse width search that starts at the full ramp (the narrowest pulse that reaches both
        rails) passes at its low end at 0.5 and 1.5 ns, where a pulse cut at 54% of the supply
@@ -158,3 +227,17 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        search starts from zero width, which peaks at half the supply and fails.
      - Unit test ``pulses_full_and_cut``. ``epav confirm`` at 1.5 ns: the written 0.178 ns
        works and 0.125 ns fails.
+   * - 23
+     - The plan's Monte Carlo step, 0.05 of the smaller of the input and output 20-80% times,
+       runs a fast input into a large load at a step set by the input over a window set by
+       the output. With it the latch's sigma tables took 3,377 cpu-s in CI and the whole CI
+       about 55 minutes at 2 cores. At slew 1.5 ns and load 0.78 pF the same rule gave a
+       75 ps step, and the rise transition sigma of lpflow_clkinvkapwr_4 moved by 0.22 ps
+       against the table step.
+     - medium
+     - The sample step is 0.05 of the output 20-80% time, capped at 20 ps. The Monte Carlo
+       step test adds a fourth point an arc, the first slew at the last load, where this
+       step differs most from the plan's.
+     - ``epav steprule``: with the same seeds, every sigma within 0.15 ps of the table step,
+       worst 0.029 ps (lpflow_clkinvkapwr_4, 16 figures) and 0.018 ps
+       (lpflow_inputisolatch_1, 32 figures).

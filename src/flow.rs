@@ -380,7 +380,7 @@ pub fn sigma_step(context: &Setup, jobs: usize, chosen: &[String]) -> Result<Vec
             let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;
             let mismatch = sigma::Mismatch { variables, sigmas, groups: kit::mismatch::finger_groups(&subckt) };
             let coarse_settings = sigma::Settings::from_spec(&context.spec);
-            let fine_settings = sigma::Settings { step_fraction: char::STEP_FRACTION, step_cap: None, ..coarse_settings.clone() };
+            let fine_settings = sigma::Settings { step_fraction: char::STEP_FRACTION, step_cap: None, output_step: false, ..coarse_settings.clone() };
             let coarse = sigma::Sampler::new(&job, &nominal.result, &mismatch, &coarse_settings, sigma::SWITCHES);
             let fine = sigma::Sampler::new(&job, &nominal.result, &mismatch, &fine_settings, sigma::SWITCHES);
             sigma::step_test(&coarse, &fine)

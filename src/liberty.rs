@@ -550,6 +550,52 @@ fn number(name: &str, value: f64) -> GroupItem {
     GroupItem::SimpleAttr(name.to_string(), Value::Float(value))
 }
 
+/// A written library with one arc's timing groups taken out: those of `pin`
+/// whose related_pin and timing_type match. Finding none is an error.
+pub fn drop_arc(text: &str, cell: &str, related: &str, pin: &str, timing_type: &str) -> Result<String> {
+    let ast = liberty_parser::ast::LibertyAst::from_string(text).map_err(|e| anyhow::anyhow!("{e:?}"))?;
+    let attribute = |items: &[GroupItem], key: &str| -> Option<String> {
+        items.iter().find_map(|item| match item {
+            GroupItem::SimpleAttr(name, value) if name == key => Some(unquote(&format_value(value))),
+            _ => None,
+        })
+    };
+    let mut dropped = 0;
+    let mut top = ast.0;
+    for library in top.iter_mut() {
+        let GroupItem::Group(_, _, cells) = library else { continue };
+        for item in cells.iter_mut() {
+            let GroupItem::Group(kind, name, pins) = item else { continue };
+            if kind != "cell" || unquote(name) != cell {
+                continue;
+            }
+            for item in pins.iter_mut() {
+                let GroupItem::Group(kind, name, groups) = item else { continue };
+                if kind != "pin" || unquote(name) != pin {
+                    continue;
+                }
+                let before = groups.len();
+                groups.retain(|group| match group {
+                    GroupItem::Group(kind, _, items) if kind == "timing" => {
+                        !(attribute(items, "related_pin").as_deref() == Some(related)
+                            && attribute(items, "timing_type").as_deref() == Some(timing_type))
+                    }
+                    _ => true,
+                });
+                dropped += before - groups.len();
+            }
+        }
+    }
+    if dropped == 0 {
+        bail!("{cell}: no timing group {related} -> {pin} of type {timing_type} to take out");
+    }
+    let mut out = String::new();
+    for item in &top {
+        render(item, 0, &mut out);
+    }
+    Ok(out)
+}
+
 pub fn render(item: &GroupItem, level: usize, out: &mut String) {
     let indent = "    ".repeat(level);
     match item {
@@ -1164,6 +1210,17 @@ mod tests {
             assert_eq!(row.len(), expected_row.len(), "{kind}");
             assert!(row.iter().zip(expected_row).all(|(a, b)| close(*a, *b)), "{kind} {row:?}");
         }
+    }
+
+    #[test]
+    fn dropped_arc_leaves_the_others() {
+        let small = shipped::parse(SMALL).unwrap();
+        let written = write_library(&small, "nokit_written", &[hold()]).unwrap();
+        let text = drop_arc(&written, "nokit_hold", "SLEEP_B", "Q", "rising_edge").unwrap();
+        assert!(text.contains("related_pin : \"D\""));
+        assert!(!text.contains("rising_edge"));
+        assert!(drop_arc(&text, "nokit_hold", "SLEEP_B", "Q", "rising_edge").is_err());
+        assert!(drop_arc(&written, "nokit_other", "D", "Q", "combinational").is_err());
     }
 
     #[test]

@@ -390,6 +390,22 @@ fn run() -> Result<ExitCode> {
             for (name, reason) in &found {
                 println!("miss: {name} {reason}");
             }
+
+            // an arc that misses leaves the written library
+            for name in found.keys() {
+                let parsed = name.split_once(' ').and_then(|(cell, arc)| {
+                    let (related, rest) = arc.split_once("->")?;
+                    let (pin, kind) = rest.split_once('/')?;
+                    Some((cell, related, pin, kind))
+                });
+                let Some((cell, related, pin, kind)) = parsed else {
+                    anyhow::bail!("unparsed miss name '{name}'");
+                };
+                let path = library_dir.join(format!("{cell}.lib"));
+                let text = std::fs::read_to_string(&path)?;
+                std::fs::write(&path, epav::liberty::drop_arc(&text, cell, related, pin, kind)?)?;
+                println!("check: {related} -> {pin} ({kind}) taken out of {}", path.display());
+            }
             for (cell, cpu) in &checked.cpu_seconds {
                 println!("check: {cell} {samples} samples, {cpu:.1} cpu-s in ngspice");
             }

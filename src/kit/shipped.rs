@@ -174,7 +174,9 @@ fn library_from_group(library: Group) -> Result<Shipped> {
 
     // table templates
     let mut templates = BTreeMap::new();
-    for template in library.iter_subgroups_of_type("lu_table_template") {
+    // sigma tables may name an ocv_table_template
+    let kinds = ["lu_table_template", "ocv_table_template"];
+    for template in library.subgroups.iter().filter(|g| kinds.contains(&g.type_.as_str())) {
         let index_1 = optional_floats(template, "index_1")?;
         let index_2 = optional_floats(template, "index_2")?;
         let mut variables = Vec::new();

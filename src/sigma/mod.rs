@@ -30,7 +30,7 @@ pub struct Switches {
 
 pub const SWITCHES: Switches = Switches { process: 0, mismatch: 1 };
 
-/// Largest step of a sample deck as a share of the smaller 20-80% time.
+/// Largest step of a sample deck as a share of the output 20-80% time.
 pub const STEP_FRACTION: f64 = 0.05;
 /// Largest step of a sample deck. At slew 1.5 ns and load 0.78 pF the fraction
 /// alone gave 75 ps, and the rise transition sigma of clkinvkapwr_4 there moved
@@ -57,6 +57,8 @@ pub struct Settings {
     pub step_fraction: f64,
     /// Largest step of any point, where the fraction alone would exceed it.
     pub step_cap: Option<f64>,
+    /// Step from the output 20-80% time alone, not the smaller of input and output.
+    pub output_step: bool,
 }
 
 impl Settings {
@@ -69,6 +71,7 @@ impl Settings {
             seed: spec.monte_carlo.table_seed,
             step_fraction: STEP_FRACTION,
             step_cap: Some(STEP_CAP),
+            output_step: true,
         }
     }
 }
@@ -153,7 +156,8 @@ impl<'a> Sampler<'a> {
         if !(delay.is_finite() && output_2080 > 0.0) {
             bail!("{}: no nominal delay and transition at {}", self.job.cell.name, point.key());
         }
-        let step = self.settings.step_fraction * input_2080.min(output_2080);
+        let basis = if self.settings.output_step { output_2080 } else { input_2080.min(output_2080) };
+        let step = self.settings.step_fraction * basis;
         let step = self.settings.step_cap.map_or(step, |cap| step.min(cap));
         let stop = edge + ramp_length(shipped, point.slew) + WINDOW_SHARE * (delay.max(0.0) + output_2080) + 20e-12;
         Ok(Window { step, stop })
@@ -703,8 +707,9 @@ impl StepFigure {
     }
 }
 
-/// Holds the Monte Carlo step to the table step: at three points of every arc
-/// (first, middle and last of the kit grid), both edges, delay and transition.
+/// Holds the Monte Carlo step to the table step: at four points of every arc
+/// (first, middle and last of the kit grid, and the first slew at the last load),
+/// both edges, delay and transition.
 pub fn step_test(coarse: &Sampler, fine: &Sampler) -> Result<Vec<StepFigure>> {
     let job = coarse.job;
     let base = coarse.base_samples();
@@ -726,7 +731,11 @@ pub fn step_test(coarse: &Sampler, fine: &Sampler) -> Result<Vec<StepFigure>> {
                 }
             }
         }
-        for (slew, load) in char::step_rule_points(&slews, &loads) {
+        // the table step rule's three points, and the fastest input into the largest
+        // load, where a step from the output time alone differs most from the smaller
+        let mut held = char::step_rule_points(&slews, &loads).to_vec();
+        held.push((slews[0], loads[loads.len() - 1]));
+        for (slew, load) in held {
             for output_rise in [true, false] {
                 step_points.extend(side_points(job, arc, output_rise, slew, load)?);
             }

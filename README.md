@@ -133,12 +133,14 @@ of the continuous FETs, and `vth0`, `toxe` and `voff` of the latch's special FET
 same sample printed again must give the same draws, and draws that all sit at their nominal
 value while mismatch is on are an error.
 
-The largest step of a sample is 0.05 of the smaller of the input and output 20-80% times,
-taken from the nominal tables, and never more than 20 ps. The stop time is 1.3 times the
-nominal delay plus output 20-80% time past the input ramp. `epav steprule` holds the sigma at
-three points of every arc (first, middle and last of the kit grid) to runs at the nominal
-table step with the same seeds, within a tenth of the specification's `error_ps`, and writes
-the worst figure to `build/char/sigma/step.txt`.
+The largest step of a sample is 0.05 of the output 20-80% time, taken from the nominal
+tables, and never more than 20 ps. The input ramp needs no step of its own, because ngspice
+places a time point at each breakpoint of the driver waveform and the input crossing lies on a
+straight segment. The stop time is 1.3 times the nominal delay plus output 20-80% time past
+the input ramp. `epav steprule` holds the sigma at four points of every arc (first, middle and
+last of the kit grid, and the first slew at the last load) to runs at the nominal table step
+(0.02 of the smaller of the input and output times) with the same seeds, within a tenth of
+the specification's `error_ps`, and writes the worst figure to `build/char/sigma/step.txt`.
 
 Each draw is standardised by its device sigma, which `kit` takes from the kit's own expression
 for the printed variable. The model files are copied with every AGAUSS call set to a parameter,
@@ -202,7 +204,9 @@ at the point, and when the regression sigma lies inside the percentile bootstrap
 the plain sample sigma at a family-wise 95% over every checked figure. A missing table, a
 failed point or deck, or an undecided fit fails its arc. The report is written to
 `build/report/check.md`, with the error budget at the worst figure, and the arcs that miss to
-`build/check/misses.txt`. The budget reads the tables' spreads from
+`build/check/misses.txt`. Each arc that misses is taken out of its cell's library, the
+library is merged again, and `make sigma-check` fails, because the check is an accuracy gate
+and never stands on `signoff/pending`. The budget reads the tables' spreads from
 `build/char/sigma/CELL.tsv` and the step figure from `build/char/sigma/step.txt`.
 
 The device sigmas come from printed draws, not from the kit's expressions. `epav draws` runs
