@@ -391,8 +391,8 @@ fn run() -> Result<ExitCode> {
                 println!("miss: {name} {reason}");
             }
 
-            // an arc that misses leaves the written library
-            for name in found.keys() {
+            // an arc that misses leaves the written library, and a cell that missed whole has none
+            for name in found.keys().filter(|name| !name.ends_with(" *")) {
                 let parsed = name.split_once(' ').and_then(|(cell, arc)| {
                     let (related, rest) = arc.split_once("->")?;
                     let (pin, kind) = rest.split_once('/')?;

@@ -49,6 +49,15 @@ const STATUS_LINES: [&str; 2] = ["doing analysis at temp", "reference value"];
 /// drops part of a deck (an unreadable seed, an unknown option).
 const DECK_FAULTS: [&str; 7] = ["error", "warning", "interrupted", "timestep too small", "singular", "aborted", "fatal"];
 
+/// BSIM4's parameter check warns when a process draw takes eta0 below zero, and
+/// simulates on with the drawn value, so that one warning does not void a deck.
+fn model_check(lower: &str) -> bool {
+    lower
+        .strip_prefix("warning: eta0 = ")
+        .and_then(|rest| rest.strip_suffix(" is negative."))
+        .is_some_and(|value| value.parse::<f64>().is_ok_and(|v| v < 0.0))
+}
+
 pub fn parse_output(stdout: &str, stderr: &str, status_ok: bool, expected: &[String]) -> Outcome {
     let wanted: BTreeSet<&str> = expected.iter().map(String::as_str).collect();
     let mut outcome = Outcome::default();
@@ -81,7 +90,7 @@ pub fn parse_output(stdout: &str, stderr: &str, status_ok: bool, expected: &[Str
         }
 
         // name = value
-        if STATUS_LINES.iter().any(|status| lower.starts_with(status)) {
+        if STATUS_LINES.iter().any(|status| lower.starts_with(status)) || model_check(&lower) {
             continue;
         }
         if let Some((left, right)) = trimmed.split_once('=') {
@@ -288,6 +297,17 @@ pub fn cpu_of_children() -> f64 {
 
 #[cfg(test)]
 mod tests {
+
+    #[test]
+    fn eta0_check_keeps_the_deck() {
+        let expected = vec!["p0d".to_string()];
+        let outcome = parse_output("Warning: Eta0 = -0.000691153 is negative.\np0d = 1.5e-11\n", "", true, &expected);
+        assert!(outcome.is_clean(), "{outcome:?}");
+        for other in ["Warning: Eta0 = 0.1 is negative.", "Warning: Eta0 = x is negative.", "Warning: Vth0 = -0.1 is negative."] {
+            let outcome = parse_output(&format!("{other}\np0d = 1.5e-11\n"), "", true, &expected);
+            assert!(!outcome.is_clean(), "{other}");
+        }
+    }
     use super::*;
 
     fn names(list: &[&str]) -> Vec<String> {
