@@ -724,9 +724,10 @@ pub fn step_test(coarse: &Sampler, fine: &Sampler) -> Result<Vec<StepFigure>> {
             .position(|a| a.input == nominal.arc.input && a.output == nominal.arc.output && a.timing_type == nominal.arc.timing_type)
             .ok_or_else(|| anyhow!("arc not in the cell model"))?;
         let (slews, loads) = job.shipped_cell.grid(&nominal.arc.output, &nominal.arc.input)?;
-        for &slew in &slews {
-            for &load in &loads {
-                for output_rise in [true, false] {
+        // in the order of the table's first decks, so that they come from the cache
+        for output_rise in [true, false] {
+            for &slew in &slews {
+                for &load in &loads {
                     table_points.extend(side_points(job, arc, output_rise, slew, load)?);
                 }
             }
