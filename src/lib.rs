@@ -15,3 +15,4 @@ pub mod report;
 pub mod sigma;
 pub mod spec;
 pub mod spice;
+pub mod stats;

@@ -20,6 +20,8 @@ pub struct Spec {
     pub reference: Reference,
     pub sigma: Sigma,
     pub constraints: Constraints,
+    pub regression: Regression,
+    pub study: Study,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -63,6 +65,19 @@ pub struct Sigma {
 #[derive(Clone, Debug, Deserialize)]
 pub struct Reference {
     pub median_error_pct: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct Regression {
+    pub relative_error: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct Study {
+    pub replicates: usize,
+    pub dies: usize,
+    pub local_samples: usize,
+    pub die_cell: String,
 }
 
 #[derive(Clone, Debug, Deserialize)]

@@ -4,6 +4,8 @@
 
 use anyhow::{anyhow, bail, ensure, Result};
 use nalgebra::{DMatrix, DVector};
+
+use crate::stats;
 use rand::{RngExt, SeedableRng};
 use rand_chacha::ChaCha8Rng;
 
@@ -17,8 +19,6 @@ pub const SAMPLES_PER_REGRESSOR: usize = 3;
 pub const MINIMUM_SAMPLES: usize = 3;
 /// A regressor whose sample variance is below this share of its mean square is left out.
 pub const FLAT_SHARE: f64 = 1e-24;
-/// Share of a column's norm lying outside the columns before it, below which X'X is singular.
-pub const RANK_TOLERANCE: f64 = 1e-10;
 /// Redraws allowed to one bootstrap resample whose fit is singular.
 pub const REDRAWS: usize = 10;
 
@@ -234,30 +234,12 @@ fn fit(values: &[f64], columns: &[Vec<f64>]) -> Result<Option<Fit>> {
             columns[column - 1][row]
         }
     });
-    let y = DVector::from_column_slice(values);
-
-    // rank
-    let qr = x.clone().qr();
-    let r = qr.r();
-    for column in 0..=terms {
-        if r[(column, column)].abs() <= RANK_TOLERANCE * x.column(column).norm() {
-            return Ok(None);
-        }
-    }
-
-    // coefficients and (X'X)^-1
-    let projected = qr.q().transpose() * &y;
-    let Some(coefficients) = r.solve_upper_triangular(&projected) else {
+    let Some(solution) = stats::solve(&x, values) else {
         return Ok(None);
     };
-    let Some(r_inverse) = r.solve_upper_triangular(&DMatrix::identity(terms + 1, terms + 1)) else {
-        return Ok(None);
-    };
-    let inverse = &r_inverse * r_inverse.transpose();
-
-    // residual
-    let residual = &y - &x * &coefficients;
-    let squared_error = residual.norm_squared();
+    let coefficients = &solution.coefficients;
+    let inverse = &solution.unscaled;
+    let squared_error = solution.squared_error;
     let residual_variance = squared_error / (samples - terms - 1) as f64;
 
     // slope block
