@@ -16,6 +16,7 @@ use crate::char::{self, Bars, CellOutcome, Job, Miss};
 use crate::deck::Bench;
 use crate::kit::{self, shipped::Shipped, Paths};
 use crate::sigma;
+use crate::variation::factorial;
 use crate::spec::{self, CellEntry, Spec};
 use crate::spice::Runner;
 
@@ -388,6 +389,70 @@ pub fn sigma_step(context: &Setup, jobs: usize, chosen: &[String]) -> Result<Vec
         figures.extend(found);
     }
     Ok(figures)
+}
+
+// ---------------------------------------------------------------------------
+// Factorial of global and local variation
+// ---------------------------------------------------------------------------
+
+/// The factorial of one cell, and its split cross-checks where it is the study's cell.
+pub struct FactorialCell {
+    pub cell: String,
+    pub figures: Vec<factorial::Figure>,
+    pub split: Option<Split>,
+    pub cpu_seconds: f64,
+}
+
+/// Cross-checks of the split on the study's cell.
+pub struct Split {
+    pub global: factorial::GlobalRun,
+    pub agreements: Vec<factorial::Agreement>,
+    /// Per figure: the G-L- value and the nominal table's value there, ps.
+    pub locations: Vec<(f64, f64)>,
+}
+
+/// The replicated 2x2 factorial on each chosen cell, with the split's cross-checks
+/// on the spec's study cell, which must be among them.
+pub fn factorial(context: &Setup, jobs: usize, chosen: &[String], sigma_dir: &Path) -> Result<Vec<FactorialCell>> {
+    let study = &context.spec.study;
+    if !chosen.contains(&study.die_cell) {
+        bail!("the study cell {} is not among the chosen cells, so the split cannot be cross-checked", study.die_cell);
+    }
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let mut cells = Vec::new();
+    for entry in context.cells.iter().filter(|e| chosen.contains(&e.name)) {
+        let before = context.runner.stats.lock().unwrap().cpu_seconds;
+        let (bench, cell) = model(context, entry)?;
+        let job = nominal_job(context, &bench, &cell, &|_| {})?;
+        let found = pool.install(|| -> Result<(Vec<factorial::Figure>, Option<Split>)> {
+            let nominal = char::characterise_all(&job, rules(context))?;
+            let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
+            let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut")?;
+            let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;
+            let mismatch = sigma::Mismatch { variables, sigmas, groups: kit::mismatch::finger_groups(&subckt) };
+            let settings = sigma::Settings::from_spec(&context.spec);
+            let figures = factorial::run_cell(&job, &nominal.result, &mismatch, &settings, study.replicates)?;
+            if entry.name != study.die_cell {
+                return Ok((figures, None));
+            }
+
+            // global only, plain Monte Carlo on the check seed
+            let global_settings = sigma::Settings { seed: context.spec.monte_carlo.check_seed, ..settings.clone() };
+            let samples = context.spec.monte_carlo.check_samples;
+            let global = factorial::global_run(&job, &nominal.result, &mismatch, &global_settings, &figures, samples)?;
+            let path = sigma_dir.join(format!("{}.tsv", entry.name));
+            let tsv = fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+            let agreements = factorial::cross_checks(&figures, &tsv, &global)?;
+            let locations = figures
+                .iter()
+                .map(|figure| factorial::table_value(&nominal.result, context.shipped.time_unit_ns, figure).map(|value| (figure.fits.nominal, value)))
+                .collect::<Result<Vec<_>>>()?;
+            Ok((figures, Some(Split { global, agreements, locations })))
+        })?;
+        let cpu_seconds = context.runner.stats.lock().unwrap().cpu_seconds - before;
+        cells.push(FactorialCell { cell: entry.name.clone(), figures: found.0, split: found.1, cpu_seconds });
+    }
+    Ok(cells)
 }
 
 // ---------------------------------------------------------------------------

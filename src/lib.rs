@@ -16,3 +16,4 @@ pub mod sigma;
 pub mod spec;
 pub mod spice;
 pub mod stats;
+pub mod variation;

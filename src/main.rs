@@ -47,6 +47,22 @@ enum Command {
         #[arg(long, default_value = "all")]
         monte_carlo: String,
     },
+    /// Run the replicated 2x2 factorial of global and local variation at each
+    /// arc's reference point, with the split's cross-checks on the study cell
+    Factorial {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Cells of the factorial: all, ci or none
+        #[arg(long, default_value = "all")]
+        monte_carlo: String,
+        /// Sigma TSVs written by char
+        #[arg(long, default_value = "build/char/sigma")]
+        sigma_dir: PathBuf,
+        #[arg(long, default_value = "build/report/factorial.md")]
+        report: PathBuf,
+    },
     /// Run each latch's written constraints again, at the figure and 30% short of it
     Confirm {
         #[arg(long, default_value = "cells/lpflow.toml")]
@@ -417,6 +433,35 @@ fn run() -> Result<ExitCode> {
                 report.display()
             );
             if !found.is_empty() || checked.figures.is_empty() || checked.budget.is_err() {
+                return Ok(ExitCode::FAILURE);
+            }
+        }
+        Command::Factorial { cells, jobs, monte_carlo, sigma_dir, report } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
+            let found = flow::factorial(&context, jobs, &chosen, &sigma_dir)?;
+            let run = epav::variation::report::Run {
+                command: format!("epav factorial --monte-carlo {monte_carlo}"),
+                commit: epav::variation::report::describe(&cli.root),
+                replicates: context.spec.study.replicates,
+                seed: context.spec.monte_carlo.table_seed,
+            };
+            for cell in &found {
+                for figure in &cell.figures {
+                    println!("{}", epav::variation::report::line(figure));
+                }
+                println!("factorial: {} {} figures, {:.1} cpu-s in ngspice", cell.cell, cell.figures.len(), cell.cpu_seconds);
+            }
+            let (text, failures) = epav::variation::report::render(&run, &found)?;
+            if let Some(folder) = report.parent() {
+                std::fs::create_dir_all(folder)?;
+            }
+            std::fs::write(&report, text)?;
+            for failure in &failures {
+                println!("factorial: FAIL {failure}");
+            }
+            println!("factorial: {} cross-checks failed; report in {}", failures.len(), report.display());
+            if !failures.is_empty() {
                 return Ok(ExitCode::FAILURE);
             }
         }

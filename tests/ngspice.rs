@@ -517,3 +517,38 @@ fn sample_decks_draw_per_sample() {
     assert_eq!(figure.delay.kept.len(), 0);
 
 }
+
+/// Factorial decks draw afresh in every design cell and replicate: the printed
+/// delvto of one device differs between two design cells with mismatch on and
+/// between two replicates of each.
+#[test]
+fn factorial_decks_draw_per_cell_and_replicate() {
+    use epav::sigma::{Mismatch, Sampler, Settings};
+    use epav::variation::factorial::{DESIGN, STUDY};
+    let context = context("factorial");
+    let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_clkinvkapwr_4")).unwrap();
+    let job = job(&context, &bench, &cell);
+    let subckt = epav::kit::read_subckt(&context.paths.netlist, &cell.name).unwrap();
+    let variables = epav::kit::mismatch::variables(&subckt, &bench.models, "xdut").unwrap();
+    let sigmas = epav::kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build).unwrap();
+    let mismatch = Mismatch { variables, sigmas, groups: epav::kit::mismatch::finger_groups(&subckt) };
+    let settings = Settings::from_spec(&context.spec);
+    let nominal = flat_result(&cell, &context);
+    let point = Point { arc: 0, side: 0, output_rise: false, input_rise: true, slew: 0.0531329, load: 0.005 };
+
+    let mut printed = Vec::new();
+    for design in [DESIGN[2], DESIGN[3]] {
+        assert!(design.mismatch);
+        let sampler = Sampler::new(&job, &nominal, &mismatch, &settings, design.switches()).in_study(STUDY, &design.label());
+        sampler.run(std::slice::from_ref(&point), 0..2).unwrap();
+        for replicate in 0..2 {
+            printed.push((design.label(), replicate, sampler.draws_of(replicate).unwrap()[2]));
+        }
+    }
+    for (k, first) in printed.iter().enumerate() {
+        assert!(first.2.is_finite());
+        for second in &printed[k + 1..] {
+            assert_ne!(first.2, second.2, "delvto of X2 in {} replicate {} and {} replicate {}", first.0, first.1, second.0, second.1);
+        }
+    }
+}

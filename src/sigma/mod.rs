@@ -120,6 +120,9 @@ pub struct Sampler<'a> {
     pub mismatch: &'a Mismatch,
     pub settings: &'a Settings,
     pub switches: Switches,
+    /// Study and group that enter each deck's seed with the cell and sample.
+    study: String,
+    group: String,
     measures: Mutex<BTreeMap<(String, usize), Result<Measure, String>>>,
     draws: Mutex<BTreeMap<usize, Vec<f64>>>,
 }
@@ -131,7 +134,24 @@ fn draw_name(k: usize) -> String {
 
 impl<'a> Sampler<'a> {
     pub fn new(job: &'a Job<'a>, nominal: &'a CellResult, mismatch: &'a Mismatch, settings: &'a Settings, switches: Switches) -> Sampler<'a> {
-        Sampler { job, nominal, mismatch, settings, switches, measures: Mutex::new(BTreeMap::new()), draws: Mutex::new(BTreeMap::new()) }
+        Sampler {
+            job,
+            nominal,
+            mismatch,
+            settings,
+            switches,
+            study: "sigma".to_string(),
+            group: "-".to_string(),
+            measures: Mutex::new(BTreeMap::new()),
+            draws: Mutex::new(BTreeMap::new()),
+        }
+    }
+
+    /// The same sampler with its seeds drawn for another study and group.
+    pub fn in_study(mut self, study: &str, group: &str) -> Sampler<'a> {
+        self.study = study.to_string();
+        self.group = group.to_string();
+        self
     }
 
     fn nominal_tables(&self, point: &Point) -> Result<&ArcTables> {
@@ -164,7 +184,7 @@ impl<'a> Sampler<'a> {
     }
 
     fn seed(&self, sample: usize) -> u64 {
-        crate::deck::seed(self.settings.seed, "sigma", "-", &self.job.cell.name, sample)
+        crate::deck::seed(self.settings.seed, &self.study, &self.group, &self.job.cell.name, sample)
     }
 
     /// Control lines that print every device variable before the first point.
@@ -245,7 +265,7 @@ impl<'a> Sampler<'a> {
     }
 
     /// Measures of one point over `samples`, in seconds.
-    fn series(&self, point: &Point, samples: Range<usize>) -> Result<Vec<Measure>> {
+    pub fn series(&self, point: &Point, samples: Range<usize>) -> Result<Vec<Measure>> {
         let measures = self.measures.lock().unwrap();
         samples
             .map(|sample| match measures.get(&(point.key(), sample)) {
@@ -320,7 +340,7 @@ fn grid_key(slew: f64, load: f64) -> String {
 }
 
 /// Every side state's point of one arc, edge, slew and load.
-fn side_points(job: &Job, arc: usize, output_rise: bool, slew: f64, load: f64) -> Result<Vec<Point>> {
+pub fn side_points(job: &Job, arc: usize, output_rise: bool, slew: f64, load: f64) -> Result<Vec<Point>> {
     let cell = job.cell;
     let input_rise = char::input_edge(cell, &cell.arcs[arc], output_rise)?;
     Ok(char::sides_for_edge(cell, &cell.arcs[arc], output_rise)?

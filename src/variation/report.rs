@@ -1,0 +1,345 @@
+// ---------------------------------------------------------------------------
+// variation/report.rs : factorial report in the form of Table II
+// ---------------------------------------------------------------------------
+
+use std::fmt::Write as _;
+use std::path::Path;
+
+use anyhow::{ensure, Result};
+
+use super::factorial::{Figure, Split, DESIGN, FAMILY_LEVEL, REFERENCE_LOAD_INDEX, REFERENCE_SLEW_NS};
+use crate::flow::FactorialCell;
+use crate::stats::Fit;
+
+/// Largest difference between the G-L- value and the nominal table at the same
+/// point, as a share of the table value. The two runs differ only in their time
+/// step, and on clkinvkapwr_4 they differed by 0.07% at most, where its rise and
+/// fall transitions differ by 0.9%.
+pub const LOCATION_SHARE: f64 = 0.002;
+
+/// Whether the G-L- value lies within LOCATION_SHARE of the nominal table's.
+pub fn location_passes(factorial: f64, table: f64) -> bool {
+    factorial.is_finite() && table.is_finite() && (factorial - table).abs() <= LOCATION_SHARE * table.abs()
+}
+
+/// The study's published fit, quoted from Analysis of Variation Sources in Ring
+/// Oscillator Layouts, Table II (Fit model for polysilicon superchip).
+pub const PUBLISHED_SUMMARY: [(&str, &str); 5] = [
+    ("RSquare", "0.212123"),
+    ("RSquare Adj", "0.211255"),
+    ("Root Mean Square Error", "79410.49"),
+    ("Mean of Response", "4426185"),
+    ("Observations (or Sum Wgts)", "910"),
+];
+pub const PUBLISHED_TERMS: [[&str; 5]; 2] =
+    [["Intercept", "4477505.7", "4207.551", "1064.2", "0.0000"], ["Density", "-213493.7", "13654.55", "-15.64", "<.0001"]];
+
+pub struct Run {
+    pub command: String,
+    pub commit: String,
+    pub replicates: usize,
+    pub seed: u64,
+}
+
+/// The commit of the tree, or a plain note where git names none.
+pub fn describe(root: &Path) -> String {
+    crate::check::draws::commit(root).unwrap_or_else(|e| format!("no commit ({e})"))
+}
+
+/// Prob>|t| as JMP prints it.
+pub fn probability(p: f64) -> String {
+    if p < 1e-4 {
+        "<.0001".to_string()
+    } else {
+        format!("{p:.4}")
+    }
+}
+
+fn sigma_text(split: &Split) -> String {
+    let (low, high) = split.interval();
+    match split.sigma() {
+        Some(sigma) => format!("{sigma:.3} ({low:.3} to {high:.3})"),
+        None => format!("below zero ({low:.3} to {high:.3})"),
+    }
+}
+
+/// One line a figure for the log.
+pub fn line(figure: &Figure) -> String {
+    let fits = &figure.fits;
+    let interaction = fits.squared.term("GxL").map(|t| (t.estimate, t.t_ratio)).unwrap_or((f64::NAN, f64::NAN));
+    format!(
+        "factorial: {} at {} ns {} pF: nominal {:.3} ps, sigma_G {}, sigma_L {}, both {} ps, b_GL {:.4} ps² (t {:.2}), R² {:.4} and {:.4}",
+        figure.label(),
+        figure.slew,
+        figure.load,
+        fits.nominal,
+        sigma_text(&fits.sigma_g),
+        sigma_text(&fits.sigma_l),
+        sigma_text(&fits.sigma_both),
+        interaction.0,
+        interaction.1,
+        fits.value.r_squared,
+        fits.squared.r_squared
+    )
+}
+
+// ---------------------------------------------------------------------------
+// Tables
+// ---------------------------------------------------------------------------
+
+fn summary_rows(fit: &Fit) -> [String; 5] {
+    [
+        format!("{:.6}", fit.r_squared),
+        format!("{:.6}", fit.r_squared_adj),
+        format!("{:.6}", fit.root_mean_square_error),
+        format!("{:.6}", fit.mean_of_response),
+        fit.observations.to_string(),
+    ]
+}
+
+fn fit_tables(text: &mut String, figure: &Figure) {
+    let fits = &figure.fits;
+    let value = summary_rows(&fits.value);
+    let squared = summary_rows(&fits.squared);
+    let _ = writeln!(
+        text,
+        "### {}\n\nThe fit summary is given below beside the study's published Table II. The value is in ps and the squared deviation from the nominal {:.4} ps in ps².\n",
+        figure.label(),
+        fits.nominal
+    );
+    text.push_str("| | value | squared deviation | Table II, published |\n|---|---|---|---|\n");
+    for (k, (name, published)) in PUBLISHED_SUMMARY.iter().enumerate() {
+        let _ = writeln!(text, "| {name} | {} | {} | {published} |", value[k], squared[k]);
+    }
+    text.push_str("\nThe parameter estimates of both fits are given below.\n\n");
+    text.push_str("| response | Term | Estimate | Std Error | t Ratio | Prob>\\|t\\| |\n|---|---|---|---|---|---|\n");
+    for (response, fit) in [("value", &fits.value), ("squared deviation", &fits.squared)] {
+        for term in &fit.terms {
+            let _ = writeln!(
+                text,
+                "| {response} | {} | {:.6} | {:.6} | {:.2} | {} |",
+                term.name,
+                term.estimate,
+                term.std_error,
+                term.t_ratio,
+                probability(term.p_value)
+            );
+        }
+    }
+    let cells = DESIGN
+        .iter()
+        .zip(&fits.cells)
+        .map(|(design, cell)| format!("{} mean {:.4} ps, mean square {:.4} ± {:.4} ps²", design.label(), cell.mean, cell.mean_square, cell.mean_square_error))
+        .collect::<Vec<_>>()
+        .join(", ");
+    let _ = writeln!(text, "\nDesign cells, {} replicates each: {cells}.\n", fits.replicates);
+}
+
+/// Share of the variance with both switches on that local variation carries.
+fn local_share(figure: &Figure) -> Option<f64> {
+    let both = figure.fits.sigma_both.variance.estimate;
+    (both > 0.0).then(|| figure.fits.sigma_l.variance.estimate / both)
+}
+
+fn median(values: &mut [f64]) -> Option<f64> {
+    if values.is_empty() {
+        return None;
+    }
+    values.sort_by(f64::total_cmp);
+    let middle = values.len() / 2;
+    Some(if values.len() % 2 == 1 { values[middle] } else { 0.5 * (values[middle - 1] + values[middle]) })
+}
+
+// ---------------------------------------------------------------------------
+// Report
+// ---------------------------------------------------------------------------
+
+/// The report text and the cross-checks that failed.
+pub fn render(run: &Run, cells: &[FactorialCell]) -> Result<(String, Vec<String>)> {
+    let figures: Vec<&Figure> = cells.iter().flat_map(|c| &c.figures).collect();
+    ensure!(!figures.is_empty(), "the factorial measured no figure");
+    let mut failures = Vec::new();
+    let mut text = String::from("# Factorial of global and local variation\n\n");
+    text += "Generated by `epav factorial`; the run is named in section 1.\n\n";
+
+    // design and run
+    text += "## 1. Design\n\n";
+    let _ = writeln!(
+        text,
+        "Global variation (G, the kit's MC_PR_SWITCH) and local variation (L, MC_MM_SWITCH) are the two factors of a replicated full 2² design, \
+         each coded -1 (switch 0) and +1 (switch 1). Every design cell holds {} replicates, and each replicate is one deck whose seed is drawn from the run seed, \
+         the study, the design cell, the cell and the replicate. Each arc is run at its reference point, the kit grid point nearest slew {REFERENCE_SLEW_NS} ns \
+         at load {} of the kit index, for both output edges.\n",
+        run.replicates,
+        REFERENCE_LOAD_INDEX + 1
+    );
+    text += "Two responses are fitted by ordinary least squares on the terms Intercept, G, L and GxL. The first is the value itself, whose terms are \
+             location effects. The second is the squared deviation from the nominal value, the value with both switches off, which every G-L- replicate \
+             must give exactly. For it b_G = sigma_G²/2 and b_L = sigma_L²/2, the sigma of both together is the root of Intercept + G + L + GxL, and \
+             b_GL tests that the two variances add. Each variance interval is the 95% interval of its linear combination, and a sigma interval takes \
+             the roots of its ends, a negative end as zero. Prob>|t| is from Student's t on the residual degrees of freedom. The squared deviation \
+             has no spread at all in G-L-, so the design cells differ in variance. In this balanced design the pooled standard error of each term \
+             equals its exact value, and the t distribution is an approximation.\n\n";
+    text += "The run is given below.\n\n| item | value |\n|---|---|\n";
+    let _ = writeln!(text, "| command | `{}` |", run.command);
+    let _ = writeln!(text, "| commit | {} |", run.commit);
+    let _ = writeln!(text, "| run seed | {} |", run.seed);
+    let _ = writeln!(text, "| replicates a design cell | {} |", run.replicates);
+    for cell in cells {
+        let _ = writeln!(text, "| ngspice cpu-seconds, {} | {:.1} |", cell.cell, cell.cpu_seconds);
+    }
+
+    // summary
+    text += "\n## 2. Summary\n\nEvery figure is listed below with sigma in ps and its 95% interval, slew in ns and load in pF.\n\n";
+    text += "| cell | arc | table | slew | load | nominal | sigma_G | sigma_L | sigma both | b_GL, ps² | t Ratio | R², value | R², squared | local share |\n";
+    text += "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for figure in &figures {
+        let fits = &figure.fits;
+        let interaction = fits.squared.term("GxL")?;
+        let share = local_share(figure).map_or("-".to_string(), |s| format!("{:.1}%", 100.0 * s));
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {:.3} | {} | {} | {} | {:.4} | {:.2} | {:.4} | {:.4} | {share} |",
+            figure.cell.trim_start_matches("sky130_fd_sc_hd__"),
+            figure.arc,
+            figure.what.table(figure.output_rise),
+            figure.slew,
+            figure.load,
+            fits.nominal,
+            sigma_text(&fits.sigma_g),
+            sigma_text(&fits.sigma_l),
+            sigma_text(&fits.sigma_both),
+            interaction.estimate,
+            interaction.t_ratio,
+            fits.value.r_squared,
+            fits.squared.r_squared
+        );
+    }
+
+    // what the split shows
+    let mut shares: Vec<f64> = figures.iter().filter_map(|f| local_share(f)).collect();
+    let count = figures.len();
+    let (lowest, highest) = shares.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(lo, hi), &s| (lo.min(s), hi.max(s)));
+    let middle = median(&mut shares);
+    let additive = figures.iter().filter(|f| f.fits.squared.term("GxL").is_ok_and(|t| t.p_value >= 0.05)).count();
+    let resolved = figures.iter().filter(|f| f.fits.sigma_g.variance.lower > 0.0).count();
+    text += "\n## 3. What the split shows\n\n";
+    match middle {
+        Some(middle) => {
+            let _ = writeln!(
+                text,
+                "Over the {count} figures, local variation carries {:.1}% to {:.1}% of the variance with both switches on, {:.1}% at the median. \
+                 The interaction b_GL is not significant at 5% in {additive} of {count} figures, so there the two variances add. \
+                 The global variance is above zero at 95% in {resolved} of {count} figures. \
+                 A POCV table holds local variation only. Global variation moves every cell of a die together, so it does not shrink with \
+                 path depth as independent local variation does, and it is left to the corner. The global share, one less the local share \
+                 above, is what a POCV sigma leaves out of the total at this corner.\n",
+                100.0 * lowest,
+                100.0 * highest,
+                100.0 * middle
+            );
+        }
+        None => text += "No figure has a variance above zero with both switches on, so no share is given.\n",
+    }
+
+    // published fit
+    text += "\n## 4. Published fit for comparison\n\n";
+    text += "The study Analysis of Variation Sources in Ring Oscillator Layouts fits ring-oscillator frequency against polysilicon density \
+             in its Table II (Fit model for polysilicon superchip). Its figures are quoted below as published and are not recomputed, because \
+             the study's raw data is not published.\n\n| | Table II, published |\n|---|---|\n";
+    for (name, value) in PUBLISHED_SUMMARY {
+        let _ = writeln!(text, "| {name} | {value} |");
+    }
+    text += "\nThe published parameter estimates are given below.\n\n| Term | Estimate | Std Error | t Ratio | Prob>\\|t\\| |\n|---|---|---|---|---|\n";
+    for row in PUBLISHED_TERMS {
+        let _ = writeln!(text, "| {} |", row.join(" | "));
+    }
+
+    // cross-checks
+    text += "\n## 5. Cross-checks of the split\n\n";
+    let splits: Vec<(&FactorialCell, &crate::flow::Split)> = cells.iter().filter_map(|c| c.split.as_ref().map(|s| (c, s))).collect();
+    ensure!(!splits.is_empty(), "no cell of the run has the split's cross-checks");
+    for (cell, split) in splits {
+        let _ = writeln!(
+            text,
+            "On {}, sigma_L² is held to the POCV table's sigma² at the same point, and sigma_G² and the G+L- design cell to a plain Monte Carlo \
+             run with global variation only ({} samples, seed {}). Each difference must lie within {:.0}% family-wise bounds of the two estimates' \
+             combined spread, Bonferroni over the {} comparisons. The variances are in ps².\n",
+            cell.cell,
+            split.global.samples,
+            split.global.seed,
+            100.0 * FAMILY_LEVEL,
+            split.agreements.len()
+        );
+        text += "| figure | comparison | factorial | spread | other | spread | difference | bar | verdict |\n|---|---|---|---|---|---|---|---|---|\n";
+        for agreement in &split.agreements {
+            let verdict = if agreement.passes() { "pass" } else { "FAIL" };
+            if !agreement.passes() {
+                failures.push(format!("{} {}: difference {:.4} ps² over {:.4}", agreement.label, agreement.what, agreement.difference(), agreement.bar));
+            }
+            let _ = writeln!(
+                text,
+                "| {} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {verdict} |",
+                agreement.label, agreement.what, agreement.factorial.0, agreement.factorial.1, agreement.other.0, agreement.other.1, agreement.difference(), agreement.bar
+            );
+        }
+        let _ = writeln!(
+            text,
+            "\nThe global-only run's plain sample deviations are {} ps.\n",
+            split.global.figures.iter().map(|f| format!("{:.3}", f.2)).collect::<Vec<_>>().join(", ")
+        );
+        let _ = writeln!(
+            text,
+            "The G-L- value of each figure is held to the nominal table at the same point within {:.1}% of the table value. Values are in ps.\n",
+            100.0 * LOCATION_SHARE
+        );
+        text += "| figure | G-L- | nominal table | difference | verdict |\n|---|---|---|---|---|\n";
+        for (figure, (factorial, table)) in cell.figures.iter().zip(&split.locations) {
+            let difference = factorial - table;
+            let passes = location_passes(*factorial, *table);
+            if !passes {
+                failures.push(format!("{} G-L- value {factorial:.4} ps against the nominal table's {table:.4} ps", figure.label()));
+            }
+            let _ = writeln!(text, "| {} | {factorial:.4} | {table:.4} | {difference:.4} | {} |", figure.label(), if passes { "pass" } else { "FAIL" });
+        }
+        text += "\n";
+    }
+
+    // fits
+    text += "## 6. Fits\n\n";
+    for figure in &figures {
+        fit_tables(&mut text, figure);
+    }
+    Ok((text, failures))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn probability_as_jmp_prints_it() {
+        assert_eq!(probability(0.0), "<.0001");
+        assert_eq!(probability(0.00009), "<.0001");
+        assert_eq!(probability(0.0001), "0.0001");
+        assert_eq!(probability(0.1041), "0.1041");
+    }
+
+    #[test]
+    fn location_just_past_the_share() {
+        assert!(location_passes(100.19, 100.0));
+        assert!(!location_passes(100.21, 100.0));
+        assert!(location_passes(99.81, 100.0));
+        assert!(!location_passes(99.79, 100.0));
+        assert!(!location_passes(f64::NAN, 100.0));
+        assert!(!location_passes(100.0, f64::INFINITY));
+    }
+
+    #[test]
+    fn median_in_both_orders() {
+        assert_eq!(median(&mut [3.0, 1.0, 2.0]), Some(2.0));
+        assert_eq!(median(&mut [1.0, 4.0, 3.0, 2.0]), Some(2.5));
+        assert_eq!(median(&mut [2.0, 3.0, 4.0, 1.0]), Some(2.5));
+        assert_eq!(median(&mut []), None);
+    }
+}
