@@ -5,9 +5,10 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use anyhow::Result;
+use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
+use epav::stats::numpy;
 use epav::{check, flow};
 
 #[derive(Parser)]
@@ -111,6 +112,15 @@ enum Command {
         misses: PathBuf,
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+    },
+    /// Refit numpy's synthetic least-squares designs and hold every figure to
+    /// the specification's relative error
+    Numpy {
+        /// Designs and fits written by tests/numpy_ols.py
+        #[arg(long)]
+        reference: PathBuf,
+        #[arg(long, default_value = "spec/limits.toml")]
+        spec: PathBuf,
     },
     /// Merge per-cell libraries into one
     Merge {
@@ -419,6 +429,25 @@ fn run() -> Result<ExitCode> {
             if !found.is_empty() || checked.figures.is_empty() || checked.budget.is_err() {
                 return Ok(ExitCode::FAILURE);
             }
+        }
+        Command::Numpy { reference, spec } => {
+            let bound = epav::spec::read_spec(&cli.root.join(spec))?.regression.relative_error;
+            let text = std::fs::read_to_string(&reference).with_context(|| format!("reading {}", reference.display()))?;
+            let parsed = numpy::parse(&text).with_context(|| format!("parsing {}", reference.display()))?;
+            let agreements = parsed.designs.iter().map(numpy::agreement).collect::<Result<Vec<_>>>()?;
+            println!("numpy: reference {}", parsed.source);
+            for agreement in &agreements {
+                println!("{}", agreement.line(bound));
+            }
+            let worst = numpy::worst(&agreements, bound)?;
+            println!(
+                "numpy: {} designs within {bound:e} of numpy and {} standard errors of their known coefficients, worst {:.3e} ({} {})",
+                agreements.len(),
+                numpy::KNOWN_SPREADS,
+                worst.worst,
+                worst.design,
+                worst.figure
+            );
         }
         Command::Merge { output, inputs } => {
             flow::merge(&inputs, &output)?;

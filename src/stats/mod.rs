@@ -2,6 +2,8 @@
 // stats/mod.rs : ordinary least squares with Table II figures
 // ---------------------------------------------------------------------------
 
+pub mod numpy;
+
 use anyhow::{anyhow, bail, ensure, Result};
 use nalgebra::{DMatrix, DVector};
 use statrs::distribution::{ContinuousCDF, StudentsT};
