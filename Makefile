@@ -16,7 +16,7 @@ DRAWS   := tests/cases/device_draws.toml
 FRESH_SEED := 7
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char merge test check unit steprule confirm draws sigma-check read map coverage signoff pending-check clean
+.PHONY: all build char merge test check numpy unit steprule confirm draws sigma-check read map coverage signoff pending-check clean
 
 all: merge
 
@@ -37,10 +37,15 @@ merge: char
 # Tests
 # ---------------------------------------------------------------------------
 
-test: unit steprule confirm draws sigma-check read map pending-check coverage signoff
+test: numpy unit steprule confirm draws sigma-check read map pending-check coverage signoff
 
 # the full proof: every part on every cell of the list
 check: merge test
+
+# the least squares held to numpy's fits of synthetic designs
+numpy: build
+	python3 tests/numpy_ols.py --output build/numpy/ols.txt
+	$(EPAV) numpy --reference build/numpy/ols.txt
 
 unit:
 	cargo test --release --locked
@@ -77,4 +82,4 @@ signoff:
 	signoff run signoff/epav.toml
 
 clean:
-	rm -rf build/lib build/char build/check build/runs build/signoff build/report
+	rm -rf build/lib build/char build/check build/numpy build/runs build/signoff build/report
