@@ -13,7 +13,7 @@ Two commands set up a fresh machine and run the work.
 | command | what it does |
 |---|---|
 | `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib` and merges them into `build/lib/epav__tt_025C_1v80.lib` |
-| `make test` | cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
+| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds of each part and
 `signoff/pending`. `make check` is the full proof: `make` and `make test` with every cell of
@@ -34,6 +34,7 @@ The tools below must be on the machine. `.ci/run` installs the Debian packages a
 | tool | used for |
 |---|---|
 | Rust (cargo) | building `epav` |
+| Python 3 with numpy | the least-squares cross-check (`tests/numpy_ols.py`) |
 | ngspice 45 | every simulation |
 | OpenSTA (`sta`) | reading every written library and timing a POCV arrival (`tcl/read.sh`) |
 | Yosys | mapping `tests/cases/iso_map.v` onto the merged library (`tcl/map.sh`) |
@@ -233,7 +234,33 @@ combined) of the table's. The same command then holds the table to the device si
 kit's expressions, the route the sigma tables use, within the specification's
 `device_sigma_pct`, and fails where any geometry differs by more.
 
-## 9. Crates
+## 9. Least-squares cross-check
+
+`tests/numpy_ols.py` makes four synthetic designs with known coefficients and normal noise of
+a stated sigma, all drawn from one fixed seed, and fits each with numpy. The estimates come from
+`numpy.linalg.lstsq`. Each standard error is the root of the residual variance times a diagonal
+element of the inverse normal matrix, summed from the singular value decomposition so that the
+condition number is not squared. `epav numpy` reads the written text, refits every design with
+Epav's own least squares and compares each estimate, standard error, t ratio and R² with numpy's
+by relative difference. Every figure must lie within `[regression] relative_error` of
+`spec/limits.toml` (1e-9), and every known coefficient within four standard errors of its
+estimate. A line out of place, a garbled number or a design without rows fails the check.
+`make numpy` runs both steps, and `make test` runs it first.
+
+The table below gives the designs and the worst relative difference of each in `make numpy` at
+commit c73a633.
+
+| design | regressors | observations | noise sigma | condition number of X | worst relative difference |
+|---|---|---|---|---|---|
+| line | one, uniform over 0 to 10 | 40 | 0.5 | 10.2 | 3.6e-16 (estimate of the intercept) |
+| factorial | G, L and their interaction coded ±1, 10 replicates a cell | 40 | 0.4 | 1 | 2.0e-15 (t ratio of the interaction) |
+| continuous | three, of unequal scales and centres | 60 | 0.3 | 139 | 7.9e-15 (estimate of the intercept) |
+| collinear | two, the second the first plus 0.001 of a unit normal draw | 50 | 0.005 | 1728 | 4.6e-13 (estimate of the second) |
+
+The worst difference over all designs is 4.6e-13, more than three orders of magnitude inside
+the bound.
+
+## 10. Crates
 
 The crates below were chosen over writing the same code here.
 
