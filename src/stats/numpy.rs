@@ -55,7 +55,7 @@ struct Lines<'a> {
 }
 
 impl<'a> Lines<'a> {
-    /// Keyword and words of the next line, without taking it.
+    /// Number and keyword of the next line, without taking it.
     fn peek(&mut self) -> Option<(usize, &'a str)> {
         self.lines.peek().map(|(index, text)| (index + 1, text.split_whitespace().next().unwrap_or("")))
     }
