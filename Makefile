@@ -16,9 +16,9 @@ DRAWS   := tests/cases/device_draws.toml
 FRESH_SEED := 7
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char merge test check unit steprule confirm draws sigma-check read map coverage signoff pending-check clean
+.PHONY: all build char merge factorial test check numpy unit steprule confirm draws sigma-check read map coverage signoff pending-check clean
 
-all: merge
+all: merge factorial
 
 build:
 	cargo build --release --locked
@@ -33,14 +33,23 @@ char: build
 merge: char
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib
 
+# global and local variation at each arc's reference point, on the Monte Carlo cells
+factorial: build
+	$(EPAV) factorial --cells $(CELLS) --monte-carlo $(MC) --jobs $(JOBS) --sigma-dir build/char/sigma --report build/report/factorial.md
+
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
 
-test: unit steprule confirm draws sigma-check read map pending-check coverage signoff
+test: numpy unit steprule confirm draws sigma-check factorial read map pending-check coverage signoff
 
 # the full proof: every part on every cell of the list
 check: merge test
+
+# the least squares held to numpy's fits of synthetic designs
+numpy: build
+	python3 tests/numpy_ols.py --output build/numpy/ols.txt
+	$(EPAV) numpy --reference build/numpy/ols.txt
 
 unit:
 	cargo test --release --locked
@@ -77,4 +86,4 @@ signoff:
 	signoff run signoff/epav.toml
 
 clean:
-	rm -rf build/lib build/char build/check build/runs build/signoff build/report
+	rm -rf build/lib build/char build/check build/numpy build/runs build/signoff build/report

@@ -91,8 +91,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The seed is a hash of run seed, study, factorial cell or die, cell and sample.
      - Test ``seeds_differ_by_every_part``. Tests ``sample_decks_draw_per_sample`` (two
        sample decks print different ``delvto`` of X2 of lpflow_clkinvkapwr_4, and another deck
-       of the same sample prints the same draws) and the check's own deck test. The test
-       across factorial cells and dies comes with the factorial (part:factorial).
+       of the same sample prints the same draws) and the check's own deck test. Test
+       ``factorial_decks_draw_per_cell_and_replicate`` (design cells G-L+ and G+L+, two
+       replicates each, four different ``delvto`` of X2). The test across dies comes with the
+       die study (part:dies).
    * - 8
      - The switch-swap fault changes every Monte Carlo deck and reruns the whole budget.
      - medium
