@@ -35,7 +35,8 @@ merge: char
 
 # global and local variation at each arc's reference point, on the Monte Carlo cells
 factorial: build
-	$(EPAV) factorial --cells $(CELLS) --monte-carlo $(MC) --jobs $(JOBS) --sigma-dir build/char/sigma --report build/report/factorial.md
+	$(EPAV) factorial --cells $(CELLS) --monte-carlo $(MC) --jobs $(JOBS) --sigma-dir build/char/sigma \
+		--report build/report/factorial.md --short build/report/factorial-short.md
 
 # ---------------------------------------------------------------------------
 # Tests

@@ -421,11 +421,12 @@ pub fn factorial(context: &Setup, jobs: usize, chosen: &[String], sigma_dir: &Pa
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
     let mut cells = Vec::new();
     for entry in context.cells.iter().filter(|e| chosen.contains(&e.name)) {
-        let before = context.runner.stats.lock().unwrap().cpu_seconds;
         let (bench, cell) = model(context, entry)?;
         let job = nominal_job(context, &bench, &cell, &|_| {})?;
+        let mut before = 0.0;
         let found = pool.install(|| -> Result<(Vec<factorial::Figure>, Option<Split>)> {
             let nominal = char::characterise_all(&job, rules(context))?;
+            before = context.runner.stats.lock().unwrap().cpu_seconds;
             let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
             let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut")?;
             let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;

@@ -63,6 +63,9 @@ enum Command {
         sigma_dir: PathBuf,
         #[arg(long, default_value = "build/report/factorial.md")]
         report: PathBuf,
+        /// A short copy, with the fits of the study cell alone
+        #[arg(long)]
+        short: Option<PathBuf>,
     },
     /// Run each latch's written constraints again, at the figure and 30% short of it
     Confirm {
@@ -446,7 +449,7 @@ fn run() -> Result<ExitCode> {
                 return Ok(ExitCode::FAILURE);
             }
         }
-        Command::Factorial { cells, jobs, monte_carlo, sigma_dir, report } => {
+        Command::Factorial { cells, jobs, monte_carlo, sigma_dir, report, short } => {
             let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
             let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
             let found = flow::factorial(&context, jobs, &chosen, &sigma_dir)?;
@@ -462,11 +465,17 @@ fn run() -> Result<ExitCode> {
                 }
                 println!("factorial: {} {} figures, {:.1} cpu-s in ngspice", cell.cell, cell.figures.len(), cell.cpu_seconds);
             }
-            let (text, failures) = epav::variation::report::render(&run, &found)?;
-            if let Some(folder) = report.parent() {
-                std::fs::create_dir_all(folder)?;
+            let (text, failures) = epav::variation::report::render(&run, &found, false)?;
+            let mut written = vec![(report.clone(), text)];
+            if let Some(path) = &short {
+                written.push((path.clone(), epav::variation::report::render(&run, &found, true)?.0));
             }
-            std::fs::write(&report, text)?;
+            for (path, text) in written {
+                if let Some(folder) = path.parent() {
+                    std::fs::create_dir_all(folder)?;
+                }
+                std::fs::write(&path, text)?;
+            }
             for failure in &failures {
                 println!("factorial: FAIL {failure}");
             }

@@ -57,9 +57,10 @@ pub fn probability(p: f64) -> String {
 
 fn sigma_text(split: &Split) -> String {
     let (low, high) = split.interval();
+    let variance = split.variance;
     match split.sigma() {
         Some(sigma) => format!("{sigma:.3} ({low:.3} to {high:.3})"),
-        None => format!("below zero ({low:.3} to {high:.3})"),
+        None => format!("variance below zero ({:.3} to {:.3} ps²)", variance.lower, variance.upper),
     }
 }
 
@@ -154,8 +155,9 @@ fn median(values: &mut [f64]) -> Option<f64> {
 // Report
 // ---------------------------------------------------------------------------
 
-/// The report text and the cross-checks that failed.
-pub fn render(run: &Run, cells: &[FactorialCell]) -> Result<(String, Vec<String>)> {
+/// The report text and the cross-checks that failed. A short report gives the
+/// fits of the study cell alone in its last section.
+pub fn render(run: &Run, cells: &[FactorialCell], short: bool) -> Result<(String, Vec<String>)> {
     let figures: Vec<&Figure> = cells.iter().flat_map(|c| &c.figures).collect();
     ensure!(!figures.is_empty(), "the factorial measured no figure");
     let mut failures = Vec::new();
@@ -307,8 +309,13 @@ pub fn render(run: &Run, cells: &[FactorialCell]) -> Result<(String, Vec<String>
 
     // fits
     text += "## 6. Fits\n\n";
-    for figure in &figures {
-        fit_tables(&mut text, figure);
+    if short {
+        text += "This short copy gives the fits of the study cell only, and the full report gives every figure's.\n\n";
+    }
+    for cell in cells.iter().filter(|c| !short || c.split.is_some()) {
+        for figure in &cell.figures {
+            fit_tables(&mut text, figure);
+        }
     }
     Ok((text, failures))
 }
