@@ -12,7 +12,7 @@ Epav design review
 Rows 1 to 10 are the findings of the design review of the plan, and rows 11 to 15 are the
 cases of a second reading of the plan and the specification. Rows 16 to 21 are the findings of
 the review of the Monte Carlo plan, and rows 22 and 23 are cases met while building the latch
-constraints and the sigma tables. Each finding below gives its failing case, its severity, the fix or the
+constraints and the sigma tables, and row 24 one met while building the factorial. Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 
@@ -245,3 +245,16 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - ``epav steprule``: with the same seeds, every sigma within 0.15 ps of the table step,
        worst 0.029 ps (lpflow_clkinvkapwr_4, 16 figures) and 0.018 ps
        (lpflow_inputisolatch_1, 32 figures).
+   * - 24
+     - The plan's factorial fits the squared deviation by least squares with one pooled
+       residual variance, while the design cells differ in spread (none at G-L-). At
+       lpflow_clkinvkapwr_4 cell_fall, where sigma_L is near 3.4 ps and sigma_G near 0.6 ps,
+       sigma_G² from the fit carries a standard error of 1.8 ps² against its 0.35 ps², so a
+       comparison of the fitted sigma_G with a global-only run cannot catch a factor of 2.
+     - medium
+     - The fit stays as the plan has it, in Table II form, with the variance interval printed
+       where the estimate falls below zero. The cross-check adds the G+L- design cell's own
+       mean square deviation against the global-only run, whose spread is that cell's alone.
+     - ``epav factorial``: the G+L- comparison at cell_fall has a bar of 0.21 ps² against
+       0.35 ps², and the fitted sigma_G² one of 5.1 ps². Tests ``agreement_bars`` and
+       ``known_sigmas_recovered``.

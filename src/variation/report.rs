@@ -188,7 +188,7 @@ pub fn render(run: &Run, cells: &[FactorialCell], short: bool) -> Result<(String
     let _ = writeln!(text, "| run seed | {} |", run.seed);
     let _ = writeln!(text, "| replicates a design cell | {} |", run.replicates);
     for cell in cells {
-        let _ = writeln!(text, "| ngspice cpu-seconds, {} | {:.1} |", cell.cell, cell.cpu_seconds);
+        let _ = writeln!(text, "| ngspice cpu-seconds, {} (a deck from the cache counts none) | {:.1} |", cell.cell, cell.cpu_seconds);
     }
 
     // summary

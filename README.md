@@ -12,8 +12,8 @@ Two commands set up a fresh machine and run the work.
 
 | command | what it does |
 |---|---|
-| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib` and merges them into `build/lib/epav__tt_025C_1v80.lib` |
-| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
+| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, merges them into `build/lib/epav__tt_025C_1v80.lib` and runs the factorial of global and local variation (`build/report/factorial.md`) |
+| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the factorial, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds of each part and
 `signoff/pending`. `make check` is the full proof: `make` and `make test` with every cell of
@@ -22,7 +22,7 @@ Two commands set up a fresh machine and run the work.
 The variable `MC` chooses the cells that carry POCV sigma tables, and the table below gives
 which cells those are in each run.
 
-| run | `MC` | cells with sigma tables and the sigma check |
+| run | `MC` | cells with sigma tables, the sigma check and the factorial |
 |---|---|---|
 | `make`, `make test`, `make check` | `all` (default) | all six cells of `cells/lpflow.toml` |
 | `.ci/run` | `ci` | the specification's `[ci]` cells, lpflow_clkinvkapwr_4 and lpflow_inputisolatch_1 (`cells/ci.toml`) |
@@ -260,7 +260,43 @@ commit c73a633.
 The worst difference over all designs is 4.6e-13, more than three orders of magnitude inside
 the bound.
 
-## 10. Crates
+## 10. Factorial of global and local variation
+
+Global variation (G, the kit's MC_PR_SWITCH) and local variation (L, MC_MM_SWITCH) are the two
+factors of a replicated full 2² design, coded -1 for a switch at 0 and +1 at 1, after the
+ring-oscillator study (Analysis of Variation Sources in Ring Oscillator Layouts, sections II
+and III). Each design cell holds the specification's `[study] replicates`, and each replicate is
+one sample deck whose `.option seed` hashes `table_seed` with the study, the design cell, the
+cell and the replicate. The decks are those of the sigma tables (section 6), with both output
+edges of every arc at its reference point, the kit grid point nearest slew 0.12 ns at the fourth
+load. The side state is the slowest with both switches off.
+
+Each figure (cell_rise, cell_fall, rise_transition and fall_transition of every arc) is fitted
+twice by ordinary least squares on Intercept, G, L and GxL. The first response is the value,
+whose terms are location effects. The second is the squared deviation from the nominal value,
+the value with both switches off, which every G-L- replicate must give exactly. There
+b_G = sigma_G²/2 and b_L = sigma_L²/2, the variance with both switches on is
+Intercept + G + L + GxL, and b_GL tests that the two variances add. The report gives each fit in
+the form of the study's Table II, with the study's published figures quoted beside it, not
+recomputed.
+
+The split is cross-checked on the study cell (`[study] die_cell`, lpflow_clkinvkapwr_4). Its
+sigma_L² is held to the POCV table's sigma² at the same point, and its sigma_G² and the G+L-
+design cell's mean square deviation to a plain Monte Carlo run with global variation only, on
+`check_seed` with `check_samples` samples. Each difference must lie within the normal quantile
+of a family-wise 95% (Bonferroni over the comparisons) times the combined standard error of the
+two estimates. The G-L- value is held to the nominal table within 0.2%, because the two runs
+differ only in their time step. `make factorial` runs it on the cells that `MC` chooses and
+writes `build/report/factorial.md` and a short copy with the fits of the study cell alone,
+which is committed as `reports/factorial.md`. A failed cross-check or fit fails the command.
+
+The table below gives lpflow_clkinvkapwr_4 at its reference point (slew 0.122474 ns, load
+0.0198068 pF), from `epav factorial --monte-carlo all` at commit COMMIT (run seed 1, 50
+replicates, global-only run on seed 2 with 200 samples). Sigma is in ps with its 95% interval.
+
+FACTORIAL_TABLE
+
+## 11. Crates
 
 The crates below were chosen over writing the same code here.
 
@@ -273,6 +309,7 @@ The crates below were chosen over writing the same code here.
 | sha2 | the cache key and deck seeds |
 | serde, toml | the spec, the cell list and the signoff limits |
 | anyhow | errors with their context |
-| nalgebra | least squares of the sigma estimator and of the sigma check |
+| nalgebra | QR least squares of the stats module (the factorial's fits and the sigma estimator) and of the sigma check |
+| statrs | Student's t for Prob>\|t\| and the 95% intervals, and the normal quantile of the split's cross-checks |
 | rand, rand_chacha | the seeded bootstraps of the sigma estimator and of the sigma check |
 | rand_distr | normal draws in the tests of both estimators |
