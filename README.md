@@ -291,10 +291,21 @@ writes `build/report/factorial.md` and a short copy with the fits of the study c
 which is committed as `reports/factorial.md`. A failed cross-check or fit fails the command.
 
 The table below gives lpflow_clkinvkapwr_4 at its reference point (slew 0.122474 ns, load
-0.0198068 pF), from `epav factorial --monte-carlo all` at commit COMMIT (run seed 1, 50
+0.0198068 pF), from `epav factorial --monte-carlo all` at commit bc3d0e7 (run seed 1, 50
 replicates, global-only run on seed 2 with 200 samples). Sigma is in ps with its 95% interval.
 
-FACTORIAL_TABLE
+| table | sigma_G | sigma_L | sigma both | b_GL, ps² (t Ratio) | R², value | R², squared deviation |
+|---|---|---|---|---|---|---|
+| cell_rise | 0.434 (0.225 to 0.571) | 0.569 (0.431 to 0.679) | 0.716 (0.612 to 0.806) | -0.0432 (-1.24) | 0.0094 | 0.1334 |
+| rise_transition | 0.288 (0.238 to 0.330) | 0.166 (0.038 to 0.231) | 0.332 (0.290 to 0.369) | 0.0078 (1.18) | 0.1169 | 0.1873 |
+| cell_fall | 0.887 (0.000 to 2.074) | 3.397 (2.833 to 3.879) | 3.511 (2.968 to 3.980) | 0.2254 (0.25) | 0.0008 | 0.1772 |
+| fall_transition | 0.295 (0.214 to 0.358) | 0.324 (0.253 to 0.383) | 0.439 (0.388 to 0.483) | 0.0123 (1.17) | 0.0777 | 0.1823 |
+
+All twelve cross-checks of the same run passed. At cell_fall, sigma_L² of 11.54 ± 1.78 ps² stood
+against the POCV table's 12.58 ± 0.16 ps² (bar 5.12 ps²), and the G+L- mean square deviation
+of 0.337 ± 0.065 ps² against the global-only run's 0.346 ± 0.032 ps² (bar 0.21 ps²). The
+fitted sigma_G² at cell_fall carries a standard error of 1.78 ps², five times its estimate,
+because the squared deviations with mismatch on spread far more than those without.
 
 ## 11. Crates
 
