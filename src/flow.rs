@@ -131,12 +131,17 @@ pub struct Summary {
     pub outcomes: Vec<(String, Result<CellOutcome>)>,
 }
 
+/// Printed mismatch variables of one cell, their device sigmas and finger groups.
+pub fn mismatch(context: &Setup, cell: &str, bench: &Bench) -> Result<sigma::Mismatch> {
+    let subckt = kit::read_subckt(&context.paths.netlist, cell)?;
+    let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut")?;
+    let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;
+    Ok(sigma::Mismatch { variables, sigmas, groups: kit::mismatch::finger_groups(&subckt) })
+}
+
 /// Sigma tables of one characterised cell from its Monte Carlo samples.
 pub fn monte_carlo(context: &Setup, entry: &CellEntry, job: &Job, outcome: &mut CellOutcome) -> Result<()> {
-    let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
-    let variables = kit::mismatch::variables(&subckt, &job.bench.models, "xdut")?;
-    let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;
-    let mismatch = sigma::Mismatch { variables, sigmas, groups: kit::mismatch::finger_groups(&subckt) };
+    let mismatch = mismatch(context, &entry.name, job.bench)?;
     let settings = sigma::Settings::from_spec(&context.spec);
     let sampler = sigma::Sampler::new(job, &outcome.result, &mismatch, &settings, sigma::SWITCHES);
     let found = sigma::characterise(&sampler)?;
@@ -376,10 +381,7 @@ pub fn sigma_step(context: &Setup, jobs: usize, chosen: &[String]) -> Result<Vec
         let job = nominal_job(context, &bench, &cell, &|_| {})?;
         let found = pool.install(|| -> Result<Vec<sigma::StepFigure>> {
             let nominal = char::characterise_all(&job, rules(context))?;
-            let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
-            let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut")?;
-            let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;
-            let mismatch = sigma::Mismatch { variables, sigmas, groups: kit::mismatch::finger_groups(&subckt) };
+            let mismatch = mismatch(context, &entry.name, &bench)?;
             let coarse_settings = sigma::Settings::from_spec(&context.spec);
             let fine_settings = sigma::Settings { step_fraction: char::STEP_FRACTION, step_cap: None, output_step: false, ..coarse_settings.clone() };
             let coarse = sigma::Sampler::new(&job, &nominal.result, &mismatch, &coarse_settings, sigma::SWITCHES);
@@ -427,10 +429,7 @@ pub fn factorial(context: &Setup, jobs: usize, chosen: &[String], sigma_dir: &Pa
         let found = pool.install(|| -> Result<(Vec<factorial::Figure>, Option<Split>)> {
             let nominal = char::characterise_all(&job, rules(context))?;
             before = context.runner.stats.lock().unwrap().cpu_seconds;
-            let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
-            let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut")?;
-            let sigmas = kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build)?;
-            let mismatch = sigma::Mismatch { variables, sigmas, groups: kit::mismatch::finger_groups(&subckt) };
+            let mismatch = mismatch(context, &entry.name, &bench)?;
             let settings = sigma::Settings::from_spec(&context.spec);
             let figures = factorial::run_cell(&job, &nominal.result, &mismatch, &settings, study.replicates)?;
             if entry.name != study.die_cell {

@@ -483,14 +483,11 @@ fn flat_result(cell: &cell::Cell, context: &Setup) -> char::CellResult {
 /// the same draws in another deck, and the switch-off run prints no spread.
 #[test]
 fn sample_decks_draw_per_sample() {
-    use epav::sigma::{self, Mismatch, Sampler, Settings, Switches};
+    use epav::sigma::{self, Sampler, Settings, Switches};
     let context = context("sigma");
     let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_clkinvkapwr_4")).unwrap();
     let job = job(&context, &bench, &cell);
-    let subckt = epav::kit::read_subckt(&context.paths.netlist, &cell.name).unwrap();
-    let variables = epav::kit::mismatch::variables(&subckt, &bench.models, "xdut").unwrap();
-    let sigmas = epav::kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build).unwrap();
-    let mismatch = Mismatch { variables, sigmas, groups: epav::kit::mismatch::finger_groups(&subckt) };
+    let mismatch = flow::mismatch(&context, &cell.name, &bench).unwrap();
     let settings = Settings::from_spec(&context.spec);
     let nominal = flat_result(&cell, &context);
     let point = |load: f64| Point { arc: 0, side: 0, output_rise: false, input_rise: true, slew: 0.0531329, load };
@@ -523,15 +520,12 @@ fn sample_decks_draw_per_sample() {
 /// between two replicates of each.
 #[test]
 fn factorial_decks_draw_per_cell_and_replicate() {
-    use epav::sigma::{Mismatch, Sampler, Settings};
+    use epav::sigma::{Sampler, Settings};
     use epav::variation::factorial::{DESIGN, STUDY};
     let context = context("factorial");
     let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_clkinvkapwr_4")).unwrap();
     let job = job(&context, &bench, &cell);
-    let subckt = epav::kit::read_subckt(&context.paths.netlist, &cell.name).unwrap();
-    let variables = epav::kit::mismatch::variables(&subckt, &bench.models, "xdut").unwrap();
-    let sigmas = epav::kit::mismatch::device_sigmas(&context.section, &variables, &context.runner, &context.build).unwrap();
-    let mismatch = Mismatch { variables, sigmas, groups: epav::kit::mismatch::finger_groups(&subckt) };
+    let mismatch = flow::mismatch(&context, &cell.name, &bench).unwrap();
     let settings = Settings::from_spec(&context.spec);
     let nominal = flat_result(&cell, &context);
     let point = Point { arc: 0, side: 0, output_rise: false, input_rise: true, slew: 0.0531329, load: 0.005 };

@@ -413,6 +413,14 @@ pub struct CellSigma {
 
 pub const TSV_HEADER: &str = "arc\tedge\twhat\tslew\tload\tsamples\tsigma_ps\tplain_ps\tdelta_spread_ps\tbootstrap_ps\tplain_bootstrap_ps\tr_squared";
 
+/// Index in the cell model of the arc of a nominal result.
+pub fn arc_index(cell: &crate::cell::Cell, tables: &ArcTables) -> Result<usize> {
+    cell.arcs
+        .iter()
+        .position(|a| a.input == tables.arc.input && a.output == tables.arc.output && a.timing_type == tables.arc.timing_type)
+        .ok_or_else(|| anyhow!("{}: arc {} not in the cell model", cell.name, arc_label(tables)))
+}
+
 /// Label of an arc as the miss list names it.
 pub fn arc_label(tables: &ArcTables) -> String {
     format!("{}->{}/{}", tables.arc.input, tables.arc.output, tables.arc.timing_type.liberty())
@@ -593,11 +601,7 @@ pub fn characterise(sampler: &Sampler) -> Result<CellSigma> {
     let cell = job.cell;
     let mut states = Vec::new();
     for tables in &sampler.nominal.arcs {
-        let arc = cell
-            .arcs
-            .iter()
-            .position(|a| a.input == tables.arc.input && a.output == tables.arc.output && a.timing_type == tables.arc.timing_type)
-            .ok_or_else(|| anyhow!("{}: arc {} not in the cell model", cell.name, arc_label(tables)))?;
+        let arc = arc_index(cell, tables)?;
         let (slews, loads) = job.shipped_cell.grid(&tables.arc.output, &tables.arc.input)?;
         for output_rise in [true, false] {
             states.push(EdgeState {

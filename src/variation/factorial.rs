@@ -6,7 +6,7 @@ use anyhow::{anyhow, bail, ensure, Context, Result};
 use statrs::distribution::{ContinuousCDF, Normal};
 
 use crate::char::{CellResult, Job, Measure, Point};
-use crate::sigma::{arc_label, side_points, Mismatch, Sampler, Settings, Switches, TSV_HEADER};
+use crate::sigma::{arc_index, arc_label, side_points, Mismatch, Sampler, Settings, Switches, TSV_HEADER};
 use crate::stats::{self, Column, Combination, Fit};
 
 // ---------------------------------------------------------------------------
@@ -340,11 +340,7 @@ pub fn run_cell(job: &Job, nominal: &CellResult, mismatch: &Mismatch, settings: 
     let mut plan = Vec::new();
     let mut points = Vec::new();
     for tables in &nominal.arcs {
-        let arc = cell
-            .arcs
-            .iter()
-            .position(|a| a.input == tables.arc.input && a.output == tables.arc.output && a.timing_type == tables.arc.timing_type)
-            .ok_or_else(|| anyhow!("{}: arc {} not in the cell model", cell.name, arc_label(tables)))?;
+        let arc = arc_index(cell, tables)?;
         let (slews, loads) = job.shipped_cell.grid(&tables.arc.output, &tables.arc.input)?;
         let (slew, load) = reference_point(&slews, &loads)?;
         for output_rise in [true, false] {
