@@ -247,18 +247,18 @@ by relative difference. Every figure must lie within `[regression] relative_erro
 estimate. A line out of place, a garbled number or a design without rows fails the check.
 `make numpy` runs both steps, and `make test` runs it first.
 
-The table below gives the designs and the worst relative difference of each in `make numpy` at
-commit c73a633.
+The table below gives the designs and the worst relative difference of each in CI's
+`make numpy` at commit efbeec3, with Debian's numpy 2.2.4.
 
 | design | regressors | observations | noise sigma | condition number of X | worst relative difference |
 |---|---|---|---|---|---|
-| line | one, uniform over 0 to 10 | 40 | 0.5 | 10.2 | 3.6e-16 (estimate of the intercept) |
-| factorial | G, L and their interaction coded ±1, 10 replicates a cell | 40 | 0.4 | 1 | 2.0e-15 (t ratio of the interaction) |
-| continuous | three, of unequal scales and centres | 60 | 0.3 | 139 | 7.9e-15 (estimate of the intercept) |
-| collinear | two, the second the first plus 0.001 of a unit normal draw | 50 | 0.005 | 1728 | 4.6e-13 (estimate of the second) |
+| line | one, uniform over 0 to 10 | 40 | 0.5 | 10.2 | 1.2e-15 (t ratio of the intercept) |
+| factorial | G, L and their interaction coded ±1, 10 replicates a cell | 40 | 0.4 | 1 | 3.0e-15 (estimate of the interaction) |
+| continuous | three, of unequal scales and centres | 60 | 0.3 | 139 | 1.3e-14 (t ratio of the intercept) |
+| collinear | two, the second the first plus 0.001 of a unit normal draw | 50 | 0.005 | 1728 | 1.6e-13 (estimate of the second) |
 
-The worst difference over all designs is 4.6e-13, more than three orders of magnitude inside
-the bound.
+The worst difference over all designs is 1.6e-13, more than three orders of magnitude inside
+the bound. With numpy 2.4.6 the same designs gave a worst of 4.6e-13 at commit c73a633.
 
 ## 10. Factorial of global and local variation
 
