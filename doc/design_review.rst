@@ -32,11 +32,12 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - NLDM, constraints and signoff run on all six cells, and the Monte Carlo parts on the
        fixed sample of spec/limits.toml. Every limit is a count. CI prints cpu-seconds per part.
      - ``.ci/run`` prints cpu-seconds per part and the 2-core figure. With the sigma tables of
-       lpflow_clkinvkapwr_4 and the latch, their check and the three sigma faults,
-       ``.ci/run`` on a clean clone at commit a6416d6 (8 cores) took 5,828 cpu-s, 48.6 min at
-       2 cores: char 3,631, steprule 628, signoff with its four faults 959, check 218. That
-       is over the 45-minute aim and under the 60-minute limit. The die study, chains, ring
-       and timed paths are not built yet.
+       lpflow_clkinvkapwr_4 and the latch, their check, the three sigma faults, the numpy
+       cross-check and the factorial, ``.ci/run`` on a clean clone at commit efbeec3
+       (8 cores) took 6,275 cpu-s, 52.3 min at 2 cores: char 3,686, steprule 691, signoff
+       with its four faults 1,119, check 240, factorial 127, numpy 0.4. That is over the
+       45-minute aim and under the 60-minute limit. The die study, chains, ring and timed
+       paths are not built yet.
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
        200-sample reference spreads by about 3 ps, and a reference sharing the product's code

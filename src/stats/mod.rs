@@ -230,7 +230,7 @@ mod tests {
         (a - b).abs() <= tolerance * b.abs().max(1e-300)
     }
 
-    /// y = 1, 3, 2, 5, 4 on x = 1..5, worked by hand: x̄ = 3, ȳ = 3, Sxx = 10,
+    /// y = 1, 3, 2, 5, 4 on x = 1..5, as a hand calculation: x̄ = 3, ȳ = 3, Sxx = 10,
     /// Sxy = 8, slope 0.8, intercept 0.6, residuals -0.4, 0.8, -1.0, 1.2, -0.6,
     /// SSE = 3.6, s² = 1.2, SE(slope) = sqrt(1.2 / 10) and
     /// SE(intercept) = sqrt(1.2 (1/5 + 9/10)).

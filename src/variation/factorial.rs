@@ -542,7 +542,7 @@ mod tests {
         assert!(reference_point(&[], &loads).is_err());
     }
 
-    /// Worked by hand: cell means of the squared deviation 0, 1, 4, 5 give
+    /// Hand calculation: cell means of the squared deviation 0, 1, 4, 5 give
     /// b_G = (1 + 5 - 0 - 4) / 4 = 0.5, b_L = (4 + 5 - 0 - 1) / 4 = 2,
     /// b_GL = (0 + 5 - 1 - 4) / 4 = 0, so sigma_G = 1, sigma_L = 2 and both sqrt(5).
     #[test]

@@ -291,8 +291,11 @@ writes `build/report/factorial.md` and a short copy with the fits of the study c
 which is committed as `reports/factorial.md`. A failed cross-check or fit fails the command.
 
 The table below gives lpflow_clkinvkapwr_4 at its reference point (slew 0.122474 ns, load
-0.0198068 pF), from `epav factorial --monte-carlo all` at commit bc3d0e7 (run seed 1, 50
-replicates, global-only run on seed 2 with 200 samples). Sigma is in ps with its 95% interval.
+0.0198068 pF), from `epav factorial --monte-carlo all` at commit 4dd8fc2 in an empty build
+folder (run seed 1, 50 replicates, global-only run on seed 2 with 200 samples), whose short
+report is `reports/factorial.md`. Its factorial decks took 279 ngspice cpu-seconds over the six
+cells, 57 of them on lpflow_clkinvkapwr_4 with its global-only run. Sigma is in ps with its 95%
+interval.
 
 | table | sigma_G | sigma_L | sigma both | b_GL, ps² (t Ratio) | R², value | R², squared deviation |
 |---|---|---|---|---|---|---|
