@@ -520,6 +520,80 @@ mod tests {
         })
     }
 
+    fn figure(what: What, output_rise: bool) -> Figure {
+        let values = synthetic(0.5, 1.0, 10, 13);
+        Figure {
+            cell: "nokit_inv".into(),
+            arc: "A->Y/combinational".into(),
+            output_rise,
+            what,
+            slew: 0.122474,
+            load: 0.0198068,
+            point: Point { arc: 0, side: 0, output_rise, input_rise: !output_rise, slew: 0.122474, load: 0.0198068 },
+            fits: fit(&values).unwrap(),
+        }
+    }
+
+    fn tsv(rows: &[&str]) -> String {
+        let mut text = format!("{TSV_HEADER}\n");
+        for row in rows {
+            text += row;
+            text += "\n";
+        }
+        text
+    }
+
+    const FIFTY: &str = "A->Y/combinational\tfall\tdelay\t0.122474\t0.0198068\t50\t3.5000\t3.6\t0.0500\t0.06\t0.3\t0.99";
+    const RAISED: &str = "A->Y/combinational\tfall\tdelay\t0.122474\t0.0198068\t200\t3.4000\t3.5\t0.0200\t0.03\t0.2\t0.99";
+    const OTHER: &str = "A->Y/combinational\tfall\ttransition\t0.122474\t0.0198068\t200\t1.0000\t1.0\t0.0100\t0.01\t0.1\t0.99";
+
+    /// The row with the most samples wins, in either order, and edge and figure must match.
+    #[test]
+    fn table_sigma_rows() {
+        let wanted = figure(What::Delay, false);
+        assert_eq!(table_sigma(&tsv(&[FIFTY, RAISED, OTHER]), &wanted).unwrap(), (3.4, 0.02));
+        assert_eq!(table_sigma(&tsv(&[RAISED, FIFTY, OTHER]), &wanted).unwrap(), (3.4, 0.02));
+        assert_eq!(table_sigma(&tsv(&[OTHER, FIFTY]), &figure(What::Transition, false)).unwrap(), (1.0, 0.01));
+        assert!(table_sigma(&tsv(&[FIFTY, OTHER]), &figure(What::Delay, true)).is_err());
+    }
+
+    #[test]
+    fn table_sigma_garbled_fails() {
+        let wanted = figure(What::Delay, false);
+        assert!(table_sigma("", &wanted).is_err());
+        assert!(table_sigma(&format!("arc\tedge\n{FIFTY}\n"), &wanted).is_err());
+        assert!(table_sigma(&tsv(&[&FIFTY.replace("3.5000", "3.5x")]), &wanted).is_err());
+        assert!(table_sigma(&tsv(&[&FIFTY.replace("\t0.99", "")]), &wanted).is_err());
+        assert!(table_sigma(&tsv(&[&FIFTY.replace("3.5000", "-3.5")]), &wanted).is_err());
+        assert!(table_sigma(&tsv(&[&FIFTY.replace("\t50\t", "\tfifty\t")]), &wanted).is_err());
+    }
+
+    /// A variance below zero has no sigma, and its interval's ends are roots of the
+    /// variance interval's ends with a negative end as zero.
+    #[test]
+    fn split_below_zero() {
+        let below = Split { variance: Combination { estimate: -0.2, std_error: 0.5, lower: -1.2, upper: 0.81 } };
+        assert!(below.sigma().is_none());
+        assert_eq!(below.interval(), (0.0, 0.9));
+        let above = Split { variance: Combination { estimate: 4.0, std_error: 0.5, lower: 2.25, upper: 6.25 } };
+        assert_eq!(above.sigma(), Some(2.0));
+        assert_eq!(above.interval(), (1.5, 2.5));
+    }
+
+    #[test]
+    fn cross_checks_need_matching_runs() {
+        let figures = [figure(What::Delay, false)];
+        let global = GlobalRun { samples: 200, seed: 2, figures: Vec::new() };
+        assert!(cross_checks(&figures, &tsv(&[RAISED]), &global).is_err());
+        let global = GlobalRun { samples: 200, seed: 2, figures: vec![(0.3, 0.03, 0.55)] };
+        let agreements = cross_checks(&figures, &tsv(&[RAISED]), &global).unwrap();
+        assert_eq!(agreements.len(), 3);
+        // the POCV table's variance and its spread: sigma² and 2 sigma spread
+        assert!((agreements[0].other.0 - 3.4 * 3.4).abs() < 1e-12);
+        assert!((agreements[0].other.1 - 2.0 * 3.4 * 0.02).abs() < 1e-12);
+        assert!(cross_checks(&[], &tsv(&[RAISED]), &global).is_err());
+    }
+
     #[test]
     fn labels_and_codes() {
         let labels: Vec<String> = DESIGN.iter().map(DesignCell::label).collect();
@@ -583,6 +657,9 @@ mod tests {
         values[0][4] += 1e-6;
         let error = fit(&values).unwrap_err().to_string();
         assert!(error.contains("both switches off"), "{error}");
+        assert!(nominal_of(&[NOMINAL, NOMINAL * (1.0 + 0.9 * OFF_TOLERANCE)]).is_ok());
+        assert!(nominal_of(&[NOMINAL, NOMINAL * (1.0 + 1.1 * OFF_TOLERANCE)]).is_err());
+        assert!(nominal_of(&[NOMINAL * (1.0 + 1.1 * OFF_TOLERANCE), NOMINAL]).is_err());
         assert!(nominal_of(&[]).is_err());
         assert!(nominal_of(&[f64::NAN, f64::NAN]).is_err());
     }
