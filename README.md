@@ -307,8 +307,8 @@ interval.
 All twelve cross-checks of the same run passed. At cell_fall, sigma_L² of 11.54 ± 1.78 ps² stood
 against the POCV table's 12.58 ± 0.16 ps² (bar 5.12 ps²), and the G+L- mean square deviation
 of 0.337 ± 0.065 ps² against the global-only run's 0.346 ± 0.032 ps² (bar 0.21 ps²). The
-fitted sigma_G² at cell_fall carries a standard error of 1.78 ps², five times its estimate,
-because the squared deviations with mismatch on spread far more than those without.
+fitted sigma_G² at cell_fall, 0.79 ps², carries a standard error of 1.78 ps², because the
+squared deviations with mismatch on spread far more than those without.
 
 ## 11. Crates
 
