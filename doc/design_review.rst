@@ -102,7 +102,11 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - A fault's build remakes only the part it tests on one cell.
      - The enable-sense fault remakes lpflow_inputiso1p_1 alone
        (``tests/cases/fault_cells.toml``), and each sigma fault remakes the sigma tables of
-       lpflow_clkinvkapwr_4 alone (``tests/cases/sigma_fault_cells.toml``). The early-late
+       lpflow_clkinvkapwr_4 alone (``tests/cases/sigma_fault_cells.toml``). The linear-sigma
+       bug sat in the estimator, where it also moved the raised and refined points, so its
+       build ran 502 new decks (305 ngspice cpu-s in CI at efbeec3). It now sits where the
+       tables are written, its build takes every deck from the cache (0.3 cpu-s), and the
+       check still failed 5 of 16 figures, worst 3.86 ps over against 1.5 ps. The early-late
        fault comes with part:aocv.
    * - 9
      - A clean clone with an empty HOME cannot choose a Rust toolchain.
