@@ -465,10 +465,11 @@ fn run() -> Result<ExitCode> {
                 }
                 println!("factorial: {} {} figures, {:.1} cpu-s in ngspice", cell.cell, cell.figures.len(), cell.cpu_seconds);
             }
-            let (text, failures) = epav::variation::report::render(&run, &found, false)?;
+            let failures = epav::variation::report::failures(&found)?;
+            let text = epav::variation::report::render(&run, &found, false)?;
             let mut written = vec![(report.clone(), text)];
             if let Some(path) = &short {
-                written.push((path.clone(), epav::variation::report::render(&run, &found, true)?.0));
+                written.push((path.clone(), epav::variation::report::render(&run, &found, true)?));
             }
             for (path, text) in written {
                 if let Some(folder) = path.parent() {

@@ -22,33 +22,38 @@ pub const LEVEL: f64 = 0.95;
 pub struct Solution {
     pub coefficients: DVector<f64>,
     pub unscaled: DMatrix<f64>,
-    pub residual: DVector<f64>,
     pub squared_error: f64,
 }
 
-/// Column of `x` that lies within the span of those before it, if any.
-pub fn dependent_column(x: &DMatrix<f64>) -> Option<usize> {
-    let r = x.clone().qr().r();
+/// First column of `x` whose diagonal in R shows it lies within the span of those before it.
+fn first_dependent(x: &DMatrix<f64>, r: &DMatrix<f64>) -> Option<usize> {
     (0..x.ncols()).find(|&column| {
         let norm = x.column(column).norm();
         norm == 0.0 || r[(column, column)].abs() <= RANK_TOLERANCE * norm
     })
 }
 
-/// Least squares of `y` on the columns of `x` by QR; None where X'X is singular.
+/// Column of `x` that lies within the span of those before it, if any.
+pub fn dependent_column(x: &DMatrix<f64>) -> Option<usize> {
+    first_dependent(x, &x.clone().qr().r())
+}
+
+/// Least squares of `y` on the columns of `x` by one QR; None where X'X is singular.
 pub fn solve(x: &DMatrix<f64>, y: &[f64]) -> Option<Solution> {
-    if x.nrows() != y.len() || x.nrows() < x.ncols() || dependent_column(x).is_some() {
+    if x.nrows() != y.len() || x.nrows() < x.ncols() {
+        return None;
+    }
+    let qr = x.clone().qr();
+    let r = qr.r();
+    if first_dependent(x, &r).is_some() {
         return None;
     }
     let y = DVector::from_column_slice(y);
-    let qr = x.clone().qr();
-    let r = qr.r();
     let coefficients = r.solve_upper_triangular(&(qr.q().transpose() * &y))?;
     let r_inverse = r.solve_upper_triangular(&DMatrix::identity(x.ncols(), x.ncols()))?;
     let unscaled = &r_inverse * r_inverse.transpose();
-    let residual = &y - x * &coefficients;
-    let squared_error = residual.norm_squared();
-    Some(Solution { coefficients, unscaled, residual, squared_error })
+    let squared_error = (&y - x * &coefficients).norm_squared();
+    Some(Solution { coefficients, unscaled, squared_error })
 }
 
 // ---------------------------------------------------------------------------
@@ -152,13 +157,10 @@ pub fn ols(response: &[f64], columns: &[Column]) -> Result<Fit> {
     // design matrix
     let x = DMatrix::from_fn(observations, parameters, |row, term| if term == 0 { 1.0 } else { columns[term - 1].values[row] });
     let names: Vec<&str> = std::iter::once("Intercept").chain(columns.iter().map(|c| c.name.as_str())).collect();
-    if let Some(term) = dependent_column(&x) {
-        bail!(
-            "X'X is singular: term {} is constant or a linear combination of the terms before it",
-            names[term]
-        );
-    }
-    let solution = solve(&x, response).ok_or_else(|| anyhow!("X'X is singular"))?;
+    let Some(solution) = solve(&x, response) else {
+        let term = dependent_column(&x).map_or("none named", |k| names[k]);
+        bail!("X'X is singular: term {term} is constant or a linear combination of the terms before it");
+    };
 
     // residual
     let freedom = observations - parameters;

@@ -24,6 +24,17 @@ pub const OFF_TOLERANCE: f64 = 1e-9;
 /// Family-wise level of the split's cross-checks (Bonferroni over the comparisons).
 pub const FAMILY_LEVEL: f64 = 0.95;
 
+/// Largest difference between the G-L- value and the nominal table at the same
+/// point, as a share of the table value. The two runs differ only in their time
+/// step, and on clkinvkapwr_4 they differed by 0.07% at most, where its rise and
+/// fall transitions differ by 0.9%.
+pub const LOCATION_SHARE: f64 = 0.002;
+
+/// Whether the G-L- value lies within LOCATION_SHARE of the nominal table's.
+pub fn location_passes(factorial: f64, table: f64) -> bool {
+    factorial.is_finite() && table.is_finite() && (factorial - table).abs() <= LOCATION_SHARE * table.abs()
+}
+
 /// One cell of the 2x2 design: process (G) and mismatch (L) switches.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct DesignCell {
@@ -592,6 +603,16 @@ mod tests {
         assert!((agreements[0].other.0 - 3.4 * 3.4).abs() < 1e-12);
         assert!((agreements[0].other.1 - 2.0 * 3.4 * 0.02).abs() < 1e-12);
         assert!(cross_checks(&[], &tsv(&[RAISED]), &global).is_err());
+    }
+
+    #[test]
+    fn location_just_past_the_share() {
+        assert!(location_passes(100.19, 100.0));
+        assert!(!location_passes(100.21, 100.0));
+        assert!(location_passes(99.81, 100.0));
+        assert!(!location_passes(99.79, 100.0));
+        assert!(!location_passes(f64::NAN, 100.0));
+        assert!(!location_passes(100.0, f64::INFINITY));
     }
 
     #[test]
