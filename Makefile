@@ -8,9 +8,8 @@ export CARGO_TARGET_DIR
 EPAV    := $(CARGO_TARGET_DIR)/release/epav
 CELLS   ?= cells/lpflow.toml
 JOBS    ?= $(shell nproc)
-# cells with POCV sigma tables: all, ci (the spec's [ci] cells) or none
+# cells of the Monte Carlo parts: all, ci (the spec's [ci] cells) or none
 MC      ?= all
-MC_CELLS = $(if $(filter ci,$(MC)),cells/ci.toml,$(CELLS))
 DRAWS   := tests/cases/device_draws.toml
 # fresh device draws, on a seed other than the committed table's
 FRESH_SEED := 7
@@ -66,7 +65,7 @@ draws: build
 
 # an arc that misses is taken out of its cell's library, which is merged again
 sigma-check: build
-	status=0; $(EPAV) check --cells $(MC_CELLS) --library-dir build/lib/cells --draws $(DRAWS) --sigma-dir build/char/sigma \
+	status=0; $(EPAV) check --cells $(CELLS) --monte-carlo $(MC) --library-dir build/lib/cells --draws $(DRAWS) --sigma-dir build/char/sigma \
 		--report build/report/check.md --misses build/check/misses.txt --jobs $(JOBS) || status=$$?; \
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
 

@@ -131,6 +131,9 @@ enum Command {
         misses: PathBuf,
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+        /// Cells whose sigma tables are checked: all, ci or none
+        #[arg(long, default_value = "all")]
+        monte_carlo: String,
     },
     /// Refit numpy's synthetic least-squares designs and hold every figure to
     /// the specification's relative error
@@ -229,27 +232,24 @@ fn run() -> Result<ExitCode> {
             // Monte Carlo step, against a tenth of the sigma gate
             let bar = context.spec.sigma.error_ps / 10.0;
             let figures = flow::sigma_step(&context, jobs, &chosen)?;
-            let mut step_failed = 0;
+            let step_failed = figures.iter().filter(|f| !f.passes(bar)).count();
             let mut text = String::new();
             for figure in &figures {
-                let passes = figure.difference() <= bar;
-                if !passes {
-                    step_failed += 1;
-                }
-                let line = format!(
-                    "{} {}: sigma {:.4} ps at the Monte Carlo step, {:.4} ps at the table step",
-                    if passes { "pass" } else { "FAIL" },
-                    figure.label,
-                    figure.coarse_ps,
-                    figure.fine_ps
-                );
+                let line = figure.line(bar);
                 println!("{line}");
                 text += &format!("{line}\n");
             }
             if !chosen.is_empty() {
                 let worst = epav::sigma::worst_step(&figures)?;
-                println!("steprule: {} of {} sigma figures within {bar:.3} ps, worst {:.4} ps ({})", figures.len() - step_failed, figures.len(), worst.difference(), worst.label);
-                text = format!("worst_ps {:.4}\nworst {}\nbar_ps {bar}\n{text}", worst.difference(), worst.label);
+                let residual = figures.iter().map(|f| f.residual_ps).fold(f64::NAN, f64::max);
+                println!(
+                    "steprule: {} of {} sigma figures within {bar:.3} ps in both the change of sigma and the draw-explained difference, worst {:.4} ps ({}), largest residual {residual:.4} ps",
+                    figures.len() - step_failed,
+                    figures.len(),
+                    worst.worst(),
+                    worst.label
+                );
+                text = format!("worst_ps {:.4}\nworst {}\nbar_ps {bar}\nresidual_ps {residual:.4}\n{text}", worst.worst(), worst.label);
                 std::fs::create_dir_all(cli.build.join("char/sigma"))?;
                 std::fs::write(cli.build.join("char/sigma/step.txt"), text)?;
             }
@@ -373,8 +373,10 @@ fn run() -> Result<ExitCode> {
                 println!("draws: {} device sigmas written to {} ({cpu_seconds:.1} cpu-s in ngspice)", table.device.len(), path.display());
             }
         }
-        Command::Check { cells, library_dir, draws, sigma_dir, report, misses, jobs } => {
-            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+        Command::Check { cells, library_dir, draws, sigma_dir, report, misses, jobs, monte_carlo } => {
+            let mut context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
+            context.cells.retain(|entry| chosen.contains(&entry.name));
             let table = check::draws::read_table(&draws)?;
             let samples = context.spec.monte_carlo.check_samples;
             let error_ps = context.spec.sigma.error_ps;

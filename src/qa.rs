@@ -64,14 +64,18 @@ fn names_gate(key: &str) -> bool {
     parts.len() >= 2 && parts[0] != "arc" && parts[0] != "part" && parts[0] != "fault" && GATE_CHECKS.contains(&parts[1])
 }
 
-/// The rules: no row names an accuracy gate; every miss stands on the list, an
-/// arc under arc:CELL/ARC with its measured error and a whole cell as
-/// NAME:liberty:CELL/CORNER/present; every arc:CELL/ARC row is a current miss.
+/// The rules: no row names an accuracy gate or stands for more than it names;
+/// every miss stands on the list, an arc under arc:CELL/ARC with its measured
+/// error and a whole cell as NAME:liberty:CELL/CORNER/present; every
+/// arc:CELL/ARC row is a current miss.
 pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corner: &str) -> Result<()> {
     let mut faults = Vec::new();
     for row in rows {
         if names_gate(&row.key) {
             faults.push(format!("{} names an accuracy gate", row.key));
+        }
+        if row.key.contains('*') {
+            faults.push(format!("{} is a wildcard: a row names what fails", row.key));
         }
     }
     let keys: BTreeSet<&str> = rows.iter().map(|r| r.key.as_str()).collect();
@@ -92,7 +96,7 @@ pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corn
             Some(_) => {}
         }
     }
-    for key in keys.iter().filter(|k| k.starts_with("arc:") && **k != "arc:*") {
+    for key in keys.iter().filter(|k| k.starts_with("arc:")) {
         if !missed.contains(*key) {
             faults.push(format!("{key} is on the pending list but was not missed"));
         }
@@ -262,8 +266,21 @@ mod tests {
 
     #[test]
     fn clean_list_passes() {
-        let list = rows("arc:*  an arc that misses\npart:sigma  not built yet\n");
+        let list = rows("part:sigma  not built yet\nfault:enable-sense  not written yet\n");
         check_pending(&list, &[], "epav", "tt").unwrap();
+    }
+
+    #[test]
+    fn wildcard_rows_fail() {
+        for key in ["arc:*", "arc:nokit_inv/*", "arc:*/A->Y/combinational", "epav:liberty:*/tt/present"] {
+            let list = rows(&format!("{key}  an arc that misses, with its measured error\n"));
+            let error = check_pending(&list, &[], "epav", "tt").unwrap_err().to_string();
+            assert!(error.contains("wildcard"), "{key}: {error}");
+        }
+        // nor does a wildcard stand in for the arc that missed
+        let misses = vec![("nokit_inv/A->Y/combinational".to_string(), "between-point error 1.2".to_string())];
+        let list = rows("arc:*  an arc that misses, with its measured error\narc:nokit_inv/A->Y/combinational  between-point error 1.2 of the bar\n");
+        assert!(check_pending(&list, &misses, "epav", "tt").is_err());
     }
 
     #[test]
@@ -279,7 +296,7 @@ mod tests {
     #[test]
     fn unlisted_miss_fails() {
         let misses = vec![("nokit_inv/A->Y".to_string(), "between-point error 1.2".to_string())];
-        assert!(check_pending(&rows("arc:*  misses\n"), &misses, "epav", "tt").is_err());
+        assert!(check_pending(&rows("part:sigma  not built yet\n"), &misses, "epav", "tt").is_err());
         let listed = rows("arc:nokit_inv/A->Y  between-point error 1.2 of the bar\n");
         check_pending(&listed, &misses, "epav", "tt").unwrap();
         let no_error = rows("arc:nokit_inv/A->Y  does not work\n");

@@ -12,19 +12,24 @@ use serde::Deserialize;
 // ---------------------------------------------------------------------------
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Spec {
     pub corner: Corner,
     pub cells: Cells,
     pub ci: Ci,
     pub monte_carlo: MonteCarlo,
     pub reference: Reference,
-    pub sigma: Sigma,
-    pub constraints: Constraints,
     pub regression: Regression,
+    pub sigma: Sigma,
+    pub aocv: Aocv,
+    pub timed_paths: TimedPaths,
+    pub ring: Ring,
+    pub constraints: Constraints,
     pub study: Study,
 }
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Corner {
     pub name: String,
     pub voltage: f64,
@@ -35,17 +40,21 @@ pub struct Corner {
 }
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Cells {
     pub required: Vec<String>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Ci {
     pub cells: Vec<String>,
+    pub dies: usize,
     pub minutes_at_two_cores: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct MonteCarlo {
     pub table_samples: usize,
     pub raised_samples: usize,
@@ -56,6 +65,7 @@ pub struct MonteCarlo {
 }
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Sigma {
     pub error_ps: f64,
     pub refine_ps: f64,
@@ -63,16 +73,19 @@ pub struct Sigma {
 }
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Reference {
     pub median_error_pct: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Regression {
     pub relative_error: f64,
 }
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Study {
     pub replicates: usize,
     pub dies: usize,
@@ -81,13 +94,56 @@ pub struct Study {
 }
 
 #[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Aocv {
+    pub fit_depths: Vec<usize>,
+    pub unseen_depths: Vec<usize>,
+    pub error: f64,
+    pub check_samples: usize,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TimedPaths {
+    pub stages: usize,
+    pub depth: usize,
+    pub error_pct: f64,
+    pub samples: usize,
+    pub sigma_error_pct: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Ring {
+    pub stages: usize,
+    pub samples: usize,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct Constraints {
     pub hold_glitch_pct: f64,
 }
 
 pub fn read_spec(path: &Path) -> Result<Spec> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))
+    parse_spec(&text).with_context(|| format!("parsing {}", path.display()))
+}
+
+pub fn parse_spec(text: &str) -> Result<Spec> {
+    let spec: Spec = toml::from_str(text)?;
+    for name in &spec.ci.cells {
+        if !spec.cells.required.contains(name) {
+            bail!("[ci] cells names {name}, which [cells] required does not list");
+        }
+    }
+    if !spec.cells.required.contains(&spec.study.die_cell) {
+        bail!("[study] die_cell {} is not in [cells] required", spec.study.die_cell);
+    }
+    if spec.ci.dies > spec.study.dies {
+        bail!("[ci] dies {} exceeds [study] dies {}", spec.ci.dies, spec.study.dies);
+    }
+    Ok(spec)
 }
 
 // ---------------------------------------------------------------------------
@@ -157,6 +213,51 @@ mod tests {
     #[test]
     fn unknown_key_fails() {
         assert!(parse_cells("[[cell]]\nname = \"nokit_inv\"\ndrive = 4\n").is_err());
+    }
+
+    fn locked_text() -> String {
+        std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("spec/limits.toml")).unwrap()
+    }
+
+    #[test]
+    fn every_section_read() {
+        let spec = parse_spec(&locked_text()).unwrap();
+        assert_eq!(spec.ci.cells, ["sky130_fd_sc_hd__lpflow_clkinvkapwr_4", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]);
+        assert_eq!((spec.ci.dies, spec.study.dies, spec.study.local_samples), (3, 17, 50));
+        assert_eq!((spec.aocv.check_samples, spec.aocv.unseen_depths.clone()), (100, vec![3, 6]));
+        assert_eq!(spec.timed_paths.sigma_error_pct, 20.0);
+        assert_eq!((spec.ring.stages, spec.ring.samples), (7, 50));
+    }
+
+    #[test]
+    fn unknown_spec_key_fails() {
+        let text = locked_text();
+        for (section, key) in [("[ring]", "period_ns = 1.0"), ("[ci]", "samples = 10"), ("[study]", "chips = 17")] {
+            let changed = text.replacen(section, &format!("{section}\n{key}"), 1);
+            assert_ne!(changed, text);
+            assert!(parse_spec(&changed).is_err(), "{section} {key}");
+        }
+        assert!(parse_spec(&format!("{text}\n[power]\nleakage = 1\n")).is_err());
+    }
+
+    #[test]
+    fn missing_spec_key_fails() {
+        let text = locked_text();
+        for line in ["dies = 3 ", "check_samples = 100", "sigma_error_pct = 20", "stages = 7", "local_samples = 50"] {
+            let kept: String = text.lines().filter(|l| !l.starts_with(line)).map(|l| format!("{l}\n")).collect();
+            assert_ne!(kept, text, "{line}");
+            assert!(parse_spec(&kept).is_err(), "{line}");
+        }
+        let no_ring = text.replacen("[ring]", "[ringing]", 1);
+        assert!(parse_spec(&no_ring).is_err());
+    }
+
+    #[test]
+    fn ci_cells_outside_the_list_fail() {
+        let text = locked_text().replacen("\"sky130_fd_sc_hd__lpflow_inputiso1p_1\",\n]", "\"nokit_inv\",\n]", 1);
+        assert!(parse_spec(&text).unwrap_err().to_string().contains("nokit_inv"));
+        let text = locked_text().replacen("dies = 3 ", "dies = 18 ", 1);
+        assert!(parse_spec(&text).is_err());
     }
 
     #[test]

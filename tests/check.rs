@@ -16,7 +16,7 @@ fn root() -> PathBuf {
 
 fn context(tag: &str, cells: &[&str]) -> Setup {
     let build = root().join("build/test").join(tag);
-    let mut context = flow::setup(&root(), &build, &root().join("cells/ci.toml")).expect("set-up");
+    let mut context = flow::setup(&root(), &build, &root().join("cells/lpflow.toml")).expect("set-up");
     context.cells.retain(|c| cells.contains(&c.name.as_str()));
     context
 }

@@ -717,23 +717,112 @@ pub fn apply(result: &mut CellResult, sigma: CellSigma, misses: &mut Vec<Miss>) 
 // Monte Carlo step against the table step
 // ---------------------------------------------------------------------------
 
-/// One figure at the Monte Carlo step and at the nominal table step, same seeds.
+/// One figure at the Monte Carlo step and at the nominal table step, on the
+/// same samples and draws, in picoseconds.
 #[derive(Clone, Debug)]
 pub struct StepFigure {
     pub label: String,
+    /// Regression sigma at the Monte Carlo step.
     pub coarse_ps: f64,
+    /// Regression sigma at the table step.
     pub fine_ps: f64,
+    /// Part of the per-sample difference that the draws explain.
+    pub explained_ps: f64,
+    /// Residual deviation of the difference after the fit on the draws.
+    pub residual_ps: f64,
+    /// Plain sample deviation of the difference.
+    pub plain_ps: f64,
+    pub samples: usize,
 }
 
 impl StepFigure {
-    pub fn difference(&self) -> f64 {
+    /// Change of the estimator's own result between the two steps.
+    pub fn change(&self) -> f64 {
         (self.coarse_ps - self.fine_ps).abs()
+    }
+
+    /// The larger of the two held figures.
+    pub fn worst(&self) -> f64 {
+        self.change().max(self.explained_ps)
+    }
+
+    pub fn passes(&self, bar: f64) -> bool {
+        self.change() <= bar && self.explained_ps <= bar
+    }
+
+    pub fn line(&self, bar: f64) -> String {
+        format!(
+            "{} {}: sigma {:.4} ps at the Monte Carlo step, {:.4} ps at the table step, change {:.4} ps; difference explained by the draws {:.4} ps, residual {:.4} ps, plain {:.4} ps over {} samples",
+            if self.passes(bar) { "pass" } else { "FAIL" },
+            self.label,
+            self.coarse_ps,
+            self.fine_ps,
+            self.change(),
+            self.explained_ps,
+            self.residual_ps,
+            self.plain_ps,
+            self.samples
+        )
     }
 }
 
-/// Holds the Monte Carlo step to the table step: at four points of every arc
-/// (first, middle and last of the kit grid, and the first slew at the last load),
-/// both edges, delay and transition.
+/// Values of one figure at the two steps, paired by sample. Every sample must
+/// stand at both steps, in the same order.
+pub fn paired(coarse: &[(usize, f64)], fine: &[(usize, f64)]) -> Result<(Vec<f64>, Vec<f64>)> {
+    for (sample, _) in coarse {
+        if !fine.iter().any(|(other, _)| other == sample) {
+            bail!("sample {sample} stands at the Monte Carlo step but not at the table step");
+        }
+    }
+    for (sample, _) in fine {
+        if !coarse.iter().any(|(other, _)| other == sample) {
+            bail!("sample {sample} stands at the table step but not at the Monte Carlo step");
+        }
+    }
+    if coarse.iter().zip(fine).any(|(a, b)| a.0 != b.0) {
+        bail!("the samples of the two steps are not in the same order");
+    }
+    Ok((coarse.iter().map(|p| p.1).collect(), fine.iter().map(|p| p.1).collect()))
+}
+
+/// The draws of every sample must be the same at both steps.
+pub fn same_draws(coarse: &BTreeMap<usize, Vec<f64>>, fine: &BTreeMap<usize, Vec<f64>>, samples: Range<usize>) -> Result<()> {
+    for sample in samples {
+        match (coarse.get(&sample), fine.get(&sample)) {
+            (Some(a), Some(b)) if a == b => {}
+            (Some(_), Some(_)) => bail!("sample {sample}: draws differ between the two steps"),
+            (None, _) => bail!("sample {sample}: no draws at the Monte Carlo step"),
+            (_, None) => bail!("sample {sample}: no draws at the table step"),
+        }
+    }
+    Ok(())
+}
+
+/// Both step figures of one series pair. The difference is fitted on the same
+/// regressors as the sigma, and its explained part is the root of the summed
+/// squared slopes less their bias (the residual variance times the trace of
+/// the slope block), so that step jitter alone does not show as explained.
+pub fn step_figure(label: &str, coarse: &[(usize, f64)], fine: &[(usize, f64)], regressors: &[Regressor], settings: &estimate::Settings) -> Result<StepFigure> {
+    let (coarse, fine) = paired(coarse, fine).with_context(|| label.to_string())?;
+    let at_coarse = estimate::estimate(&coarse, regressors, settings).with_context(|| format!("{label} at the Monte Carlo step"))?;
+    let at_fine = estimate::estimate(&fine, regressors, settings).with_context(|| format!("{label} at the table step"))?;
+    let difference: Vec<f64> = coarse.iter().zip(&fine).map(|(a, b)| a - b).collect();
+    let fitted = estimate::estimate(&difference, regressors, settings).with_context(|| format!("{label} step difference"))?;
+    let explained = (fitted.sigma.powi(2) - fitted.residual_sigma.powi(2)).max(0.0).sqrt();
+    Ok(StepFigure {
+        label: label.to_string(),
+        coarse_ps: at_coarse.sigma,
+        fine_ps: at_fine.sigma,
+        explained_ps: explained,
+        residual_ps: fitted.residual_sigma,
+        plain_ps: fitted.plain,
+        samples: coarse.len(),
+    })
+}
+
+/// Holds the Monte Carlo step to the table step on the table's own samples: at
+/// four points of every arc (first, middle and last of the kit grid, and the
+/// first slew at the last load), both edges, delay and transition.
 pub fn step_test(coarse: &Sampler, fine: &Sampler) -> Result<Vec<StepFigure>> {
     let job = coarse.job;
     let base = coarse.base_samples();
@@ -741,12 +830,7 @@ pub fn step_test(coarse: &Sampler, fine: &Sampler) -> Result<Vec<StepFigure>> {
     let mut table_points = Vec::new();
     let mut step_points = Vec::new();
     for nominal in &coarse.nominal.arcs {
-        let arc = job
-            .cell
-            .arcs
-            .iter()
-            .position(|a| a.input == nominal.arc.input && a.output == nominal.arc.output && a.timing_type == nominal.arc.timing_type)
-            .ok_or_else(|| anyhow!("arc not in the cell model"))?;
+        let arc = arc_index(job.cell, nominal)?;
         let (slews, loads) = job.shipped_cell.grid(&nominal.arc.output, &nominal.arc.input)?;
         // in the order of the table's first decks, so that they come from the cache
         for output_rise in [true, false] {
@@ -771,28 +855,40 @@ pub fn step_test(coarse: &Sampler, fine: &Sampler) -> Result<Vec<StepFigure>> {
     // the table's own first decks, then the step points at the table step
     coarse.run(&table_points, 0..base)?;
     fine.run(&step_points, 0..base)?;
-    for sample in 0..base {
-        if coarse.draws.lock().unwrap().get(&sample) != fine.draws.lock().unwrap().get(&sample) {
-            bail!("{} sample {sample}: draws differ between the two steps", job.cell.name);
-        }
-    }
+    same_draws(&coarse.draws.lock().unwrap(), &fine.draws.lock().unwrap(), 0..base).with_context(|| job.cell.name.clone())?;
+    let regressors = coarse.regressors(0..base)?;
+    let settings = estimate::Settings { resamples: RESAMPLES, seed: coarse.settings.seed };
 
     let mut figures = Vec::new();
     for (arc, nominal, slew, load) in arcs {
         for output_rise in [true, false] {
-            let a = coarse.figure(arc, output_rise, slew, load, 0..base)?;
-            let b = fine.figure(arc, output_rise, slew, load, 0..base)?;
+            // the side the Monte Carlo step writes, at both steps
+            let side = coarse.figure(arc, output_rise, slew, load, 0..base)?.side;
+            let point = side_points(job, arc, output_rise, slew, load)?
+                .into_iter()
+                .find(|p| p.side == side)
+                .ok_or_else(|| anyhow!("side state {side} lost"))?;
+            let series = |sampler: &Sampler| -> Result<Vec<(usize, Measure)>> {
+                Ok((0..base).zip(sampler.series(&point, 0..base)?).collect())
+            };
+            let (at_coarse, at_fine) = (series(coarse)?, series(fine)?);
             let label = format!("{} {} {} slew {slew} load {load}", job.cell.name, arc_label(nominal), if output_rise { "rise" } else { "fall" });
-            figures.push(StepFigure { label: format!("{label} delay"), coarse_ps: a.delay.sigma, fine_ps: b.delay.sigma });
-            figures.push(StepFigure { label: format!("{label} transition"), coarse_ps: a.transition.sigma, fine_ps: b.transition.sigma });
+            let picoseconds = 1e12;
+            let derate = job.shipped.thresholds.slew_derate;
+            let delay = |m: &Measure| m.delay * picoseconds;
+            let transition = |m: &Measure| m.transition / derate * picoseconds;
+            for (what, pick) in [("delay", &delay as &dyn Fn(&Measure) -> f64), ("transition", &transition)] {
+                let values = |series: &[(usize, Measure)]| series.iter().map(|(s, m)| (*s, pick(m))).collect::<Vec<_>>();
+                figures.push(step_figure(&format!("{label} {what}"), &values(&at_coarse), &values(&at_fine), &regressors, &settings)?);
+            }
         }
     }
     Ok(figures)
 }
 
-/// The largest step difference, or an error for an empty list.
+/// The figure with the largest of the two held figures, or an error for an empty list.
 pub fn worst_step(figures: &[StepFigure]) -> Result<&StepFigure> {
-    figures.iter().max_by(|a, b| a.difference().total_cmp(&b.difference())).ok_or_else(|| anyhow!("no step figures"))
+    figures.iter().max_by(|a, b| a.worst().total_cmp(&b.worst())).ok_or_else(|| anyhow!("no step figures"))
 }
 
 #[cfg(test)]
@@ -835,12 +931,122 @@ mod tests {
         assert_eq!(index, vec![0.1, 0.3, 0.5]);
     }
 
+    fn step(label: &str, coarse: f64, fine: f64, explained: f64) -> StepFigure {
+        StepFigure { label: label.into(), coarse_ps: coarse, fine_ps: fine, explained_ps: explained, residual_ps: 0.2, plain_ps: 0.3, samples: 50 }
+    }
+
     #[test]
     fn worst_step_in_both_orders() {
-        let a = StepFigure { label: "a".into(), coarse_ps: 10.0, fine_ps: 10.1 };
-        let b = StepFigure { label: "b".into(), coarse_ps: 20.0, fine_ps: 19.7 };
+        let a = step("a", 10.0, 10.1, 0.02);
+        let b = step("b", 20.0, 19.7, 0.01);
+        let c = step("c", 5.0, 5.0, 0.4);
         assert_eq!(worst_step(&[a.clone(), b.clone()]).unwrap().label, "b");
-        assert_eq!(worst_step(&[b, a]).unwrap().label, "b");
+        assert_eq!(worst_step(&[b.clone(), a.clone()]).unwrap().label, "b");
+        assert_eq!(worst_step(&[b.clone(), c.clone()]).unwrap().label, "c");
+        assert_eq!(worst_step(&[c, b]).unwrap().label, "c");
         assert!(worst_step(&[]).is_err());
+    }
+
+    #[test]
+    fn step_figures_just_past_the_bar() {
+        let bar = 0.15;
+        assert!(step("change", 0.0, 0.15, 0.0).passes(bar));
+        assert!(!step("change", 10.0, 10.15 + 1e-9, 0.0).passes(bar));
+        assert!(!step("change", 10.15 + 1e-9, 10.0, 0.0).passes(bar));
+        assert!(step("change", 10.0, 10.15 - 1e-9, 0.0).passes(bar));
+        assert!(step("explained", 10.0, 10.0, 0.15).passes(bar));
+        assert!(!step("explained", 10.0, 10.0, 0.15 + 1e-9).passes(bar));
+    }
+
+    /// Regressors of `count` samples with three finger groups, the second of two devices.
+    fn synthetic(count: usize, seed: u64) -> (Vec<Regressor>, Vec<Vec<f64>>) {
+        use rand::SeedableRng;
+        use rand_distr::{Distribution, StandardNormal};
+        let mut rng = rand_chacha::ChaCha8Rng::seed_from_u64(seed);
+        let mut normal = || -> f64 { StandardNormal.sample(&mut rng) };
+        let columns: Vec<Vec<f64>> = (0..4).map(|_| (0..count).map(|_| normal()).collect()).collect();
+        let regressors = vec![
+            estimate::regressor("a", &columns[0..1]).unwrap(),
+            estimate::regressor("b", &columns[1..3]).unwrap(),
+            estimate::regressor("c", &columns[3..4]).unwrap(),
+        ];
+        let jitter = (0..count).map(|_| normal()).collect();
+        let units = regressors.iter().map(|r| r.sum.iter().map(|x| x / (r.devices as f64).sqrt()).collect()).collect::<Vec<Vec<f64>>>();
+        (regressors, vec![units[0].clone(), units[1].clone(), units[2].clone(), jitter])
+    }
+
+    fn indexed(values: &[f64]) -> Vec<(usize, f64)> {
+        values.iter().copied().enumerate().collect()
+    }
+
+    fn settings() -> estimate::Settings {
+        estimate::Settings { resamples: 50, seed: 3 }
+    }
+
+    /// A table-step value of 30 ps mean and about 10 ps sigma.
+    fn fine_values(units: &[Vec<f64>]) -> Vec<f64> {
+        (0..units[0].len()).map(|k| 30.0 + 8.0 * units[0][k] - 6.0 * units[1][k] + units[2][k]).collect()
+    }
+
+    #[test]
+    fn jitter_alone_leaves_both_figures_small() {
+        let (regressors, units) = synthetic(50, 11);
+        let fine = fine_values(&units);
+        // step jitter of 0.26 ps uncorrelated with the draws
+        let coarse: Vec<f64> = fine.iter().zip(&units[3]).map(|(v, j)| v + 0.26 * j).collect();
+        let figure = step_figure("jitter", &indexed(&coarse), &indexed(&fine), &regressors, &settings()).unwrap();
+        assert!(figure.plain_ps > 0.15, "{}", figure.line(0.15));
+        assert!(figure.residual_ps > 0.15, "{}", figure.line(0.15));
+        assert!(figure.change() < 0.05 && figure.explained_ps < 0.1, "{}", figure.line(0.15));
+        assert!(figure.passes(0.15));
+    }
+
+    #[test]
+    fn shift_with_one_draw_fails_the_explained_figure() {
+        let (regressors, units) = synthetic(50, 12);
+        let fine = fine_values(&units);
+        // 0.3 ps per unit of the third regressor, which moves the sigma by about 0.03 ps
+        let coarse: Vec<f64> = fine.iter().zip(&units[2]).zip(&units[3]).map(|((v, x), j)| v + 0.3 * x + 0.02 * j).collect();
+        let figure = step_figure("shift", &indexed(&coarse), &indexed(&fine), &regressors, &settings()).unwrap();
+        assert!((figure.explained_ps - 0.3).abs() < 0.03, "{}", figure.line(0.15));
+        assert!(figure.change() < 0.15, "{}", figure.line(0.15));
+        assert!(!figure.passes(0.15));
+    }
+
+    #[test]
+    fn equal_steps_give_zero() {
+        let (regressors, units) = synthetic(50, 13);
+        let fine = fine_values(&units);
+        let figure = step_figure("same", &indexed(&fine), &indexed(&fine), &regressors, &settings()).unwrap();
+        assert_eq!((figure.change(), figure.explained_ps, figure.plain_ps), (0.0, 0.0, 0.0));
+    }
+
+    #[test]
+    fn missing_seed_at_one_step_fails() {
+        let (regressors, units) = synthetic(50, 14);
+        let fine = indexed(&fine_values(&units));
+        let mut short = fine.clone();
+        short.remove(17);
+        for (a, b) in [(&short, &fine), (&fine, &short)] {
+            assert!(step_figure("missing", a, b, &regressors, &settings()).is_err());
+        }
+        let mut swapped = fine.clone();
+        swapped.swap(3, 4);
+        assert!(paired(&swapped, &fine).is_err());
+        assert!(paired(&fine, &fine).is_ok());
+    }
+
+    #[test]
+    fn draws_that_differ_between_steps_fail() {
+        let draws: BTreeMap<usize, Vec<f64>> = (0..3).map(|s| (s, vec![0.1 * s as f64, 0.2])).collect();
+        same_draws(&draws, &draws, 0..3).unwrap();
+        let mut moved = draws.clone();
+        moved.get_mut(&1).unwrap()[1] += 1e-9;
+        assert!(same_draws(&draws, &moved, 0..3).unwrap_err().to_string().contains("differ"));
+        assert!(same_draws(&moved, &draws, 0..3).is_err());
+        let mut missing = draws.clone();
+        missing.remove(&2);
+        assert!(same_draws(&draws, &missing, 0..3).is_err());
+        assert!(same_draws(&missing, &draws, 0..3).is_err());
     }
 }
