@@ -546,3 +546,88 @@ fn factorial_decks_draw_per_cell_and_replicate() {
         }
     }
 }
+
+// ---------------------------------------------------------------------------
+// Sample decks of the cells outside CI
+// ---------------------------------------------------------------------------
+
+/// Nominal tables of every arc, flat at the slowest side state measured at the
+/// middle of the arc's kit grid, and the side points of both edges there.
+fn middle_result(job: &Job) -> (char::CellResult, Vec<Point>) {
+    let (cell, shipped) = (job.cell, job.shipped);
+    let mut arcs = Vec::new();
+    let mut points = Vec::new();
+    for (index, arc) in cell.arcs.iter().enumerate() {
+        let (slews, loads) = job.shipped_cell.grid(&arc.output, &arc.input).unwrap();
+        let (slew, load) = (slews[slews.len() / 2], loads[loads.len() / 2]);
+        let flat = |value: f64| char::Table { values: vec![vec![value; loads.len()]; slews.len()], index_1: slews.clone(), index_2: loads.clone() };
+
+        // delay and transition of each edge in library units
+        let mut edges = Vec::new();
+        for output_rise in [true, false] {
+            let sides = epav::sigma::side_points(job, index, output_rise, slew, load).unwrap();
+            let values: Vec<(f64, f64)> =
+                sides.iter().map(|point| char::library_values(&measure(job, point, &|text| text), &shipped.thresholds, shipped.time_unit_ns)).collect();
+            edges.push(char::slowest(&values).unwrap());
+            points.extend(sides);
+        }
+        arcs.push(char::ArcTables {
+            arc: arc.clone(),
+            cell_rise: flat(edges[0].0),
+            cell_fall: flat(edges[1].0),
+            rise_transition: flat(edges[0].1),
+            fall_transition: flat(edges[1].1),
+            sigma: None,
+        });
+    }
+    (char::CellResult { cell: cell.clone(), arcs, caps: BTreeMap::new(), constraints: Vec::new() }, points)
+}
+
+/// Every required cell that CI leaves out runs one sample deck at the middle of
+/// each arc's grid: the draws print and standardise, every measure reads, and
+/// every delay moves away from the switches-off run at the same step.
+#[test]
+fn sample_deck_of_each_cell_outside_ci() {
+    use epav::sigma::{self, Sampler, Settings, Switches};
+    let spec = epav::spec::read_spec(&root().join("spec/limits.toml")).unwrap();
+    let outside: Vec<&String> = spec.cells.required.iter().filter(|name| !spec.ci.cells.contains(name)).collect();
+    assert!(!outside.is_empty(), "every required cell is in CI");
+    let context = context("sigma-outside");
+    let settings = Settings::from_spec(&context.spec);
+
+    for name in outside {
+        let (bench, cell) = flow::model(&context, &entry(name)).unwrap();
+        let job = job(&context, &bench, &cell);
+        let mismatch = flow::mismatch(&context, &cell.name, &bench).unwrap();
+        let (nominal, points) = middle_result(&job);
+
+        let sampler = Sampler::new(&job, &nominal, &mismatch, &settings, sigma::SWITCHES);
+        sampler.run(&points, 0..1).unwrap();
+        let off = Sampler::new(&job, &nominal, &mismatch, &settings, Switches { process: 0, mismatch: 0 });
+        off.run(&points, 0..1).unwrap();
+
+        // printed and standardised draws
+        let draws = sampler.draws_of(0).unwrap_or_else(|| panic!("{name}: no draws of sample 0"));
+        assert_eq!(draws.len(), mismatch.variables.len(), "{name}: draws {draws:?}");
+        assert!(draws.iter().all(|d| d.is_finite()), "{name}: draws {draws:?}");
+        let regressors = sampler.regressors(0..1).unwrap_or_else(|e| panic!("{name}: {e:#}"));
+        assert!(regressors.iter().flat_map(|r| &r.sum).all(|s| s.is_finite()), "{name}: {regressors:?}");
+        assert!(regressors.iter().flat_map(|r| &r.sum).any(|&s| s != 0.0), "{name}: every regressor is zero");
+
+        // one line a point, then its checks
+        for point in &points {
+            let drawn = sampler.series(point, 0..1).unwrap_or_else(|e| panic!("{name}: {e:#}"))[0].delay;
+            let reference = off.series(point, 0..1).unwrap_or_else(|e| panic!("{name}: {e:#}"))[0].delay;
+            let label = sigma::arc_label(&nominal.arcs[point.arc]);
+            let edge = if point.output_rise { "rise" } else { "fall" };
+            eprintln!(
+                "{name} {label} {edge} side {}: nominal {:.4} ps, sample 0 {:.4} ps",
+                point.side,
+                reference * 1e12,
+                drawn * 1e12
+            );
+            assert_ne!(drawn, reference, "{name} {label} {edge} side {}", point.side);
+            assert!((drawn - reference).abs() > 1e-16, "{name} {label} {edge} side {}: {reference:e} s against {drawn:e} s", point.side);
+        }
+    }
+}
