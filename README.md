@@ -15,19 +15,24 @@ Two commands set up a fresh machine and run the work.
 | `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, merges them into `build/lib/epav__tt_025C_1v80.lib` and runs the factorial of global and local variation (`build/report/factorial.md`) |
 | `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the factorial, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
-`.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds of each part and
-`signoff/pending`. `make check` is the full proof: `make` and `make test` with every cell of
-`cells/lpflow.toml` carrying sigma tables.
+`.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds and wall seconds
+of each part and `signoff/pending`. `make check` is the full proof: `make` and `make test` with
+every Monte Carlo part on every cell of `cells/lpflow.toml`.
 
-The variable `MC` chooses the cells that carry POCV sigma tables, and the table below gives
-which cells those are in each run.
+The variable `MC` chooses the cells of the Monte Carlo parts (sigma tables, the Monte Carlo step
+test, the sigma check and the factorial), and the table below gives which cells those are in
+each run.
 
-| run | `MC` | cells with sigma tables, the sigma check and the factorial |
+| run | `MC` | cells of the Monte Carlo parts |
 |---|---|---|
 | `make`, `make test`, `make check` | `all` (default) | all six cells of `cells/lpflow.toml` |
-| `.ci/run` | `ci` | the specification's `[ci]` cells, lpflow_clkinvkapwr_4 and lpflow_inputisolatch_1 (`cells/ci.toml`) |
+| `.ci/run` | `ci` | the cells of the list that the specification's `[ci] cells` names, now lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 |
 
-In CI the other four cells are written with their NLDM tables and no sigma tables.
+`epav` reads `[ci] cells` from `spec/limits.toml` itself, so no second list is kept. In CI the
+other four cells are written with their NLDM tables, pin capacitances and latch constraints and
+no sigma tables. The cargo test `sample_deck_of_each_cell_outside_ci` runs one Monte Carlo
+sample deck of each of those four cells at the middle grid point of every arc, so a fault in
+their sample decks still fails CI.
 
 The tools below must be on the machine. `.ci/run` installs the Debian packages among them.
 
@@ -47,6 +52,11 @@ The sign-off is the machine's `signoff` command, configured in `signoff/epav.tom
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands on `signoff/pending`, the list of unmet figures, and no release is cut while that
 list holds a row.
+
+`epav pending` holds that list to its rules. No row names an accuracy gate, and no row key
+holds a wildcard, because every row must name what fails. Every arc that the last run missed
+stands as `arc:CELL/RELATED->PIN/TIMING_TYPE` with its measured error, and every such row is a
+current miss. A cell that missed whole stands as `epav:liberty:CELL/tt/present`.
 
 ## 3. Flow
 
@@ -138,10 +148,25 @@ The largest step of a sample is 0.05 of the output 20-80% time, taken from the n
 tables, and never more than 20 ps. The input ramp needs no step of its own, because ngspice
 places a time point at each breakpoint of the driver waveform and the input crossing lies on a
 straight segment. The stop time is 1.3 times the nominal delay plus output 20-80% time past
-the input ramp. `epav steprule` holds the sigma at four points of every arc (first, middle and
-last of the kit grid, and the first slew at the last load) to runs at the nominal table step
-(0.02 of the smaller of the input and output times) with the same seeds, within a tenth of
-the specification's `error_ps`, and writes the worst figure to `build/char/sigma/step.txt`.
+the input ramp.
+
+`epav steprule` holds this step to the nominal table step (0.02 of the smaller of the input and
+output times) on the table's own samples and draws. It runs four points of every arc (first,
+middle and last of the kit grid, and the first slew at the last load), both output edges, and
+takes the sample-step values from the table's first decks, which come from the cache. Two
+figures of each delay and transition sigma are held within a tenth of the specification's
+`error_ps`, and both must pass.
+
+| figure | how it is found |
+|---|---|
+| change of sigma | the sigma estimator's result at the sample step less its result at the table step, same samples and side state |
+| draw-explained difference | the per-sample difference of the two steps fitted on the standardised draws, as the sigma is, and taken as the root of the summed squared slopes less their bias (the residual variance times the trace of the slope block) |
+
+The residual deviation and the plain deviation of the difference are printed beside them. They
+are step jitter, uncorrelated with the draws, which moves a sigma only by about its square over
+twice the sigma, so they are reported and not held. A sample missing at either step, or draws
+that differ between the two decks of one sample, fail the test. The worst figure goes to
+`build/char/sigma/step.txt`, where the sigma check's error budget reads it.
 
 Each draw is standardised by its device sigma, which `kit` takes from the kit's own expression
 for the printed variable. The model files are copied with every AGAUSS call set to a parameter,
