@@ -383,7 +383,7 @@ pub fn sigma_step(context: &Setup, jobs: usize, chosen: &[String]) -> Result<Vec
             let nominal = char::characterise_all(&job, rules(context))?;
             let mismatch = mismatch(context, &entry.name, &bench)?;
             let coarse_settings = sigma::Settings::from_spec(&context.spec);
-            let fine_settings = sigma::Settings { step_fraction: char::STEP_FRACTION, step_cap: None, output_step: false, ..coarse_settings.clone() };
+            let fine_settings = sigma::Settings { step: sigma::StepRule::Reference, ..coarse_settings.clone() };
             let coarse = sigma::Sampler::new(&job, &nominal.result, &mismatch, &coarse_settings, sigma::SWITCHES);
             let fine = sigma::Sampler::new(&job, &nominal.result, &mismatch, &fine_settings, sigma::SWITCHES);
             sigma::step_test(&coarse, &fine)

@@ -36,6 +36,9 @@ pub const STEP_FRACTION: f64 = 0.05;
 /// alone gave 75 ps, and the rise transition sigma of clkinvkapwr_4 there moved
 /// by 0.22 ps against the table step with the same seeds.
 pub const STEP_CAP: f64 = 20e-12;
+/// Share of a point's sample step that the Monte Carlo step test's reference
+/// step never exceeds.
+pub const REFERENCE_SHARE: f64 = 0.25;
 /// Share of the nominal delay and output 20-80% time that a sample's window
 /// runs past its input ramp. Samples move by a few sigma, a few percent of the
 /// delay, so the nominal table's doubled window is not needed.
@@ -54,11 +57,33 @@ pub struct Settings {
     pub raise_spread_ps: f64,
     pub refine_ps: f64,
     pub seed: u64,
-    pub step_fraction: f64,
-    /// Largest step of any point, where the fraction alone would exceed it.
-    pub step_cap: Option<f64>,
-    /// Step from the output 20-80% time alone, not the smaller of input and output.
-    pub output_step: bool,
+    pub step: StepRule,
+}
+
+/// Largest step of a point's transient.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum StepRule {
+    /// The sample step of the sigma tables.
+    Sample,
+    /// The Monte Carlo step test's reference.
+    Reference,
+}
+
+/// The sample step: a share of the output 20-80% time, at most STEP_CAP and at
+/// most the input 20-80% time. A step longer than the input's own edge left a
+/// draw-explained step error of 0.27 ps in the cell_rise of isobufsrc_2 at slew
+/// 0.01 ns and load 0.143 pF (20 ps against 0.2 ps, 50 seeds), and 0.025 ps at
+/// 10 ps.
+pub fn sample_step(input_2080: f64, output_2080: f64) -> f64 {
+    (STEP_FRACTION * output_2080).min(STEP_CAP).min(input_2080)
+}
+
+/// The reference step: the nominal table's, but at most a quarter of the sample
+/// step. Where both 20-80% times are slow the table's step is the coarser one
+/// (34 ps against 20 ps at slew 1.5 ns into the latch's largest load), and a
+/// reference must be finer than the step it holds.
+pub fn reference_step(input_2080: f64, output_2080: f64) -> f64 {
+    (char::STEP_FRACTION * input_2080.min(output_2080)).min(REFERENCE_SHARE * sample_step(input_2080, output_2080))
 }
 
 impl Settings {
@@ -69,9 +94,7 @@ impl Settings {
             raise_spread_ps: spec.monte_carlo.raise_spread_ps,
             refine_ps: spec.sigma.refine_ps,
             seed: spec.monte_carlo.table_seed,
-            step_fraction: STEP_FRACTION,
-            step_cap: Some(STEP_CAP),
-            output_step: true,
+            step: StepRule::Sample,
         }
     }
 }
@@ -176,9 +199,10 @@ impl<'a> Sampler<'a> {
         if !(delay.is_finite() && output_2080 > 0.0) {
             bail!("{}: no nominal delay and transition at {}", self.job.cell.name, point.key());
         }
-        let basis = if self.settings.output_step { output_2080 } else { input_2080.min(output_2080) };
-        let step = self.settings.step_fraction * basis;
-        let step = self.settings.step_cap.map_or(step, |cap| step.min(cap));
+        let step = match self.settings.step {
+            StepRule::Sample => sample_step(input_2080, output_2080),
+            StepRule::Reference => reference_step(input_2080, output_2080),
+        };
         let stop = edge + ramp_length(shipped, point.slew) + WINDOW_SHARE * (delay.max(0.0) + output_2080) + 20e-12;
         Ok(Window { step, stop })
     }
@@ -913,6 +937,36 @@ mod tests {
         assert!(centre_needed(corners));
         corners[3][1] = CENTRE_SIGMA_PS;
         assert!(!centre_needed(corners));
+    }
+
+    #[test]
+    fn sample_step_just_past_each_bound() {
+        let ps = 1e-12;
+        // output share, just under and past the cap
+        assert!((sample_step(100.0 * ps, 300.0 * ps) - 15.0 * ps).abs() < 1e-18);
+        assert!((sample_step(100.0 * ps, 400.0 * ps) - 20.0 * ps).abs() < 1e-18);
+        assert!((sample_step(100.0 * ps, 400.4 * ps) - 20.0 * ps).abs() < 1e-18);
+        assert!((sample_step(100.0 * ps, 399.6 * ps) - 19.98 * ps).abs() < 1e-18);
+        // the input edge, just under and past the output share
+        assert!((sample_step(10.0 * ps, 300.0 * ps) - 10.0 * ps).abs() < 1e-18);
+        assert!((sample_step(15.1 * ps, 300.0 * ps) - 15.0 * ps).abs() < 1e-18);
+        assert!((sample_step(14.9 * ps, 300.0 * ps) - 14.9 * ps).abs() < 1e-18);
+    }
+
+    #[test]
+    fn reference_step_finer_than_the_sample_step() {
+        let ps = 1e-12;
+        // the table step where it is the finer: 0.02 of 10 ps
+        assert!((reference_step(10.0 * ps, 1700.0 * ps) - 0.2 * ps).abs() < 1e-18);
+        // a quarter of the 20 ps cap where the table step (0.02 of 1.5 ns) is coarser
+        assert!((reference_step(1500.0 * ps, 1700.0 * ps) - 5.0 * ps).abs() < 1e-18);
+        assert!((reference_step(1700.0 * ps, 1500.0 * ps) - 5.0 * ps).abs() < 1e-18);
+        // just either side of the switch, 250 ps
+        assert!((reference_step(249.0 * ps, 1000.0 * ps) - 4.98 * ps).abs() < 1e-18);
+        assert!((reference_step(251.0 * ps, 1000.0 * ps) - 5.0 * ps).abs() < 1e-18);
+        for (input, output) in [(10.0, 50.0), (100.0, 40.0), (2000.0, 3000.0), (30.0, 30.0)] {
+            assert!(reference_step(input * ps, output * ps) <= REFERENCE_SHARE * sample_step(input * ps, output * ps) * (1.0 + 1e-12));
+        }
     }
 
     #[test]

@@ -145,13 +145,18 @@ same sample printed again must give the same draws, and draws that all sit at th
 value while mismatch is on are an error.
 
 The largest step of a sample is 0.05 of the output 20-80% time, taken from the nominal
-tables, and never more than 20 ps. The input ramp needs no step of its own, because ngspice
-places a time point at each breakpoint of the driver waveform and the input crossing lies on a
-straight segment. The stop time is 1.3 times the nominal delay plus output 20-80% time past
+tables, never more than 20 ps and never more than the input 20-80% time. The input crossing
+needs no finer step, because ngspice places a time point at each breakpoint of the driver
+waveform and the crossing lies on a straight segment. A step longer than the input edge itself
+did leave a step error that the draws explain: 0.27 ps in the cell_rise of lpflow_isobufsrc_2 at
+slew 0.01 ns and load 0.143 pF with a 20 ps step, and 0.025 ps at 10 ps. The stop time is 1.3 times the nominal delay plus output 20-80% time past
 the input ramp.
 
-`epav steprule` holds this step to the nominal table step (0.02 of the smaller of the input and
-output times) on the table's own samples and draws. It runs four points of every arc (first,
+`epav steprule` holds this step to a reference step on the table's own samples and draws. The
+reference is the nominal table step (0.02 of the smaller of the input and output times), but
+never more than a quarter of the sample step, because where both times are slow the table step
+is the coarser one (34 ps against 20 ps at slew 1.5 ns into the latch's largest load, where a
+run at the table step alone spread by 0.7 ps from one deck to another). It runs four points of every arc (first,
 middle and last of the kit grid, and the first slew at the last load), both output edges, and
 takes the sample-step values from the table's first decks, which come from the cache. Two
 figures of each delay and transition sigma are held within a tenth of the specification's
