@@ -12,7 +12,8 @@ Epav design review
 Rows 1 to 10 are the findings of the design review of the plan, and rows 11 to 15 are the
 cases of a second reading of the plan and the specification. Rows 16 to 21 are the findings of
 the review of the Monte Carlo plan, and rows 22 and 23 are cases met while building the latch
-constraints and the sigma tables, and row 24 one met while building the factorial. Each finding below gives its failing case, its severity, the fix or the
+constraints and the sigma tables, and row 24 one met while building the factorial. Rows 25 to
+29 are the findings of the review of the budget revision. Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 
@@ -207,8 +208,8 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - A pairs bootstrap at 22 regressors and 50 samples doubles the spread and raises every
        latch point, and the latch's enable arc was not costed.
      - high
-     - Raising uses the analytic (delta-method) spread. CI's Monte Carlo cells are
-       lpflow_clkinvkapwr_4 and the latch, with both latch arcs.
+     - Raising uses the analytic (delta-method) spread. Both latch arcs are costed. The latch
+       has since left CI's Monte Carlo sample for ``make check`` (row 29).
      - Estimator test ``delta_spread_against_simulation`` (the delta spread within 1% of the
        spread of 400 simulated fits at 50 and 200 samples). ``build/char/grids.txt`` counts
        the raised figures, and ``.ci/run`` prints the cpu-seconds of each part.
@@ -263,3 +264,57 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - ``epav factorial``: the G+L- comparison at cell_fall has a bar of 0.21 ps² against
        0.35 ps², and the fitted sigma_G² one of 5.1 ps². Tests ``agreement_bars`` and
        ``known_sigmas_recovered``.
+   * - 25
+     - The POCV path-sigma gate on a ten-stage chain of lpflow_clkinvkapwr_4 at fan-out one:
+       ngspice path sigma 3.37 ps (rising launch) and 3.00 ps (falling), against 2.59 ps from
+       the stages' table sigmas in quadrature as OpenSTA adds them (-23% and -14%). A sound
+       library fails a 20% gate, because a stage's mismatch also moves its output slew and the
+       next stage's delay.
+     - high
+     - The gated figure is to be the path sigma composed from the written library with slew
+       propagation, delay and transition sigma of one arc taken as fully correlated, with
+       OpenSTA's own POCV sigma and the plain sum reported beside it.
+     - Not built yet (part:timed-paths). The spec reader takes ``[timed_paths]
+       sigma_error_pct`` and leaves it unused until that part lands.
+   * - 26
+     - The step test as a bound on the per-sample difference: at lpflow_clkinvkapwr_4
+       fall_transition (1.5 ns, 0.7846 pF, 50 seeds) the difference spread by 0.261 ps against
+       0.15 ps, while the written sigma moved by 0.037 ps. The spread is step jitter
+       uncorrelated with the draws.
+     - high
+     - ``epav steprule`` holds two figures on the table's own samples and draws, each within a
+       tenth of ``error_ps``: the change of the estimator's result between the steps, and the
+       draw-explained part of the difference (the root of its summed squared slopes on the
+       standardised draws, less their bias). The residual and plain deviations are printed.
+     - Unit tests ``jitter_alone_leaves_both_figures_small`` (0.26 ps of jitter, plain
+       difference above 0.15 ps, both figures under it), ``shift_with_one_draw_fails_the_explained_figure``
+       (0.3 ps a unit of one draw), ``step_figures_just_past_the_bar``,
+       ``missing_seed_at_one_step_fails`` and ``draws_that_differ_between_steps_fail``.
+       STEP_RESULT
+   * - 27
+     - The budget took its ratio of wall to cpu-seconds from a busy machine, and the step test
+       ran on 20 samples against the 50 to 200 that CI takes.
+     - medium
+     - The budget is the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
+       empty HOME. ``.ci/run`` prints cpu-seconds and wall seconds of every part, and the step
+       test runs on the table's own 50 samples.
+     - WALL_RESULT
+   * - 28
+     - Refinement at the corner cell of lpflow_clkinvkapwr_4 cell_fall near (1.5 ns, 0.78 pF):
+       raised corners against a 50-sample centre leave about 0.49 ps of unshared spread
+       against the 0.3 ps bar, so a cell with no curvature misses about half the time.
+     - medium
+     - Every refinement decision is to use the first 50 samples that the corners, the centre
+       and the edge midpoints share, and a grid is to gain one axis where one serves.
+     - Not built yet. The sigma tables still judge a centre on the samples each point has and
+       add both axes at every missed centre (``sigma::characterise``).
+   * - 29
+     - With lpflow_clkinvkapwr_4 alone in CI's Monte Carlo sample, CI's timed path would be a
+       chain of that cell and its derated gate would nearly repeat the chain fit.
+     - medium
+     - CI's Monte Carlo sample is the specification's ``[ci] cells``, lpflow_clkinvkapwr_4 and
+       lpflow_inputiso1p_1, read by ``epav`` from ``spec/limits.toml`` with no second list.
+       CI's path is to alternate the two.
+     - ``MC=ci`` in ``.ci/run`` (test ``every_section_read`` holds the two names, and
+       ``ci_cells_outside_the_list_fail`` a name the cell list lacks). The path comes with
+       part:timed-paths.

@@ -53,7 +53,7 @@ fn relative(a: f64, b: f64) -> f64 {
 // ---------------------------------------------------------------------------
 
 #[test]
-fn printed_variables_of_the_ci_cells() {
+fn printed_variables_of_clkinv_and_latch() {
     let kit = kit("mismatch-variables");
 
     let (latch, _, variables) = cell(&kit, LATCH);

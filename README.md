@@ -155,8 +155,9 @@ the input ramp.
 `epav steprule` holds this step to a reference step on the table's own samples and draws. The
 reference is the nominal table step (0.02 of the smaller of the input and output times), but
 never more than a quarter of the sample step, because where both times are slow the table step
-is the coarser one (34 ps against 20 ps at slew 1.5 ns into the latch's largest load, where a
-run at the table step alone spread by 0.7 ps from one deck to another). It runs four points of every arc (first,
+is the coarser one (34 ps against 20 ps at slew 1.5 ns into the latch's largest load). There the
+difference against the table step kept a residual deviation of 0.71 to 0.76 ps at sample
+steps of 20, 10 and 5 ps, and 0.12 ps against a 5 ps reference. It runs four points of every arc (first,
 middle and last of the kit grid, and the first slew at the last load), both output edges, and
 takes the sample-step values from the table's first decks, which come from the cache. Two
 figures of each delay and transition sigma are held within a tenth of the specification's
