@@ -49,8 +49,8 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        spread exceeds the specification's ``raise_spread_ps``.
      - ``epav check`` on lpflow_clkinvkapwr_4 (check seed 2, 200 samples, tables of commit
        c9d0bcd): 16 of 16 figures within 1.5 ps, worst 0.567 ps at fall delay, slew 1.217 ns,
-       load 0.028 pF, reference spread 0.250 ps. The faults switch-swap, linear-sigma and
-       variance-sigma must fail it on a value (``signoff/epav.toml``).
+       load 0.028 pF, reference spread 0.250 ps. The faults linear-sigma and variance-sigma
+       must fail it on a value (``signoff/epav.toml``).
    * - 3
      - The ten-stage path timed with the depth derates was missing, so no derate reached a
        timed path.
@@ -102,13 +102,18 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - medium
      - A fault's build remakes only the part it tests on one cell.
      - The enable-sense fault remakes lpflow_inputiso1p_1 alone
-       (``tests/cases/fault_cells.toml``), and each sigma fault remakes the sigma tables of
-       lpflow_clkinvkapwr_4 alone (``tests/cases/sigma_fault_cells.toml``). The linear-sigma
-       bug sat in the estimator, where it also moved the raised and refined points, so its
-       build ran 502 new decks (305 ngspice cpu-s in CI at efbeec3). It now sits where the
-       tables are written, its build takes every deck from the cache (0.3 cpu-s), and the
-       check still failed 5 of 16 figures, worst 3.86 ps over against 1.5 ps. The early-late
-       fault comes with part:aocv.
+       (``tests/cases/fault_cells.toml``, no sigma tables), and the linear-sigma and
+       variance-sigma faults remake the sigma tables of lpflow_clkinvkapwr_4 alone
+       (``tests/cases/sigma_fault_cells.toml``). The linear-sigma bug sat in the estimator,
+       where it also moved the raised and refined points, so its build ran 502 new decks (305
+       ngspice cpu-s in CI at efbeec3). It now sits where the tables are written, its build
+       takes every deck from the cache (0.2 cpu-s at faa3ec8), and the check still fails on a
+       value. The switch-swap build remade those tables under the swapped switches in 602
+       new decks (397 ngspice cpu-s), and signoff runs a fault on one core, so at caebaeb that
+       one fault took 610 s of signoff's 626 s in CI at two cores. It now fails the cargo test
+       ``sample_decks_draw_per_sample``, whose printed delvto of X2 is 0 in both samples
+       under the swap. It is to move to the chains' check at unseen depths with part:aocv.
+       The early-late fault comes with part:aocv.
    * - 9
      - A clean clone with an empty HOME cannot choose a Rust toolchain.
      - medium

@@ -341,7 +341,25 @@ of 0.337 ± 0.065 ps² against the global-only run's 0.346 ± 0.032 ps² (bar 0.
 fitted sigma_G² at cell_fall, 0.79 ps², carries a standard error of 1.78 ps², because the
 squared deviations with mismatch on spread far more than those without.
 
-## 11. Crates
+## 11. Planted faults
+
+Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the
+project, with an entry in `signoff/epav.toml`. Its build remakes only what the patch touches,
+on one cell, and the check named below must then fail on a value. The table below lists them.
+
+| fault | patch touches | fails |
+|---|---|---|
+| enable-sense | timing_sense of the isolation enable arcs in the writer | signoff `liberty` (senses against the function), on lpflow_inputiso1p_1 |
+| switch-swap | the sample decks' switches, process on and mismatch off | the cargo test `sample_decks_draw_per_sample`, whose printed delvto no longer varies between samples |
+| linear-sigma | the written sigma, slopes and residual summed linearly | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
+| variance-sigma | the written sigma tables squared | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
+
+signoff gives each fault one core. Remaking the sigma tables under the swapped switches ran
+602 decks (397 ngspice cpu-s), and in CI at two cores at commit caebaeb that one fault took
+610 s of signoff's 626 s, so the switch swap is caught at the sample decks instead. The
+early-late swap of the derates comes with the AOCV tables.
+
+## 12. Crates
 
 The crates below were chosen over writing the same code here.
 
