@@ -1067,6 +1067,24 @@ mod tests {
         assert!(!figure.passes(0.15));
     }
 
+    /// Two orthogonal columns of plus and minus one, and a difference of exactly
+    /// 0.2 and 0.1 ps a unit of each: the explained part is the root of 0.05.
+    #[test]
+    fn explained_figure_by_hand() {
+        let first: Vec<f64> = (0..16).map(|k| if k % 2 == 0 { 1.0 } else { -1.0 }).collect();
+        let second: Vec<f64> = (0..16).map(|k| if (k / 2) % 2 == 0 { 1.0 } else { -1.0 }).collect();
+        let regressors = vec![estimate::regressor("a", &[first.clone()]).unwrap(), estimate::regressor("b", &[second.clone()]).unwrap()];
+        let fine: Vec<f64> = (0..16).map(|k| 20.0 + 3.0 * first[k] + (k as f64 * 0.37).sin()).collect();
+        let coarse: Vec<f64> = (0..16).map(|k| fine[k] + 0.2 * first[k] + 0.1 * second[k]).collect();
+        let figure = step_figure("hand", &indexed(&coarse), &indexed(&fine), &regressors, &settings()).unwrap();
+        assert!((figure.explained_ps - 0.05f64.sqrt()).abs() < 1e-9, "{}", figure.line(0.15));
+        assert!(figure.residual_ps < 1e-9, "{}", figure.line(0.15));
+        // the plain deviation of 0.2a + 0.1b over these 16 samples is the root of 0.05 * 16 / 15
+        assert!((figure.plain_ps - (0.05f64 * 16.0 / 15.0).sqrt()).abs() < 1e-9, "{}", figure.line(0.15));
+        assert!(figure.change() < 0.2236, "{}", figure.line(0.15));
+        assert!(!figure.passes(0.2236) && figure.passes(0.2237));
+    }
+
     #[test]
     fn equal_steps_give_zero() {
         let (regressors, units) = synthetic(50, 13);
