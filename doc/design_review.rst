@@ -32,12 +32,11 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - NLDM, constraints and signoff run on all six cells, and the Monte Carlo parts on the
        fixed sample of spec/limits.toml. Every limit is a count. CI prints cpu-seconds per part.
-     - ``.ci/run`` prints cpu-seconds per part and the 2-core figure. With the sigma tables of
-       lpflow_clkinvkapwr_4 and the latch, their check, the three sigma faults, the numpy
-       cross-check and the factorial, ``.ci/run`` on a clean clone at commit efbeec3
-       (8 cores) took 6,275 cpu-s, 52.3 min at 2 cores: char 3,686, steprule 691, signoff
-       with its four faults 1,119, check 240, factorial 127, numpy 0.4. That is over the
-       45-minute aim and under the 60-minute limit. The die study, chains, ring and timed
+     - ``.ci/run`` prints cpu-seconds and wall seconds per part. With the sigma tables, their
+       check and the factorial on lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1, the numpy
+       cross-check and four faults, ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit
+       3d689a0 took 1,981 s (33.0 min) for 3,752 cpu-s: char 2,316, steprule 398, signoff
+       with its four faults 304, check 134, factorial 96. The die study, chains, ring and timed
        paths are not built yet.
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
@@ -195,9 +194,11 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - ``raise_spread_ps`` 0.25 and ``refine_ps`` 0.3 in the specification, with the error
        budget printed by the check at its worst figure.
-     - ``epav check`` prints the budget at the worst figure. On lpflow_clkinvkapwr_4: table
-       spread 0.272 ps, reference spread 0.250 ps, device sigma 0.047 ps, interpolation
-       0.267 ps, Monte Carlo step 0.029 ps, margin 1.156 ps.
+     - ``epav check`` prints the budget at the worst figure. In ``make check`` at 433549e
+       (six cells, 160 figures, all within 1.5 ps) the worst is 0.829 ps at the latch's D to Q
+       rise delay (slew 1.217 ns, load 0.0053 pF): table spread 0.189 ps, reference spread
+       0.167 ps, device sigma 0.101 ps, interpolation 0.267 ps, Monte Carlo step 0.093 ps,
+       margin 1.039 ps (``reports/check.md``).
    * - 18
      - A device sigma from the mismatch term alone drops the NMOS geometry factors (4.15 at
        w 0.42 um), 13.4 mV where 55.4 mV is printed.
@@ -253,9 +254,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The sample step is 0.05 of the output 20-80% time, capped at 20 ps. The Monte Carlo
        step test adds a fourth point an arc, the first slew at the last load, where this
        step differs most from the plan's.
-     - ``epav steprule``: with the same seeds, every sigma within 0.15 ps of the table step,
-       worst 0.029 ps (lpflow_clkinvkapwr_4, 16 figures) and 0.018 ps
-       (lpflow_inputisolatch_1, 32 figures).
+     - ``epav steprule`` holds the change of sigma and the draw-explained difference on the
+       table's own samples (row 26). ``make check`` at 433549e: 160 of 160 figures within
+       0.15 ps, worst 0.093 ps.
    * - 24
      - The plan's factorial fits the squared deviation by least squares with one pooled
        residual variance, while the design cells differ in spread (none at G-L-). At
@@ -294,8 +295,13 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - Unit tests ``jitter_alone_leaves_both_figures_small`` (0.26 ps of jitter, plain
        difference above 0.15 ps, both figures under it), ``shift_with_one_draw_fails_the_explained_figure``
        (0.3 ps a unit of one draw), ``step_figures_just_past_the_bar``,
-       ``missing_seed_at_one_step_fails`` and ``draws_that_differ_between_steps_fail``.
-       STEP_RESULT
+       ``missing_seed_at_one_step_fails``, ``draws_that_differ_between_steps_fail`` and
+       ``explained_figure_by_hand``. ``make check`` at 433549e: 160 of 160 figures pass, worst
+       0.093 ps (latch SLEEP_B to Q fall delay, slew 0.01 ns, load 0.162 pF), largest residual
+       0.124 ps. At caebaeb the same run failed 4 figures, up to 0.336 ps: the sample
+       step (20 ps) was longer than a 0.01 ns input edge, and at slew 1.5 ns the table step
+       (34 ps) was coarser than the sample step. The sample step is now at most the input
+       20-80% time and the reference at most a quarter of the sample step.
    * - 27
      - The budget took its ratio of wall to cpu-seconds from a busy machine, and the step test
        ran on 20 samples against the 50 to 200 that CI takes.
@@ -303,7 +309,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The budget is the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
        empty HOME. ``.ci/run`` prints cpu-seconds and wall seconds of every part, and the step
        test runs on the table's own 50 samples.
-     - WALL_RESULT
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at 3d689a0:
+       1,981 s (33.0 min) for 3,752 cpu-s, with every part's cpu and wall seconds printed
+       (README section 12). At caebaeb it took 36.5 min, 626 s of it in signoff, where the
+       switch-swap fault remade sigma tables on one core (row 8).
    * - 28
      - Refinement at the corner cell of lpflow_clkinvkapwr_4 cell_fall near (1.5 ns, 0.78 pF):
        raised corners against a 50-sample centre leave about 0.49 ps of unshared spread

@@ -323,10 +323,11 @@ which is committed as `reports/factorial.md`. A failed cross-check or fit fails 
 
 The table below gives lpflow_clkinvkapwr_4 at its reference point (slew 0.122474 ns, load
 0.0198068 pF), from `epav factorial --monte-carlo all` at commit 4dd8fc2 in an empty build
-folder (run seed 1, 50 replicates, global-only run on seed 2 with 200 samples), whose short
-report is `reports/factorial.md`. Its factorial decks took 279 ngspice cpu-seconds over the six
-cells, 57 of them on lpflow_clkinvkapwr_4 with its global-only run. Sigma is in ps with its 95%
-interval.
+folder (run seed 1, 50 replicates, global-only run on seed 2 with 200 samples). Its factorial
+decks took 279 ngspice cpu-seconds over the six cells, 57 of them on lpflow_clkinvkapwr_4 with
+its global-only run. The same command within `make check` at commit 433549e, whose short report
+is `reports/factorial.md`, gave the same figures (its decks took 335 cpu-seconds, 71 on
+lpflow_clkinvkapwr_4). Sigma is in ps with its 95% interval.
 
 | table | sigma_G | sigma_L | sigma both | b_GL, ps² (t Ratio) | R², value | R², squared deviation |
 |---|---|---|---|---|---|---|
@@ -359,7 +360,33 @@ signoff gives each fault one core. Remaking the sigma tables under the swapped s
 610 s of signoff's 626 s, so the switch swap is caught at the sample decks instead. The
 early-late swap of the derates comes with the AOCV tables.
 
-## 12. Crates
+## 12. CI budget
+
+CI must end within 60 minutes on a machine with two cores, and the specification's aim is
+`[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
+clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
+unit tests' compile and each fault copy run on about one core. The table below gives each part
+of that run at commit 3d689a0, against the planned cpu-seconds of the architecture's budget
+(section 10), while `make check` ran on the machine's six other cores.
+
+| part | cpu-s | wall s | planned cpu-s |
+|---|---|---|---|
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 504 | 294 | 400 |
+| step rules (NLDM, constraints, Monte Carlo) | 398 | 223 | 200 |
+| char: NLDM, pin capacitance and latch constraints of six cells | about 900 | | 750 |
+| char: sigma tables of lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 | about 1,400 | | 800 |
+| char in all | 2,316 | 1,178 | |
+| sigma check | 134 | 69 | 220 |
+| factorial | 96 | 50 | 120 |
+| signoff with its four faults | 304 | 167 | 730 |
+| total | 3,752 | 1,981 (33.0 min) | |
+
+The sigma tables stand over their planned share, because their refinement still adds both axes
+at every missed centre and raises a point straight to `raised_samples`. The same run at commit
+caebaeb, before the switch-swap fault moved to the sample-deck test, took 36.5 minutes, with
+626 s in signoff.
+
+## 13. Crates
 
 The crates below were chosen over writing the same code here.
 
