@@ -355,10 +355,11 @@ on one cell, and the check named below must then fail on a value. The table belo
 | linear-sigma | the written sigma, slopes and residual summed linearly | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
 | variance-sigma | the written sigma tables squared | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
 
-signoff gives each fault one core. Remaking the sigma tables under the swapped switches ran
-602 decks (397 ngspice cpu-s), and in CI at two cores at commit caebaeb that one fault took
-610 s of signoff's 626 s, so the switch swap is caught at the sample decks instead. The
-early-late swap of the derates comes with the AOCV tables.
+A fault's build in signoff sees one core (its `make` ran `epav char --jobs 1`). Remaking the
+sigma tables under the swapped switches ran 602 decks (397 ngspice cpu-s), and in CI at two
+cores at commit caebaeb that one fault took 610 s of signoff's 626 s, so the switch swap is
+caught at the sample decks instead. The early-late swap of the derates comes with the AOCV
+tables.
 
 ## 12. CI budget
 
