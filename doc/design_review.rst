@@ -35,9 +35,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - ``.ci/run`` prints cpu-seconds and wall seconds per part. With the sigma tables, their
        check and the factorial on lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1, the numpy
        cross-check and four faults, ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit
-       3d689a0 took 1,981 s (33.0 min) for 3,752 cpu-s: char 2,316, steprule 398, signoff
-       with its four faults 304, check 134, factorial 96. The die study, chains, ring and timed
-       paths are not built yet.
+       a9cc076, the rest of the machine idle, took 1,601 s (26.7 min) for 3,094 cpu-s: char
+       1,908, steprule 369, signoff with its four faults 216, check 120, factorial 80. The die
+       study, chains, ring and timed paths are not built yet.
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
        200-sample reference spreads by about 3 ps, and a reference sharing the product's code
@@ -309,9 +309,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The budget is the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
        empty HOME. ``.ci/run`` prints cpu-seconds and wall seconds of every part, and the step
        test runs on the table's own 50 samples.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at 3d689a0:
-       1,981 s (33.0 min) for 3,752 cpu-s, with every part's cpu and wall seconds printed
-       (README section 12). At caebaeb it took 36.5 min, 626 s of it in signoff, where the
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at a9cc076, the
+       rest of the machine idle: 1,601 s (26.7 min) for 3,094 cpu-s, with every part's cpu and
+       wall seconds printed (README section 12). With ``make check`` on the six other cores it
+       took 33.0 min at 3d689a0, and 36.5 min at caebaeb, 626 s of it in signoff, where the
        switch-swap fault remade sigma tables on one core (row 8).
    * - 28
      - Refinement at the corner cell of lpflow_clkinvkapwr_4 cell_fall near (1.5 ns, 0.78 pF):

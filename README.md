@@ -367,25 +367,27 @@ CI must end within 60 minutes on a machine with two cores, and the specification
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit 3d689a0, against the planned cpu-seconds of the architecture's budget
-(section 10), while `make check` ran on the machine's six other cores.
+of that run at commit a9cc076, with the rest of the machine idle, against the planned
+cpu-seconds of the architecture's budget (section 10).
 
 | part | cpu-s | wall s | planned cpu-s |
 |---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 504 | 294 | 400 |
-| step rules (NLDM, constraints, Monte Carlo) | 398 | 223 | 200 |
-| char: NLDM, pin capacitance and latch constraints of six cells | about 900 | | 750 |
-| char: sigma tables of lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 | about 1,400 | | 800 |
-| char in all | 2,316 | 1,178 | |
-| sigma check | 134 | 69 | 220 |
-| factorial | 96 | 50 | 120 |
-| signoff with its four faults | 304 | 167 | 730 |
-| total | 3,752 | 1,981 (33.0 min) | |
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 401 | 216 | 400 |
+| step rules (NLDM, constraints, Monte Carlo) | 369 | 205 | 200 |
+| char: NLDM, pin capacitance and latch constraints of six cells | 728 in ngspice | | 750 |
+| char: sigma tables of lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 | 1,168 in ngspice | | 800 |
+| char in all | 1,908 | 963 | |
+| sigma check | 120 | 61 | 220 |
+| factorial | 80 | 41 | 120 |
+| signoff with its four faults | 216 | 115 | 730 |
+| total | 3,094 | 1,601 (26.7 min) | |
 
 The sigma tables stand over their planned share, because their refinement still adds both axes
 at every missed centre and raises a point straight to `raised_samples`. The same run at commit
-caebaeb, before the switch-swap fault moved to the sample-deck test, took 36.5 minutes, with
-626 s in signoff.
+3d689a0, while `make check` ran on the machine's six other cores, took 33.0 minutes for 3,752
+cpu-s, so a busy neighbour costs about a fifth. At commit caebaeb, before the switch-swap fault
+moved to the sample-deck test, it took 36.5 minutes in the same conditions, with 626 s in
+signoff.
 
 ## 13. Crates
 
