@@ -372,7 +372,7 @@ pub fn step_rule(context: &Setup, jobs: usize) -> Result<Vec<char::StepCheck>> {
     Ok(checks)
 }
 
-/// The Monte Carlo step against the table step, same seeds, for each chosen cell.
+/// The Monte Carlo step against the reference step, same seeds, for each chosen cell.
 pub fn sigma_step(context: &Setup, jobs: usize, chosen: &[String]) -> Result<Vec<sigma::StepFigure>> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
     let mut figures = Vec::new();

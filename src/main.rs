@@ -38,7 +38,7 @@ enum Command {
         monte_carlo: String,
     },
     /// Hold the step rule to fine-step runs at three points of every arc, and the
-    /// Monte Carlo step to the table step with the same seeds
+    /// Monte Carlo step to a finer reference step with the same seeds
     Steprule {
         #[arg(long, default_value = "cells/lpflow.toml")]
         cells: PathBuf,

@@ -738,17 +738,17 @@ pub fn apply(result: &mut CellResult, sigma: CellSigma, misses: &mut Vec<Miss>) 
 }
 
 // ---------------------------------------------------------------------------
-// Monte Carlo step against the table step
+// Monte Carlo step against the reference step
 // ---------------------------------------------------------------------------
 
-/// One figure at the Monte Carlo step and at the nominal table step, on the
-/// same samples and draws, in picoseconds.
+/// One figure at the Monte Carlo step and at the reference step, on the same
+/// samples and draws, in picoseconds.
 #[derive(Clone, Debug)]
 pub struct StepFigure {
     pub label: String,
     /// Regression sigma at the Monte Carlo step.
     pub coarse_ps: f64,
-    /// Regression sigma at the table step.
+    /// Regression sigma at the reference step.
     pub fine_ps: f64,
     /// Part of the per-sample difference that the draws explain.
     pub explained_ps: f64,
@@ -776,7 +776,7 @@ impl StepFigure {
 
     pub fn line(&self, bar: f64) -> String {
         format!(
-            "{} {}: sigma {:.4} ps at the Monte Carlo step, {:.4} ps at the table step, change {:.4} ps; difference explained by the draws {:.4} ps, residual {:.4} ps, plain {:.4} ps over {} samples",
+            "{} {}: sigma {:.4} ps at the Monte Carlo step, {:.4} ps at the reference step, change {:.4} ps; difference explained by the draws {:.4} ps, residual {:.4} ps, plain {:.4} ps over {} samples",
             if self.passes(bar) { "pass" } else { "FAIL" },
             self.label,
             self.coarse_ps,
@@ -795,12 +795,12 @@ impl StepFigure {
 pub fn paired(coarse: &[(usize, f64)], fine: &[(usize, f64)]) -> Result<(Vec<f64>, Vec<f64>)> {
     for (sample, _) in coarse {
         if !fine.iter().any(|(other, _)| other == sample) {
-            bail!("sample {sample} stands at the Monte Carlo step but not at the table step");
+            bail!("sample {sample} stands at the Monte Carlo step but not at the reference step");
         }
     }
     for (sample, _) in fine {
         if !coarse.iter().any(|(other, _)| other == sample) {
-            bail!("sample {sample} stands at the table step but not at the Monte Carlo step");
+            bail!("sample {sample} stands at the reference step but not at the Monte Carlo step");
         }
     }
     if coarse.iter().zip(fine).any(|(a, b)| a.0 != b.0) {
@@ -816,7 +816,7 @@ pub fn same_draws(coarse: &BTreeMap<usize, Vec<f64>>, fine: &BTreeMap<usize, Vec
             (Some(a), Some(b)) if a == b => {}
             (Some(_), Some(_)) => bail!("sample {sample}: draws differ between the two steps"),
             (None, _) => bail!("sample {sample}: no draws at the Monte Carlo step"),
-            (_, None) => bail!("sample {sample}: no draws at the table step"),
+            (_, None) => bail!("sample {sample}: no draws at the reference step"),
         }
     }
     Ok(())
@@ -829,7 +829,7 @@ pub fn same_draws(coarse: &BTreeMap<usize, Vec<f64>>, fine: &BTreeMap<usize, Vec
 pub fn step_figure(label: &str, coarse: &[(usize, f64)], fine: &[(usize, f64)], regressors: &[Regressor], settings: &estimate::Settings) -> Result<StepFigure> {
     let (coarse, fine) = paired(coarse, fine).with_context(|| label.to_string())?;
     let at_coarse = estimate::estimate(&coarse, regressors, settings).with_context(|| format!("{label} at the Monte Carlo step"))?;
-    let at_fine = estimate::estimate(&fine, regressors, settings).with_context(|| format!("{label} at the table step"))?;
+    let at_fine = estimate::estimate(&fine, regressors, settings).with_context(|| format!("{label} at the reference step"))?;
     let difference: Vec<f64> = coarse.iter().zip(&fine).map(|(a, b)| a - b).collect();
     let fitted = estimate::estimate(&difference, regressors, settings).with_context(|| format!("{label} step difference"))?;
     let explained = (fitted.sigma.powi(2) - fitted.residual_sigma.powi(2)).max(0.0).sqrt();
@@ -844,7 +844,7 @@ pub fn step_figure(label: &str, coarse: &[(usize, f64)], fine: &[(usize, f64)], 
     })
 }
 
-/// Holds the Monte Carlo step to the table step on the table's own samples: at
+/// Holds the Monte Carlo step to the reference step on the table's own samples: at
 /// four points of every arc (first, middle and last of the kit grid, and the
 /// first slew at the last load), both edges, delay and transition.
 pub fn step_test(coarse: &Sampler, fine: &Sampler) -> Result<Vec<StepFigure>> {
@@ -876,7 +876,7 @@ pub fn step_test(coarse: &Sampler, fine: &Sampler) -> Result<Vec<StepFigure>> {
         }
     }
 
-    // the table's own first decks, then the step points at the table step
+    // the table's own first decks, then the step points at the reference step
     coarse.run(&table_points, 0..base)?;
     fine.run(&step_points, 0..base)?;
     same_draws(&coarse.draws.lock().unwrap(), &fine.draws.lock().unwrap(), 0..base).with_context(|| job.cell.name.clone())?;
