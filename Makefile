@@ -13,6 +13,9 @@ MC      ?= all
 DRAWS   := tests/cases/device_draws.toml
 # fresh device draws, on a seed other than the committed table's
 FRESH_SEED := 7
+# the refinement decisions of one cell repeated on a second table seed, in make check only
+NOISE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
+NOISE_SEED := 3
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
 .PHONY: all build char merge factorial test check numpy unit steprule confirm draws sigma-check read map coverage signoff pending-check clean
@@ -44,6 +47,7 @@ factorial: build
 test: numpy unit steprule confirm draws sigma-check factorial read map pending-check coverage signoff
 
 # the full proof: every part on every cell of the list
+check: NOISE := --noise $(NOISE_CELL) --noise-seed $(NOISE_SEED)
 check: merge test
 
 # the least squares held to numpy's fits of synthetic designs
@@ -66,7 +70,7 @@ draws: build
 # an arc that misses is taken out of its cell's library, which is merged again
 sigma-check: build
 	status=0; $(EPAV) check --cells $(CELLS) --monte-carlo $(MC) --library-dir build/lib/cells --draws $(DRAWS) --sigma-dir build/char/sigma \
-		--report build/report/check.md --misses build/check/misses.txt --jobs $(JOBS) || status=$$?; \
+		--report build/report/check.md --misses build/check/misses.txt --jobs $(JOBS) $(NOISE) || status=$$?; \
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
 
 read:

@@ -146,11 +146,12 @@ pub fn monte_carlo(context: &Setup, entry: &CellEntry, job: &Job, outcome: &mut 
     let sampler = sigma::Sampler::new(job, &outcome.result, &mismatch, &settings, sigma::SWITCHES);
     let found = sigma::characterise(&sampler)?;
     outcome.notes.push(format!(
-        "{}: {} samples a point, {} point edges raised to {}",
-        entry.name, found.samples, found.raised, settings.raised_samples
+        "{}: {} shared samples a point, {} point-samples, {:.1} cpu-s in ngspice",
+        entry.name, found.refinement.samples, found.refinement.point_samples, found.refinement.cpu_seconds
     ));
     outcome.notes.extend(found.notes.iter().cloned());
     outcome.sigma_rows = found.rows.clone();
+    outcome.refinement = Some(found.refinement.clone());
     let mut result = outcome.result.clone();
     sigma::apply(&mut result, found, &mut outcome.misses);
     outcome.result = result;
@@ -257,6 +258,9 @@ pub fn write(context: &Setup, summary: &Summary, library: &str) -> Result<Vec<Mi
                     fs::create_dir_all(context.build.join("char/sigma"))?;
                     let rows = format!("{}\n{}\n", sigma::TSV_HEADER, outcome.sigma_rows.join("\n"));
                     fs::write(context.build.join(format!("char/sigma/{name}.tsv")), rows)?;
+                }
+                if let Some(refinement) = &outcome.refinement {
+                    fs::write(context.build.join(format!("char/sigma/{name}.centres.tsv")), sigma::report::verdict_rows(&refinement.verdicts))?;
                 }
                 if !outcome.constraint_points.is_empty() {
                     fs::write(context.build.join(format!("char/{name}.constraints")), outcome.constraint_points.join("\n") + "\n")?;
@@ -391,6 +395,30 @@ pub fn sigma_step(context: &Setup, jobs: usize, chosen: &[String]) -> Result<Vec
         figures.extend(found);
     }
     Ok(figures)
+}
+
+// ---------------------------------------------------------------------------
+// Refinement noise
+// ---------------------------------------------------------------------------
+
+/// Every judged centre of one cell's sigma grids run again on a second table
+/// seed. The table seed's runs come from the cache of the characterisation.
+pub fn refinement_noise(context: &Setup, jobs: usize, cell_name: &str, seed: u64) -> Result<(Vec<sigma::noise::NoiseRow>, f64)> {
+    let entry = context.cells.iter().find(|e| e.name == cell_name).ok_or_else(|| anyhow!("{cell_name} is not in the cell list"))?;
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let (bench, cell) = model(context, entry)?;
+    let job = nominal_job(context, &bench, &cell, &|_| {})?;
+    pool.install(|| {
+        let nominal = char::characterise_all(&job, rules(context))?;
+        let mismatch = mismatch(context, &entry.name, &bench)?;
+        let first_settings = sigma::Settings::from_spec(&context.spec);
+        let second_settings = sigma::Settings { seed, ..first_settings.clone() };
+        let first = sigma::Sampler::new(&job, &nominal.result, &mismatch, &first_settings, sigma::SWITCHES);
+        let second = sigma::Sampler::new(&job, &nominal.result, &mismatch, &second_settings, sigma::SWITCHES);
+        let found = sigma::characterise(&first)?;
+        let rows = sigma::noise::repeat(&first, &second, &found.refinement.verdicts)?;
+        Ok((rows, second.cpu_seconds()))
+    })
 }
 
 // ---------------------------------------------------------------------------

@@ -134,6 +134,12 @@ enum Command {
         /// Cells whose sigma tables are checked: all, ci or none
         #[arg(long, default_value = "all")]
         monte_carlo: String,
+        /// Cell whose judged centres are run again on `--noise-seed`
+        #[arg(long, requires = "noise_seed")]
+        noise: Option<String>,
+        /// Second table seed of the refinement noise, neither the table seed nor the check seed
+        #[arg(long, requires = "noise")]
+        noise_seed: Option<u64>,
     },
     /// Refit numpy's synthetic least-squares designs and hold every figure to
     /// the specification's relative error
@@ -175,6 +181,18 @@ fn run() -> Result<ExitCode> {
             let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
             let summary = flow::characterise(&context, jobs, &chosen)?;
             let misses = flow::write(&context, &summary, &library)?;
+            let refined: Vec<(String, epav::sigma::Refinement)> = summary
+                .outcomes
+                .iter()
+                .filter_map(|(name, outcome)| outcome.as_ref().ok().and_then(|o| o.refinement.clone()).map(|r| (name.clone(), r)))
+                .collect();
+            if !refined.is_empty() {
+                let spec = &context.spec;
+                let run = format!("`epav char --monte-carlo {monte_carlo}` at {}", epav::variation::report::describe(&cli.root));
+                let text = epav::sigma::report::report(&refined, &run, spec.monte_carlo.raise_spread_ps, spec.sigma.refine_ps, spec.monte_carlo.raised_samples);
+                std::fs::create_dir_all(cli.build.join("report"))?;
+                std::fs::write(cli.build.join("report/sigma.md"), text)?;
+            }
             let stats = context.runner.stats.lock().unwrap().clone();
             println!(
                 "char: {} ngspice runs, {} cached, {} failed, {:.1} cpu-s in ngspice",
@@ -373,7 +391,7 @@ fn run() -> Result<ExitCode> {
                 println!("draws: {} device sigmas written to {} ({cpu_seconds:.1} cpu-s in ngspice)", table.device.len(), path.display());
             }
         }
-        Command::Check { cells, library_dir, draws, sigma_dir, report, misses, jobs, monte_carlo } => {
+        Command::Check { cells, library_dir, draws, sigma_dir, report, misses, jobs, monte_carlo, noise, noise_seed } => {
             let mut context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
             let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
             context.cells.retain(|entry| chosen.contains(&entry.name));
@@ -409,8 +427,20 @@ fn run() -> Result<ExitCode> {
                 resamples: checked.resamples,
                 cpu_seconds: checked.cpu_seconds.clone(),
             };
+            let mut text = check::gate::report(&run, &checked.figures, budget, &found);
+            if let (Some(cell), Some(seed)) = (&noise, noise_seed) {
+                let spec = &context.spec;
+                if seed == spec.monte_carlo.table_seed || seed == spec.monte_carlo.check_seed {
+                    anyhow::bail!("the refinement noise seed {seed} is the table seed or the check seed");
+                }
+                let (rows, cpu) = flow::refinement_noise(&context, jobs, cell, seed)?;
+                let section = epav::sigma::noise::section(cell, [spec.monte_carlo.table_seed, seed], &rows, spec.sigma.refine_ps, cpu)?;
+                println!("check: refinement noise of {cell}, {} centres, {cpu:.1} cpu-s in ngspice on seed {seed}", rows.len());
+                text.push('\n');
+                text.push_str(&section);
+            }
             for (path, text) in [
-                (&report, check::gate::report(&run, &checked.figures, budget, &found)),
+                (&report, text),
                 (&misses, found.iter().map(|(name, reason)| format!("{name}\t{reason}\n")).collect::<String>()),
             ] {
                 if let Some(folder) = path.parent() {

@@ -23,6 +23,8 @@ pub struct Outcome {
     pub values: BTreeMap<String, f64>,
     pub failed: BTreeMap<String, String>,
     pub errors: Vec<String>,
+    /// ngspice cpu-seconds of this run, zero when it came from the cache.
+    pub cpu_seconds: f64,
 }
 
 impl Outcome {
@@ -206,7 +208,8 @@ impl Runner {
         .context("running ngspice")?;
         let stdout = String::from_utf8_lossy(&output.stdout).to_string();
         let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-        let outcome = parse_output(&stdout, &stderr, output.status.success(), expected);
+        let mut outcome = parse_output(&stdout, &stderr, output.status.success(), expected);
+        outcome.cpu_seconds = cpu.max(0.0);
 
         let mut stats = self.stats.lock().unwrap();
         let title = deck.lines().next().unwrap_or("").trim_start_matches('*').trim().to_string();

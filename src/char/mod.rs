@@ -618,6 +618,8 @@ pub struct CellOutcome {
     pub constraint_points: Vec<String>,
     /// Every sigma figure of a Monte Carlo cell, as TSV rows.
     pub sigma_rows: Vec<String>,
+    /// Refinement and raising of a Monte Carlo cell's sigma grids.
+    pub refinement: Option<crate::sigma::Refinement>,
 }
 
 /// Nominal tables of every arc and, for a latch, its constraints.
@@ -805,6 +807,7 @@ pub fn characterise(job: &Job) -> Result<CellOutcome> {
         notes,
         constraint_points: Vec::new(),
         sigma_rows: Vec::new(),
+        refinement: None,
     })
 }
 

@@ -3,6 +3,9 @@
 // ---------------------------------------------------------------------------
 
 pub mod estimate;
+pub mod grid;
+pub mod noise;
+pub mod report;
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
@@ -13,9 +16,10 @@ use anyhow::{anyhow, bail, Context, Result};
 use rayon::prelude::*;
 
 use crate::bench::{ramp_length, Framing, Frame, Window};
-use crate::char::{self, ArcTables, CellResult, Job, Measure, Miss, Point, SigmaTables, Table};
+use crate::char::{self, ArcTables, CellResult, Job, Measure, Miss, Point};
 use crate::kit::mismatch::{DeviceSigma, Variable};
 use estimate::{Estimate, Regressor};
+pub use grid::{arc_index, arc_label, characterise, CellSigma, Refinement, CENTRE_SIGMA_PS, REFINE_ROUNDS, TSV_HEADER};
 
 // ---------------------------------------------------------------------------
 // Settings
@@ -43,10 +47,6 @@ pub const REFERENCE_SHARE: f64 = 0.25;
 /// runs past its input ramp. Samples move by a few sigma, a few percent of the
 /// delay, so the nominal table's doubled window is not needed.
 pub const WINDOW_SHARE: f64 = 1.3;
-/// A grid cell whose largest corner sigma exceeds this has its centre run.
-pub const CENTRE_SIGMA_PS: f64 = 1.2;
-/// Rounds of grid refinement.
-pub const REFINE_ROUNDS: usize = 1;
 /// Pairs-bootstrap resamples of each figure.
 pub const RESAMPLES: usize = 200;
 
@@ -148,6 +148,7 @@ pub struct Sampler<'a> {
     group: String,
     measures: Mutex<BTreeMap<(String, usize), Result<Measure, String>>>,
     draws: Mutex<BTreeMap<usize, Vec<f64>>>,
+    cpu_seconds: Mutex<f64>,
 }
 
 /// Name of variable `k` in a sample deck.
@@ -167,6 +168,7 @@ impl<'a> Sampler<'a> {
             group: "-".to_string(),
             measures: Mutex::new(BTreeMap::new()),
             draws: Mutex::new(BTreeMap::new()),
+            cpu_seconds: Mutex::new(0.0),
         }
     }
 
@@ -253,6 +255,7 @@ impl<'a> Sampler<'a> {
             let mut names = deck.names.clone();
             names.extend((0..self.mismatch.variables.len()).map(draw_name));
             let outcome = job.runner.run(&deck.text, &job.bench.files, &names).with_context(|| format!("{} sample {sample}", job.cell.name))?;
+            *self.cpu_seconds.lock().unwrap() += outcome.cpu_seconds;
 
             // the draws of a sample never change from deck to deck
             let drawn = (0..self.mismatch.variables.len())
@@ -281,6 +284,16 @@ impl<'a> Sampler<'a> {
             }
             Ok(())
         })
+    }
+
+    /// ngspice cpu-seconds of this sampler's decks, cached decks counting none.
+    pub fn cpu_seconds(&self) -> f64 {
+        *self.cpu_seconds.lock().unwrap()
+    }
+
+    /// Point-samples measured, every side state counted.
+    pub fn point_samples(&self) -> usize {
+        self.measures.lock().unwrap().len()
     }
 
     /// Printed draws of one sample, once a deck of it has run.
@@ -359,10 +372,6 @@ impl Figure {
     }
 }
 
-fn grid_key(slew: f64, load: f64) -> String {
-    format!("{slew:.9e}:{load:.9e}")
-}
-
 /// Every side state's point of one arc, edge, slew and load.
 pub fn side_points(job: &Job, arc: usize, output_rise: bool, slew: f64, load: f64) -> Result<Vec<Point>> {
     let cell = job.cell;
@@ -395,330 +404,6 @@ impl Sampler<'_> {
         let transition = estimate::estimate(&transitions, &regressors, &bootstrap).context("transition sigma")?;
         Ok(Figure { arc, output_rise, slew, load, side, delay, transition })
     }
-}
-
-// ---------------------------------------------------------------------------
-// Sigma tables of one cell
-// ---------------------------------------------------------------------------
-
-/// Delay and transition sigma of one figure.
-fn pair(figure: &Figure) -> [f64; 2] {
-    [figure.delay.sigma, figure.transition.sigma]
-}
-
-/// Whether a centre misses the mean of its four corners by more than `refine_ps`
-/// in delay or transition sigma.
-pub fn centre_misses(centre: [f64; 2], corners: [[f64; 2]; 4], refine_ps: f64) -> bool {
-    (0..2).any(|t| (centre[t] - 0.25 * corners.iter().map(|c| c[t]).sum::<f64>()).abs() > refine_ps)
-}
-
-/// Whether a grid cell's largest corner sigma asks for its centre.
-pub fn centre_needed(corners: [[f64; 2]; 4]) -> bool {
-    corners.iter().flatten().any(|&s| s > CENTRE_SIGMA_PS)
-}
-
-/// Inserts a value into a sorted index, once.
-fn insert_sorted(index: &mut Vec<f64>, value: f64) {
-    if index.iter().all(|v| (v - value).abs() > 1e-12 * value.abs().max(1e-12)) {
-        index.push(value);
-        index.sort_by(f64::total_cmp);
-    }
-}
-
-pub struct CellSigma {
-    /// Per arc of the nominal result: its sigma tables, or why it has none.
-    pub tables: Vec<Result<SigmaTables, String>>,
-    /// Every estimated figure, as TSV rows.
-    pub rows: Vec<String>,
-    pub notes: Vec<String>,
-    pub samples: usize,
-    pub raised: usize,
-}
-
-pub const TSV_HEADER: &str = "arc\tedge\twhat\tslew\tload\tsamples\tsigma_ps\tplain_ps\tdelta_spread_ps\tbootstrap_ps\tplain_bootstrap_ps\tr_squared";
-
-/// Index in the cell model of the arc of a nominal result.
-pub fn arc_index(cell: &crate::cell::Cell, tables: &ArcTables) -> Result<usize> {
-    cell.arcs
-        .iter()
-        .position(|a| a.input == tables.arc.input && a.output == tables.arc.output && a.timing_type == tables.arc.timing_type)
-        .ok_or_else(|| anyhow!("{}: arc {} not in the cell model", cell.name, arc_label(tables)))
-}
-
-/// Label of an arc as the miss list names it.
-pub fn arc_label(tables: &ArcTables) -> String {
-    format!("{}->{}/{}", tables.arc.input, tables.arc.output, tables.arc.timing_type.liberty())
-}
-
-/// The sigma grid of one arc and output edge. The rise tables (cell_rise,
-/// rise_transition) and the fall tables each carry their own index, so an edge's
-/// grid grows only where that edge needs it.
-struct EdgeState {
-    /// Index into the cell's arcs.
-    arc: usize,
-    output_rise: bool,
-    slews: Vec<f64>,
-    loads: Vec<f64>,
-    figures: BTreeMap<String, Figure>,
-    judged: BTreeSet<String>,
-    failure: Option<String>,
-}
-
-impl EdgeState {
-    fn grid_points(&self) -> Vec<(f64, f64)> {
-        self.slews.iter().flat_map(|&s| self.loads.iter().map(move |&l| (s, l))).filter(|p| !self.figures.contains_key(&grid_key(p.0, p.1))).collect()
-    }
-
-    fn corners(&self, i: usize, j: usize) -> Result<[[f64; 2]; 4]> {
-        let mut corners = [[0.0; 2]; 4];
-        for (k, (di, dj)) in [(0, 0), (1, 0), (0, 1), (1, 1)].into_iter().enumerate() {
-            let figure = self.figures.get(&grid_key(self.slews[i + di], self.loads[j + dj])).ok_or_else(|| anyhow!("grid point not estimated"))?;
-            corners[k] = pair(figure);
-        }
-        Ok(corners)
-    }
-
-    /// Centres of the cells that ask for one and are not judged yet.
-    fn centres(&self) -> Result<Vec<(usize, usize, (f64, f64))>> {
-        let mut centres = Vec::new();
-        for i in 0..self.slews.len() - 1 {
-            for j in 0..self.loads.len() - 1 {
-                let centre = (0.5 * (self.slews[i] + self.slews[i + 1]), 0.5 * (self.loads[j] + self.loads[j + 1]));
-                if !self.judged.contains(&grid_key(centre.0, centre.1)) && centre_needed(self.corners(i, j)?) {
-                    centres.push((i, j, centre));
-                }
-            }
-        }
-        Ok(centres)
-    }
-
-    /// Delay and transition tables in library time units.
-    fn tables(&self, time_unit_ns: f64) -> Result<(Table, Table)> {
-        let scale = 1e-3 / time_unit_ns;
-        let make = |pick: &dyn Fn(&Figure) -> f64| -> Result<Table> {
-            let mut values = Vec::new();
-            for &slew in &self.slews {
-                let mut row = Vec::new();
-                for &load in &self.loads {
-                    let figure = self.figures.get(&grid_key(slew, load)).ok_or_else(|| anyhow!("grid point not estimated"))?;
-                    row.push(pick(figure) * scale);
-                }
-                values.push(row);
-            }
-            Ok(Table { index_1: self.slews.clone(), index_2: self.loads.clone(), values })
-        };
-        Ok((make(&|f| f.delay.sigma)?, make(&|f| f.transition.sigma)?))
-    }
-}
-
-impl Sampler<'_> {
-    /// First samples of every point: the table count, or three a regressor where that is more.
-    pub fn base_samples(&self) -> usize {
-        self.settings.table_samples.max(estimate::SAMPLES_PER_REGRESSOR * self.mismatch.regressor_count())
-    }
-
-    /// Figures at the given points of each edge grid, raised where the analytic
-    /// spread exceeds its bar. Every grid's points run in the same decks. A grid
-    /// whose figures fail is marked and left alone after. Returns how many
-    /// figures were raised.
-    fn measure(&self, states: &mut [EdgeState], wanted: &[Vec<(f64, f64)>]) -> Result<usize> {
-        let base = self.base_samples();
-        let raised_samples = self.settings.raised_samples;
-        let mut points = Vec::new();
-        for (state, wanted) in states.iter().zip(wanted).filter(|(s, _)| s.failure.is_none()) {
-            for &(slew, load) in wanted {
-                points.extend(side_points(self.job, state.arc, state.output_rise, slew, load)?);
-            }
-        }
-        self.run(&points, 0..base)?;
-
-        // every figure that needs more samples, raised together
-        let spread = |figure: &Figure| figure.worst_spread() > self.settings.raise_spread_ps && raised_samples > base;
-        let mut found: Vec<Vec<Figure>> = vec![Vec::new(); states.len()];
-        let mut more = Vec::new();
-        for (a, state) in states.iter_mut().enumerate().filter(|(_, s)| s.failure.is_none()) {
-            let attempt = (|| -> Result<()> {
-                for &(slew, load) in &wanted[a] {
-                    let figure = self.figure(state.arc, state.output_rise, slew, load, 0..base)?;
-                    if spread(&figure) {
-                        more.extend(side_points(self.job, state.arc, state.output_rise, slew, load)?);
-                    }
-                    found[a].push(figure);
-                }
-                Ok(())
-            })();
-            if let Err(error) = attempt {
-                state.failure = Some(format!("{error:#}"));
-            }
-        }
-        if !more.is_empty() {
-            self.run(&more, base..raised_samples)?;
-        }
-        let mut raised = 0;
-        for (state, figures) in states.iter_mut().zip(found).filter(|(s, _)| s.failure.is_none()) {
-            let attempt = (|| -> Result<usize> {
-                let mut count = 0;
-                for mut figure in figures {
-                    if spread(&figure) {
-                        figure = self.figure(state.arc, state.output_rise, figure.slew, figure.load, 0..raised_samples)?;
-                        count += 1;
-                    }
-                    state.figures.insert(grid_key(figure.slew, figure.load), figure);
-                }
-                Ok(count)
-            })();
-            match attempt {
-                Ok(count) => raised += count,
-                Err(error) => state.failure = Some(format!("{error:#}")),
-            }
-        }
-        Ok(raised)
-    }
-
-    /// One refinement round of every grid: runs the centres the grids ask for,
-    /// and grows each grid where its centre misses. Returns whether any grid grew
-    /// and how many figures were raised.
-    fn refine(&self, states: &mut [EdgeState]) -> Result<(bool, usize)> {
-        let mut centres = Vec::new();
-        for state in states.iter_mut() {
-            let found = if state.failure.is_none() { state.centres() } else { Ok(Vec::new()) };
-            match found {
-                Ok(found) => centres.push(found),
-                Err(error) => {
-                    state.failure = Some(format!("{error:#}"));
-                    centres.push(Vec::new());
-                }
-            }
-        }
-        let wanted: Vec<Vec<(f64, f64)>> = centres.iter().map(|c| c.iter().map(|c| c.2).collect()).collect();
-        let raised = self.measure(states, &wanted)?;
-        let mut grew = false;
-        for (state, centres) in states.iter_mut().zip(centres).filter(|(s, _)| s.failure.is_none()) {
-            // judged on the grid as it stood, grown after
-            let mut missed = Vec::new();
-            for (i, j, (slew, load)) in centres {
-                let key = grid_key(slew, load);
-                state.judged.insert(key.clone());
-                let centre = pair(&state.figures[&key]);
-                match state.corners(i, j) {
-                    Ok(corners) if centre_misses(centre, corners, self.settings.refine_ps) => missed.push((slew, load)),
-                    Ok(_) => {}
-                    Err(error) => {
-                        state.failure = Some(format!("{error:#}"));
-                        break;
-                    }
-                }
-            }
-            for (slew, load) in missed {
-                insert_sorted(&mut state.slews, slew);
-                insert_sorted(&mut state.loads, load);
-                grew = true;
-            }
-        }
-        Ok((grew, raised))
-    }
-}
-
-/// Sigma tables of every arc of a characterised cell.
-pub fn characterise(sampler: &Sampler) -> Result<CellSigma> {
-    let job = sampler.job;
-    let cell = job.cell;
-    let mut states = Vec::new();
-    for tables in &sampler.nominal.arcs {
-        let arc = arc_index(cell, tables)?;
-        let (slews, loads) = job.shipped_cell.grid(&tables.arc.output, &tables.arc.input)?;
-        for output_rise in [true, false] {
-            states.push(EdgeState {
-                arc,
-                output_rise,
-                slews: slews.clone(),
-                loads: loads.clone(),
-                figures: BTreeMap::new(),
-                judged: BTreeSet::new(),
-                failure: None,
-            });
-        }
-    }
-
-    // every kit grid point of every arc and edge in one deck a sample
-    let base = sampler.base_samples();
-    let mut first = Vec::new();
-    for state in &states {
-        for (slew, load) in state.grid_points() {
-            first.extend(side_points(job, state.arc, state.output_rise, slew, load)?);
-        }
-    }
-    sampler.run(&first, 0..base)?;
-
-    let mut raised = 0;
-    let mut notes = Vec::new();
-    for round in 0..=REFINE_ROUNDS {
-        let wanted: Vec<Vec<(f64, f64)>> = states.iter().map(EdgeState::grid_points).collect();
-        raised += sampler.measure(&mut states, &wanted)?;
-        if round == REFINE_ROUNDS {
-            break;
-        }
-        let (grew, centre_raised) = sampler.refine(&mut states)?;
-        raised += centre_raised;
-        if !grew {
-            break;
-        }
-    }
-
-    // rows, notes and tables, two edge grids an arc
-    let edge = |rise: bool| if rise { "rise" } else { "fall" };
-    let mut rows = Vec::new();
-    let mut tables = Vec::new();
-    for (pair, nominal) in states.chunks(2).zip(&sampler.nominal.arcs) {
-        let label = arc_label(nominal);
-        let (kit_slews, kit_loads) = job.shipped_cell.grid(&nominal.arc.output, &nominal.arc.input)?;
-        for state in pair {
-            if let Some(reason) = &state.failure {
-                notes.push(format!("{} {label} {}: no sigma ({reason})", cell.name, edge(state.output_rise)));
-                continue;
-            }
-            for figure in state.figures.values() {
-                for (what, estimate) in [("delay", &figure.delay), ("transition", &figure.transition)] {
-                    rows.push(format!(
-                        "{label}\t{}\t{what}\t{}\t{}\t{}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.6}",
-                        edge(figure.output_rise),
-                        figure.slew,
-                        figure.load,
-                        estimate.samples,
-                        estimate.sigma,
-                        estimate.plain,
-                        estimate.delta_spread,
-                        estimate.bootstrap_spread,
-                        estimate.plain_bootstrap_spread,
-                        estimate.r_squared
-                    ));
-                }
-            }
-            let left = state.centres()?.len();
-            notes.push(format!(
-                "{} {label} {}: sigma grid {}x{} (kit {}x{}), {} points estimated, {left} cells with a corner above {CENTRE_SIGMA_PS} ps not judged after {REFINE_ROUNDS} rounds",
-                cell.name,
-                edge(state.output_rise),
-                state.slews.len(),
-                state.loads.len(),
-                kit_slews.len(),
-                kit_loads.len(),
-                state.figures.len()
-            ));
-        }
-        let built = (|| -> Result<SigmaTables> {
-            for state in pair {
-                if let Some(reason) = &state.failure {
-                    bail!("{} edge: {reason}", edge(state.output_rise));
-                }
-            }
-            let (cell_rise, rise_transition) = pair[0].tables(job.shipped.time_unit_ns)?;
-            let (cell_fall, fall_transition) = pair[1].tables(job.shipped.time_unit_ns)?;
-            Ok(SigmaTables { cell_rise, cell_fall, rise_transition, fall_transition })
-        })();
-        tables.push(built.map_err(|e| format!("{e:#}")));
-    }
-    Ok(CellSigma { tables, rows, notes, samples: base, raised })
 }
 
 /// Puts each arc's sigma tables into the cell's result, or moves the arc to the
@@ -920,26 +605,6 @@ mod tests {
     use super::*;
 
     #[test]
-    fn centre_rule_just_past_its_bar() {
-        let corners = [[1.0, 2.0], [3.0, 4.0], [5.0, 6.0], [7.0, 9.0]];
-        // mean of the corners: 4 and 5.25
-        assert!(!centre_misses([4.3, 5.25], corners, 0.3 + 1e-9));
-        assert!(centre_misses([4.3 + 1e-6, 5.25], corners, 0.3));
-        assert!(centre_misses([4.0, 5.25 - 0.31], corners, 0.3));
-        assert!(!centre_misses([4.0, 5.25 - 0.29], corners, 0.3));
-    }
-
-    #[test]
-    fn centre_needed_past_its_sigma() {
-        let mut corners = [[1.0; 2]; 4];
-        assert!(!centre_needed(corners));
-        corners[3][1] = CENTRE_SIGMA_PS + 1e-9;
-        assert!(centre_needed(corners));
-        corners[3][1] = CENTRE_SIGMA_PS;
-        assert!(!centre_needed(corners));
-    }
-
-    #[test]
     fn sample_step_just_past_each_bound() {
         let ps = 1e-12;
         // output share, just under and past the cap
@@ -975,14 +640,6 @@ mod tests {
         assert!(moves(SWITCHES, &[0.1, 0.1, 0.1], 0.1).is_err());
         assert!(moves(SWITCHES, &[0.1, 0.1, 0.1 + 1e-12], 0.1).is_ok());
         assert!(moves(off, &[0.1, 0.1, 0.1], 0.1).is_ok());
-    }
-
-    #[test]
-    fn grid_gains_a_point_once() {
-        let mut index = vec![0.1, 0.5];
-        insert_sorted(&mut index, 0.3);
-        insert_sorted(&mut index, 0.3);
-        assert_eq!(index, vec![0.1, 0.3, 0.5]);
     }
 
     fn step(label: &str, coarse: f64, fine: f64, explained: f64) -> StepFigure {

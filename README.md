@@ -185,17 +185,44 @@ not vary is left out, and fewer than three samples a regressor is an error. Each
 reported with the plain sample sigma, the analytic (delta-method) spread and the pairs-bootstrap
 spreads of both, in `build/char/sigma/CELL.tsv`.
 
-A point takes the specification's `table_samples`, or three samples a regressor where that is
-more (66 for the latch, whose 22 regressors are its 13 continuous FETs and three variables of
-each of its three special FETs). An edge of a point is raised to `raised_samples` where its
-analytic spread exceeds `raise_spread_ps`. The rise tables and the fall tables of an arc each
-carry their own grid, which starts as the kit grid. A cell of the grid whose largest corner
-sigma exceeds 1.2 ps has its centre run, and where the centre misses the mean of its corners by
-more than `refine_ps` the grid gains the centre's slew and load. The grid is refined for one
-round, a count chosen for the CI budget. Cells of the final grid that would still ask for a
-centre are counted in `build/char/grids.txt`, and the sigma check at unseen points judges the
-result. A negative or non-finite sigma fails the write, and an arc whose samples fail is left
-out of the library and named in `build/char/misses.txt`.
+A point first takes the specification's `table_samples`, or three samples a regressor where
+that is more (66 for the latch, whose 22 regressors are its 13 continuous FETs and three
+variables of each of its three special FETs). These first samples are shared: every point of
+a cell runs them with the same seeds and draws. Where the analytic spread of a point's delay or
+transition sigma exceeds `raise_spread_ps`, the point takes the count at which that spread is
+predicted to meet the bar. The spread scales with one over the root of the residual degrees of
+freedom, so the count is the regressors plus one plus the residual degrees of freedom times the
+squared ratio of the spread to the bar, rounded up to a multiple of ten and capped at
+`raised_samples`. A point still over the bar at that count takes `raised_samples`. The written
+sigma uses every sample its point took.
+
+The rise tables and the fall tables of an arc each carry their own grid, which starts as the
+kit grid. Refinement is decided on the shared first samples only, so that the sampling error
+common to a centre and its corners cancels. A cell of the grid whose largest corner sigma
+exceeds 1.2 ps has its centre run. Where the centre misses bilinear interpolation (the mean of
+its corners) by more than `refine_ps` in delay or transition sigma, two edge midpoints are run:
+half way along the slew edge at the cell's larger load, and half way along the load edge at its
+larger slew. The grid gains each axis whose midpoint misses linear interpolation along its edge
+by more than half of `refine_ps`, and both axes where neither does. The grid is refined for one
+round, a count chosen for the CI budget.
+
+The far edges were chosen from the 250 cells that the earlier rule refined in both axes in
+`make check` at commit 743b9df, whose grids hold all four edge midpoints of each. The table
+below gives the root mean square of each edge's miss over those cells, in ps, with the error
+left when the centre's miss is taken as the sum of one slew edge's and one load edge's.
+
+| figure | slew edge, smaller load | slew edge, larger load | load edge, smaller slew | load edge, larger slew | centre less the far edges | centre less the near edges |
+|---|---|---|---|---|---|---|
+| delay sigma | 0.278 | 0.304 | 0.200 | 0.409 | 0.180 | 0.227 |
+| transition sigma | 0.203 | 0.248 | 0.234 | 0.340 | 0.151 | 0.146 |
+
+`epav char` writes every judged centre, with its miss, its midpoints' misses and the axes it
+added, to `build/char/sigma/CELL.centres.tsv`. It counts per cell, arc and edge the raised
+points by their count, the judged and missed centres, the axes added and the cells of the final
+grid that would still ask for a centre (left unjudged after the one round) in
+`build/report/sigma.md`. The sigma check at unseen points judges the result. A negative or
+non-finite sigma fails the write, and an arc whose samples fail is left out of the library and
+named in `build/char/misses.txt`.
 
 ## 7. OpenSTA read
 
