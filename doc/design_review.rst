@@ -162,11 +162,11 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - The sigma tables are to add grid points where their own between-point check needs
        them, from runs at points other than the gate's, counted in the run budget.
-     - Each edge's sigma grid runs the centres of cells with a corner above 1.2 ps and gains
-       the centre's slew and load where it misses by more than ``refine_ps``, for one round
-       (``sigma::characterise``, tests ``centre_rule_just_past_its_bar`` and
-       ``centre_needed_past_its_sigma``). The check's points are never table, centre or
-       dyadic points (``check::points`` tests).
+     - Each edge's sigma grid runs the centres of cells with a corner above 1.2 ps and, where
+       a centre misses by more than ``refine_ps``, gains the axes its edge midpoints call for,
+       for one round (``sigma::grid``, tests ``centre_rule_just_past_its_bar``,
+       ``centre_needed_past_its_sigma`` and the axis tests of row 28). The check's points are
+       never table, centre or dyadic points (``check::points`` tests).
    * - 15
      - No gate compares pin capacitance itself, so a factor of 2 in the charge integral or
        the swing would pass.
@@ -217,8 +217,8 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - Raising uses the analytic (delta-method) spread. Both latch arcs are costed. The latch
        has since left CI's Monte Carlo sample for ``make check`` (row 29).
      - Estimator test ``delta_spread_against_simulation`` (the delta spread within 1% of the
-       spread of 400 simulated fits at 50 and 200 samples). ``build/char/grids.txt`` counts
-       the raised figures, and ``.ci/run`` prints the cpu-seconds of each part.
+       spread of 400 simulated fits at 50 and 200 samples). ``build/report/sigma.md`` counts
+       the raised points by their count, and ``.ci/run`` prints the cpu-seconds of each part.
    * - 20
      - The early/late swap writes late derates below 1, which a miss rule would drop quietly,
        and the depth gate compared fitted, not written, derates.

@@ -13,15 +13,15 @@ The run is given below.
 | item | value |
 |---|---|
 | command | `epav factorial --monte-carlo all` |
-| commit | 433549e |
+| commit | f6d777c |
 | run seed | 1 |
 | replicates a design cell | 50 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputiso1p_1 (a deck from the cache counts none) | 35.6 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputiso0n_1 (a deck from the cache counts none) | 37.5 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_isobufsrc_2 (a deck from the cache counts none) | 45.6 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_clkinvkapwr_4 (a deck from the cache counts none) | 70.7 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_clkbufkapwr_8 (a deck from the cache counts none) | 55.2 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputisolatch_1 (a deck from the cache counts none) | 90.0 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputiso1p_1 (a deck from the cache counts none) | 26.1 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputiso0n_1 (a deck from the cache counts none) | 26.9 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_isobufsrc_2 (a deck from the cache counts none) | 31.5 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_clkinvkapwr_4 (a deck from the cache counts none) | 51.8 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_clkbufkapwr_8 (a deck from the cache counts none) | 42.9 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputisolatch_1 (a deck from the cache counts none) | 56.3 |
 
 ## 2. Summary
 
