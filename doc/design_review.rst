@@ -35,17 +35,19 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - ``.ci/run`` prints cpu-seconds and wall seconds per part. With the sigma tables, their
        check and the factorial on lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1, the numpy
        cross-check and four faults, ``taskset -c 0,1 bash .ci/run`` on a clean clone at commit
-       a9cc076, the rest of the machine idle, took 1,601 s (26.7 min) for 3,094 cpu-s: char
-       1,908, steprule 369, signoff with its four faults 216, check 120, factorial 80. The die
-       study, chains, ring and timed paths are not built yet.
+       1cd9b42, the rest of the machine idle, took 1,394 s (23.2 min) for 2,687 cpu-s: char
+       1,473 (810 of them in the two cells' sigma decks), steprule 347, signoff with its four
+       faults 289, check 122, factorial 89. At a9cc076, before refinement on shared samples, it
+       took 26.7 min. The die study, chains, ring and timed paths are not built yet.
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
        200-sample reference spreads by about 3 ps, and a reference sharing the product's code
        lets the planted faults pass.
      - high
      - The check takes its switch lines from section ``tt_mm`` and its estimator from its own
-       code (``src/check``). Table figures are raised to 200 samples where their analytic
-       spread exceeds the specification's ``raise_spread_ps``.
+       code (``src/check``). Table figures are raised where their analytic spread exceeds the
+       specification's ``raise_spread_ps``, to the count predicted to meet it and at most
+       ``raised_samples`` (row 28).
      - ``epav check`` on lpflow_clkinvkapwr_4 (check seed 2, 200 samples, tables of commit
        c9d0bcd): 16 of 16 figures within 1.5 ps, worst 0.567 ps at fall delay, slew 1.217 ns,
        load 0.028 pF, reference spread 0.250 ps. The faults linear-sigma and variance-sigma
@@ -194,11 +196,12 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - ``raise_spread_ps`` 0.25 and ``refine_ps`` 0.3 in the specification, with the error
        budget printed by the check at its worst figure.
-     - ``epav check`` prints the budget at the worst figure. In ``make check`` at 433549e
-       (six cells, 160 figures, all within 1.5 ps) the worst is 0.829 ps at the latch's D to Q
-       rise delay (slew 1.217 ns, load 0.0053 pF): table spread 0.189 ps, reference spread
-       0.167 ps, device sigma 0.101 ps, interpolation 0.267 ps, Monte Carlo step 0.093 ps,
-       margin 1.039 ps (``reports/check.md``).
+     - ``epav check`` prints the budget at the worst figure. In ``make check`` at f6d777c
+       (six cells, 160 figures, all within 1.5 ps) the worst is 0.968 ps at the latch's D to Q
+       rise delay (slew 1.217 ns, load 0.0139 pF): table spread 0.219 ps, reference spread
+       0.168 ps, device sigma 0.101 ps, interpolation 0.267 ps, Monte Carlo step 0.093 ps,
+       margin 1.039 ps (``reports/check.md``). At 433549e, before refinement on shared
+       samples, the worst was 0.829 ps at the same arc (load 0.0053 pF).
    * - 18
      - A device sigma from the mismatch term alone drops the NMOS geometry factors (4.15 at
        w 0.42 um), 13.4 mV where 55.4 mV is printed.
@@ -255,7 +258,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        step test adds a fourth point an arc, the first slew at the last load, where this
        step differs most from the plan's.
      - ``epav steprule`` holds the change of sigma and the draw-explained difference on the
-       table's own samples (row 26). ``make check`` at 433549e: 160 of 160 figures within
+       table's own samples (row 26). ``make check`` at f6d777c: 160 of 160 figures within
        0.15 ps, worst 0.093 ps.
    * - 24
      - The plan's factorial fits the squared deviation by least squares with one pooled
@@ -296,7 +299,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        difference above 0.15 ps, both figures under it), ``shift_with_one_draw_fails_the_explained_figure``
        (0.3 ps a unit of one draw), ``step_figures_just_past_the_bar``,
        ``missing_seed_at_one_step_fails``, ``draws_that_differ_between_steps_fail`` and
-       ``explained_figure_by_hand``. ``make check`` at 433549e: 160 of 160 figures pass, worst
+       ``explained_figure_by_hand``. ``make check`` at f6d777c: 160 of 160 figures pass, worst
        0.093 ps (latch SLEEP_B to Q fall delay, slew 0.01 ns, load 0.162 pF), largest residual
        0.124 ps. At caebaeb the same run failed 4 figures, up to 0.336 ps: the sample
        step (20 ps) was longer than a 0.01 ns input edge, and at slew 1.5 ns the table step
@@ -309,9 +312,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The budget is the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
        empty HOME. ``.ci/run`` prints cpu-seconds and wall seconds of every part, and the step
        test runs on the table's own 50 samples.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at a9cc076, the
-       rest of the machine idle: 1,601 s (26.7 min) for 3,094 cpu-s, with every part's cpu and
-       wall seconds printed (README section 12). With ``make check`` on the six other cores it
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at 1cd9b42, the
+       rest of the machine idle: 1,394 s (23.2 min) for 2,687 cpu-s, with every part's cpu and
+       wall seconds printed (README section 12); at a9cc076 it took 1,601 s (26.7 min). With ``make check`` on the six other cores it
        took 33.0 min at 3d689a0, and 36.5 min at caebaeb, 626 s of it in signoff, where the
        switch-swap fault remade sigma tables on one core (row 8).
    * - 28
@@ -319,10 +322,23 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        raised corners against a 50-sample centre leave about 0.49 ps of unshared spread
        against the 0.3 ps bar, so a cell with no curvature misses about half the time.
      - medium
-     - Every refinement decision is to use the first 50 samples that the corners, the centre
-       and the edge midpoints share, and a grid is to gain one axis where one serves.
-     - Not built yet. The sigma tables still judge a centre on the samples each point has and
-       add both axes at every missed centre (``sigma::characterise``).
+     - Every refinement decision uses the first samples that the corners, the centre and the
+       edge midpoints share (50, or 66 for the latch). A grid gains each axis whose edge
+       midpoint misses by more than half of ``refine_ps``, both where neither does, and a
+       point is raised to its predicted count (``sigma::grid``).
+     - Tests ``curvature_in_one_axis_adds_that_axis``,
+       ``centre_miss_without_a_midpoint_miss_adds_both``,
+       ``midpoint_either_side_of_half_the_bar``, ``predicted_count_either_side_of_the_bar``,
+       ``predicted_count_rounds_up_to_ten``, ``predicted_count_above_the_cap`` and
+       ``raising_takes_the_larger_figure_then_the_cap``. In ``make check`` at f6d777c the 58
+       judged centres of lpflow_clkinvkapwr_4 ran again on table seed 3: on all each point's
+       samples 16 missed on both seeds, 3 on seed 1 only and none on seed 3 only, with a
+       spread of 0.091 ps (delay) and 0.077 ps (transition); on the shared samples 16 missed
+       on both and no other, spread 0.014 and 0.017 ps (``reports/check.md``, section 5).
+       Over the six cells its sigma tables took 148,728 figure-samples and 4,536 ngspice cpu-s
+       (sample decks in ``build/char/runs.tsv``), against 188,384 and 5,539 in ``make check``
+       at 743b9df, whose reports were not committed (``reports/sigma.md`` has the counts per
+       cell and arc at f6d777c).
    * - 29
      - With lpflow_clkinvkapwr_4 alone in CI's Monte Carlo sample, CI's timed path would be a
        chain of that cell and its derated gate would nearly repeat the chain fit.

@@ -216,6 +216,23 @@ left when the centre's miss is taken as the sum of one slew edge's and one load 
 | delay sigma | 0.278 | 0.304 | 0.200 | 0.409 | 0.180 | 0.227 |
 | transition sigma | 0.203 | 0.248 | 0.234 | 0.340 | 0.151 | 0.146 |
 
+The noise of these decisions was measured in `make check` at commit f6d777c
+(`reports/check.md`, section 5), which passes `--noise` and `--noise-seed 3` to `epav check`;
+CI does not run it. Every centre of lpflow_clkinvkapwr_4 judged on table seed 1, 58 in all, ran
+again on seed 3 with its corners at their written counts and its two edge midpoints. The table
+below gives the centre misses on the two seeds and the spread of one seed's centre less
+bilinear interpolation, from the root mean square of its change between the seeds over root
+two. The rule before shared draws takes each point on all its samples (a centre at the count
+that raising would give it).
+
+| rule | misses on both seeds | seed 1 only | seed 3 only | spread, delay sigma | spread, transition sigma |
+|---|---|---|---|---|---|
+| each point on all its samples | 16 | 3 | 0 | 0.091 ps | 0.077 ps |
+| shared first samples | 16 | 0 | 0 | 0.014 ps | 0.017 ps |
+
+On the shared samples, 15 of the 16 centres that missed on both seeds added the same axes on
+both.
+
 `epav char` writes every judged centre, with its miss, its midpoints' misses and the axes it
 added, to `build/char/sigma/CELL.centres.tsv`. It counts per cell, arc and edge the raised
 points by their count, the judged and missed centres, the axes added and the cells of the final
@@ -352,8 +369,8 @@ The table below gives lpflow_clkinvkapwr_4 at its reference point (slew 0.122474
 0.0198068 pF), from `epav factorial --monte-carlo all` at commit 4dd8fc2 in an empty build
 folder (run seed 1, 50 replicates, global-only run on seed 2 with 200 samples). Its factorial
 decks took 279 ngspice cpu-seconds over the six cells, 57 of them on lpflow_clkinvkapwr_4 with
-its global-only run. The same command within `make check` at commit 433549e, whose short report
-is `reports/factorial.md`, gave the same figures (its decks took 335 cpu-seconds, 71 on
+its global-only run. The same command within `make check` at commit f6d777c, whose short report
+is `reports/factorial.md`, gave the same figures (its decks took 236 cpu-seconds, 52 on
 lpflow_clkinvkapwr_4). Sigma is in ps with its 95% interval.
 
 | table | sigma_G | sigma_L | sigma both | b_GL, ps² (t Ratio) | R², value | R², squared deviation |
@@ -394,27 +411,27 @@ CI must end within 60 minutes on a machine with two cores, and the specification
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit a9cc076, with the rest of the machine idle, against the planned
+of that run at commit 1cd9b42, with the rest of the machine idle, against the planned
 cpu-seconds of the architecture's budget (section 10).
 
 | part | cpu-s | wall s | planned cpu-s |
 |---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 401 | 216 | 400 |
-| step rules (NLDM, constraints, Monte Carlo) | 369 | 205 | 200 |
-| char: NLDM, pin capacitance and latch constraints of six cells | 728 in ngspice | | 750 |
-| char: sigma tables of lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 | 1,168 in ngspice | | 800 |
-| char in all | 1,908 | 963 | |
-| sigma check | 120 | 61 | 220 |
-| factorial | 80 | 41 | 120 |
-| signoff with its four faults | 216 | 115 | 730 |
-| total | 3,094 | 1,601 (26.7 min) | |
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 367 | 200 | 400 |
+| step rules (NLDM, constraints, Monte Carlo) | 347 | 191 | 200 |
+| char: NLDM, pin capacitance and latch constraints of six cells | 654 in ngspice | | 750 |
+| char: sigma tables of lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 | 810 in ngspice | | 800 |
+| char in all | 1,473 | 742 | |
+| sigma check | 122 | 63 | 220 |
+| factorial | 89 | 46 | 120 |
+| signoff with its four faults | 289 | 152 | 730 |
+| total | 2,687 | 1,394 (23.2 min) | |
 
-The sigma tables stand over their planned share, because their refinement still adds both axes
-at every missed centre and raises a point straight to `raised_samples`. The same run at commit
-3d689a0, while `make check` ran on the machine's six other cores, took 33.0 minutes for 3,752
-cpu-s, so a busy neighbour costs about a fifth. At commit caebaeb, before the switch-swap fault
-moved to the sample-deck test, it took 36.5 minutes in the same conditions, with 626 s in
-signoff.
+The sigma tables of the two cells took 1,168 ngspice cpu-s at commit a9cc076, where a missed
+centre added both axes and a raised point went straight to `raised_samples`. The whole run
+took 26.7 minutes there in the same conditions. The run at commit f6d777c, while `make check`
+ran on the machine's six other cores, took 23.6 minutes. At commit caebaeb, before the
+switch-swap fault moved to the sample-deck test, it took 36.5 minutes with `make check` beside
+it, 626 s of them in signoff.
 
 ## 13. Crates
 
