@@ -395,6 +395,12 @@ fn run() -> Result<ExitCode> {
             let mut context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
             let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
             context.cells.retain(|entry| chosen.contains(&entry.name));
+            if let Some(seed) = noise_seed {
+                let spec = &context.spec;
+                if seed == spec.monte_carlo.table_seed || seed == spec.monte_carlo.check_seed {
+                    anyhow::bail!("the refinement noise seed {seed} is the table seed or the check seed");
+                }
+            }
             let table = check::draws::read_table(&draws)?;
             let samples = context.spec.monte_carlo.check_samples;
             let error_ps = context.spec.sigma.error_ps;
@@ -430,9 +436,6 @@ fn run() -> Result<ExitCode> {
             let mut text = check::gate::report(&run, &checked.figures, budget, &found);
             if let (Some(cell), Some(seed)) = (&noise, noise_seed) {
                 let spec = &context.spec;
-                if seed == spec.monte_carlo.table_seed || seed == spec.monte_carlo.check_seed {
-                    anyhow::bail!("the refinement noise seed {seed} is the table seed or the check seed");
-                }
                 let (rows, cpu) = flow::refinement_noise(&context, jobs, cell, seed)?;
                 let section = epav::sigma::noise::section(cell, [spec.monte_carlo.table_seed, seed], &rows, spec.sigma.refine_ps, cpu)?;
                 println!("check: refinement noise of {cell}, {} centres, {cpu:.1} cpu-s in ngspice on seed {seed}", rows.len());

@@ -132,6 +132,15 @@ pub fn axes_to_add(slew_miss: [f64; 2], load_miss: [f64; 2], refine_ps: f64) -> 
     }
 }
 
+/// One point of an arc edge and the samples it is run to.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Wanted {
+    pub arc: usize,
+    pub output_rise: bool,
+    pub point: (f64, f64),
+    pub samples: usize,
+}
+
 /// One edge midpoint of a grid cell and the two ends of its edge.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct EdgePoint {
@@ -397,6 +406,23 @@ impl Sampler<'_> {
         Ok(())
     }
 
+    /// Runs each point to its count, the points of one count in the same decks.
+    pub fn run_to(&self, wanted: &[Wanted]) -> Result<()> {
+        let mut counts: Vec<usize> = wanted.iter().map(|w| w.samples).collect();
+        counts.sort_unstable();
+        counts.dedup();
+        let mut from = 0;
+        for count in counts {
+            let mut points = Vec::new();
+            for w in wanted.iter().filter(|w| w.samples >= count) {
+                points.extend(side_points(self.job, w.arc, w.output_rise, w.point.0, w.point.1)?);
+            }
+            self.run(&points, from..count)?;
+            from = count;
+        }
+        Ok(())
+    }
+
     /// Raises every figure whose spread exceeds the bar: to its predicted count,
     /// then to `raised_samples` where it is still over. Points raised to the
     /// same count run in the same decks.
@@ -405,25 +431,16 @@ impl Sampler<'_> {
         let (bar, cap) = (self.settings.raise_spread_ps, self.settings.raised_samples);
         loop {
             let targets: Vec<Option<usize>> = figures.iter().map(|f| f.as_ref().ok().and_then(|f| f.raise_to(base, bar, cap))).collect();
-            let mut counts: Vec<usize> = targets.iter().flatten().copied().collect();
-            if counts.is_empty() {
+            let mut wanted = Vec::new();
+            for (figure, target) in figures.iter().zip(&targets) {
+                if let (Ok(figure), Some(samples)) = (figure, *target) {
+                    wanted.push(Wanted { arc: figure.arc, output_rise: figure.output_rise, point: (figure.slew, figure.load), samples });
+                }
+            }
+            if wanted.is_empty() {
                 return Ok(());
             }
-            counts.sort_unstable();
-            counts.dedup();
-            let mut from = base;
-            for count in counts {
-                let mut points = Vec::new();
-                for (figure, target) in figures.iter().zip(&targets) {
-                    if let (Ok(figure), Some(target)) = (figure, target) {
-                        if *target >= count {
-                            points.extend(side_points(self.job, figure.arc, figure.output_rise, figure.slew, figure.load)?);
-                        }
-                    }
-                }
-                self.run(&points, from..count)?;
-                from = count;
-            }
+            self.run_to(&wanted)?;
             for (slot, target) in figures.iter_mut().zip(targets) {
                 if let (Ok(figure), Some(target)) = (&*slot, target) {
                     *slot = self.figure(figure.arc, figure.output_rise, figure.slew, figure.load, 0..target).map_err(|e| format!("{e:#}"));

@@ -6,8 +6,8 @@ use std::fmt::Write as _;
 
 use anyhow::{anyhow, ensure, Result};
 
-use super::grid::{axes_to_add, centre_miss, edge_midpoints, edge_miss, edge_word, over, pair, Axes, Verdict};
-use super::{side_points, Sampler};
+use super::grid::{axes_to_add, centre_miss, edge_midpoints, edge_miss, edge_word, over, pair, Axes, Verdict, Wanted};
+use super::Sampler;
 
 /// One judged centre on two table seeds: centre less bilinear interpolation,
 /// delay and transition, with every point on all its samples (the rule before
@@ -24,31 +24,6 @@ pub struct NoiseRow {
     pub after: [[f64; 2]; 2],
     /// Axes each seed adds under the rule as built, where its centre misses.
     pub axes: [Option<Axes>; 2],
-}
-
-/// One point of a verdict and the samples it takes.
-struct Wanted {
-    arc: usize,
-    output_rise: bool,
-    point: (f64, f64),
-    samples: usize,
-}
-
-/// Runs every point to its count, the points of one count in the same decks.
-fn run_counts(sampler: &Sampler, wanted: &[Wanted]) -> Result<()> {
-    let mut counts: Vec<usize> = wanted.iter().map(|w| w.samples).collect();
-    counts.sort_unstable();
-    counts.dedup();
-    let mut from = 0;
-    for count in counts {
-        let mut points = Vec::new();
-        for w in wanted.iter().filter(|w| w.samples >= count) {
-            points.extend(side_points(sampler.job, w.arc, w.output_rise, w.point.0, w.point.1)?);
-        }
-        sampler.run(&points, from..count)?;
-        from = count;
-    }
-    Ok(())
 }
 
 /// Centre less bilinear interpolation of one verdict's points on one sampler.
@@ -104,20 +79,16 @@ pub fn repeat(first: &Sampler, second: &Sampler, verdicts: &[Verdict]) -> Result
             add(edge.point, base);
         }
     }
-    run_counts(second, &wanted)?;
+    second.run_to(&wanted)?;
 
     // both rules on both seeds
     let mut rows = Vec::new();
     for (verdict, &count) in verdicts.iter().zip(&centre_samples) {
-        let shared = [base; 4];
+        // the table seed's shared-sample verdict stands as judged
         let before = [residual(first, verdict, count, verdict.corner_samples)?, residual(second, verdict, count, verdict.corner_samples)?];
-        let after = [residual(first, verdict, base, shared)?, residual(second, verdict, base, shared)?];
-        let mut found = [None, None];
-        for (k, sampler) in [first, second].into_iter().enumerate() {
-            if over(after[k], refine_ps) {
-                found[k] = Some(axes(sampler, verdict, base, refine_ps)?);
-            }
-        }
+        let after = [verdict.miss, residual(second, verdict, base, [base; 4])?];
+        let again = if over(after[1], refine_ps) { Some(axes(second, verdict, base, refine_ps)?) } else { None };
+        let found = [verdict.axes, again];
         rows.push(NoiseRow {
             label: verdict.label.clone(),
             output_rise: verdict.output_rise,
