@@ -18,9 +18,9 @@ NOISE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 NOISE_SEED := 3
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char merge factorial test check numpy unit steprule confirm draws sigma-check read map coverage signoff pending-check clean
+.PHONY: all build char merge factorial dies test check numpy unit steprule confirm draws sigma-check read map coverage signoff pending-check clean
 
-all: merge factorial
+all: merge factorial dies
 
 build:
 	cargo build --release --locked
@@ -40,11 +40,20 @@ factorial: build
 	$(EPAV) factorial --cells $(CELLS) --monte-carlo $(MC) --jobs $(JOBS) --sigma-dir build/char/sigma \
 		--report build/report/factorial.md --short build/report/factorial-short.md
 
+# pooled versus individual dies on the die cell, the spec's [ci] dies where MC is ci,
+# with the first die's line held to numpy's fit of the same delays
+DIES := $(if $(filter ci,$(MC)),ci,all)
+dies: build
+	$(EPAV) dies --cells $(CELLS) --dies $(DIES) --jobs $(JOBS) --report build/report/dies.md \
+		--short build/report/dies-short.md --rows build/dies/die1.rows
+	python3 tests/numpy_ols.py --rows build/dies/die1.rows --output build/numpy/dies.txt
+	$(EPAV) numpy --reference build/numpy/dies.txt
+
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
 
-test: numpy unit steprule confirm draws sigma-check factorial read map pending-check coverage signoff
+test: numpy unit steprule confirm draws sigma-check factorial dies read map pending-check coverage signoff
 
 # the full proof: every part on every cell of the list
 check: NOISE := --noise $(NOISE_CELL) --noise-seed $(NOISE_SEED)
@@ -90,4 +99,4 @@ signoff:
 	signoff run signoff/epav.toml
 
 clean:
-	rm -rf build/lib build/char build/check build/numpy build/runs build/signoff build/report
+	rm -rf build/lib build/char build/check build/dies build/numpy build/runs build/signoff build/report

@@ -16,7 +16,7 @@ use crate::char::{self, Bars, CellOutcome, Job, Miss};
 use crate::deck::Bench;
 use crate::kit::{self, shipped::Shipped, Paths};
 use crate::sigma;
-use crate::variation::factorial;
+use crate::variation::{dies, factorial};
 use crate::spec::{self, CellEntry, Spec};
 use crate::spice::Runner;
 
@@ -515,4 +515,35 @@ fn latches<T: Send>(context: &Setup, jobs: usize, check: &LatchCheck<T>) -> Resu
         bail!("no latch in the cell list has constraints to run again");
     }
     Ok(all)
+}
+
+// ---------------------------------------------------------------------------
+// Pooled versus individual dies
+// ---------------------------------------------------------------------------
+
+/// The die study on the spec's die cell, on its first `count` dies.
+pub fn dies(context: &Setup, jobs: usize, count: usize) -> Result<dies::Study> {
+    let study = &context.spec.study;
+    if count < 2 || count > study.dies {
+        bail!("{count} dies asked for; the study takes 2 to {}", study.dies);
+    }
+    let entry = context
+        .cells
+        .iter()
+        .find(|e| e.name == study.die_cell)
+        .ok_or_else(|| anyhow!("the die cell {} is not in the cell list", study.die_cell))?;
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let (bench, cell) = model(context, entry)?;
+    let job = nominal_job(context, &bench, &cell, &|_| {})?;
+    let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
+    let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut")?;
+    let plan = dies::Plan {
+        arc: crate::chain::data_arc(&cell, entry.data.as_deref())?,
+        depths: context.spec.aocv.fit_depths.clone(),
+        dies: count,
+        samples: study.local_samples,
+        seed: context.spec.monte_carlo.table_seed,
+        folder: context.build.join("dies"),
+    };
+    pool.install(|| dies::run(&job, &plan, &variables))
 }

@@ -4,6 +4,7 @@
 
 pub mod bench;
 pub mod cell;
+pub mod chain;
 pub mod char;
 pub mod check;
 pub mod deck;

@@ -9,6 +9,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
 use epav::stats::numpy;
+use epav::variation::dies;
 use epav::{check, flow};
 
 #[derive(Parser)]
@@ -140,6 +141,24 @@ enum Command {
         /// Second table seed of the refinement noise, neither the table seed nor the check seed
         #[arg(long, requires = "noise")]
         noise_seed: Option<u64>,
+    },
+    /// Run the pooled-versus-die study of delay against chain depth on the die cell
+    Dies {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Dies to run: all (the study's) or ci (the first of them that CI runs)
+        #[arg(long, default_value = "all")]
+        dies: String,
+        #[arg(long, default_value = "build/report/dies.md")]
+        report: PathBuf,
+        /// A short copy with the figures and fits alone
+        #[arg(long)]
+        short: Option<PathBuf>,
+        /// The first die's delays and depths, for tests/numpy_ols.py
+        #[arg(long)]
+        rows: Option<PathBuf>,
     },
     /// Refit numpy's synthetic least-squares designs and hold every figure to
     /// the specification's relative error
@@ -519,6 +538,55 @@ fn run() -> Result<ExitCode> {
             if !failures.is_empty() {
                 return Ok(ExitCode::FAILURE);
             }
+        }
+        Command::Dies { cells, jobs, dies, report, short, rows } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let count = match dies.as_str() {
+                "all" => context.spec.study.dies,
+                "ci" => context.spec.ci.dies,
+                other => anyhow::bail!("--dies takes all or ci, not '{other}'"),
+            };
+            let study = flow::dies(&context, jobs, count)?;
+            let folder = report.parent().map(PathBuf::from).unwrap_or_default();
+            let plots = dies::plots(&study, &folder.join("dies"))?;
+            let run = format!("`epav dies --dies {dies}` at {}", epav::variation::report::describe(&cli.root));
+            std::fs::create_dir_all(&folder)?;
+            std::fs::write(&report, dies::render(&study, &run, &plots, &folder, false)?)?;
+            if let Some(short) = short {
+                std::fs::write(&short, dies::render(&study, &run, &plots, &folder, true)?)?;
+            }
+            if let Some(rows) = rows {
+                if let Some(parent) = rows.parent() {
+                    std::fs::create_dir_all(parent)?;
+                }
+                std::fs::write(&rows, dies::numpy_rows(&study, 1)?)?;
+            }
+            let analysis = &study.analysis;
+            println!(
+                "dies: {} dies of {} samples at depths {:?}, {:.1} cpu-s in ngspice",
+                study.dies.len(),
+                study.plan.samples,
+                study.plan.depths,
+                study.cpu_seconds
+            );
+            println!(
+                "dies: pooled interval holds {} of {} die slope intervals (the study: {} of {}); {} die intervals hold the pooled slope",
+                analysis.contained,
+                analysis.dies.len(),
+                dies::STUDY_COUNT.0,
+                dies::STUDY_COUNT.1,
+                analysis.covering
+            );
+            println!(
+                "dies: die x depth F {:.3} on {} and {} df, Prob>F {:.3e}; between-die slope variance {:.3e} ps² ({:.3e} to {:.3e})",
+                analysis.interaction.f,
+                analysis.interaction.numerator,
+                analysis.interaction.denominator,
+                analysis.interaction.p_value,
+                analysis.variance.estimate,
+                analysis.variance.lower,
+                analysis.variance.upper
+            );
         }
         Command::Numpy { reference, spec } => {
             let bound = epav::spec::read_spec(&cli.root.join(spec))?.regression.relative_error;

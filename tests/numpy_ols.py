@@ -102,6 +102,43 @@ def block(rng, design):
     return name, len(y), fitted["condition"], lines
 
 
+def measured(path):
+    """Designs of measured rows: a name, terms, rows of response and regressors."""
+    designs = []
+    name, terms, rows = None, None, []
+    with open(path) as handle:
+        for number, text in enumerate(handle, 1):
+            words = text.split()
+            if not words:
+                raise SystemExit(f"numpy_ols.py: {path} line {number} is blank")
+            keyword, rest = words[0], words[1:]
+            if keyword == "design" and name is None and len(rest) == 1:
+                name = rest[0]
+            elif keyword == "terms" and name is not None and terms is None and rest:
+                terms = rest
+            elif keyword == "row" and terms is not None and len(rest) == len(terms) + 1:
+                rows.append([float(value) for value in rest])
+            elif keyword == "end" and rows:
+                designs.append((name, terms, numpy.array(rows)))
+                name, terms, rows = None, None, []
+            else:
+                raise SystemExit(f"numpy_ols.py: {path} line {number}: unexpected '{text.strip()}'")
+    if name is not None or not designs:
+        raise SystemExit(f"numpy_ols.py: {path} ends inside a design or holds none")
+    return designs
+
+
+def measured_block(name, terms, rows):
+    y = rows[:, 0]
+    x = numpy.column_stack([numpy.ones(len(rows)), rows[:, 1:]])
+    fitted = fit(y, x)
+    lines = [f"design {name}", "terms " + " ".join(terms)]
+    lines += [f"row {numbers(row)}" for row in rows]
+    lines += [f"{figure} {numbers(fitted[figure])}" for figure in ("estimate", "std_error", "t_ratio", "r_squared")]
+    lines.append("end")
+    return lines
+
+
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
@@ -110,7 +147,16 @@ def block(rng, design):
 def main():
     parser = argparse.ArgumentParser(description="Synthetic least-squares designs fitted by numpy")
     parser.add_argument("--output", required=True, help="reference text to write")
+    parser.add_argument("--rows", help="measured designs to fit in place of the synthetic ones")
     arguments = parser.parse_args()
+
+    if arguments.rows:
+        text = [f"# numpy_ols.py numpy {numpy.__version__} rows {arguments.rows}"]
+        for name, terms, rows in measured(arguments.rows):
+            print(f"numpy_ols.py: {name}, {len(rows)} measured observations")
+            text += measured_block(name, terms, rows)
+        write(arguments.output, text)
+        return
 
     rng = numpy.random.default_rng(SEED)
     text = [f"# numpy_ols.py numpy {numpy.__version__} seed {SEED}"]
@@ -121,13 +167,16 @@ def main():
             raise SystemExit(f"numpy_ols.py: condition number {condition:.4g} is outside {CONDITION_RANGE}")
         text += lines
 
-    # output
-    folder = os.path.dirname(arguments.output)
+    write(arguments.output, text)
+    print(f"numpy_ols.py: {len(DESIGNS)} designs written to {arguments.output}")
+
+
+def write(path, text):
+    folder = os.path.dirname(path)
     if folder:
         os.makedirs(folder, exist_ok=True)
-    with open(arguments.output, "w") as handle:
+    with open(path, "w") as handle:
         handle.write("\n".join(text) + "\n")
-    print(f"numpy_ols.py: {len(DESIGNS)} designs written to {arguments.output}")
 
 
 if __name__ == "__main__":

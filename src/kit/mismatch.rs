@@ -42,6 +42,19 @@ impl Variable {
     pub fn geometry_key(&self) -> String {
         format!("{} w={} l={} {}", self.model, number_text(self.w), number_text(self.l), self.name)
     }
+
+    /// The same variable on another instance of the cell.
+    pub fn on_instance(&self, from: &str, to: &str) -> Result<Variable> {
+        let (from, to) = (from.to_ascii_lowercase(), to.to_ascii_lowercase());
+        let vector = if let Some(rest) = self.vector.strip_prefix(&format!("@m.{from}.")) {
+            format!("@m.{to}.{rest}")
+        } else if let Some(rest) = self.vector.strip_prefix(&format!("@{from}.")) {
+            format!("@{to}.{rest}")
+        } else {
+            bail!("vector {} does not belong to instance {from}", self.vector);
+        };
+        Ok(Variable { vector, ..self.clone() })
+    }
 }
 
 /// Every printed variable of every device of a cell, in netlist order, found
@@ -889,6 +902,9 @@ mod tests {
         let found = device_variables(&cell.devices[0], &model, scale, "xdut").unwrap();
         let vectors: Vec<&str> = found.iter().map(|v| v.vector.as_str()).collect();
         assert_eq!(vectors, vec!["@m.xdut.x7.mnokit_fet[delvto]", "@xdut.x7:nokit_model.1[vth0]"]);
+        let moved: Vec<String> = found.iter().map(|v| v.on_instance("xdut", "xs3").unwrap().vector).collect();
+        assert_eq!(moved, vec!["@m.xs3.x7.mnokit_fet[delvto]", "@xs3.x7:nokit_model.1[vth0]"]);
+        assert!(found[0].on_instance("xs1", "xs3").is_err());
         assert_eq!(found[0].geometry_key(), "nokit_fet w=0.36 l=0.15 delvto");
         assert_eq!((found[1].w, found[1].l), (0.36, 0.15));
 

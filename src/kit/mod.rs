@@ -4,6 +4,7 @@
 
 pub mod lef;
 pub mod mismatch;
+pub mod process;
 pub mod shipped;
 
 use std::collections::{BTreeMap, BTreeSet};

@@ -6,7 +6,7 @@ pub mod numpy;
 
 use anyhow::{anyhow, bail, ensure, Result};
 use nalgebra::{DMatrix, DVector};
-use statrs::distribution::{ContinuousCDF, StudentsT};
+use statrs::distribution::{ContinuousCDF, FisherSnedecor, StudentsT};
 
 /// Share of a column's norm lying outside the columns before it, below which X'X is singular.
 pub const RANK_TOLERANCE: f64 = 1e-10;
@@ -221,6 +221,43 @@ impl Fit {
 }
 
 // ---------------------------------------------------------------------------
+// F tests
+// ---------------------------------------------------------------------------
+
+fn fisher(numerator: usize, denominator: usize) -> Result<FisherSnedecor> {
+    ensure!(numerator > 0 && denominator > 0, "F with {numerator} and {denominator} degrees of freedom");
+    FisherSnedecor::new(numerator as f64, denominator as f64).map_err(|e| anyhow!("F with {numerator} and {denominator} degrees of freedom: {e}"))
+}
+
+/// Quantile of F at `probability`.
+pub fn f_quantile(probability: f64, numerator: usize, denominator: usize) -> Result<f64> {
+    ensure!(probability > 0.0 && probability < 1.0, "probability {probability} is not inside (0, 1)");
+    Ok(fisher(numerator, denominator)?.inverse_cdf(probability))
+}
+
+/// F test of the terms a full fit adds to a reduced fit nested in it.
+#[derive(Clone, Copy, Debug)]
+pub struct FTest {
+    pub f: f64,
+    pub numerator: usize,
+    pub denominator: usize,
+    pub p_value: f64,
+}
+
+pub fn nested_f_test(reduced: &Fit, full: &Fit) -> Result<FTest> {
+    ensure!(reduced.observations == full.observations, "the fits hold {} and {} observations", reduced.observations, full.observations);
+    ensure!(
+        reduced.terms.len() < full.terms.len() && reduced.terms.iter().all(|t| full.terms.iter().any(|u| u.name == t.name)),
+        "the reduced fit's terms are not a smaller set of the full fit's"
+    );
+    let numerator = reduced.freedom - full.freedom;
+    let extra = reduced.squared_error - full.squared_error;
+    ensure!(extra >= -1e-9 * reduced.squared_error, "the full fit leaves more error ({}) than the reduced one ({})", full.squared_error, reduced.squared_error);
+    let f = (extra.max(0.0) / numerator as f64) / (full.squared_error / full.freedom as f64);
+    Ok(FTest { f, numerator, denominator: full.freedom, p_value: fisher(numerator, full.freedom)?.sf(f) })
+}
+
+// ---------------------------------------------------------------------------
 // Tests
 // ---------------------------------------------------------------------------
 
@@ -255,6 +292,38 @@ mod tests {
         assert!((slope.p_value - 0.1041).abs() < 5e-4, "{}", slope.p_value);
         // t(0.975, 3) = 3.182446
         assert!(close(slope.upper - slope.estimate, 3.182446 * slope.std_error, 1e-6));
+    }
+
+    /// Two groups of three on x = 0, 1, 2, y = 1, 2, 4 and y = 2, 2, 3, as a hand
+    /// calculation. Separate lines have slopes 1.5 and 0.5 and leave 1/6 each.
+    /// A common slope of 1 (Sxx = 2) leaves Syy - 2 b Sxy + b² Sxx in each group,
+    /// 4.6667 - 6 + 2 and 0.6667 - 2 + 2, so 4/3 in all, and
+    /// F = (4/3 - 1/3) / 1 / ((1/3) / 2) = 6 on 1 and 2 degrees of freedom.
+    #[test]
+    fn f_test_by_hand() {
+        let x = [0.0, 1.0, 2.0, 0.0, 1.0, 2.0];
+        let y = [1.0, 2.0, 4.0, 2.0, 2.0, 3.0];
+        let group = [0.0, 0.0, 0.0, 1.0, 1.0, 1.0];
+        let product: Vec<f64> = group.iter().zip(&x).map(|(g, x)| g * x).collect();
+        let reduced = ols(&y, &[Column::new("b", group.to_vec()), Column::new("x", x.to_vec())]).unwrap();
+        let full = ols(&y, &[Column::new("b", group.to_vec()), Column::new("x", x.to_vec()), Column::new("bx", product)]).unwrap();
+        assert!(close(full.squared_error, 1.0 / 3.0, 1e-12));
+        assert!(close(reduced.squared_error, 4.0 / 3.0, 1e-12));
+        let test = nested_f_test(&reduced, &full).unwrap();
+        assert!(close(test.f, 6.0, 1e-12));
+        assert_eq!((test.numerator, test.denominator), (1, 2));
+        // F(1, 2) = 6 is t(2) = sqrt 6 squared: Prob>|t| = 0.1340
+        assert!((test.p_value - two_sided_p(6f64.sqrt(), 2).unwrap()).abs() < 1e-9);
+        assert!(nested_f_test(&full, &reduced).is_err());
+    }
+
+    #[test]
+    fn f_table_values() {
+        // F with 2 numerator degrees of freedom has P(F > f) = (1 + 2 f / d)^(-d / 2)
+        assert!((f_quantile(0.95, 2, 10).unwrap() - 5.0 * (0.05f64.powf(-0.2) - 1.0)).abs() < 1e-9);
+        assert!((f_quantile(0.05, 2, 10).unwrap() - 5.0 * (0.95f64.powf(-0.2) - 1.0)).abs() < 1e-9);
+        assert!(f_quantile(0.95, 0, 10).is_err());
+        assert!(f_quantile(1.0, 2, 10).is_err());
     }
 
     #[test]

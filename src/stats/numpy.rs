@@ -4,7 +4,7 @@
 
 use anyhow::{anyhow, bail, ensure, Context, Result};
 
-use super::{ols, Column};
+use super::{ols, t_quantile, Column, LEVEL};
 
 /// A known coefficient this many standard errors out happens once in 16,000 normal fits.
 pub const KNOWN_SPREADS: f64 = 4.0;
@@ -113,7 +113,10 @@ pub fn parse(text: &str) -> Result<Reference> {
             bail!("line {line}: design takes one name, found {}", words.len());
         };
         ensure!(designs.iter().all(|d| d.name != name), "line {line}: design {name} is given twice");
-        let sigma = lines.numbers("sigma", 1)?[0];
+
+        // a measured design has no noise sigma and no known coefficients
+        let measured = lines.peek().is_some_and(|(_, keyword)| keyword == "terms");
+        let sigma = if measured { f64::NAN } else { lines.numbers("sigma", 1)?[0] };
 
         // terms
         let (terms_line, terms) = lines.take("terms")?;
@@ -122,7 +125,7 @@ pub fn parse(text: &str) -> Result<Reference> {
             ensure!(*term != "Intercept" && !terms[..k].contains(term), "line {terms_line}: term {term} is the intercept or given twice");
         }
         let parameters = terms.len() + 1;
-        let known = lines.numbers("known", parameters)?;
+        let known = if measured { Vec::new() } else { lines.numbers("known", parameters)? };
 
         // rows
         let mut response = Vec::new();
@@ -203,6 +206,16 @@ impl Agreement {
     }
 
     pub fn line(&self, bound: f64) -> String {
+        if self.sigma.is_nan() {
+            return format!(
+                "{} {}: {} measured observations, worst relative difference {:.3e} ({})",
+                if self.passes(bound) { "pass" } else { "FAIL" },
+                self.design,
+                self.observations,
+                self.worst,
+                self.figure
+            );
+        }
         format!(
             "{} {}: {} observations, noise sigma {}, worst relative difference {:.3e} ({}), known coefficient at most {:.2} standard errors out ({})",
             if self.passes(bound) { "pass" } else { "FAIL" },
@@ -221,7 +234,8 @@ impl Agreement {
 pub fn agreement(design: &Design) -> Result<Agreement> {
     let parameters = design.terms.len() + 1;
     ensure!(
-        [&design.known, &design.estimate, &design.std_error, &design.t_ratio].iter().all(|figures| figures.len() == parameters)
+        [&design.estimate, &design.std_error, &design.t_ratio].iter().all(|figures| figures.len() == parameters)
+            && (design.known.is_empty() || design.known.len() == parameters)
             && design.rows.iter().all(|row| row.len() + 1 == parameters),
         "design {} does not hold {parameters} figures of each kind",
         design.name
@@ -240,6 +254,13 @@ pub fn agreement(design: &Design) -> Result<Agreement> {
         pairs.push((term.estimate, design.estimate[k], format!("estimate {}", term.name)));
         pairs.push((term.std_error, design.std_error[k], format!("std_error {}", term.name)));
         pairs.push((term.t_ratio, design.t_ratio[k], format!("t_ratio {}", term.name)));
+    }
+
+    // 95% interval ends from numpy's standard errors
+    let quantile = t_quantile(0.5 + LEVEL / 2.0, fit.freedom)?;
+    for (k, term) in fit.terms.iter().enumerate() {
+        pairs.push((term.lower, design.estimate[k] - quantile * design.std_error[k], format!("lower {}", term.name)));
+        pairs.push((term.upper, design.estimate[k] + quantile * design.std_error[k], format!("upper {}", term.name)));
     }
     let (mut worst, mut figure) = (-1.0, String::new());
     for (rust, numpy, name) in pairs {
@@ -328,6 +349,23 @@ mod tests {
         assert!(error.contains("outside"), "{error}");
     }
 
+    /// A measured design has no noise sigma or known coefficients; its
+    /// interval ends are held to numpy's standard errors too.
+    #[test]
+    fn measured_design() {
+        let synthetic = design_text("die1", 0.0, None);
+        let measured = synthetic.replace("sigma 0.1\n", "").replace("known 1.0 2.0\n", "");
+        let parsed = parse(&reference(&[measured.clone()])).unwrap();
+        let design = &parsed.designs[0];
+        assert!(design.sigma.is_nan() && design.known.is_empty());
+        let found = agreement(design).unwrap();
+        assert!(found.passes(BOUND) && found.line(BOUND).contains("measured"), "{}", found.line(BOUND));
+        let shifted = design_text("die1", 1.1 * BOUND, None).replace("sigma 0.1\n", "").replace("known 1.0 2.0\n", "");
+        assert!(!agreement(&parse(&reference(&[shifted])).unwrap().designs[0]).unwrap().passes(BOUND));
+        let stray = measured.replace("terms x\n", "terms x\nknown 1.0 2.0\n");
+        assert!(parse(&reference(&[stray])).is_err());
+    }
+
     #[test]
     fn worst_design_in_both_orders() {
         let small = design_text("small", 0.2 * BOUND, None);
@@ -342,13 +380,25 @@ mod tests {
     #[test]
     fn worst_figure_in_both_orders() {
         let design = parse(&reference(&[design_text("line", 0.0, None)])).unwrap().designs.remove(0);
-        for (estimate, t_ratio, figure) in [(0.3, 0.7, "t_ratio x"), (0.7, 0.3, "estimate x")] {
+        for (std_error, t_ratio, figure) in [(0.3, 0.7, "t_ratio x"), (0.7, 0.3, "std_error x")] {
             let mut shifted = design.clone();
-            shifted.estimate[1] *= 1.0 + estimate * BOUND;
+            shifted.std_error[1] *= 1.0 + std_error * BOUND;
             shifted.t_ratio[1] *= 1.0 + t_ratio * BOUND;
             let found = agreement(&shifted).unwrap();
             assert_eq!(found.figure, figure);
         }
+    }
+
+    /// A shifted estimate moves both interval ends, the lower one by more
+    /// where it is nearer zero.
+    #[test]
+    fn interval_ends_follow_the_estimate() {
+        let design = parse(&reference(&[design_text("line", 0.0, None)])).unwrap().designs.remove(0);
+        let mut shifted = design.clone();
+        shifted.estimate[1] *= 1.0 + 0.7 * BOUND;
+        assert_eq!(agreement(&shifted).unwrap().figure, "lower x");
+        shifted.estimate[1] = design.estimate[1] * (1.0 - 2.0 * BOUND);
+        assert!(!agreement(&shifted).unwrap().passes(BOUND));
     }
 
     #[test]

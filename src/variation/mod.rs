@@ -2,5 +2,7 @@
 // variation/mod.rs : studies of global and local variation
 // ---------------------------------------------------------------------------
 
+pub mod dies;
 pub mod factorial;
+pub mod plot;
 pub mod report;

@@ -1,0 +1,386 @@
+// ---------------------------------------------------------------------------
+// chain.rs : chains of one cell through its data arc
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, ensure, Context, Result};
+
+use crate::bench::{self, ramp_length, Window, EDGE_START};
+use crate::cell::{Direction, Sense, TimingType};
+use crate::char::{self, Job};
+use crate::deck::seconds;
+use crate::kit::mismatch::Variable;
+use crate::sigma::{sample_step, Switches, WINDOW_SHARE};
+use crate::spice::Outcome;
+
+// ---------------------------------------------------------------------------
+// Chain
+// ---------------------------------------------------------------------------
+
+/// Uncounted copies before and after the counted stages.
+pub const DRIVER: &str = "xdrive";
+pub const LOAD: &str = "xload";
+/// Time the pilot allows each stage, driver and load copies included.
+pub const PILOT_STAGE: f64 = 1e-9;
+/// Measures of every chain deck.
+pub const MEASURES: [&str; 5] = ["d", "w", "i", "s", "v"];
+
+/// A chain of `depth` counted stages of one arc, with the edge given at the
+/// first counted input.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Chain {
+    pub arc: usize,
+    pub side: usize,
+    pub depth: usize,
+    pub launch_rise: bool,
+    /// Ramp into the driver copy, ns.
+    pub slew: f64,
+}
+
+/// Instance name of counted stage `k`, from 1.
+pub fn stage(k: usize) -> String {
+    format!("xs{k}")
+}
+
+/// Node at the output of counted stage `k`; node 0 is the driver copy's output.
+fn node(k: usize) -> String {
+    format!("c{k}")
+}
+
+impl Chain {
+    /// Whether each stage inverts its input edge.
+    pub fn inverting(&self, job: &Job) -> Result<bool> {
+        let arc = job.cell.arcs.get(self.arc).ok_or_else(|| anyhow!("{}: no arc {}", job.cell.name, self.arc))?;
+        ensure!(
+            arc.timing_type == TimingType::Combinational,
+            "{}: the chain bench takes combinational arcs, {} -> {} is {}",
+            job.cell.name,
+            arc.input,
+            arc.output,
+            arc.timing_type.liberty()
+        );
+        match arc.sense {
+            Sense::Positive => Ok(false),
+            Sense::Negative => Ok(true),
+            Sense::Non => bail!("{}: {} -> {} is non-unate, so a chain of it has no fixed edge", job.cell.name, arc.input, arc.output),
+        }
+    }
+
+    /// Edge at the output of counted stage `k`, or at the first counted input for 0.
+    pub fn edge_after(&self, job: &Job, k: usize) -> Result<bool> {
+        Ok(if self.inverting(job)? && k % 2 == 1 { !self.launch_rise } else { self.launch_rise })
+    }
+
+    pub fn output_rise(&self, job: &Job) -> Result<bool> {
+        self.edge_after(job, self.depth)
+    }
+
+    pub fn label(&self, job: &Job) -> String {
+        let arc = &job.cell.arcs[self.arc];
+        format!(
+            "{} {}->{} depth {} {} launch",
+            job.cell.name.trim_start_matches("sky130_fd_sc_hd__"),
+            arc.input,
+            arc.output,
+            self.depth,
+            if self.launch_rise { "rising" } else { "falling" }
+        )
+    }
+}
+
+/// The kit grid's middle slew of an arc, ns.
+pub fn middle_slew(job: &Job, arc: usize) -> Result<f64> {
+    let arc = &job.cell.arcs[arc];
+    let (slews, _) = job.shipped_cell.grid(&arc.output, &arc.input)?;
+    slews.get(slews.len() / 2).copied().ok_or_else(|| anyhow!("{}: the slew index of {} -> {} is empty", job.cell.name, arc.input, arc.output))
+}
+
+// ---------------------------------------------------------------------------
+// Deck
+// ---------------------------------------------------------------------------
+
+/// What one deck of a chain adds to the chain itself.
+pub struct Frame<'a> {
+    pub sample: usize,
+    pub seed: u64,
+    pub switches: Switches,
+    /// The kit file replaced and the file put in its place.
+    pub replace: Option<(&'a Path, &'a Path)>,
+    /// Netlist lines and control lines that print values before the transient.
+    pub parameters: String,
+    pub prints: String,
+    pub printed: Vec<String>,
+}
+
+impl Frame<'_> {
+    pub fn nominal() -> Frame<'static> {
+        Frame {
+            sample: 0,
+            seed: 1,
+            switches: Switches { process: 0, mismatch: 0 },
+            replace: None,
+            parameters: String::new(),
+            prints: String::new(),
+            printed: Vec::new(),
+        }
+    }
+}
+
+pub struct Deck {
+    pub text: String,
+    /// Every value the deck prints.
+    pub names: Vec<String>,
+    /// Every file the deck reads, for the cache key.
+    pub files: Vec<PathBuf>,
+}
+
+/// Instance line of one copy: supplies by name, the arc's pins on the chain,
+/// side inputs on their level nodes and other outputs on nodes of their own.
+fn stage_line(job: &Job, chain: &Chain, name: &str, input: &str, output: &str) -> Result<String> {
+    let arc = &job.cell.arcs[chain.arc];
+    let mut line = name.to_string();
+    for port in &job.bench.ports {
+        let node = if *port == arc.input {
+            input.to_string()
+        } else if *port == arc.output {
+            output.to_string()
+        } else if job.bench.supplies.iter().any(|(supply, _)| supply == port) {
+            port.clone()
+        } else {
+            match job.cell.pins.iter().find(|p| &p.name == port).map(|p| p.direction) {
+                Some(Direction::Input) => format!("side_{}", port.to_ascii_lowercase()),
+                Some(Direction::Output) => format!("{name}_{}", port.to_ascii_lowercase()),
+                None => bail!("{}: port {port} is neither a supply nor a pin", job.cell.name),
+            }
+        };
+        write!(line, " {node}")?;
+    }
+    write!(line, " {}", job.cell.name)?;
+    Ok(line)
+}
+
+/// Model lines with both switches, one kit file put aside for another.
+fn models_text(job: &Job, frame: &Frame) -> Result<(String, Vec<PathBuf>)> {
+    let mut text = job.bench.models_text(frame.switches.process, frame.switches.mismatch);
+    let mut files = job.bench.files.clone();
+    if let Some((from, to)) = frame.replace {
+        let line = format!(".include \"{}\"\n", from.display());
+        ensure!(text.contains(&line), "{} is not among the model includes", from.display());
+        text = text.replace(&line, &format!(".include \"{}\"\n", to.display()));
+        let place = files.iter().position(|f| f == from).ok_or_else(|| anyhow!("{} is not among the model files", from.display()))?;
+        files[place] = to.to_path_buf();
+    }
+    Ok((text, files))
+}
+
+/// A deck of one chain: a ramp of `chain.slew` into the driver copy, the
+/// counted stages, and one copy as their load.
+pub fn deck(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<Deck> {
+    ensure!(chain.depth >= 1, "a chain needs at least one counted stage");
+    let cell = job.cell;
+    let arc = &cell.arcs[chain.arc];
+    let vdd = job.bench.vdd;
+    let thresholds = &job.shipped.thresholds;
+    let inverting = chain.inverting(job)?;
+    let side = arc.side_states.get(chain.side).ok_or_else(|| anyhow!("{}: arc {} -> {} has no side state {}", cell.name, arc.input, arc.output, chain.side))?;
+
+    // ramp and side levels
+    let driver_rise = if inverting { !chain.launch_rise } else { chain.launch_rise };
+    let ramp = bench::input_edge(job.shipped, vdd, chain.slew, driver_rise);
+    let mut inputs = format!("vramp cramp 0 pwl({} )\n", ramp.iter().map(|(t, v)| format!(" {} {v}", seconds(*t))).collect::<String>());
+    for pin in cell.pins.iter().filter(|p| p.direction == Direction::Input && p.name != arc.input) {
+        let high = *side.get(&pin.name).ok_or_else(|| anyhow!("{}: no side level for {}", cell.name, pin.name))?;
+        writeln!(inputs, "vside_{0} side_{0} 0 {1}", pin.name.to_ascii_lowercase(), bench::rail(vdd, high))?;
+    }
+
+    // stages
+    let mut stages = stage_line(job, chain, DRIVER, "cramp", &node(0))? + "\n";
+    for k in 1..=chain.depth {
+        writeln!(stages, "{}", stage_line(job, chain, &stage(k), &node(k - 1), &node(k))?)?;
+    }
+    writeln!(stages, "{}", stage_line(job, chain, LOAD, &node(chain.depth), "cend")?)?;
+
+    // thresholds of the first counted input and the last output
+    let output_rise = chain.output_rise(job)?;
+    let level = |rise: bool, input: bool| {
+        vdd * match (input, rise) {
+            (true, true) => thresholds.input_rise,
+            (true, false) => thresholds.input_fall,
+            (false, true) => thresholds.output_rise,
+            (false, false) => thresholds.output_fall,
+        }
+    };
+    let slew_levels = |rise: bool| {
+        if rise {
+            (thresholds.slew_lower_rise * vdd, thresholds.slew_upper_rise * vdd)
+        } else {
+            (thresholds.slew_upper_fall * vdd, thresholds.slew_lower_fall * vdd)
+        }
+    };
+    let word = |rise: bool| if rise { "rise" } else { "fall" }.to_string();
+    let (input_from, input_to) = slew_levels(chain.launch_rise);
+    let (output_from, output_to) = slew_levels(output_rise);
+
+    let (models, files) = models_text(job, frame)?;
+    let values = BTreeMap::from([
+        ("cell", cell.name.clone()),
+        ("depth", chain.depth.to_string()),
+        ("sample", frame.sample.to_string()),
+        ("seed", frame.seed.to_string()),
+        ("models", models),
+        ("netlist", job.bench.netlist.clone()),
+        ("temperature", format!("{}", job.bench.temperature)),
+        ("supplies", job.bench.supplies_text()),
+        ("inputs", inputs),
+        ("stages", stages),
+        ("parameters", frame.parameters.clone()),
+        ("prints", frame.prints.clone()),
+        ("step", seconds(window.step)),
+        ("stop", seconds(window.aligned_stop())),
+        ("first", node(0)),
+        ("last", node(chain.depth)),
+        ("input_level", format!("{}", level(chain.launch_rise, true))),
+        ("output_level", format!("{}", level(output_rise, false))),
+        ("input_edge", word(chain.launch_rise)),
+        ("output_edge", word(output_rise)),
+        ("edge", seconds(EDGE_START)),
+        ("input_from", format!("{input_from}")),
+        ("input_to", format!("{input_to}")),
+        ("output_from", format!("{output_from}")),
+        ("output_to", format!("{output_to}")),
+    ]);
+    let text = job.bench.template("chain.sp")?.fill(&values)?;
+    let mut names: Vec<String> = MEASURES.iter().map(|m| m.to_string()).collect();
+    names.extend(frame.printed.iter().cloned());
+    Ok(Deck { text, names, files })
+}
+
+// ---------------------------------------------------------------------------
+// Measures
+// ---------------------------------------------------------------------------
+
+/// One chain run, in seconds and volts.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Measure {
+    /// First counted input to last output, at the delay thresholds.
+    pub delay: f64,
+    /// Time the last output crosses its delay threshold.
+    pub arrival: f64,
+    pub input_transition: f64,
+    pub output_transition: f64,
+    /// Last output at the start of the ramp.
+    pub start: f64,
+}
+
+pub fn read(outcome: &Outcome) -> Result<Measure> {
+    Ok(Measure {
+        delay: outcome.get("d")?,
+        arrival: outcome.get("w")?,
+        input_transition: outcome.get("i")?,
+        output_transition: outcome.get("s")?,
+        start: outcome.get("v")?,
+    })
+}
+
+/// The last output must start on its rail, and every figure lie inside the run.
+pub fn check(measure: &Measure, output_rise: bool, vdd: f64, window: &Window) -> Result<()> {
+    char::check_start(&char::Measure { delay: measure.delay, transition: measure.output_transition, start: measure.start }, output_rise, vdd)?;
+    char::check_limits(&char::Measure { delay: measure.delay, transition: measure.output_transition, start: measure.start }, EDGE_START, window)?;
+    ensure!(
+        measure.input_transition > 0.0 && measure.delay > 0.0 && measure.arrival > EDGE_START && measure.arrival < window.stop,
+        "input transition {:.4e} s, delay {:.4e} s and arrival {:.4e} s do not all lie inside the run to {:.4e} s",
+        measure.input_transition,
+        measure.delay,
+        measure.arrival,
+        window.stop
+    );
+    Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Windows
+// ---------------------------------------------------------------------------
+
+/// The pilot's window: a coarse step and a stop that allows every stage PILOT_STAGE.
+pub fn pilot_window(job: &Job, chain: &Chain) -> Window {
+    let input_2080 = job.input_2080(chain.slew);
+    let ramp = ramp_length(job.shipped, chain.slew);
+    let step = (char::PILOT_FRACTION * input_2080).clamp(char::PILOT_STEP_MIN, char::PILOT_STEP_MAX);
+    Window { step, stop: EDGE_START + ramp + (chain.depth + 2) as f64 * PILOT_STAGE }
+}
+
+/// The sample window from a nominal run: the sample step of the faster of the
+/// two measured transitions, and a stop past the last output's arrival.
+pub fn sample_window(job: &Job, chain: &Chain, nominal: &Measure) -> Window {
+    let ramp = ramp_length(job.shipped, chain.slew);
+    let step = sample_step(nominal.input_transition, nominal.output_transition);
+    let stop = EDGE_START + ramp + WINDOW_SHARE * (nominal.arrival - EDGE_START + nominal.output_transition) + 20e-12;
+    Window { step, stop }
+}
+
+/// Runs one chain deck and checks its measures.
+pub fn run(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<(Measure, Outcome)> {
+    let deck = deck(job, chain, window, frame)?;
+    let outcome = job.runner.run(&deck.text, &deck.files, &deck.names).with_context(|| chain.label(job))?;
+    let measure = read(&outcome).with_context(|| format!("{} sample {}", chain.label(job), frame.sample))?;
+    check(&measure, chain.output_rise(job)?, job.bench.vdd, window).with_context(|| format!("{} sample {}", chain.label(job), frame.sample))?;
+    Ok((measure, outcome))
+}
+
+/// The nominal run of a chain at the pilot window, and the sample window it gives.
+pub fn nominal(job: &Job, chain: &Chain) -> Result<(Measure, Window)> {
+    let pilot = pilot_window(job, chain);
+    let (measure, _) = run(job, chain, &pilot, &Frame::nominal()).context("nominal chain run")?;
+    Ok((measure, sample_window(job, chain, &measure)))
+}
+
+// ---------------------------------------------------------------------------
+// Printed values
+// ---------------------------------------------------------------------------
+
+/// Lines that print the given `.param` names, as `.csparam` vectors `pr0`, `pr1`...
+pub fn parameter_prints(parameters: &[String]) -> (String, String, Vec<String>) {
+    let mut netlist = String::new();
+    let mut control = String::new();
+    let mut names = Vec::new();
+    for (k, parameter) in parameters.iter().enumerate() {
+        let name = format!("pr{k}");
+        let _ = writeln!(netlist, ".csparam {name}={{{parameter}}}");
+        let _ = writeln!(control, "print {name}");
+        names.push(name);
+    }
+    (netlist, control, names)
+}
+
+/// Lines that print each variable of each counted stage, as `s1m0`, `s1m1`...
+pub fn draw_prints(variables: &[Variable], instance: &str, depth: usize) -> Result<(String, Vec<String>)> {
+    let mut control = String::new();
+    let mut names = Vec::new();
+    for k in 1..=depth {
+        for (j, variable) in variables.iter().enumerate() {
+            let moved = variable.on_instance(instance, &stage(k))?;
+            let name = format!("s{k}m{j}");
+            writeln!(control, "let {name} = {}\nprint {name}", moved.vector)?;
+            names.push(name);
+        }
+    }
+    Ok((control, names))
+}
+
+/// The arc a chain runs through: the combinational arc from the cell's named
+/// data pin, or its only combinational arc.
+pub fn data_arc(cell: &crate::cell::Cell, data: Option<&str>) -> Result<usize> {
+    let combinational: Vec<usize> = (0..cell.arcs.len()).filter(|&k| cell.arcs[k].timing_type == TimingType::Combinational).collect();
+    let chosen: Vec<usize> = match data {
+        Some(pin) => combinational.into_iter().filter(|&k| cell.arcs[k].input == pin).collect(),
+        None => combinational,
+    };
+    match chosen[..] {
+        [one] => Ok(one),
+        [] => bail!("{}: no combinational arc{} for a chain", cell.name, data.map(|d| format!(" from {d}")).unwrap_or_default()),
+        _ => bail!("{}: {} combinational arcs, so the cell list must name the chain's data pin", cell.name, chosen.len()),
+    }
+}

@@ -1,0 +1,122 @@
+// ---------------------------------------------------------------------------
+// dies.rs : die draws, frozen dies and local samples on the kit
+// ---------------------------------------------------------------------------
+
+use std::path::PathBuf;
+
+use epav::chain::{self, Chain, Frame};
+use epav::flow::{self, Setup};
+use epav::kit;
+use epav::sigma::Switches;
+use epav::variation::dies::{self, Plan};
+
+const CLKINV: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn context(tag: &str) -> Setup {
+    let build = root().join("build/test").join(tag);
+    let mut context = flow::setup(&root(), &build, &root().join("cells/lpflow.toml")).expect("set-up");
+    context.cells.retain(|c| c.name == CLKINV);
+    context
+}
+
+fn value(die: &dies::Die, term: &str) -> f64 {
+    die.values.iter().find(|(name, _)| name == term).map(|(_, v)| *v).expect("term")
+}
+
+/// A frozen die with mismatch off gives its draw run's delay, two dies draw
+/// different process values, and two local samples of one die print
+/// different delvto and the same process values.
+#[test]
+fn dies_freeze_and_sample() {
+    let context = context("dies");
+    let entry = &context.cells[0];
+    let (bench, cell) = flow::model(&context, entry).unwrap();
+    let job = flow::nominal_job(&context, &bench, &cell, &|_| {}).unwrap();
+    let subckt = kit::read_subckt(&context.paths.netlist, CLKINV).unwrap();
+    let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut").unwrap();
+    assert_eq!(variables[0].name, "delvto");
+    let plan = Plan { arc: 0, depths: vec![1, 2], dies: 2, samples: 2, seed: 1, folder: context.build.join("dies") };
+    let study = dies::Bench::new(&job, &plan, &variables).unwrap();
+
+    let one = study.draw(1).unwrap();
+    let two = study.draw(2).unwrap();
+    assert!((one.drawn_delay - one.frozen_delay).abs() <= dies::FROZEN_SHARE * one.drawn_delay);
+    assert_ne!(value(&one, "sw_polycd"), value(&two, "sw_polycd"));
+    assert_ne!(value(&one, "sw_activecd"), value(&two, "sw_activecd"));
+    assert_ne!(one.drawn_delay, two.drawn_delay);
+
+    let (first, a) = study.local(&one, 2, 0).unwrap();
+    let (second, b) = study.local(&one, 2, 1).unwrap();
+    assert_ne!(a.get("s1m0").unwrap(), b.get("s1m0").unwrap());
+    assert_ne!(a.get("s2m0").unwrap(), b.get("s2m0").unwrap());
+    assert_eq!(a.get("pr0").unwrap(), b.get("pr0").unwrap());
+    assert_eq!(a.get("pr0").unwrap(), value(&one, &study.terms[0]));
+    assert_ne!(first.delay, second.delay);
+
+    // a garbled die file fails before ngspice runs
+    let garbled = context.build.join("dies/garbled.spice");
+    let text = std::fs::read_to_string(&one.file).unwrap().replace(".param sw_polycd = ", ".param sw_polycd = x");
+    std::fs::write(&garbled, text).unwrap();
+    let broken = dies::Die { file: garbled, ..one.clone() };
+    let error = format!("{:#}", study.local(&broken, 1, 0).unwrap_err());
+    assert!(error.contains("sw_polycd") && error.contains("not a number"), "{error}");
+}
+
+/// The kit's own FET parameter file draws a process term again at each
+/// reference, so two prints of one term differ; the file drawn once keeps one value.
+#[test]
+fn kit_redraws_each_reference() {
+    let context = context("redraw");
+    let entry = &context.cells[0];
+    let (bench, cell) = flow::model(&context, entry).unwrap();
+    let job = flow::nominal_job(&context, &bench, &cell, &|_| {}).unwrap();
+    let chain = Chain { arc: 0, side: 0, depth: 1, launch_rise: true, slew: chain::middle_slew(&job, 0).unwrap() };
+    let (_, window) = chain::nominal(&job, &chain).unwrap();
+    let kit_file = kit::process::fet_parameters(&bench.models).unwrap();
+    let once = context.build.join("redraw-once.spice");
+    let text = std::fs::read_to_string(&kit_file).unwrap();
+    std::fs::write(&once, kit::process::draw_once(&text, &kit_file).unwrap()).unwrap();
+    let once = std::fs::canonicalize(&once).unwrap();
+
+    let prints = |replace| {
+        let (parameters, prints, printed) = chain::parameter_prints(&["sw_polycd".to_string(), "sw_polycd".to_string()]);
+        let frame = Frame { sample: 0, seed: 5, switches: Switches { process: 1, mismatch: 0 }, replace, parameters, prints, printed };
+        let (_, outcome) = chain::run(&job, &chain, &window, &frame).unwrap();
+        (outcome.get("pr0").unwrap(), outcome.get("pr1").unwrap())
+    };
+    let (a, b) = prints(None);
+    assert_ne!(a, b);
+    let (a, b) = prints(Some((kit_file.as_path(), once.as_path())));
+    assert_eq!(a, b);
+}
+
+/// Each stage takes the previous output, and the measured edges alternate
+/// through an inverting chain.
+#[test]
+fn chain_deck_wiring() {
+    let context = context("wiring");
+    let entry = &context.cells[0];
+    let (bench, cell) = flow::model(&context, entry).unwrap();
+    let job = flow::nominal_job(&context, &bench, &cell, &|_| {}).unwrap();
+    let window = epav::bench::Window { step: 1e-12, stop: 1e-9 };
+    let chain = Chain { arc: 0, side: 0, depth: 2, launch_rise: true, slew: 0.122474 };
+    let deck = chain::deck(&job, &chain, &window, &Frame::nominal()).unwrap();
+    let text = &deck.text;
+    assert_eq!(bench.ports, ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+    assert!(text.contains(&format!("xdrive cramp KAPWR VGND VNB VPB VPWR c0 {CLKINV}\n")), "{text}");
+    assert!(text.contains(&format!("xs1 c0 KAPWR VGND VNB VPB VPWR c1 {CLKINV}\n")));
+    assert!(text.contains(&format!("xs2 c1 KAPWR VGND VNB VPB VPWR c2 {CLKINV}\n")));
+    assert!(text.contains(&format!("xload c2 KAPWR VGND VNB VPB VPWR cend {CLKINV}\n")));
+    assert!(text.contains("meas tran d trig v(c0) val=0.9 td=2.000000e-10 rise=1 targ v(c2) val=0.9 td=2.000000e-10 rise=1"), "{text}");
+    // the driver's ramp falls, so the first counted input rises
+    assert!(text.contains("vramp cramp 0 pwl( 0.000000e0 1.8"), "{text}");
+    let odd = Chain { depth: 1, ..chain.clone() };
+    assert!(chain::deck(&job, &odd, &window, &Frame::nominal()).unwrap().text.contains("targ v(c1) val=0.9 td=2.000000e-10 fall=1"));
+    assert_eq!(chain::data_arc(&cell, None).unwrap(), 0);
+    assert!(chain::data_arc(&cell, Some("B")).is_err());
+    assert!(chain::deck(&job, &Chain { depth: 0, ..chain.clone() }, &window, &Frame::nominal()).is_err());
+}
