@@ -13,7 +13,8 @@ Rows 1 to 10 are the findings of the design review of the plan, and rows 11 to 1
 cases of a second reading of the plan and the specification. Rows 16 to 21 are the findings of
 the review of the Monte Carlo plan, and rows 22 and 23 are cases met while building the latch
 constraints and the sigma tables, and row 24 one met while building the factorial. Rows 25 to
-29 are the findings of the review of the budget revision. Each finding below gives its failing case, its severity, the fix or the
+29 are the findings of the review of the budget revision, and row 30 a case met while building
+the die study. Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 
@@ -96,8 +97,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        sample decks print different ``delvto`` of X2 of lpflow_clkinvkapwr_4, and another deck
        of the same sample prints the same draws) and the check's own deck test. Test
        ``factorial_decks_draw_per_cell_and_replicate`` (design cells G-L+ and G+L+, two
-       replicates each, four different ``delvto`` of X2). The test across dies comes with the
-       die study (part:dies).
+       replicates each, four different ``delvto`` of X2). Test ``dies_freeze_and_sample``
+       (two local samples of one die print different ``delvto`` of stage 1 and stage 2 and the
+       same process values, and the same sample of another die prints another ``delvto`` and
+       other process values).
    * - 8
      - The switch-swap fault changes every Monte Carlo deck and reruns the whole budget.
      - medium
@@ -127,7 +130,11 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - medium
      - The report adds the per-die intervals that hold the pooled slope, the die by depth
        F test and the between-die slope variance with its interval.
-     - Not built yet (part:dies).
+     - ``epav dies`` (``src/variation/dies.rs``) gives all four figures in section 1 of its
+       report, tested by ``containment_ends_included``, ``counts_on_interval_ends``,
+       ``common_slope``, ``slope_spread_recovered``, ``slope_variance_by_hand`` and
+       ``f_test_by_hand``. In ``make check`` at f1d1bd0 (17 dies, 50 samples, table seed 1)
+       DIES_ROW
    * - 11
      - CI's ten-stage path mixes six cells, but CI makes sigma and derates for three. The
        other stages would be timed with derate 1 and sigma 0, and the gate would pass on a
@@ -143,8 +150,8 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - Each Monte Carlo part is to be budgeted by run count before it lands, with CI's share
        cut to fit 45 minutes at 2 cores and the full set left to ``make check``.
      - ``.ci/run`` prints the sigma tables' cost within the char part, and the check's and
-       the fresh draws' as their own parts. The die study's share is not built yet
-       (part:dies).
+       the fresh draws' as their own parts, and the die study (3 dies) as its own part
+       ``dies``.
    * - 13
      - The reference sigma of the unseen-point gate is undefined. A plain 200-sample sigma at
        62 ps spreads by 3.1 ps against a 1.5 ps gate, and a regression sharing the product's
@@ -314,7 +321,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        test runs on the table's own 50 samples.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at 1cd9b42, the
        rest of the machine idle: 1,394 s (23.2 min) for 2,687 cpu-s, with every part's cpu and
-       wall seconds printed (README section 12); at a9cc076 it took 1,601 s (26.7 min). With ``make check`` on the six other cores it
+       wall seconds printed (Epav, section 13); at a9cc076 it took 1,601 s (26.7 min). With ``make check`` on the six other cores it
        took 33.0 min at 3d689a0, and 36.5 min at caebaeb, 626 s of it in signoff, where the
        switch-swap fault remade sigma tables on one core (row 8).
    * - 28
@@ -349,3 +356,18 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - ``MC=ci`` in ``.ci/run`` (test ``every_section_read`` holds the two names, and
        ``ci_cells_outside_the_list_fail`` a name the cell list lacks). The path comes with
        part:timed-paths.
+   * - 30
+     - ngspice draws a ``.param`` that calls AGAUSS again at each reference, and the kit's model
+       cards sit inside every device subcircuit. With the kit's own FET parameter file and
+       MC_PR_SWITCH=1, each device therefore takes its own process draw, and a run is not one
+       die.
+     - high
+     - A die's draw runs on a copy of the kit's FET parameter file in which each process term
+       is drawn once into a parameter of its own (``kit::process::draw_once``). The frozen die
+       file holds those values, and the die's local decks print them again. The factorial's
+       G factor and its global-only run still use the kit's file, so their sigma_G is the
+       spread of per-device process draws, not of a die.
+     - Test ``kit_redraws_each_reference`` (two prints of ``sw_polycd`` differ with the kit's
+       file and agree with the file drawn once), and every die of ``epav dies``, whose frozen
+       file with mismatch off must give the draw run's depth-8 delay within 1e-6. The
+       factorial is not changed yet.

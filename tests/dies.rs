@@ -57,6 +57,11 @@ fn dies_freeze_and_sample() {
     assert_eq!(a.get("pr0").unwrap(), value(&one, &study.terms[0]));
     assert_ne!(first.delay, second.delay);
 
+    // the same sample of another die draws its own mismatch
+    let (_, c) = study.local(&two, 2, 0).unwrap();
+    assert_ne!(a.get("s1m0").unwrap(), c.get("s1m0").unwrap());
+    assert_ne!(a.get("pr0").unwrap(), c.get("pr0").unwrap());
+
     // a garbled die file fails before ngspice runs
     let garbled = context.build.join("dies/garbled.spice");
     let text = std::fs::read_to_string(&one.file).unwrap().replace(".param sw_polycd = ", ".param sw_polycd = x");

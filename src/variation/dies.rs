@@ -456,6 +456,21 @@ pub fn means(study: &Study, number: usize) -> Vec<(f64, f64)> {
         .collect()
 }
 
+/// Within-die standard deviation at one depth, pooled over the dies.
+pub fn local_spread(observations: &[Observation], dies: usize, depth: usize) -> Result<f64> {
+    let mut squares = 0.0;
+    let mut freedom = 0usize;
+    for die in 1..=dies {
+        let values: Vec<f64> = observations.iter().filter(|o| o.die == die && o.depth == depth).map(|o| o.delay).collect();
+        ensure!(values.len() >= 2, "die {die} depth {depth}: {} samples", values.len());
+        let mean = values.iter().sum::<f64>() / values.len() as f64;
+        squares += values.iter().map(|v| (v - mean).powi(2)).sum::<f64>();
+        freedom += values.len() - 1;
+    }
+    ensure!(freedom > 0, "no samples at depth {depth}");
+    Ok((squares / freedom as f64).sqrt())
+}
+
 fn interval(term: &Term) -> plot::Interval {
     plot::Interval { lower: term.lower, estimate: term.estimate, upper: term.upper }
 }
@@ -529,7 +544,7 @@ pub fn reading(study: &Study) -> Vec<String> {
     text
 }
 
-/// The study's report in Markdown; `short` keeps the figures and fits only.
+/// The study's report in Markdown; `short` keeps the figures, fits and plots.
 pub fn render(study: &Study, run: &str, plots: &[(String, PathBuf)], relative_to: &Path, short: bool) -> Result<String> {
     let analysis = &study.analysis;
     let plan = &study.plan;
@@ -573,7 +588,7 @@ pub fn render(study: &Study, run: &str, plots: &[(String, PathBuf)], relative_to
 
     // fits
     writeln!(out, "## 3. Fits of delay on depth\n")?;
-    writeln!(out, "Each row is a least-squares line of path delay (ps) on depth with 95% intervals.\n")?;
+    writeln!(out, "Each row is an ordinary least-squares line of path delay (ps) on depth with 95% intervals, as the study fitted its chips. The local spread grows with depth (section 6), so the residuals of a line are not of one variance.\n")?;
     writeln!(out, "| fit | intercept, ps | slope, ps a stage | R² | RMSE, ps | inside pooled | holds pooled slope |")?;
     writeln!(out, "|---|---|---|---|---|---|---|")?;
     let pooled = &analysis.pooled;
@@ -592,12 +607,19 @@ pub fn render(study: &Study, run: &str, plots: &[(String, PathBuf)], relative_to
         )?;
     }
     writeln!(out)?;
+
+    // plots
+    writeln!(out, "## 4. Plots\n")?;
+    for (title, path) in plots {
+        let shown = path.strip_prefix(relative_to).unwrap_or(path);
+        writeln!(out, "![{title}]({})\n", shown.display())?;
+    }
     if short {
         return Ok(out);
     }
 
     // dies
-    writeln!(out, "## 4. Dies\n")?;
+    writeln!(out, "## 5. Dies\n")?;
     let varying: Vec<usize> = (0..study.terms.len()).filter(|&k| study.dies.iter().any(|d| d.values[k].1 != study.dies[0].values[k].1)).collect();
     let fixed: Vec<&str> = (0..study.terms.len()).filter(|k| !varying.contains(k)).map(|k| study.terms[k].as_str()).collect();
     writeln!(
@@ -616,21 +638,15 @@ pub fn render(study: &Study, run: &str, plots: &[(String, PathBuf)], relative_to
     writeln!(out)?;
 
     // nominal chains
-    writeln!(out, "## 5. Nominal chains\n")?;
-    writeln!(out, "The nominal run of each depth sets its samples' window and step.\n")?;
-    writeln!(out, "| depth | nominal delay, ps | sample step, ps |")?;
-    writeln!(out, "|---|---|---|")?;
+    writeln!(out, "## 6. Nominal chains\n")?;
+    writeln!(out, "The nominal run of each depth sets its samples' window and step. The local spread is the within-die standard deviation of the samples, pooled over the dies.\n")?;
+    writeln!(out, "| depth | nominal delay, ps | sample step, ps | local spread, ps |")?;
+    writeln!(out, "|---|---|---|---|")?;
     for (depth, delay, step) in &study.nominal {
-        writeln!(out, "| {depth} | {delay:.3} | {:.3} |", step * 1e12)?;
+        writeln!(out, "| {depth} | {delay:.3} | {:.3} | {:.4} |", step * 1e12, local_spread(&study.observations, study.dies.len(), *depth)?)?;
     }
     writeln!(out)?;
 
-    // plots
-    writeln!(out, "## 6. Plots\n")?;
-    for (title, path) in plots {
-        let shown = path.strip_prefix(relative_to).unwrap_or(path);
-        writeln!(out, "![{title}]({})\n", shown.display())?;
-    }
     Ok(out)
 }
 
@@ -762,6 +778,17 @@ mod tests {
         let mut extra = observations.clone();
         extra.push(Observation { die: 4, ..observations[0] });
         assert!(analyse(&extra, 3, &DEPTHS, 5).is_err());
+    }
+
+    /// Die 1 holds 1, 3 and die 2 holds 10, 14 at depth 2: squares 2 and 8 on
+    /// 2 degrees of freedom, so sqrt(5).
+    #[test]
+    fn local_spread_by_hand() {
+        let at = |die, sample, delay| Observation { die, depth: 2, sample, delay };
+        let observations = [at(1, 0, 1.0), at(1, 1, 3.0), at(2, 0, 10.0), at(2, 1, 14.0)];
+        assert!((local_spread(&observations, 2, 2).unwrap() - 5f64.sqrt()).abs() < 1e-12);
+        assert!(local_spread(&observations, 2, 4).is_err());
+        assert!(local_spread(&observations[..3], 2, 2).is_err());
     }
 
     #[test]

@@ -12,8 +12,8 @@ Two commands set up a fresh machine and run the work.
 
 | command | what it does |
 |---|---|
-| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, merges them into `build/lib/epav__tt_025C_1v80.lib` and runs the factorial of global and local variation (`build/report/factorial.md`) |
-| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the factorial, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
+| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation (`build/report/factorial.md`) and the die study (`build/report/dies.md`) |
+| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the factorial, the die study, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds and wall seconds
 of each part and `signoff/pending`. `make check` is the full proof: `make` and `make test` with
@@ -21,7 +21,7 @@ every Monte Carlo part on every cell of `cells/lpflow.toml`.
 
 The variable `MC` chooses the cells of the Monte Carlo parts (sigma tables, the Monte Carlo step
 test, the sigma check and the factorial), and the table below gives which cells those are in
-each run.
+each run. With `MC=ci` the die study also runs only the first `[ci] dies` of its dies.
 
 | run | `MC` | cells of the Monte Carlo parts |
 |---|---|---|
@@ -386,7 +386,64 @@ of 0.337 ± 0.065 ps² against the global-only run's 0.346 ± 0.032 ps² (bar 0.
 fitted sigma_G² at cell_fall, 0.79 ps², carries a standard error of 1.78 ps², because the
 squared deviations with mismatch on spread far more than those without.
 
-## 11. Planted faults
+The G factor and the global-only run take the kit's FET parameter file as it is. ngspice draws
+its process terms again for every device (section 11), so sigma_G here is the spread of
+per-device process draws, not of one die.
+
+## 11. Pooled versus individual dies
+
+The die study repeats the ring-oscillator study's comparison of a pooled fit with the fits of
+individual chips (Analysis of Variation Sources in Ring Oscillator Layouts, section III.D and
+figures 7 and 8) on chains of `[study] die_cell`, lpflow_clkinvkapwr_4. A chain of depth N
+holds N counted copies of the cell through its data arc (A to Y), driven through one uncounted
+copy from a ramp of the kit grid's middle slew (0.122474 ns) and loaded by one uncounted copy.
+Side inputs, where a cell has them, sit at the levels of the arc's first side state. The path
+delay runs from the first counted input to the last output at the library's delay thresholds,
+with a rising edge at the first counted input. Each depth of `[aocv] fit_depths` (1, 2, 4 and
+8) is a deck of its own (`decks/chain.sp`), whose step and stop come from a nominal run of that
+depth. ngspice parses the models once for each circuit, so four circuits in one deck would cost
+what four decks cost. In hand-written decks of one sample, the four chains in one transient took
+1.52 cpu-s and the four depths in decks of their own 1.60 cpu-s. The AOCV chains reuse this
+bench.
+
+A die is one global draw, made by ngspice with MC_PR_SWITCH=1 and MC_MM_SWITCH=0 on the die's
+own seed. ngspice draws a `.param` that calls AGAUSS again wherever the parameter is referenced,
+and the kit's model cards sit inside each device subcircuit, so the kit's own FET parameter
+file gives every device its own process draw. In a depth-8 chain deck written by hand while
+the study was built (seed 12345), the falling-output stage delays agreed within 0.002% at
+nominal and spread by 0.6% with the kit's file and MC_PR_SWITCH=1. The die draw therefore runs on a copy of that file in which each process term is drawn once into a
+parameter of its own, and the test `kit_redraws_each_reference` holds both behaviours. The
+values printed by the draw run are frozen into the die's parameter file under `build/dies/`,
+which is the kit's FET parameter file with each process term replaced by its value. Every
+local sample deck includes that file with MC_MM_SWITCH=1 and prints the process values again,
+which must equal the die's. A die whose frozen file with mismatch off does not reproduce the
+draw run's depth-8 delay within 1e-6, or whose parameter file is garbled, fails the study.
+
+Each die runs `[study] local_samples` (50) samples at every depth, each deck on a seed that
+hashes the table seed with the study, the die, the depth, the cell and the sample. `make dies`
+runs the first `[ci] dies` (3) dies where `MC=ci` and all `[study] dies` (17) otherwise, on the
+same seeds, so CI's dies are the first three of `make check`'s. A failed or missing sample fails
+the study. The delays are fitted against depth by the stats module's least squares, per die and
+pooled, with 95% intervals, and the report gives four figures:
+
+1. the per-die slope intervals that the pooled interval holds whole, the study's count (16 of
+   17 in the study);
+2. the per-die slope intervals that hold the pooled slope;
+3. the F test of the die×depth interaction, a slope a die against one slope, each with an
+   intercept a die;
+4. the between-die slope variance, the die slopes' variance less the variance a die's own
+   samples give its slope, with the 95% interval that inverts the F ratio of the two.
+
+Every interval includes its ends. The report (`build/report/dies.md`) also draws the delay
+against depth with each die's line and the pooled line, and the slope and intercept intervals
+after the study's figures 7 and 8, as SVG files drawn with the plotters crate. The first die's
+delays are written as rows for `tests/numpy_ols.py`, and `epav numpy` holds its intercept,
+slope, standard errors, t ratios, R² and interval ends to numpy's within
+`[regression] relative_error`.
+
+DIES_RESULTS
+
+## 12. Planted faults
 
 Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the
 project, with an entry in `signoff/epav.toml`. Its build remakes only what the patch touches,
@@ -405,7 +462,7 @@ cores at commit caebaeb that one fault took 610 s of signoff's 626 s, so the swi
 caught at the sample decks instead. The early-late swap of the derates comes with the AOCV
 tables.
 
-## 12. CI budget
+## 13. CI budget
 
 CI must end within 60 minutes on a machine with two cores, and the specification's aim is
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
@@ -433,7 +490,7 @@ ran on the machine's six other cores, took 23.6 minutes. At commit caebaeb, befo
 switch-swap fault moved to the sample-deck test, it took 36.5 minutes with `make check` beside
 it, 626 s of them in signoff.
 
-## 13. Crates
+## 14. Crates
 
 The crates below were chosen over writing the same code here.
 
@@ -447,6 +504,7 @@ The crates below were chosen over writing the same code here.
 | serde, toml | the spec, the cell list and the signoff limits |
 | anyhow | errors with their context |
 | nalgebra | QR least squares of the stats module (the factorial's fits and the sigma estimator) and of the sigma check |
-| statrs | Student's t for Prob>\|t\| and the 95% intervals, and the normal quantile of the split's cross-checks |
+| statrs | Student's t for Prob>\|t\| and the 95% intervals, the normal quantile of the split's cross-checks, and F for the die study |
 | rand, rand_chacha | the seeded bootstraps of the sigma estimator and of the sigma check |
-| rand_distr | normal draws in the tests of both estimators |
+| rand_distr | normal draws in the tests of both estimators and of the die study |
+| plotters | the die study's SVG figures, with its SVG backend alone and no font files |
