@@ -134,7 +134,11 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        report, tested by ``containment_ends_included``, ``counts_on_interval_ends``,
        ``common_slope``, ``slope_spread_recovered``, ``slope_variance_by_hand`` and
        ``f_test_by_hand``. In ``make check`` at f1d1bd0 (17 dies, 50 samples, table seed 1)
-       DIES_ROW
+       the pooled interval held 0 of 17 die slope intervals, 4 of 17 held the pooled
+       slope, the die×depth F was 84.0 on 16 and 3,366 degrees of freedom, and the
+       between-die slope variance 0.241 ps² (0.132 to 0.562), so the count alone would have
+       read as a failed split where the other three show a die-to-die slope of 0.49 ps a
+       stage.
    * - 11
      - CI's ten-stage path mixes six cells, but CI makes sigma and derates for three. The
        other stages would be timed with derate 1 and sigma 0, and the gate would pass on a

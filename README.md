@@ -441,7 +441,28 @@ delays are written as rows for `tests/numpy_ols.py`, and `epav numpy` holds its 
 slope, standard errors, t ratios, R² and interval ends to numpy's within
 `[regression] relative_error`.
 
-DIES_RESULTS
+The table below gives the four figures from `make check` at commit f1d1bd0 (17 dies, 50
+samples, table seed 1), beside the study's. `epav dies --dies all` at commit 2a53266 in an
+empty build folder gave the same figures with 1,512 ngspice cpu-seconds (258 s on six cores),
+and its short report and plots are committed as `reports/dies.md`. CI's first three dies
+gave the same fits for dies 1 to 3.
+
+| figure | 17 dies | 3 dies (CI) | the study |
+|---|---|---|---|
+| per-die slope intervals inside the pooled interval | 0 of 17 | 0 of 3 | 16 of 17 |
+| per-die slope intervals that hold the pooled slope | 4 of 17 | 0 of 3 | not given |
+| die×depth interaction | F = 84.0 on 16 and 3,366 degrees of freedom, Prob>F <.0001 | F = 57.6 on 2 and 594, Prob>F <.0001 | not given |
+| between-die slope variance, ps² | 0.241 (0.132 to 0.562) | 0.161 (0.041 to 6.48) | not given |
+
+The pooled slope is 28.35 ps a stage (28.31 to 28.39), and the dies' slopes run from 27.40 to
+29.09 ps with intervals about ±0.1 ps wide. The between-die standard deviation of the slope,
+0.49 ps a stage (1.7% of the slope), is about nine times a die's own slope standard error
+(0.054 ps). Global variation thus moves every stage of a die together, which a POCV sigma
+added in quadrature along a path cannot carry, and the sigma tables keep local variation only.
+The count of 0 of 17 against the study's 16 of 17 follows from the pooled interval being
+narrower than any die's (design review row 10), not from a weaker split. The within-die spread
+grows from 1.27 ps at depth 1 to 2.75 ps at depth 8, so the lines' residuals are not of one
+variance. The fits are ordinary least squares, as the study's were.
 
 ## 12. Planted faults
 

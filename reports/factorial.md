@@ -13,15 +13,15 @@ The run is given below.
 | item | value |
 |---|---|
 | command | `epav factorial --monte-carlo all` |
-| commit | f6d777c |
+| commit | f1d1bd0 |
 | run seed | 1 |
 | replicates a design cell | 50 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputiso1p_1 (a deck from the cache counts none) | 26.1 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputiso0n_1 (a deck from the cache counts none) | 26.9 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_isobufsrc_2 (a deck from the cache counts none) | 31.5 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_clkinvkapwr_4 (a deck from the cache counts none) | 51.8 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_clkbufkapwr_8 (a deck from the cache counts none) | 42.9 |
-| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputisolatch_1 (a deck from the cache counts none) | 56.3 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputiso1p_1 (a deck from the cache counts none) | 26.8 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputiso0n_1 (a deck from the cache counts none) | 26.5 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_isobufsrc_2 (a deck from the cache counts none) | 34.5 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_clkinvkapwr_4 (a deck from the cache counts none) | 53.3 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_clkbufkapwr_8 (a deck from the cache counts none) | 39.6 |
+| ngspice cpu-seconds, sky130_fd_sc_hd__lpflow_inputisolatch_1 (a deck from the cache counts none) | 56.7 |
 
 ## 2. Summary
 

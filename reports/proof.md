@@ -2,7 +2,7 @@
 
 ## Findings against the shipped library
 
-Made by make coverage at f6d777c. Each arc of the kit's library for the listed cells is compared with the
+Made by make coverage at f1d1bd0. Each arc of the kit's library for the listed cells is compared with the
 written one. The findings are reported, not required to be zero.
 
 The table below gives each arc's standing, its timing_sense in the kit and here, the median of
