@@ -323,9 +323,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The budget is the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
        empty HOME. ``.ci/run`` prints cpu-seconds and wall seconds of every part, and the step
        test runs on the table's own 50 samples.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at 1cd9b42, the
-       rest of the machine idle: 1,394 s (23.2 min) for 2,687 cpu-s, with every part's cpu and
-       wall seconds printed (Epav, section 13); at a9cc076 it took 1,601 s (26.7 min). With ``make check`` on the six other cores it
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at c72fa97, the
+       rest of the machine idle: 1,484 s (24.7 min) for 2,875 cpu-s with the die study's 3
+       dies (121 s), every part's cpu and wall seconds printed (Epav, section 13); at 1cd9b42,
+       before the die study, 1,394 s (23.2 min), and at a9cc076 1,601 s (26.7 min). With ``make check`` on the six other cores it
        took 33.0 min at 3d689a0, and 36.5 min at caebaeb, 626 s of it in signoff, where the
        switch-swap fault remade sigma tables on one core (row 8).
    * - 28

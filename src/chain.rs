@@ -287,8 +287,9 @@ pub fn read(outcome: &Outcome) -> Result<Measure> {
 
 /// The last output must start on its rail, and every figure lie inside the run.
 pub fn check(measure: &Measure, output_rise: bool, vdd: f64, window: &Window) -> Result<()> {
-    char::check_start(&char::Measure { delay: measure.delay, transition: measure.output_transition, start: measure.start }, output_rise, vdd)?;
-    char::check_limits(&char::Measure { delay: measure.delay, transition: measure.output_transition, start: measure.start }, EDGE_START, window)?;
+    let last = char::Measure { delay: measure.delay, transition: measure.output_transition, start: measure.start };
+    char::check_start(&last, output_rise, vdd)?;
+    char::check_limits(&last, EDGE_START, window)?;
     ensure!(
         measure.input_transition > 0.0 && measure.delay > 0.0 && measure.arrival > EDGE_START && measure.arrival < window.stop,
         "input transition {:.4e} s, delay {:.4e} s and arrival {:.4e} s do not all lie inside the run to {:.4e} s",

@@ -40,7 +40,7 @@ fn dies_freeze_and_sample() {
     let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut").unwrap();
     assert_eq!(variables[0].name, "delvto");
     let plan = Plan { arc: 0, depths: vec![1, 2], dies: 2, samples: 2, seed: 1, folder: context.build.join("dies") };
-    let study = dies::Bench::new(&job, &plan, &variables).unwrap();
+    let study = dies::DieBench::new(&job, &plan, &variables).unwrap();
 
     let one = study.draw(1).unwrap();
     let two = study.draw(2).unwrap();

@@ -226,7 +226,7 @@ pub fn analyse(observations: &[Observation], dies: usize, depths: &[usize], samp
 // ---------------------------------------------------------------------------
 
 /// The study's chains, process terms and nominal windows.
-pub struct Bench<'a> {
+pub struct DieBench<'a> {
     pub job: &'a Job<'a>,
     pub plan: &'a Plan,
     pub chains: Vec<(Chain, chain::Measure, crate::bench::Window)>,
@@ -235,10 +235,10 @@ pub struct Bench<'a> {
     pub variables: &'a [Variable],
 }
 
-impl<'a> Bench<'a> {
+impl<'a> DieBench<'a> {
     /// Chains of every depth with the rising edge at the first counted input,
     /// each with its window from the nominal run.
-    pub fn new(job: &'a Job<'a>, plan: &'a Plan, variables: &'a [Variable]) -> Result<Bench<'a>> {
+    pub fn new(job: &'a Job<'a>, plan: &'a Plan, variables: &'a [Variable]) -> Result<DieBench<'a>> {
         let slew = chain::middle_slew(job, plan.arc)?;
         let chains = plan
             .depths
@@ -254,7 +254,7 @@ impl<'a> Bench<'a> {
         let terms = process::terms(&text).with_context(|| kit_file.display().to_string())?;
         std::fs::create_dir_all(&plan.folder)?;
         std::fs::write(plan.folder.join(DRAW_ONCE), process::draw_once(&text, &kit_file)?)?;
-        Ok(Bench { job, plan, chains, kit_file, terms, variables })
+        Ok(DieBench { job, plan, chains, kit_file, terms, variables })
     }
 
     fn deepest(&self) -> Result<&(Chain, chain::Measure, crate::bench::Window)> {
@@ -306,16 +306,7 @@ impl<'a> Bench<'a> {
     }
 
     fn frozen(&self, number: usize, seed: u64, file: &Path, chain: &Chain, window: &crate::bench::Window, values: &[(String, f64)]) -> Result<f64> {
-        let (parameters, prints, printed) = chain::parameter_prints(&self.terms);
-        let frame = Frame {
-            sample: 0,
-            seed,
-            switches: Switches { process: 0, mismatch: 0 },
-            replace: Some((&self.kit_file, file)),
-            parameters,
-            prints,
-            printed,
-        };
+        let frame = self.process_frame(0, seed, Switches { process: 0, mismatch: 0 }, Some((&self.kit_file, file)));
         let (measure, outcome) = chain::run(self.job, chain, window, &frame).with_context(|| format!("die {number} frozen"))?;
         same_values(&self.printed_values(&outcome)?, values).with_context(|| format!("die {number} frozen"))?;
         Ok(measure.delay)
@@ -383,7 +374,7 @@ pub struct Study {
 /// Draws every die, runs its local samples at every depth and fits them.
 pub fn run(job: &Job, plan: &Plan, variables: &[Variable]) -> Result<Study> {
     let cpu_before = job.runner.stats.lock().unwrap().cpu_seconds;
-    let bench = Bench::new(job, plan, variables)?;
+    let bench = DieBench::new(job, plan, variables)?;
     let dies = (1..=plan.dies).into_par_iter().map(|number| bench.draw(number)).collect::<Result<Vec<Die>>>()?;
 
     // local samples, every failure named
@@ -512,8 +503,7 @@ fn probability(p: f64) -> String {
 }
 
 /// What the four figures show about putting only local variation into POCV.
-pub fn reading(study: &Study) -> Vec<String> {
-    let analysis = &study.analysis;
+pub fn reading(analysis: &Analysis) -> Vec<String> {
     let count = analysis.dies.len();
     let pooled = slope(&analysis.pooled);
     let mut errors: Vec<f64> = analysis.dies.iter().map(|f| slope(f).std_error).collect();
@@ -582,7 +572,7 @@ pub fn render(study: &Study, run: &str, plots: &[(String, PathBuf)], relative_to
 
     // reading
     writeln!(out, "## 2. What the figures show\n")?;
-    for paragraph in reading(study) {
+    for paragraph in reading(analysis) {
         writeln!(out, "{paragraph}\n")?;
     }
 
@@ -789,6 +779,16 @@ mod tests {
         assert!((local_spread(&observations, 2, 2).unwrap() - 5f64.sqrt()).abs() < 1e-12);
         assert!(local_spread(&observations, 2, 4).is_err());
         assert!(local_spread(&observations[..3], 2, 2).is_err());
+    }
+
+    /// The reading follows the figures either way.
+    #[test]
+    fn reading_either_way() {
+        let common = reading(&analyse(&synthetic(17, 50, 0.0, 11), 17, &DEPTHS, 50).unwrap()).join(" ");
+        assert!(common.contains("do not differ beyond their local spread"), "{common}");
+        let spread = reading(&analyse(&synthetic(17, 50, 0.3, 13), 17, &DEPTHS, 50).unwrap()).join(" ");
+        assert!(spread.contains("differ by more than their local spread") && spread.contains("belongs to the corner"), "{spread}");
+        assert!(spread.contains("(the study found 16 of 17)"));
     }
 
     #[test]

@@ -411,8 +411,9 @@ own seed. ngspice draws a `.param` that calls AGAUSS again wherever the paramete
 and the kit's model cards sit inside each device subcircuit, so the kit's own FET parameter
 file gives every device its own process draw. In a depth-8 chain deck written by hand while
 the study was built (seed 12345), the falling-output stage delays agreed within 0.002% at
-nominal and spread by 0.6% with the kit's file and MC_PR_SWITCH=1. The die draw therefore runs on a copy of that file in which each process term is drawn once into a
-parameter of its own, and the test `kit_redraws_each_reference` holds both behaviours. The
+nominal and spread by 0.6% with the kit's file and MC_PR_SWITCH=1. The die draw therefore
+runs on a copy of that file in which each process term is drawn once into a parameter of its
+own, and the test `kit_redraws_each_reference` holds both behaviours. The
 values printed by the draw run are frozen into the die's parameter file under `build/dies/`,
 which is the kit's FET parameter file with each process term replaced by its value. Every
 local sample deck includes that file with MC_MM_SWITCH=1 and prints the process values again,
@@ -459,8 +460,8 @@ The pooled slope is 28.35 ps a stage (28.31 to 28.39), and the dies' slopes run 
 0.49 ps a stage (1.7% of the slope), is about nine times a die's own slope standard error
 (0.054 ps). Global variation thus moves every stage of a die together, which a POCV sigma
 added in quadrature along a path cannot carry, and the sigma tables keep local variation only.
-The count of 0 of 17 against the study's 16 of 17 follows from the pooled interval being
-narrower than any die's (design review row 10), not from a weaker split. The within-die spread
+The count of 0 of 17 against the study's 16 of 17 follows from the pooled interval (±0.04 ps)
+being narrower than any die's (about ±0.1 ps), as row 10 of the Epav design review foresaw. The within-die spread
 grows from 1.27 ps at depth 1 to 2.75 ps at depth 8, so the lines' residuals are not of one
 variance. The fits are ordinary least squares, as the study's were.
 
@@ -489,20 +490,26 @@ CI must end within 60 minutes on a machine with two cores, and the specification
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit 1cd9b42, with the rest of the machine idle, against the planned
-cpu-seconds of the architecture's budget (section 10).
+of that run at commit c72fa97, with the rest of the machine idle but for a few short cargo
+builds on its other cores, against the planned cpu-seconds of the architecture's budget
+(section 10).
 
 | part | cpu-s | wall s | planned cpu-s |
 |---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 367 | 200 | 400 |
-| step rules (NLDM, constraints, Monte Carlo) | 347 | 191 | 200 |
-| char: NLDM, pin capacitance and latch constraints of six cells | 654 in ngspice | | 750 |
-| char: sigma tables of lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 | 810 in ngspice | | 800 |
-| char in all | 1,473 | 742 | |
-| sigma check | 122 | 63 | 220 |
-| factorial | 89 | 46 | 120 |
-| signoff with its four faults | 289 | 152 | 730 |
-| total | 2,687 | 1,394 (23.2 min) | |
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 383 | 209 | 400 |
+| step rules (NLDM, constraints, Monte Carlo) | 327 | 181 | 200 |
+| char: NLDM, pin capacitance and latch constraints of six cells | 646 in ngspice | | 750 |
+| char: sigma tables of lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 | 843 in ngspice | | 800 |
+| char in all | 1,499 | 751 | |
+| sigma check | 109 | 55 | 220 |
+| factorial | 82 | 42 | 120 |
+| die study, 3 dies of 50 samples at four depths | 238 (236 in ngspice) | 121 | 260 |
+| signoff with its four faults | 237 | 124 | 730 |
+| total | 2,875 | 1,484 (24.7 min) | |
+
+Before the die study, at commit 1cd9b42 in the same conditions, the run took 1,394 s (23.2
+minutes) for 2,687 cpu-s. At commit f1d1bd0, with `make check` on the six other cores, it took
+25.6 minutes, 128 s of them in the die study.
 
 The sigma tables of the two cells took 1,168 ngspice cpu-s at commit a9cc076, where a missed
 centre added both axes and a raised point went straight to `raised_samples`. The whole run
