@@ -331,11 +331,13 @@ pub fn run(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<(
     Ok((measure, outcome))
 }
 
-/// The nominal run of a chain at the pilot window, and the sample window it gives.
+/// The sample window from a pilot run, and the nominal run at that window.
 pub fn nominal(job: &Job, chain: &Chain) -> Result<(Measure, Window)> {
     let pilot = pilot_window(job, chain);
-    let (measure, _) = run(job, chain, &pilot, &Frame::nominal()).context("nominal chain run")?;
-    Ok((measure, sample_window(job, chain, &measure)))
+    let (coarse, _) = run(job, chain, &pilot, &Frame::nominal()).context("pilot chain run")?;
+    let window = sample_window(job, chain, &coarse);
+    let (measure, _) = run(job, chain, &window, &Frame::nominal()).context("nominal chain run")?;
+    Ok((measure, window))
 }
 
 // ---------------------------------------------------------------------------

@@ -125,3 +125,27 @@ fn chain_deck_wiring() {
     assert!(chain::data_arc(&cell, Some("B")).is_err());
     assert!(chain::deck(&job, &Chain { depth: 0, ..chain.clone() }, &window, &Frame::nominal()).is_err());
 }
+
+/// The chains' sample step holds the step rule against a 0.1 ps step at the
+/// shallowest and deepest depth.
+#[test]
+fn chain_step_rule() {
+    let context = context("chainstep");
+    let entry = &context.cells[0];
+    let (bench, cell) = flow::model(&context, entry).unwrap();
+    let job = flow::nominal_job(&context, &bench, &cell, &|_| {}).unwrap();
+    let slew = chain::middle_slew(&job, 0).unwrap();
+    for depth in [1, 8] {
+        let chain = Chain { arc: 0, side: 0, depth, launch_rise: true, slew };
+        let (rule, window) = chain::nominal(&job, &chain).unwrap();
+        let fine_window = epav::bench::Window { step: epav::char::FINE_STEP, ..window };
+        let (fine, _) = chain::run(&job, &chain, &fine_window, &Frame::nominal()).unwrap();
+        assert!(
+            epav::char::step_rule_holds(rule.delay, fine.delay),
+            "depth {depth}: {:.4} ps at the sample step {:.3} ps, {:.4} ps at 0.1 ps",
+            rule.delay * 1e12,
+            window.step * 1e12,
+            fine.delay * 1e12
+        );
+    }
+}

@@ -629,7 +629,7 @@ pub fn render(study: &Study, run: &str, plots: &[(String, PathBuf)], relative_to
 
     // nominal chains
     writeln!(out, "## 6. Nominal chains\n")?;
-    writeln!(out, "The nominal run of each depth sets its samples' window and step. The local spread is the within-die standard deviation of the samples, pooled over the dies.\n")?;
+    writeln!(out, "A coarse pilot run of each depth sets its samples' window and step, and the nominal delay is taken at that window. The local spread is the within-die standard deviation of the samples, pooled over the dies.\n")?;
     writeln!(out, "| depth | nominal delay, ps | sample step, ps | local spread, ps |")?;
     writeln!(out, "|---|---|---|---|")?;
     for (depth, delay, step) in &study.nominal {

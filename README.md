@@ -400,8 +400,10 @@ copy from a ramp of the kit grid's middle slew (0.122474 ns) and loaded by one u
 Side inputs, where a cell has them, sit at the levels of the arc's first side state. The path
 delay runs from the first counted input to the last output at the library's delay thresholds,
 with a rising edge at the first counted input. Each depth of `[aocv] fit_depths` (1, 2, 4 and
-8) is a deck of its own (`decks/chain.sp`), whose step and stop come from a nominal run of that
-depth. ngspice parses the models once for each circuit, so four circuits in one deck would cost
+8) is a deck of its own (`decks/chain.sp`), whose step and stop come from a coarse nominal
+pilot run of that depth. The test `chain_step_rule` holds the nominal delay at that step to a
+run at a 0.1 ps step within the larger of 0.1 ps and 0.2%, and the two were 0.004 ps apart at
+depth 1 and 0.033 ps at depth 8. ngspice parses the models once for each circuit, so four circuits in one deck would cost
 what four decks cost. In hand-written decks of one sample, the four chains in one transient took
 1.52 cpu-s and the four depths in decks of their own 1.60 cpu-s. The AOCV chains reuse this
 bench.
@@ -461,8 +463,8 @@ The pooled slope is 28.35 ps a stage (28.31 to 28.39), and the dies' slopes run 
 (0.054 ps). Global variation thus moves every stage of a die together, which a POCV sigma
 added in quadrature along a path cannot carry, and the sigma tables keep local variation only.
 The count of 0 of 17 against the study's 16 of 17 follows from the pooled interval (±0.04 ps)
-being narrower than any die's (about ±0.1 ps), as row 10 of the Epav design review foresaw. The within-die spread
-grows from 1.27 ps at depth 1 to 2.75 ps at depth 8, so the lines' residuals are not of one
+being narrower than any die's (about ±0.1 ps), as row 10 of the Epav design review foresaw.
+The within-die spread grows from 1.27 ps at depth 1 to 2.75 ps at depth 8, so the lines' residuals are not of one
 variance. The fits are ordinary least squares, as the study's were.
 
 ## 12. Planted faults
