@@ -403,31 +403,31 @@ with a rising edge at the first counted input. Each depth of `[aocv] fit_depths`
 8) is a deck of its own (`decks/chain.sp`), whose step and stop come from a coarse nominal
 pilot run of that depth. The test `chain_step_rule` holds the nominal delay at that step to a
 run at a 0.1 ps step within the larger of 0.1 ps and 0.2%, and the two were 0.004 ps apart at
-depth 1 and 0.033 ps at depth 8. ngspice parses the models once for each circuit, so four circuits in one deck would cost
-what four decks cost. In hand-written decks of one sample, the four chains in one transient took
-1.52 cpu-s and the four depths in decks of their own 1.60 cpu-s. The AOCV chains reuse this
-bench.
+depth 1 and 0.033 ps at depth 8. ngspice parses the models once for each circuit, so four
+circuits in one deck would cost what four decks cost. In hand-written decks of one sample, the
+four chains in one transient took 1.52 cpu-s and the four depths in decks of their own 1.60
+cpu-s. The AOCV chains reuse this bench.
 
 A die is one global draw, made by ngspice with MC_PR_SWITCH=1 and MC_MM_SWITCH=0 on the die's
-own seed. ngspice draws a `.param` that calls AGAUSS again wherever the parameter is referenced,
-and the kit's model cards sit inside each device subcircuit, so the kit's own FET parameter
-file gives every device its own process draw. In a depth-8 chain deck written by hand while
-the study was built (seed 12345), the falling-output stage delays agreed within 0.002% at
-nominal and spread by 0.6% with the kit's file and MC_PR_SWITCH=1. The die draw therefore
-runs on a copy of that file in which each process term is drawn once into a parameter of its
-own, and the test `kit_redraws_each_reference` holds both behaviours. The
-values printed by the draw run are frozen into the die's parameter file under `build/dies/`,
-which is the kit's FET parameter file with each process term replaced by its value. Every
-local sample deck includes that file with MC_MM_SWITCH=1 and prints the process values again,
-which must equal the die's. A die whose frozen file with mismatch off does not reproduce the
-draw run's depth-8 delay within 1e-6, or whose parameter file is garbled, fails the study.
+own seed. ngspice draws a `.param` that calls AGAUSS again wherever the parameter is
+referenced, and the kit's model cards sit inside each device subcircuit, so the kit's own FET
+parameter file gives every device its own process draw. In a depth-8 chain deck written by hand
+while the study was built (seed 12345), the falling-output stage delays agreed within 0.002% at
+nominal and spread by 0.6% with the kit's file and MC_PR_SWITCH=1. The die draw therefore runs
+on a copy of that file in which each process term is drawn once into a parameter of its own,
+and the test `kit_redraws_each_reference` holds both behaviours. The values printed by the draw
+run are frozen into the die's parameter file under `build/dies/`, which is the kit's FET
+parameter file with each process term replaced by its value. Every local sample deck includes
+that file with MC_MM_SWITCH=1 and prints the process values again, which must equal the die's.
+A die whose frozen file with mismatch off does not reproduce the draw run's depth-8 delay
+within 1e-6, or whose parameter file is garbled, fails the study.
 
 Each die runs `[study] local_samples` (50) samples at every depth, each deck on a seed that
 hashes the table seed with the study, the die, the depth, the cell and the sample. `make dies`
 runs the first `[ci] dies` (3) dies where `MC=ci` and all `[study] dies` (17) otherwise, on the
-same seeds, so CI's dies are the first three of `make check`'s. A failed or missing sample fails
-the study. The delays are fitted against depth by the stats module's least squares, per die and
-pooled, with 95% intervals, and the report gives four figures:
+same seeds, so CI's dies are the first three of `make check`'s. A failed or missing sample
+fails the study. The delays are fitted against depth by the stats module's least squares, per
+die and pooled, with 95% intervals, and the report gives four figures:
 
 1. the per-die slope intervals that the pooled interval holds whole, the study's count (16 of
    17 in the study);
@@ -441,14 +441,14 @@ Every interval includes its ends. The report (`build/report/dies.md`) also draws
 against depth with each die's line and the pooled line, and the slope and intercept intervals
 after the study's figures 7 and 8, as SVG files drawn with the plotters crate. The first die's
 delays are written as rows for `tests/numpy_ols.py`, and `epav numpy` holds its intercept,
-slope, standard errors, t ratios, R² and interval ends to numpy's within
-`[regression] relative_error`.
+slope, standard errors, t ratios, R² and interval ends to numpy's within `[regression]
+relative_error`.
 
 The table below gives the four figures from `make check` at commit f1d1bd0 (17 dies, 50
 samples, table seed 1), beside the study's. `epav dies --dies all` at commit 2a53266 in an
 empty build folder gave the same figures with 1,512 ngspice cpu-seconds (258 s on six cores),
-and its short report and plots are committed as `reports/dies.md`. CI's first three dies
-gave the same fits for dies 1 to 3.
+and its short report and plots are committed as `reports/dies.md`. CI's first three dies gave
+the same fits for dies 1 to 3.
 
 | figure | 17 dies | 3 dies (CI) | the study |
 |---|---|---|---|
@@ -460,12 +460,12 @@ gave the same fits for dies 1 to 3.
 The pooled slope is 28.35 ps a stage (28.31 to 28.39), and the dies' slopes run from 27.40 to
 29.09 ps with intervals about ±0.1 ps wide. The between-die standard deviation of the slope,
 0.49 ps a stage (1.7% of the slope), is about nine times a die's own slope standard error
-(0.054 ps). Global variation thus moves every stage of a die together, which a POCV sigma
-added in quadrature along a path cannot carry, and the sigma tables keep local variation only.
-The count of 0 of 17 against the study's 16 of 17 follows from the pooled interval (±0.04 ps)
-being narrower than any die's (about ±0.1 ps), as row 10 of the Epav design review foresaw.
-The within-die spread grows from 1.27 ps at depth 1 to 2.75 ps at depth 8, so the lines' residuals are not of one
-variance. The fits are ordinary least squares, as the study's were.
+(0.054 ps). Global variation thus moves every stage of a die together, which a POCV sigma added
+in quadrature along a path cannot carry, and the sigma tables keep local variation only. The
+count of 0 of 17 against the study's 16 of 17 follows from the pooled interval (±0.04 ps) being
+narrower than any die's (about ±0.1 ps), as row 10 of the Epav design review foresaw. The
+within-die spread grows from 1.27 ps at depth 1 to 2.75 ps at depth 8, so the lines' residuals
+are not of one variance. The fits are ordinary least squares, as the study's were.
 
 ## 12. Planted faults
 
