@@ -307,10 +307,9 @@ pub fn check(measure: &Measure, output_rise: bool, vdd: f64, window: &Window) ->
 
 /// The pilot's window: a coarse step and a stop that allows every stage PILOT_STAGE.
 pub fn pilot_window(job: &Job, chain: &Chain) -> Window {
-    let input_2080 = job.input_2080(chain.slew);
     let ramp = ramp_length(job.shipped, chain.slew);
-    let step = (char::PILOT_FRACTION * input_2080).clamp(char::PILOT_STEP_MIN, char::PILOT_STEP_MAX);
-    Window { step, stop: EDGE_START + ramp + (chain.depth + 2) as f64 * PILOT_STAGE }
+    let single = char::pilot_window(job.input_2080(chain.slew), ramp, EDGE_START);
+    Window { step: single.step, stop: EDGE_START + ramp + (chain.depth + 2) as f64 * PILOT_STAGE }
 }
 
 /// The sample window from a nominal run: the sample step of the faster of the

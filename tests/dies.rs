@@ -23,6 +23,13 @@ fn context(tag: &str) -> Setup {
     context
 }
 
+/// The set-up and the modelled die cell, from which each test makes its job.
+fn modelled(tag: &str) -> (Setup, epav::deck::Bench, epav::cell::Cell) {
+    let context = context(tag);
+    let (bench, cell) = flow::model(&context, &context.cells[0]).unwrap();
+    (context, bench, cell)
+}
+
 fn value(die: &dies::Die, term: &str) -> f64 {
     die.values.iter().find(|(name, _)| name == term).map(|(_, v)| *v).expect("term")
 }
@@ -32,9 +39,7 @@ fn value(die: &dies::Die, term: &str) -> f64 {
 /// different delvto and the same process values.
 #[test]
 fn dies_freeze_and_sample() {
-    let context = context("dies");
-    let entry = &context.cells[0];
-    let (bench, cell) = flow::model(&context, entry).unwrap();
+    let (context, bench, cell) = modelled("dies");
     let job = flow::nominal_job(&context, &bench, &cell, &|_| {}).unwrap();
     let subckt = kit::read_subckt(&context.paths.netlist, CLKINV).unwrap();
     let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut").unwrap();
@@ -62,12 +67,13 @@ fn dies_freeze_and_sample() {
     assert_ne!(a.get("s1m0").unwrap(), c.get("s1m0").unwrap());
     assert_ne!(a.get("pr0").unwrap(), c.get("pr0").unwrap());
 
-    // a garbled die file fails before ngspice runs
+    // a garbled die file fails its check
     let garbled = context.build.join("dies/garbled.spice");
     let text = std::fs::read_to_string(&one.file).unwrap().replace(".param sw_polycd = ", ".param sw_polycd = x");
     std::fs::write(&garbled, text).unwrap();
     let broken = dies::Die { file: garbled, ..one.clone() };
-    let error = format!("{:#}", study.local(&broken, 1, 0).unwrap_err());
+    assert!(study.check_file(&one).is_ok());
+    let error = format!("{:#}", study.check_file(&broken).unwrap_err());
     assert!(error.contains("sw_polycd") && error.contains("not a number"), "{error}");
 }
 
@@ -75,9 +81,7 @@ fn dies_freeze_and_sample() {
 /// reference, so two prints of one term differ; the file drawn once keeps one value.
 #[test]
 fn kit_redraws_each_reference() {
-    let context = context("redraw");
-    let entry = &context.cells[0];
-    let (bench, cell) = flow::model(&context, entry).unwrap();
+    let (context, bench, cell) = modelled("redraw");
     let job = flow::nominal_job(&context, &bench, &cell, &|_| {}).unwrap();
     let chain = Chain { arc: 0, side: 0, depth: 1, launch_rise: true, slew: chain::middle_slew(&job, 0).unwrap() };
     let (_, window) = chain::nominal(&job, &chain).unwrap();
@@ -103,9 +107,7 @@ fn kit_redraws_each_reference() {
 /// through an inverting chain.
 #[test]
 fn chain_deck_wiring() {
-    let context = context("wiring");
-    let entry = &context.cells[0];
-    let (bench, cell) = flow::model(&context, entry).unwrap();
+    let (context, bench, cell) = modelled("wiring");
     let job = flow::nominal_job(&context, &bench, &cell, &|_| {}).unwrap();
     let window = epav::bench::Window { step: 1e-12, stop: 1e-9 };
     let chain = Chain { arc: 0, side: 0, depth: 2, launch_rise: true, slew: 0.122474 };
@@ -130,9 +132,7 @@ fn chain_deck_wiring() {
 /// shallowest and deepest depth.
 #[test]
 fn chain_step_rule() {
-    let context = context("chainstep");
-    let entry = &context.cells[0];
-    let (bench, cell) = flow::model(&context, entry).unwrap();
+    let (context, bench, cell) = modelled("chainstep");
     let job = flow::nominal_job(&context, &bench, &cell, &|_| {}).unwrap();
     let slew = chain::middle_slew(&job, 0).unwrap();
     for depth in [1, 8] {

@@ -10,7 +10,7 @@ use anyhow::{anyhow, bail, ensure, Context, Result};
 use rayon::prelude::*;
 
 use super::plot;
-use crate::chain::{self, Chain, Frame};
+use crate::chain::{self, Chain};
 use crate::char::Job;
 use crate::kit::mismatch::Variable;
 use crate::kit::process;
@@ -231,6 +231,7 @@ pub struct DieBench<'a> {
     pub plan: &'a Plan,
     pub chains: Vec<(Chain, chain::Measure, crate::bench::Window)>,
     pub kit_file: PathBuf,
+    kit_text: String,
     pub terms: Vec<String>,
     pub variables: &'a [Variable],
 }
@@ -250,20 +251,20 @@ impl<'a> DieBench<'a> {
             })
             .collect::<Result<Vec<_>>>()?;
         let kit_file = process::fet_parameters(&job.bench.models)?;
-        let text = std::fs::read_to_string(&kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
-        let terms = process::terms(&text).with_context(|| kit_file.display().to_string())?;
+        let kit_text = std::fs::read_to_string(&kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
+        let terms = process::terms(&kit_text).with_context(|| kit_file.display().to_string())?;
         std::fs::create_dir_all(&plan.folder)?;
-        std::fs::write(plan.folder.join(DRAW_ONCE), process::draw_once(&text, &kit_file)?)?;
-        Ok(DieBench { job, plan, chains, kit_file, terms, variables })
+        std::fs::write(plan.folder.join(DRAW_ONCE), process::draw_once(&kit_text, &kit_file)?)?;
+        Ok(DieBench { job, plan, chains, kit_file, kit_text, terms, variables })
     }
 
     fn deepest(&self) -> Result<&(Chain, chain::Measure, crate::bench::Window)> {
         self.chains.iter().max_by_key(|(c, _, _)| c.depth).ok_or_else(|| anyhow!("no chains"))
     }
 
-    fn process_frame<'b>(&'b self, sample: usize, seed: u64, switches: Switches, replace: Option<(&'b Path, &'b Path)>) -> Frame<'b> {
+    fn process_frame<'b>(&'b self, sample: usize, seed: u64, switches: Switches, replace: Option<(&'b Path, &'b Path)>) -> chain::Frame<'b> {
         let (parameters, prints, printed) = chain::parameter_prints(&self.terms);
-        Frame { sample, seed, switches, replace, parameters, prints, printed }
+        chain::Frame { sample, seed, switches, replace, parameters, prints, printed }
     }
 
     fn printed_values(&self, outcome: &crate::spice::Outcome) -> Result<Vec<(String, f64)>> {
@@ -288,28 +289,27 @@ impl<'a> DieBench<'a> {
         std::fs::create_dir_all(&folder)?;
         let name = self.kit_file.file_name().ok_or_else(|| anyhow!("{} has no file name", self.kit_file.display()))?;
         let file = folder.join(name);
-        let text = std::fs::read_to_string(&self.kit_file)?;
-        std::fs::write(&file, process::freeze(&text, &self.kit_file, &values)?)?;
-        let read = process::read_die_file(&file, &self.terms)?;
-        ensure!(read == values, "die {number}: the parameter file reads back other values than were drawn");
+        std::fs::write(&file, process::freeze(&self.kit_text, &self.kit_file, &values)?)?;
+        let die = Die { number, seed, values, file: std::fs::canonicalize(&file)?, drawn_delay: drawn.delay * 1e12, frozen_delay: f64::NAN };
+        self.check_file(&die)?;
 
         // frozen, mismatch off
-        let file = std::fs::canonicalize(&file)?;
-        let frozen = self.frozen(number, seed, &file, chain, window, &values)?;
-        let (drawn_delay, frozen_delay) = (drawn.delay * 1e12, frozen * 1e12);
+        let frame = self.process_frame(0, seed, Switches { process: 0, mismatch: 0 }, Some((&self.kit_file, &die.file)));
+        let (frozen, outcome) = chain::run(job, chain, window, &frame).with_context(|| format!("die {number} frozen"))?;
+        same_values(&self.printed_values(&outcome)?, &die.values).with_context(|| format!("die {number} frozen"))?;
+        let (drawn_delay, frozen_delay) = (die.drawn_delay, frozen.delay * 1e12);
         ensure!(
             (drawn_delay - frozen_delay).abs() <= FROZEN_SHARE * drawn_delay.abs(),
             "die {number}: the frozen die gives {frozen_delay:.6} ps at depth {}, its draw run {drawn_delay:.6} ps",
             chain.depth
         );
-        Ok(Die { number, seed, values, file, drawn_delay, frozen_delay })
+        Ok(Die { frozen_delay, ..die })
     }
 
-    fn frozen(&self, number: usize, seed: u64, file: &Path, chain: &Chain, window: &crate::bench::Window, values: &[(String, f64)]) -> Result<f64> {
-        let frame = self.process_frame(0, seed, Switches { process: 0, mismatch: 0 }, Some((&self.kit_file, file)));
-        let (measure, outcome) = chain::run(self.job, chain, window, &frame).with_context(|| format!("die {number} frozen"))?;
-        same_values(&self.printed_values(&outcome)?, values).with_context(|| format!("die {number} frozen"))?;
-        Ok(measure.delay)
+    /// A die's parameter file must read back the values the die drew.
+    pub fn check_file(&self, die: &Die) -> Result<()> {
+        let frozen = process::read_die_file(&die.file, &self.terms).with_context(|| format!("die {}", die.number))?;
+        same_values(&frozen, &die.values).with_context(|| format!("die {}: the parameter file reads back other values than were drawn", die.number))
     }
 
     /// One local sample of one die at one depth: its measure and every printed value.
@@ -321,22 +321,11 @@ impl<'a> DieBench<'a> {
             .find(|(c, _, _)| c.depth == depth)
             .ok_or_else(|| anyhow!("no chain of depth {depth}"))?;
         let seed = crate::deck::seed(self.plan.seed, STUDY, &sample_group(die.number, depth), &job.cell.name, sample);
-        let (parameters, mut prints, mut printed) = chain::parameter_prints(&self.terms);
+        let mut frame = self.process_frame(sample, seed, Switches { process: 0, mismatch: 1 }, Some((&self.kit_file, &die.file)));
         let (draws, names) = chain::draw_prints(self.variables, "xdut", depth)?;
-        prints += &draws;
-        printed.extend(names);
-        let frame = Frame {
-            sample,
-            seed,
-            switches: Switches { process: 0, mismatch: 1 },
-            replace: Some((&self.kit_file, &die.file)),
-            parameters,
-            prints,
-            printed,
-        };
+        frame.prints += &draws;
+        frame.printed.extend(names);
         let label = || format!("die {} depth {depth} sample {sample}", die.number);
-        let frozen = process::read_die_file(&die.file, &self.terms).with_context(label)?;
-        same_values(&frozen, &die.values).with_context(label)?;
         let (measure, outcome) = chain::run(job, chain, window, &frame).with_context(label)?;
         same_values(&self.printed_values(&outcome)?, &die.values).with_context(label)?;
         Ok((measure, outcome))
@@ -615,7 +604,7 @@ pub fn render(study: &Study, run: &str, plots: &[(String, PathBuf)], relative_to
     writeln!(
         out,
         "Each die's process terms as ngspice drew them, each once, and its depth-{} delay in the draw run and with the frozen file and mismatch off. Terms that took the same value on every die are left out of the table ({}).\n",
-        plan.depths.iter().max().copied().unwrap_or(0),
+        plan.depths.iter().max().ok_or_else(|| anyhow!("the study has no depths"))?,
         if fixed.is_empty() { "none".to_string() } else { fixed.join(", ") }
     )?;
     let header: Vec<&str> = varying.iter().map(|&k| study.terms[k].as_str()).collect();

@@ -54,6 +54,18 @@ fn failed<E: std::fmt::Display>(error: E) -> anyhow::Error {
     anyhow!("plotting: {error}")
 }
 
+fn canvas(path: &Path) -> Result<DrawingArea<SVGBackend<'_>, plotters::coord::Shift>> {
+    let root = SVGBackend::new(path, SIZE).into_drawing_area();
+    root.fill(&WHITE).map_err(failed)?;
+    Ok(root)
+}
+
+fn builder<'a, 'b>(root: &'a DrawingArea<SVGBackend<'b>, plotters::coord::Shift>, caption: &str, y_area: u32) -> ChartBuilder<'a, 'static, SVGBackend<'b>> {
+    let mut builder = ChartBuilder::on(root);
+    builder.caption(caption, FONT).margin(12).x_label_area_size(40).y_label_area_size(y_area);
+    builder
+}
+
 /// Delay against depth: each die's means and line, and the pooled line in black.
 pub fn delay_against_depth(path: &Path, caption: &str, dies: &[DieSeries], pooled: Line) -> Result<()> {
     ensure!(!dies.is_empty(), "no dies to plot");
@@ -61,13 +73,8 @@ pub fn delay_against_depth(path: &Path, caption: &str, dies: &[DieSeries], poole
     let (x_low, x_high) = range(depths.iter().copied())?;
     let (y_low, y_high) = range(dies.iter().flat_map(|d| d.means.iter().map(|m| m.1)).chain([pooled.at(x_low), pooled.at(x_high)]))?;
 
-    let root = SVGBackend::new(path, SIZE).into_drawing_area();
-    root.fill(&WHITE).map_err(failed)?;
-    let mut chart = ChartBuilder::on(&root)
-        .caption(caption, FONT)
-        .margin(12)
-        .x_label_area_size(40)
-        .y_label_area_size(70)
+    let root = canvas(path)?;
+    let mut chart = builder(&root, caption, 70)
         .build_cartesian_2d(x_low.min(0.0)..x_high, y_low.min(0.0)..y_high)
         .map_err(failed)?;
     chart.configure_mesh().x_desc("chain depth, stages").y_desc("path delay, ps").draw().map_err(failed)?;
@@ -98,13 +105,8 @@ pub fn intervals(path: &Path, caption: &str, unit: &str, pooled: Interval, dies:
     let labels: Vec<String> = std::iter::once("pooled".to_string()).chain(dies.iter().map(|d| d.0.clone())).collect();
     let count = labels.len() as i32;
 
-    let root = SVGBackend::new(path, SIZE).into_drawing_area();
-    root.fill(&WHITE).map_err(failed)?;
-    let mut chart = ChartBuilder::on(&root)
-        .caption(caption, FONT)
-        .margin(12)
-        .x_label_area_size(40)
-        .y_label_area_size(80)
+    let root = canvas(path)?;
+    let mut chart = builder(&root, caption, 80)
         .build_cartesian_2d(-1..count, y_low..y_high)
         .map_err(failed)?;
     chart

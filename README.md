@@ -404,23 +404,23 @@ with a rising edge at the first counted input. Each depth of `[aocv] fit_depths`
 pilot run of that depth. The test `chain_step_rule` holds the nominal delay at that step to a
 run at a 0.1 ps step within the larger of 0.1 ps and 0.2%, and the two were 0.004 ps apart at
 depth 1 and 0.033 ps at depth 8. ngspice parses the models once for each circuit, so four
-circuits in one deck would cost what four decks cost. In hand-written decks of one sample, the
-four chains in one transient took 1.52 cpu-s and the four depths in decks of their own 1.60
-cpu-s. The AOCV chains reuse this bench.
+circuits in one deck would cost what four decks cost. In one-off decks of one sample outside
+the templates, the four chains in one transient took 1.52 cpu-s and the four depths in decks of
+their own 1.60 cpu-s. The AOCV chains reuse this bench.
 
 A die is one global draw, made by ngspice with MC_PR_SWITCH=1 and MC_MM_SWITCH=0 on the die's
 own seed. ngspice draws a `.param` that calls AGAUSS again wherever the parameter is
 referenced, and the kit's model cards sit inside each device subcircuit, so the kit's own FET
-parameter file gives every device its own process draw. In a depth-8 chain deck written by hand
-while the study was built (seed 12345), the falling-output stage delays agreed within 0.002% at
-nominal and spread by 0.6% with the kit's file and MC_PR_SWITCH=1. The die draw therefore runs
-on a copy of that file in which each process term is drawn once into a parameter of its own,
-and the test `kit_redraws_each_reference` holds both behaviours. The values printed by the draw
-run are frozen into the die's parameter file under `build/dies/`, which is the kit's FET
-parameter file with each process term replaced by its value. Every local sample deck includes
-that file with MC_MM_SWITCH=1 and prints the process values again, which must equal the die's.
-A die whose frozen file with mismatch off does not reproduce the draw run's depth-8 delay
-within 1e-6, or whose parameter file is garbled, fails the study.
+parameter file gives every device its own process draw. In a one-off depth-8 chain deck outside
+the templates, run while the study was built (seed 12345), the falling-output stage delays
+agreed within 0.002% at nominal and spread by 0.6% with the kit's file and MC_PR_SWITCH=1. The
+die draw therefore runs on a copy of that file in which each process term is drawn once into a
+parameter of its own, and the test `kit_redraws_each_reference` holds both behaviours. The
+values printed by the draw run are frozen into the die's parameter file under `build/dies/`,
+which is the kit's FET parameter file with each process term replaced by its value. Every local
+sample deck includes that file with MC_MM_SWITCH=1 and prints the process values again, which
+must equal the die's. A die whose frozen file with mismatch off does not reproduce the draw
+run's depth-8 delay within 1e-6, or whose parameter file is garbled, fails the study.
 
 Each die runs `[study] local_samples` (50) samples at every depth, each deck on a seed that
 hashes the table seed with the study, the die, the depth, the cell and the sample. `make dies`
