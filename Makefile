@@ -38,7 +38,8 @@ merge: char
 # global and local variation at each arc's reference point, on the Monte Carlo cells
 factorial: build
 	$(EPAV) factorial --cells $(CELLS) --monte-carlo $(MC) --jobs $(JOBS) --sigma-dir build/char/sigma \
-		--report build/report/factorial.md --short build/report/factorial-short.md
+		--report build/report/factorial.md --short build/report/factorial-short.md \
+		--before reports/factorial-per-device.md
 
 # pooled versus individual dies on the die cell, the spec's [ci] dies where MC is ci,
 # with the first die's line held to numpy's fit of the same delays

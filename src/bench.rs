@@ -4,11 +4,210 @@
 
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
 
-use anyhow::{anyhow, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 
 use crate::deck::{seconds, Bench};
 use crate::kit::shipped::Shipped;
+use crate::kit::{self, process, Paths, Section, Subckt};
+use crate::spec::{self, Bars, CellEntry, Spec};
+use crate::spice::Runner;
+
+// ---------------------------------------------------------------------------
+// Run set-up
+// ---------------------------------------------------------------------------
+
+pub struct Setup {
+    pub root: PathBuf,
+    pub build: PathBuf,
+    pub spec: Spec,
+    pub cells: Vec<CellEntry>,
+    pub paths: Paths,
+    pub shipped: Shipped,
+    pub section: Section,
+    pub runner: Runner,
+    pub bars: Bars,
+}
+
+pub fn setup(root: &Path, build: &Path, cell_list: &Path) -> Result<Setup> {
+    let spec = spec::read_spec(&root.join("spec/limits.toml"))?;
+    let cells = spec::read_cells(cell_list)?;
+    let paths = Paths::from_spec(&spec)?;
+    let shipped = kit::shipped::read(&paths.liberty)?;
+    if (shipped.nom_voltage - spec.corner.voltage).abs() > 1e-9 || (shipped.nom_temperature - spec.corner.temperature).abs() > 1e-9 {
+        bail!(
+            "shipped library is at {} V {} C, the spec's corner at {} V {} C",
+            shipped.nom_voltage, shipped.nom_temperature, spec.corner.voltage, spec.corner.temperature
+        );
+    }
+    let section = kit::read_section(&paths.models, &spec.corner.section)?;
+    let runner = Runner::new(build)?;
+    let bars = spec::read_bars(&root.join("signoff/epav.limits.toml"))?;
+    Ok(Setup { root: root.to_path_buf(), build: build.to_path_buf(), spec, cells, paths, shipped, section, runner, bars })
+}
+
+/// The bench of one cell: its include set, supplies and the drawn-once copy
+/// of the FET parameter file in the build folder.
+pub fn cell_bench(context: &Setup, subckt: &Subckt) -> Result<Bench> {
+    let models = kit::include_set(&context.section, &subckt.models())?;
+    let files = kit::include_closure(&models)?;
+    let drawn_once = write_drawn_once(&context.build, &process::fet_parameters(&models)?)?;
+    let mut supplies = Vec::new();
+    for port in &subckt.ports {
+        if let Some(volts) = context.shipped.voltage_map.get(port) {
+            supplies.push((port.clone(), *volts));
+        }
+    }
+    Ok(Bench {
+        cell: subckt.name.clone(),
+        netlist: subckt.text.clone(),
+        ports: subckt.ports.clone(),
+        models,
+        files,
+        drawn_once,
+        params: context.section.params.clone(),
+        supplies,
+        vdd: context.spec.corner.voltage,
+        temperature: context.spec.corner.temperature,
+        templates: context.root.join("decks"),
+    })
+}
+
+/// Folder of the drawn-once copy, under the build folder.
+pub const MODELS_FOLDER: &str = "models";
+
+/// Writes the drawn-once copy of the kit's FET parameter file, unless the
+/// same text is there. Benches of several cells are built at once, so the
+/// file is written under a name of its own and renamed into place.
+pub fn write_drawn_once(build: &Path, kit_file: &Path) -> Result<PathBuf> {
+    let kit_text = fs::read_to_string(kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
+    let text = process::draw_once(&kit_text, kit_file).with_context(|| kit_file.display().to_string())?;
+    let folder = build.join(MODELS_FOLDER);
+    fs::create_dir_all(&folder)?;
+    let folder = fs::canonicalize(&folder)?;
+    let stem = kit_file.file_stem().and_then(|s| s.to_str()).ok_or_else(|| anyhow!("{} has no file name", kit_file.display()))?;
+    let path = folder.join(format!("{stem}{}", process::DRAWN_ONCE_SUFFIX));
+    if fs::read_to_string(&path).ok().as_deref() != Some(text.as_str()) {
+        static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let count = COUNT.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+        let staged = folder.join(format!(".{stem}.{}.{count}", std::process::id()));
+        fs::write(&staged, &text)?;
+        fs::rename(&staged, &path)?;
+    }
+    Ok(path)
+}
+
+// ---------------------------------------------------------------------------
+// Monte Carlo switches and model includes
+// ---------------------------------------------------------------------------
+
+/// The kit's Monte Carlo switches of one deck: process (global) and mismatch (local).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Switches {
+    pub process: u8,
+    pub mismatch: u8,
+}
+
+impl Switches {
+    pub const OFF: Switches = Switches { process: 0, mismatch: 0 };
+}
+
+/// Model lines of one deck, and every file they read for the cache key.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Models {
+    pub text: String,
+    pub files: Vec<PathBuf>,
+}
+
+/// The model include set of every bench: the section's parameters with both
+/// switches set, then its includes. With the process switch on, the drawn-once
+/// copy stands in for the kit's FET parameter file, because ngspice draws the
+/// kit's process terms again at every device that references them. A frozen
+/// die file stands in for it with the process switch off.
+pub fn models(bench: &Bench, switches: Switches, die: Option<&Path>) -> Result<Models> {
+    let kit_file = process::fet_parameters(&bench.models)?;
+    let stand_in = match (switches.process, die) {
+        (0, None) => None,
+        (0, Some(die)) => {
+            let text = fs::read_to_string(die).with_context(|| format!("reading die file {}", die.display()))?;
+            let kit_text = fs::read_to_string(&kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
+            let terms = process::terms(&kit_text).with_context(|| kit_file.display().to_string())?;
+            process::read_frozen(&text, &terms).with_context(|| format!("die file {}", die.display()))?;
+            Some(die.to_path_buf())
+        }
+        (_, None) => {
+            ensure!(
+                bench.drawn_once != kit_file,
+                "{}: the process switch is on over the kit's own {}, which draws each device apart",
+                bench.cell,
+                kit_file.display()
+            );
+            let kit_text = fs::read_to_string(&kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
+            let text = fs::read_to_string(&bench.drawn_once).with_context(|| format!("reading {}", bench.drawn_once.display()))?;
+            ensure!(
+                text == process::draw_once(&kit_text, &kit_file)?,
+                "{}: {} is not the drawn-once copy of {}, so the process switch stays off over it",
+                bench.cell,
+                bench.drawn_once.display(),
+                kit_file.display()
+            );
+            Some(bench.drawn_once.clone())
+        }
+        (_, Some(die)) => bail!("{}: die file {} with the process switch on", bench.cell, die.display()),
+    };
+
+    let mut text = String::new();
+    let mut found = 0;
+    for (key, value) in &bench.params {
+        let value = match key.as_str() {
+            "MC_PR_SWITCH" => switches.process.to_string(),
+            "MC_MM_SWITCH" => switches.mismatch.to_string(),
+            _ => value.clone(),
+        };
+        found += usize::from(key == "MC_PR_SWITCH" || key == "MC_MM_SWITCH");
+        text += &format!(".param {key}={value}\n");
+    }
+    ensure!(found == 2, "{}: the section sets {found} of the two Monte Carlo switches", bench.cell);
+    for path in &bench.models {
+        let path = match &stand_in {
+            Some(file) if *path == kit_file => file,
+            _ => path,
+        };
+        text += &format!(".include \"{}\"\n", path.display());
+    }
+    let mut files = bench.files.clone();
+    if let Some(file) = stand_in {
+        let place = files.iter().position(|f| *f == kit_file).ok_or_else(|| anyhow!("{} is not among the model files", kit_file.display()))?;
+        files[place] = file;
+    }
+    Ok(Models { text, files })
+}
+
+// ---------------------------------------------------------------------------
+// Sample step
+// ---------------------------------------------------------------------------
+
+/// Largest step of a Monte Carlo deck as a share of the output 20-80% time.
+pub const SAMPLE_STEP_FRACTION: f64 = 0.05;
+/// Largest step of a Monte Carlo deck. At slew 1.5 ns and load 0.78 pF the
+/// fraction alone gave 75 ps, and the rise transition sigma of clkinvkapwr_4
+/// there moved by 0.22 ps against the table step with the same seeds.
+pub const STEP_CAP: f64 = 20e-12;
+/// Share of the nominal delay and output 20-80% time that a Monte Carlo
+/// window runs past its input ramp. Samples move by a few sigma, a few percent
+/// of the delay, so the nominal table's doubled window is not needed.
+pub const WINDOW_SHARE: f64 = 1.3;
+
+/// The sample step: a share of the output 20-80% time, at most STEP_CAP and at
+/// most the input 20-80% time. A step longer than the input's own edge left a
+/// draw-explained step error of 0.27 ps in the cell_rise of isobufsrc_2 at slew
+/// 0.01 ns and load 0.143 pF (20 ps against 0.2 ps, 50 seeds), and 0.025 ps at
+/// 10 ps.
+pub fn sample_step(input_2080: f64, output_2080: f64) -> f64 {
+    (SAMPLE_STEP_FRACTION * output_2080).min(STEP_CAP).min(input_2080)
+}
 
 // ---------------------------------------------------------------------------
 // Times
@@ -184,8 +383,9 @@ pub struct Frame {
 
 impl Frame {
     /// Sample 0 with both Monte Carlo switches off.
-    pub fn nominal(bench: &Bench, seed: u64) -> Frame {
-        Frame { sample: 0, seed, models: bench.models_text(0, 0), framing: Framing::Parameters, preamble: String::new() }
+    pub fn nominal(bench: &Bench, seed: u64) -> Result<Frame> {
+        let models = models(bench, Switches::OFF, None)?;
+        Ok(Frame { sample: 0, seed, models: models.text, framing: Framing::Parameters, preamble: String::new() })
     }
 }
 
@@ -300,6 +500,20 @@ mod tests {
         assert_eq!(enable[4], (2.1, 0.0));
         assert_eq!(data[5], (3.0, 1.8));
         assert_eq!(data[6], (3.1, 0.0));
+    }
+
+    #[test]
+    fn sample_step_just_past_each_bound() {
+        let ps = 1e-12;
+        // output share, just under and past the cap
+        assert!((sample_step(100.0 * ps, 300.0 * ps) - 15.0 * ps).abs() < 1e-18);
+        assert!((sample_step(100.0 * ps, 400.0 * ps) - 20.0 * ps).abs() < 1e-18);
+        assert!((sample_step(100.0 * ps, 400.4 * ps) - 20.0 * ps).abs() < 1e-18);
+        assert!((sample_step(100.0 * ps, 399.6 * ps) - 19.98 * ps).abs() < 1e-18);
+        // the input edge, just under and past the output share
+        assert!((sample_step(10.0 * ps, 300.0 * ps) - 10.0 * ps).abs() < 1e-18);
+        assert!((sample_step(15.1 * ps, 300.0 * ps) - 15.0 * ps).abs() < 1e-18);
+        assert!((sample_step(14.9 * ps, 300.0 * ps) - 14.9 * ps).abs() < 1e-18);
     }
 
     #[test]

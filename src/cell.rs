@@ -405,7 +405,7 @@ pub fn operating_points(
         ]);
         blocks.push(Block { waves, load: 0.0, template: "vector.sp", fields, names });
     }
-    let deck = frame(bench, &dut(cell), shipped, &blocks, &Frame::nominal(bench, 1))?;
+    let deck = frame(bench, &dut(cell), shipped, &blocks, &Frame::nominal(bench, 1)?)?;
     let outcome = runner.run(&deck.text, &bench.files, &deck.names)?;
     let mut levels = Vec::new();
     for index in 0..vectors.len() {
@@ -525,7 +525,7 @@ pub fn confirm_latch(
     let loads = shipped.cell(&cell.name).ok().and_then(|c| c.grid(output, enable).ok()).map(|(_, l)| l[0]);
     let load = loads.ok_or_else(|| anyhow!("{}: no kit grid for {enable} -> {output}", cell.name))?;
     let block = Block { waves, load, template: "sequence.sp", fields, names: names.clone() };
-    let deck = frame(bench, &dut(cell), shipped, &[block], &Frame::nominal(bench, 1))?;
+    let deck = frame(bench, &dut(cell), shipped, &[block], &Frame::nominal(bench, 1)?)?;
     let outcome = runner.run(&deck.text, &bench.files, &names)?;
     for (k, (_, _, expected)) in LATCH_SEQUENCE.iter().enumerate() {
         let volts = outcome.get(&names[k])?;

@@ -8,12 +8,11 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, ensure, Context, Result};
 
-use crate::bench::{self, ramp_length, Window, EDGE_START};
+use crate::bench::{self, ramp_length, sample_step, Switches, Window, EDGE_START, WINDOW_SHARE};
 use crate::cell::{Direction, Sense, TimingType};
 use crate::char::{self, Job};
 use crate::deck::seconds;
 use crate::kit::mismatch::Variable;
-use crate::sigma::{sample_step, Switches, WINDOW_SHARE};
 use crate::spice::Outcome;
 
 // ---------------------------------------------------------------------------
@@ -107,8 +106,8 @@ pub struct Frame<'a> {
     pub sample: usize,
     pub seed: u64,
     pub switches: Switches,
-    /// The kit file replaced and the file put in its place.
-    pub replace: Option<(&'a Path, &'a Path)>,
+    /// A frozen die's parameter file, in place of the process draw.
+    pub die: Option<&'a Path>,
     /// Netlist lines and control lines that print values before the transient.
     pub parameters: String,
     pub prints: String,
@@ -120,8 +119,8 @@ impl Frame<'_> {
         Frame {
             sample: 0,
             seed: 1,
-            switches: Switches { process: 0, mismatch: 0 },
-            replace: None,
+            switches: Switches::OFF,
+            die: None,
             parameters: String::new(),
             prints: String::new(),
             printed: Vec::new(),
@@ -160,20 +159,6 @@ fn stage_line(job: &Job, chain: &Chain, name: &str, input: &str, output: &str) -
     }
     write!(line, " {}", job.cell.name)?;
     Ok(line)
-}
-
-/// Model lines with both switches, one kit file put aside for another.
-fn models_text(job: &Job, frame: &Frame) -> Result<(String, Vec<PathBuf>)> {
-    let mut text = job.bench.models_text(frame.switches.process, frame.switches.mismatch);
-    let mut files = job.bench.files.clone();
-    if let Some((from, to)) = frame.replace {
-        let line = format!(".include \"{}\"\n", from.display());
-        ensure!(text.contains(&line), "{} is not among the model includes", from.display());
-        text = text.replace(&line, &format!(".include \"{}\"\n", to.display()));
-        let place = files.iter().position(|f| f == from).ok_or_else(|| anyhow!("{} is not among the model files", from.display()))?;
-        files[place] = to.to_path_buf();
-    }
-    Ok((text, files))
 }
 
 /// A deck of one chain: a ramp of `chain.slew` into the driver copy, the
@@ -224,13 +209,13 @@ pub fn deck(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<
     let (input_from, input_to) = slew_levels(chain.launch_rise);
     let (output_from, output_to) = slew_levels(output_rise);
 
-    let (models, files) = models_text(job, frame)?;
+    let models = bench::models(job.bench, frame.switches, frame.die)?;
     let values = BTreeMap::from([
         ("cell", cell.name.clone()),
         ("depth", chain.depth.to_string()),
         ("sample", frame.sample.to_string()),
         ("seed", frame.seed.to_string()),
-        ("models", models),
+        ("models", models.text),
         ("netlist", job.bench.netlist.clone()),
         ("temperature", format!("{}", job.bench.temperature)),
         ("supplies", job.bench.supplies_text()),
@@ -255,7 +240,7 @@ pub fn deck(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<
     let text = job.bench.template("chain.sp")?.fill(&values)?;
     let mut names: Vec<String> = MEASURES.iter().map(|m| m.to_string()).collect();
     names.extend(frame.printed.iter().cloned());
-    Ok(Deck { text, names, files })
+    Ok(Deck { text, names, files: models.files })
 }
 
 // ---------------------------------------------------------------------------

@@ -110,6 +110,8 @@ pub struct Bench {
     pub models: Vec<PathBuf>,
     /// Every file those read, for the cache key.
     pub files: Vec<PathBuf>,
+    /// The FET parameter file with each process term drawn once.
+    pub drawn_once: PathBuf,
     /// The section's `.param` lines.
     pub params: Vec<(String, String)>,
     /// Supply port and its voltage.
@@ -120,23 +122,6 @@ pub struct Bench {
 }
 
 impl Bench {
-    /// Section parameters with both Monte Carlo switches set, then the includes.
-    pub fn models_text(&self, process: u8, mismatch: u8) -> String {
-        let mut text = String::new();
-        for (key, value) in &self.params {
-            let value = match key.as_str() {
-                "MC_PR_SWITCH" => process.to_string(),
-                "MC_MM_SWITCH" => mismatch.to_string(),
-                _ => value.clone(),
-            };
-            text += &format!(".param {key}={value}\n");
-        }
-        for path in &self.models {
-            text += &format!(".include \"{}\"\n", path.display());
-        }
-        text
-    }
-
     pub fn supplies_text(&self) -> String {
         self.supplies.iter().map(|(port, volts)| format!("v{port} {port} 0 {volts}\n")).collect()
     }

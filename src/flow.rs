@@ -11,117 +11,20 @@ use anyhow::{anyhow, bail, Context, Result};
 use indicatif::{MultiProgress, ProgressBar, ProgressStyle};
 use rayon::prelude::*;
 
-use crate::cell::{self, Cell};
-use crate::char::{self, Bars, CellOutcome, Job, Miss};
+use crate::char::{self, CellOutcome, Job, Miss};
 use crate::deck::Bench;
-use crate::kit::{self, shipped::Shipped, Paths};
+use crate::kit;
 use crate::sigma;
-use crate::variation::{dies, factorial};
-use crate::spec::{self, CellEntry, Spec};
-use crate::spice::Runner;
+use crate::spec::CellEntry;
+use crate::variation::factorial::{self, FactorialCell};
+use crate::variation::{dies, reference};
 
 // ---------------------------------------------------------------------------
 // Set-up
 // ---------------------------------------------------------------------------
 
-pub struct Setup {
-    pub root: PathBuf,
-    pub build: PathBuf,
-    pub spec: Spec,
-    pub cells: Vec<CellEntry>,
-    pub paths: Paths,
-    pub shipped: Shipped,
-    pub section: kit::Section,
-    pub runner: Runner,
-    pub bars: Bars,
-}
-
-/// Margin under signoff's arc bar that the between-point check holds, to leave
-/// room for the difference between two simulations of one point.
-pub const BETWEEN_MARGIN: f64 = 0.8;
-
-#[derive(serde::Deserialize)]
-struct SignoffLimits {
-    limits: SignoffBars,
-}
-
-#[derive(serde::Deserialize)]
-struct SignoffBars {
-    arc_error_pct: f64,
-    arc_error_ps: f64,
-}
-
-pub fn read_bars(path: &Path) -> Result<Bars> {
-    let text = fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let limits: SignoffLimits = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
-    Ok(Bars { pct: limits.limits.arc_error_pct, ps: limits.limits.arc_error_ps, margin: BETWEEN_MARGIN })
-}
-
-pub fn setup(root: &Path, build: &Path, cell_list: &Path) -> Result<Setup> {
-    let spec = spec::read_spec(&root.join("spec/limits.toml"))?;
-    let cells = spec::read_cells(cell_list)?;
-    let paths = Paths::from_spec(&spec)?;
-    let shipped = kit::shipped::read(&paths.liberty)?;
-    if (shipped.nom_voltage - spec.corner.voltage).abs() > 1e-9 || (shipped.nom_temperature - spec.corner.temperature).abs() > 1e-9 {
-        bail!(
-            "shipped library is at {} V {} C, the spec's corner at {} V {} C",
-            shipped.nom_voltage, shipped.nom_temperature, spec.corner.voltage, spec.corner.temperature
-        );
-    }
-    let section = kit::read_section(&paths.models, &spec.corner.section)?;
-    let runner = Runner::new(build)?;
-    let bars = read_bars(&root.join("signoff/epav.limits.toml"))?;
-    Ok(Setup { root: root.to_path_buf(), build: build.to_path_buf(), spec, cells, paths, shipped, section, runner, bars })
-}
-
-pub fn bench(context: &Setup, subckt: &kit::Subckt) -> Result<Bench> {
-    let models = kit::include_set(&context.section, &subckt.models())?;
-    let files = kit::include_closure(&models)?;
-    let mut supplies = Vec::new();
-    for port in &subckt.ports {
-        if let Some(volts) = context.shipped.voltage_map.get(port) {
-            supplies.push((port.clone(), *volts));
-        }
-    }
-    Ok(Bench {
-        cell: subckt.name.clone(),
-        netlist: subckt.text.clone(),
-        ports: subckt.ports.clone(),
-        models,
-        files,
-        params: context.section.params.clone(),
-        supplies,
-        vdd: context.spec.corner.voltage,
-        temperature: context.spec.corner.temperature,
-        templates: context.root.join("decks"),
-    })
-}
-
-pub fn model(context: &Setup, entry: &CellEntry) -> Result<(Bench, Cell)> {
-    let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
-    let bench = bench(context, &subckt)?;
-    let (width, height) = kit::lef::read_size(&context.paths.lef, &entry.name)?;
-    let cell = cell::model(entry, &subckt, &context.shipped, &bench, &context.runner, width * height)?;
-    Ok((bench, cell))
-}
-
-/// The nominal (sample 0) job of one modelled cell.
-pub fn nominal_job<'a>(context: &'a Setup, bench: &'a Bench, cell: &'a Cell, progress: &'a (dyn Fn(usize) + Sync)) -> Result<Job<'a>> {
-    Ok(Job {
-        bench,
-        cell,
-        shipped: &context.shipped,
-        shipped_cell: context.shipped.cell(&cell.name)?,
-        runner: &context.runner,
-        bars: context.bars,
-        seed: crate::deck::seed(context.spec.monte_carlo.table_seed, "nominal", "-", &cell.name, 0),
-        progress,
-    })
-}
-
-pub fn rules(context: &Setup) -> char::constraint::Rules {
-    char::constraint::Rules { halvings: char::constraint::HALVINGS, hold_glitch_pct: context.spec.constraints.hold_glitch_pct }
-}
+pub use crate::bench::{cell_bench as bench, setup, Setup};
+pub use crate::char::{model, nominal_job, rules};
 
 // ---------------------------------------------------------------------------
 // Characterisation
@@ -425,62 +328,76 @@ pub fn refinement_noise(context: &Setup, jobs: usize, cell_name: &str, seed: u64
 // Factorial of global and local variation
 // ---------------------------------------------------------------------------
 
-/// The factorial of one cell, and its split cross-checks where it is the study's cell.
-pub struct FactorialCell {
-    pub cell: String,
-    pub figures: Vec<factorial::Figure>,
-    pub split: Option<Split>,
-    pub cpu_seconds: f64,
-}
-
-/// Cross-checks of the split on the study's cell.
-pub struct Split {
-    pub global: factorial::GlobalRun,
-    pub agreements: Vec<factorial::Agreement>,
-    /// Per figure: the G-L- value and the nominal table's value there, ps.
-    pub locations: Vec<(f64, f64)>,
-}
-
 /// The replicated 2x2 factorial on each chosen cell, with the split's cross-checks
-/// on the spec's study cell, which must be among them.
-pub fn factorial(context: &Setup, jobs: usize, chosen: &[String], sigma_dir: &Path) -> Result<Vec<FactorialCell>> {
+/// on the spec's study cell, which must be among them, and the global-only cell
+/// of each cell of `held` against the reference dies.
+pub fn factorial(context: &Setup, jobs: usize, chosen: &[String], held: &[String], sigma_dir: &Path) -> Result<(Vec<FactorialCell>, reference::Held)> {
     let study = &context.spec.study;
     if !chosen.contains(&study.die_cell) {
         bail!("the study cell {} is not among the chosen cells, so the split cannot be cross-checked", study.die_cell);
     }
+    if let Some(name) = held.iter().find(|name| !chosen.contains(name)) {
+        bail!("{name} is held to the reference dies but has no factorial in this run");
+    }
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let settings = sigma::Settings::from_spec(&context.spec);
     let mut cells = Vec::new();
+    let mut dies: Option<(reference::Draws, Vec<reference::ReferenceDie>)> = None;
+    let mut pairs = Vec::new();
+    let mut reference_cpu = 0.0;
     for entry in context.cells.iter().filter(|e| chosen.contains(&e.name)) {
         let (bench, cell) = model(context, entry)?;
         let job = nominal_job(context, &bench, &cell, &|_| {})?;
         let mut before = 0.0;
-        let found = pool.install(|| -> Result<(Vec<factorial::Figure>, Option<Split>)> {
+        let found = pool.install(|| -> Result<(Vec<factorial::Figure>, Option<factorial::CrossChecks>)> {
             let nominal = char::characterise_all(&job, rules(context))?;
             before = context.runner.stats.lock().unwrap().cpu_seconds;
             let mismatch = mismatch(context, &entry.name, &bench)?;
-            let settings = sigma::Settings::from_spec(&context.spec);
             let figures = factorial::run_cell(&job, &nominal.result, &mismatch, &settings, study.replicates)?;
+
+            // global-only cell against the reference dies, drawn once for every cell
+            if held.contains(&entry.name) {
+                let start = context.runner.stats.lock().unwrap().cpu_seconds;
+                if dies.is_none() {
+                    let kit_file = kit::process::fet_parameters(&bench.models)?;
+                    let draws = reference::Draws::new(
+                        &context.runner,
+                        &context.root.join("decks"),
+                        &context.section.params,
+                        &kit_file,
+                        context.spec.monte_carlo.check_seed,
+                        &context.build.join("reference"),
+                    )?;
+                    let drawn = draws.draw_all(context.spec.monte_carlo.check_samples)?;
+                    dies = Some((draws, drawn));
+                }
+                let (_, drawn) = dies.as_ref().expect("drawn above");
+                let values = reference::run_cell(&job, &nominal.result, &mismatch, &settings, &figures, drawn)?;
+                for (figure, reference) in figures.iter().zip(values) {
+                    pairs.push((figure.label(), figure.values[1].clone(), reference));
+                }
+                reference_cpu += context.runner.stats.lock().unwrap().cpu_seconds - start;
+            }
             if entry.name != study.die_cell {
                 return Ok((figures, None));
             }
 
-            // global only, plain Monte Carlo on the check seed
-            let global_settings = sigma::Settings { seed: context.spec.monte_carlo.check_seed, ..settings.clone() };
-            let samples = context.spec.monte_carlo.check_samples;
-            let global = factorial::global_run(&job, &nominal.result, &mismatch, &global_settings, &figures, samples)?;
+            // sigma_L against the POCV table, G-L- against the nominal table
             let path = sigma_dir.join(format!("{}.tsv", entry.name));
             let tsv = fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-            let agreements = factorial::cross_checks(&figures, &tsv, &global)?;
+            let agreements = factorial::cross_checks(&figures, &tsv)?;
             let locations = figures
                 .iter()
                 .map(|figure| factorial::table_value(&nominal.result, context.shipped.time_unit_ns, figure).map(|value| (figure.fits.nominal, value)))
                 .collect::<Result<Vec<_>>>()?;
-            Ok((figures, Some(Split { global, agreements, locations })))
+            Ok((figures, Some(factorial::CrossChecks { agreements, locations })))
         })?;
         let cpu_seconds = context.runner.stats.lock().unwrap().cpu_seconds - before;
         cells.push(FactorialCell { cell: entry.name.clone(), figures: found.0, split: found.1, cpu_seconds });
     }
-    Ok(cells)
+    let count = dies.as_ref().map_or(0, |(_, d)| d.len());
+    let comparisons = if held.is_empty() { Vec::new() } else { reference::compare(&pairs)? };
+    Ok((cells, reference::Held { dies: count, seed: context.spec.monte_carlo.check_seed, comparisons, cpu_seconds: reference_cpu }))
 }
 
 // ---------------------------------------------------------------------------

@@ -67,6 +67,9 @@ enum Command {
         /// A short copy, with the fits of the study cell alone
         #[arg(long)]
         short: Option<PathBuf>,
+        /// An earlier factorial report, whose sigma_G and sigma_L are given beside this run's
+        #[arg(long)]
+        before: Option<PathBuf>,
     },
     /// Run each latch's written constraints again, at the figure and 30% short of it
     Confirm {
@@ -395,7 +398,7 @@ fn run() -> Result<ExitCode> {
                 }
             } else if let Some(path) = output {
                 let command = format!("epav {}", std::env::args().skip(1).collect::<Vec<_>>().join(" "));
-                let commit = check::draws::commit(&cli.root)?;
+                let commit = epav::spec::commit(&cli.root)?;
                 let rows = check::draws::rows(&context, count, seed, jobs)?;
                 let cpu_seconds = context.runner.stats.lock().unwrap().cpu_seconds;
                 let table = check::draws::Table { command, commit, seed, count, cpu_seconds, device: rows };
@@ -503,10 +506,16 @@ fn run() -> Result<ExitCode> {
                 return Ok(ExitCode::FAILURE);
             }
         }
-        Command::Factorial { cells, jobs, monte_carlo, sigma_dir, report, short } => {
+        Command::Factorial { cells, jobs, monte_carlo, sigma_dir, report, short, before } => {
             let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
             let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
-            let found = flow::factorial(&context, jobs, &chosen, &sigma_dir)?;
+            // CI holds the study cell alone to the reference dies, a full run every cell
+            let held: Vec<String> = match monte_carlo.as_str() {
+                "ci" => vec![context.spec.study.die_cell.clone()],
+                _ => chosen.clone(),
+            };
+            let earlier = before.as_deref().map(epav::variation::report::read_earlier_file).transpose()?;
+            let (found, reference) = flow::factorial(&context, jobs, &chosen, &held, &sigma_dir)?;
             let run = epav::variation::report::Run {
                 command: format!("epav factorial --monte-carlo {monte_carlo}"),
                 commit: epav::variation::report::describe(&cli.root),
@@ -519,11 +528,25 @@ fn run() -> Result<ExitCode> {
                 }
                 println!("factorial: {} {} figures, {:.1} cpu-s in ngspice", cell.cell, cell.figures.len(), cell.cpu_seconds);
             }
-            let failures = epav::variation::report::failures(&found)?;
-            let text = epav::variation::report::render(&run, &found, false)?;
+            for comparison in &reference.comparisons {
+                println!(
+                    "factorial: {} G+L- variance {:.4} ps² ({} replicates) against {:.4} ps² ({} reference dies), ratio {:.4} in {:.4} to {:.4}",
+                    comparison.label,
+                    comparison.factorial.0,
+                    comparison.factorial.1,
+                    comparison.reference.0,
+                    comparison.reference.1,
+                    comparison.ratio,
+                    comparison.lower,
+                    comparison.upper
+                );
+            }
+            println!("factorial: {} reference dies, {:.1} cpu-s in ngspice", reference.dies, reference.cpu_seconds);
+            let failures = epav::variation::report::failures(&found, &reference)?;
+            let text = epav::variation::report::render(&run, &found, &reference, earlier.as_ref(), false)?;
             let mut written = vec![(report.clone(), text)];
             if let Some(path) = &short {
-                written.push((path.clone(), epav::variation::report::render(&run, &found, true)?));
+                written.push((path.clone(), epav::variation::report::render(&run, &found, &reference, earlier.as_ref(), true)?));
             }
             for (path, text) in written {
                 if let Some(folder) = path.parent() {
@@ -534,7 +557,7 @@ fn run() -> Result<ExitCode> {
             for failure in &failures {
                 println!("factorial: FAIL {failure}");
             }
-            println!("factorial: {} cross-checks failed; report in {}", failures.len(), report.display());
+            println!("factorial: {} checks failed; report in {}", failures.len(), report.display());
             if !failures.is_empty() {
                 return Ok(ExitCode::FAILURE);
             }

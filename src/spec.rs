@@ -8,6 +8,58 @@ use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
 // ---------------------------------------------------------------------------
+// Signoff's arc bars
+// ---------------------------------------------------------------------------
+
+/// Bars of the between-point check: signoff's arc limits times a margin.
+#[derive(Clone, Copy, Debug)]
+pub struct Bars {
+    pub pct: f64,
+    pub ps: f64,
+    pub margin: f64,
+}
+
+/// Margin under signoff's arc bar that the between-point check holds, to leave
+/// room for the difference between two simulations of one point.
+pub const BETWEEN_MARGIN: f64 = 0.8;
+
+#[derive(Deserialize)]
+struct SignoffLimits {
+    limits: SignoffBars,
+}
+
+#[derive(Deserialize)]
+struct SignoffBars {
+    arc_error_pct: f64,
+    arc_error_ps: f64,
+}
+
+pub fn read_bars(path: &Path) -> Result<Bars> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let limits: SignoffLimits = toml::from_str(&text).with_context(|| format!("parsing {}", path.display()))?;
+    Ok(Bars { pct: limits.limits.arc_error_pct, ps: limits.limits.arc_error_ps, margin: BETWEEN_MARGIN })
+}
+
+// ---------------------------------------------------------------------------
+// Committed reports
+// ---------------------------------------------------------------------------
+
+/// The commit of the tree, marked when it holds changes.
+pub fn commit(root: &Path) -> Result<String> {
+    let output = std::process::Command::new("git")
+        .arg("-C")
+        .arg(root)
+        .args(["describe", "--always", "--dirty"])
+        .output()
+        .context("running git describe")?;
+    let text = String::from_utf8_lossy(&output.stdout).trim().to_string();
+    if !output.status.success() || text.is_empty() {
+        bail!("git describe names no commit");
+    }
+    Ok(text)
+}
+
+// ---------------------------------------------------------------------------
 // spec/limits.toml
 // ---------------------------------------------------------------------------
 

@@ -7,7 +7,7 @@ use std::path::PathBuf;
 use epav::chain::{self, Chain, Frame};
 use epav::flow::{self, Setup};
 use epav::kit;
-use epav::sigma::Switches;
+use epav::bench::Switches;
 use epav::variation::dies::{self, Plan};
 
 const CLKINV: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
@@ -78,7 +78,8 @@ fn dies_freeze_and_sample() {
 }
 
 /// The kit's own FET parameter file draws a process term again at each
-/// reference, so two prints of one term differ; the file drawn once keeps one value.
+/// reference, so two prints of one term differ; the drawn-once copy that the
+/// include set puts in its place keeps one value.
 #[test]
 fn kit_redraws_each_reference() {
     let (context, bench, cell) = modelled("redraw");
@@ -86,21 +87,21 @@ fn kit_redraws_each_reference() {
     let chain = Chain { arc: 0, side: 0, depth: 1, launch_rise: true, slew: chain::middle_slew(&job, 0).unwrap() };
     let (_, window) = chain::nominal(&job, &chain).unwrap();
     let kit_file = kit::process::fet_parameters(&bench.models).unwrap();
-    let once = context.build.join("redraw-once.spice");
-    let text = std::fs::read_to_string(&kit_file).unwrap();
-    std::fs::write(&once, kit::process::draw_once(&text, &kit_file).unwrap()).unwrap();
-    let once = std::fs::canonicalize(&once).unwrap();
 
-    let prints = |replace| {
-        let (parameters, prints, printed) = chain::parameter_prints(&["sw_polycd".to_string(), "sw_polycd".to_string()]);
-        let frame = Frame { sample: 0, seed: 5, switches: Switches { process: 1, mismatch: 0 }, replace, parameters, prints, printed };
-        let (_, outcome) = chain::run(&job, &chain, &window, &frame).unwrap();
+    let (parameters, prints, printed) = chain::parameter_prints(&["sw_polycd".to_string(), "sw_polycd".to_string()]);
+    let frame = Frame { sample: 0, seed: 5, switches: Switches { process: 1, mismatch: 0 }, die: None, parameters, prints, printed };
+    let deck = chain::deck(&job, &chain, &window, &frame).unwrap();
+    let once = format!(".include \"{}\"", bench.drawn_once.display());
+    assert!(deck.text.contains(&once), "{}", deck.text);
+    let values = |text: &str, files: &[PathBuf]| {
+        let outcome = context.runner.run(text, files, &deck.names).unwrap();
         (outcome.get("pr0").unwrap(), outcome.get("pr1").unwrap())
     };
-    let (a, b) = prints(None);
-    assert_ne!(a, b);
-    let (a, b) = prints(Some((kit_file.as_path(), once.as_path())));
+    let (a, b) = values(&deck.text, &deck.files);
     assert_eq!(a, b);
+    let kit_text = deck.text.replace(&once, &format!(".include \"{}\"", kit_file.display()));
+    let (a, b) = values(&kit_text, &bench.files);
+    assert_ne!(a, b);
 }
 
 /// Each stage takes the previous output, and the measured edges alternate

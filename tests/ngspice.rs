@@ -45,7 +45,7 @@ fn measure(job: &Job, point: &Point, edit: &dyn Fn(String) -> String) -> epav::c
     let ramp = stimulus::ramp_length(job.shipped, point.slew);
     let pilot_window = char::pilot_window(job.input_2080(point.slew), ramp, edge);
     let run = |window: stimulus::Window| {
-        let deck = char::arc_deck(job.bench, job.cell, job.shipped, std::slice::from_ref(point), &[window], &Frame::nominal(job.bench, 1)).unwrap();
+        let deck = char::arc_deck(job.bench, job.cell, job.shipped, std::slice::from_ref(point), &[window], &Frame::nominal(job.bench, 1).unwrap()).unwrap();
         let outcome = job.runner.run(&edit(deck.text), &job.bench.files, &deck.names).unwrap();
         char::read_points(&outcome, 1).remove(0)
     };
@@ -68,7 +68,7 @@ fn include_set_equals_whole_section() {
         let (slews, loads) = job.shipped_cell.grid(&cell.arcs[0].output, &cell.arcs[0].input).unwrap();
         let point = job.points_for(0, &[slews[3]], &[loads[3]]).unwrap().remove(0);
         let subset = measure(&job, &point, &|text| text);
-        let models = bench.models_text(0, 0);
+        let models = epav::bench::models(&bench, epav::bench::Switches::OFF, None).unwrap().text;
         let whole = format!(".lib \"{}\" {}\n", context.paths.models.display(), context.spec.corner.section);
         let full = measure(&job, &point, &|text| text.replace(&models, &whole));
         let relative = (subset.delay - full.delay).abs() / full.delay.abs();
@@ -113,7 +113,7 @@ fn latch_mid_rail_start_fails() {
     let divider = "rup Q VPWR 300\nrdown Q VGND 300\n.control";
     let edge = char::stimulus(&cell, &context.shipped, bench.vdd, &point, job.fastest().unwrap()).unwrap().1;
     let window = char::pilot_window(job.input_2080(point.slew), stimulus::ramp_length(&context.shipped, point.slew), edge);
-    let deck = char::arc_deck(&bench, &cell, &context.shipped, &[point.clone()], &[window], &Frame::nominal(&bench, 1)).unwrap();
+    let deck = char::arc_deck(&bench, &cell, &context.shipped, &[point.clone()], &[window], &Frame::nominal(&bench, 1).unwrap()).unwrap();
     let outcome = context.runner.run(&deck.text.replace(".control", divider), &bench.files, &deck.names).unwrap();
     let result = char::read_points(&outcome, 1).remove(0);
     let failed = match result {
@@ -172,7 +172,7 @@ fn rc_delay(context: &Setup, bench: &epav::deck::Bench, pin: &str, sides: &str, 
     let values = BTreeMap::from([
         ("cell", bench.cell.clone()),
         ("pin", pin.to_string()),
-        ("models", bench.models_text(0, 0)),
+        ("models", epav::bench::models(bench, epav::bench::Switches::OFF, None).unwrap().text),
         ("netlist", bench.netlist.clone()),
         ("temperature", bench.temperature.to_string()),
         ("supplies", bench.supplies_text()),
@@ -483,7 +483,8 @@ fn flat_result(cell: &cell::Cell, context: &Setup) -> char::CellResult {
 /// the same draws in another deck, and the switch-off run prints no spread.
 #[test]
 fn sample_decks_draw_per_sample() {
-    use epav::sigma::{self, Sampler, Settings, Switches};
+    use epav::bench::Switches;
+    use epav::sigma::{self, Sampler, Settings};
     let context = context("sigma");
     let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_clkinvkapwr_4")).unwrap();
     let job = job(&context, &bench, &cell);
@@ -588,7 +589,8 @@ fn middle_result(job: &Job) -> (char::CellResult, Vec<Point>) {
 /// every delay moves away from the switches-off run at the same step.
 #[test]
 fn sample_deck_of_each_cell_outside_ci() {
-    use epav::sigma::{self, Sampler, Settings, Switches};
+    use epav::bench::Switches;
+    use epav::sigma::{self, Sampler, Settings};
     let spec = epav::spec::read_spec(&root().join("spec/limits.toml")).unwrap();
     let outside: Vec<&String> = spec.cells.required.iter().filter(|name| !spec.ci.cells.contains(name)).collect();
     assert!(!outside.is_empty(), "every required cell is in CI");

@@ -487,7 +487,7 @@ impl Testbench<'_> {
             return Ok((verdicts, measured));
         }
         let job = self.job;
-        let mut deck = frame(job.bench, &crate::cell::dut(job.cell), job.shipped, &blocks, &Frame::nominal(job.bench, job.seed))?;
+        let mut deck = frame(job.bench, &crate::cell::dut(job.cell), job.shipped, &blocks, &Frame::nominal(job.bench, job.seed)?)?;
         deck.text = deck.text.replacen("sample 0", &format!("sample 0 {title} {stage:?}"), 1);
         let outcome = job.runner.run(&deck.text, &job.bench.files, &deck.names).with_context(|| format!("{} {title}", job.cell.name))?;
         for (index, &k) in members.iter().enumerate() {
@@ -858,7 +858,7 @@ impl Testbench<'_> {
         ]);
         let names: Vec<String> = ["v", "c", "e"].iter().map(|s| format!("p0{s}")).collect();
         let block = Block { waves: stimulus.waves, load: self.load, template: "confirm.sp", fields, names };
-        let deck = frame(job.bench, &crate::cell::dut(job.cell), job.shipped, &[block], &Frame::nominal(job.bench, job.seed))?;
+        let deck = frame(job.bench, &crate::cell::dut(job.cell), job.shipped, &[block], &Frame::nominal(job.bench, job.seed)?)?;
         let outcome = job.runner.run(&deck.text, &job.bench.files, &deck.names)?;
 
         // only a crossing may be absent, and only in a run that otherwise measured

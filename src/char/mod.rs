@@ -3,6 +3,10 @@
 // ---------------------------------------------------------------------------
 
 pub mod constraint;
+pub mod refinement;
+pub mod setup;
+
+pub use setup::{model, nominal_job, rules};
 
 use std::collections::BTreeMap;
 
@@ -347,13 +351,7 @@ pub struct Miss {
     pub reason: String,
 }
 
-/// Bars of the between-point check: signoff's arc limits times a margin.
-#[derive(Clone, Copy, Debug)]
-pub struct Bars {
-    pub pct: f64,
-    pub ps: f64,
-    pub margin: f64,
-}
+pub use crate::spec::Bars;
 
 pub struct Job<'a> {
     pub bench: &'a Bench,
@@ -478,7 +476,7 @@ impl<'a> Job<'a> {
         if measured.is_empty() {
             return Ok(());
         }
-        let mut deck = arc_deck(self.bench, self.cell, self.shipped, &measured, &windows, &Frame::nominal(self.bench, self.seed))?;
+        let mut deck = arc_deck(self.bench, self.cell, self.shipped, &measured, &windows, &Frame::nominal(self.bench, self.seed)?)?;
         deck.text = deck.text.replacen("sample 0", &format!("sample 0 round {round}"), 1);
         let outcome = self
             .runner
@@ -507,7 +505,7 @@ impl<'a> Job<'a> {
             let edge = stimulus(self.cell, self.shipped, self.bench.vdd, point, self.fastest()?)?.1;
             windows.push(pilot_window(self.input_2080(point.slew), ramp_length(self.shipped, point.slew), edge));
         }
-        let mut deck = arc_deck(self.bench, self.cell, self.shipped, &points, &windows, &Frame::nominal(self.bench, self.seed))?;
+        let mut deck = arc_deck(self.bench, self.cell, self.shipped, &points, &windows, &Frame::nominal(self.bench, self.seed)?)?;
         deck.text = deck.text.replacen("sample 0", "sample 0 pilot", 1);
         let outcome = self.runner.run(&deck.text, &self.bench.files, &deck.names).with_context(|| format!("{} pilot", self.cell.name))?;
         for (point, result) in points.iter().zip(read_points(&outcome, points.len())) {
@@ -619,7 +617,7 @@ pub struct CellOutcome {
     /// Every sigma figure of a Monte Carlo cell, as TSV rows.
     pub sigma_rows: Vec<String>,
     /// Refinement and raising of a Monte Carlo cell's sigma grids.
-    pub refinement: Option<crate::sigma::Refinement>,
+    pub refinement: Option<refinement::Refinement>,
 }
 
 /// Nominal tables of every arc and, for a latch, its constraints.
@@ -862,7 +860,7 @@ pub fn pin_caps(job: &Job) -> Result<BTreeMap<String, PinCap>> {
         return Ok(BTreeMap::new());
     }
 
-    let deck = frame(job.bench, &crate::cell::dut(cell), job.shipped, &blocks, &Frame::nominal(job.bench, job.seed))?;
+    let deck = frame(job.bench, &crate::cell::dut(cell), job.shipped, &blocks, &Frame::nominal(job.bench, job.seed)?)?;
     let outcome = job.runner.run(&deck.text, &job.bench.files, &deck.names).with_context(|| format!("{} capacitance", cell.name))?;
     let mut caps = BTreeMap::new();
     for (index, pin) in pins.iter().enumerate() {
@@ -932,7 +930,7 @@ pub fn step_rule(job: &Job) -> Result<Vec<StepCheck>> {
         edges.push(edge);
     }
     let run = |windows: &[Window], title: &str| -> Result<Vec<Measure>> {
-        let mut deck = arc_deck(job.bench, cell, job.shipped, &points, windows, &Frame::nominal(job.bench, job.seed))?;
+        let mut deck = arc_deck(job.bench, cell, job.shipped, &points, windows, &Frame::nominal(job.bench, job.seed)?)?;
         deck.text = deck.text.replacen("sample 0", &format!("sample 0 {title}"), 1);
         let outcome = job.runner.run(&deck.text, &job.bench.files, &deck.names)?;
         read_points(&outcome, points.len()).into_iter().collect::<Result<Vec<_>>>().with_context(|| format!("{} {title}", cell.name))

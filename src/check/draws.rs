@@ -12,7 +12,7 @@ use serde::{Deserialize, Serialize};
 
 use super::{models, short_number, spice_number, Models};
 use crate::deck::{self, Template};
-use crate::flow::Setup;
+use crate::bench::Setup;
 use crate::kit::{self, Device, Section};
 
 // ---------------------------------------------------------------------------
@@ -452,21 +452,6 @@ pub fn parse_table(text: &str) -> Result<Table> {
 pub fn read_table(path: &Path) -> Result<Table> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     parse_table(&text).with_context(|| format!("in {}", path.display()))
-}
-
-/// The commit of the tree, marked when it holds changes.
-pub fn commit(root: &Path) -> Result<String> {
-    let output = std::process::Command::new("git")
-        .arg("-C")
-        .arg(root)
-        .args(["describe", "--always", "--dirty"])
-        .output()
-        .context("running git describe")?;
-    let text = String::from_utf8_lossy(&output.stdout).trim().to_string();
-    if !output.status.success() || text.is_empty() {
-        bail!("git describe names no commit");
-    }
-    Ok(text)
 }
 
 // ---------------------------------------------------------------------------

@@ -17,7 +17,7 @@ use rayon::prelude::*;
 
 use self::gate::{Budget, Figure, Measured};
 use self::library::What;
-use crate::flow::Setup;
+use crate::bench::Setup;
 use crate::kit::{self, Section};
 
 // ---------------------------------------------------------------------------

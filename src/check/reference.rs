@@ -17,7 +17,7 @@ use crate::bench::{frame, ramp_length, Block, Frame, Framing, Window};
 use crate::cell::{Arc, Cell, Sense, TimingType};
 use crate::char::{self, interpolate, Point, Table};
 use crate::deck::{self, seconds, Bench};
-use crate::flow::{self, Setup};
+use crate::bench::Setup;
 use crate::kit::shipped::{ShippedCell, ShippedTable};
 use crate::kit::{self, Section};
 use crate::spec::CellEntry;
@@ -138,7 +138,7 @@ fn same_arc(arc: &Arc, pin: &str, related_pin: &str, timing_type: &str) -> bool 
 /// Modelled cell, its devices' variables, and the check points of every arc
 /// and edge from the written library.
 pub fn plan(context: &Setup, entry: &CellEntry, section: &Section, draws: &DrawTable, library_dir: &Path) -> Result<CellPlan> {
-    let (bench, cell) = flow::model(context, entry)?;
+    let (bench, cell) = char::model(context, entry)?;
     let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
     let models = models(section, &subckt.models())?;
     let mut printers = BTreeMap::new();
@@ -506,6 +506,7 @@ mod tests {
                 ports: Vec::new(),
                 models: Vec::new(),
                 files: Vec::new(),
+                drawn_once: Default::default(),
                 params: Vec::new(),
                 supplies: Vec::new(),
                 vdd: 1.8,

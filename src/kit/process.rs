@@ -56,6 +56,9 @@ pub fn terms(text: &str) -> Result<Vec<String>> {
     Ok(names)
 }
 
+/// End of the drawn-once copy's file name.
+pub const DRAWN_ONCE_SUFFIX: &str = "_drawn_once.spice";
+
 /// Prefix of the parameter that holds a process term's one draw.
 pub const DRAW_PREFIX: &str = "epav_draw_";
 

@@ -9,6 +9,7 @@ use anyhow::{anyhow, bail, Result};
 use super::estimate::Estimate;
 use super::{side_points, Figure, Sampler};
 use crate::char::{ArcTables, SigmaTables, Table};
+pub use crate::char::refinement::{Axes, EdgePoint, EdgeSummary, Refinement, Verdict};
 
 // ---------------------------------------------------------------------------
 // Settings
@@ -103,24 +104,6 @@ pub fn centre_needed(corners: [[f64; 2]; 4]) -> bool {
     corners.iter().flatten().any(|&s| s > CENTRE_SIGMA_PS)
 }
 
-/// Axes a missed centre adds to its grid.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Axes {
-    Slew,
-    Load,
-    Both,
-}
-
-impl Axes {
-    pub fn word(self) -> &'static str {
-        match self {
-            Axes::Slew => "slew",
-            Axes::Load => "load",
-            Axes::Both => "both",
-        }
-    }
-}
-
 /// Axes added at a missed centre: each whose edge midpoint misses linear
 /// interpolation along its edge by more than half of `refine_ps`, and both
 /// where neither does.
@@ -139,13 +122,6 @@ pub struct Wanted {
     pub output_rise: bool,
     pub point: (f64, f64),
     pub samples: usize,
-}
-
-/// One edge midpoint of a grid cell and the two ends of its edge.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct EdgePoint {
-    pub point: (f64, f64),
-    pub ends: [(f64, f64); 2],
 }
 
 /// The two edge midpoints through a grid cell's centre: half way along the slew
@@ -172,61 +148,8 @@ pub fn grid_key(slew: f64, load: f64) -> String {
 }
 
 // ---------------------------------------------------------------------------
-// Verdicts and summaries
+// Cell result
 // ---------------------------------------------------------------------------
-
-/// One judged centre, on the shared first samples of its points.
-#[derive(Clone, Debug)]
-pub struct Verdict {
-    pub arc: usize,
-    /// Arc label, as the miss list names it.
-    pub label: String,
-    pub output_rise: bool,
-    pub centre: (f64, f64),
-    /// Corners in the order (low slew, low load), (high, low), (low, high), (high, high).
-    pub corners: [(f64, f64); 4],
-    /// Samples of each corner's written figure.
-    pub corner_samples: [usize; 4],
-    /// Centre less bilinear interpolation, delay and transition.
-    pub miss: [f64; 2],
-    /// The slew and load edge midpoints with their misses, run where the centre missed.
-    pub midpoints: Option<[(EdgePoint, [f64; 2]); 2]>,
-    pub axes: Option<Axes>,
-}
-
-/// Refinement and raising of one arc and output edge.
-#[derive(Clone, Debug)]
-pub struct EdgeSummary {
-    pub arc: String,
-    pub output_rise: bool,
-    pub kit: (usize, usize),
-    pub grid: (usize, usize),
-    /// Written table points.
-    pub points: usize,
-    /// Raised table points by their sample count.
-    pub raised: BTreeMap<usize, usize>,
-    pub judged: usize,
-    pub missed: usize,
-    /// Missed centres that added the slew axis only, the load axis only and both.
-    pub axes: [usize; 3],
-    /// Cells whose largest corner sigma asks for a centre that the one round left unjudged.
-    pub unjudged: usize,
-    /// Samples over every point run: table points, centres and edge midpoints.
-    pub figure_samples: usize,
-    pub failure: Option<String>,
-}
-
-/// Refinement and raising of one cell's sigma grids.
-#[derive(Clone, Debug)]
-pub struct Refinement {
-    /// First samples of every point, which refinement shares.
-    pub samples: usize,
-    pub summaries: Vec<EdgeSummary>,
-    pub verdicts: Vec<Verdict>,
-    /// Point-samples measured, every side state counted.
-    pub point_samples: usize,
-    pub cpu_seconds: f64,
-}
 
 pub struct CellSigma {
     /// Per arc of the nominal result: its sigma tables, or why it has none.

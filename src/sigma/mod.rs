@@ -10,12 +10,13 @@ pub mod report;
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
 use std::ops::Range;
+use std::path::PathBuf;
 use std::sync::Mutex;
 
 use anyhow::{anyhow, bail, Context, Result};
 use rayon::prelude::*;
 
-use crate::bench::{ramp_length, Framing, Frame, Window};
+use crate::bench::{self, ramp_length, sample_step, Framing, Frame, Switches, Window, WINDOW_SHARE};
 use crate::char::{self, ArcTables, CellResult, Job, Measure, Miss, Point};
 use crate::kit::mismatch::{DeviceSigma, Variable};
 use estimate::{Estimate, Regressor};
@@ -26,27 +27,11 @@ pub use grid::{arc_index, arc_label, characterise, CellSigma, Refinement, CENTRE
 // ---------------------------------------------------------------------------
 
 /// Monte Carlo switches of the sample decks: local mismatch only.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Switches {
-    pub process: u8,
-    pub mismatch: u8,
-}
-
 pub const SWITCHES: Switches = Switches { process: 0, mismatch: 1 };
 
-/// Largest step of a sample deck as a share of the output 20-80% time.
-pub const STEP_FRACTION: f64 = 0.05;
-/// Largest step of a sample deck. At slew 1.5 ns and load 0.78 pF the fraction
-/// alone gave 75 ps, and the rise transition sigma of clkinvkapwr_4 there moved
-/// by 0.22 ps against the table step with the same seeds.
-pub const STEP_CAP: f64 = 20e-12;
 /// Share of a point's sample step that the Monte Carlo step test's reference
 /// step never exceeds.
 pub const REFERENCE_SHARE: f64 = 0.25;
-/// Share of the nominal delay and output 20-80% time that a sample's window
-/// runs past its input ramp. Samples move by a few sigma, a few percent of the
-/// delay, so the nominal table's doubled window is not needed.
-pub const WINDOW_SHARE: f64 = 1.3;
 /// Pairs-bootstrap resamples of each figure.
 pub const RESAMPLES: usize = 200;
 
@@ -67,15 +52,6 @@ pub enum StepRule {
     Sample,
     /// The Monte Carlo step test's reference.
     Reference,
-}
-
-/// The sample step: a share of the output 20-80% time, at most STEP_CAP and at
-/// most the input 20-80% time. A step longer than the input's own edge left a
-/// draw-explained step error of 0.27 ps in the cell_rise of isobufsrc_2 at slew
-/// 0.01 ns and load 0.143 pF (20 ps against 0.2 ps, 50 seeds), and 0.025 ps at
-/// 10 ps.
-pub fn sample_step(input_2080: f64, output_2080: f64) -> f64 {
-    (STEP_FRACTION * output_2080).min(STEP_CAP).min(input_2080)
 }
 
 /// The reference step: the nominal table's, but at most a quarter of the sample
@@ -146,6 +122,8 @@ pub struct Sampler<'a> {
     /// Study and group that enter each deck's seed with the cell and sample.
     study: String,
     group: String,
+    /// A frozen die file a sample, in place of the process draw.
+    dies: Option<Vec<PathBuf>>,
     measures: Mutex<BTreeMap<(String, usize), Result<Measure, String>>>,
     draws: Mutex<BTreeMap<usize, Vec<f64>>>,
     cpu_seconds: Mutex<f64>,
@@ -166,6 +144,7 @@ impl<'a> Sampler<'a> {
             switches,
             study: "sigma".to_string(),
             group: "-".to_string(),
+            dies: None,
             measures: Mutex::new(BTreeMap::new()),
             draws: Mutex::new(BTreeMap::new()),
             cpu_seconds: Mutex::new(0.0),
@@ -176,6 +155,12 @@ impl<'a> Sampler<'a> {
     pub fn in_study(mut self, study: &str, group: &str) -> Sampler<'a> {
         self.study = study.to_string();
         self.group = group.to_string();
+        self
+    }
+
+    /// The same sampler with sample k run on the frozen die file `files[k]`.
+    pub fn with_dies(mut self, files: Vec<PathBuf>) -> Sampler<'a> {
+        self.dies = Some(files);
         self
     }
 
@@ -222,12 +207,39 @@ impl<'a> Sampler<'a> {
         text
     }
 
+    /// The model lines of one sample's deck.
+    fn models(&self, sample: usize) -> Result<bench::Models> {
+        match &self.dies {
+            None => bench::models(self.job.bench, self.switches, None),
+            Some(files) => {
+                let file = files.get(sample).ok_or_else(|| anyhow!("{} sample {sample}: no die file", self.job.cell.name))?;
+                bench::models(self.job.bench, self.switches, Some(file))
+            }
+        }
+    }
+
+    /// The deck of one sample over `points`: its text, printed names and model files.
+    pub fn deck(&self, points: &[Point], sample: usize) -> Result<(String, Vec<String>, Vec<PathBuf>, Vec<Window>, Vec<f64>)> {
+        let job = self.job;
+        let fastest = job.fastest()?;
+        let mut windows = Vec::new();
+        let mut edges = Vec::new();
+        for point in points {
+            let edge = char::stimulus(job.cell, job.shipped, job.bench.vdd, point, fastest)?.1;
+            windows.push(self.window(point, edge)?);
+            edges.push(edge);
+        }
+        let models = self.models(sample)?;
+        let frame = Frame { sample, seed: self.seed(sample), models: models.text, framing: Framing::Alter, preamble: self.prints() };
+        let deck = char::arc_deck(job.bench, job.cell, job.shipped, points, &windows, &frame)?;
+        let mut names = deck.names.clone();
+        names.extend((0..self.mismatch.variables.len()).map(draw_name));
+        Ok((deck.text, names, models.files, windows, edges))
+    }
+
     /// Runs every sample of `samples` for the points it lacks, one deck a sample.
     pub fn run(&self, points: &[Point], samples: Range<usize>) -> Result<()> {
         let job = self.job;
-        let fastest = job.fastest()?;
-        let models = job.bench.models_text(self.switches.process, self.switches.mismatch);
-        let prints = self.prints();
         samples.into_par_iter().try_for_each(|sample| -> Result<()> {
             let fresh: Vec<Point> = {
                 let measures = self.measures.lock().unwrap();
@@ -237,24 +249,8 @@ impl<'a> Sampler<'a> {
             if fresh.is_empty() {
                 return Ok(());
             }
-            let mut windows = Vec::new();
-            let mut edges = Vec::new();
-            for point in &fresh {
-                let edge = char::stimulus(job.cell, job.shipped, job.bench.vdd, point, fastest)?.1;
-                windows.push(self.window(point, edge)?);
-                edges.push(edge);
-            }
-            let frame = Frame {
-                sample,
-                seed: self.seed(sample),
-                models: models.clone(),
-                framing: Framing::Alter,
-                preamble: prints.clone(),
-            };
-            let deck = char::arc_deck(job.bench, job.cell, job.shipped, &fresh, &windows, &frame)?;
-            let mut names = deck.names.clone();
-            names.extend((0..self.mismatch.variables.len()).map(draw_name));
-            let outcome = job.runner.run(&deck.text, &job.bench.files, &names).with_context(|| format!("{} sample {sample}", job.cell.name))?;
+            let (text, names, files, windows, edges) = self.deck(&fresh, sample)?;
+            let outcome = job.runner.run(&text, &files, &names).with_context(|| format!("{} sample {sample}", job.cell.name))?;
             *self.cpu_seconds.lock().unwrap() += outcome.cpu_seconds;
 
             // the draws of a sample never change from deck to deck
@@ -603,20 +599,6 @@ pub fn worst_step(figures: &[StepFigure]) -> Result<&StepFigure> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn sample_step_just_past_each_bound() {
-        let ps = 1e-12;
-        // output share, just under and past the cap
-        assert!((sample_step(100.0 * ps, 300.0 * ps) - 15.0 * ps).abs() < 1e-18);
-        assert!((sample_step(100.0 * ps, 400.0 * ps) - 20.0 * ps).abs() < 1e-18);
-        assert!((sample_step(100.0 * ps, 400.4 * ps) - 20.0 * ps).abs() < 1e-18);
-        assert!((sample_step(100.0 * ps, 399.6 * ps) - 19.98 * ps).abs() < 1e-18);
-        // the input edge, just under and past the output share
-        assert!((sample_step(10.0 * ps, 300.0 * ps) - 10.0 * ps).abs() < 1e-18);
-        assert!((sample_step(15.1 * ps, 300.0 * ps) - 15.0 * ps).abs() < 1e-18);
-        assert!((sample_step(14.9 * ps, 300.0 * ps) - 14.9 * ps).abs() < 1e-18);
-    }
 
     #[test]
     fn reference_step_finer_than_the_sample_step() {

@@ -235,6 +235,15 @@ pub fn f_quantile(probability: f64, numerator: usize, denominator: usize) -> Res
     Ok(fisher(numerator, denominator)?.inverse_cdf(probability))
 }
 
+/// Prob>|t| as JMP prints it.
+pub fn probability(p: f64) -> String {
+    if p < 1e-4 {
+        "<.0001".to_string()
+    } else {
+        format!("{p:.4}")
+    }
+}
+
 /// F test of the terms a full fit adds to a reduced fit nested in it.
 #[derive(Clone, Copy, Debug)]
 pub struct FTest {
@@ -264,6 +273,14 @@ pub fn nested_f_test(reduced: &Fit, full: &Fit) -> Result<FTest> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn probability_as_jmp_prints_it() {
+        assert_eq!(probability(0.0), "<.0001");
+        assert_eq!(probability(0.00009), "<.0001");
+        assert_eq!(probability(0.0001), "0.0001");
+        assert_eq!(probability(0.1041), "0.1041");
+    }
 
     fn close(a: f64, b: f64, tolerance: f64) -> bool {
         (a - b).abs() <= tolerance * b.abs().max(1e-300)

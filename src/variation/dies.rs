@@ -14,8 +14,8 @@ use crate::chain::{self, Chain};
 use crate::char::Job;
 use crate::kit::mismatch::Variable;
 use crate::kit::process;
-use crate::sigma::Switches;
-use crate::stats::{self, Column, FTest, Fit, Term};
+use crate::bench::Switches;
+use crate::stats::{self, probability, Column, FTest, Fit, Term};
 
 // ---------------------------------------------------------------------------
 // Design
@@ -27,8 +27,6 @@ pub const STUDY: &str = "dies";
 pub const FROZEN_SHARE: f64 = 1e-6;
 /// Largest relative difference between a printed process value and the die's.
 pub const PRINTED_SHARE: f64 = 1e-12;
-/// The kit's FET parameter file with each process term drawn once, in the run folder.
-pub const DRAW_ONCE: &str = "parameters_fet_drawn_once.spice";
 /// The study's count: per-chip slope intervals inside the pooled one.
 pub const STUDY_COUNT: (usize, usize) = (16, 17);
 
@@ -254,7 +252,6 @@ impl<'a> DieBench<'a> {
         let kit_text = std::fs::read_to_string(&kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
         let terms = process::terms(&kit_text).with_context(|| kit_file.display().to_string())?;
         std::fs::create_dir_all(&plan.folder)?;
-        std::fs::write(plan.folder.join(DRAW_ONCE), process::draw_once(&kit_text, &kit_file)?)?;
         Ok(DieBench { job, plan, chains, kit_file, kit_text, terms, variables })
     }
 
@@ -262,9 +259,9 @@ impl<'a> DieBench<'a> {
         self.chains.iter().max_by_key(|(c, _, _)| c.depth).ok_or_else(|| anyhow!("no chains"))
     }
 
-    fn process_frame<'b>(&'b self, sample: usize, seed: u64, switches: Switches, replace: Option<(&'b Path, &'b Path)>) -> chain::Frame<'b> {
+    fn process_frame<'b>(&'b self, sample: usize, seed: u64, switches: Switches, die: Option<&'b Path>) -> chain::Frame<'b> {
         let (parameters, prints, printed) = chain::parameter_prints(&self.terms);
-        chain::Frame { sample, seed, switches, replace, parameters, prints, printed }
+        chain::Frame { sample, seed, switches, die, parameters, prints, printed }
     }
 
     fn printed_values(&self, outcome: &crate::spice::Outcome) -> Result<Vec<(String, f64)>> {
@@ -279,8 +276,7 @@ impl<'a> DieBench<'a> {
         let seed = crate::deck::seed(self.plan.seed, STUDY, &die_group(number), &job.cell.name, 0);
 
         // global draw, each process term once
-        let once = std::fs::canonicalize(&self.plan.folder)?.join(DRAW_ONCE);
-        let frame = self.process_frame(0, seed, Switches { process: 1, mismatch: 0 }, Some((&self.kit_file, &once)));
+        let frame = self.process_frame(0, seed, Switches { process: 1, mismatch: 0 }, None);
         let (drawn, outcome) = chain::run(job, chain, window, &frame).with_context(|| format!("die {number} draw"))?;
         let values = self.printed_values(&outcome).with_context(|| format!("die {number} draw"))?;
 
@@ -294,7 +290,7 @@ impl<'a> DieBench<'a> {
         self.check_file(&die)?;
 
         // frozen, mismatch off
-        let frame = self.process_frame(0, seed, Switches { process: 0, mismatch: 0 }, Some((&self.kit_file, &die.file)));
+        let frame = self.process_frame(0, seed, Switches::OFF, Some(&die.file));
         let (frozen, outcome) = chain::run(job, chain, window, &frame).with_context(|| format!("die {number} frozen"))?;
         same_values(&self.printed_values(&outcome)?, &die.values).with_context(|| format!("die {number} frozen"))?;
         let (drawn_delay, frozen_delay) = (die.drawn_delay, frozen.delay * 1e12);
@@ -321,7 +317,7 @@ impl<'a> DieBench<'a> {
             .find(|(c, _, _)| c.depth == depth)
             .ok_or_else(|| anyhow!("no chain of depth {depth}"))?;
         let seed = crate::deck::seed(self.plan.seed, STUDY, &sample_group(die.number, depth), &job.cell.name, sample);
-        let mut frame = self.process_frame(sample, seed, Switches { process: 0, mismatch: 1 }, Some((&self.kit_file, &die.file)));
+        let mut frame = self.process_frame(sample, seed, Switches { process: 0, mismatch: 1 }, Some(&die.file));
         let (draws, names) = chain::draw_prints(self.variables, "xdut", depth)?;
         frame.prints += &draws;
         frame.printed.extend(names);
@@ -485,10 +481,6 @@ pub fn plots(study: &Study, folder: &Path) -> Result<Vec<(String, PathBuf)>> {
 
 fn term_text(term: &Term) -> String {
     format!("{:.4} ({:.4} to {:.4})", term.estimate, term.lower, term.upper)
-}
-
-fn probability(p: f64) -> String {
-    super::report::probability(p)
 }
 
 /// What the four figures show about putting only local variation into POCV.

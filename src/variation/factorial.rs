@@ -6,7 +6,8 @@ use anyhow::{anyhow, bail, ensure, Context, Result};
 use statrs::distribution::{ContinuousCDF, Normal};
 
 use crate::char::{CellResult, Job, Measure, Point};
-use crate::sigma::{arc_index, arc_label, side_points, Mismatch, Sampler, Settings, Switches, TSV_HEADER};
+use crate::bench::Switches;
+use crate::sigma::{arc_index, arc_label, side_points, Mismatch, Sampler, Settings, TSV_HEADER};
 use crate::stats::{self, Column, Combination, Fit};
 
 // ---------------------------------------------------------------------------
@@ -18,7 +19,6 @@ pub const REFERENCE_SLEW_NS: f64 = 0.12;
 pub const REFERENCE_LOAD_INDEX: usize = 3;
 /// Study names that enter the deck seeds.
 pub const STUDY: &str = "factorial";
-pub const GLOBAL_STUDY: &str = "global";
 /// Largest relative spread of the replicates with both switches off.
 pub const OFF_TOLERANCE: f64 = 1e-9;
 /// Family-wise level of the split's cross-checks (Bonferroni over the comparisons).
@@ -312,7 +312,7 @@ impl What {
     }
 
     /// Value in ps of one measure, transition scaled to the library's slew.
-    fn picoseconds(&self, measure: &Measure, slew_derate: f64) -> f64 {
+    pub fn picoseconds(&self, measure: &Measure, slew_derate: f64) -> f64 {
         match self {
             What::Delay => measure.delay * 1e12,
             What::Transition => measure.transition / slew_derate * 1e12,
@@ -333,6 +333,8 @@ pub struct Figure {
     pub load: f64,
     /// The side state run, the slowest with both switches off.
     pub point: Point,
+    /// Replicates of each design cell, ps, in the order of `DESIGN`.
+    pub values: [Vec<f64>; 4],
     pub fits: Fits,
 }
 
@@ -386,7 +388,7 @@ pub fn run_cell(job: &Job, nominal: &CellResult, mismatch: &Mismatch, settings: 
             }
             let label = format!("{} {arc} {}", cell.name, what.table(output_rise));
             let fits = fit(&values).with_context(|| label.clone())?;
-            figures.push(Figure { cell: cell.name.clone(), arc: arc.clone(), output_rise, what, slew, load, point: point.clone(), fits });
+            figures.push(Figure { cell: cell.name.clone(), arc: arc.clone(), output_rise, what, slew, load, point: point.clone(), values, fits });
         }
     }
     Ok(figures)
@@ -438,41 +440,12 @@ pub fn table_value(nominal: &CellResult, time_unit_ns: f64, figure: &Figure) -> 
     Ok(crate::char::interpolate(table, figure.slew, figure.load)? * time_unit_ns * 1e3)
 }
 
-/// A plain Monte Carlo run with global variation only, on its own seeds.
-pub struct GlobalRun {
-    pub samples: usize,
-    pub seed: u64,
-    /// Per figure of the cell: mean square deviation from nominal, its error and the plain deviation.
-    pub figures: Vec<(f64, f64, f64)>,
-}
-
-/// Runs `samples` global-only decks of the figures' points on the settings' seed.
-pub fn global_run(job: &Job, nominal: &CellResult, mismatch: &Mismatch, settings: &Settings, figures: &[Figure], samples: usize) -> Result<GlobalRun> {
-    let switches = Switches { process: 1, mismatch: 0 };
-    let sampler = Sampler::new(job, nominal, mismatch, settings, switches).in_study(GLOBAL_STUDY, "-");
-    let mut points: Vec<Point> = Vec::new();
-    for figure in figures {
-        if !points.contains(&figure.point) {
-            points.push(figure.point.clone());
-        }
-    }
-    sampler.run(&points, 0..samples).with_context(|| format!("{} global-only run", job.cell.name))?;
-    let slew_derate = job.shipped.thresholds.slew_derate;
-    let mut found = Vec::new();
-    for figure in figures {
-        let values: Vec<f64> = sampler.series(&figure.point, 0..samples)?.iter().map(|m| figure.what.picoseconds(m, slew_derate)).collect();
-        found.push(plain_run(&values, figure.fits.nominal).with_context(|| figure.label())?);
-    }
-    Ok(GlobalRun { samples, seed: settings.seed, figures: found })
-}
-
-/// The split's cross-checks: sigma_L against the POCV table, sigma_G and the
-/// G+L- design cell against the global-only run, with family-wise bars.
-pub fn cross_checks(figures: &[Figure], tsv: &str, global: &GlobalRun) -> Result<Vec<Agreement>> {
+/// The split's cross-check: sigma_L² against the POCV table at the same
+/// point, with family-wise bars.
+pub fn cross_checks(figures: &[Figure], tsv: &str) -> Result<Vec<Agreement>> {
     ensure!(!figures.is_empty(), "no figures to cross-check");
-    ensure!(global.figures.len() == figures.len(), "{} global figures for {} factorial figures", global.figures.len(), figures.len());
     let mut agreements = Vec::new();
-    for (figure, &(mean_square, error, _)) in figures.iter().zip(&global.figures) {
+    for figure in figures {
         let (sigma, spread) = table_sigma(tsv, figure)?;
         let fits = &figure.fits;
         agreements.push(Agreement {
@@ -482,24 +455,28 @@ pub fn cross_checks(figures: &[Figure], tsv: &str, global: &GlobalRun) -> Result
             other: (sigma * sigma, 2.0 * sigma * spread),
             bar: 0.0,
         });
-        agreements.push(Agreement {
-            label: figure.label(),
-            what: "sigma_G² against the global-only run".into(),
-            factorial: (fits.sigma_g.variance.estimate, fits.sigma_g.variance.std_error),
-            other: (mean_square, error),
-            bar: 0.0,
-        });
-        let cell = &fits.cells[1];
-        agreements.push(Agreement {
-            label: figure.label(),
-            what: "G+L- mean square against the global-only run".into(),
-            factorial: (cell.mean_square, cell.mean_square_error),
-            other: (mean_square, error),
-            bar: 0.0,
-        });
     }
     set_bars(&mut agreements)?;
     Ok(agreements)
+}
+
+// ---------------------------------------------------------------------------
+// Factorial of one cell with its checks
+// ---------------------------------------------------------------------------
+
+/// The factorial of one cell, and its split cross-checks where it is the study's cell.
+pub struct FactorialCell {
+    pub cell: String,
+    pub figures: Vec<Figure>,
+    pub split: Option<CrossChecks>,
+    pub cpu_seconds: f64,
+}
+
+/// Cross-checks of the split on the study's cell.
+pub struct CrossChecks {
+    pub agreements: Vec<Agreement>,
+    /// Per figure: the G-L- value and the nominal table's value there, ps.
+    pub locations: Vec<(f64, f64)>,
 }
 
 // ---------------------------------------------------------------------------
@@ -542,6 +519,7 @@ mod tests {
             load: 0.0198068,
             point: Point { arc: 0, side: 0, output_rise, input_rise: !output_rise, slew: 0.122474, load: 0.0198068 },
             fits: fit(&values).unwrap(),
+            values,
         }
     }
 
@@ -592,17 +570,15 @@ mod tests {
     }
 
     #[test]
-    fn cross_checks_need_matching_runs() {
+    fn cross_checks_need_a_table_row() {
         let figures = [figure(What::Delay, false)];
-        let global = GlobalRun { samples: 200, seed: 2, figures: Vec::new() };
-        assert!(cross_checks(&figures, &tsv(&[RAISED]), &global).is_err());
-        let global = GlobalRun { samples: 200, seed: 2, figures: vec![(0.3, 0.03, 0.55)] };
-        let agreements = cross_checks(&figures, &tsv(&[RAISED]), &global).unwrap();
-        assert_eq!(agreements.len(), 3);
+        let agreements = cross_checks(&figures, &tsv(&[RAISED])).unwrap();
+        assert_eq!(agreements.len(), 1);
         // the POCV table's variance and its spread: sigma² and 2 sigma spread
         assert!((agreements[0].other.0 - 3.4 * 3.4).abs() < 1e-12);
         assert!((agreements[0].other.1 - 2.0 * 3.4 * 0.02).abs() < 1e-12);
-        assert!(cross_checks(&[], &tsv(&[RAISED]), &global).is_err());
+        assert!(cross_checks(&figures, &tsv(&[OTHER])).is_err());
+        assert!(cross_checks(&[], &tsv(&[RAISED])).is_err());
     }
 
     #[test]

@@ -5,4 +5,5 @@
 pub mod dies;
 pub mod factorial;
 pub mod plot;
+pub mod reference;
 pub mod report;

@@ -5,11 +5,11 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{ensure, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 
-use super::factorial::{location_passes, Figure, Split, DESIGN, FAMILY_LEVEL, LOCATION_SHARE, REFERENCE_LOAD_INDEX, REFERENCE_SLEW_NS};
-use crate::flow::FactorialCell;
-use crate::stats::Fit;
+use super::factorial::{location_passes, CrossChecks, FactorialCell, Figure, Split, DESIGN, FAMILY_LEVEL, LOCATION_SHARE, REFERENCE_LOAD_INDEX, REFERENCE_SLEW_NS};
+use super::reference::Held;
+use crate::stats::{probability, Fit};
 
 /// The study's published fit, quoted from Analysis of Variation Sources in Ring
 /// Oscillator Layouts, Table II (Fit model for polysilicon superchip).
@@ -32,16 +32,7 @@ pub struct Run {
 
 /// The commit of the tree, or a plain note where git names none.
 pub fn describe(root: &Path) -> String {
-    crate::check::draws::commit(root).unwrap_or_else(|e| format!("no commit ({e})"))
-}
-
-/// Prob>|t| as JMP prints it.
-pub fn probability(p: f64) -> String {
-    if p < 1e-4 {
-        "<.0001".to_string()
-    } else {
-        format!("{p:.4}")
-    }
+    crate::spec::commit(root).unwrap_or_else(|e| format!("no commit ({e})"))
 }
 
 fn sigma_text(split: &Split) -> String {
@@ -144,8 +135,9 @@ fn median(values: &mut [f64]) -> Option<f64> {
 // Report
 // ---------------------------------------------------------------------------
 
-/// The cross-checks of the split that failed. A run without them fails.
-pub fn failures(cells: &[FactorialCell]) -> Result<Vec<String>> {
+/// The cross-checks of the split and the reference-die tests that failed. A
+/// run without either fails.
+pub fn failures(cells: &[FactorialCell], held: &Held) -> Result<Vec<String>> {
     let mut failed = Vec::new();
     let mut checked = 0;
     for cell in cells {
@@ -162,12 +154,101 @@ pub fn failures(cells: &[FactorialCell]) -> Result<Vec<String>> {
         }
     }
     ensure!(checked > 0, "no cell of the run has the split's cross-checks");
+    ensure!(!held.comparisons.is_empty(), "no figure of the run is held to the reference dies");
+    for comparison in held.comparisons.iter().filter(|c| !c.passes()) {
+        failed.push(format!(
+            "{} G+L- against the reference dies: variance ratio {:.4} outside {:.4} to {:.4}",
+            comparison.label, comparison.ratio, comparison.lower, comparison.upper
+        ));
+    }
     Ok(failed)
+}
+
+// ---------------------------------------------------------------------------
+// Figures of an earlier run
+// ---------------------------------------------------------------------------
+
+/// Header of the summary table, which an earlier report is read back by.
+pub const SUMMARY_HEADER: &str =
+    "| cell | arc | table | slew | load | nominal | sigma_G | sigma_L | sigma both | b_GL, ps² | t Ratio | R², value | R², squared | local share |";
+
+/// The split of one figure in an earlier report, as it was printed.
+#[derive(Clone, Debug, PartialEq)]
+pub struct EarlierFigure {
+    pub cell: String,
+    pub arc: String,
+    pub table: String,
+    pub sigma_g: String,
+    pub sigma_l: String,
+}
+
+/// An earlier report's run and summary table.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Earlier {
+    pub command: String,
+    pub commit: String,
+    pub figures: Vec<EarlierFigure>,
+}
+
+/// Reads the run and the summary table of an earlier factorial report.
+pub fn read_earlier(text: &str) -> Result<Earlier> {
+    let item = |name: &str| -> Result<String> {
+        let start = format!("| {name} | ");
+        let line = text.lines().find(|l| l.starts_with(&start)).ok_or_else(|| anyhow!("the run table has no {name}"))?;
+        Ok(line[start.len()..].trim_end().trim_end_matches('|').trim().trim_matches('`').to_string())
+    };
+    let command = item("command")?;
+    let commit = item("commit")?;
+    let mut lines = text.lines().skip_while(|l| *l != SUMMARY_HEADER);
+    ensure!(lines.next().is_some(), "no summary table");
+    ensure!(lines.next().is_some_and(|l| l.starts_with("|---")), "the summary table has no rule under its header");
+    let mut figures = Vec::new();
+    for line in lines.take_while(|l| !l.trim().is_empty()) {
+        let fields: Vec<&str> = line.split('|').map(str::trim).collect();
+        ensure!(fields.len() == 16 && fields[0].is_empty() && fields[15].is_empty(), "summary row '{line}': {} fields, 14 expected", fields.len().saturating_sub(2));
+        ensure!(
+            matches!(fields[3], "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition"),
+            "summary row '{line}': no table named {}",
+            fields[3]
+        );
+        for (k, field) in [(7, fields[7]), (8, fields[8])] {
+            ensure!(
+                field.split_whitespace().next().is_some_and(|w| w.parse::<f64>().is_ok() || w == "variance"),
+                "summary row '{line}': field {k} holds no sigma"
+            );
+        }
+        figures.push(EarlierFigure {
+            cell: fields[1].to_string(),
+            arc: fields[2].to_string(),
+            table: fields[3].to_string(),
+            sigma_g: fields[7].to_string(),
+            sigma_l: fields[8].to_string(),
+        });
+    }
+    ensure!(!figures.is_empty(), "the summary table has no rows");
+    Ok(Earlier { command, commit, figures })
+}
+
+pub fn read_earlier_file(path: &Path) -> Result<Earlier> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    read_earlier(&text).with_context(|| format!("earlier factorial report {}", path.display()))
+}
+
+/// The earlier figure of one figure of this run.
+pub fn earlier_of<'a>(earlier: &'a Earlier, figure: &Figure) -> Result<&'a EarlierFigure> {
+    let cell = figure.cell.trim_start_matches("sky130_fd_sc_hd__");
+    let table = figure.what.table(figure.output_rise);
+    let found: Vec<&EarlierFigure> = earlier.figures.iter().filter(|f| f.cell == cell && f.arc == figure.arc && f.table == table).collect();
+    match found[..] {
+        [one] => Ok(one),
+        [] => bail!("{}: not in the earlier report", figure.label()),
+        _ => bail!("{}: {} rows in the earlier report", figure.label(), found.len()),
+    }
 }
 
 /// The report text. A short report gives the fits of the study cell alone in
 /// its last section.
-pub fn render(run: &Run, cells: &[FactorialCell], short: bool) -> Result<String> {
+pub fn render(run: &Run, cells: &[FactorialCell], held: &Held, earlier: Option<&Earlier>, short: bool) -> Result<String> {
     let figures: Vec<&Figure> = cells.iter().flat_map(|c| &c.figures).collect();
     ensure!(!figures.is_empty(), "the factorial measured no figure");
     let mut text = String::from("# Factorial of global and local variation\n\n");
@@ -201,9 +282,10 @@ pub fn render(run: &Run, cells: &[FactorialCell], short: bool) -> Result<String>
     }
 
     // summary
+    let _ = writeln!(text, "| ngspice cpu-seconds, reference dies (draw decks and cell decks) | {:.1} |", held.cpu_seconds);
     text += "\n## 2. Summary\n\nEvery figure is listed below with sigma in ps and its 95% interval, slew in ns and load in pF.\n\n";
-    text += "| cell | arc | table | slew | load | nominal | sigma_G | sigma_L | sigma both | b_GL, ps² | t Ratio | R², value | R², squared | local share |\n";
-    text += "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    text += SUMMARY_HEADER;
+    text += "\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for figure in &figures {
         let fits = &figure.fits;
         let interaction = fits.squared.term("GxL")?;
@@ -253,8 +335,56 @@ pub fn render(run: &Run, cells: &[FactorialCell], short: bool) -> Result<String>
         None => text += "No figure has a variance above zero with both switches on, so no share is given.\n",
     }
 
+    // before and after one die a deck
+    if let Some(earlier) = earlier {
+        text += "\n## 4. Before and after one die a deck\n\n";
+        let _ = writeln!(
+            text,
+            "The G factor now draws one die a deck. The process terms of the kit's FET parameter file are drawn once into parameters of their own, \
+             so every device of a deck takes the same global draw. Before, the G+ decks read the kit's own file, and ngspice drew each process term again \
+             at every device that references it, so each device took its own process draw and sigma_G was the spread of per-device draws, which partly \
+             cancel over the devices of a cell. The figures before come from `{}` at commit {}, and those after from this run. Sigma is in ps with its 95% interval.\n",
+            earlier.command, earlier.commit
+        );
+        text += "| cell | arc | table | sigma_G before | sigma_G after | sigma_L before | sigma_L after |\n|---|---|---|---|---|---|---|\n";
+        let mut ratios = Vec::new();
+        for figure in &figures {
+            let old = earlier_of(earlier, figure)?;
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} | {} | {} | {} | {} |",
+                figure.cell.trim_start_matches("sky130_fd_sc_hd__"),
+                figure.arc,
+                figure.what.table(figure.output_rise),
+                old.sigma_g,
+                sigma_text(&figure.fits.sigma_g),
+                old.sigma_l,
+                sigma_text(&figure.fits.sigma_l)
+            );
+            let leading = old.sigma_g.split_whitespace().next().and_then(|w| w.parse::<f64>().ok());
+            if let (Some(before), Some(after)) = (leading, figure.fits.sigma_g.sigma()) {
+                if before > 0.0 {
+                    ratios.push(after / before);
+                }
+            }
+        }
+        let count = ratios.len();
+        match median(&mut ratios) {
+            Some(middle) => {
+                let _ = writeln!(
+                    text,
+                    "\nOver the {count} figures whose sigma_G is above zero in both runs, sigma_G after over sigma_G before runs from {:.2} to {:.2}, \
+                     {middle:.2} at the median. sigma_L is drawn on the same seeds in both runs, because the L factor's decks did not change.\n",
+                    ratios.first().copied().unwrap_or(f64::NAN),
+                    ratios.last().copied().unwrap_or(f64::NAN)
+                );
+            }
+            None => text += "\nNo figure has sigma_G above zero in both runs.\n",
+        }
+    }
+
     // published fit
-    text += "\n## 4. Published fit for comparison\n\n";
+    text += "\n## 5. Published fit for comparison\n\n";
     text += "The study Analysis of Variation Sources in Ring Oscillator Layouts fits ring-oscillator frequency against polysilicon density \
              in its Table II (Fit model for polysilicon superchip). Its figures are quoted below as published and are not recomputed, because \
              the study's raw data is not published.\n\n| | Table II, published |\n|---|---|\n";
@@ -267,18 +397,15 @@ pub fn render(run: &Run, cells: &[FactorialCell], short: bool) -> Result<String>
     }
 
     // cross-checks
-    text += "\n## 5. Cross-checks of the split\n\n";
-    let splits: Vec<(&FactorialCell, &crate::flow::Split)> = cells.iter().filter_map(|c| c.split.as_ref().map(|s| (c, s))).collect();
+    text += "\n## 6. Cross-checks of the split\n\n";
+    let splits: Vec<(&FactorialCell, &CrossChecks)> = cells.iter().filter_map(|c| c.split.as_ref().map(|s| (c, s))).collect();
     ensure!(!splits.is_empty(), "no cell of the run has the split's cross-checks");
     for (cell, split) in splits {
         let _ = writeln!(
             text,
-            "On {}, sigma_L² is held to the POCV table's sigma² at the same point, and sigma_G² and the G+L- design cell to a plain Monte Carlo \
-             run with global variation only ({} samples, seed {}). Each difference must lie within {:.0}% family-wise bounds of the two estimates' \
-             combined spread, Bonferroni over the {} comparisons. The variances are in ps².\n",
+            "On {}, sigma_L² is held to the POCV table's sigma² at the same point. Each difference must lie within {:.0}% family-wise bounds of the \
+             two estimates' combined spread, Bonferroni over the {} comparisons. The variances are in ps².\n",
             cell.cell,
-            split.global.samples,
-            split.global.seed,
             100.0 * FAMILY_LEVEL,
             split.agreements.len()
         );
@@ -293,12 +420,7 @@ pub fn render(run: &Run, cells: &[FactorialCell], short: bool) -> Result<String>
         }
         let _ = writeln!(
             text,
-            "\nThe global-only run's plain sample deviations are {} ps.\n",
-            split.global.figures.iter().map(|f| format!("{:.3}", f.2)).collect::<Vec<_>>().join(", ")
-        );
-        let _ = writeln!(
-            text,
-            "The G-L- value of each figure is held to the nominal table at the same point within {:.1}% of the table value. Values are in ps.\n",
+            "\nThe G-L- value of each figure is held to the nominal table at the same point within {:.1}% of the table value. Values are in ps.\n",
             100.0 * LOCATION_SHARE
         );
         text += "| figure | G-L- | nominal table | difference | verdict |\n|---|---|---|---|---|\n";
@@ -310,8 +432,41 @@ pub fn render(run: &Run, cells: &[FactorialCell], short: bool) -> Result<String>
         text += "\n";
     }
 
+    // reference dies
+    text += "## 7. Global-only cell against reference dies\n\n";
+    ensure!(!held.comparisons.is_empty(), "no figure of the run is held to the reference dies");
+    let _ = writeln!(
+        text,
+        "The G+L- design cell draws its die through the include set that every bench takes. It is held to {} reference dies drawn apart from that \
+         set, each on its own seed from seed {}. A die's draw deck reads the kit's own FET parameter file with the process switch on and prints each \
+         process term once, so each term is drawn once. The printed values are frozen into a parameter file of the die, and the cell runs on that \
+         file with both switches off, at the same points as the factorial. The variance of the {} G+L- replicates over that of the reference dies \
+         is F distributed where the two agree. Each ratio must lie inside its two-sided bounds at {:.0}% family-wise, Bonferroni over the {} \
+         figures compared. The variances are in ps².\n",
+        held.dies,
+        held.seed,
+        held.comparisons[0].factorial.1,
+        100.0 * FAMILY_LEVEL,
+        held.comparisons.len()
+    );
+    text += "| figure | G+L- variance | reference variance | ratio | lower bound | upper bound | verdict |\n|---|---|---|---|---|---|---|\n";
+    for comparison in &held.comparisons {
+        let _ = writeln!(
+            text,
+            "| {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.4} | {} |",
+            comparison.label,
+            comparison.factorial.0,
+            comparison.reference.0,
+            comparison.ratio,
+            comparison.lower,
+            comparison.upper,
+            if comparison.passes() { "pass" } else { "FAIL" }
+        );
+    }
+    text += "\n";
+
     // fits
-    text += "## 6. Fits\n\n";
+    text += "## 8. Fits\n\n";
     if short {
         text += "This short copy gives the fits of the study cell only, and the full report gives every figure's.\n\n";
     }
@@ -327,19 +482,11 @@ pub fn render(run: &Run, cells: &[FactorialCell], short: bool) -> Result<String>
 mod tests {
     use super::*;
 
-    #[test]
-    fn probability_as_jmp_prints_it() {
-        assert_eq!(probability(0.0), "<.0001");
-        assert_eq!(probability(0.00009), "<.0001");
-        assert_eq!(probability(0.0001), "0.0001");
-        assert_eq!(probability(0.1041), "0.1041");
-    }
-
-    fn cell(agreement: (f64, f64), location: (f64, f64), split: bool) -> FactorialCell {
+    fn figure() -> Figure {
         use crate::char::Point;
-        use crate::variation::factorial::{self, Agreement, GlobalRun, What};
+        use crate::variation::factorial::{self, What};
         let values: [Vec<f64>; 4] = [vec![40.0; 4], vec![40.5, 39.5, 40.5, 39.5], vec![41.0, 39.0, 41.0, 39.0], vec![41.2, 38.8, 41.1, 38.9]];
-        let figure = Figure {
+        Figure {
             cell: "nokit_inv".into(),
             arc: "A->Y/combinational".into(),
             output_rise: false,
@@ -348,28 +495,81 @@ mod tests {
             load: 0.02,
             point: Point { arc: 0, side: 0, output_rise: false, input_rise: true, slew: 0.12, load: 0.02 },
             fits: factorial::fit(&values).unwrap(),
-        };
+            values,
+        }
+    }
+
+    fn cell(agreement: (f64, f64), location: (f64, f64), split: bool) -> FactorialCell {
+        use crate::variation::factorial::Agreement;
+        let figure = figure();
         let agreements = vec![Agreement { label: figure.label(), what: "sigma_L²".into(), factorial: (agreement.0, 0.1), other: (agreement.1, 0.1), bar: 0.5 }];
-        let split = split.then(|| crate::flow::Split {
-            global: GlobalRun { samples: 200, seed: 2, figures: vec![(0.3, 0.03, 0.5)] },
-            agreements,
-            locations: vec![location],
-        });
+        let split = split.then(|| CrossChecks { agreements, locations: vec![location] });
         FactorialCell { cell: "nokit_inv".into(), figures: vec![figure], split, cpu_seconds: 0.0 }
+    }
+
+    fn held(ratio: f64) -> Held {
+        use crate::variation::reference::Comparison;
+        Held {
+            dies: 200,
+            seed: 2,
+            comparisons: vec![Comparison { label: "nokit_inv A->Y/combinational cell_fall".into(), factorial: (ratio, 50), reference: (1.0, 200), ratio, lower: 0.6, upper: 1.6 }],
+            cpu_seconds: 0.0,
+        }
     }
 
     #[test]
     fn failures_name_each_miss() {
-        assert!(failures(&[cell((1.0, 1.4), (40.0, 40.05), true)]).unwrap().is_empty());
-        let failed = failures(&[cell((1.0, 1.6), (40.0, 40.05), true)]).unwrap();
+        assert!(failures(&[cell((1.0, 1.4), (40.0, 40.05), true)], &held(1.0)).unwrap().is_empty());
+        let failed = failures(&[cell((1.0, 1.6), (40.0, 40.05), true)], &held(1.0)).unwrap();
         assert_eq!(failed.len(), 1);
         assert!(failed[0].contains("sigma_L²"), "{failed:?}");
-        let failed = failures(&[cell((1.6, 1.0), (40.0, 40.2), true)]).unwrap();
+        let failed = failures(&[cell((1.6, 1.0), (40.0, 40.2), true)], &held(1.0)).unwrap();
         assert_eq!(failed.len(), 2);
         assert!(failed[1].contains("G-L- value"), "{failed:?}");
-        // a run without the split's cross-checks cannot pass
-        assert!(failures(&[cell((1.0, 1.0), (40.0, 40.0), false)]).is_err());
-        assert!(failures(&[]).is_err());
+        // the reference-die ratio past either bound
+        for ratio in [1.61, 0.59] {
+            let failed = failures(&[cell((1.0, 1.0), (40.0, 40.0), true)], &held(ratio)).unwrap();
+            assert_eq!(failed.len(), 1, "{failed:?}");
+            assert!(failed[0].contains("reference dies"), "{failed:?}");
+        }
+        // a run without the split's cross-checks or the reference dies cannot pass
+        assert!(failures(&[cell((1.0, 1.0), (40.0, 40.0), false)], &held(1.0)).is_err());
+        assert!(failures(&[], &held(1.0)).is_err());
+        let none = Held { comparisons: Vec::new(), ..held(1.0) };
+        assert!(failures(&[cell((1.0, 1.0), (40.0, 40.0), true)], &none).is_err());
+    }
+
+    const EARLIER: &str = "# Factorial\n\n| item | value |\n|---|---|\n| command | `epav factorial --monte-carlo all` |\n| commit | f1d1bd0 |\n\n## 2. Summary\n\n";
+    const ROW: &str = "| nokit_inv | A->Y/combinational | cell_fall | 0.12 | 0.02 | 40.000 | 0.887 (0.000 to 2.074) | 3.397 (2.833 to 3.879) | 3.511 (2.968 to 3.980) | 0.2254 | 0.25 | 0.0008 | 0.1772 | 93.6% |";
+
+    fn earlier_text(rows: &[&str]) -> String {
+        format!("{EARLIER}{SUMMARY_HEADER}\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n{}\n\n## 3. What\n", rows.join("\n"))
+    }
+
+    #[test]
+    fn earlier_report_reads_back() {
+        let earlier = read_earlier(&earlier_text(&[ROW])).unwrap();
+        assert_eq!(earlier.command, "epav factorial --monte-carlo all");
+        assert_eq!(earlier.commit, "f1d1bd0");
+        let found = earlier_of(&earlier, &figure()).unwrap();
+        assert_eq!(found.sigma_g, "0.887 (0.000 to 2.074)");
+        assert_eq!(found.sigma_l, "3.397 (2.833 to 3.879)");
+        // a figure the earlier run lacks, or gives twice, fails
+        let other = read_earlier(&earlier_text(&[&ROW.replace("cell_fall", "cell_rise")])).unwrap();
+        assert!(earlier_of(&other, &figure()).is_err());
+        let twice = read_earlier(&earlier_text(&[ROW, ROW])).unwrap();
+        assert!(earlier_of(&twice, &figure()).is_err());
+    }
+
+    #[test]
+    fn garbled_earlier_report_fails() {
+        assert!(read_earlier(&earlier_text(&[])).is_err());
+        assert!(read_earlier(&earlier_text(&[&ROW.replace("| 0.2254 ", "")])).is_err());
+        assert!(read_earlier(&earlier_text(&[&ROW.replace("0.887 (", "x (")])).is_err());
+        assert!(read_earlier(&earlier_text(&[&ROW.replace("cell_fall", "cell_fell")])).is_err());
+        assert!(read_earlier(&earlier_text(&[ROW]).replace("| commit |", "| revision |")).is_err());
+        assert!(read_earlier(&earlier_text(&[ROW]).replace(SUMMARY_HEADER, "| cell | arc |")).is_err());
+        assert!(read_earlier("").is_err());
     }
 
     #[test]
