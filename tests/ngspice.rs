@@ -633,3 +633,202 @@ fn sample_deck_of_each_cell_outside_ci() {
         }
     }
 }
+
+// ---------------------------------------------------------------------------
+// One die a deck
+// ---------------------------------------------------------------------------
+
+const CLKINV: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
+
+/// Lines that print the effective channel length of two NMOS fingers of one
+/// geometry, which the process term sw_polycd sets through lint.
+fn length_prints(mismatch: &epav::sigma::Mismatch) -> String {
+    let fingers: Vec<&epav::kit::mismatch::Variable> =
+        mismatch.variables.iter().filter(|v| v.model.contains("nfet") && v.name == "delvto").collect();
+    assert!(fingers.len() >= 2, "{fingers:?}");
+    assert_eq!((fingers[0].w, fingers[0].l), (fingers[1].w, fingers[1].l));
+    let mut text = String::new();
+    for (name, finger) in [("lena", fingers[0]), ("lenb", fingers[1])] {
+        text += &format!("let {name} = {}\nprint {name}\n", finger.vector.replace("[delvto]", "[leff]"));
+    }
+    text
+}
+
+/// In a factorial global-only deck and in one with both switches on, the two
+/// fingers take one process draw; the kit's own file under the same seed
+/// gives them two.
+#[test]
+fn factorial_decks_draw_one_die() {
+    use epav::sigma::{Sampler, Settings};
+    use epav::variation::factorial::{DESIGN, STUDY};
+    let context = context("one-die");
+    let (bench, cell) = flow::model(&context, &entry(CLKINV)).unwrap();
+    let job = job(&context, &bench, &cell);
+    let mismatch = flow::mismatch(&context, &cell.name, &bench).unwrap();
+    let settings = Settings::from_spec(&context.spec);
+    let nominal = flat_result(&cell, &context);
+    let point = Point { arc: 0, side: 0, output_rise: false, input_rise: true, slew: 0.0531329, load: 0.005 };
+    let kit_file = epav::kit::process::fet_parameters(&bench.models).unwrap();
+    let once = format!(".include \"{}\"", bench.drawn_once.display());
+    let kit = format!(".include \"{}\"", kit_file.display());
+    let prints = length_prints(&mismatch);
+
+    let lengths = |text: &str, names: &[String], files: &[PathBuf]| {
+        let text = text.replace("\n.endc", &format!("\n{prints}.endc"));
+        let mut names = names.to_vec();
+        names.extend(["lena".to_string(), "lenb".to_string()]);
+        let outcome = context.runner.run(&text, files, &names).unwrap();
+        assert!(outcome.is_clean(), "{outcome:?}");
+        (outcome.get("lena").unwrap(), outcome.get("lenb").unwrap())
+    };
+    let off = Sampler::new(&job, &nominal, &mismatch, &settings, DESIGN[0].switches()).in_study(STUDY, &DESIGN[0].label());
+    let (text, names, files, _, _) = off.deck(std::slice::from_ref(&point), 0).unwrap();
+    assert!(text.contains(&kit) && !text.contains(&once));
+    let (nominal_a, nominal_b) = lengths(&text, &names, &files);
+    assert_eq!(nominal_a, nominal_b);
+
+    for design in [DESIGN[1], DESIGN[3]] {
+        assert!(design.process);
+        let sampler = Sampler::new(&job, &nominal, &mismatch, &settings, design.switches()).in_study(STUDY, &design.label());
+        let (text, names, files, _, _) = sampler.deck(std::slice::from_ref(&point), 0).unwrap();
+        assert!(text.contains(&once) && !text.contains(&kit), "{}", design.label());
+        assert!(files.contains(&bench.drawn_once) && !files.contains(&kit_file));
+        let (a, b) = lengths(&text, &names, &files);
+        assert_eq!(a, b, "{}: one die a deck", design.label());
+        assert_ne!(a, nominal_a, "{}: the process draw moves leff", design.label());
+
+        // the kit's own file, same deck and seed
+        let (a, b) = lengths(&text.replace(&once, &kit), &names, &bench.files);
+        assert_ne!(a, b, "{}: the kit's own file draws each device apart", design.label());
+    }
+}
+
+/// A bench that asks for the process switch over the kit's own file, or over
+/// anything but its drawn-once copy, fails before ngspice runs; so do a die
+/// file with the process switch on, a missing die file and a garbled one.
+#[test]
+fn process_switch_over_the_kit_file_fails() {
+    use epav::bench::{models, Switches};
+    use epav::sigma::{Sampler, Settings};
+    let context = context("kit-file");
+    let (bench, cell) = flow::model(&context, &entry(CLKINV)).unwrap();
+    let kit_file = epav::kit::process::fet_parameters(&bench.models).unwrap();
+    let global = Switches { process: 1, mismatch: 0 };
+    assert!(models(&bench, global, None).is_ok());
+
+    let mut over = bench.clone();
+    over.drawn_once = kit_file.clone();
+    let error = format!("{:#}", models(&over, global, None).unwrap_err());
+    assert!(error.contains("kit's own"), "{error}");
+    let copy = context.build.join("parameters_fet_copy.spice");
+    std::fs::copy(&kit_file, &copy).unwrap();
+    over.drawn_once = copy;
+    let error = format!("{:#}", models(&over, global, None).unwrap_err());
+    assert!(error.contains("not the drawn-once copy"), "{error}");
+
+    // through a sampler, nothing reaches ngspice
+    let job = job(&context, &over, &cell);
+    let mismatch = flow::mismatch(&context, &cell.name, &bench).unwrap();
+    let settings = Settings::from_spec(&context.spec);
+    let nominal = flat_result(&cell, &context);
+    let point = Point { arc: 0, side: 0, output_rise: false, input_rise: true, slew: 0.0531329, load: 0.005 };
+    let runs = context.runner.stats.lock().unwrap().runs;
+    let sampler = Sampler::new(&job, &nominal, &mismatch, &settings, global);
+    assert!(sampler.run(std::slice::from_ref(&point), 0..2).is_err());
+    assert_eq!(context.runner.stats.lock().unwrap().runs, runs);
+
+    // die files
+    let kit_text = std::fs::read_to_string(&kit_file).unwrap();
+    let terms = epav::kit::process::terms(&kit_text).unwrap();
+    let values: Vec<(String, f64)> = terms.iter().map(|t| (t.clone(), 0.0)).collect();
+    let die = context.build.join("die.spice");
+    std::fs::write(&die, epav::kit::process::freeze(&kit_text, &kit_file, &values).unwrap()).unwrap();
+    let frozen = models(&bench, Switches::OFF, Some(&die)).unwrap();
+    assert!(frozen.text.contains(&format!(".include \"{}\"", die.display())) && frozen.files.contains(&die));
+    assert!(models(&bench, global, Some(&die)).is_err());
+    let error = format!("{:#}", models(&bench, Switches::OFF, Some(&context.build.join("nokit-die.spice"))).unwrap_err());
+    assert!(error.contains("reading die file"), "{error}");
+    let garbled = context.build.join("garbled-die.spice");
+    let text = std::fs::read_to_string(&die).unwrap().replace(".param sw_polycd = ", ".param sw_polycd = x");
+    std::fs::write(&garbled, text).unwrap();
+    let error = format!("{:#}", models(&bench, Switches::OFF, Some(&garbled)).unwrap_err());
+    assert!(error.contains("sw_polycd") && error.contains("not a number"), "{error}");
+}
+
+/// The global-only cell against reference dies: the sound G+L- replicates
+/// pass, and the global sigma doubled (the process switch at 2) and per-device
+/// draws (the kit's own file) each fail the F test on a value. A reference
+/// die whose run fails, and one whose file is missing, fail by name.
+#[test]
+fn reference_dies_catch_doubled_and_per_device_draws() {
+    use epav::bench::Switches;
+    use epav::sigma::{Sampler, Settings};
+    use epav::variation::factorial::{What, DESIGN, STUDY};
+    use epav::variation::reference::{self, Draws};
+    const COUNT: usize = 50;
+    let context = context("reference");
+    let (bench, cell) = flow::model(&context, &entry(CLKINV)).unwrap();
+    let job = job(&context, &bench, &cell);
+    let mismatch = flow::mismatch(&context, &cell.name, &bench).unwrap();
+    let settings = Settings::from_spec(&context.spec);
+    let (nominal, points) = middle_result(&job);
+    assert_eq!(points.len(), 2);
+    let targets: Vec<(Point, What)> = points.iter().map(|p| (p.clone(), What::Delay)).collect();
+    let kit_file = epav::kit::process::fet_parameters(&bench.models).unwrap();
+
+    let draws = Draws::new(&context.runner, &root().join("decks"), &context.section.params, &kit_file, context.spec.monte_carlo.check_seed, &context.build.join("reference")).unwrap();
+    let dies = draws.draw_all(COUNT).unwrap();
+    assert_ne!(dies[0].values, dies[1].values);
+    let reference = reference::run_points(&job, &nominal, &mismatch, &settings, &targets, &dies).unwrap();
+
+    // the replicates of one G+L- variant at both edges
+    let slew_derate = context.shipped.thresholds.slew_derate;
+    let replicates = |switches: Switches, edit: &dyn Fn(String) -> String| -> Vec<Vec<f64>> {
+        let sampler = Sampler::new(&job, &nominal, &mismatch, &settings, switches).in_study(STUDY, &DESIGN[1].label());
+        let mut values = vec![Vec::new(); points.len()];
+        for sample in 0..COUNT {
+            let (text, names, files, _, _) = sampler.deck(&points, sample).unwrap();
+            let outcome = context.runner.run(&edit(text), &files, &names).unwrap();
+            for (k, result) in char::read_points(&outcome, points.len()).into_iter().enumerate() {
+                values[k].push(What::Delay.picoseconds(&result.unwrap(), slew_derate));
+            }
+        }
+        values
+    };
+    let verdicts = |values: Vec<Vec<f64>>| {
+        let pairs: Vec<(String, Vec<f64>, Vec<f64>)> =
+            values.into_iter().zip(&reference).enumerate().map(|(k, (own, dies))| (format!("edge {k}"), own, dies.clone())).collect();
+        reference::compare(&pairs).unwrap()
+    };
+
+    let sound = verdicts(replicates(DESIGN[1].switches(), &|text| text));
+    assert!(sound.iter().all(|c| c.passes()), "{sound:?}");
+    let doubled = verdicts(replicates(Switches { process: 2, mismatch: 0 }, &|text| text));
+    assert!(doubled.iter().all(|c| !c.passes() && c.ratio > c.upper), "{doubled:?}");
+    let once = format!(".include \"{}\"", bench.drawn_once.display());
+    let kit = format!(".include \"{}\"", kit_file.display());
+    let per_device = verdicts(replicates(DESIGN[1].switches(), &|text| text.replace(&once, &kit)));
+    assert!(per_device.iter().all(|c| !c.passes() && c.ratio < c.lower), "{per_device:?}");
+    for (k, comparison) in sound.iter().chain(&doubled).chain(&per_device).enumerate() {
+        eprintln!("case {k}: {} ratio {:.4} in {:.4} to {:.4}", comparison.label, comparison.ratio, comparison.lower, comparison.upper);
+    }
+
+    // a die whose run fails: a channel shortened past zero
+    let mut broken = dies[..2].to_vec();
+    let text = std::fs::read_to_string(&broken[1].file).unwrap();
+    let line = text.lines().find(|l| l.starts_with(".param sw_polycd = ")).unwrap().to_string();
+    let file = context.build.join("reference/broken.spice");
+    std::fs::write(&file, text.replace(&line, ".param sw_polycd = -1e-6")).unwrap();
+    broken[1].file = file;
+    let error = format!("{:#}", reference::run_points(&job, &nominal, &mismatch, &settings, &targets, &broken).unwrap_err());
+    assert!(error.contains("broken.spice"), "{error}");
+
+    // a missing file, and a garbled one caught where it is written
+    broken[1].file = context.build.join("reference/nokit.spice");
+    let error = format!("{:#}", reference::run_points(&job, &nominal, &mismatch, &settings, &targets, &broken).unwrap_err());
+    assert!(error.contains("reading die file") && error.contains("nokit.spice"), "{error}");
+    let garbled = context.build.join("reference/garbled.spice");
+    std::fs::write(&garbled, std::fs::read_to_string(&dies[1].file).unwrap().replace(&line, ".param sw_polycd = 1e-9x")).unwrap();
+    let error = format!("{:#}", draws.check_file(&reference::ReferenceDie { file: garbled, ..dies[1].clone() }).unwrap_err());
+    assert!(error.contains("reference die 2") && error.contains("not a number"), "{error}");
+}

@@ -207,6 +207,14 @@ impl<'a> Sampler<'a> {
         text
     }
 
+    /// A sample as messages name it, with its die file where it has one.
+    fn sample_label(&self, sample: usize) -> String {
+        match self.dies.as_ref().and_then(|files| files.get(sample)) {
+            Some(file) => format!("{} sample {sample} on die file {}", self.job.cell.name, file.display()),
+            None => format!("{} sample {sample}", self.job.cell.name),
+        }
+    }
+
     /// The model lines of one sample's deck.
     fn models(&self, sample: usize) -> Result<bench::Models> {
         match &self.dies {
@@ -250,14 +258,15 @@ impl<'a> Sampler<'a> {
                 return Ok(());
             }
             let (text, names, files, windows, edges) = self.deck(&fresh, sample)?;
-            let outcome = job.runner.run(&text, &files, &names).with_context(|| format!("{} sample {sample}", job.cell.name))?;
+            let label = || self.sample_label(sample);
+            let outcome = job.runner.run(&text, &files, &names).with_context(label)?;
             *self.cpu_seconds.lock().unwrap() += outcome.cpu_seconds;
 
             // the draws of a sample never change from deck to deck
             let drawn = (0..self.mismatch.variables.len())
                 .map(|k| outcome.get(&draw_name(k)))
                 .collect::<Result<Vec<f64>>>()
-                .with_context(|| format!("{} sample {sample} draws", job.cell.name))?;
+                .with_context(|| format!("{} draws", label()))?;
             {
                 let mut draws = self.draws.lock().unwrap();
                 match draws.get(&sample) {

@@ -9,10 +9,10 @@ use anyhow::{anyhow, bail, ensure, Context, Result};
 use rayon::prelude::*;
 
 use super::dies::same_values;
-use super::factorial::{Figure, FAMILY_LEVEL};
+use super::factorial::{Figure, What, FAMILY_LEVEL};
 use crate::bench::Switches;
 use crate::chain::parameter_prints;
-use crate::char::{CellResult, Job};
+use crate::char::{CellResult, Job, Point};
 use crate::deck::{self, Template};
 use crate::kit::process;
 use crate::sigma::{Mismatch, Sampler, Settings};
@@ -130,27 +130,38 @@ impl<'a> Draws<'a> {
 }
 
 /// The figures of one cell on every reference die, ps, in the order of `figures`.
-/// Each die is one deck of the cell with both switches off on the die's file.
 pub fn run_cell(job: &Job, nominal: &CellResult, mismatch: &Mismatch, settings: &Settings, figures: &[Figure], dies: &[ReferenceDie]) -> Result<Vec<Vec<f64>>> {
     ensure!(!figures.is_empty(), "{}: no figures to hold to the reference dies", job.cell.name);
+    let targets: Vec<(Point, What)> = figures.iter().map(|f| (f.point.clone(), f.what)).collect();
+    run_points(job, nominal, mismatch, settings, &targets, dies)
+}
+
+/// Delay or transition at each point on every reference die, ps. Each die is
+/// one deck of the cell with both switches off on the die's file.
+pub fn run_points(job: &Job, nominal: &CellResult, mismatch: &Mismatch, settings: &Settings, targets: &[(Point, What)], dies: &[ReferenceDie]) -> Result<Vec<Vec<f64>>> {
     for (k, die) in dies.iter().enumerate() {
         ensure!(die.number == k + 1, "reference die {} stands at place {}", die.number, k + 1);
     }
     let files: Vec<PathBuf> = dies.iter().map(|d| d.file.clone()).collect();
     let sampler = Sampler::new(job, nominal, mismatch, settings, Switches::OFF).in_study(STUDY, "-").with_dies(files);
     let mut points = Vec::new();
-    for figure in figures {
-        if !points.contains(&figure.point) {
-            points.push(figure.point.clone());
+    for (point, _) in targets {
+        if !points.contains(point) {
+            points.push(point.clone());
         }
     }
-    sampler.run(&points, 0..dies.len()).with_context(|| format!("{} reference dies", job.cell.name))?;
+    sampler.run(&points, 0..dies.len()).with_context(|| format!("{} on the reference dies", job.cell.name))?;
     let slew_derate = job.shipped.thresholds.slew_derate;
-    figures
+    targets
         .iter()
-        .map(|figure| {
-            let measures = sampler.series(&figure.point, 0..dies.len()).with_context(|| format!("{} on the reference dies", figure.label()))?;
-            Ok(measures.iter().map(|m| figure.what.picoseconds(m, slew_derate)).collect())
+        .map(|(point, what)| {
+            dies.iter()
+                .enumerate()
+                .map(|(k, die)| {
+                    let measure = sampler.series(point, k..k + 1).with_context(|| format!("{} on reference die {}", job.cell.name, die.number))?[0];
+                    Ok(what.picoseconds(&measure, slew_derate))
+                })
+                .collect()
         })
         .collect()
 }
