@@ -14,7 +14,8 @@ cases of a second reading of the plan and the specification. Rows 16 to 21 are t
 the review of the Monte Carlo plan, and rows 22 and 23 are cases met while building the latch
 constraints and the sigma tables, and row 24 one met while building the factorial. Rows 25 to
 29 are the findings of the review of the budget revision, and row 30 a case met while building
-the die study. Each finding below gives its failing case, its severity, the fix or the
+the die study. Rows 31 to 33 are the findings of the review of the process-draw change that row
+30 led to. Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 
@@ -365,14 +366,63 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - ngspice draws a ``.param`` that calls AGAUSS again at each reference, and the kit's model
        cards sit inside every device subcircuit. With the kit's own FET parameter file and
        MC_PR_SWITCH=1, each device therefore takes its own process draw, and a run is not one
-       die.
+       die. The factorial's G factor and its global-only run used the kit's file, so sigma_G
+       was the spread of per-device draws.
      - high
-     - A die's draw runs on a copy of the kit's FET parameter file in which each process term
-       is drawn once into a parameter of its own (``kit::process::draw_once``). The frozen die
-       file holds those values, and the die's local decks print them again. The factorial's
-       G factor and its global-only run still use the kit's file, so their sigma_G is the
-       spread of per-device process draws, not of a die.
-     - Test ``kit_redraws_each_reference`` (two prints of ``sw_polycd`` differ with the kit's
-       file and agree with the file drawn once), and every die of ``epav dies``, whose frozen
-       file with mismatch off must give the draw run's depth-8 delay within 1e-6. The
-       factorial is not changed yet.
+     - One function, ``bench::models``, builds the model lines of every bench. With the process
+       switch on it includes the drawn-once copy of the FET parameter file
+       (``kit::process::draw_once``, written to ``build/models/``), and it refuses the process
+       switch over any file that is not exactly that copy, and a die file with the switch on,
+       before a deck is run. The factorial's G+ decks are one die each. The ring and the paths
+       will take the same function.
+     - Tests ``factorial_decks_draw_one_die`` (the leff of two NMOS fingers of
+       lpflow_clkinvkapwr_4 equal in a G+L- and a G+L+ deck, and apart with the kit's own file
+       under the same seed), ``process_switch_over_the_kit_file_fails`` (no ngspice run is
+       made) and ``kit_redraws_each_reference``. ``make check`` at 77693bb reran the factorial
+       on the six cells; ``reports/factorial.md``, section 4, sets each sigma_G and sigma_L
+       beside the per-device run at f1d1bd0 (``reports/factorial-per-device.md``). Over 32
+       figures sigma_G grew by 0.76 to 2.92 times, 1.51 at the median.
+   * - 31
+     - With one die a sample, the switch-swap fault flattens a chain's 3σ/mean near 0.054, which
+       lies within 0.02 of the local figures at depths 3 and 6 on lpflow_clkinvkapwr_4 (0.0695
+       and 0.0498), so the AOCV check at unseen depths alone passes the fault. At depth 1 the
+       two differ by 0.07.
+     - high
+     - The AOCV check also holds the written derate at depth 1, on its own seeds and
+       regression, within the same 0.02, and the switch swap keeps the sample-deck test.
+     - The switch swap fails ``sample_decks_draw_per_sample`` today (signoff's
+       ``switch-swap`` fault). The depth-1 check comes with the AOCV chains and derates
+       (``part:aocv`` on ``signoff/pending``).
+   * - 32
+     - Holding sigma_G to the plain sigma of 200 global-only decks catches neither a factor of
+       2 nor per-device draws, because the fitted sigma_G² spreads by about 1.8 ps² at
+       lpflow_clkinvkapwr_4 cell_fall, and reference decks built by the same include function
+       move with it.
+     - medium
+     - The G+L- design cell is held to 200 reference dies by an F test of the two variances at
+       a family-wise 95%. A reference die is drawn by a deck that reads the kit's own file and
+       prints each process term once, frozen into a file, and the cell is run on that file with
+       both switches off (``variation::reference``). CI holds the study cell, ``make check``
+       every figure.
+     - ``make check`` at 77693bb: all 44 F tests passed, ratios 0.639 to 1.768 inside 0.447 to
+       1.965. Test ``reference_dies_catch_doubled_and_per_device_draws`` on 50 dies: the sound
+       replicates 1.09 and 1.22 inside 0.52 to 1.91, the process switch at 2 gave 3.94 and
+       5.09 and the kit's own file 0.20 and 0.31, both failing; a die whose run fails and a
+       missing or garbled die file fail by name. Unit tests ``f_quantile_by_hand`` (the closed
+       form of F(2, 10)), ``bounds_just_past_each_end`` and ``doubled_and_per_device_fail``
+       (both orders of the variances).
+   * - 33
+     - The rule that a module imports only modules below it in the flow cannot be met, because
+       kit and cell run ngspice through spice, and a report-copy helper in report would make
+       variation import a module downstream of it. Two loops broke it (char and sigma through
+       the refinement verdict; check, flow and variation through the run set-up and the
+       report-copy helper).
+     - medium
+     - One import order, lowest first: spec, deck, spice, stats, kit, bench, cell, char, chain,
+       sigma, aocv, variation, liberty, qa, report, check, flow, main. The shared types moved
+       down (Epav, section 14). The run set-up sits in bench, not in spec or deck, because it
+       holds the kit's header and the ngspice runner.
+     - Test ``crate_holds_import_order`` in ``tests/imports.rs`` with its planted sources (a
+       loop between files, an import up the order, a check importing sigma, an inline path, a
+       grouped use over lines, an unknown module, a loop inside one module and a commented
+       import that must not count).

@@ -349,6 +349,7 @@ pub fn factorial(context: &Setup, jobs: usize, chosen: &[String], held: &[String
         let (bench, cell) = model(context, entry)?;
         let job = nominal_job(context, &bench, &cell, &|_| {})?;
         let mut before = 0.0;
+        let mut held_cpu = 0.0;
         let found = pool.install(|| -> Result<(Vec<factorial::Figure>, Option<factorial::CrossChecks>)> {
             let nominal = char::characterise_all(&job, rules(context))?;
             before = context.runner.stats.lock().unwrap().cpu_seconds;
@@ -376,7 +377,7 @@ pub fn factorial(context: &Setup, jobs: usize, chosen: &[String], held: &[String
                 for (figure, reference) in figures.iter().zip(values) {
                     pairs.push((figure.label(), figure.values[1].clone(), reference));
                 }
-                reference_cpu += context.runner.stats.lock().unwrap().cpu_seconds - start;
+                held_cpu = context.runner.stats.lock().unwrap().cpu_seconds - start;
             }
             if entry.name != study.die_cell {
                 return Ok((figures, None));
@@ -392,7 +393,8 @@ pub fn factorial(context: &Setup, jobs: usize, chosen: &[String], held: &[String
                 .collect::<Result<Vec<_>>>()?;
             Ok((figures, Some(factorial::CrossChecks { agreements, locations })))
         })?;
-        let cpu_seconds = context.runner.stats.lock().unwrap().cpu_seconds - before;
+        reference_cpu += held_cpu;
+        let cpu_seconds = context.runner.stats.lock().unwrap().cpu_seconds - before - held_cpu;
         cells.push(FactorialCell { cell: entry.name.clone(), figures: found.0, split: found.1, cpu_seconds });
     }
     let count = dies.as_ref().map_or(0, |(_, d)| d.len());

@@ -374,7 +374,8 @@ pub fn render(run: &Run, cells: &[FactorialCell], held: &Held, earlier: Option<&
                 let _ = writeln!(
                     text,
                     "\nOver the {count} figures whose sigma_G is above zero in both runs, sigma_G after over sigma_G before runs from {:.2} to {:.2}, \
-                     {middle:.2} at the median. sigma_L is drawn on the same seeds in both runs, because the L factor's decks did not change.\n",
+                     {middle:.2} at the median. The G-L+ decks are the same in both runs, but sigma_L moves as well, because its fit also takes \
+                     the G+L+ cell, whose decks now draw one die each.\n",
                     ratios.first().copied().unwrap_or(f64::NAN),
                     ratios.last().copied().unwrap_or(f64::NAN)
                 );

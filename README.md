@@ -12,7 +12,7 @@ Two commands set up a fresh machine and run the work.
 
 | command | what it does |
 |---|---|
-| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation (`build/report/factorial.md`) and the die study (`build/report/dies.md`) |
+| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation with its global-only cell against reference dies (`build/report/factorial.md`) and the die study (`build/report/dies.md`) |
 | `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the factorial, the die study, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds and wall seconds
@@ -81,6 +81,21 @@ output edge, and rise and fall differ only by leakage.
 
 The decks are SPICE templates in `decks/`, and results are cached in `build/cache`, keyed by
 deck text, included files and the ngspice version.
+
+One function, `bench::models`, writes the model lines of every bench (nominal tables, sigma
+tables, the factorial, the dies and the chains). It sets the section's two Monte Carlo switches
+and includes the cell's include set. ngspice draws a `.param` that calls AGAUSS again wherever
+the parameter is referenced, and the kit's model cards sit inside each device subcircuit, so
+the kit's own FET parameter file gives every device its own process draw. Where the process
+switch is on, the function therefore includes the drawn-once copy of that file in its place,
+which `kit::process::draw_once` writes to `build/models/` when a bench is built. Each process
+term of the copy is drawn once into a parameter of its own and referenced from there, so one
+deck is one die. The function refuses the process switch over any file that is not exactly the
+drawn-once copy of the kit's own, and a frozen die file with the process switch on, before any
+deck is run. A frozen die file stands in for the kit's file with the process switch off.
+Mismatch stays per device, as the kit defines it. The kit's resistor and capacitor parameter
+files keep their own process terms per reference, because no device of the six cells reads
+them.
 
 ## 4. Latch constraints
 
@@ -344,7 +359,8 @@ and III). Each design cell holds the specification's `[study] replicates`, and e
 one sample deck whose `.option seed` hashes `table_seed` with the study, the design cell, the
 cell and the replicate. The decks are those of the sigma tables (section 6), with both output
 edges of every arc at its reference point, the kit grid point nearest slew 0.12 ns at the fourth
-load. The side state is the slowest with both switches off.
+load. The side state is the slowest with both switches off. A G+ deck reads the drawn-once copy
+of the FET parameter file (section 3), so each replicate is one die.
 
 Each figure (cell_rise, cell_fall, rise_transition and fall_transition of every arc) is fitted
 twice by ordinary least squares on Intercept, G, L and GxL. The first response is the value,
@@ -355,40 +371,58 @@ Intercept + G + L + GxL, and b_GL tests that the two variances add. The report g
 the form of the study's Table II, with the study's published figures quoted beside it, not
 recomputed.
 
-The split is cross-checked on the study cell (`[study] die_cell`, lpflow_clkinvkapwr_4). Its
-sigma_L² is held to the POCV table's sigma² at the same point, and its sigma_G² and the G+L-
-design cell's mean square deviation to a plain Monte Carlo run with global variation only, on
-`check_seed` with `check_samples` samples. Each difference must lie within the normal quantile
-of a family-wise 95% (Bonferroni over the comparisons) times the combined standard error of the
-two estimates. The G-L- value is held to the nominal table within 0.2%, because the two runs
-differ only in their time step. `make factorial` runs it on the cells that `MC` chooses and
-writes `build/report/factorial.md` and a short copy with the fits of the study cell alone,
-which is committed as `reports/factorial.md`. A failed cross-check or fit fails the command.
+The fitted sigma_G spreads widely where local variation dominates, so the global draw is held
+at the global-only design cell (G+L-) instead. Its replicates are held to reference dies at the
+same points. A reference die is drawn by a deck of its own (`decks/process.sp`) that reads the
+kit's own FET parameter file with the process switch on and prints each process term once, so
+each term is drawn once there. The printed values are frozen into a parameter file of the die
+under `build/reference/`, and the cell runs on that file with both switches off. The draw never
+passes through the drawn-once copy that it checks. The specification's `check_samples` dies are
+drawn, each on a seed that hashes `check_seed` with the die, and every cell takes the same dies.
+The variance of the 50 G+L- replicates over that of the reference dies must lie inside the
+two-sided F bounds on 49 and 199 degrees of freedom at a family-wise 95%, Bonferroni over every
+figure compared in the run. A reference die whose draw or run fails, or whose frozen file is
+missing or garbled, fails the command by name. With `MC=ci` the study cell alone
+(lpflow_clkinvkapwr_4, both edges of its one arc, delay and transition) is held, and otherwise
+every figure of every cell.
+
+The split is also cross-checked on the study cell (`[study] die_cell`). Its sigma_L² is held to
+the POCV table's sigma² at the same point, within the normal quantile of a family-wise 95% times
+the combined standard error of the two, and the G-L- value to the nominal table within 0.2%,
+because the two runs differ only in their time step. `make factorial` runs it on the cells that
+`MC` chooses and writes `build/report/factorial.md` and a short copy with the fits of the study
+cell alone, which is committed as `reports/factorial.md`. Its section 4 sets each sigma_G and
+sigma_L beside the figure of the run before one die a deck, read from
+`reports/factorial-per-device.md` (`epav factorial --monte-carlo all` at commit f1d1bd0, kept
+as it was written). A failed cross-check, F test or fit fails the command.
 
 The table below gives lpflow_clkinvkapwr_4 at its reference point (slew 0.122474 ns, load
-0.0198068 pF), from `epav factorial --monte-carlo all` at commit 4dd8fc2 in an empty build
-folder (run seed 1, 50 replicates, global-only run on seed 2 with 200 samples). Its factorial
-decks took 279 ngspice cpu-seconds over the six cells, 57 of them on lpflow_clkinvkapwr_4 with
-its global-only run. The same command within `make check` at commit f6d777c, whose short report
-is `reports/factorial.md`, gave the same figures (its decks took 236 cpu-seconds, 52 on
-lpflow_clkinvkapwr_4). Sigma is in ps with its 95% interval.
+0.0198068 pF) from `make check` at commit 77693bb (run seed 1, 50 replicates, 200 reference dies
+on seed 2), with the figures before one die a deck from commit f1d1bd0. Sigma is in ps with its
+95% interval.
 
-| table | sigma_G | sigma_L | sigma both | b_GL, ps² (t Ratio) | R², value | R², squared deviation |
-|---|---|---|---|---|---|---|
-| cell_rise | 0.434 (0.225 to 0.571) | 0.569 (0.431 to 0.679) | 0.716 (0.612 to 0.806) | -0.0432 (-1.24) | 0.0094 | 0.1334 |
-| rise_transition | 0.288 (0.238 to 0.330) | 0.166 (0.038 to 0.231) | 0.332 (0.290 to 0.369) | 0.0078 (1.18) | 0.1169 | 0.1873 |
-| cell_fall | 0.887 (0.000 to 2.074) | 3.397 (2.833 to 3.879) | 3.511 (2.968 to 3.980) | 0.2254 (0.25) | 0.0008 | 0.1772 |
-| fall_transition | 0.295 (0.214 to 0.358) | 0.324 (0.253 to 0.383) | 0.439 (0.388 to 0.483) | 0.0123 (1.17) | 0.0777 | 0.1823 |
+| table | sigma_G before | sigma_G | sigma_L | sigma both | G+L- variance over the reference dies' |
+|---|---|---|---|---|---|
+| cell_rise | 0.434 (0.225 to 0.571) | 1.268 (1.050 to 1.454) | 0.714 (0.063 to 1.008) | 1.455 (1.270 to 1.620) | 1.518 / 1.607 = 0.944 |
+| rise_transition | 0.288 (0.238 to 0.330) | 0.616 (0.497 to 0.715) | 0.100 (0.000 to 0.377) | 0.624 (0.507 to 0.722) | 0.356 / 0.557 = 0.639 |
+| cell_fall | 0.887 (0.000 to 2.074) | 0.812 (0.000 to 1.952) | 3.243 (2.714 to 3.697) | 3.343 (2.833 to 3.785) | 1.249 / 1.123 = 1.112 |
+| fall_transition | 0.295 (0.214 to 0.358) | 0.484 (0.381 to 0.568) | 0.323 (0.124 to 0.440) | 0.582 (0.499 to 0.654) | 0.213 / 0.209 = 1.021 |
 
-All twelve cross-checks of the same run passed. At cell_fall, sigma_L² of 11.54 ± 1.78 ps² stood
-against the POCV table's 12.58 ± 0.16 ps² (bar 5.12 ps²), and the G+L- mean square deviation
-of 0.337 ± 0.065 ps² against the global-only run's 0.346 ± 0.032 ps² (bar 0.21 ps²). The
-fitted sigma_G² at cell_fall, 0.79 ps², carries a standard error of 1.78 ps², because the
-squared deviations with mismatch on spread far more than those without.
+All 44 F tests of that run passed, each ratio inside 0.447 to 1.965 (Bonferroni over 44). The
+ratios ran from 0.639 to 1.768. Over the 32 figures whose sigma_G is above zero in both runs,
+sigma_G grew by a factor of 0.76 to 2.92, 1.51 at the median, because per-device draws partly
+cancel over the devices of a cell. At cell_fall the fitted sigma_G hardly moved, since its
+standard error there (about 1.6 ps²) is larger than the change, while the G+L- cell's mean
+square deviation from nominal rose from 0.337 ± 0.065 ps² to 1.227 ± 0.278 ps². The reference dies took 185.5 ngspice cpu-seconds over the six
+cells, and 200 dies of lpflow_clkinvkapwr_4 alone about 25.
 
-The G factor and the global-only run take the kit's FET parameter file as it is. ngspice draws
-its process terms again for every device (section 11), so sigma_G here is the spread of
-per-device process draws, not of one die.
+The test `reference_dies_catch_doubled_and_per_device_draws` holds the comparison on 50
+reference dies of lpflow_clkinvkapwr_4 with both edges' delay. The sound G+L- replicates gave
+ratios of 1.09 and 1.22 inside 0.52 to 1.91, the process switch at 2 (the global sigma doubled)
+3.94 and 5.09, and the kit's own file (per-device draws) 0.20 and 0.31, so both planted cases
+fail on a value. The test `factorial_decks_draw_one_die` prints the effective channel length of
+two NMOS fingers of one geometry: equal in a G+L- and a G+L+ deck, apart from the nominal, and
+different when the same deck under the same seed reads the kit's own file.
 
 ## 11. Pooled versus individual dies
 
@@ -414,8 +448,9 @@ referenced, and the kit's model cards sit inside each device subcircuit, so the 
 parameter file gives every device its own process draw. In a one-off depth-8 chain deck outside
 the templates, run while the study was built (seed 12345), the falling-output stage delays
 agreed within 0.002% at nominal and spread by 0.6% with the kit's file and MC_PR_SWITCH=1. The
-die draw therefore runs on a copy of that file in which each process term is drawn once into a
-parameter of its own, and the test `kit_redraws_each_reference` holds both behaviours. The
+die draw therefore runs with the process switch on, so the include function of section 3 gives
+it the drawn-once copy of that file, and the test `kit_redraws_each_reference` holds both
+behaviours on a chain deck. The
 values printed by the draw run are frozen into the die's parameter file under `build/dies/`,
 which is the kit's FET parameter file with each process term replaced by its value. Every local
 sample deck includes that file with MC_MM_SWITCH=1 and prints the process values again, which
@@ -476,7 +511,7 @@ on one cell, and the check named below must then fail on a value. The table belo
 | fault | patch touches | fails |
 |---|---|---|
 | enable-sense | timing_sense of the isolation enable arcs in the writer | signoff `liberty` (senses against the function), on lpflow_inputiso1p_1 |
-| switch-swap | the sample decks' switches, process on and mismatch off | the cargo test `sample_decks_draw_per_sample`, whose printed delvto no longer varies between samples |
+| switch-swap | the sample decks' switches, process on (over the drawn-once copy) and mismatch off | the cargo test `sample_decks_draw_per_sample`, whose printed delvto no longer varies between samples |
 | linear-sigma | the written sigma, slopes and residual summed linearly | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
 | variance-sigma | the written sigma tables squared | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
 
@@ -520,7 +555,36 @@ ran on the machine's six other cores, took 23.6 minutes. At commit caebaeb, befo
 switch-swap fault moved to the sample-deck test, it took 36.5 minutes with `make check` beside
 it, 626 s of them in signoff.
 
-## 14. Crates
+## 14. Module order
+
+The crate's modules import in one order, lowest first: spec, deck, spice, stats, kit, bench,
+cell, char, chain, sigma, aocv, variation, liberty, qa, report, check, flow and main. A module
+imports only modules before it, and the check imports only modules up to chain, so that it
+stands apart from the variation code it checks. The test `tests/imports.rs` reads every
+`crate::`, `super::` and `self::` path of `src/` (in `main.rs` every `epav::` path), in `use`
+lines, grouped or not, and inline, with comments and string literals left out. It fails on an
+import against the order, on a check module that imports past chain, on a module missing from
+the order, and on any loop between files, inside one module too. Planted sources of each kind
+must be reported.
+
+Types that two modules share live in the lower one. The table below lists the ones that were
+moved to meet the order, with the module each sits in.
+
+| item | module | used by |
+|---|---|---|
+| refinement verdicts (`Refinement`, `Verdict`, `EdgeSummary`) | char | char, sigma |
+| run set-up (`Setup`, `setup`, `cell_bench`) | bench | char, check, flow |
+| cell model and nominal job (`model`, `nominal_job`, `rules`) | char | check, flow |
+| signoff's arc bars, the commit of a committed report | spec | char, bench, variation, main |
+| Monte Carlo switches, the sample step and window share | bench | chain, sigma |
+| the factorial's cell and its cross-checks | variation | flow |
+| Prob>\|t\| text | stats | variation |
+
+The plan put the run set-up in spec or deck. It holds the kit's parsed header and the ngspice
+runner, and spec and deck sit below kit and spice, so it sits in bench, the lowest module above
+both.
+
+## 15. Crates
 
 The crates below were chosen over writing the same code here.
 
