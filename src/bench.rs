@@ -158,18 +158,7 @@ pub fn models(bench: &Bench, switches: Switches, die: Option<&Path>) -> Result<M
         (_, Some(die)) => bail!("{}: die file {} with the process switch on", bench.cell, die.display()),
     };
 
-    let mut text = String::new();
-    let mut found = 0;
-    for (key, value) in &bench.params {
-        let value = match key.as_str() {
-            "MC_PR_SWITCH" => switches.process.to_string(),
-            "MC_MM_SWITCH" => switches.mismatch.to_string(),
-            _ => value.clone(),
-        };
-        found += usize::from(key == "MC_PR_SWITCH" || key == "MC_MM_SWITCH");
-        text += &format!(".param {key}={value}\n");
-    }
-    ensure!(found == 2, "{}: the section sets {found} of the two Monte Carlo switches", bench.cell);
+    let mut text = kit::switch_lines(&bench.params, switches.process, switches.mismatch).with_context(|| bench.cell.clone())?;
     for path in &bench.models {
         let path = match &stand_in {
             Some(file) if *path == kit_file => file,

@@ -759,20 +759,7 @@ pub fn device_sigmas(section: &Section, variables: &[Variable], runner: &Runner,
     fs::create_dir_all(&folder)?;
     let copies = mirror(&closure, &folder.canonicalize()?)?;
     let copy_of: BTreeMap<&PathBuf, &PathBuf> = closure.iter().zip(&copies).collect();
-    let mut models_text = String::new();
-    let mut switches = 0;
-    for (key, value) in &section.params {
-        let value = match key.as_str() {
-            "MC_MM_SWITCH" => "1".to_string(),
-            "MC_PR_SWITCH" => "0".to_string(),
-            _ => value.clone(),
-        };
-        switches += usize::from(key == "MC_MM_SWITCH" || key == "MC_PR_SWITCH");
-        models_text += &format!(".param {key}={value}\n");
-    }
-    if switches != 2 {
-        bail!("section {} does not set both Monte Carlo switches", section.name);
-    }
+    let mut models_text = kit::switch_lines(&section.params, 0, 1).with_context(|| format!("section {}", section.name))?;
     for file in &include_set {
         let copy = copy_of.get(file).ok_or_else(|| anyhow!("no copy of {}", file.display()))?;
         models_text += &format!(".include \"{}\"\n", copy.display());

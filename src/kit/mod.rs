@@ -122,6 +122,25 @@ pub fn parse_section(text: &str, base: &Path, name: &str) -> Result<Section> {
     Ok(Section { name: name.to_string(), params, includes })
 }
 
+/// The section's `.param` lines with both Monte Carlo switches set.
+pub fn switch_lines(params: &[(String, String)], process: u8, mismatch: u8) -> Result<String> {
+    let mut text = String::new();
+    let mut switches = 0;
+    for (key, value) in params {
+        let value = match key.as_str() {
+            "MC_PR_SWITCH" => process.to_string(),
+            "MC_MM_SWITCH" => mismatch.to_string(),
+            _ => value.clone(),
+        };
+        switches += usize::from(key == "MC_PR_SWITCH" || key == "MC_MM_SWITCH");
+        text += &format!(".param {key}={value}\n");
+    }
+    if switches != 2 {
+        bail!("the section sets {switches} of the two Monte Carlo switches");
+    }
+    Ok(text)
+}
+
 /// Device names (`.subckt` and `.model`) defined by a file and everything it includes.
 pub fn defined_devices(path: &Path) -> Result<BTreeSet<String>> {
     let mut seen = BTreeSet::new();
@@ -296,6 +315,15 @@ mod tests {
             ("corner_factor".to_string(), "1".to_string())
         ]);
         assert_eq!(section.includes, vec![PathBuf::from("/kit/continuous/a.spice")]);
+    }
+
+    #[test]
+    fn switch_lines_set_both_switches() {
+        let mut params = vec![("MC_MM_SWITCH".to_string(), "0".to_string()), ("MC_PR_SWITCH".to_string(), "0".to_string()), ("corner_factor".to_string(), "1".to_string())];
+        assert_eq!(switch_lines(&params, 1, 0).unwrap(), ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=1\n.param corner_factor=1\n");
+        assert_eq!(switch_lines(&params, 0, 1).unwrap(), ".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n");
+        params.remove(1);
+        assert!(switch_lines(&params, 0, 1).is_err());
     }
 
     #[test]

@@ -14,7 +14,7 @@ use crate::bench::Switches;
 use crate::chain::parameter_prints;
 use crate::char::{CellResult, Job, Point};
 use crate::deck::{self, Template};
-use crate::kit::process;
+use crate::kit::{self, process};
 use crate::sigma::{Mismatch, Sampler, Settings};
 use crate::spice::Runner;
 use crate::stats;
@@ -71,18 +71,7 @@ impl<'a> Draws<'a> {
 
     /// The draw deck of die `number` and the names it prints.
     pub fn deck(&self, number: usize) -> Result<(String, Vec<String>)> {
-        let mut models = String::new();
-        let mut switches = 0;
-        for (key, value) in self.params {
-            let value = match key.as_str() {
-                "MC_PR_SWITCH" => "1".to_string(),
-                "MC_MM_SWITCH" => "0".to_string(),
-                _ => value.clone(),
-            };
-            switches += usize::from(key == "MC_PR_SWITCH" || key == "MC_MM_SWITCH");
-            models += &format!(".param {key}={value}\n");
-        }
-        ensure!(switches == 2, "the section sets {switches} of the two Monte Carlo switches");
+        let mut models = kit::switch_lines(self.params, 1, 0)?;
         models += &format!(".include \"{}\"\n", self.kit_file.display());
         let (parameters, prints, names) = parameter_prints(&self.terms);
         let values = BTreeMap::from([
