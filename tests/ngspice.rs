@@ -682,23 +682,23 @@ fn factorial_decks_draw_one_die() {
         (outcome.get("lena").unwrap(), outcome.get("lenb").unwrap())
     };
     let off = Sampler::new(&job, &nominal, &mismatch, &settings, DESIGN[0].switches()).in_study(STUDY, &DESIGN[0].label());
-    let (text, names, files, _, _) = off.deck(std::slice::from_ref(&point), 0).unwrap();
-    assert!(text.contains(&kit) && !text.contains(&once));
-    let (nominal_a, nominal_b) = lengths(&text, &names, &files);
+    let deck = off.deck(std::slice::from_ref(&point), 0).unwrap();
+    assert!(deck.text.contains(&kit) && !deck.text.contains(&once));
+    let (nominal_a, nominal_b) = lengths(&deck.text, &deck.names, &deck.files);
     assert_eq!(nominal_a, nominal_b);
 
     for design in [DESIGN[1], DESIGN[3]] {
         assert!(design.process);
         let sampler = Sampler::new(&job, &nominal, &mismatch, &settings, design.switches()).in_study(STUDY, &design.label());
-        let (text, names, files, _, _) = sampler.deck(std::slice::from_ref(&point), 0).unwrap();
-        assert!(text.contains(&once) && !text.contains(&kit), "{}", design.label());
-        assert!(files.contains(&bench.drawn_once) && !files.contains(&kit_file));
-        let (a, b) = lengths(&text, &names, &files);
+        let deck = sampler.deck(std::slice::from_ref(&point), 0).unwrap();
+        assert!(deck.text.contains(&once) && !deck.text.contains(&kit), "{}", design.label());
+        assert!(deck.files.contains(&bench.drawn_once) && !deck.files.contains(&kit_file));
+        let (a, b) = lengths(&deck.text, &deck.names, &deck.files);
         assert_eq!(a, b, "{}: one die a deck", design.label());
         assert_ne!(a, nominal_a, "{}: the process draw moves leff", design.label());
 
         // the kit's own file, same deck and seed
-        let (a, b) = lengths(&text.replace(&once, &kit), &names, &bench.files);
+        let (a, b) = lengths(&deck.text.replace(&once, &kit), &deck.names, &bench.files);
         assert_ne!(a, b, "{}: the kit's own file draws each device apart", design.label());
     }
 }
@@ -787,8 +787,8 @@ fn reference_dies_catch_doubled_and_per_device_draws() {
         let sampler = Sampler::new(&job, &nominal, &mismatch, &settings, switches).in_study(STUDY, &DESIGN[1].label());
         let mut values = vec![Vec::new(); points.len()];
         for sample in 0..COUNT {
-            let (text, names, files, _, _) = sampler.deck(&points, sample).unwrap();
-            let outcome = context.runner.run(&edit(text), &files, &names).unwrap();
+            let deck = sampler.deck(&points, sample).unwrap();
+            let outcome = context.runner.run(&edit(deck.text), &deck.files, &deck.names).unwrap();
             for (k, result) in char::read_points(&outcome, points.len()).into_iter().enumerate() {
                 values[k].push(What::Delay.picoseconds(&result.unwrap(), slew_derate));
             }

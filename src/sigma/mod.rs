@@ -112,6 +112,15 @@ impl Mismatch {
 // Sample store
 // ---------------------------------------------------------------------------
 
+/// One sample's deck: its text, printed names, model files, and each point's window and edge.
+pub struct SampleDeck {
+    pub text: String,
+    pub names: Vec<String>,
+    pub files: Vec<PathBuf>,
+    pub windows: Vec<Window>,
+    pub edges: Vec<f64>,
+}
+
 /// Runs sample decks and keeps each point's measure and each sample's draws.
 pub struct Sampler<'a> {
     pub job: &'a Job<'a>,
@@ -226,8 +235,8 @@ impl<'a> Sampler<'a> {
         }
     }
 
-    /// The deck of one sample over `points`: its text, printed names and model files.
-    pub fn deck(&self, points: &[Point], sample: usize) -> Result<(String, Vec<String>, Vec<PathBuf>, Vec<Window>, Vec<f64>)> {
+    /// The deck of one sample over `points`.
+    pub fn deck(&self, points: &[Point], sample: usize) -> Result<SampleDeck> {
         let job = self.job;
         let fastest = job.fastest()?;
         let mut windows = Vec::new();
@@ -242,7 +251,7 @@ impl<'a> Sampler<'a> {
         let deck = char::arc_deck(job.bench, job.cell, job.shipped, points, &windows, &frame)?;
         let mut names = deck.names.clone();
         names.extend((0..self.mismatch.variables.len()).map(draw_name));
-        Ok((deck.text, names, models.files, windows, edges))
+        Ok(SampleDeck { text: deck.text, names, files: models.files, windows, edges })
     }
 
     /// Runs every sample of `samples` for the points it lacks, one deck a sample.
@@ -257,9 +266,10 @@ impl<'a> Sampler<'a> {
             if fresh.is_empty() {
                 return Ok(());
             }
-            let (text, names, files, windows, edges) = self.deck(&fresh, sample)?;
+            let deck = self.deck(&fresh, sample)?;
+            let (windows, edges) = (&deck.windows, &deck.edges);
             let label = || self.sample_label(sample);
-            let outcome = job.runner.run(&text, &files, &names).with_context(label)?;
+            let outcome = job.runner.run(&deck.text, &deck.files, &deck.names).with_context(label)?;
             *self.cpu_seconds.lock().unwrap() += outcome.cpu_seconds;
 
             // the draws of a sample never change from deck to deck
@@ -279,7 +289,7 @@ impl<'a> Sampler<'a> {
             }
 
             let mut measures = self.measures.lock().unwrap();
-            for (((point, result), window), edge) in fresh.iter().zip(char::read_points(&outcome, fresh.len())).zip(&windows).zip(&edges) {
+            for (((point, result), window), edge) in fresh.iter().zip(char::read_points(&outcome, fresh.len())).zip(windows).zip(edges) {
                 let checked = result.and_then(|m| {
                     char::check_start(&m, point.output_rise, job.bench.vdd)?;
                     char::check_limits(&m, *edge, window)?;
