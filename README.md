@@ -397,8 +397,8 @@ sigma_L beside the figure of the run before one die a deck, read from
 as it was written). A failed cross-check, F test or fit fails the command.
 
 The table below gives lpflow_clkinvkapwr_4 at its reference point (slew 0.122474 ns, load
-0.0198068 pF) from `make check` at commit 77693bb (run seed 1, 50 replicates, 200 reference dies
-on seed 2), with the figures before one die a deck from commit f1d1bd0. Sigma is in ps with its
+0.0198068 pF) from `make check` at commit c87dd61 in an empty build folder (run seed 1, 50
+replicates, 200 reference dies on seed 2), with the figures before one die a deck from commit f1d1bd0. Sigma is in ps with its
 95% interval.
 
 | table | sigma_G before | sigma_G | sigma_L | sigma both | G+L- variance over the reference dies' |
@@ -413,8 +413,9 @@ ratios ran from 0.639 to 1.768. Over the 32 figures whose sigma_G is above zero 
 sigma_G grew by a factor of 0.76 to 2.92, 1.51 at the median, because per-device draws partly
 cancel over the devices of a cell. At cell_fall the fitted sigma_G hardly moved, since its
 standard error there (about 1.6 ps²) is larger than the change, while the G+L- cell's mean
-square deviation from nominal rose from 0.337 ± 0.065 ps² to 1.227 ± 0.278 ps². The reference dies took 185.5 ngspice cpu-seconds over the six
-cells, and 200 dies of lpflow_clkinvkapwr_4 alone about 25.
+square deviation from nominal rose from 0.337 ± 0.065 ps² to 1.227 ± 0.278 ps². The reference dies took 215.2 ngspice
+cpu-seconds over the six cells in that run (`make check` at 77693bb gave the same figures), and
+35.0 for lpflow_clkinvkapwr_4 alone in CI.
 
 The test `reference_dies_catch_doubled_and_per_device_draws` holds the comparison on 50
 reference dies of lpflow_clkinvkapwr_4 with both edges' delay. The sound G+L- replicates gave
@@ -481,9 +482,11 @@ relative_error`.
 
 The table below gives the four figures from `make check` at commit f1d1bd0 (17 dies, 50
 samples, table seed 1), beside the study's. `epav dies --dies all` at commit 2a53266 in an
-empty build folder gave the same figures with 1,512 ngspice cpu-seconds (258 s on six cores),
-and its short report and plots are committed as `reports/dies.md`. CI's first three dies gave
-the same fits for dies 1 to 3.
+empty build folder gave the same figures with 1,512 ngspice cpu-seconds (258 s on six cores).
+`make check` at commit c87dd61 in an empty build folder, where the drawn-once copy comes from
+the include function of section 3, gave them again with 1,576 ngspice cpu-seconds, and its short
+report and plots are committed as `reports/dies.md`. CI's first three dies gave the same fits
+for dies 1 to 3.
 
 | figure | 17 dies | 3 dies (CI) | the study |
 |---|---|---|---|
