@@ -40,7 +40,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        1cd9b42, the rest of the machine idle, took 1,394 s (23.2 min) for 2,687 cpu-s: char
        1,473 (810 of them in the two cells' sigma decks), steprule 347, signoff with its four
        faults 289, check 122, factorial 89. At a9cc076, before refinement on shared samples, it
-       took 26.7 min. The die study, chains, ring and timed paths are not built yet.
+       took 26.7 min. At f82bea4, with the die study and the reference dies, it took 1,991 s
+       (33.2 min) for 3,846 cpu-s (Epav, section 13). The chains, ring and timed paths are not
+       built yet.
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
        200-sample reference spreads by about 3 ps, and a reference sharing the product's code
@@ -324,7 +326,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The budget is the wall time of ``taskset -c 0,1 bash .ci/run`` on a clean clone with an
        empty HOME. ``.ci/run`` prints cpu-seconds and wall seconds of every part, and the step
        test runs on the table's own 50 samples.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at c72fa97, the
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at f82bea4, the
+       rest of the machine idle: 1,991 s (33.2 min) for 3,846 cpu-s with the factorial's
+       reference dies, where the same sigma decks took 1.28 times the cpu-seconds they took at
+       c72fa97 (Epav, section 13). At c72fa97, the
        rest of the machine idle: 1,484 s (24.7 min) for 2,875 cpu-s with the die study's 3
        dies (121 s), every part's cpu and wall seconds printed (Epav, section 13); at 1cd9b42,
        before the die study, 1,394 s (23.2 min), and at a9cc076 1,601 s (26.7 min). With ``make check`` on the six other cores it

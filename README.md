@@ -530,22 +530,29 @@ CI must end within 60 minutes on a machine with two cores, and the specification
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit c72fa97, with the rest of the machine idle but for a few short cargo
-builds on its other cores, against the planned cpu-seconds of the architecture's budget
-(section 10).
+of that run at commit f82bea4, with the rest of the machine idle, against the planned
+cpu-seconds of the architecture's budget (section 10) and the same part at commit c72fa97.
 
-| part | cpu-s | wall s | planned cpu-s |
-|---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 383 | 209 | 400 |
-| step rules (NLDM, constraints, Monte Carlo) | 327 | 181 | 200 |
-| char: NLDM, pin capacitance and latch constraints of six cells | 646 in ngspice | | 750 |
-| char: sigma tables of lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 | 843 in ngspice | | 800 |
-| char in all | 1,499 | 751 | |
-| sigma check | 109 | 55 | 220 |
-| factorial | 82 | 42 | 120 |
-| die study, 3 dies of 50 samples at four depths | 238 (236 in ngspice) | 121 | 260 |
-| signoff with its four faults | 237 | 124 | 730 |
-| total | 2,875 | 1,484 (24.7 min) | |
+| part | cpu-s | wall s | planned cpu-s | cpu-s at c72fa97 |
+|---|---|---|---|---|
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 539 | 295 | 420 | 383 |
+| step rules (NLDM, constraints, Monte Carlo) | 485 | 269 | 350 | 327 |
+| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,976 (1,963 in ngspice, 1,077 of them in the sigma decks) | 991 | 1,530 | 1,499 (843 in the sigma decks) |
+| sigma check | 132 | 67 | 110 | 109 |
+| factorial, with its global-only cell against 200 reference dies | 97 (30 of them in the reference dies' decks) | 51 | 80 and 120 | 82 |
+| die study, 3 dies of 50 samples at four depths | 297 | 151 | 250 | 238 |
+| signoff with its four faults | 320 | 166 | 350 | 237 |
+| total | 3,846 | 1,991 (33.2 min) | | 2,875, 1,484 s (24.7 min) |
+
+The parts over their planned rows run the same decks as at c72fa97, and those decks took more
+cpu-seconds on this machine on the day of the run: the sigma decks of the two cells, whose
+counts in `build/report/sigma.md` are the same (15,690 and 29,200 point-samples), took 1,077
+ngspice cpu-s against 843, a ratio of 1.28, and the step rules and the die study grew by about
+the same ratio. What this issue added is small beside that. The reference dies of
+lpflow_clkinvkapwr_4 took 30 ngspice cpu-s, the planted tests of one die a deck and of the
+reference dies about 30 cpu-s of the unit tests, and the factorial lost its 200-sample
+global-only run. The same run with `make check` on the six other cores took 1,885 s (31.4 min)
+for 3,578 cpu-s at commit c87dd61.
 
 Before the die study, at commit 1cd9b42 in the same conditions, the run took 1,394 s (23.2
 minutes) for 2,687 cpu-s. At commit f1d1bd0, with `make check` on the six other cores, it took
