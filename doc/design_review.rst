@@ -409,7 +409,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        prints each process term once, frozen into a file, and the cell is run on that file with
        both switches off (``variation::reference``). CI holds the study cell, ``make check``
        every figure.
-     - ``make check`` at c87dd61 (and at 77693bb): all 44 F tests passed, ratios 0.639 to 1.768 inside 0.447 to
+     - ``make check`` at c87dd61 (and at 77693bb): all 40 F tests passed, ratios 0.639 to 1.768 inside 0.447 to
        1.965. Test ``reference_dies_catch_doubled_and_per_device_draws`` on 50 dies: the sound
        replicates 1.09 and 1.22 inside 0.52 to 1.91, the process switch at 2 gave 3.94 and
        5.09 and the kit's own file 0.20 and 0.31, both failing; a die whose run fails and a

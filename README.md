@@ -408,7 +408,7 @@ replicates, 200 reference dies on seed 2), with the figures before one die a dec
 | cell_fall | 0.887 (0.000 to 2.074) | 0.812 (0.000 to 1.952) | 3.243 (2.714 to 3.697) | 3.343 (2.833 to 3.785) | 1.249 / 1.123 = 1.112 |
 | fall_transition | 0.295 (0.214 to 0.358) | 0.484 (0.381 to 0.568) | 0.323 (0.124 to 0.440) | 0.582 (0.499 to 0.654) | 0.213 / 0.209 = 1.021 |
 
-All 44 F tests of that run passed, each ratio inside 0.447 to 1.965 (Bonferroni over 44). The
+All 40 F tests of that run passed, each ratio inside 0.447 to 1.965 (Bonferroni over 40). The
 ratios ran from 0.639 to 1.768. Over the 32 figures whose sigma_G is above zero in both runs,
 sigma_G grew by a factor of 0.76 to 2.92, 1.51 at the median, because per-device draws partly
 cancel over the devices of a cell. At cell_fall the fitted sigma_G hardly moved, since its
