@@ -18,9 +18,9 @@ NOISE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 NOISE_SEED := 3
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char merge factorial dies test check numpy unit steprule confirm draws sigma-check read map coverage signoff pending-check clean
+.PHONY: all build char aocv merge factorial dies test check numpy unit steprule confirm draws sigma-check aocv-check read map coverage signoff pending-check sample clean
 
-all: merge factorial dies
+all: merge aocv factorial dies
 
 build:
 	cargo build --release --locked
@@ -32,8 +32,20 @@ build:
 char: build
 	$(EPAV) char --cells $(CELLS) --jobs $(JOBS) --monte-carlo $(MC)
 
+# chains of depth on the Monte Carlo cells, their derates written into each cell's library
+aocv: build
+	$(EPAV) aocv --cells $(CELLS) --monte-carlo $(MC) --jobs $(JOBS)
+	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib
+
 merge: char
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib
+
+# the committed Liberty sample: the die cell with its sigma tables and depth derates
+SAMPLE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
+sample:
+	mkdir -p samples
+	{ echo "/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at $$(git describe --always --dirty) */"; \
+		cat build/lib/cells/$(SAMPLE_CELL).lib; } > samples/epav_lpflow_clkinvkapwr_4.lib
 
 # global and local variation at each arc's reference point, on the Monte Carlo cells
 factorial: build
@@ -54,11 +66,11 @@ dies: build
 # Tests
 # ---------------------------------------------------------------------------
 
-test: numpy unit steprule confirm draws sigma-check factorial dies read map pending-check coverage signoff
+test: numpy unit steprule confirm draws sigma-check aocv-check factorial dies read map pending-check coverage signoff
 
 # the full proof: every part on every cell of the list
 check: NOISE := --noise $(NOISE_CELL) --noise-seed $(NOISE_SEED)
-check: merge test
+check: merge aocv test
 
 # the least squares held to numpy's fits of synthetic designs
 numpy: build
@@ -83,14 +95,20 @@ sigma-check: build
 		--report build/report/check.md --misses build/check/misses.txt --jobs $(JOBS) $(NOISE) || status=$$?; \
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
 
+# a cell whose derates miss at depth 1 or an unseen depth is taken out of its library
+aocv-check: build
+	status=0; $(EPAV) aocv-check --cells $(CELLS) --monte-carlo $(MC) --library-dir build/lib/cells --draws $(DRAWS) \
+		--report build/report/aocv-check.md --misses build/check/aocv-misses.txt --jobs $(JOBS) || status=$$?; \
+	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
+
 read:
-	tcl/read.sh $(LIBRARY) build/lib/cells/*.lib tests/cases/pocv_clkinvkapwr_4.lib
+	tcl/read.sh $(LIBRARY) build/lib/cells/*.lib tests/cases/pocv_clkinvkapwr_4.lib samples/*.lib
 
 map:
 	tcl/map.sh $(LIBRARY)
 
 pending-check: build
-	$(EPAV) pending --misses build/char/misses.txt signoff/pending
+	$(EPAV) pending --misses build/char/misses.txt --misses build/aocv/misses.txt signoff/pending
 
 coverage: build
 	$(EPAV) coverage --library $(LIBRARY) --report build/report/proof.md \
@@ -100,4 +118,4 @@ signoff:
 	signoff run signoff/epav.toml
 
 clean:
-	rm -rf build/lib build/char build/check build/dies build/numpy build/runs build/signoff build/report
+	rm -rf build/lib build/char build/aocv build/check build/dies build/numpy build/runs build/signoff build/report

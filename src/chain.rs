@@ -7,8 +7,9 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, ensure, Context, Result};
+use rayon::prelude::*;
 
-use crate::bench::{self, ramp_length, sample_step, Switches, Window, EDGE_START, WINDOW_SHARE};
+use crate::bench::{self, ramp_length, sample_step, Models, Switches, Window, EDGE_START, WINDOW_SHARE};
 use crate::cell::{Direction, Sense, TimingType};
 use crate::char::{self, Job};
 use crate::deck::seconds;
@@ -108,6 +109,9 @@ pub struct Frame<'a> {
     pub switches: Switches,
     /// A frozen die's parameter file, in place of the process draw.
     pub die: Option<&'a Path>,
+    /// Model lines built outside the bench, such as the check's own, with
+    /// both switches left off here.
+    pub models: Option<&'a Models>,
     /// Netlist lines and control lines that print values before the transient.
     pub parameters: String,
     pub prints: String,
@@ -121,6 +125,7 @@ impl Frame<'_> {
             seed: 1,
             switches: Switches::OFF,
             die: None,
+            models: None,
             parameters: String::new(),
             prints: String::new(),
             printed: Vec::new(),
@@ -209,7 +214,16 @@ pub fn deck(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<
     let (input_from, input_to) = slew_levels(chain.launch_rise);
     let (output_from, output_to) = slew_levels(output_rise);
 
-    let models = bench::models(job.bench, frame.switches, frame.die)?;
+    let models = match frame.models {
+        Some(given) => {
+            ensure!(
+                frame.switches == Switches::OFF && frame.die.is_none(),
+                "a chain deck with its own model lines takes no switches or die file of the bench"
+            );
+            given.clone()
+        }
+        None => bench::models(job.bench, frame.switches, frame.die)?,
+    };
     let values = BTreeMap::from([
         ("cell", cell.name.clone()),
         ("depth", chain.depth.to_string()),
@@ -313,6 +327,25 @@ pub fn run(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<(
     let measure = read(&outcome).with_context(|| format!("{} sample {}", chain.label(job), frame.sample))?;
     check(&measure, chain.output_rise(job)?, job.bench.vdd, window).with_context(|| format!("{} sample {}", chain.label(job), frame.sample))?;
     Ok((measure, outcome))
+}
+
+/// Runs every (chain, sample) pair of `work` in parallel. Any failure fails
+/// the whole, with the count and the first failure in sample order, so no
+/// figure is made from fewer samples than planned.
+pub fn every_sample<T: Send>(work: &[(usize, usize)], run: impl Fn(usize, usize) -> Result<T> + Sync) -> Result<Vec<((usize, usize), T)>> {
+    let results: Vec<((usize, usize), Result<T>)> = work.par_iter().map(|&(c, s)| ((c, s), run(c, s))).collect();
+    let mut found = Vec::with_capacity(results.len());
+    let mut failures = Vec::new();
+    for ((c, s), result) in results {
+        match result {
+            Ok(value) => found.push(((c, s), value)),
+            Err(error) => failures.push((c, s, format!("{error:#}"))),
+        }
+    }
+    if let Some((c, s, first)) = failures.first() {
+        bail!("{} of {} chain samples failed; the first, chain {c} sample {s}: {first}", failures.len(), work.len());
+    }
+    Ok(found)
 }
 
 /// The sample window from a pilot run, and the nominal run at that window.

@@ -194,6 +194,55 @@ pub fn write(context: &Setup, summary: &Summary, library: &str) -> Result<Vec<Mi
 }
 
 // ---------------------------------------------------------------------------
+// Depth derates
+// ---------------------------------------------------------------------------
+
+/// Chains of each chosen cell, and its derates written into its library, or
+/// taken out of it where they miss the rules on depth. A derate that breaks
+/// the bounds fails the write.
+pub fn aocv(context: &Setup, jobs: usize, chosen: &[String], library_dir: &Path) -> Result<(Vec<crate::aocv::CellChains>, Vec<Miss>)> {
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let spec = &context.spec;
+    let mut found = Vec::new();
+    let mut misses = Vec::new();
+    for entry in context.cells.iter().filter(|e| chosen.contains(&e.name)) {
+        let (bench, cell) = model(context, entry)?;
+        let job = nominal_job(context, &bench, &cell, &|_| {})?;
+        let mismatch = mismatch(context, &entry.name, &bench)?;
+        let plan = crate::aocv::Plan {
+            arc: crate::chain::data_arc(&cell, entry.chain_pin())?,
+            depths: spec.aocv.fit_depths.clone(),
+            samples: spec.monte_carlo.table_samples,
+            raised: spec.monte_carlo.raised_samples,
+            seed: spec.monte_carlo.table_seed,
+            resamples: sigma::RESAMPLES,
+        };
+        let chains = pool.install(|| crate::aocv::run(&job, &mismatch, &plan)).with_context(|| format!("{} chains", entry.name))?;
+        let derates = crate::liberty::CellDerates {
+            depths: chains.derates.iter().map(|d| d.depth as f64).collect(),
+            early: chains.derates.iter().map(|d| d.early).collect(),
+            late: chains.derates.iter().map(|d| d.late).collect(),
+        };
+
+        let path = library_dir.join(format!("{}.lib", entry.name));
+        let text = fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+        let verdict = crate::qa::derate_rules(&derates).with_context(|| format!("{} derates", entry.name))?;
+        let written = match verdict {
+            None => crate::liberty::write_derates(&text, &entry.name, &derates)?,
+            Some(reason) => {
+                misses.push(Miss { cell: entry.name.clone(), arc: crate::qa::DERATE_MISS.to_string(), reason });
+                crate::liberty::drop_derates(&text, &entry.name)?.0
+            }
+        };
+        fs::write(&path, written).with_context(|| format!("writing {}", path.display()))?;
+        fs::create_dir_all(context.build.join("aocv"))?;
+        fs::write(context.build.join(format!("aocv/{}.tsv", entry.name)), crate::aocv::report::tsv(&chains))?;
+        found.push(chains);
+    }
+    Ok((found, misses))
+}
+
+// ---------------------------------------------------------------------------
 // Merge
 // ---------------------------------------------------------------------------
 
@@ -206,7 +255,7 @@ pub fn merge(inputs: &[PathBuf], output: &Path) -> Result<()> {
     let header_of = |items: &[GroupItem]| -> Vec<GroupItem> {
         items
             .iter()
-            .filter(|item| !matches!(item, GroupItem::Group(kind, _, _) if kind == "cell" || kind == "lu_table_template"))
+            .filter(|item| !matches!(item, GroupItem::Group(kind, _, _) if kind == "cell" || kind == "lu_table_template" || kind == "ocv_table_template"))
             .cloned()
             .collect()
     };
@@ -232,8 +281,8 @@ pub fn merge(inputs: &[PathBuf], output: &Path) -> Result<()> {
                     let GroupItem::Group(kind, name, _) = item else { continue };
                     let known = target.iter().any(|t| matches!(t, GroupItem::Group(k, n, _) if k == kind && n == name));
                     match kind.as_str() {
-                        "lu_table_template" if known => {}
-                        "lu_table_template" => {
+                        "lu_table_template" | "ocv_table_template" if known => {}
+                        "lu_table_template" | "ocv_table_template" => {
                             let at = target
                                 .iter()
                                 .position(|t| matches!(t, GroupItem::Group(k, _, _) if k == "cell"))
@@ -457,7 +506,7 @@ pub fn dies(context: &Setup, jobs: usize, count: usize) -> Result<dies::Study> {
     let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
     let variables = kit::mismatch::variables(&subckt, &bench.models, "xdut")?;
     let plan = dies::Plan {
-        arc: crate::chain::data_arc(&cell, entry.data.as_deref())?,
+        arc: crate::chain::data_arc(&cell, entry.chain_pin())?,
         depths: context.spec.aocv.fit_depths.clone(),
         dies: count,
         samples: study.local_samples,

@@ -2,6 +2,7 @@
 // lib.rs : epav crate root
 // ---------------------------------------------------------------------------
 
+pub mod aocv;
 pub mod bench;
 pub mod cell;
 pub mod chain;

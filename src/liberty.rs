@@ -469,6 +469,240 @@ fn slew_by_load(table: &ShippedTable) -> Result<Table> {
 }
 
 // ---------------------------------------------------------------------------
+// Depth derates
+// ---------------------------------------------------------------------------
+
+/// Early and late derates of one cell by path depth.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellDerates {
+    pub depths: Vec<f64>,
+    pub early: Vec<f64>,
+    pub late: Vec<f64>,
+}
+
+pub fn derate_template(count: usize) -> String {
+    format!("aocv_depth_{count}")
+}
+
+pub fn derate_group(cell: &str) -> String {
+    format!("epav_{}", cell.trim_start_matches("sky130_fd_sc_hd__"))
+}
+
+/// A late derate below 1, an early one above 1, or one that is not finite
+/// can only come from a fault, so it fails the write.
+fn check_derates(derates: &CellDerates) -> Result<()> {
+    let count = derates.depths.len();
+    if count == 0 || derates.early.len() != count || derates.late.len() != count {
+        bail!("{} depths, {} early and {} late derates", count, derates.early.len(), derates.late.len());
+    }
+    if derates.depths.iter().any(|&d| !(d >= 1.0)) || derates.depths.windows(2).any(|pair| pair[1] <= pair[0]) {
+        bail!("depths {:?} are not increasing from 1", derates.depths);
+    }
+    for (k, &depth) in derates.depths.iter().enumerate() {
+        let (early, late) = (derates.early[k], derates.late[k]);
+        check_number(&format!("early derate at depth {depth}"), early)?;
+        check_number(&format!("late derate at depth {depth}"), late)?;
+        if late < 1.0 {
+            bail!("late derate {late} at depth {depth} is below 1");
+        }
+        if early > 1.0 {
+            bail!("early derate {early} at depth {depth} is above 1");
+        }
+    }
+    Ok(())
+}
+
+fn derate_factors(template: &str, derate_type: &str, values: &[f64]) -> GroupItem {
+    GroupItem::Group(
+        "ocv_derate_factors".to_string(),
+        quote(template),
+        vec![
+            text("rf_type", "rise_and_fall"),
+            text("derate_type", derate_type),
+            text("path_type", "clock_and_data"),
+            GroupItem::ComplexAttr("values".to_string(), vec![Value::FloatGroup(values.to_vec())]),
+        ],
+    )
+}
+
+fn is_derate_item(item: &GroupItem) -> bool {
+    matches!(item, GroupItem::Group(kind, _, _) if kind == "ocv_derate")
+        || matches!(item, GroupItem::SimpleAttr(name, _) if name == "ocv_derate_group")
+}
+
+/// The items of one cell of a written library, which must hold exactly one library.
+fn with_cell<T>(text: &str, cell: &str, edit: impl FnOnce(&mut Vec<GroupItem>, &mut Vec<GroupItem>) -> Result<T>) -> Result<(String, T)> {
+    let ast = liberty_parser::ast::LibertyAst::from_string(text).map_err(|e| anyhow::anyhow!("{e:?}"))?;
+    let mut top = ast.0;
+    let [GroupItem::Group(kind, _, library)] = top.as_mut_slice() else {
+        bail!("expected one library group");
+    };
+    if kind != "library" {
+        bail!("top group is {kind}, not library");
+    }
+    let position = library
+        .iter()
+        .position(|item| matches!(item, GroupItem::Group(kind, name, _) if kind == "cell" && unquote(name) == cell))
+        .with_context(|| format!("no cell {cell}"))?;
+    let GroupItem::Group(_, _, mut items) = library[position].clone() else { unreachable!("matched as a group") };
+    let found = edit(library, &mut items)?;
+    let position = library
+        .iter()
+        .position(|item| matches!(item, GroupItem::Group(kind, name, _) if kind == "cell" && unquote(name) == cell))
+        .with_context(|| format!("no cell {cell}"))?;
+    if let GroupItem::Group(_, _, target) = &mut library[position] {
+        *target = items;
+    }
+    let mut out = String::new();
+    for item in &top {
+        render(item, 0, &mut out);
+    }
+    Ok((out, found))
+}
+
+/// A written library with one cell's depth derates in place of any it had:
+/// the path_depth template ahead of the cells, and the cell's ocv_derate
+/// group with its ocv_derate_group after the area.
+pub fn write_derates(library_text: &str, cell: &str, derates: &CellDerates) -> Result<String> {
+    check_derates(derates).with_context(|| format!("cell {cell} derates"))?;
+    let template = derate_template(derates.depths.len());
+    let (out, ()) = with_cell(library_text, cell, |library, items| {
+        library.retain(|item| !matches!(item, GroupItem::Group(kind, name, _) if kind == "ocv_table_template" && unquote(name) == template));
+        let first_cell = library.iter().position(|item| matches!(item, GroupItem::Group(kind, _, _) if kind == "cell")).unwrap_or(library.len());
+        library.insert(
+            first_cell,
+            GroupItem::Group(
+                "ocv_table_template".to_string(),
+                quote(&template),
+                vec![
+                    text("variable_1", "path_depth"),
+                    GroupItem::ComplexAttr("index_1".to_string(), vec![Value::FloatGroup(derates.depths.clone())]),
+                ],
+            ),
+        );
+
+        items.retain(|item| !is_derate_item(item));
+        let after_area = items.iter().position(|item| matches!(item, GroupItem::SimpleAttr(name, _) if name == "area")).map_or(0, |k| k + 1);
+        let name = derate_group(cell);
+        let group = GroupItem::Group(
+            "ocv_derate".to_string(),
+            quote(&name),
+            vec![derate_factors(&template, "early", &derates.early), derate_factors(&template, "late", &derates.late)],
+        );
+        items.insert(after_area, group);
+        items.insert(after_area + 1, text("ocv_derate_group", &name));
+        Ok(())
+    })?;
+    Ok(out)
+}
+
+/// A written library with one cell's depth derates taken out, and whether it had any.
+pub fn drop_derates(text: &str, cell: &str) -> Result<(String, bool)> {
+    with_cell(text, cell, |_, items| {
+        let before = items.len();
+        items.retain(|item| !is_derate_item(item));
+        Ok(items.len() != before)
+    })
+}
+
+fn attribute_text(items: &[GroupItem], key: &str) -> Option<String> {
+    items.iter().find_map(|item| match item {
+        GroupItem::SimpleAttr(name, value) if name == key => Some(unquote(&format_value(value))),
+        _ => None,
+    })
+}
+
+fn float_list(items: &[GroupItem], key: &str) -> Result<Vec<f64>> {
+    let found: Vec<&Vec<Value>> = items
+        .iter()
+        .filter_map(|item| match item {
+            GroupItem::ComplexAttr(name, values) if name == key => Some(values),
+            _ => None,
+        })
+        .collect();
+    let [values] = found.as_slice() else {
+        bail!("{} {key} attributes, one expected", found.len());
+    };
+    match values.as_slice() {
+        [Value::FloatGroup(numbers)] => Ok(numbers.clone()),
+        [Value::Float(number)] => Ok(vec![*number]),
+        other => bail!("{key} holds {other:?}, not one list of numbers"),
+    }
+}
+
+/// The depth derates of every cell of a written library that names an
+/// ocv_derate_group, through the template its factors name.
+pub fn read_derates(text: &str) -> Result<std::collections::BTreeMap<String, CellDerates>> {
+    let ast = liberty_parser::ast::LibertyAst::from_string(text).map_err(|e| anyhow::anyhow!("{e:?}"))?;
+    let [GroupItem::Group(_, _, library)] = ast.0.as_slice() else {
+        bail!("expected one library group");
+    };
+    let mut templates = std::collections::BTreeMap::new();
+    for item in library {
+        if let GroupItem::Group(kind, name, items) = item {
+            if kind == "ocv_table_template" {
+                if attribute_text(items, "variable_1").as_deref() != Some("path_depth") {
+                    bail!("ocv_table_template {name} is not indexed by path_depth");
+                }
+                templates.insert(unquote(name), float_list(items, "index_1").with_context(|| format!("ocv_table_template {name}"))?);
+            }
+        }
+    }
+    let mut found = std::collections::BTreeMap::new();
+    for item in library {
+        let GroupItem::Group(kind, cell, items) = item else { continue };
+        if kind != "cell" {
+            continue;
+        }
+        let cell = unquote(cell);
+        let Some(name) = attribute_text(items, "ocv_derate_group") else { continue };
+        let read = (|| -> Result<CellDerates> {
+            let groups: Vec<&Vec<GroupItem>> = items
+                .iter()
+                .chain(library.iter())
+                .filter_map(|item| match item {
+                    GroupItem::Group(kind, group, factors) if kind == "ocv_derate" && unquote(group) == name => Some(factors),
+                    _ => None,
+                })
+                .collect();
+            let [factors] = groups.as_slice() else {
+                bail!("{} ocv_derate groups named {name}, one expected", groups.len());
+            };
+            let mut sides: [Option<(Vec<f64>, Vec<f64>)>; 2] = [None, None];
+            for item in factors.iter() {
+                let GroupItem::Group(kind, template, values) = item else { continue };
+                if kind != "ocv_derate_factors" {
+                    continue;
+                }
+                let side = match attribute_text(values, "derate_type").as_deref() {
+                    Some("early") => 0,
+                    Some("late") => 1,
+                    other => bail!("ocv_derate_factors of derate_type {other:?}"),
+                };
+                if sides[side].is_some() {
+                    bail!("two {} factors", ["early", "late"][side]);
+                }
+                let depths = templates.get(&unquote(template)).with_context(|| format!("no ocv_table_template {template}"))?;
+                let numbers = float_list(values, "values")?;
+                if numbers.len() != depths.len() {
+                    bail!("{} values for {} depths", numbers.len(), depths.len());
+                }
+                sides[side] = Some((depths.clone(), numbers));
+            }
+            let [Some((early_depths, early)), Some((late_depths, late))] = sides else {
+                bail!("ocv_derate {name} lacks its early or late factors");
+            };
+            if early_depths != late_depths {
+                bail!("early and late factors of {name} use other depths");
+            }
+            Ok(CellDerates { depths: early_depths, early, late })
+        })();
+        found.insert(cell.clone(), read.with_context(|| format!("cell {cell} derates"))?);
+    }
+    Ok(found)
+}
+
+// ---------------------------------------------------------------------------
 // Checks
 // ---------------------------------------------------------------------------
 
@@ -1383,6 +1617,86 @@ mod tests {
                 }
             }
         }
+    }
+
+    fn derates() -> CellDerates {
+        let depths: Vec<f64> = [1, 2, 3, 4, 6, 8, 16, 24, 32].iter().map(|&d| d as f64).collect();
+        let late: Vec<f64> = depths.iter().map(|d| 1.0 + 0.12 / d.sqrt()).collect();
+        let early: Vec<f64> = depths.iter().map(|d| 1.0 - 0.11 / d.sqrt()).collect();
+        CellDerates { depths, early, late }
+    }
+
+    #[test]
+    fn derate_round_trip() {
+        let written = written();
+        let text = write_derates(&written, "nokit_hold", &derates()).unwrap();
+        let back = read_derates(&text).unwrap();
+        assert_eq!(back.len(), 1);
+        let found = &back["nokit_hold"];
+        assert_eq!(found.depths, derates().depths);
+        assert!(found.late.iter().zip(&derates().late).all(|(a, b)| close(*a, *b)));
+        assert!(found.early.iter().zip(&derates().early).all(|(a, b)| close(*a, *b)));
+        assert!(text.contains("ocv_derate_group : \"epav_nokit_hold\""), "{text}");
+        assert!(text.contains("ocv_table_template (\"aocv_depth_9\")"));
+
+        // written again, the derates are replaced, not added
+        let mut other = derates();
+        other.late[0] = 1.5;
+        let again = write_derates(&text, "nokit_hold", &other).unwrap();
+        assert_eq!(again.matches("ocv_derate (").count(), 1);
+        assert_eq!(again.matches("ocv_table_template").count(), 1);
+        assert!(close(read_derates(&again).unwrap()["nokit_hold"].late[0], 1.5));
+
+        // taken out, the cell keeps its arcs and the library its other cell
+        let (dropped, had) = drop_derates(&again, "nokit_hold").unwrap();
+        assert!(had && read_derates(&dropped).unwrap().is_empty());
+        assert!(dropped.contains("nokit_isolate") && dropped.contains("related_pin : \"D\""));
+        assert!(!drop_derates(&dropped, "nokit_hold").unwrap().1);
+        assert!(write_derates(&written, "nokit_other", &derates()).is_err());
+    }
+
+    #[test]
+    fn derates_past_their_bounds_fail_the_write() {
+        let written = written();
+        let mut below = derates();
+        below.late[3] = 0.999_999;
+        assert!(format!("{:#}", write_derates(&written, "nokit_hold", &below).unwrap_err()).contains("below 1"));
+        let mut above = derates();
+        above.early[0] = 1.000_001;
+        assert!(format!("{:#}", write_derates(&written, "nokit_hold", &above).unwrap_err()).contains("above 1"));
+        let mut nan = derates();
+        nan.late[2] = f64::NAN;
+        assert!(write_derates(&written, "nokit_hold", &nan).is_err());
+        let mut short = derates();
+        short.early.pop();
+        assert!(write_derates(&written, "nokit_hold", &short).is_err());
+        let mut unordered = derates();
+        unordered.depths.swap(1, 2);
+        assert!(write_derates(&written, "nokit_hold", &unordered).is_err());
+        let mut at_bounds = derates();
+        at_bounds.late[8] = 1.0;
+        at_bounds.early[8] = 1.0;
+        assert!(write_derates(&written, "nokit_hold", &at_bounds).is_ok());
+    }
+
+    #[test]
+    fn garbled_derates_not_read() {
+        let text = write_derates(&written(), "nokit_hold", &derates()).unwrap();
+        for (from, to) in [
+            ("derate_type : \"late\"", "derate_type : \"early\""),
+            ("variable_1 : \"path_depth\"", "variable_1 : \"input_net_transition\""),
+            ("ocv_derate_group : \"epav_nokit_hold\"", "ocv_derate_group : \"epav_other\""),
+            ("ocv_table_template (\"aocv_depth_9\")", "ocv_table_template (\"aocv_depth_8\")"),
+        ] {
+            let garbled = text.replacen(from, to, 1);
+            assert_ne!(garbled, text, "{from}");
+            assert!(read_derates(&garbled).is_err(), "{from}");
+        }
+        let factors = text.find("ocv_derate_factors").unwrap();
+        let start = factors + text[factors..].find("values(\"").unwrap();
+        let comma = start + text[start..].find(", ").unwrap();
+        let fewer = format!("{}{}", &text[..comma], &text[comma + 1 + text[comma + 1..].find(',').unwrap()..]);
+        assert!(read_derates(&fewer).is_err());
     }
 
     #[test]

@@ -78,10 +78,30 @@ enum Command {
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
     },
+    /// Run the chains of depth of every Monte Carlo cell, fit them and write
+    /// the depth derates into each cell's library
+    Aocv {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Cells with depth derates: all, ci or none
+        #[arg(long, default_value = "all")]
+        monte_carlo: String,
+        /// Folder of the written per-cell libraries
+        #[arg(long, default_value = "build/lib/cells")]
+        library_dir: PathBuf,
+        #[arg(long, default_value = "build/report/aocv.md")]
+        report: PathBuf,
+        /// Cells whose derates missed the rules on depth
+        #[arg(long, default_value = "build/aocv/misses.txt")]
+        misses: PathBuf,
+    },
     /// Check the pending list against the misses of the last run
     Pending {
+        /// Miss lists, such as char's and the derates'
         #[arg(long, default_value = "build/char/misses.txt")]
-        misses: PathBuf,
+        misses: Vec<PathBuf>,
         list: PathBuf,
     },
     /// Hold every shipped arc of the listed cells to the written library and the
@@ -144,6 +164,26 @@ enum Command {
         /// Second table seed of the refinement noise, neither the table seed nor the check seed
         #[arg(long, requires = "noise")]
         noise_seed: Option<u64>,
+    },
+    /// Hold the written depth derates at depth 1 and the unseen depths to
+    /// direct chain runs on the check seed
+    AocvCheck {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value = "build/lib/cells")]
+        library_dir: PathBuf,
+        /// Device sigmas from printed draws
+        #[arg(long, default_value = "tests/cases/device_draws.toml")]
+        draws: PathBuf,
+        #[arg(long, default_value = "build/report/aocv-check.md")]
+        report: PathBuf,
+        #[arg(long, default_value = "build/check/aocv-misses.txt")]
+        misses: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// Cells whose derates are checked: all, ci or none
+        #[arg(long, default_value = "all")]
+        monte_carlo: String,
     },
     /// Run the pooled-versus-die study of delay against chain depth on the die cell
     Dies {
@@ -325,9 +365,88 @@ fn run() -> Result<ExitCode> {
                 return Ok(ExitCode::FAILURE);
             }
         }
+        Command::Aocv { cells, jobs, monte_carlo, library_dir, report, misses } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
+            let (found, missed) = flow::aocv(&context, jobs, &chosen, &library_dir)?;
+            for cell in &found {
+                for chain in &cell.chains {
+                    println!("{}", epav::aocv::report::chain_line(cell, chain));
+                }
+                for derate in cell.derates.iter().filter(|d| epav::aocv::report::SHOWN_DEPTHS.contains(&d.depth)) {
+                    println!("{}", epav::aocv::report::derate_line(cell, derate));
+                }
+            }
+            let mut list = String::new();
+            for miss in &missed {
+                println!("miss: {}/{} {}", miss.cell, miss.arc, miss.reason);
+                list += &format!("{}/{}\t{}\n", miss.cell, miss.arc, miss.reason);
+            }
+            for path in [&misses, &report] {
+                if let Some(folder) = path.parent() {
+                    std::fs::create_dir_all(folder)?;
+                }
+            }
+            std::fs::write(&misses, list)?;
+            let spec = &context.spec;
+            let run = format!("`epav aocv --monte-carlo {monte_carlo}` at {}", epav::variation::report::describe(&cli.root));
+            let pairs: Vec<(String, String)> = missed.iter().map(|m| (m.cell.clone(), m.reason.clone())).collect();
+            std::fs::write(&report, epav::aocv::report::render(&run, &found, &pairs, spec.monte_carlo.table_samples, spec.monte_carlo.raised_samples))?;
+            let cpu: f64 = found.iter().map(|c| c.cpu_seconds).sum();
+            println!("aocv: {} cells, {} derate misses, {cpu:.1} cpu-s in ngspice; report in {}", found.len(), missed.len(), report.display());
+        }
+        Command::AocvCheck { cells, library_dir, draws, report, misses, jobs, monte_carlo } => {
+            let mut context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
+            context.cells.retain(|entry| chosen.contains(&entry.name));
+            let table = check::draws::read_table(&draws)?;
+            let spec = &context.spec;
+            let (bar, samples, seed) = (spec.aocv.error, spec.aocv.check_samples, spec.monte_carlo.check_seed);
+            let inputs = check::aocv::Inputs { context: &context, library_dir: &library_dir, draws: &table, samples, jobs };
+            let checked = check::aocv::run(&inputs)?;
+            for figure in &checked.figures {
+                println!("{}", figure.line(bar));
+            }
+            let found = check::aocv::misses(&checked.figures, bar);
+            let run = format!("`epav aocv-check --monte-carlo {monte_carlo}` at {}", epav::variation::report::describe(&cli.root));
+            let text = check::aocv::report(&run, &checked, bar, &found, samples, seed);
+            let list: String = found.iter().map(|(cell, reason)| format!("{cell}/{}\t{reason}\n", epav::qa::DERATE_MISS)).collect();
+            for (path, text) in [(&report, text), (&misses, list)] {
+                if let Some(folder) = path.parent() {
+                    std::fs::create_dir_all(folder)?;
+                }
+                std::fs::write(path, text)?;
+            }
+
+            // a cell that misses loses its derates
+            for (cell, reason) in &found {
+                println!("miss: {cell} derates: {reason}");
+                let path = library_dir.join(format!("{cell}.lib"));
+                if let Ok(text) = std::fs::read_to_string(&path) {
+                    let (text, had) = epav::liberty::drop_derates(&text, cell)?;
+                    if had {
+                        std::fs::write(&path, text)?;
+                        println!("aocv-check: derates of {cell} taken out of {}", path.display());
+                    }
+                }
+            }
+            for (cell, cpu) in &checked.cpu_seconds {
+                println!("aocv-check: {cell} {samples} samples a chain, {cpu:.1} cpu-s in ngspice");
+            }
+            let passed = checked.figures.iter().filter(|f| f.passes(bar)).count();
+            println!("aocv-check: {passed} of {} figures within {bar}, {} cells missed; report in {}", checked.figures.len(), found.len(), report.display());
+            if !found.is_empty() || checked.figures.is_empty() {
+                return Ok(ExitCode::FAILURE);
+            }
+        }
         Command::Pending { misses, list } => {
             let rows = epav::qa::parse_pending(&std::fs::read_to_string(&list)?)?;
-            let misses = epav::qa::parse_misses(&std::fs::read_to_string(&misses)?)?;
+            let mut found = Vec::new();
+            for path in &misses {
+                let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+                found.extend(epav::qa::parse_misses(&text).with_context(|| path.display().to_string())?);
+            }
+            let misses = found;
             epav::qa::check_pending(&rows, &misses, "epav", "tt")?;
             println!("pending: {} rows, {} misses, all listed, no accuracy gate", rows.len(), misses.len());
         }
@@ -337,7 +456,17 @@ fn run() -> Result<ExitCode> {
             let kit = epav::kit::shipped::read(&paths.liberty)?;
             let written = epav::kit::shipped::read(&library)?;
             let rows = epav::qa::parse_pending(&std::fs::read_to_string(&list)?)?;
-            let (findings, faults) = epav::qa::coverage(&kit, &written, &spec.cells.required, &rows, "epav", &spec.corner.name)?;
+            let (findings, mut faults) = epav::qa::coverage(&kit, &written, &spec.cells.required, &rows, "epav", &spec.corner.name)?;
+
+            // depth derates as written
+            let derates = epav::liberty::read_derates(&std::fs::read_to_string(&library)?).with_context(|| library.display().to_string())?;
+            for (cell, found) in &derates {
+                match epav::qa::derate_rules(found) {
+                    Ok(None) => println!("coverage: {cell} derates at {} depths hold the rules", found.depths.len()),
+                    Ok(Some(reason)) => faults.push(format!("{cell}: {reason}, written where it should have been a miss")),
+                    Err(error) => faults.push(format!("{cell}: {error:#}")),
+                }
+            }
             if let Some(folder) = report.parent() {
                 std::fs::create_dir_all(folder)?;
             }

@@ -7,6 +7,7 @@ use std::collections::BTreeSet;
 use anyhow::{bail, Result};
 
 use crate::kit::shipped::{Shipped, ShippedTable, ShippedTiming};
+use crate::liberty::CellDerates;
 
 /// signoff checks that are accuracy gates, and the project's own gate prefix.
 const GATE_CHECKS: [&str; 2] = ["reference", "arcs"];
@@ -56,6 +57,9 @@ pub fn parse_misses(text: &str) -> Result<Vec<(String, String)>> {
     Ok(misses)
 }
 
+/// The arc name of a cell whose depth derates missed, on the miss list.
+pub const DERATE_MISS: &str = "ocv_derate";
+
 fn names_gate(key: &str) -> bool {
     if key.starts_with(GATE_PREFIX) {
         return true;
@@ -65,9 +69,9 @@ fn names_gate(key: &str) -> bool {
 }
 
 /// The rules: no row names an accuracy gate or stands for more than it names;
-/// every miss stands on the list, an arc under arc:CELL/ARC with its measured
-/// error and a whole cell as NAME:liberty:CELL/CORNER/present; every
-/// arc:CELL/ARC row is a current miss.
+/// every miss stands on the list, an arc under arc:CELL/ARC and a cell's
+/// derates under derate:CELL with the measured error, and a whole cell as
+/// NAME:liberty:CELL/CORNER/present; every arc: and derate: row is a current miss.
 pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corner: &str) -> Result<()> {
     let mut faults = Vec::new();
     for row in rows {
@@ -84,6 +88,8 @@ pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corn
         let (cell, which) = arc.split_once('/').expect("checked when parsed");
         let key = if which == "*" {
             format!("{name}:liberty:{cell}/{corner}/present")
+        } else if which == DERATE_MISS {
+            format!("derate:{cell}")
         } else {
             format!("arc:{arc}")
         };
@@ -96,7 +102,7 @@ pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corn
             Some(_) => {}
         }
     }
-    for key in keys.iter().filter(|k| k.starts_with("arc:")) {
+    for key in keys.iter().filter(|k| k.starts_with("arc:") || k.starts_with("derate:")) {
         if !missed.contains(*key) {
             faults.push(format!("{key} is on the pending list but was not missed"));
         }
@@ -105,6 +111,42 @@ pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corn
         bail!("pending list:\n  {}", faults.join("\n  "));
     }
     Ok(())
+}
+
+// ---------------------------------------------------------------------------
+// Depth derates
+// ---------------------------------------------------------------------------
+
+/// A late derate below 1, an early one above 1, or one that is not finite
+/// is an error. A late derate that rises with depth, or an early one that
+/// falls, makes the cell's table a miss, returned with its values.
+pub fn derate_rules(derates: &CellDerates) -> Result<Option<String>> {
+    let count = derates.depths.len();
+    if count == 0 || derates.early.len() != count || derates.late.len() != count {
+        bail!("{count} depths, {} early and {} late derates", derates.early.len(), derates.late.len());
+    }
+    for k in 0..count {
+        let (depth, early, late) = (derates.depths[k], derates.early[k], derates.late[k]);
+        if !late.is_finite() || !early.is_finite() {
+            bail!("derates at depth {depth} are {early} early and {late} late, not finite");
+        }
+        if late < 1.0 {
+            bail!("late derate {late:.6} at depth {depth} is below 1");
+        }
+        if early > 1.0 {
+            bail!("early derate {early:.6} at depth {depth} is above 1");
+        }
+    }
+    for k in 1..count {
+        let (from, to) = (derates.depths[k - 1], derates.depths[k]);
+        if derates.late[k] > derates.late[k - 1] {
+            return Ok(Some(format!("late derate rises from {:.6} at depth {from} to {:.6} at depth {to}", derates.late[k - 1], derates.late[k])));
+        }
+        if derates.early[k] < derates.early[k - 1] {
+            return Ok(Some(format!("early derate falls from {:.6} at depth {from} to {:.6} at depth {to}", derates.early[k - 1], derates.early[k])));
+        }
+    }
+    Ok(None)
 }
 
 // ---------------------------------------------------------------------------
@@ -437,6 +479,43 @@ mod tests {
         let (_, faults) = coverage(&kit, &written, &spec.cells.required, &[], "epav", "tt").unwrap();
         assert_eq!(faults.len(), 1, "{faults:?}");
         assert!(faults[0].contains("SLEEP_B->SLEEP_B/min_pulse_width"));
+    }
+
+    fn derates(late: &[f64], early: &[f64]) -> CellDerates {
+        CellDerates { depths: (1..=late.len()).map(|d| d as f64).collect(), early: early.to_vec(), late: late.to_vec() }
+    }
+
+    #[test]
+    fn derate_invariants_just_past_each_bound() {
+        assert_eq!(derate_rules(&derates(&[1.1, 1.05, 1.0], &[0.9, 0.95, 1.0])).unwrap(), None);
+        assert!(derate_rules(&derates(&[1.1, 0.999999], &[0.9, 0.95])).unwrap_err().to_string().contains("below 1"));
+        assert!(derate_rules(&derates(&[1.1, 1.05], &[0.9, 1.000001])).unwrap_err().to_string().contains("above 1"));
+        assert!(derate_rules(&derates(&[1.1, f64::NAN], &[0.9, 0.95])).is_err());
+        assert!(derate_rules(&derates(&[1.1, 1.05], &[f64::INFINITY, 0.95])).is_err());
+        assert!(derate_rules(&derates(&[1.1], &[0.9, 0.95])).is_err());
+        // an early/late swap fails on a value
+        assert!(derate_rules(&derates(&[0.9, 0.95], &[1.1, 1.05])).is_err());
+    }
+
+    #[test]
+    fn derates_against_depth_in_both_orders() {
+        let rising = derate_rules(&derates(&[1.05, 1.0500001], &[0.95, 0.95])).unwrap().unwrap();
+        assert!(rising.contains("late derate rises") && rising.contains("depth 1") && rising.contains("depth 2"), "{rising}");
+        assert_eq!(derate_rules(&derates(&[1.0500001, 1.05], &[0.95, 0.95])).unwrap(), None);
+        let falling = derate_rules(&derates(&[1.05, 1.04], &[0.95, 0.9499999])).unwrap().unwrap();
+        assert!(falling.contains("early derate falls"), "{falling}");
+        assert_eq!(derate_rules(&derates(&[1.05, 1.04], &[0.9499999, 0.95])).unwrap(), None);
+    }
+
+    #[test]
+    fn derate_misses_stand_under_their_own_key() {
+        let misses = vec![("nokit_inv/ocv_derate".to_string(), "late derate rises".to_string())];
+        let listed = parse_pending("derate:nokit_inv   late derate rises, error 0.001 at depth 2\n").unwrap();
+        assert!(check_pending(&listed, &misses, "epav", "tt").is_ok());
+        assert!(check_pending(&[], &misses, "epav", "tt").is_err());
+        assert!(check_pending(&listed, &[], "epav", "tt").unwrap_err().to_string().contains("not missed"));
+        let no_error = parse_pending("derate:nokit_inv   late derate rises\n").unwrap();
+        assert!(check_pending(&no_error, &misses, "epav", "tt").is_err());
     }
 
     #[test]

@@ -209,6 +209,15 @@ pub struct CellEntry {
     pub kind: Option<String>,
     pub data: Option<String>,
     pub enable: Option<String>,
+    /// Input pin of the arc that chains run through, where a cell has several
+    pub chain: Option<String>,
+}
+
+impl CellEntry {
+    /// The chain's input pin: the named one, else a latch's data pin.
+    pub fn chain_pin(&self) -> Option<&str> {
+        self.chain.as_deref().or(self.data.as_deref())
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -255,6 +264,14 @@ mod tests {
     #[test]
     fn latch_without_enable_fails() {
         assert!(parse_cells("[[cell]]\nname = \"nokit_latch\"\nkind = \"latch\"\ndata = \"D\"\n").is_err());
+    }
+
+    #[test]
+    fn chain_pin_named_or_data() {
+        let cells = parse_cells("[[cell]]\nname = \"nokit_or2\"\nchain = \"A\"\n[[cell]]\nname = \"nokit_latch\"\nkind = \"latch\"\ndata = \"D\"\nenable = \"G\"\n[[cell]]\nname = \"nokit_inv\"\n").unwrap();
+        assert_eq!(cells[0].chain_pin(), Some("A"));
+        assert_eq!(cells[1].chain_pin(), Some("D"));
+        assert_eq!(cells[2].chain_pin(), None);
     }
 
     #[test]

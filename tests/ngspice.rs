@@ -138,7 +138,7 @@ fn function_of_made_up_cells() {
     for (name, function, senses) in cases {
         let subckt = epav::kit::read_subckt(&netlist, name).unwrap();
         let bench = flow::bench(&context, &subckt).unwrap();
-        let entry = CellEntry { name: name.into(), kind: None, data: None, enable: None };
+        let entry = CellEntry { name: name.into(), kind: None, data: None, enable: None, chain: None };
         let cell = cell::model(&entry, &subckt, &context.shipped, &bench, &context.runner, 1.0).unwrap();
         assert_eq!(cell.functions["Y"], function, "{name}");
         let found: Vec<Sense> = cell.arcs.iter().map(|a| a.sense).collect();
@@ -264,7 +264,7 @@ fn slowest_side_state_is_written() {
     let netlist = root().join("tests/cases/epav_cases.spice");
     let subckt = epav::kit::read_subckt(&netlist, "epav_case_andor").unwrap();
     let bench = flow::bench(&context, &subckt).unwrap();
-    let entry = CellEntry { name: "epav_case_andor".into(), kind: None, data: None, enable: None };
+    let entry = CellEntry { name: "epav_case_andor".into(), kind: None, data: None, enable: None, chain: None };
     let cell = cell::model(&entry, &subckt, &context.shipped, &bench, &context.runner, 1.0).unwrap();
     assert_eq!(cell.functions["Y"], "(A&B) | (A&C)");
     let arc = cell.arcs.iter().position(|a| a.input == "A").unwrap();
@@ -380,7 +380,7 @@ fn negative_hold_of_made_up_latch() {
     let netlist = root().join("tests/cases/epav_cases.spice");
     let subckt = epav::kit::read_subckt(&netlist, "epav_case_slow_latch").unwrap();
     let bench = flow::bench(&context, &subckt).unwrap();
-    let entry = CellEntry { name: subckt.name.clone(), kind: Some("latch".into()), data: Some("D".into()), enable: Some("SLEEP_B".into()) };
+    let entry = CellEntry { name: subckt.name.clone(), kind: Some("latch".into()), data: Some("D".into()), enable: Some("SLEEP_B".into()), chain: None };
     let shipped_cell = ShippedCell { name: subckt.name.clone(), area: 1.0, pg_types: BTreeMap::new(), pins: Vec::new(), timings: latch_timings() };
     let mut shipped = context.shipped.clone();
     shipped.cells.insert(subckt.name.clone(), shipped_cell.clone());

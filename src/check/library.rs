@@ -162,6 +162,100 @@ fn value_text(value: &Value) -> Option<String> {
 }
 
 // ---------------------------------------------------------------------------
+// Depth derates
+// ---------------------------------------------------------------------------
+
+/// Early and late derates of one cell by path depth, as written.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Derates {
+    pub depths: Vec<f64>,
+    pub early: Vec<f64>,
+    pub late: Vec<f64>,
+}
+
+impl Derates {
+    /// Early and late derate at a depth of the written index.
+    pub fn at(&self, depth: usize) -> Result<(f64, f64)> {
+        let k = self
+            .depths
+            .iter()
+            .position(|&d| d == depth as f64)
+            .ok_or_else(|| anyhow!("depth {depth} is not in the written index {:?}", self.depths))?;
+        Ok((self.early[k], self.late[k]))
+    }
+}
+
+pub fn read_derates(path: &Path, cell: &str) -> Result<Derates> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_derates(&text, cell).with_context(|| format!("{cell} in {}", path.display()))
+}
+
+/// The derates a cell names by ocv_derate_group, from its own or the
+/// library's ocv_derate group, indexed through the factors' template.
+pub fn parse_derates(text: &str, cell: &str) -> Result<Derates> {
+    let libraries = liberty_parser::parse_lib(text).map_err(|error| anyhow!("Liberty syntax: {error}"))?;
+    let [library] = libraries.0.as_slice() else {
+        bail!("expected one library group");
+    };
+    let cell_group = library
+        .subgroups
+        .iter()
+        .find(|g| g.type_ == "cell" && unquote(&g.name) == cell)
+        .ok_or_else(|| anyhow!("no cell {cell}"))?;
+    let name = cell_group.simple_attribute("ocv_derate_group").and_then(value_text).ok_or_else(|| anyhow!("no ocv_derate_group"))?;
+    let groups: Vec<&Group> = cell_group
+        .subgroups
+        .iter()
+        .chain(library.subgroups.iter())
+        .filter(|g| g.type_ == "ocv_derate" && unquote(&g.name) == name)
+        .collect();
+    let [derate] = groups.as_slice() else {
+        bail!("{} ocv_derate groups named {name}", groups.len());
+    };
+    let mut early = None;
+    let mut late = None;
+    for factors in derate.subgroups.iter().filter(|g| g.type_ == "ocv_derate_factors") {
+        let template_name = unquote(&factors.name);
+        let template = library
+            .subgroups
+            .iter()
+            .find(|g| g.type_ == "ocv_table_template" && unquote(&g.name) == template_name)
+            .ok_or_else(|| anyhow!("no ocv_table_template {template_name}"))?;
+        let variable = template.simple_attribute("variable_1").and_then(value_text).unwrap_or_default();
+        if variable != "path_depth" {
+            bail!("template {template_name} is indexed by '{variable}', not path_depth");
+        }
+        let numbers = |group: &Group, attribute: &str| -> Result<Vec<f64>> {
+            match group.complex_attribute(attribute).map(Vec::as_slice) {
+                Some([Value::FloatGroup(numbers)]) => Ok(numbers.clone()),
+                _ => bail!("{} {attribute} is not one list of numbers", group.type_),
+            }
+        };
+        let depths = numbers(template, "index_1")?;
+        let values = numbers(factors, "values")?;
+        if values.len() != depths.len() || values.iter().any(|v| !v.is_finite()) {
+            bail!("{} values for {} depths, or one not finite", values.len(), depths.len());
+        }
+        let slot = match factors.simple_attribute("derate_type").and_then(value_text).as_deref() {
+            Some("early") => &mut early,
+            Some("late") => &mut late,
+            other => bail!("ocv_derate_factors of derate_type {other:?}"),
+        };
+        if slot.is_some() {
+            bail!("ocv_derate {name} has two factors of one derate_type");
+        }
+        *slot = Some((depths, values));
+    }
+    let (Some((early_depths, early)), Some((late_depths, late))) = (early, late) else {
+        bail!("ocv_derate {name} lacks its early or late factors");
+    };
+    if early_depths != late_depths {
+        bail!("early and late factors of {name} are on other depths");
+    }
+    Ok(Derates { depths: early_depths, early, late })
+}
+
+// ---------------------------------------------------------------------------
 // Table spreads
 // ---------------------------------------------------------------------------
 
@@ -408,5 +502,59 @@ mod tests {
         assert!(parse_step("worst_ps 0.1 ps\n").is_err());
         assert!(parse_step("worst_ps 0.1\nworst_ps 0.2\n").is_err());
         assert!(parse_step("worst_ps -0.1\n").is_err());
+    }
+
+    const DERATES: &str = r#"library ("nokit_check") {
+    ocv_table_template ("aocv_depth_4") {
+        variable_1 : path_depth;
+        index_1 ("1, 2, 3, 6");
+    }
+    cell ("nokit_inv") {
+        area : 1;
+        ocv_derate ("epav_nokit_inv") {
+            ocv_derate_factors ("aocv_depth_4") {
+                rf_type : rise_and_fall;
+                derate_type : early;
+                path_type : clock_and_data;
+                values ("0.88, 0.91, 0.93, 0.95");
+            }
+            ocv_derate_factors ("aocv_depth_4") {
+                rf_type : rise_and_fall;
+                derate_type : late;
+                path_type : clock_and_data;
+                values ("1.12, 1.09, 1.07, 1.05");
+            }
+        }
+        ocv_derate_group : epav_nokit_inv;
+    }
+    cell ("nokit_buf") {
+        area : 1;
+    }
+}
+"#;
+
+    #[test]
+    fn derates_by_depth() {
+        let found = parse_derates(DERATES, "nokit_inv").unwrap();
+        assert_eq!(found.at(1).unwrap(), (0.88, 1.12));
+        assert_eq!(found.at(6).unwrap(), (0.95, 1.05));
+        assert!(found.at(4).is_err());
+    }
+
+    #[test]
+    fn missing_or_garbled_derates_fail() {
+        assert!(format!("{:#}", parse_derates(DERATES, "nokit_buf").unwrap_err()).contains("no ocv_derate_group"));
+        assert!(parse_derates(DERATES, "nokit_nand").is_err());
+        for (from, to) in [
+            ("derate_type : late", "derate_type : early"),
+            ("variable_1 : path_depth", "variable_1 : input_net_transition"),
+            ("\"1.12, 1.09, 1.07, 1.05\"", "\"1.12, 1.09, 1.07\""),
+            ("ocv_derate (\"epav_nokit_inv\")", "ocv_derate (\"epav_other\")"),
+            ("ocv_table_template (\"aocv_depth_4\")", "ocv_table_template (\"aocv_depth\")"),
+        ] {
+            let garbled = DERATES.replacen(from, to, 1);
+            assert_ne!(garbled, DERATES, "{from}");
+            assert!(parse_derates(&garbled, "nokit_inv").is_err(), "{from}");
+        }
     }
 }

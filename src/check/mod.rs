@@ -2,6 +2,7 @@
 // check/mod.rs : independent Monte Carlo check of the sigma tables
 // ---------------------------------------------------------------------------
 
+pub mod aocv;
 pub mod draws;
 pub mod gate;
 pub mod library;

@@ -89,7 +89,7 @@ impl Mismatch {
     }
 
     /// Indices into `variables` of each regressor, with its name.
-    fn regressor_members(&self) -> Vec<(String, Vec<usize>)> {
+    pub fn regressor_members(&self) -> Vec<(String, Vec<usize>)> {
         let mut regressors = Vec::new();
         for group in &self.groups {
             let mut names: Vec<&str> = Vec::new();

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# sigma_fault_cells.toml : the cell a planted sigma fault's build remakes
+# sigma_fault_cells.toml : the cell a planted sigma or derate fault's build remakes
 # ---------------------------------------------------------------------------
 
 [[cell]]
