@@ -15,7 +15,8 @@ the review of the Monte Carlo plan, and rows 22 and 23 are cases met while build
 constraints and the sigma tables, and row 24 one met while building the factorial. Rows 25 to
 29 are the findings of the review of the budget revision, and row 30 a case met while building
 the die study. Rows 31 to 33 are the findings of the review of the process-draw change that row
-30 led to. Each finding below gives its failing case, its severity, the fix or the
+30 led to, and rows 34 to 36 are cases met while building the AOCV chains and their check.
+Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 
@@ -41,7 +42,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        1,473 (810 of them in the two cells' sigma decks), steprule 347, signoff with its four
        faults 289, check 122, factorial 89. At a9cc076, before refinement on shared samples, it
        took 26.7 min. At f82bea4, with the die study and the reference dies, it took 1,991 s
-       (33.2 min) for 3,846 cpu-s (Epav, section 13). The chains, ring and timed paths are not
+       (33.2 min) for 3,846 cpu-s (Epav, section 14). The chains, ring and timed paths are not
        built yet.
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
@@ -329,9 +330,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at f82bea4, the
        rest of the machine idle: 1,991 s (33.2 min) for 3,846 cpu-s with the factorial's
        reference dies, where the same sigma decks took 1.28 times the cpu-seconds they took at
-       c72fa97 (Epav, section 13). At c72fa97, the
+       c72fa97 (Epav, section 14). At c72fa97, the
        rest of the machine idle: 1,484 s (24.7 min) for 2,875 cpu-s with the die study's 3
-       dies (121 s), every part's cpu and wall seconds printed (Epav, section 13); at 1cd9b42,
+       dies (121 s), every part's cpu and wall seconds printed (Epav, section 14); at 1cd9b42,
        before the die study, 1,394 s (23.2 min), and at a9cc076 1,601 s (26.7 min). With ``make check`` on the six other cores it
        took 33.0 min at 3d689a0, and 36.5 min at caebaeb, 626 s of it in signoff, where the
        switch-swap fault remade sigma tables on one core (row 8).
@@ -395,9 +396,12 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - The AOCV check also holds the written derate at depth 1, on its own seeds and
        regression, within the same 0.02, and the switch swap keeps the sample-deck test.
-     - The switch swap fails ``sample_decks_draw_per_sample`` today (signoff's
-       ``switch-swap`` fault). The depth-1 check comes with the AOCV chains and derates
-       (``part:aocv`` on ``signoff/pending``).
+     - The switch swap fails ``sample_decks_draw_per_sample`` (signoff's ``switch-swap``
+       fault) and the AOCV check (``switch-swap-aocv``). Under the swap at fd8ed32 the chains
+       of lpflow_clkinvkapwr_4 wrote a late derate of 1.0525 at depth 1 against 1.1267 from
+       direct chains (error 0.0743), while depths 3 and 6 passed with errors 0.0179 and 0.0075,
+       as this row foresaw. Test ``one_die_a_sample_fails_at_depth_one`` holds the same on
+       synthetic chains.
    * - 32
      - Holding sigma_G to the plain sigma of 200 global-only decks catches neither a factor of
        2 nor per-device draws, because the fitted sigma_G² spreads by about 1.8 ps² at
@@ -425,9 +429,41 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - medium
      - One import order, lowest first: spec, deck, spice, stats, kit, bench, cell, char, chain,
        sigma, aocv, variation, liberty, qa, report, check, flow, main. The shared types moved
-       down (Epav, section 14). The run set-up sits in bench, not in spec or deck, because it
+       down (Epav, section 15). The run set-up sits in bench, not in spec or deck, because it
        holds the kit's header and the ngspice runner.
      - Test ``crate_holds_import_order`` in ``tests/imports.rs`` with its planted sources (a
        loop between files, an import up the order, a check importing sigma, an inline path, a
        grouped use over lines, an unknown module, a loop inside one module and a commented
        import that must not count).
+   * - 34
+     - The plan runs chains "through the cell's data arc", but three of the six cells
+       (lpflow_inputiso1p_1, lpflow_inputiso0n_1 and lpflow_isobufsrc_2) have two combinational
+       arcs, and the chain bench refused a cell with more than one.
+     - medium
+     - The cell list names the chain's input pin with ``chain`` (A for all three), and a latch
+       uses its data pin. A cell with several arcs and no name still fails, by name.
+     - Test ``chain_pin_named_or_data``; ``make check`` at fd8ed32 wrote derates for all six
+       cells.
+   * - 35
+     - A straight line in depth cannot hold a variance that grows as the square of the depth,
+       as it does with one die a sample, and it can leave a variance at or below zero at small
+       depth. On lpflow_clkinvkapwr_4 the falling launch fits v0 = -0.86 ± 0.03 ps² with v1 =
+       0.97 ps², so its fitted variance at depth 1 is 0.11 ps², near the 0.10 ps² of its direct
+       chain, and no larger edge would hide a negative one there.
+     - medium
+     - The variance fit weights each depth by one over the variance of its sigma², (2σ·s)²,
+       so the fit follows the short chains where the derate is largest. A ratio that is not
+       finite on either edge makes the derate not finite, and the write fails instead of taking
+       the other edge or clamping. The report gives each fit's chi-square (2.4 to 3.5 for the
+       sound chains of the CI cells, 16.8 and 24.1 under the switch swap).
+     - Test ``negative_variance_is_not_finite``; the derate rules' tests. No cell of
+       ``make check`` at fd8ed32 gave a variance at or below zero at a table depth.
+   * - 36
+     - The switch swap's AOCV catch needs the chains of the die cell remade under the swap,
+       400 decks, and a fault's build sees one core.
+     - low
+     - The fault's build remakes the chains of that one cell and nothing else (``make aocv``
+       with the fault cell list), and its check's decks, whose switch lines are the kit's own,
+       come from CI's cache. The early-late swap remakes no deck.
+     - ``switch-swap-aocv``, ``early-late-swap`` and ``early-late-swap-check`` in
+       ``signoff/epav.toml``; their cost is in the CI budget (Epav, section 14).

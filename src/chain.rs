@@ -169,7 +169,31 @@ fn stage_line(job: &Job, chain: &Chain, name: &str, input: &str, output: &str) -
 /// A deck of one chain: a ramp of `chain.slew` into the driver copy, the
 /// counted stages, and one copy as their load.
 pub fn deck(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<Deck> {
+    edges_deck(job, &[(chain, window)], frame)
+}
+
+/// Prefix of the measures of launching edge `k` of a deck of `count`.
+pub fn prefix(k: usize, count: usize) -> String {
+    if count == 1 {
+        String::new()
+    } else {
+        format!("e{k}")
+    }
+}
+
+/// A deck of one chain under each launching edge of `runs`, a transient each
+/// in its own window. The ramp moves to the next edge by `alter`, with no
+/// `reset`, so the sample's draws hold over every edge. With several edges,
+/// edge k's measures take the prefix `e{k}`.
+pub fn edges_deck(job: &Job, runs: &[(&Chain, &Window)], frame: &Frame) -> Result<Deck> {
+    let (chain, _) = *runs.first().ok_or_else(|| anyhow!("a chain deck without an edge"))?;
     ensure!(chain.depth >= 1, "a chain needs at least one counted stage");
+    for (other, _) in runs {
+        ensure!(
+            other.arc == chain.arc && other.side == chain.side && other.depth == chain.depth && other.slew == chain.slew,
+            "the edges of one chain deck must share its arc, side state, depth and slew"
+        );
+    }
     let cell = job.cell;
     let arc = &cell.arcs[chain.arc];
     let vdd = job.bench.vdd;
@@ -177,10 +201,13 @@ pub fn deck(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<
     let inverting = chain.inverting(job)?;
     let side = arc.side_states.get(chain.side).ok_or_else(|| anyhow!("{}: arc {} -> {} has no side state {}", cell.name, arc.input, arc.output, chain.side))?;
 
-    // ramp and side levels
-    let driver_rise = if inverting { !chain.launch_rise } else { chain.launch_rise };
-    let ramp = bench::input_edge(job.shipped, vdd, chain.slew, driver_rise);
-    let mut inputs = format!("vramp cramp 0 pwl({} )\n", ramp.iter().map(|(t, v)| format!(" {} {v}", seconds(*t))).collect::<String>());
+    // ramp of each edge and side levels
+    let ramp = |launch_rise: bool| {
+        let driver_rise = if inverting { !launch_rise } else { launch_rise };
+        let pwl = bench::input_edge(job.shipped, vdd, chain.slew, driver_rise);
+        pwl.iter().map(|(t, v)| format!(" {} {v}", seconds(*t))).collect::<String>()
+    };
+    let mut inputs = format!("vramp cramp 0 pwl({} )\n", ramp(chain.launch_rise));
     for pin in cell.pins.iter().filter(|p| p.direction == Direction::Input && p.name != arc.input) {
         let high = *side.get(&pin.name).ok_or_else(|| anyhow!("{}: no side level for {}", cell.name, pin.name))?;
         writeln!(inputs, "vside_{0} side_{0} 0 {1}", pin.name.to_ascii_lowercase(), bench::rail(vdd, high))?;
@@ -193,8 +220,7 @@ pub fn deck(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<
     }
     writeln!(stages, "{}", stage_line(job, chain, LOAD, &node(chain.depth), "cend")?)?;
 
-    // thresholds of the first counted input and the last output
-    let output_rise = chain.output_rise(job)?;
+    // one transient an edge, thresholds of the first counted input and the last output
     let level = |rise: bool, input: bool| {
         vdd * match (input, rise) {
             (true, true) => thresholds.input_rise,
@@ -211,8 +237,35 @@ pub fn deck(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<
         }
     };
     let word = |rise: bool| if rise { "rise" } else { "fall" }.to_string();
-    let (input_from, input_to) = slew_levels(chain.launch_rise);
-    let (output_from, output_to) = slew_levels(output_rise);
+    let block = job.bench.template("chain_edge.sp")?;
+    let mut transients = Vec::new();
+    let mut names = Vec::new();
+    for (k, (run, window)) in runs.iter().enumerate() {
+        let output_rise = run.output_rise(job)?;
+        let (input_from, input_to) = slew_levels(run.launch_rise);
+        let (output_from, output_to) = slew_levels(output_rise);
+        let prefix = prefix(k, runs.len());
+        let alter = if k == 0 { String::new() } else { format!("alter @vramp[pwl] = [{} ]\n", ramp(run.launch_rise)) };
+        let values = BTreeMap::from([
+            ("alter", alter),
+            ("prefix", prefix.clone()),
+            ("step", seconds(window.step)),
+            ("stop", seconds(window.aligned_stop())),
+            ("first", node(0)),
+            ("last", node(chain.depth)),
+            ("input_level", format!("{}", level(run.launch_rise, true))),
+            ("output_level", format!("{}", level(output_rise, false))),
+            ("input_edge", word(run.launch_rise)),
+            ("output_edge", word(output_rise)),
+            ("edge", seconds(EDGE_START)),
+            ("input_from", format!("{input_from}")),
+            ("input_to", format!("{input_to}")),
+            ("output_from", format!("{output_from}")),
+            ("output_to", format!("{output_to}")),
+        ]);
+        transients.push(block.fill(&values)?.trim_end_matches('\n').to_string());
+        names.extend(MEASURES.iter().map(|m| format!("{prefix}{m}")));
+    }
 
     let models = match frame.models {
         Some(given) => {
@@ -237,22 +290,9 @@ pub fn deck(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<
         ("stages", stages),
         ("parameters", frame.parameters.clone()),
         ("prints", frame.prints.clone()),
-        ("step", seconds(window.step)),
-        ("stop", seconds(window.aligned_stop())),
-        ("first", node(0)),
-        ("last", node(chain.depth)),
-        ("input_level", format!("{}", level(chain.launch_rise, true))),
-        ("output_level", format!("{}", level(output_rise, false))),
-        ("input_edge", word(chain.launch_rise)),
-        ("output_edge", word(output_rise)),
-        ("edge", seconds(EDGE_START)),
-        ("input_from", format!("{input_from}")),
-        ("input_to", format!("{input_to}")),
-        ("output_from", format!("{output_from}")),
-        ("output_to", format!("{output_to}")),
+        ("transients", transients.join("\n")),
     ]);
     let text = job.bench.template("chain.sp")?.fill(&values)?;
-    let mut names: Vec<String> = MEASURES.iter().map(|m| m.to_string()).collect();
     names.extend(frame.printed.iter().cloned());
     Ok(Deck { text, names, files: models.files })
 }
@@ -275,13 +315,12 @@ pub struct Measure {
 }
 
 pub fn read(outcome: &Outcome) -> Result<Measure> {
-    Ok(Measure {
-        delay: outcome.get("d")?,
-        arrival: outcome.get("w")?,
-        input_transition: outcome.get("i")?,
-        output_transition: outcome.get("s")?,
-        start: outcome.get("v")?,
-    })
+    read_prefixed(outcome, "")
+}
+
+pub fn read_prefixed(outcome: &Outcome, prefix: &str) -> Result<Measure> {
+    let get = |name: &str| outcome.get(&format!("{prefix}{name}"));
+    Ok(Measure { delay: get("d")?, arrival: get("w")?, input_transition: get("i")?, output_transition: get("s")?, start: get("v")? })
 }
 
 /// The last output must start on its rail, and every figure lie inside the run.
@@ -322,11 +361,23 @@ pub fn sample_window(job: &Job, chain: &Chain, nominal: &Measure) -> Window {
 
 /// Runs one chain deck and checks its measures.
 pub fn run(job: &Job, chain: &Chain, window: &Window, frame: &Frame) -> Result<(Measure, Outcome)> {
-    let deck = deck(job, chain, window, frame)?;
+    let (mut measures, outcome) = run_edges(job, &[(chain, window)], frame)?;
+    Ok((measures.remove(0), outcome))
+}
+
+/// Runs one deck of a chain under several launching edges and checks each edge's measures.
+pub fn run_edges(job: &Job, runs: &[(&Chain, &Window)], frame: &Frame) -> Result<(Vec<Measure>, Outcome)> {
+    let deck = edges_deck(job, runs, frame)?;
+    let (chain, _) = runs[0];
     let outcome = job.runner.run(&deck.text, &deck.files, &deck.names).with_context(|| chain.label(job))?;
-    let measure = read(&outcome).with_context(|| format!("{} sample {}", chain.label(job), frame.sample))?;
-    check(&measure, chain.output_rise(job)?, job.bench.vdd, window).with_context(|| format!("{} sample {}", chain.label(job), frame.sample))?;
-    Ok((measure, outcome))
+    let mut measures = Vec::new();
+    for (k, (run, window)) in runs.iter().enumerate() {
+        let label = || format!("{} sample {}", run.label(job), frame.sample);
+        let measure = read_prefixed(&outcome, &prefix(k, runs.len())).with_context(label)?;
+        check(&measure, run.output_rise(job)?, job.bench.vdd, window).with_context(label)?;
+        measures.push(measure);
+    }
+    Ok((measures, outcome))
 }
 
 /// Runs every (chain, sample) pair of `work` in parallel. Any failure fails

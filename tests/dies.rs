@@ -150,3 +150,33 @@ fn chain_step_rule() {
         );
     }
 }
+
+/// Both launching edges of one depth in one deck: the second transient,
+/// reached by `alter` of the ramp, gives what a deck of its own gives, and
+/// edges of other depths cannot share a deck.
+#[test]
+fn two_edges_share_one_deck() {
+    let (_context, bench, cell) = modelled("edges");
+    let job = flow::nominal_job(&_context, &bench, &cell, &|_| {}).unwrap();
+    let slew = chain::middle_slew(&job, 0).unwrap();
+    let rise = Chain { arc: 0, side: 0, depth: 2, launch_rise: true, slew };
+    let fall = Chain { launch_rise: false, ..rise.clone() };
+    let (_, rise_window) = chain::nominal(&job, &rise).unwrap();
+    let (alone, fall_window) = chain::nominal(&job, &fall).unwrap();
+
+    let runs = [(&rise, &rise_window), (&fall, &fall_window)];
+    let deck = chain::edges_deck(&job, &runs, &Frame::nominal()).unwrap();
+    assert_eq!(deck.text.matches("alter @vramp[pwl]").count(), 1, "{}", deck.text);
+    assert_eq!(deck.text.matches("\ntran ").count(), 2);
+    assert!(deck.text.contains("meas tran e0d ") && deck.text.contains("meas tran e1v "));
+    assert!(deck.names.iter().any(|n| n == "e1s"));
+
+    let (measures, _) = chain::run_edges(&job, &runs, &Frame::nominal()).unwrap();
+    assert!(measures[0].delay > 0.0 && measures[0].delay != measures[1].delay);
+    assert!((measures[1].delay - alone.delay).abs() < 1e-15, "{} against {}", measures[1].delay, alone.delay);
+    assert!((measures[1].output_transition - alone.output_transition).abs() < 1e-15);
+
+    let deeper = Chain { depth: 3, ..fall.clone() };
+    assert!(chain::edges_deck(&job, &[(&rise, &rise_window), (&deeper, &fall_window)], &Frame::nominal()).is_err());
+    assert!(chain::edges_deck(&job, &[], &Frame::nominal()).is_err());
+}

@@ -128,12 +128,14 @@ fn group(chain: &Chain) -> String {
     format!("depth{}/{}", chain.depth, edge_word(chain.launch_rise))
 }
 
-/// One sample of one chain: its delay in ps and every printed draw.
-fn sample(job: &Job, mismatch: &Mismatch, plan: &Plan, chain: &Chain, window: &Window, sample: usize) -> Result<(f64, Vec<f64>)> {
+/// One sample of one depth: the delay of each launching edge in ps, and
+/// every printed draw, which both edges share.
+fn sample(job: &Job, mismatch: &Mismatch, plan: &Plan, runs: &[(&Chain, &Window)], sample: usize) -> Result<(Vec<f64>, Vec<f64>)> {
+    let (chain, _) = runs[0];
     let (prints, printed) = chain::draw_prints(&mismatch.variables, "xdut", chain.depth)?;
     let frame = chain::Frame {
         sample,
-        seed: deck::seed(plan.seed, STUDY, &group(chain), &job.cell.name, sample),
+        seed: deck::seed(plan.seed, STUDY, &format!("depth{}", chain.depth), &job.cell.name, sample),
         switches: sigma::SWITCHES,
         die: None,
         models: None,
@@ -141,9 +143,9 @@ fn sample(job: &Job, mismatch: &Mismatch, plan: &Plan, chain: &Chain, window: &W
         prints,
         printed: printed.clone(),
     };
-    let (measure, outcome) = chain::run(job, chain, window, &frame)?;
+    let (measures, outcome) = chain::run_edges(job, runs, &frame)?;
     let draws = printed.iter().map(|name| outcome.get(name)).collect::<Result<Vec<f64>>>().with_context(|| format!("{} sample {sample} draws", chain.label(job)))?;
-    Ok((measure.delay * 1e12, draws))
+    Ok((measures.iter().map(|m| m.delay * 1e12).collect(), draws))
 }
 
 /// Runs both launching edges of every depth, fits them and derives the derates.
@@ -151,8 +153,8 @@ pub fn run(job: &Job, mismatch: &Mismatch, plan: &Plan) -> Result<CellChains> {
     let cpu_before = job.runner.stats.lock().unwrap().cpu_seconds;
     let slew = chain::middle_slew(job, plan.arc)?;
     let mut chains = Vec::new();
-    for launch_rise in [true, false] {
-        for &depth in &plan.depths {
+    for &depth in &plan.depths {
+        for launch_rise in [true, false] {
             chains.push(Chain { arc: plan.arc, side: 0, depth, launch_rise, slew });
         }
     }
@@ -167,9 +169,19 @@ pub fn run(job: &Job, mismatch: &Mismatch, plan: &Plan) -> Result<CellChains> {
         .map(|c| chain::nominal(job, c).with_context(|| c.label(job)))
         .collect::<Result<Vec<_>>>()?;
 
-    // samples, every failure named
-    let work: Vec<(usize, usize)> = (0..chains.len()).flat_map(|c| (0..samples).map(move |s| (c, s))).collect();
-    let runs = chain::every_sample(&work, |c, s| sample(job, mismatch, plan, &chains[c], &nominal[c].1, s))?;
+    // samples, both edges of a depth in one deck, every failure named
+    let depths: Vec<Vec<usize>> = plan.depths.iter().map(|&d| (0..chains.len()).filter(|&c| chains[c].depth == d).collect()).collect();
+    let work: Vec<(usize, usize)> = (0..depths.len()).flat_map(|d| (0..samples).map(move |s| (d, s))).collect();
+    let found = chain::every_sample(&work, |d, s| {
+        let runs: Vec<(&Chain, &Window)> = depths[d].iter().map(|&c| (&chains[c], &nominal[c].1)).collect();
+        sample(job, mismatch, plan, &runs, s)
+    })?;
+    let mut runs: Vec<((usize, usize), (f64, Vec<f64>))> = Vec::new();
+    for ((d, s), (delays, draws)) in found {
+        for (k, &c) in depths[d].iter().enumerate() {
+            runs.push(((c, s), (delays[k], draws.clone())));
+        }
+    }
 
     // figures
     let mut figures = Vec::new();

@@ -307,15 +307,17 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
         })
         .collect::<Result<Vec<_>>>()?;
 
-    // samples
-    let work: Vec<(usize, usize)> = (0..chains.len()).flat_map(|c| (0..inputs.samples).map(move |s| (c, s))).collect();
-    let runs = chain::every_sample(&work, |c, sample| {
-        let chain = &chains[c];
-        let study = if chain.depth == 1 { DEPTH_ONE_STUDY } else { STUDY };
-        let (text, names) = prints(&chain_variables[c]);
+    // samples, both edges of a depth in one deck
+    let by_depth: Vec<Vec<usize>> = depths.iter().map(|&d| (0..chains.len()).filter(|&c| chains[c].depth == d).collect()).collect();
+    let work: Vec<(usize, usize)> = (0..by_depth.len()).flat_map(|d| (0..inputs.samples).map(move |s| (d, s))).collect();
+    let found = chain::every_sample(&work, |d, sample| {
+        let members = &by_depth[d];
+        let first = &chains[members[0]];
+        let study = if first.depth == 1 { DEPTH_ONE_STUDY } else { STUDY };
+        let (text, names) = prints(&chain_variables[members[0]]);
         let frame = chain::Frame {
             sample,
-            seed: deck::seed(check_seed, study, &format!("depth{}/{}", chain.depth, edge(chain.launch_rise)), &entry.name, sample),
+            seed: deck::seed(check_seed, study, &format!("depth{}", first.depth), &entry.name, sample),
             switches: Switches::OFF,
             die: None,
             models: Some(&own),
@@ -323,10 +325,17 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
             prints: text,
             printed: names.clone(),
         };
-        let (measure, outcome) = chain::run(&job, chain, &windows[c], &frame)?;
+        let runs: Vec<(&Chain, &crate::bench::Window)> = members.iter().map(|&c| (&chains[c], &windows[c])).collect();
+        let (measures, outcome) = chain::run_edges(&job, &runs, &frame)?;
         let draws = names.iter().map(|n| outcome.get(n)).collect::<Result<Vec<f64>>>()?;
-        Ok((measure.delay * 1e12, draws))
+        Ok((measures.iter().map(|m| m.delay * 1e12).collect::<Vec<f64>>(), draws))
     })?;
+    let mut runs: Vec<((usize, usize), (f64, Vec<f64>))> = Vec::new();
+    for ((d, s), (delays, draws)) in found {
+        for (k, &c) in by_depth[d].iter().enumerate() {
+            runs.push(((c, s), (delays[k], draws.clone())));
+        }
+    }
 
     // figures
     let mut figures = Vec::new();

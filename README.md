@@ -12,15 +12,15 @@ Two commands set up a fresh machine and run the work.
 
 | command | what it does |
 |---|---|
-| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation with its global-only cell against reference dies (`build/report/factorial.md`) and the die study (`build/report/dies.md`) |
-| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the factorial, the die study, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
+| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, adds the depth derates from chains of each Monte Carlo cell (`build/report/aocv.md`), merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation with its global-only cell against reference dies (`build/report/factorial.md`) and the die study (`build/report/dies.md`) |
+| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the AOCV check at depths 1, 3 and 6, the factorial, the die study, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds and wall seconds
 of each part and `signoff/pending`. `make check` is the full proof: `make` and `make test` with
 every Monte Carlo part on every cell of `cells/lpflow.toml`.
 
 The variable `MC` chooses the cells of the Monte Carlo parts (sigma tables, the Monte Carlo step
-test, the sigma check and the factorial), and the table below gives which cells those are in
+test, the sigma check, the chains of depth with their check, and the factorial), and the table below gives which cells those are in
 each run. With `MC=ci` the die study also runs only the first `[ci] dies` of its dies.
 
 | run | `MC` | cells of the Monte Carlo parts |
@@ -30,7 +30,7 @@ each run. With `MC=ci` the die study also runs only the first `[ci] dies` of its
 
 `epav` reads `[ci] cells` from `spec/limits.toml` itself, so no second list is kept. In CI the
 other four cells are written with their NLDM tables, pin capacitances and latch constraints and
-no sigma tables. The cargo test `sample_deck_of_each_cell_outside_ci` runs one Monte Carlo
+no sigma tables or depth derates. The cargo test `sample_deck_of_each_cell_outside_ci` runs one Monte Carlo
 sample deck of each of those four cells at the middle grid point of every arc, so a fault in
 their sample decks still fails CI.
 
@@ -56,7 +56,8 @@ list holds a row.
 `epav pending` holds that list to its rules. No row names an accuracy gate, and no row key
 holds a wildcard, because every row must name what fails. Every arc that the last run missed
 stands as `arc:CELL/RELATED->PIN/TIMING_TYPE` with its measured error, and every such row is a
-current miss. A cell that missed whole stands as `epav:liberty:CELL/tt/present`.
+current miss. A cell whose depth derates missed the rules on depth stands as `derate:CELL` with
+its values, and a cell that missed whole as `epav:liberty:CELL/tt/present`.
 
 ## 3. Flow
 
@@ -505,7 +506,108 @@ narrower than any die's (about ±0.1 ps), as row 10 of the Epav design review fo
 within-die spread grows from 1.27 ps at depth 1 to 2.75 ps at depth 8, so the lines' residuals
 are not of one variance. The fits are ordinary least squares, as the study's were.
 
-## 12. Planted faults
+## 12. AOCV depth derates
+
+Every Monte Carlo cell carries early and late derates indexed by path depth, from chains of
+the cell at the depths of `[aocv] fit_depths` (1, 2, 4 and 8). `epav aocv` runs them on the
+chain bench of section 11, through the cell's data arc with its side inputs at their
+sensitising levels. The data arc is the cell's only combinational arc, the arc from the pin
+that the cell list names with `chain` (A of lpflow_inputiso1p_1, lpflow_inputiso0n_1 and
+lpflow_isobufsrc_2), or a latch's D to Q arc with the enable held open. Both launching edges
+run under local variation only, with the switches of the sigma tables, and each depth and edge
+of one sample is a deck of its own on a seed that hashes the table seed with the study
+(`aocv`), the depth, the edge, the cell and the sample. A failed sample fails the cell.
+
+Each chain's sigma is the regression of section 6 on its printed draws. A regressor is one
+finger group's variable summed over the stages whose input switches the same way, with the
+number of draws summed as its population variance. An inverting cell thus has twice the
+regressors of one stage from depth 2 on (4 for lpflow_clkinvkapwr_4), and a buffer as many as
+one stage (6 for lpflow_inputiso1p_1, 22 for the latch). A cell takes `raised_samples` where its
+chain with most regressors would have fewer than three samples a regressor, so the latch's
+chains take 200 samples and the others 50. The log prints every chain's regressor count.
+
+The mean and the variance of each launching edge are fitted against depth by weighted least
+squares, mean = m0 + N·m1 with weights n/σ² and variance = v0 + N·v1 with weights one over
+(2σ·s)², where s is the delta-method spread of the chain's sigma. At each depth of the table
+(1 to 16, 24 and 32) the ratio 3·sqrt(variance)/mean is taken from the edge with the larger
+one, and the late derate is 1 plus that ratio and the early derate 1 less it. The spread of
+both comes from the standard errors of the two fits. A variance at or below zero gives no ratio,
+and the write then fails, because no derate is clamped.
+
+The derates are written into the cell's own library, as the fragment below shows. OpenSTA
+3.1.0 reads them with no warning, and signoff's `liberty` check passes on them. `epav merge`
+joins the `ocv_table_template` groups of the per-cell libraries as it joins their delay
+templates. `samples/epav_lpflow_clkinvkapwr_4.lib` is one written cell with its derates,
+made by `make sample` from the run that its first line names.
+
+```
+ocv_table_template ("aocv_depth_18") {
+    variable_1 : "path_depth";
+    index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 24, 32");
+}
+cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_4") {
+    area : 8.7584;
+    ocv_derate ("epav_lpflow_clkinvkapwr_4") {
+        ocv_derate_factors ("aocv_depth_18") {
+            rf_type : "rise_and_fall";
+            derate_type : "early";
+            path_type : "clock_and_data";
+            values("0.8759..., 0.9186..., ...");
+        }
+        ocv_derate_factors ("aocv_depth_18") { ... derate_type : "late"; ... }
+    }
+    ocv_derate_group : "epav_lpflow_clkinvkapwr_4";
+```
+
+The rules on derates run before the write and again on the merged library (`epav coverage`).
+A late derate below 1, an early one above 1, or one that is not finite fails, because the fit
+cannot produce it and only a fault can. A late derate that rises with depth, or an early one
+that falls, makes the cell's table a miss. Its derates are then left out of the library, and
+the cell stands on `signoff/pending` as `derate:CELL` with the values that broke the rule.
+
+`epav aocv-check` holds the written derates at depth 1 and at the unseen depths of `[aocv]
+unseen_depths` (3 and 6), which the fit never sees, to direct chain runs. Each chain takes
+`[aocv] check_samples` (100) samples on the check seed with the kit's `tt_mm` switch lines as
+they stand, and depth 1 runs on seeds of its own (study `aocv-check-one`). Its sigma is the
+check's own regression of section 8, on draws printed through the check's own device vectors
+and standardised by the committed device sigmas, summed per finger group and switching
+direction over the stages. The check reads the derates back from each cell's written library
+with its own reader and takes the larger 3σ/mean of the two edges. A depth passes when the
+late and the early derate both lie within `[aocv] error` (0.02) of the direct ones, and every
+error is printed beside the bar. A cell that misses loses its derates from its library, which
+is merged again, and `make aocv-check` fails, because the check is an accuracy gate. Depth 1
+is held because a flat derate, as one die a sample gives, lies within 0.02 of the local figures
+at depths 3 and 6 (row 31 of the Epav design review).
+
+The table below gives the derates and the check of `make check` at commit fd8ed32 (table seed 1,
+check seed 2), with the check's error at depths 1, 3 and 6 (the larger of late and early).
+
+DERATE_TABLE
+
+`tcl/aocv.tcl` applies the derates in OpenSTA, which reads `ocv_derate` but applies none of it.
+Sourced with `EPAV_AOCV_LIBS`, `EPAV_AOCV_NETLIST`, `EPAV_AOCV_TOP` and `EPAV_AOCV_DEPTH` set,
+it reads each instance's derates at that depth from the written libraries (linear between
+index points) and sets them with `set_timing_derate -cell_delay -late` and `-early` on that
+instance. A cell without `ocv_derate_group`, a group or factor that is not there, a template not
+indexed by `path_depth`, a depth outside the index or a garbled values list stops it with an
+`Error:` line. On the four-stage chain `tests/cases/aocv_chain.v` with made-up derates
+(`tests/cases/aocv_clkinvkapwr_4.lib`), derating u2 alone at depth 3 (late 1.069282) moved the
+late arrival from 0.091198 to 0.093075 ns, which is 0.069282 times u2's delay of 0.027098 ns,
+and the other stages' delays did not change (`tests/sta.rs`).
+
+The tests below cover the parts that no simulation re-runs.
+
+| test | holds |
+|---|---|
+| `committed_derates_against_printed_chains` | the committed sample's derates at depths 1 and 8 within 0.002 of 1 ± 3σ/mean worked from the committed chain figures (`reports/aocv/`) |
+| `one_die_a_sample_fails_at_depth_one` | chains whose sigma grows in proportion to depth give a flat derate, which passes at depths 3 and 6 and misses local chains at depth 1 by more than 0.06 |
+| `line_against_a_hand_fit`, `larger_ratio_edge_either_order` | the weighted line against hand sums, and the larger edge taken in either order |
+| `bar_just_past_in_both_directions` | the check's bar at 0.0199 and 0.0201 on both sides, late and early |
+| `derate_invariants_just_past_each_bound`, `derates_against_depth_in_both_orders` | the rules at 0.999999 and 1.000001, and a rise or fall of 1e-7 |
+| `derate_round_trip`, `garbled_derates_not_read`, `missing_or_garbled_derates_fail` | the writer, its reader and the check's reader, with a missing group, factor or template and a short values list |
+| `one_failed_sample_fails_the_chain` | one failed sample of ten fails with its chain and sample named |
+
+## 13. Planted faults
 
 Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the
 project, with an entry in `signoff/epav.toml`. Its build remakes only what the patch touches,
@@ -515,16 +617,21 @@ on one cell, and the check named below must then fail on a value. The table belo
 |---|---|---|
 | enable-sense | timing_sense of the isolation enable arcs in the writer | signoff `liberty` (senses against the function), on lpflow_inputiso1p_1 |
 | switch-swap | the sample decks' switches, process on (over the drawn-once copy) and mismatch off | the cargo test `sample_decks_draw_per_sample`, whose printed delvto no longer varies between samples |
+| switch-swap-aocv | the same patch, with the chains of lpflow_clkinvkapwr_4 remade | the AOCV check at depth 1: each chain sample is one die, and the written late derate of 1.0525 misses the direct 1.1267 by 0.0743, while depths 3 and 6 pass (errors 0.0179 and 0.0075) |
+| early-late-swap | the writer's early and late factors swapped | the rules on the merged library (`make coverage`): late derate 0.8759 at depth 1 is below 1 |
+| early-late-swap-check | the same patch | the AOCV check of lpflow_clkinvkapwr_4, whose written late derate of 0.8759 misses the direct 1.1267 at depth 1 |
 | linear-sigma | the written sigma, slopes and residual summed linearly | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
 | variance-sigma | the written sigma tables squared | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
 
 A fault's build in signoff sees one core (its `make` ran `epav char --jobs 1`). Remaking the
 sigma tables under the swapped switches ran 602 decks (397 ngspice cpu-s), and in CI at two
 cores at commit caebaeb that one fault took 610 s of signoff's 626 s, so the switch swap is
-caught at the sample decks instead. The early-late swap of the derates comes with the AOCV
-tables.
+caught at the sample decks instead. The switch swap's AOCV entry remakes only the chains of
+lpflow_clkinvkapwr_4 (400 decks, 199 ngspice cpu-s at six jobs at commit fd8ed32), and its
+check's decks, whose switch lines are the kit's, come from CI's cache. The early-late swap
+remakes no deck.
 
-## 13. CI budget
+## 14. CI budget
 
 CI must end within 60 minutes on a machine with two cores, and the specification's aim is
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
@@ -565,7 +672,7 @@ ran on the machine's six other cores, took 23.6 minutes. At commit caebaeb, befo
 switch-swap fault moved to the sample-deck test, it took 36.5 minutes with `make check` beside
 it, 626 s of them in signoff.
 
-## 14. Module order
+## 15. Module order
 
 The crate's modules import in one order, lowest first: spec, deck, spice, stats, kit, bench,
 cell, char, chain, sigma, aocv, variation, liberty, qa, report, check, flow and main. A module
@@ -594,7 +701,7 @@ The plan put the run set-up in spec or deck. It holds the kit's parsed header an
 runner, and spec and deck sit below kit and spice, so it sits in bench, the lowest module above
 both.
 
-## 15. Crates
+## 16. Crates
 
 The crates below were chosen over writing the same code here.
 
