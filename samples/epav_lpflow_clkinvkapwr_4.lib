@@ -1,4 +1,4 @@
-/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at e815834-dirty */
+/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at bb50deb-dirty */
 library ("epav__tt_025C_1v80") {
     define(def_sim_opt, library, string);
     define(default_arc_mode, library, string);
@@ -157,13 +157,13 @@ library ("epav__tt_025C_1v80") {
                 rf_type : "rise_and_fall";
                 derate_type : "early";
                 path_type : "clock_and_data";
-                values("0.8758807773, 0.9186414477, 0.9354811147, 0.944983043, 0.9512612073, 0.9557974264, 0.9592696327, 0.9620367084, 0.9643084488, 0.9662166632, 0.9678488341, 0.9692655871, 0.9705104287, 0.9716154931, 0.9726050962, 0.9734980209, 0.9784555955, 0.9813830705");
+                values("0.8747278889, 0.9186195104, 0.9357499235, 0.945354271, 0.9516720355, 0.9562222216, 0.9596966765, 0.9624603035, 0.9647257692, 0.9666263469, 0.9682502999, 0.9696586819, 0.9708952367, 0.9719922284, 0.9729740412, 0.9738594903, 0.9787682422, 0.9816615211");
             }
             ocv_derate_factors ("aocv_depth_18") {
                 rf_type : "rise_and_fall";
                 derate_type : "late";
                 path_type : "clock_and_data";
-                values("1.124119223, 1.081358552, 1.064518885, 1.055016957, 1.048738793, 1.044202574, 1.040730367, 1.037963292, 1.035691551, 1.033783337, 1.032151166, 1.030734413, 1.029489571, 1.028384507, 1.027394904, 1.026501979, 1.021544405, 1.018616929");
+                values("1.125272111, 1.08138049, 1.064250077, 1.054645729, 1.048327964, 1.043777778, 1.040303324, 1.037539697, 1.035274231, 1.033373653, 1.0317497, 1.030341318, 1.029104763, 1.028007772, 1.027025959, 1.02614051, 1.021231758, 1.018338479");
             }
         }
         ocv_derate_group : "epav_lpflow_clkinvkapwr_4";
