@@ -44,7 +44,8 @@ merge: char
 SAMPLE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 sample:
 	mkdir -p samples
-	{ echo "/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at $$(git describe --always --dirty) */"; \
+	run=$$(git describe --always --dirty); \
+	{ echo "/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at $$run */"; \
 		cat build/lib/cells/$(SAMPLE_CELL).lib; } > samples/epav_lpflow_clkinvkapwr_4.lib
 
 # global and local variation at each arc's reference point, on the Monte Carlo cells
