@@ -397,11 +397,13 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The AOCV check also holds the written derate at depth 1, on its own seeds and
        regression, within the same 0.02, and the switch swap keeps the sample-deck test.
      - The switch swap fails ``sample_decks_draw_per_sample`` (signoff's ``switch-swap``
-       fault) and the AOCV check (``switch-swap-aocv``). Under the swap at fd8ed32 the chains
-       of lpflow_clkinvkapwr_4 wrote a late derate of 1.0525 at depth 1 against 1.1267 from
-       direct chains (error 0.0743), while depths 3 and 6 passed with errors 0.0179 and 0.0075,
-       as this row foresaw. Test ``one_die_a_sample_fails_at_depth_one`` holds the same on
-       synthetic chains.
+       fault). Under the swap at fd8ed32 the chains of lpflow_clkinvkapwr_4 wrote a late
+       derate of 1.0525 at depth 1 against 1.1267 from direct chains (error 0.0743), while
+       depths 3 and 6 passed with errors 0.0179 and 0.0075, as this row foresaw. At 4537e94,
+       with both edges of a depth in one deck, the fitted late derate rose from 1.0535 at depth
+       1 to 1.0589 at depth 2, so the rules on depth left the derates out before the check
+       (``switch-swap-aocv``, row 35). Test ``one_die_a_sample_fails_at_depth_one`` holds the
+       check's side on synthetic chains.
    * - 32
      - Holding sigma_G to the plain sigma of 200 global-only decks catches neither a factor of
        2 nor per-device draws, because the fitted sigma_G² spreads by about 1.8 ps² at
@@ -455,7 +457,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        so the fit follows the short chains where the derate is largest. A ratio that is not
        finite on either edge makes the derate not finite, and the write fails instead of taking
        the other edge or clamping. The report gives each fit's chi-square (2.4 to 3.5 for the
-       sound chains of the CI cells, 16.8 and 24.1 under the switch swap).
+       sound chains of the CI cells at fd8ed32, 16.8 and 24.1 under the switch swap). Weighted
+       so, a line through a variance that grows as the square of the depth puts the ratio at
+       depth 2 near or above that at depth 1, so the switch swap mostly meets the rule that a
+       late derate never rises with depth before it meets the check.
      - Test ``negative_variance_is_not_finite``; the derate rules' tests. No cell of
        ``make check`` at fd8ed32 gave a variance at or below zero at a table depth.
    * - 36

@@ -514,9 +514,14 @@ chain bench of section 11, through the cell's data arc with its side inputs at t
 sensitising levels. The data arc is the cell's only combinational arc, the arc from the pin
 that the cell list names with `chain` (A of lpflow_inputiso1p_1, lpflow_inputiso0n_1 and
 lpflow_isobufsrc_2), or a latch's D to Q arc with the enable held open. Both launching edges
-run under local variation only, with the switches of the sigma tables, and each depth and edge
-of one sample is a deck of its own on a seed that hashes the table seed with the study
-(`aocv`), the depth, the edge, the cell and the sample. A failed sample fails the cell.
+run under local variation only, with the switches of the sigma tables. Both edges of one depth
+and sample share a deck, on a seed that hashes the table seed with the study (`aocv`), the
+depth, the cell and the sample. Each edge is a transient in its own window, and the ramp moves
+to the second edge by `alter` with no `reset`, so both edges see the sample's draws. Loading
+the models takes about 0.27 cpu-s of a deck, as much as a whole depth-1 transient, so the pair
+costs one load where two decks cost two. The test `two_edges_share_one_deck` holds the second
+transient's delay and transition to a deck of its own within 1e-15 s. A failed sample fails
+the cell.
 
 Each chain's sigma is the regression of section 6 on its printed draws. A regressor is one
 finger group's variable summed over the stages whose input switches the same way, with the
@@ -568,7 +573,8 @@ the cell stands on `signoff/pending` as `derate:CELL` with the values that broke
 `epav aocv-check` holds the written derates at depth 1 and at the unseen depths of `[aocv]
 unseen_depths` (3 and 6), which the fit never sees, to direct chain runs. Each chain takes
 `[aocv] check_samples` (100) samples on the check seed with the kit's `tt_mm` switch lines as
-they stand, and depth 1 runs on seeds of its own (study `aocv-check-one`). Its sigma is the
+they stand, both edges in one deck as above, and depth 1 runs on seeds of its own (study
+`aocv-check-one`). Its sigma is the
 check's own regression of section 8, on draws printed through the check's own device vectors
 and standardised by the committed device sigmas, summed per finger group and switching
 direction over the stages. The check reads the derates back from each cell's written library
@@ -579,10 +585,23 @@ is merged again, and `make aocv-check` fails, because the check is an accuracy g
 is held because a flat derate, as one die a sample gives, lies within 0.02 of the local figures
 at depths 3 and 6 (row 31 of the Epav design review).
 
-The table below gives the derates and the check of `make check` at commit fd8ed32 (table seed 1,
-check seed 2), with the check's error at depths 1, 3 and 6 (the larger of late and early).
+The table below gives the derates and the check of `make check` at commit 4537e94 (table seed 1,
+check seed 2), with the check's error at depths 1, 3 and 6, the larger of late and early. Every
+late derate fell and every early one rose with depth, and no cell missed. The chains took 2,634
+ngspice cpu-seconds and the check 2,100 (`reports/aocv.md` and `reports/aocv-check.md`).
 
-DERATE_TABLE
+| cell | late at 1, 2, 4, 8, 16 | early at 1, 2, 4, 8, 16 | spread at 1 | check error at 1, 3, 6 |
+|---|---|---|---|---|
+| lpflow_inputiso1p_1 | 1.1564, 1.1085, 1.0760, 1.0534, 1.0377 | 0.8436, 0.8915, 0.9240, 0.9466, 0.9623 | 0.0023 | 0.0030, 0.0000, 0.0005 |
+| lpflow_inputiso0n_1 | 1.1486, 1.1023, 1.0713, 1.0501, 1.0353 | 0.8514, 0.8977, 0.9287, 0.9499, 0.9647 | 0.0026 | 0.0065, 0.0015, 0.0013 |
+| lpflow_isobufsrc_2 | 1.1596, 1.1116, 1.0785, 1.0553, 1.0391 | 0.8404, 0.8884, 0.9215, 0.9447, 0.9609 | 0.0018 | 0.0020, 0.0017, 0.0003 |
+| lpflow_clkinvkapwr_4 | 1.1253, 1.0814, 1.0546, 1.0375, 1.0261 | 0.8747, 0.9186, 0.9454, 0.9625, 0.9739 | 0.0011 | 0.0010, 0.0003, 0.0003 |
+| lpflow_clkbufkapwr_8 | 1.1299, 1.0937, 1.0669, 1.0475, 1.0337 | 0.8701, 0.9063, 0.9331, 0.9525, 0.9663 | 0.0015 | 0.0036, 0.0011, 0.0009 |
+| lpflow_inputisolatch_1 | 1.1195, 1.0828, 1.0580, 1.0408, 1.0288 | 0.8805, 0.9172, 0.9420, 0.9592, 0.9712 | 0.0007 | 0.0029, 0.0008, 0.0003 |
+
+The larger 3σ/mean came from the rising launch at every depth shown and every checked depth
+of every cell. The plan's figures for lpflow_clkinvkapwr_4 (0.123, 0.070 and 0.050 at depths 1, 3 and 6) compare with
+0.1263, 0.0646 and 0.0440 from its direct chains here.
 
 `tcl/aocv.tcl` applies the derates in OpenSTA, which reads `ocv_derate` but applies none of it.
 Sourced with `EPAV_AOCV_LIBS`, `EPAV_AOCV_NETLIST`, `EPAV_AOCV_TOP` and `EPAV_AOCV_DEPTH` set,
@@ -617,9 +636,9 @@ on one cell, and the check named below must then fail on a value. The table belo
 |---|---|---|
 | enable-sense | timing_sense of the isolation enable arcs in the writer | signoff `liberty` (senses against the function), on lpflow_inputiso1p_1 |
 | switch-swap | the sample decks' switches, process on (over the drawn-once copy) and mismatch off | the cargo test `sample_decks_draw_per_sample`, whose printed delvto no longer varies between samples |
-| switch-swap-aocv | the same patch, with the chains of lpflow_clkinvkapwr_4 remade | the AOCV check at depth 1: each chain sample is one die, and the written late derate of 1.0525 misses the direct 1.1267 by 0.0743, while depths 3 and 6 pass (errors 0.0179 and 0.0075) |
-| early-late-swap | the writer's early and late factors swapped | the rules on the merged library (`make coverage`): late derate 0.8759 at depth 1 is below 1 |
-| early-late-swap-check | the same patch | the AOCV check of lpflow_clkinvkapwr_4, whose written late derate of 0.8759 misses the direct 1.1267 at depth 1 |
+| switch-swap-aocv | the same patch, with the chains of lpflow_clkinvkapwr_4 remade | the rules on depth (`make pending-check`): each chain sample is one die, its variance grows as the square of the depth, and the fitted late derate rises from 1.053512 at depth 1 to 1.058873 at depth 2, so the cell's derates are left out and its miss stands on no pending row; the AOCV check, run in the same command, then finds no derates |
+| early-late-swap | the writer's early and late factors swapped | the rules on the merged library (`make coverage`): the late derate of 0.8747 at depth 1 is below 1 |
+| early-late-swap-check | the same patch | the AOCV check of lpflow_clkinvkapwr_4, whose written late derate of 0.8747 misses the direct 1.1263 at depth 1 |
 | linear-sigma | the written sigma, slopes and residual summed linearly | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
 | variance-sigma | the written sigma tables squared | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
 
@@ -627,9 +646,17 @@ A fault's build in signoff sees one core (its `make` ran `epav char --jobs 1`). 
 sigma tables under the swapped switches ran 602 decks (397 ngspice cpu-s), and in CI at two
 cores at commit caebaeb that one fault took 610 s of signoff's 626 s, so the switch swap is
 caught at the sample decks instead. The switch swap's AOCV entry remakes only the chains of
-lpflow_clkinvkapwr_4 (400 decks, 199 ngspice cpu-s at six jobs at commit fd8ed32), and its
-check's decks, whose switch lines are the kit's, come from CI's cache. The early-late swap
-remakes no deck.
+lpflow_clkinvkapwr_4 (200 decks, 177 ngspice cpu-s), and its check's decks, whose switch lines
+are the kit's, come from CI's cache. The early-late swap remakes no deck.
+
+Review row 31 expected the switch swap to reach the written library and miss the AOCV check at
+depth 1, and at commit fd8ed32, where each edge of a chain had decks and seeds of its own, it
+did: the late derate of 1.0525 at depth 1 missed the direct 1.1267 by 0.0743, while depths 3
+and 6 passed (errors 0.0179 and 0.0075). A line in depth fitted to a variance that grows as the
+square of the depth, weighted towards the short chains, leaves the fitted ratio at depth 2 near
+or above that at depth 1. On the seeds of commit 4537e94 it is above, so the rules on depth
+catch the swap first. The test `one_die_a_sample_fails_at_depth_one` holds the check's side on
+synthetic chains, where a flat derate passes depths 3 and 6 and misses depth 1.
 
 ## 14. CI budget
 
