@@ -42,8 +42,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        1,473 (810 of them in the two cells' sigma decks), steprule 347, signoff with its four
        faults 289, check 122, factorial 89. At a9cc076, before refinement on shared samples, it
        took 26.7 min. At f82bea4, with the die study and the reference dies, it took 1,991 s
-       (33.2 min) for 3,846 cpu-s (Epav, section 14). The chains, ring and timed paths are not
-       built yet.
+       (33.2 min) for 3,846 cpu-s (Epav, section 14). At d7bf149, with the chains of both CI
+       cells (311 cpu-s), their check at depths 1, 3 and 6 (459) and seven faults (signoff 799),
+       it took 2,631 s (43.9 min) for 5,035 cpu-s. The ring and timed paths are not built yet.
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
        200-sample reference spreads by about 3 ps, and a reference sharing the product's code

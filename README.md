@@ -664,29 +664,40 @@ CI must end within 60 minutes on a machine with two cores, and the specification
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit f82bea4, with the rest of the machine idle, against the planned
-cpu-seconds of the architecture's budget (section 10) and the same part at commit c72fa97.
+of that run at commit d7bf149, with `make signoff` of the `make check` build on the machine's
+six other cores for its first seven minutes and the rest of the machine idle after that, against
+the planned cpu-seconds of the architecture's budget (section 10) and the same part at commit
+f82bea4, before the chains.
 
-| part | cpu-s | wall s | planned cpu-s | cpu-s at c72fa97 |
+| part | cpu-s | wall s | planned cpu-s | cpu-s at f82bea4 |
 |---|---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 539 | 295 | 420 | 383 |
-| step rules (NLDM, constraints, Monte Carlo) | 485 | 269 | 350 | 327 |
-| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,976 (1,963 in ngspice, 1,077 of them in the sigma decks) | 991 | 1,530 | 1,499 (843 in the sigma decks) |
-| sigma check | 132 | 67 | 110 | 109 |
-| factorial, with its global-only cell against 200 reference dies | 97 (30 of them in the reference dies' decks) | 51 | 80 and 120 | 82 |
-| die study, 3 dies of 50 samples at four depths | 297 | 151 | 250 | 238 |
-| signoff with its four faults | 320 | 166 | 350 | 237 |
-| total | 3,846 | 1,991 (33.2 min) | | 2,875, 1,484 s (24.7 min) |
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 608 | 324 | 420 | 539 |
+| step rules (NLDM, constraints, Monte Carlo) | 430 | 245 | 350 | 485 |
+| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,923 | 998 | 1,530 | 1,976 |
+| chains of two cells, 2 edges × 50 samples at four depths | 311 | 159 | 850 with the check | – |
+| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 459 | 231 | (above) | – |
+| sigma check | 125 | 64 | 110 | 132 |
+| factorial, with its global-only cell against 200 reference dies | 83 | 44 | 80 and 120 | 97 |
+| die study, 3 dies of 50 samples at four depths | 297 | 150 | 250 | 297 |
+| signoff with its seven faults | 799 | 416 | 350 | 320 (four faults) |
+| total | 5,035 | 2,631 (43.9 min) | about 4,750 | 3,846, 1,991 s (33.2 min) |
 
-The parts over their planned rows run the same decks as at c72fa97, and those decks took more
-cpu-seconds on this machine on the day of the run: the sigma decks of the two cells, whose
-counts in `build/report/sigma.md` are the same (15,690 and 29,200 point-samples), took 1,077
-ngspice cpu-s against 843, a ratio of 1.28, and the step rules and the die study grew by about
-the same ratio. What this issue added is small beside that. The reference dies of
-lpflow_clkinvkapwr_4 took 30 ngspice cpu-s, the planted tests of one die a deck and of the
-reference dies about 30 cpu-s of the unit tests, and the factorial lost its 200-sample
-global-only run. The same run with `make check` on the six other cores took 1,885 s (31.4 min)
-for 3,578 cpu-s at commit c87dd61.
+The chains and their check took 770 cpu-s against the planned 850. Both launching edges of a
+depth share one deck, because loading the models costs about 0.27 cpu-s a deck, as much as a
+depth-1 transient. With a deck an edge, at commit fd8ed32 under the same conditions but with
+`make check` on the other six cores throughout, the chains took 446 cpu-s and the check 583, and
+the whole run 2,707 s (45.1 min). Signoff grew by 479 cpu-s with its three new faults. Each
+fault copy compiles the crate again on one core, and the switch swap's AOCV entry remakes the
+200 chain decks of lpflow_clkinvkapwr_4 (177 ngspice cpu-s at six jobs). The ring (200 cpu-s
+planned) and the timed paths (500) are still to come, so they must come in cheaper than planned
+or CI must lose time elsewhere to stay within the aim.
+
+At commit f82bea4 the parts over their planned rows ran the same decks as at c72fa97, and those
+decks took more cpu-seconds on this machine on the day of the run: the sigma decks of the two
+cells, whose counts in `build/report/sigma.md` are the same (15,690 and 29,200 point-samples),
+took 1,077 ngspice cpu-s against 843, a ratio of 1.28, and the step rules and the die study grew
+by about the same ratio. The same run with `make check` on the six other cores took 1,885 s
+(31.4 min) for 3,578 cpu-s at commit c87dd61.
 
 Before the die study, at commit 1cd9b42 in the same conditions, the run took 1,394 s (23.2
 minutes) for 2,687 cpu-s. At commit f1d1bd0, with `make check` on the six other cores, it took
