@@ -682,6 +682,10 @@ f82bea4, before the chains.
 | signoff with its seven faults | 799 | 416 | 350 | 320 (four faults) |
 | total | 5,035 | 2,631 (43.9 min) | about 4,750 | 3,846, 1,991 s (33.2 min) |
 
+At commit 54baf41, which changed docs and CI's printing only, the same run on a machine idle
+throughout took 2,449 s (40.8 min) for 4,743 cpu-s, with the chains at 343 cpu-s (175 s), the
+check at 433 (219 s) and signoff at 719 (374 s).
+
 The chains and their check took 770 cpu-s against the planned 850. Both launching edges of a
 depth share one deck, because loading the models costs about 0.27 cpu-s a deck, as much as a
 depth-1 transient. With a deck an edge, at commit fd8ed32 under the same conditions but with
