@@ -18,9 +18,9 @@ NOISE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 NOISE_SEED := 3
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char aocv merge factorial dies test check numpy unit steprule confirm draws sigma-check aocv-check read map coverage signoff pending-check sample clean
+.PHONY: all build char aocv merge factorial dies ring report test check numpy unit steprule confirm draws sigma-check aocv-check read map coverage signoff pending-check sample clean
 
-all: merge aocv factorial dies
+all: merge aocv factorial dies ring
 
 build:
 	cargo build --release --locked
@@ -63,11 +63,20 @@ dies: build
 	python3 tests/numpy_ols.py --rows build/dies/die1.rows --output build/numpy/dies.txt
 	$(EPAV) numpy --reference build/numpy/dies.txt
 
+# a ring of the die cell at nominal and under local, global and both
+ring: build
+	$(EPAV) ring --cells $(CELLS) --jobs $(JOBS) --output build/ring/ring.tsv
+
+# the variation report, from the reports of the parts above and of both checks
+report: build
+	$(EPAV) report --library $(LIBRARY) --ring build/ring/ring.tsv --output build/report/variation.md \
+		--short build/report/variation-short.md
+
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
 
-test: numpy unit steprule confirm draws sigma-check aocv-check factorial dies read map pending-check coverage signoff
+test: numpy unit steprule confirm draws sigma-check aocv-check factorial dies ring report read map pending-check coverage signoff
 
 # the full proof: every part on every cell of the list
 check: NOISE := --noise $(NOISE_CELL) --noise-seed $(NOISE_SEED)
@@ -119,4 +128,4 @@ signoff:
 	signoff run signoff/epav.toml
 
 clean:
-	rm -rf build/lib build/char build/aocv build/check build/dies build/numpy build/runs build/signoff build/report
+	rm -rf build/lib build/char build/aocv build/check build/dies build/ring build/numpy build/runs build/signoff build/report

@@ -141,10 +141,14 @@ pub struct Deck {
     pub files: Vec<PathBuf>,
 }
 
+fn stage_line(job: &Job, chain: &Chain, name: &str, input: &str, output: &str) -> Result<String> {
+    instance_line(job, chain.arc, name, input, output)
+}
+
 /// Instance line of one copy: supplies by name, the arc's pins on the chain,
 /// side inputs on their level nodes and other outputs on nodes of their own.
-fn stage_line(job: &Job, chain: &Chain, name: &str, input: &str, output: &str) -> Result<String> {
-    let arc = &job.cell.arcs[chain.arc];
+pub fn instance_line(job: &Job, arc: usize, name: &str, input: &str, output: &str) -> Result<String> {
+    let arc = &job.cell.arcs[arc];
     let mut line = name.to_string();
     for port in &job.bench.ports {
         let node = if *port == arc.input {
@@ -164,6 +168,19 @@ fn stage_line(job: &Job, chain: &Chain, name: &str, input: &str, output: &str) -
     }
     write!(line, " {}", job.cell.name)?;
     Ok(line)
+}
+
+/// Sources that hold every input but the arc's own at its sensitising level.
+pub fn side_sources(job: &Job, arc: usize, side: usize) -> Result<String> {
+    let cell = job.cell;
+    let arc = &cell.arcs[arc];
+    let levels = arc.side_states.get(side).ok_or_else(|| anyhow!("{}: arc {} -> {} has no side state {side}", cell.name, arc.input, arc.output))?;
+    let mut text = String::new();
+    for pin in cell.pins.iter().filter(|p| p.direction == Direction::Input && p.name != arc.input) {
+        let high = *levels.get(&pin.name).ok_or_else(|| anyhow!("{}: no side level for {}", cell.name, pin.name))?;
+        writeln!(text, "vside_{0} side_{0} 0 {1}", pin.name.to_ascii_lowercase(), bench::rail(job.bench.vdd, high))?;
+    }
+    Ok(text)
 }
 
 /// A deck of one chain: a ramp of `chain.slew` into the driver copy, the
@@ -195,11 +212,9 @@ pub fn edges_deck(job: &Job, runs: &[(&Chain, &Window)], frame: &Frame) -> Resul
         );
     }
     let cell = job.cell;
-    let arc = &cell.arcs[chain.arc];
     let vdd = job.bench.vdd;
     let thresholds = &job.shipped.thresholds;
     let inverting = chain.inverting(job)?;
-    let side = arc.side_states.get(chain.side).ok_or_else(|| anyhow!("{}: arc {} -> {} has no side state {}", cell.name, arc.input, arc.output, chain.side))?;
 
     // ramp of each edge and side levels
     let ramp = |launch_rise: bool| {
@@ -207,11 +222,7 @@ pub fn edges_deck(job: &Job, runs: &[(&Chain, &Window)], frame: &Frame) -> Resul
         let pwl = bench::input_edge(job.shipped, vdd, chain.slew, driver_rise);
         pwl.iter().map(|(t, v)| format!(" {} {v}", seconds(*t))).collect::<String>()
     };
-    let mut inputs = format!("vramp cramp 0 pwl({} )\n", ramp(chain.launch_rise));
-    for pin in cell.pins.iter().filter(|p| p.direction == Direction::Input && p.name != arc.input) {
-        let high = *side.get(&pin.name).ok_or_else(|| anyhow!("{}: no side level for {}", cell.name, pin.name))?;
-        writeln!(inputs, "vside_{0} side_{0} 0 {1}", pin.name.to_ascii_lowercase(), bench::rail(vdd, high))?;
-    }
+    let inputs = format!("vramp cramp 0 pwl({} )\n", ramp(chain.launch_rise)) + &side_sources(job, chain.arc, chain.side)?;
 
     // stages
     let mut stages = stage_line(job, chain, DRIVER, "cramp", &node(0))? + "\n";

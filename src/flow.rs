@@ -490,6 +490,26 @@ fn latches<T: Send>(context: &Setup, jobs: usize, check: &LatchCheck<T>) -> Resu
 // ---------------------------------------------------------------------------
 
 /// The die study on the spec's die cell, on its first `count` dies.
+/// The ring oscillator of the die cell at nominal and under each condition.
+pub fn ring(context: &Setup, jobs: usize) -> Result<crate::aocv::ring::Study> {
+    let spec = &context.spec;
+    let entry = context
+        .cells
+        .iter()
+        .find(|e| e.name == spec.study.die_cell)
+        .ok_or_else(|| anyhow!("the ring's stage {} is not in the cell list", spec.study.die_cell))?;
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
+    let (bench, cell) = model(context, entry)?;
+    let job = nominal_job(context, &bench, &cell, &|_| {})?;
+    let plan = crate::aocv::ring::Plan {
+        arc: crate::chain::data_arc(&cell, entry.chain_pin())?,
+        stages: spec.ring.stages,
+        samples: spec.ring.samples,
+        seed: spec.monte_carlo.table_seed,
+    };
+    pool.install(|| crate::aocv::ring::study(&job, &plan)).with_context(|| format!("{} ring", entry.name))
+}
+
 pub fn dies(context: &Setup, jobs: usize, count: usize) -> Result<dies::Study> {
     let study = &context.spec.study;
     if count < 2 || count > study.dies {

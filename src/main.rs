@@ -116,6 +116,30 @@ enum Command {
         run: String,
         list: PathBuf,
     },
+    /// Gather the variation report: the factorial, the die study, the depth
+    /// derates, the ring against the written library, and error histograms
+    Report {
+        /// The written library, merged
+        #[arg(long)]
+        library: PathBuf,
+        #[arg(long, default_value = "build/report/factorial-short.md")]
+        factorial: PathBuf,
+        #[arg(long, default_value = "build/report/dies-short.md")]
+        dies: PathBuf,
+        #[arg(long, default_value = "build/report/aocv.md")]
+        aocv: PathBuf,
+        #[arg(long, default_value = "build/report/aocv-check.md")]
+        aocv_check: PathBuf,
+        #[arg(long, default_value = "build/report/check.md")]
+        sigma_check: PathBuf,
+        #[arg(long, default_value = "build/ring/ring.tsv")]
+        ring: PathBuf,
+        #[arg(long, default_value = "build/report/variation.md")]
+        output: PathBuf,
+        /// A short copy without the factorial's fits and the die study's fits and plots
+        #[arg(long)]
+        short: Option<PathBuf>,
+    },
     /// Device sigmas from printed mismatch draws of every geometry of the cell
     /// list, written as a table, or drawn afresh and held to a written table
     Draws {
@@ -202,6 +226,16 @@ enum Command {
         /// The first die's delays and depths, for tests/numpy_ols.py
         #[arg(long)]
         rows: Option<PathBuf>,
+    },
+    /// Run the ring oscillator of the die cell at nominal and under local,
+    /// global and both, and write every run's period
+    Ring {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        #[arg(long, default_value = "build/ring/ring.tsv")]
+        output: PathBuf,
     },
     /// Refit numpy's synthetic least-squares designs and hold every figure to
     /// the specification's relative error
@@ -450,6 +484,67 @@ fn run() -> Result<ExitCode> {
             epav::qa::check_pending(&rows, &misses, "epav", "tt")?;
             println!("pending: {} rows, {} misses, all listed, no accuracy gate", rows.len(), misses.len());
         }
+        Command::Report { library, factorial, dies, aocv, aocv_check, sigma_check, ring, output, short } => {
+            let spec = epav::spec::read_spec(&cli.root.join("spec/limits.toml"))?;
+            let paths = epav::kit::Paths::from_spec(&spec)?;
+            let kit = epav::kit::shipped::read(&paths.liberty)?;
+            let read = |path: &PathBuf| std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()));
+            let written_text = read(&library)?;
+            let written = epav::kit::shipped::parse(&written_text).with_context(|| library.display().to_string())?;
+            let runs = epav::aocv::ring::parse_tsv(&read(&ring)?).with_context(|| ring.display().to_string())?;
+            let texts = [read(&factorial)?, read(&dies)?, read(&aocv)?, read(&aocv_check)?, read(&sigma_check)?];
+            let inputs = epav::report::variation::Inputs {
+                run: format!("`epav report` at {}", epav::variation::report::describe(&cli.root)),
+                factorial: &texts[0],
+                dies: &texts[1],
+                aocv: &texts[2],
+                aocv_check: &texts[3],
+                sigma_check: &texts[4],
+                ring: &runs,
+                kit: &kit,
+                written: &written,
+                written_text: &written_text,
+                cells: &spec.cells.required,
+                unseen_depths: &spec.aocv.unseen_depths,
+                median_limit_pct: spec.reference.median_error_pct,
+                sigma_limit_ps: spec.sigma.error_ps,
+                derate_limit: spec.aocv.error,
+            };
+            let folder = output.parent().map(PathBuf::from).unwrap_or_default();
+            std::fs::create_dir_all(&folder)?;
+            std::fs::write(&output, epav::report::variation::render(&inputs, &folder, false)?)?;
+            if let Some(short) = &short {
+                let short_folder = short.parent().map(PathBuf::from).unwrap_or_default();
+                std::fs::write(short, epav::report::variation::render(&inputs, &short_folder, true)?)?;
+            }
+
+            let figures = epav::report::variation::ring_figures(&inputs)?;
+            let stage = &figures.stage;
+            println!("report: ring stage delay T/(2N) {:.3} ps, written tables {:.3} ps ({:+.1}%)", stage.ring, stage.table, stage.error_pct());
+            let derate = &figures.derate;
+            println!(
+                "report: ring local 3 sigma/mean {:.4} ({:.4} to {:.4}) against derate_late({}) - 1 = {:.4}",
+                derate.ring.ratio.1, derate.ring.ratio.0, derate.ring.ratio.2, derate.depth, derate.late - 1.0
+            );
+            for kind in epav::report::variation::kinds(&inputs)? {
+                let found = kind.histogram()?;
+                let bins = &found.bins;
+                let counts: Vec<String> = bins.iter().map(|b| b.count.to_string()).collect();
+                println!(
+                    "report: {} figures of {}, {} below, {} bins from {:.4} to {:.4} ({}): {}, {} above",
+                    kind.figures.len(),
+                    kind.title,
+                    found.below,
+                    bins.len(),
+                    bins[0].lower,
+                    bins[bins.len() - 1].upper,
+                    kind.unit,
+                    counts.join(" "),
+                    found.above
+                );
+            }
+            println!("report: {}", output.display());
+        }
         Command::Coverage { library, report, run, list } => {
             let spec = epav::spec::read_spec(&cli.root.join("spec/limits.toml"))?;
             let paths = epav::kit::Paths::from_spec(&spec)?;
@@ -690,6 +785,43 @@ fn run() -> Result<ExitCode> {
             if !failures.is_empty() {
                 return Ok(ExitCode::FAILURE);
             }
+        }
+        Command::Ring { cells, jobs, output } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let study = flow::ring(&context, jobs)?;
+            if let Some(folder) = output.parent() {
+                std::fs::create_dir_all(folder)?;
+            }
+            std::fs::write(&output, epav::aocv::ring::tsv(&study))?;
+            let ps = |v: f64| v * 1e12;
+            let nominal = &study.nominal;
+            println!(
+                "ring: {} stages of {}, nominal period {:.3} ps, stage delays {:.3} ps rising and {:.3} ps falling, step {:.3} ps to {:.1} ps",
+                study.stages,
+                study.cell,
+                ps(nominal.period),
+                ps(nominal.rise_delay),
+                ps(nominal.fall_delay),
+                ps(study.window.step),
+                ps(study.window.stop)
+            );
+            for condition in epav::aocv::ring::Condition::ALL {
+                let periods: Vec<f64> = study.samples.iter().filter(|s| s.condition == condition).map(|s| ps(s.measure.period)).collect();
+                let found = epav::aocv::ring::summary(condition, &periods)?;
+                println!(
+                    "ring {:<6} {} samples: period {:.3} ps, sigma {:.3} ps ({:.3} to {:.3}), 3 sigma/mean {:.4} ({:.4} to {:.4})",
+                    condition.name(),
+                    periods.len(),
+                    found.spread.mean,
+                    found.spread.sigma,
+                    found.spread.sigma_lower,
+                    found.spread.sigma_upper,
+                    found.ratio.1,
+                    found.ratio.0,
+                    found.ratio.2
+                );
+            }
+            println!("ring: {:.1} cpu-s in ngspice; runs in {}", study.cpu_seconds, output.display());
         }
         Command::Dies { cells, jobs, dies, report, short, rows } => {
             let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;

@@ -237,6 +237,38 @@ fn compare(kit: &ShippedTiming, written: &ShippedTiming, kinds: &[&str]) -> Resu
     Ok(points)
 }
 
+/// The four NLDM tables, which the kit's median error is taken over.
+pub const NLDM_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// One point of a kit NLDM table against the written arc there, in library time units.
+#[derive(Clone, Debug, PartialEq)]
+pub struct NldmPoint {
+    pub cell: String,
+    pub arc: String,
+    /// The table and its index values.
+    pub point: String,
+    pub kit: f64,
+    pub written: f64,
+}
+
+/// Every point of the kit's NLDM tables for each written arc of the listed
+/// cells. A cell or arc left out of the written library has no points.
+pub fn nldm_points(kit: &Shipped, written: &Shipped, cells: &[String]) -> Result<Vec<NldmPoint>> {
+    let mut points = Vec::new();
+    for cell in cells {
+        let shipped = kit.cell(cell)?;
+        let Some(ours) = written.cells.get(cell) else { continue };
+        let ours = keyed(&ours.timings);
+        for (key, timing) in keyed(&shipped.timings) {
+            let Some((_, mine)) = ours.iter().find(|(k, _)| *k == key) else { continue };
+            for (point, kit, written, _) in compare(timing, mine, &NLDM_TABLES)? {
+                points.push(NldmPoint { cell: cell.clone(), arc: key.clone(), point, kit, written });
+            }
+        }
+    }
+    Ok(points)
+}
+
 /// Every arc the kit ships for the listed cells must be written, or stand on
 /// the pending list under arc:CELL/ARC with its measured error, or belong to a
 /// cell that stands there whole. Returns the findings and the faults.
@@ -264,7 +296,7 @@ pub fn coverage(kit: &Shipped, written: &Shipped, cells: &[String], rows: &[Row]
             if let Some((_, mine)) = ours.iter().find(|(k, _)| *k == key) {
                 finding.standing = Standing::Written;
                 finding.sense = mine.timing_sense.clone();
-                let delays = compare(timing, mine, &["cell_rise", "cell_fall", "rise_transition", "fall_transition"])?;
+                let delays = compare(timing, mine, &NLDM_TABLES)?;
                 finding.nldm_median_pct = median(delays.iter().map(|p| 100.0 * (p.3 / p.1).abs()).collect());
                 finding.constraint = compare(timing, mine, &["rise_constraint", "fall_constraint"])?;
             } else if let Some(row) = rows.iter().find(|r| r.key == format!("arc:{cell}/{key}")) {
@@ -431,6 +463,24 @@ mod tests {
         let hold = findings.iter().find(|f| f.arc.ends_with("/hold_rising")).unwrap();
         let moved: Vec<f64> = hold.constraint.iter().map(|p| p.3).collect();
         assert!((moved[1] - 0.005).abs() < 1e-12 && moved[0] == 0.0 && moved[2] == 0.0, "{moved:?}");
+    }
+
+    #[test]
+    fn nldm_points_of_written_arcs() {
+        let mut written = small();
+        for table in written.cells.get_mut("nokit_inv").unwrap().timings[0].tables.values_mut() {
+            for value in table.values.iter_mut().flatten() {
+                *value *= 0.8;
+            }
+        }
+        let points = nldm_points(&small(), &written, &cells()).unwrap();
+        assert!(!points.is_empty());
+        assert!(points.iter().all(|p| p.cell == "nokit_inv" && NLDM_TABLES.iter().any(|t| p.point.starts_with(t))));
+        assert!(points.iter().all(|p| (p.written - 0.8 * p.kit).abs() < 1e-12));
+        // a cell left out of the written library has no points
+        written.cells.remove("nokit_inv");
+        assert!(nldm_points(&small(), &written, &cells()).unwrap().is_empty());
+        assert!(nldm_points(&small(), &written, &["nokit_none".to_string()]).is_err());
     }
 
     #[test]

@@ -4,6 +4,7 @@
 
 pub mod fit;
 pub mod report;
+pub mod ring;
 
 use anyhow::{anyhow, ensure, Context, Result};
 use rayon::prelude::*;

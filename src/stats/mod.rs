@@ -6,7 +6,7 @@ pub mod numpy;
 
 use anyhow::{anyhow, bail, ensure, Result};
 use nalgebra::{DMatrix, DVector};
-use statrs::distribution::{ContinuousCDF, FisherSnedecor, StudentsT};
+use statrs::distribution::{ChiSquared, ContinuousCDF, FisherSnedecor, StudentsT};
 
 /// Share of a column's norm lying outside the columns before it, below which X'X is singular.
 pub const RANK_TOLERANCE: f64 = 1e-10;
@@ -235,6 +235,49 @@ pub fn f_quantile(probability: f64, numerator: usize, denominator: usize) -> Res
     Ok(fisher(numerator, denominator)?.inverse_cdf(probability))
 }
 
+/// Quantile of chi-squared at `probability`.
+pub fn chi_squared_quantile(probability: f64, freedom: usize) -> Result<f64> {
+    ensure!(probability > 0.0 && probability < 1.0, "probability {probability} is not inside (0, 1)");
+    ensure!(freedom > 0, "chi-squared with no degrees of freedom");
+    let distribution = ChiSquared::new(freedom as f64).map_err(|e| anyhow!("chi-squared with {freedom} degrees of freedom: {e}"))?;
+    Ok(distribution.inverse_cdf(probability))
+}
+
+/// Mean and sample standard deviation of a normal sample, each with its 95% interval.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Spread {
+    pub count: usize,
+    pub mean: f64,
+    pub mean_lower: f64,
+    pub mean_upper: f64,
+    pub sigma: f64,
+    pub sigma_lower: f64,
+    pub sigma_upper: f64,
+}
+
+/// Student's t interval of the mean and chi-squared interval of the sigma.
+pub fn spread(values: &[f64]) -> Result<Spread> {
+    let count = values.len();
+    ensure!(count >= 2, "{count} values give no spread");
+    if let Some(k) = values.iter().position(|v| !v.is_finite()) {
+        bail!("value {k} is {}", values[k]);
+    }
+    let mean = values.iter().sum::<f64>() / count as f64;
+    let freedom = count - 1;
+    let squares: f64 = values.iter().map(|v| (v - mean).powi(2)).sum();
+    let sigma = (squares / freedom as f64).sqrt();
+    let half = t_quantile(0.975, freedom)? * sigma / (count as f64).sqrt();
+    Ok(Spread {
+        count,
+        mean,
+        mean_lower: mean - half,
+        mean_upper: mean + half,
+        sigma,
+        sigma_lower: (squares / chi_squared_quantile(0.975, freedom)?).sqrt(),
+        sigma_upper: (squares / chi_squared_quantile(0.025, freedom)?).sqrt(),
+    })
+}
+
 /// Prob>|t| as JMP prints it.
 pub fn probability(p: f64) -> String {
     if p < 1e-4 {
@@ -284,6 +327,20 @@ mod tests {
 
     fn close(a: f64, b: f64, tolerance: f64) -> bool {
         (a - b).abs() <= tolerance * b.abs().max(1e-300)
+    }
+
+    #[test]
+    fn spread_of_a_small_sample() {
+        // t(0.975, 4) = 2.776445, chi-squared(0.975, 4) = 11.143287 and (0.025, 4) = 0.484419 from tables
+        let found = spread(&[1.0, 2.0, 3.0, 4.0, 5.0]).unwrap();
+        assert!(close(found.mean, 3.0, 1e-12));
+        assert!(close(found.sigma, 2.5_f64.sqrt(), 1e-12));
+        assert!(close(found.mean_upper - found.mean, 2.776445 * 2.5_f64.sqrt() / 5.0_f64.sqrt(), 1e-6));
+        assert!(close(found.sigma_lower, (10.0 / 11.143287_f64).sqrt(), 1e-6));
+        assert!(close(found.sigma_upper, (10.0 / 0.484419_f64).sqrt(), 1e-5));
+        assert!(spread(&[1.0]).is_err());
+        assert!(spread(&[1.0, f64::NAN, 2.0]).is_err());
+        assert!(chi_squared_quantile(1.0, 4).is_err());
     }
 
     /// y = 1, 3, 2, 5, 4 on x = 1..5, as a hand calculation: x̄ = 3, ȳ = 3, Sxx = 10,

@@ -1,6 +1,10 @@
 // ---------------------------------------------------------------------------
-// report.rs : proof report sections
+// report/mod.rs : proof and variation reports
 // ---------------------------------------------------------------------------
+
+pub mod histogram;
+pub mod ring;
+pub mod variation;
 
 use std::fmt::Write as _;
 
