@@ -16,6 +16,7 @@ constraints and the sigma tables, and row 24 one met while building the factoria
 29 are the findings of the review of the budget revision, and row 30 a case met while building
 the die study. Rows 31 to 33 are the findings of the review of the process-draw change that row
 30 led to, and rows 34 to 36 are cases met while building the AOCV chains and their check.
+Rows 37 and 38 are cases met while building the ring oscillator and the variation report.
 Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
@@ -42,7 +43,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        1,473 (810 of them in the two cells' sigma decks), steprule 347, signoff with its four
        faults 289, check 122, factorial 89. At a9cc076, before refinement on shared samples, it
        took 26.7 min. At f82bea4, with the die study and the reference dies, it took 1,991 s
-       (33.2 min) for 3,846 cpu-s (Epav, section 14). At d7bf149, with the chains of both CI
+       (33.2 min) for 3,846 cpu-s (Epav, section 16). At d7bf149, with the chains of both CI
        cells (311 cpu-s), their check at depths 1, 3 and 6 (459) and seven faults (signoff 799),
        it took 2,631 s (43.9 min) for 5,035 cpu-s. The ring and timed paths are not built yet.
    * - 2
@@ -331,9 +332,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at f82bea4, the
        rest of the machine idle: 1,991 s (33.2 min) for 3,846 cpu-s with the factorial's
        reference dies, where the same sigma decks took 1.28 times the cpu-seconds they took at
-       c72fa97 (Epav, section 14). At c72fa97, the
+       c72fa97 (Epav, section 16). At c72fa97, the
        rest of the machine idle: 1,484 s (24.7 min) for 2,875 cpu-s with the die study's 3
-       dies (121 s), every part's cpu and wall seconds printed (Epav, section 14); at 1cd9b42,
+       dies (121 s), every part's cpu and wall seconds printed (Epav, section 16); at 1cd9b42,
        before the die study, 1,394 s (23.2 min), and at a9cc076 1,601 s (26.7 min). With ``make check`` on the six other cores it
        took 33.0 min at 3d689a0, and 36.5 min at caebaeb, 626 s of it in signoff, where the
        switch-swap fault remade sigma tables on one core (row 8).
@@ -432,7 +433,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - medium
      - One import order, lowest first: spec, deck, spice, stats, kit, bench, cell, char, chain,
        sigma, aocv, variation, liberty, qa, report, check, flow, main. The shared types moved
-       down (Epav, section 15). The run set-up sits in bench, not in spec or deck, because it
+       down (Epav, section 17). The run set-up sits in bench, not in spec or deck, because it
        holds the kit's header and the ngspice runner.
      - Test ``crate_holds_import_order`` in ``tests/imports.rs`` with its planted sources (a
        loop between files, an import up the order, a check importing sigma, an inline path, a
@@ -472,4 +473,23 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        with the fault cell list), and its check's decks, whose switch lines are the kit's own,
        come from CI's cache. The early-late swap remakes no deck.
      - ``switch-swap-aocv``, ``early-late-swap`` and ``early-late-swap-check`` in
-       ``signoff/epav.toml``; their cost is in the CI budget (Epav, section 14).
+       ``signoff/epav.toml``; their cost is in the CI budget (Epav, section 16).
+   * - 37
+     - The ring's window at the Monte Carlo step rule (0.99 ps on its 20 ps transitions) over
+       three settling and ten measured cycles ran 7.1 ns a deck, and its 150 samples took 507
+       ngspice cpu-s against the 200 planned.
+     - medium
+     - The ring settles at once from alternate levels: in every run the first cycle lay within
+       0.09 ps of the mean of the next four. One settling cycle and four measured ones bring
+       the window to 2.9 ns, and each measured cycle must still lie within 0.2% of their mean,
+       so a ring that has not settled fails. The step rule stands.
+     - Tests ``start_up_cycles_are_left_out`` and ``one_cycle_just_past_the_settled_share``.
+       The ring's cost in CI is in the CI budget (Epav, section 16).
+   * - 38
+     - The NLDM error against the kit runs to -161% where the written delay at the slowest slew
+       and least load nears zero, so equal bins from the least to the greatest error put nearly
+       all of about 2,000 figures in four of twenty bins.
+     - low
+     - The NLDM histogram's bins leave out the farthest 1% of the figures at each end and count
+       them apart in its table. The other two kinds bin every figure.
+     - Test ``tails_left_out_at_each_end``; every figure stays in the CSV.

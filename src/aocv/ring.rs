@@ -19,8 +19,8 @@ use crate::stats;
 /// Study name that enters the deck seeds.
 pub const STUDY: &str = "ring";
 /// Cycles left out while the ring leaves its forced start. The alternate
-/// start is close to the running waveform, and in a nominal run of
-/// clkinvkapwr_4 the first cycle already matched the later ones to 0.02 ps.
+/// start is close to the running waveform: in every run of the first
+/// clkinvkapwr_4 ring the first cycle lay within 0.09 ps of the next four.
 pub const SETTLE_CYCLES: usize = 1;
 /// Cycles the period is taken over.
 pub const CYCLES: usize = 4;

@@ -85,12 +85,16 @@ fn failed<E: std::fmt::Display>(error: E) -> anyhow::Error {
     anyhow!("plotting: {error}")
 }
 
-/// The bins as bars, with the bar of the gate drawn where it lies inside the axis.
+/// The bins as bars, on an axis wide enough to show each gate in red.
 pub fn svg(path: &Path, caption: &str, unit: &str, found: &[Bin], limits: &[f64]) -> Result<()> {
     let (first, last) = match (found.first(), found.last()) {
         (Some(first), Some(last)) => (first, last),
         _ => bail!("no bins to draw"),
     };
+    ensure!(limits.iter().all(|l| l.is_finite()), "a gate of {limits:?} cannot be drawn");
+    let low = limits.iter().copied().fold(first.lower, f64::min);
+    let high = limits.iter().copied().fold(last.upper, f64::max);
+    let pad = 0.02 * (high - low);
     let tallest = found.iter().map(|b| b.count).max().unwrap_or(0);
     let root = SVGBackend::new(path, SIZE).into_drawing_area();
     root.fill(&WHITE).map_err(failed)?;
@@ -99,13 +103,13 @@ pub fn svg(path: &Path, caption: &str, unit: &str, found: &[Bin], limits: &[f64]
         .margin(12)
         .x_label_area_size(40)
         .y_label_area_size(60)
-        .build_cartesian_2d(first.lower..last.upper, 0usize..tallest + 1)
+        .build_cartesian_2d(low - pad..high + pad, 0usize..tallest + 1)
         .map_err(failed)?;
     chart.configure_mesh().x_desc(unit).y_desc("figures").draw().map_err(failed)?;
     chart
         .draw_series(found.iter().map(|b| Rectangle::new([(b.lower, 0), (b.upper, b.count)], BLUE.mix(0.6).filled())))
         .map_err(failed)?;
-    for &limit in limits.iter().filter(|&&l| l >= first.lower && l <= last.upper) {
+    for &limit in limits {
         chart.draw_series(LineSeries::new([(limit, 0), (limit, tallest + 1)], RED.stroke_width(2))).map_err(failed)?;
     }
     root.present().map_err(failed)?;

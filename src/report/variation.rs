@@ -74,6 +74,22 @@ fn number(row: &BTreeMap<String, String>, name: &str) -> Result<f64> {
     Ok(value)
 }
 
+/// The factorial's run, from the table of its design section.
+pub fn factorial_run(text: &str) -> Result<String> {
+    let table = rows(&section(text, "Design")?)?;
+    let item = |name: &str| -> Result<String> {
+        let row = table.iter().find(|r| r.get("item").map(String::as_str) == Some(name)).ok_or_else(|| anyhow!("the design table has no item '{name}'"))?;
+        Ok(field(row, "value")?.to_string())
+    };
+    Ok(format!(
+        "Made by {} at {}, run seed {}, with {} replicates a design cell.",
+        item("command")?,
+        item("commit")?,
+        item("run seed")?,
+        item("replicates a design cell")?
+    ))
+}
+
 /// A report's sections with their headings one level down, numbered under `number`.
 fn nested(text: &str, number: usize, titles: &[&str]) -> Result<String> {
     let mut out = String::new();
@@ -382,6 +398,22 @@ fn ring_section(inputs: &Inputs, figures: &RingFigures) -> String {
     text
 }
 
+/// Where each kind's figures come from, with the sigma check's run.
+fn references(inputs: &Inputs) -> Result<String> {
+    let table = rows(&section(inputs.sigma_check, "Run")?).context("the sigma check's run")?;
+    let item = |name: &str| -> Result<String> {
+        let row = table.iter().find(|r| r.get("item").map(String::as_str) == Some(name)).ok_or_else(|| anyhow!("the sigma check's run has no item '{name}'"))?;
+        Ok(field(row, "value")?.to_string())
+    };
+    Ok(format!(
+        "Each histogram counts the figures of one kind by their error against its reference. The NLDM figures compare the written library \
+         that this report reads with the kit's tables. The sigma figures are those of the sigma check at unseen points ({} samples a cell on check seed {}), \
+         and the derate figures those of the AOCV check named in section 3.2, each read back from its report.",
+        item("samples a cell")?,
+        item("check seed")?
+    ))
+}
+
 fn histogram_section(kind: &Kind, found: &Histogram, number: usize, median_limit_pct: f64) -> String {
     let mut text = format!("### 5.{number} {}\n\n", kind.title);
     let count = kind.figures.len();
@@ -425,7 +457,7 @@ pub fn render(inputs: &Inputs, folder: &Path, short: bool) -> Result<String> {
         if short { " This short copy leaves out the fits and plots that the factorial and die reports give in full." } else { "" }
     );
 
-    let _ = writeln!(text, "## 1. Global and local variation\n\n{}\n", opening(inputs.factorial).context("the factorial report")?);
+    let _ = writeln!(text, "## 1. Global and local variation\n\n{}\n", factorial_run(inputs.factorial).context("the factorial report")?);
     let factorial: &[&str] = if short { &["Summary", "What the split shows"] } else { &["Summary", "What the split shows", "Fits"] };
     text += &nested(inputs.factorial, 1, factorial).context("the factorial report")?;
 
@@ -435,13 +467,12 @@ pub fn render(inputs: &Inputs, folder: &Path, short: bool) -> Result<String> {
 
     let _ = writeln!(text, "## 3. Depth derates\n\n{}\n", opening(inputs.aocv).context("the AOCV report")?);
     text += &nested(inputs.aocv, 3, &["Derates"]).context("the AOCV report")?;
-    let _ = writeln!(text, "{}\n", opening(inputs.aocv_check).context("the AOCV check's report")?);
     let check = section(inputs.aocv_check, "Derates").context("the AOCV check's report")?;
-    let _ = writeln!(text, "### 3.2 Against the check\n\n{check}\n");
+    let _ = writeln!(text, "### 3.2 Against the check\n\n{}\n\n{check}\n", opening(inputs.aocv_check).context("the AOCV check's report")?);
 
     let _ = writeln!(text, "## 4. Ring oscillator\n\n{}", ring_section(inputs, &figures));
 
-    let _ = writeln!(text, "## 5. Error histograms\n\nEach histogram counts the figures of one kind by their error against the reference. The sigma and derate references are the checks named in their own reports.\n");
+    let _ = writeln!(text, "## 5. Error histograms\n\n{}\n", references(inputs)?);
     for (number, kind) in kinds.iter().enumerate() {
         let found = kind.write(&folder.join("variation"))?;
         text += &histogram_section(kind, &found, number + 1, inputs.median_limit_pct);
@@ -467,6 +498,13 @@ mod tests {
         assert_eq!(table[1]["late error"], "-0.0100");
         let text = nested(REPORT, 3, &["Derates", "Chains"]).unwrap();
         assert!(text.contains("### 3.1 Derates") && text.contains("#### a sub") && text.contains("### 3.2 Chains"), "{text}");
+    }
+
+    #[test]
+    fn factorial_run_from_its_design() {
+        let report = "# Factorial\n\nGenerated.\n\n## 1. Design\n\nThe run is given below.\n\n| item | value |\n|---|---|\n| command | `epav factorial --monte-carlo ci` |\n| commit | abc1234 |\n| run seed | 1 |\n| replicates a design cell | 50 |\n\n## 2. Summary\n";
+        assert_eq!(factorial_run(report).unwrap(), "Made by `epav factorial --monte-carlo ci` at abc1234, run seed 1, with 50 replicates a design cell.");
+        assert!(factorial_run(&report.replace("| run seed | 1 |\n", "")).unwrap_err().to_string().contains("run seed"));
     }
 
     #[test]

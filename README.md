@@ -12,8 +12,8 @@ Two commands set up a fresh machine and run the work.
 
 | command | what it does |
 |---|---|
-| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, adds the depth derates from chains of each Monte Carlo cell (`build/report/aocv.md`), merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation with its global-only cell against reference dies (`build/report/factorial.md`) and the die study (`build/report/dies.md`) |
-| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the AOCV check at depths 1, 3 and 6, the factorial, the die study, the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
+| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, adds the depth derates from chains of each Monte Carlo cell (`build/report/aocv.md`), merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation with its global-only cell against reference dies (`build/report/factorial.md`), the die study (`build/report/dies.md`) and the ring oscillator (`build/ring/ring.tsv`) |
+| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the AOCV check at depths 1, 3 and 6, the factorial, the die study, the ring, the variation report (`build/report/variation.md`), the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds and wall seconds
 of each part and `signoff/pending`. `make check` is the full proof: `make` and `make test` with
@@ -626,7 +626,98 @@ The tests below cover the parts that no simulation re-runs.
 | `derate_round_trip`, `garbled_derates_not_read`, `missing_or_garbled_derates_fail` | the writer, its reader and the check's reader, with a missing group, factor or template and a short values list |
 | `one_failed_sample_fails_the_chain` | one failed sample of ten fails with its chain and sample named |
 
-## 13. Planted faults
+## 13. Ring oscillator
+
+`epav ring` runs a ring of `[ring] stages` (7) stages of the die cell, lpflow_clkinvkapwr_4,
+through its arc A to Y. Each stage drives the next and the last drives the first, and KAPWR and
+VPWR are on the supply as the bench gives them (`decks/ring.sp`). The nodes start from
+alternate levels by `.ic`, and the odd count leaves one node in conflict, so the ring starts at
+once. The deck measures the first six crossings of node r0 through the input thresholds and of
+node r1 through the output thresholds, and r1's 20-80% times. The period is taken over cycles 2
+to 5, after one settling cycle, and each of those cycles must lie within 0.2% of their mean. In
+every run of the first ring of lpflow_clkinvkapwr_4, its 150 samples and the nominal, the first
+cycle lay within 0.09 ps of the mean of the next four. Stage 1's delays are
+taken from each input edge in those cycles to the next output edge.
+
+A coarse pilot run (5 ps steps, 1 ns allowed for each stage edge) sets the window of the other
+runs. Their step follows the Monte Carlo step rule of section 6 on r1's transitions (0.99 ps),
+and their stop lies 1.3 times past the last measured crossing. An even stage count is refused
+before any deck is written. A ring that stops, a measure that finds no crossing, a crossing past
+the run's end, crossings out of order, a cycle away from the mean and a transition longer than
+half the period each fail the run, and one failed sample fails the ring.
+
+The ring runs `[ring] samples` (50) samples under each of three conditions, with the switches
+of the factorial's design cells: local (mismatch on), global (process on over the drawn-once
+copy, so one die a deck) and both. Each seed hashes the table seed with the study (`ring`), the
+condition, the cell and the sample. `build/ring/ring.tsv` holds every run, and `reports/ring.tsv`
+is the copy from the run named below.
+
+The variation report (section 14) compares the nominal ring with the written library in two
+ways. The mean stage delay T/(2N) is set against the mean of cell_rise and cell_fall, each at the
+ring's own input transition (the previous stage's 20-80% time over the slew derate) and one
+stage's input load (the written rise or fall capacitance of A), interpolated as OpenSTA does.
+3σ/mean of the period under local variation is set against the written late derate at depth 2N
+less 1. Both are reported with what they show and are not gates.
+
+The table below gives the ring of `make check` at commit 1357785 (table seed 1), whose 151
+decks took 236 ngspice cpu-seconds at six jobs. CI runs the same decks. Times are in ps with
+their 95% intervals, and the interval of 3σ/mean takes the mean as exact.
+
+| condition | period | sigma | 3σ/mean |
+|---|---|---|---|
+| nominal | 396.766 (2.520 GHz) | – | – |
+| local | 396.199 (395.244 to 397.154) | 3.360 (2.807 to 4.187) | 0.0254 (0.0213 to 0.0317) |
+| global | 397.818 (395.681 to 399.956) | 7.521 (6.283 to 9.372) | 0.0567 (0.0474 to 0.0707) |
+| both | 395.864 (394.132 to 397.596) | 6.096 (5.092 to 7.596) | 0.0462 (0.0386 to 0.0576) |
+
+The written tables give a stage delay of 27.870 ps against T/(2N) = 28.340 ps, 1.7% below.
+Edge by edge, cell_rise is 7.4% below the ring's rising-output delay and cell_fall 4.6% above
+its falling one, at input transitions of 0.0196 and 0.0216 ns and loads of 0.00899 pF. The
+written late derate at depth 14 less 1 is 0.0280, inside the interval of the local 3σ/mean. The
+local and global sigmas added in quadrature give 8.238 ps, outside the interval under both. Each
+sigma rests on 50 samples, and the lower end of the global one's interval (6.283 ps) with the
+local sigma gives 7.1 ps, inside it.
+
+The tests below cover the ring.
+
+| test | holds |
+|---|---|
+| `period_of_a_synthetic_waveform` | the ring's own measure lines in ngspice on two pulse sources of known timing: the period within 0.01 ps of 400 ps, the delays of 35 and 37 ps and both transitions; a run that ends before the last crossing fails |
+| `stage_delay_against_a_hand_calculation` | T/(2N) of the committed ring and cell_rise and cell_fall of the committed sample, worked out in the test's comment from the printed figures, within 1e-5 ps; a library without cell_fall or without derates fails |
+| `even_stage_count_fails` | rings of 6 and 1 stages refused before any deck |
+| `known_period_and_stage_delays`, `start_up_cycles_are_left_out`, `one_cycle_just_past_the_settled_share` | the measure on synthetic crossings, a slow start left out, and one cycle at 0.99 and 1.01 of the settled share |
+| `too_few_or_garbled_crossings_fail`, `a_failed_measure_fails_the_run`, `table_round_trip_and_faults` | too few, NaN or swapped crossings, a transition over half the period, a failed `meas`, and a ring table that is garbled, even or short of a condition |
+
+## 14. Variation report
+
+`epav report` gathers `build/report/variation.md` from the reports of the parts and of both
+checks, the written library and the ring's runs. Its sections are the factorial's summary, what
+its split shows and its fits (section 10), the die study's figures, fits and plots (section 11),
+the depth derates with their spreads and their check (section 12), the ring (section 13), and
+three error histograms. A missing report, section, table column or number fails the command.
+
+Each histogram counts one kind of figure by its error against its reference, in equal bins
+between the least and the greatest error, as many as the square root of the count but between
+5 and 20. Each is drawn as SVG by plotters, with a CSV of every figure beside it in
+`build/report/variation/`. The table below lists the three kinds.
+
+| kind | error | figures |
+|---|---|---|
+| NLDM against the kit | (written - kit) / kit in percent | every kit point of the four NLDM tables of every written arc of the six cells; the bins leave out the farthest 1% at each end and count them apart, because the error reaches -161% where the written delay at the slowest slew and least load nears zero |
+| sigma at unseen points | table - reference in ps | every figure of the sigma check (section 8), with its gate of 1.5 ps in red |
+| derates at unseen depths | written - direct late derate | the AOCV check at depths 3 and 6 (section 12), with its gate of 0.02 in red; the early error is the same with its sign turned |
+
+The short copy, `build/report/variation-short.md`, leaves out the factorial's fits and the die
+study's fits and plots, which their own reports give. It is committed as `reports/variation.md`
+with the histograms' SVG and the CSV of the two checks' figures in `reports/variation/`, from
+the run that its first line names.
+
+In `make check` at commit 1357785 the report held 1,960 NLDM figures with a median magnitude
+of 13.3% (19 below -40.9% and 19 above 14.6%), 160 sigma figures with a median magnitude of
+0.099 ps and a largest of 0.967 ps, and 12 derate figures with a median magnitude of 0.0006 and
+a largest of 0.0017.
+
+## 15. Planted faults
 
 Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the
 project, with an entry in `signoff/epav.toml`. Its build remakes only what the patch touches,
@@ -658,7 +749,7 @@ or above that at depth 1. On the seeds of commit 4537e94 it is above, so the rul
 catch the swap first. The test `one_die_a_sample_fails_at_depth_one` holds the check's side on
 synthetic chains, where a flat derate passes depths 3 and 6 and misses depth 1.
 
-## 14. CI budget
+## 16. CI budget
 
 CI must end within 60 minutes on a machine with two cores, and the specification's aim is
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
@@ -714,7 +805,7 @@ ran on the machine's six other cores, took 23.6 minutes. At commit caebaeb, befo
 switch-swap fault moved to the sample-deck test, it took 36.5 minutes with `make check` beside
 it, 626 s of them in signoff.
 
-## 15. Module order
+## 17. Module order
 
 The crate's modules import in one order, lowest first: spec, deck, spice, stats, kit, bench,
 cell, char, chain, sigma, aocv, variation, liberty, qa, report, check, flow and main. A module
@@ -743,7 +834,7 @@ The plan put the run set-up in spec or deck. It holds the kit's parsed header an
 runner, and spec and deck sit below kit and spice, so it sits in bench, the lowest module above
 both.
 
-## 16. Crates
+## 18. Crates
 
 The crates below were chosen over writing the same code here.
 
@@ -757,7 +848,7 @@ The crates below were chosen over writing the same code here.
 | serde, toml | the spec, the cell list and the signoff limits |
 | anyhow | errors with their context |
 | nalgebra | QR least squares of the stats module (the factorial's fits and the sigma estimator) and of the sigma check |
-| statrs | Student's t for Prob>\|t\| and the 95% intervals, the normal quantile of the split's cross-checks, and F for the die study |
+| statrs | Student's t for Prob>\|t\| and the 95% intervals, the normal quantile of the split's cross-checks, F for the die study, and chi-squared for the interval of the ring's sigma |
 | rand, rand_chacha | the seeded bootstraps of the sigma estimator and of the sigma check |
 | rand_distr | normal draws in the tests of both estimators and of the die study |
-| plotters | the die study's SVG figures, with its SVG backend alone and no font files |
+| plotters | the die study's figures and the variation report's histograms, as SVG, with its SVG backend alone and no font files |
