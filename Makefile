@@ -18,7 +18,7 @@ NOISE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 NOISE_SEED := 3
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char aocv merge factorial dies ring report test check numpy unit steprule confirm draws sigma-check aocv-check read map coverage signoff pending-check sample clean
+.PHONY: all build char aocv merge factorial dies ring report paths test check numpy unit steprule confirm draws sigma-check aocv-check read map coverage signoff pending-check sample clean
 
 all: merge aocv factorial dies ring
 
@@ -67,6 +67,12 @@ dies: build
 ring: build
 	$(EPAV) ring --cells $(CELLS) --jobs $(JOBS) --output build/ring/ring.tsv
 
+# the timed path against ngspice Monte Carlo: CI's path where MC is ci, else
+# the six-cell path from the latch's enable
+TIMED_PATH := $(if $(filter ci,$(MC)),ci,six)
+paths: build
+	$(EPAV) path --name $(TIMED_PATH) --library $(LIBRARY) --report build/report/paths.md --jobs $(JOBS)
+
 # the variation report, from the reports of the parts above and of both checks
 report: build
 	$(EPAV) report --library $(LIBRARY) --ring build/ring/ring.tsv --output build/report/variation.md \
@@ -76,7 +82,7 @@ report: build
 # Tests
 # ---------------------------------------------------------------------------
 
-test: numpy unit steprule confirm draws sigma-check aocv-check factorial dies ring report read map pending-check coverage signoff
+test: numpy unit steprule confirm draws sigma-check aocv-check paths factorial dies ring report read map pending-check coverage signoff
 
 # the full proof: every part on every cell of the list
 check: NOISE := --noise $(NOISE_CELL) --noise-seed $(NOISE_SEED)
@@ -128,4 +134,4 @@ signoff:
 	signoff run signoff/epav.toml
 
 clean:
-	rm -rf build/lib build/char build/aocv build/check build/dies build/ring build/numpy build/runs build/signoff build/report
+	rm -rf build/lib build/char build/aocv build/check build/dies build/ring build/paths build/numpy build/runs build/signoff build/report

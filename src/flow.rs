@@ -490,6 +490,31 @@ fn latches<T: Send>(context: &Setup, jobs: usize, check: &LatchCheck<T>) -> Resu
 // ---------------------------------------------------------------------------
 
 /// The die study on the spec's die cell, on its first `count` dies.
+/// OpenSTA on one path in `mode` (derated or pocv) by tcl/path.tcl. A run
+/// that exits badly or prints an error or warning fails with its text.
+pub fn sta_path(root: &Path, library: &Path, netlist: &Path, path: &crate::check::path::PathReference, mode: &str, depth: usize) -> Result<String> {
+    let absolute = |p: &Path| fs::canonicalize(p).with_context(|| format!("{} is not there", p.display()));
+    let output = std::process::Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(root.join("tcl/path.tcl"))
+        .env("EPAV_PATH_LIBS", absolute(library)?)
+        .env("EPAV_PATH_NETLIST", absolute(netlist)?)
+        .env("EPAV_PATH_TOP", format!("path_{}", path.name))
+        .env("EPAV_PATH_MODE", mode)
+        .env("EPAV_PATH_DEPTH", depth.to_string())
+        .env("EPAV_PATH_SLEW", format!("{}", path.slew))
+        .env("EPAV_PATH_LAUNCH", &path.launch)
+        .env("EPAV_PATH_CLOCKED", if path.latch { "1" } else { "0" })
+        .env("EPAV_PATH_END", "y")
+        .output()
+        .context("running sta, which must be on PATH")?;
+    let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
+    if !output.status.success() || text.lines().any(|l| l.starts_with("Error") || l.starts_with("Warning")) {
+        bail!("OpenSTA on path {} ({mode}) failed:\n{text}", path.name);
+    }
+    Ok(text)
+}
+
 /// The ring oscillator of the die cell at nominal and under each condition.
 pub fn ring(context: &Setup, jobs: usize) -> Result<crate::aocv::ring::Study> {
     let spec = &context.spec;

@@ -209,6 +209,27 @@ enum Command {
         #[arg(long, default_value = "all")]
         monte_carlo: String,
     },
+    /// Time one path in ngspice Monte Carlo and in OpenSTA, derated by depth
+    /// and under POCV, and hold the path sigma composed from the library
+    Path {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value = "cells/paths.toml")]
+        paths: PathBuf,
+        /// The path's name in the path list
+        #[arg(long)]
+        name: String,
+        /// The written library, merged
+        #[arg(long, default_value = "build/lib/epav__tt_025C_1v80.lib")]
+        library: PathBuf,
+        /// Device sigmas from printed draws
+        #[arg(long, default_value = "tests/cases/device_draws.toml")]
+        draws: PathBuf,
+        #[arg(long, default_value = "build/report/paths.md")]
+        report: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+    },
     /// Run the pooled-versus-die study of delay against chain depth on the die cell
     Dies {
         #[arg(long, default_value = "cells/lpflow.toml")]
@@ -783,6 +804,73 @@ fn run() -> Result<ExitCode> {
             }
             println!("factorial: {} checks failed; report in {}", failures.len(), report.display());
             if !failures.is_empty() {
+                return Ok(ExitCode::FAILURE);
+            }
+        }
+        Command::Path { cells, paths, name, library, draws, report, jobs } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let spec = &context.spec;
+            let listed = epav::spec::read_paths(&cli.root.join(paths), &context.cells, spec.timed_paths.stages)?;
+            let entry = listed.iter().find(|p| p.name == name).ok_or_else(|| anyhow::anyhow!("no path named {name}"))?;
+            let table = check::draws::read_table(&draws)?;
+            let inputs = check::path::Inputs { context: &context, path: entry, draws: &table, samples: spec.timed_paths.samples, jobs };
+            let found = check::path::run(&inputs)?;
+            for launch in &found.launches {
+                let r = &launch.reference;
+                println!(
+                    "path {} {} launch: nominal {:.3} ps, mean {:.3} ps, sigma {:.4} ps (spread {:.4}), plain {:.4} ({:.4} to {:.4}), {} regressors, R² {:.4}, step {:.3} ps",
+                    found.name,
+                    if launch.launch_rise { "rising" } else { "falling" },
+                    launch.nominal,
+                    r.mean,
+                    r.sigma,
+                    r.spread,
+                    r.plain,
+                    r.interval.0,
+                    r.interval.1,
+                    r.regressors,
+                    r.r_squared,
+                    launch.step * 1e12
+                );
+            }
+            let folder = cli.build.join("paths");
+            std::fs::create_dir_all(&folder)?;
+            let netlist = folder.join(format!("{}.v", found.name));
+            std::fs::write(&netlist, &found.verilog)?;
+            let mut logs = Vec::new();
+            for mode in ["derated", "pocv"] {
+                let text = flow::sta_path(&cli.root, &library, &netlist, &found, mode, spec.timed_paths.depth)?;
+                std::fs::write(folder.join(format!("{}-{mode}.log", found.name)), &text)?;
+                logs.push(text);
+            }
+            let written = epav::kit::shipped::read(&library)?;
+            let limits = check::path::Limits { error_pct: spec.timed_paths.error_pct, sigma_error_pct: spec.timed_paths.sigma_error_pct };
+            let figures = check::path::evaluate(&found, &logs[0], &logs[1], &written, &limits)?;
+            for figure in &figures {
+                for gate in figure.gates.iter().chain(&figure.beside) {
+                    let error = gate.error().map_or("-".to_string(), |e| format!("{e:+.2}%"));
+                    println!(
+                        "path {} {} launch: {} {:.3} against {:.3} ps, {error}, {}",
+                        found.name,
+                        if figure.launch.launch_rise { "rising" } else { "falling" },
+                        gate.name,
+                        gate.model,
+                        gate.reference,
+                        gate.verdict()
+                    );
+                }
+            }
+            let run = format!("`epav path --name {name}` at {}", epav::variation::report::describe(&cli.root));
+            if let Some(parent) = report.parent() {
+                std::fs::create_dir_all(parent)?;
+            }
+            std::fs::write(&report, check::path::report(&run, &found, &figures, spec.timed_paths.depth, spec.monte_carlo.check_seed, written.time_unit_ns * 1e3))?;
+            println!("path {}: {:.1} cpu-s in ngspice; report in {}", found.name, found.cpu_seconds, report.display());
+            let missed = check::path::misses(&figures, &found.name);
+            if !missed.is_empty() {
+                for line in &missed {
+                    eprintln!("{line}");
+                }
                 return Ok(ExitCode::FAILURE);
             }
         }

@@ -4,7 +4,7 @@
 
 use std::path::Path;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 
 // ---------------------------------------------------------------------------
@@ -226,6 +226,48 @@ struct CellList {
     cell: Vec<CellEntry>,
 }
 
+/// A timed path by the cells of its stages.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathEntry {
+    pub name: String,
+    pub stages: Vec<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PathList {
+    path: Vec<PathEntry>,
+}
+
+/// The paths of a path list, each of `stages` stages of listed cells.
+pub fn parse_paths(text: &str, cells: &[CellEntry], stages: usize) -> Result<Vec<PathEntry>> {
+    let list: PathList = toml::from_str(text)?;
+    for path in &list.path {
+        if path.stages.len() != stages {
+            bail!("path {} has {} stages, and the specification's timed paths have {stages}", path.name, path.stages.len());
+        }
+        for (k, stage) in path.stages.iter().enumerate() {
+            let entry = cells.iter().find(|c| &c.name == stage).ok_or_else(|| anyhow!("path {} stage {}: {stage} is not in the cell list", path.name, k + 1))?;
+            if k > 0 && entry.kind.is_some() {
+                bail!("path {} stage {}: a storage cell may only launch a path", path.name, k + 1);
+            }
+        }
+    }
+    let mut names: Vec<&str> = list.path.iter().map(|p| p.name.as_str()).collect();
+    names.sort();
+    names.dedup();
+    if names.len() != list.path.len() {
+        bail!("two paths share a name");
+    }
+    Ok(list.path)
+}
+
+pub fn read_paths(path: &Path, cells: &[CellEntry], stages: usize) -> Result<Vec<PathEntry>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_paths(&text, cells, stages).with_context(|| format!("parsing {}", path.display()))
+}
+
 pub fn read_cells(path: &Path) -> Result<Vec<CellEntry>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     parse_cells(&text).with_context(|| format!("parsing {}", path.display()))
@@ -272,6 +314,20 @@ mod tests {
         assert_eq!(cells[0].chain_pin(), Some("A"));
         assert_eq!(cells[1].chain_pin(), Some("D"));
         assert_eq!(cells[2].chain_pin(), None);
+    }
+
+    #[test]
+    fn paths_by_their_stages() {
+        let cells = parse_cells("[[cell]]\nname = \"nokit_inv\"\n[[cell]]\nname = \"nokit_latch\"\nkind = \"latch\"\ndata = \"D\"\nenable = \"G\"\n").unwrap();
+        let text = |stages: &str| format!("[[path]]\nname = \"p\"\nstages = [{stages}]\n");
+        let found = parse_paths(&text("\"nokit_latch\", \"nokit_inv\", \"nokit_inv\""), &cells, 3).unwrap();
+        assert_eq!(found[0].stages.len(), 3);
+        // a count other than the specification's, a cell off the list, a latch mid-path
+        assert!(parse_paths(&text("\"nokit_inv\", \"nokit_inv\""), &cells, 3).is_err());
+        assert!(parse_paths(&text("\"nokit_inv\", \"nokit_nand\", \"nokit_inv\""), &cells, 3).is_err());
+        assert!(parse_paths(&text("\"nokit_inv\", \"nokit_latch\", \"nokit_inv\""), &cells, 3).is_err());
+        let twice = text("\"nokit_inv\", \"nokit_inv\", \"nokit_inv\"").repeat(2);
+        assert!(parse_paths(&twice, &cells, 3).is_err());
     }
 
     #[test]

@@ -3,9 +3,11 @@
 // ---------------------------------------------------------------------------
 
 pub mod aocv;
+pub mod compose;
 pub mod draws;
 pub mod gate;
 pub mod library;
+pub mod path;
 pub mod points;
 pub mod reference;
 pub mod regression;

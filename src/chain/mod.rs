@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// chain.rs : chains of one cell through its data arc
+// chain/mod.rs : chains of one cell through its data arc
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
@@ -15,6 +15,8 @@ use crate::char::{self, Job};
 use crate::deck::seconds;
 use crate::kit::mismatch::Variable;
 use crate::spice::Outcome;
+
+pub mod path;
 
 // ---------------------------------------------------------------------------
 // Chain
@@ -148,6 +150,11 @@ fn stage_line(job: &Job, chain: &Chain, name: &str, input: &str, output: &str) -
 /// Instance line of one copy: supplies by name, the arc's pins on the chain,
 /// side inputs on their level nodes and other outputs on nodes of their own.
 pub fn instance_line(job: &Job, arc: usize, name: &str, input: &str, output: &str) -> Result<String> {
+    instance_line_with(job, arc, name, input, output, &|pin: &str| format!("side_{}", pin.to_ascii_lowercase()))
+}
+
+/// An instance line whose side inputs sit on the nodes that `side` names.
+pub fn instance_line_with(job: &Job, arc: usize, name: &str, input: &str, output: &str, side: &dyn Fn(&str) -> String) -> Result<String> {
     let arc = &job.cell.arcs[arc];
     let mut line = name.to_string();
     for port in &job.bench.ports {
@@ -159,7 +166,7 @@ pub fn instance_line(job: &Job, arc: usize, name: &str, input: &str, output: &st
             port.clone()
         } else {
             match job.cell.pins.iter().find(|p| &p.name == port).map(|p| p.direction) {
-                Some(Direction::Input) => format!("side_{}", port.to_ascii_lowercase()),
+                Some(Direction::Input) => side(port),
                 Some(Direction::Output) => format!("{name}_{}", port.to_ascii_lowercase()),
                 None => bail!("{}: port {port} is neither a supply nor a pin", job.cell.name),
             }
