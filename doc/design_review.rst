@@ -43,7 +43,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        1,473 (810 of them in the two cells' sigma decks), steprule 347, signoff with its four
        faults 289, check 122, factorial 89. At a9cc076, before refinement on shared samples, it
        took 26.7 min. At f82bea4, with the die study and the reference dies, it took 1,991 s
-       (33.2 min) for 3,846 cpu-s (Epav, section 16). At d7bf149, with the chains of both CI
+       (33.2 min) for 3,846 cpu-s (Epav, section 17). At d7bf149, with the chains of both CI
        cells (311 cpu-s), their check at depths 1, 3 and 6 (459) and seven faults (signoff 799),
        it took 2,631 s (43.9 min) for 5,035 cpu-s. The ring and timed paths are not built yet.
    * - 2
@@ -65,7 +65,11 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - high
      - ``tcl/aocv.tcl`` derates each instance at depth 10 against ngspice mean plus and minus
        3 sigma over 200 samples.
-     - Not built yet (part:timed-paths).
+     - ``epav path`` derates every instance of the timed path at depth 10 with ``tcl/aocv.tcl``
+       and holds the early and late arrivals to ngspice mean minus and plus 3 sigma over 200
+       samples within 10%, and CI fails on a miss (Epav, section 15). CI's path ``ci``:
+       +2.05% and +0.63% (rising launch), +1.86% and +0.53% (falling); ``make check``'s
+       path ``six``: -0.66% and +0.04%, +0.37% and +0.54%.
    * - 4
      - Latch SLEEP_B to Q with SLEEP_B low is bistable, so a DC start picks Q at random. If Q
        already equals D no edge is measured, and a mid-rail start gives a small delay silently.
@@ -252,7 +256,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - medium
      - The timed path is to launch at the latch's enable edge and run through nine data arcs
        of the other cells.
-     - Not built yet (part:timed-paths).
+     - Path ``six`` in ``cells/paths.toml`` starts with the latch's enable arc (SLEEP_B rises with
+       D at the new level, ``chain::path``) and OpenSTA times it as a clock launch; ``make
+       check`` times it (Epav, section 15).
    * - 22
      - A pulse width search that starts at the full ramp (the narrowest pulse that reaches both
        rails) passes at its low end at 0.5 and 1.5 ns, where a pulse cut at 54% of the supply
@@ -297,11 +303,17 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        library fails a 20% gate, because a stage's mismatch also moves its output slew and the
        next stage's delay.
      - high
-     - The gated figure is to be the path sigma composed from the written library with slew
-       propagation, delay and transition sigma of one arc taken as fully correlated, with
-       OpenSTA's own POCV sigma and the plain sum reported beside it.
-     - Not built yet (part:timed-paths). The spec reader takes ``[timed_paths]
-       sigma_error_pct`` and leaves it unused until that part lands.
+     - The gated figure is the path sigma composed from the written library with slew
+       propagation: each stage adds its delay sigma plus its transition sigma times the slope
+       of the path's remaining delay against its output slew, from the NLDM tables at the
+       path's own slews and loads, delay and transition sigma of one arc taken as fully
+       correlated. OpenSTA's own POCV sigma and the plain sum are reported beside it.
+     - ``epav path`` against the check's regression sigma over 200 samples, within
+       ``[timed_paths] sigma_error_pct`` (Epav, section 15). Path ``ci``: composed +2.55%
+       (rising launch) and +1.83% (falling), OpenSTA's POCV sigma -2.66% and -4.48%; path
+       ``six``: +2.55% and +0.54%, -1.62% and -3.82%. Tests ``composition_on_two_stages_by_hand``,
+       ``opensta_on_two_stages`` (OpenSTA's sigma is the root sum of squares of the stage
+       sigmas) and ``gates_on_two_stages``.
    * - 26
      - The step test as a bound on the per-sample difference: at lpflow_clkinvkapwr_4
        fall_transition (1.5 ns, 0.7846 pF, 50 seeds) the difference spread by 0.261 ps against
@@ -332,9 +344,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME at f82bea4, the
        rest of the machine idle: 1,991 s (33.2 min) for 3,846 cpu-s with the factorial's
        reference dies, where the same sigma decks took 1.28 times the cpu-seconds they took at
-       c72fa97 (Epav, section 16). At c72fa97, the
+       c72fa97 (Epav, section 17). At c72fa97, the
        rest of the machine idle: 1,484 s (24.7 min) for 2,875 cpu-s with the die study's 3
-       dies (121 s), every part's cpu and wall seconds printed (Epav, section 16); at 1cd9b42,
+       dies (121 s), every part's cpu and wall seconds printed (Epav, section 17); at 1cd9b42,
        before the die study, 1,394 s (23.2 min), and at a9cc076 1,601 s (26.7 min). With ``make check`` on the six other cores it
        took 33.0 min at 3d689a0, and 36.5 min at caebaeb, 626 s of it in signoff, where the
        switch-swap fault remade sigma tables on one core (row 8).
@@ -368,8 +380,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        lpflow_inputiso1p_1, read by ``epav`` from ``spec/limits.toml`` with no second list.
        CI's path is to alternate the two.
      - ``MC=ci`` in ``.ci/run`` (test ``every_section_read`` holds the two names, and
-       ``ci_cells_outside_the_list_fail`` a name the cell list lacks). The path comes with
-       part:timed-paths.
+       ``ci_cells_outside_the_list_fail`` a name the cell list lacks). CI's path ``ci`` in
+       ``cells/paths.toml`` alternates the two cells, five stages each, and CI times it
+       (Epav, section 15).
    * - 30
      - ngspice draws a ``.param`` that calls AGAUSS again at each reference, and the kit's model
        cards sit inside every device subcircuit. With the kit's own FET parameter file and
@@ -433,7 +446,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - medium
      - One import order, lowest first: spec, deck, spice, stats, kit, bench, cell, char, chain,
        sigma, aocv, variation, liberty, qa, report, check, flow, main. The shared types moved
-       down (Epav, section 17). The run set-up sits in bench, not in spec or deck, because it
+       down (Epav, section 18). The run set-up sits in bench, not in spec or deck, because it
        holds the kit's header and the ngspice runner.
      - Test ``crate_holds_import_order`` in ``tests/imports.rs`` with its planted sources (a
        loop between files, an import up the order, a check importing sigma, an inline path, a
@@ -473,7 +486,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        with the fault cell list), and its check's decks, whose switch lines are the kit's own,
        come from CI's cache. The early-late swap remakes no deck.
      - ``switch-swap-aocv``, ``early-late-swap`` and ``early-late-swap-check`` in
-       ``signoff/epav.toml``; their cost is in the CI budget (Epav, section 16).
+       ``signoff/epav.toml``; their cost is in the CI budget (Epav, section 17).
    * - 37
      - The ring's window at the Monte Carlo step rule (0.99 ps on its 20 ps transitions) over
        three settling and ten measured cycles ran 7.1 ns a deck, and its 150 samples took 507
@@ -484,7 +497,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        the window to 2.9 ns, and each measured cycle must still lie within 0.2% of their mean,
        so a ring that has not settled fails. The step rule stands.
      - Tests ``start_up_cycles_are_left_out`` and ``one_cycle_just_past_the_settled_share``.
-       The ring's cost in CI is in the CI budget (Epav, section 16).
+       The ring's cost in CI is in the CI budget (Epav, section 17).
    * - 38
      - The NLDM error against the kit runs to -161% where the written delay at the slowest slew
        and least load nears zero, so equal bins from the least to the greatest error put nearly

@@ -111,6 +111,27 @@ proc epav_path_sigma_cells {paths} {
     }
 }
 
+# Every leaf instance's cell must carry usable depth derates.
+proc epav_path_derate_cells {paths} {
+    set derates [epav_aocv_read $paths]
+    foreach instance [get_cells -hierarchical *] {
+        set cell    [get_property $instance liberty_cell]
+        set library [get_name [get_property $cell library]]
+        set cell    [get_name $cell]
+        if {![dict exists $derates $library $cell]} {
+            epav_path_fail "cell $cell of instance [get_full_name $instance] names no ocv_derate_group in library $library"
+        }
+        set entry [dict get $derates $library $cell]
+        if {[dict exists $entry problem]} {
+            epav_path_fail "cell $cell of instance [get_full_name $instance]: [dict get $entry problem]"
+        }
+    }
+}
+
+# Both runs need both kinds of table, so neither times a library that lacks one.
+epav_path_sigma_cells $paths
+epav_path_derate_cells $paths
+
 if {$mode eq "derated"} {
     # The path at nominal, each edge at the end, with slews and loads
     foreach edge {rise fall} {
@@ -124,7 +145,6 @@ if {$mode eq "derated"} {
         puts [format "path: derated %s early %.7f late %.7f" $edge [set ${edge}_early] [set ${edge}_late]]
     }
 } else {
-    epav_path_sigma_cells $paths
     lassign [epav_path_arrivals $end -report_variance] - - rise_mean rise_sigma - - fall_mean fall_sigma
     lassign [epav_path_arrivals $end {}] - rise_late - fall_late
     set quantile [sta::pocv_quantile]

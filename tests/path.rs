@@ -135,15 +135,17 @@ fn opensta_on_two_stages() {
     }
 }
 
-/// Each script fails on a library lacking the tables it applies.
+/// Both runs fail on a library lacking the sigma tables or the derates.
 #[test]
 fn missing_tables_fail() {
     let bare = changed("bare", strip_sigma);
-    let error = format!("{:#}", sta(&bare, "pocv").unwrap_err());
-    assert!(error.contains("has no ocv_sigma_cell_rise"), "{error}");
-    let no_derates = changed("no-derates", |text| text.replace("ocv_derate_group", "ocv_derate_gone"));
-    let error = format!("{:#}", sta(&no_derates, "derated").unwrap_err());
-    assert!(error.contains("names no ocv_derate_group"), "{error}");
+    let no_derates = changed("no-derates", |text| text.replace("        ocv_derate_group : \"epav_lpflow_clkinvkapwr_4\";\n", ""));
+    for mode in ["derated", "pocv"] {
+        let error = format!("{:#}", sta(&bare, mode).unwrap_err());
+        assert!(error.contains("has no ocv_sigma_cell_rise"), "{mode}: {error}");
+        let error = format!("{:#}", sta(&no_derates, mode).unwrap_err());
+        assert!(error.contains("names no ocv_derate_group"), "{mode}: {error}");
+    }
 }
 
 /// The gates of a two-stage path against made-up ngspice figures. On two

@@ -13,7 +13,7 @@ Two commands set up a fresh machine and run the work.
 | command | what it does |
 |---|---|
 | `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, adds the depth derates from chains of each Monte Carlo cell (`build/report/aocv.md`), merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation with its global-only cell against reference dies (`build/report/factorial.md`), the die study (`build/report/dies.md`) and the ring oscillator (`build/ring/ring.tsv`) |
-| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the AOCV check at depths 1, 3 and 6, the factorial, the die study, the ring, the variation report (`build/report/variation.md`), the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
+| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the AOCV check at depths 1, 3 and 6, the timed path (`build/report/paths.md`), the factorial, the die study, the ring, the variation report (`build/report/variation.md`), the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds and wall seconds
 of each part and `signoff/pending`. `make check` is the full proof: `make` and `make test` with
@@ -21,7 +21,8 @@ every Monte Carlo part on every cell of `cells/lpflow.toml`.
 
 The variable `MC` chooses the cells of the Monte Carlo parts (sigma tables, the Monte Carlo step
 test, the sigma check, the chains of depth with their check, and the factorial), and the table below gives which cells those are in
-each run. With `MC=ci` the die study also runs only the first `[ci] dies` of its dies.
+each run. With `MC=ci` the die study also runs only the first `[ci] dies` of its dies, and the
+timed path is CI's path of the two cells in place of the six-cell path.
 
 | run | `MC` | cells of the Monte Carlo parts |
 |---|---|---|
@@ -717,7 +718,96 @@ of 13.3% (19 below -40.9% and 19 above 14.6%), 160 sigma figures with a median m
 0.099 ps and a largest of 0.967 ps, and 12 derate figures with a median magnitude of 0.0006 and
 a largest of 0.0017.
 
-## 15. Planted faults
+## 15. Timed paths
+
+`epav path` times one path of `[timed_paths] stages` (10) stages from `cells/paths.toml` in
+ngspice Monte Carlo and in OpenSTA, and holds the written library to the simulation. CI times
+path `ci`, ten stages alternating lpflow_clkinvkapwr_4 and lpflow_inputiso1p_1 (SLEEP low), and
+`make check` times path `six`, which starts at the latch's enable. There SLEEP_B rises with D
+already at the new level, and Q launches through nine stages of the other five cells. Every
+stage runs through its chain arc (section 12) with its side inputs at their sensitising
+levels, and one copy of the last cell loads the last output. OpenSTA 3.1.0 ends a path at the D
+pin of a transparent latch, so the latch stands first, where OpenSTA times it as a launch.
+
+The path bench (`chain::path`, `decks/path.sp`) drives the first input with the library's
+driver waveform at the middle slew of the first arc's grid, or, for a latch, runs the write
+sequence of the latch constraints with the measured enable edge at that slew. Both launches of
+a sample share one deck, the sources moving to the second by `alter`. The path takes
+`[timed_paths] samples` (200) samples under local mismatch on the check seed, with the model
+lines of the AOCV check (the kit's `tt_mm` section) and every device's draws printed through
+the check's own vectors. The path sigma is the check's regression on those draws, each regressor
+one cell's finger group and variable summed over the stages whose input switches the same way
+(16 regressors on path `ci`, 60 on `six`), and the plain sigma with its bootstrap interval
+stands beside it. A failed sample fails the path.
+
+`epav path` writes the path as a Verilog netlist (`build/paths/NAME.v`, side inputs tied to
+constants), and `tcl/path.tcl` times it from the merged library in two OpenSTA runs. The first
+reports the path at nominal for both end edges with slews and loads, then derates every
+instance at `[timed_paths] depth` (10) through `tcl/aocv.tcl` and reads the early and late
+arrivals at the end. The second switches POCV on with `sta::set_pocv_mode normal` before
+`read_liberty` and reads the mean and sigma (`report_arrival -report_variance`) and the late
+arrival at quantile 3. The input transition, or for a latch the clock transition, is the ramp's
+slew. A cell on the path without its derates or any of its four sigma tables, a warning and an
+error line each fail the run.
+
+The path sigma is also composed from the written library with slew propagation. For each stage
+of OpenSTA's nominal report (cell, arc, edges, input slew and load) the written tables give the
+delay sigma and transition sigma of its output edge, and the slopes s of delay and g of output
+transition against input slew, from the NLDM surface at the stage's own slew and load. Stage k
+adds its delay sigma plus its transition sigma times S(k) = s(k+1) + g(k+1)·S(k+1), with S zero
+for the last stage, because a stage's mismatch also moves its output slew and so the later
+stages' delays. The stages add in quadrature, and the delay and transition sigma of one arc are
+taken as fully correlated.
+
+The gates below are accuracy gates. A miss fails `epav path` and CI, and none stands on
+`signoff/pending`.
+
+| gate | model | ngspice | limit |
+|---|---|---|---|
+| derated late | OpenSTA's late arrival, every instance derated at depth 10 | mean + 3σ | `[timed_paths] error_pct` (10%) |
+| derated early | OpenSTA's early arrival, derated likewise | mean - 3σ | 10% |
+| POCV | OpenSTA's POCV late arrival at quantile 3 | mean + 3σ | 10% |
+| path sigma | the composed sigma | the regression sigma | `[timed_paths] sigma_error_pct` (20%) |
+
+OpenSTA's own POCV sigma, the stages' delay sigmas in quadrature, the nominal arrival and the
+POCV mean are reported beside the gates with their errors. OpenSTA adds the stages' variances
+as if they were independent and carries no slew variation from one stage to the next, so its
+sigma equals the root sum of squares of the stage sigmas and leaves out the slew term.
+
+The table below gives both paths, in ps: path `six` from `make check` at commit 6140b4e
+(659 ngspice cpu-seconds at six jobs), and path `ci` from `epav path --name ci` at the same
+code on the merged library of that run, whose tables of the two cells CI writes alike (352
+ngspice cpu-seconds). Each error is against the ngspice figure in the row above it, and every
+gate passes.
+
+| path, launch | ngspice mean, sigma (plain sigma and interval) | mean - 3σ, mean + 3σ | derated early, late | POCV mean + 3σ | composed sigma | OpenSTA POCV sigma |
+|---|---|---|---|---|---|---|
+| ci, rising | 876.814, 11.227 (10.596, 9.484 to 11.637) | 843.132, 910.496 | 848.402, 929.203 | 921.589 | 11.513 | 10.929 |
+| error | | | +0.63%, +2.05% | +1.22% | +2.55% | -2.66% |
+| ci, falling | 797.356, 10.217 (10.341, 9.323 to 11.260) | 766.704, 828.008 | 770.790, 843.423 | 836.387 | 10.405 | 9.760 |
+| error | | | +0.53%, +1.86% | +1.01% | +1.83% | -4.48% |
+| six, rising | 828.094, 11.127 (11.466, 9.969 to 12.822) | 794.715, 861.474 | 789.502, 861.822 | 858.499 | 11.411 | 10.946 |
+| error | | | -0.66%, +0.04% | -0.35% | +2.55% | -1.62% |
+| six, falling | 1080.120, 15.559 (17.297, 15.351 to 19.270) | 1033.443, 1126.797 | 1037.283, 1132.852 | 1129.962 | 15.643 | 14.965 |
+| error | | | +0.37%, +0.54% | +0.28% | +0.54% | -3.82% |
+
+OpenSTA's nominal arrival lay within 1.3% of the nominal ngspice delay on both paths. On these
+paths the slew term adds 4 to 7% to the stages' sigmas in quadrature, against 16 and 30% on the chain
+of lpflow_clkinvkapwr_4 in row 25 of the Epav design review.
+
+The tests below cover the parts that no simulation re-runs.
+
+| test | holds |
+|---|---|
+| `composition_on_two_stages_by_hand` | two stages of the case library at chosen slews and loads: the sigmas, the slope and the composed and plain path sigma against the arithmetic in the test's comment, within 1e-12 ns; a library without the sigma tables fails |
+| `opensta_on_two_stages` | OpenSTA's POCV sigma on the two-stage case path equal to the root sum of squares of the two stage sigmas at its reported slews and loads, its POCV mean to the nominal arrival, and the derated arrivals to the nominal times the case library's factors at depth 10, each within 2e-7 ns |
+| `gates_on_two_stages` | every gate at 0.99 and 1.01 of its limit on both sides; a simulated path of other cells and a POCV quantile other than 3 fail |
+| `missing_tables_fail` | `tcl/path.tcl` on a library without sigma tables (POCV run) or without derates (derated run) |
+| `slopes_off_the_grid`, `two_and_three_stages_by_hand`, `gates_just_past_the_limit_both_ways` | slopes inside the grid, in the last interval of both axes and past the end on a table whose corners all differ; the recursion on two and three stages; the gate at its limit both ways |
+| `report_read_and_garbled_report_fails`, `figures_read_and_garbled_figures_fail` | OpenSTA's path report and arrival lines, and a garbled number, an unknown line, a missing point, "No paths found", a missing or doubled line |
+| `paths_by_their_stages` | a path of the wrong length, of a cell off the list, or with a latch past its first stage |
+
+## 16. Planted faults
 
 Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the
 project, with an entry in `signoff/epav.toml`. Its build remakes only what the patch touches,
@@ -749,7 +839,7 @@ or above that at depth 1. On the seeds of commit 4537e94 it is above, so the rul
 catch the swap first. The test `one_die_a_sample_fails_at_depth_one` holds the check's side on
 synthetic chains, where a flat derate passes depths 3 and 6 and misses depth 1.
 
-## 16. CI budget
+## 17. CI budget
 
 CI must end within 60 minutes on a machine with two cores, and the specification's aim is
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
@@ -805,7 +895,7 @@ ran on the machine's six other cores, took 23.6 minutes. At commit caebaeb, befo
 switch-swap fault moved to the sample-deck test, it took 36.5 minutes with `make check` beside
 it, 626 s of them in signoff.
 
-## 17. Module order
+## 18. Module order
 
 The crate's modules import in one order, lowest first: spec, deck, spice, stats, kit, bench,
 cell, char, chain, sigma, aocv, variation, liberty, qa, report, check, flow and main. A module
@@ -834,7 +924,7 @@ The plan put the run set-up in spec or deck. It holds the kit's parsed header an
 runner, and spec and deck sit below kit and spice, so it sits in bench, the lowest module above
 both.
 
-## 18. Crates
+## 19. Crates
 
 The crates below were chosen over writing the same code here.
 
