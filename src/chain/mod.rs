@@ -220,7 +220,6 @@ pub fn edges_deck(job: &Job, runs: &[(&Chain, &Window)], frame: &Frame) -> Resul
     }
     let cell = job.cell;
     let vdd = job.bench.vdd;
-    let thresholds = &job.shipped.thresholds;
     let inverting = chain.inverting(job)?;
 
     // ramp of each edge and side levels
@@ -239,50 +238,14 @@ pub fn edges_deck(job: &Job, runs: &[(&Chain, &Window)], frame: &Frame) -> Resul
     writeln!(stages, "{}", stage_line(job, chain, LOAD, &node(chain.depth), "cend")?)?;
 
     // one transient an edge, thresholds of the first counted input and the last output
-    let level = |rise: bool, input: bool| {
-        vdd * match (input, rise) {
-            (true, true) => thresholds.input_rise,
-            (true, false) => thresholds.input_fall,
-            (false, true) => thresholds.output_rise,
-            (false, false) => thresholds.output_fall,
-        }
-    };
-    let slew_levels = |rise: bool| {
-        if rise {
-            (thresholds.slew_lower_rise * vdd, thresholds.slew_upper_rise * vdd)
-        } else {
-            (thresholds.slew_upper_fall * vdd, thresholds.slew_lower_fall * vdd)
-        }
-    };
-    let word = |rise: bool| if rise { "rise" } else { "fall" }.to_string();
-    let block = job.bench.template("chain_edge.sp")?;
     let mut transients = Vec::new();
     let mut names = Vec::new();
     for (k, (run, window)) in runs.iter().enumerate() {
-        let output_rise = run.output_rise(job)?;
-        let (input_from, input_to) = slew_levels(run.launch_rise);
-        let (output_from, output_to) = slew_levels(output_rise);
-        let prefix = prefix(k, runs.len());
         let alter = if k == 0 { String::new() } else { format!("alter @vramp[pwl] = [{} ]\n", ramp(run.launch_rise)) };
-        let values = BTreeMap::from([
-            ("alter", alter),
-            ("prefix", prefix.clone()),
-            ("step", seconds(window.step)),
-            ("stop", seconds(window.aligned_stop())),
-            ("first", node(0)),
-            ("last", node(chain.depth)),
-            ("input_level", format!("{}", level(run.launch_rise, true))),
-            ("output_level", format!("{}", level(output_rise, false))),
-            ("input_edge", word(run.launch_rise)),
-            ("output_edge", word(output_rise)),
-            ("edge", seconds(EDGE_START)),
-            ("input_from", format!("{input_from}")),
-            ("input_to", format!("{input_to}")),
-            ("output_from", format!("{output_from}")),
-            ("output_to", format!("{output_to}")),
-        ]);
-        transients.push(block.fill(&values)?.trim_end_matches('\n').to_string());
-        names.extend(MEASURES.iter().map(|m| format!("{prefix}{m}")));
+        let edges = Edges { input_rise: run.launch_rise, output_rise: run.output_rise(job)?, start: EDGE_START };
+        let (text, measured) = transient(job, &prefix(k, runs.len()), window, (&node(0), &node(chain.depth)), &edges, alter)?;
+        transients.push(text);
+        names.extend(measured);
     }
 
     let models = match frame.models {
@@ -315,6 +278,58 @@ pub fn edges_deck(job: &Job, runs: &[(&Chain, &Window)], frame: &Frame) -> Resul
     Ok(Deck { text, names, files: models.files })
 }
 
+/// The edges of one transient: at the first counted input, at the last
+/// output, and the time the measured input edge starts.
+pub struct Edges {
+    pub input_rise: bool,
+    pub output_rise: bool,
+    pub start: f64,
+}
+
+/// One transient from `first` to `last` at the library's thresholds, with
+/// its measures under `prefix`.
+pub fn transient(job: &Job, prefix: &str, window: &Window, (first, last): (&str, &str), edges: &Edges, alter: String) -> Result<(String, Vec<String>)> {
+    let vdd = job.bench.vdd;
+    let thresholds = &job.shipped.thresholds;
+    let level = |rise: bool, input: bool| {
+        vdd * match (input, rise) {
+            (true, true) => thresholds.input_rise,
+            (true, false) => thresholds.input_fall,
+            (false, true) => thresholds.output_rise,
+            (false, false) => thresholds.output_fall,
+        }
+    };
+    let slew_levels = |rise: bool| {
+        if rise {
+            (thresholds.slew_lower_rise * vdd, thresholds.slew_upper_rise * vdd)
+        } else {
+            (thresholds.slew_upper_fall * vdd, thresholds.slew_lower_fall * vdd)
+        }
+    };
+    let word = |rise: bool| if rise { "rise" } else { "fall" }.to_string();
+    let (input_from, input_to) = slew_levels(edges.input_rise);
+    let (output_from, output_to) = slew_levels(edges.output_rise);
+    let values = BTreeMap::from([
+        ("alter", alter),
+        ("prefix", prefix.to_string()),
+        ("step", seconds(window.step)),
+        ("stop", seconds(window.aligned_stop())),
+        ("first", first.to_string()),
+        ("last", last.to_string()),
+        ("input_level", format!("{}", level(edges.input_rise, true))),
+        ("output_level", format!("{}", level(edges.output_rise, false))),
+        ("input_edge", word(edges.input_rise)),
+        ("output_edge", word(edges.output_rise)),
+        ("edge", seconds(edges.start)),
+        ("input_from", format!("{input_from}")),
+        ("input_to", format!("{input_to}")),
+        ("output_from", format!("{output_from}")),
+        ("output_to", format!("{output_to}")),
+    ]);
+    let text = job.bench.template("chain_edge.sp")?.fill(&values)?.trim_end_matches('\n').to_string();
+    Ok((text, MEASURES.iter().map(|m| format!("{prefix}{m}")).collect()))
+}
+
 // ---------------------------------------------------------------------------
 // Measures
 // ---------------------------------------------------------------------------
@@ -343,15 +358,21 @@ pub fn read_prefixed(outcome: &Outcome, prefix: &str) -> Result<Measure> {
 
 /// The last output must start on its rail, and every figure lie inside the run.
 pub fn check(measure: &Measure, output_rise: bool, vdd: f64, window: &Window) -> Result<()> {
+    check_after(measure, output_rise, vdd, EDGE_START, window)
+}
+
+/// As `check`, for a measured input edge that starts at `start`.
+pub fn check_after(measure: &Measure, output_rise: bool, vdd: f64, start: f64, window: &Window) -> Result<()> {
     let last = char::Measure { delay: measure.delay, transition: measure.output_transition, start: measure.start };
     char::check_start(&last, output_rise, vdd)?;
-    char::check_limits(&last, EDGE_START, window)?;
+    char::check_limits(&last, start, window)?;
     ensure!(
-        measure.input_transition > 0.0 && measure.delay > 0.0 && measure.arrival > EDGE_START && measure.arrival < window.stop,
-        "input transition {:.4e} s, delay {:.4e} s and arrival {:.4e} s do not all lie inside the run to {:.4e} s",
+        measure.input_transition > 0.0 && measure.delay > 0.0 && measure.arrival > start && measure.arrival < window.stop,
+        "input transition {:.4e} s, delay {:.4e} s and arrival {:.4e} s do not all lie inside the run from {:.4e} to {:.4e} s",
         measure.input_transition,
         measure.delay,
         measure.arrival,
+        start,
         window.stop
     );
     Ok(())

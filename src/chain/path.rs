@@ -7,7 +7,7 @@ use std::fmt::Write as _;
 
 use anyhow::{anyhow, bail, ensure, Context, Result};
 
-use super::{read_prefixed, Deck, Measure, MEASURES, PILOT_STAGE};
+use super::{read_prefixed, Deck, Measure, PILOT_STAGE};
 use crate::bench::{self, ramp_length, sample_step, Models, Window, EDGE_START, WINDOW_SHARE};
 use crate::cell::{Direction, Sense, TimingType};
 use crate::char::{self, Job};
@@ -140,7 +140,6 @@ pub fn deck(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usiz
     let first = path.first()?;
     let job = first.job;
     let vdd = job.bench.vdd;
-    let thresholds = &job.shipped.thresholds;
     let latch = path.latch_launch()?;
     let count = path.stages.len();
 
@@ -190,57 +189,21 @@ pub fn deck(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usiz
     writeln!(stages, "{}", super::instance_line_with(last.job, last.arc, super::LOAD, &node(count), "pend", &side)?)?;
 
     // one transient a launch
-    let block = job.bench.template("chain_edge.sp")?;
     let mut transients = Vec::new();
     let mut names = Vec::new();
     for (k, (launch_rise, window)) in runs.iter().enumerate() {
         let edges = path.edges(*launch_rise)?;
-        let (input_rise, output_rise) = (edges[0].0, edges[count - 1].1);
-        let (waves, edge) = path.launch(*launch_rise)?;
+        let (waves, start) = path.launch(*launch_rise)?;
         let mut alter = String::new();
         if k > 0 {
             for (source, wave) in &waves {
                 writeln!(alter, "alter @{source}[pwl] = [{} ]", pwl(wave))?;
             }
         }
-        let level = |rise: bool, input: bool| {
-            vdd * match (input, rise) {
-                (true, true) => thresholds.input_rise,
-                (true, false) => thresholds.input_fall,
-                (false, true) => thresholds.output_rise,
-                (false, false) => thresholds.output_fall,
-            }
-        };
-        let slew_levels = |rise: bool| {
-            if rise {
-                (thresholds.slew_lower_rise * vdd, thresholds.slew_upper_rise * vdd)
-            } else {
-                (thresholds.slew_upper_fall * vdd, thresholds.slew_lower_fall * vdd)
-            }
-        };
-        let word = |rise: bool| if rise { "rise" } else { "fall" }.to_string();
-        let (input_from, input_to) = slew_levels(input_rise);
-        let (output_from, output_to) = slew_levels(output_rise);
-        let prefix = super::prefix(k, runs.len());
-        let values = BTreeMap::from([
-            ("alter", alter),
-            ("prefix", prefix.clone()),
-            ("step", seconds(window.step)),
-            ("stop", seconds(window.aligned_stop())),
-            ("first", node(0)),
-            ("last", node(count)),
-            ("input_level", format!("{}", level(input_rise, true))),
-            ("output_level", format!("{}", level(output_rise, false))),
-            ("input_edge", word(input_rise)),
-            ("output_edge", word(output_rise)),
-            ("edge", seconds(edge)),
-            ("input_from", format!("{input_from}")),
-            ("input_to", format!("{input_to}")),
-            ("output_from", format!("{output_from}")),
-            ("output_to", format!("{output_to}")),
-        ]);
-        transients.push(block.fill(&values)?.trim_end_matches('\n').to_string());
-        names.extend(MEASURES.iter().map(|m| format!("{prefix}{m}")));
+        let measured = super::Edges { input_rise: edges[0].0, output_rise: edges[count - 1].1, start };
+        let (text, measures) = super::transient(job, &super::prefix(k, runs.len()), window, (&node(0), &node(count)), &measured, alter)?;
+        transients.push(text);
+        names.extend(measures);
     }
 
     let values = BTreeMap::from([
@@ -266,23 +229,6 @@ pub fn deck(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usiz
 // Runs
 // ---------------------------------------------------------------------------
 
-/// The last output must start on its rail, and every figure lie inside the run.
-pub fn check(measure: &Measure, output_rise: bool, vdd: f64, edge: f64, window: &Window) -> Result<()> {
-    let last = char::Measure { delay: measure.delay, transition: measure.output_transition, start: measure.start };
-    char::check_start(&last, output_rise, vdd)?;
-    char::check_limits(&last, edge, window)?;
-    ensure!(
-        measure.input_transition > 0.0 && measure.delay > 0.0 && measure.arrival > edge && measure.arrival < window.stop,
-        "input transition {:.4e} s, delay {:.4e} s and arrival {:.4e} s do not all lie inside the run from {:.4e} to {:.4e} s",
-        measure.input_transition,
-        measure.delay,
-        measure.arrival,
-        edge,
-        window.stop
-    );
-    Ok(())
-}
-
 /// Runs one deck of the path under each launch and checks every launch's measures.
 pub fn run(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usize, seed: u64, prints: &str, printed: &[String]) -> Result<(Vec<Measure>, Outcome)> {
     let deck = deck(path, runs, models, sample, seed, prints, printed)?;
@@ -293,7 +239,7 @@ pub fn run(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usize
         let label = || format!("{} sample {sample}", path.label(*launch_rise));
         let measure = read_prefixed(&outcome, &super::prefix(k, runs.len())).with_context(label)?;
         let (_, edge) = path.launch(*launch_rise)?;
-        check(&measure, path.output_rise(*launch_rise)?, job.bench.vdd, edge, window).with_context(label)?;
+        super::check_after(&measure, path.output_rise(*launch_rise)?, job.bench.vdd, edge, window).with_context(label)?;
         measures.push(measure);
     }
     Ok((measures, outcome))

@@ -26,7 +26,7 @@ pub const DEPTH_ONE_STUDY: &str = "aocv-check-one";
 /// Sigmas a derate is taken at.
 pub const SIGMAS: f64 = 3.0;
 
-fn edge(launch_rise: bool) -> &'static str {
+pub fn edge(launch_rise: bool) -> &'static str {
     if launch_rise {
         "rise"
     } else {

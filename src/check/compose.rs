@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{anyhow, bail, ensure, Context, Result};
 
+use super::aocv::edge;
 use crate::kit::shipped::{Shipped, ShippedTable, ShippedTiming};
 
 // ---------------------------------------------------------------------------
@@ -105,29 +106,21 @@ pub fn parse_path(text: &str, end_rise: bool) -> Result<ReportedPath> {
     Ok(ReportedPath { end_rise, stages, arrival })
 }
 
-fn edge_word(rise: bool) -> &'static str {
-    if rise {
-        "rise"
-    } else {
-        "fall"
-    }
-}
-
 /// Both reports of a derated run, each between `path: report EDGE` and `path: end of report`.
 pub fn parse_reports(text: &str) -> Result<Vec<ReportedPath>> {
     let mut found = Vec::new();
     for rise in [true, false] {
-        let start = format!("path: report {}", edge_word(rise));
+        let start = format!("path: report {}", edge(rise));
         let from = text.find(&start).ok_or_else(|| anyhow!("no '{start}' in OpenSTA's output"))? + start.len();
-        let length = text[from..].find("path: end of report").ok_or_else(|| anyhow!("the {} report has no end", edge_word(rise)))?;
-        found.push(parse_path(&text[from..from + length], rise).with_context(|| format!("the {} report", edge_word(rise)))?);
+        let length = text[from..].find("path: end of report").ok_or_else(|| anyhow!("the {} report has no end", edge(rise)))?;
+        found.push(parse_path(&text[from..from + length], rise).with_context(|| format!("the {} report", edge(rise)))?);
     }
     Ok(found)
 }
 
 /// Numbers after each key of a `path: KIND EDGE key value ...` line.
 fn figures(text: &str, kind: &str, rise: bool, keys: &[&str]) -> Result<Vec<f64>> {
-    let start = format!("path: {kind} {} ", edge_word(rise));
+    let start = format!("path: {kind} {} ", edge(rise));
     let lines: Vec<&str> = text.lines().filter(|l| l.starts_with(&start)).collect();
     let [line] = lines.as_slice() else {
         bail!("{} '{}' lines in OpenSTA's output, one expected", lines.len(), start.trim());
@@ -247,7 +240,7 @@ fn timing<'a>(library: &'a Shipped, stage: &StagePoint) -> Result<&'a ShippedTim
 /// The stage's sigma and slopes from the written tables of its output edge.
 pub fn stage_sigma(library: &Shipped, stage: &StagePoint) -> Result<StageSigma> {
     let group = timing(library, stage)?;
-    let word = edge_word(stage.output_rise);
+    let word = edge(stage.output_rise);
     let table = |kind: String| -> Result<&ShippedTable> {
         group.tables.get(&kind).ok_or_else(|| anyhow!("{} {} -> {} has no {kind} in the written library", stage.cell, stage.input, stage.output))
     };

@@ -8,7 +8,7 @@ use std::fmt::Write as _;
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use rayon::prelude::*;
 
-use super::aocv::{prints, reference, Reference};
+use super::aocv::{edge, prints, reference, Reference};
 use super::compose;
 use super::draws::{Geometry, Printer, Table as DrawTable};
 use super::regression::{self, Variable};
@@ -23,14 +23,6 @@ use crate::spec::PathEntry;
 
 /// Study name that enters the deck seeds.
 pub const STUDY: &str = "path";
-
-fn edge(rise: bool) -> &'static str {
-    if rise {
-        "rise"
-    } else {
-        "fall"
-    }
-}
 
 /// One stage of a path as ngspice ran it.
 #[derive(Clone, Debug, PartialEq)]
