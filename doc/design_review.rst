@@ -126,8 +126,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        new decks (397 ngspice cpu-s), and signoff runs a fault on one core, so at caebaeb that
        one fault took 610 s of signoff's 626 s in CI at two cores. It now fails the cargo test
        ``sample_decks_draw_per_sample``, whose printed delvto of X2 is 0 in both samples
-       under the swap. It is to move to the chains' check at unseen depths with part:aocv.
-       The early-late fault comes with part:aocv.
+       under the swap. Its AOCV entry, switch-swap-aocv, remakes the chains of
+       lpflow_clkinvkapwr_4 alone and fails on the rules on depth, and the early-late swap
+       fails the derate rules and the AOCV check (Epav, section 16).
    * - 9
      - A clean clone with an empty HOME cannot choose a Rust toolchain.
      - medium
@@ -154,18 +155,20 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        other stages would be timed with derate 1 and sigma 0, and the gate would pass on a
        partly derated path.
      - high
-     - CI's path is to be built from the cells of CI's Monte Carlo sample, the six-cell path
-       runs outside CI, and a missing derate or sigma table is an error in both path scripts.
-     - Not built yet. The rule stands in the part:timed-paths row of ``signoff/pending``.
+     - CI's path is built from the cells of CI's Monte Carlo sample, the six-cell path runs
+       outside CI, and a missing derate or sigma table is an error in both path scripts.
+     - Path ``ci`` of ``cells/paths.toml`` uses only the two cells of CI's sample, and path
+       ``six`` runs in ``make check``. Both runs of ``tcl/path.tcl`` fail on a cell without
+       its derates or any of its four sigma tables (test ``missing_tables_fail``).
    * - 12
      - The planned Monte Carlo work at 50 samples sums to about 7,400 cpu-s, 62 minutes at
        2 cores, before NLDM, signoff and the faults.
      - high
      - Each Monte Carlo part is to be budgeted by run count before it lands, with CI's share
        cut to fit 45 minutes at 2 cores and the full set left to ``make check``.
-     - ``.ci/run`` prints the sigma tables' cost within the char part, and the check's and
-       the fresh draws' as their own parts, and the die study (3 dies) as its own part
-       ``dies``.
+     - ``.ci/run`` prints the cpu and wall seconds of every part, among them the char part
+       with the sigma tables, the checks, the die study (3 dies), the chains, the ring and the
+       timed path (Epav, section 17).
    * - 13
      - The reference sigma of the unseen-point gate is undefined. A plain 200-sample sigma at
        62 ps spreads by 3.1 ps against a 1.5 ps gate, and a regression sharing the product's
@@ -210,7 +213,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - For the tables: ``kit::mismatch::finger_groups`` (lpflow_clkinvkapwr_4 has 2 groups
        of 10 devices), estimator tests ``three_samples_a_regressor`` and
        ``hand_calculation``, and the latch's 66 samples (three for each of its 22
-       regressors). The chain fit comes with part:aocv.
+       regressors). A chain sums one finger group's draws over the stages whose input
+       switches the same way (4 regressors for lpflow_clkinvkapwr_4, 22 for the latch; Epav,
+       section 12).
    * - 17
      - The 1.5 ps budget of the sigma gate did not close at 0.5 ps raising and no grid
        refinement, and would fail about 23% of the time under fixed seeds.
@@ -247,14 +252,16 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The early/late swap writes late derates below 1, which a miss rule would drop quietly,
        and the depth gate compared fitted, not written, derates.
      - high
-     - A late derate below 1 or an early one above 1 is to fail the write, and the gate is to
-       read the derates back from the written Liberty.
-     - Not built yet (part:aocv and fault:early-late-swap).
+     - A late derate below 1 or an early one above 1 fails the write, and the gate reads the
+       derates back from the written Liberty.
+     - ``qa::derate_rules`` before the write and ``epav coverage`` on the merged library, and
+       the AOCV check's own reader. Faults early-late-swap ("is below 1") and
+       early-late-swap-check (a MISS at depth 1) in ``signoff/epav.toml``.
    * - 21
      - OpenSTA 3.1.0 ends a path at the D pin of a transparent latch, so a ten-stage path
        through the latch's D is not timed as one path.
      - medium
-     - The timed path is to launch at the latch's enable edge and run through nine data arcs
+     - The timed path launches at the latch's enable edge and runs through nine data arcs
        of the other cells.
      - Path ``six`` in ``cells/paths.toml`` starts with the latch's enable arc (SLEEP_B rises with
        D at the new level, ``chain::path``) and OpenSTA times it as a clock launch; ``make
@@ -378,7 +385,7 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - medium
      - CI's Monte Carlo sample is the specification's ``[ci] cells``, lpflow_clkinvkapwr_4 and
        lpflow_inputiso1p_1, read by ``epav`` from ``spec/limits.toml`` with no second list.
-       CI's path is to alternate the two.
+       CI's path alternates the two.
      - ``MC=ci`` in ``.ci/run`` (test ``every_section_read`` holds the two names, and
        ``ci_cells_outside_the_list_fail`` a name the cell list lacks). CI's path ``ci`` in
        ``cells/paths.toml`` alternates the two cells, five stages each, and CI times it
