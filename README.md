@@ -730,8 +730,9 @@ levels, and one copy of the last cell loads the last output. OpenSTA 3.1.0 ends 
 pin of a transparent latch, so the latch stands first, where OpenSTA times it as a launch.
 
 The path bench (`chain::path`, `decks/path.sp`) drives the first input with the library's
-driver waveform at the middle slew of the first arc's grid, or, for a latch, runs the write
-sequence of the latch constraints with the measured enable edge at that slew. Both launches of
+driver waveform at the middle slew of the first arc's grid. A latch instead runs the write
+sequence that its enable arc is characterised with (enable high with the old data, enable low,
+the new data), and the measured enable edge takes that slew. Both launches of
 a sample share one deck, the sources moving to the second by `alter`. The path takes
 `[timed_paths] samples` (200) samples under local mismatch on the check seed, with the model
 lines of the AOCV check (the kit's `tt_mm` section) and every device's draws printed through
