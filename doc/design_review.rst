@@ -45,7 +45,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        took 26.7 min. At f82bea4, with the die study and the reference dies, it took 1,991 s
        (33.2 min) for 3,846 cpu-s (Epav, section 17). At d7bf149, with the chains of both CI
        cells (311 cpu-s), their check at depths 1, 3 and 6 (459) and seven faults (signoff 799),
-       it took 2,631 s (43.9 min) for 5,035 cpu-s. The ring and timed paths are not built yet.
+       it took 2,631 s (43.9 min) for 5,035 cpu-s. At f508aec, with the ring (254 cpu-s with
+       the report) and the timed path (417), every part in, it took 2,684 s (44.7 min) for
+       5,184 cpu-s, after the release profile dropped the local ThinLTO pass that took most of
+       each fault copy's rebuild.
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
        200-sample reference spreads by about 3 ps, and a reference sharing the product's code

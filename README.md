@@ -846,37 +846,44 @@ CI must end within 60 minutes on a machine with two cores, and the specification
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit d7bf149, with `make signoff` of the `make check` build on the machine's
-six other cores for its first seven minutes and the rest of the machine idle after that, against
-the planned cpu-seconds of the architecture's budget (section 10) and the same part at commit
-f82bea4, before the chains.
+of that run at commit f508aec, with the rest of the machine idle, against the planned
+cpu-seconds of the architecture's budget (section 10) and the same part at commit d7bf149,
+before the ring and the timed path.
 
-| part | cpu-s | wall s | planned cpu-s | cpu-s at f82bea4 |
+| part | cpu-s | wall s | planned cpu-s | cpu-s at d7bf149 |
 |---|---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 608 | 324 | 420 | 539 |
-| step rules (NLDM, constraints, Monte Carlo) | 430 | 245 | 350 | 485 |
-| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,923 | 998 | 1,530 | 1,976 |
-| chains of two cells, 2 edges × 50 samples at four depths | 311 | 159 | 850 with the check | – |
-| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 459 | 231 | (above) | – |
-| sigma check | 125 | 64 | 110 | 132 |
-| factorial, with its global-only cell against 200 reference dies | 83 | 44 | 80 and 120 | 97 |
-| die study, 3 dies of 50 samples at four depths | 297 | 150 | 250 | 297 |
-| signoff with its seven faults | 799 | 416 | 350 | 320 (four faults) |
-| total | 5,035 | 2,631 (43.9 min) | about 4,750 | 3,846, 1,991 s (33.2 min) |
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 465 | 250 | 420 | 608 |
+| step rules (NLDM, constraints, Monte Carlo) | 365 | 202 | 350 | 430 |
+| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,698 | 851 | 1,530 | 1,923 |
+| chains of two cells, 2 edges × 50 samples at four depths | 312 | 158 | 850 with the check | 311 |
+| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 381 | 192 | (above) | 459 |
+| timed path `ci`, 200 samples of both launches, and its two OpenSTA runs | 417 | 215 | 500 | – |
+| sigma check | 123 | 62 | 110 | 125 |
+| factorial, with its global-only cell against 200 reference dies | 108 | 57 | 80 and 120 | 83 |
+| die study, 3 dies of 50 samples at four depths | 296 | 150 | 250 | 297 |
+| ring, 3 conditions × 50 samples, and the variation report | 254 | 138 | 200 | – |
+| signoff with its seven faults | 765 | 409 | 350 | 799 |
+| total | 5,184 | 2,684 (44.7 min) | about 4,750 | 5,035, 2,631 s (43.9 min) |
 
-At commit 54baf41, which changed docs and CI's printing only, the same run on a machine idle
-throughout took 2,449 s (40.8 min) for 4,743 cpu-s, with the chains at 343 cpu-s (175 s), the
-check at 433 (219 s) and signoff at 719 (374 s).
+The release profile leaves out the local ThinLTO pass (`lto = "off"`). Signoff rebuilds the
+crate on one core for each fault copy, and that pass took 44 s of a 74 s rebuild. Without it a
+rebuild took 50 s, the sigma check gave a byte-identical report in the same time, and the fault
+copies' rebuilds in this run took 47 to 69 s. Incremental builds were tried first and gave
+nothing here, because a fault copy lies at another path and rustc reuses no incremental state
+across paths. With them, at commit b4b1630 on an idle machine, the run took 2,951 s (49.2
+min) for 5,720 cpu-s.
 
-The chains and their check took 770 cpu-s against the planned 850. Both launching edges of a
-depth share one deck, because loading the models costs about 0.27 cpu-s a deck, as much as a
-depth-1 transient. With a deck an edge, at commit fd8ed32 under the same conditions but with
-`make check` on the other six cores throughout, the chains took 446 cpu-s and the check 583, and
-the whole run 2,707 s (45.1 min). Signoff grew by 479 cpu-s with its three new faults. Each
-fault copy compiles the crate again on one core, and the switch swap's AOCV entry remakes the
-200 chain decks of lpflow_clkinvkapwr_4 (177 ngspice cpu-s at six jobs). The ring (200 cpu-s
-planned) and the timed paths (500) are still to come, so they must come in cheaper than planned
-or CI must lose time elsewhere to stay within the aim.
+The same machine gives the same decks different cpu-seconds on different days and hours: the
+timed-path part took 364 and 417 cpu-s in the runs at b4b1630 and f508aec, whose decks
+are the same. The run at commit d894cdc, with the ring but before the timed path and with
+`make check` on the six other cores for most of it, took 2,588 s (43.1 min) for 4,903 cpu-s, the
+ring 217 cpu-s (117 s) and the report 0.5 cpu-s.
+
+At commit 54baf41, before the ring, the same run on a machine idle throughout took 2,449 s
+(40.8 min) for 4,743 cpu-s. Both launching edges of a chain depth share one deck, because
+loading the models costs about 0.27 cpu-s a deck, as much as a depth-1 transient. With a deck
+an edge, at commit fd8ed32, the chains took 446 cpu-s and the check 583, and the whole run
+2,707 s (45.1 min).
 
 At commit f82bea4 the parts over their planned rows ran the same decks as at c72fa97, and those
 decks took more cpu-seconds on this machine on the day of the run: the sigma decks of the two
