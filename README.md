@@ -876,7 +876,7 @@ min) for 5,720 cpu-s.
 The same machine gives the same decks different cpu-seconds from run to run. At commit
 62c4c72, which changed only this text, the same run on an idle machine took 3,072 s (51.2 min)
 for 5,886 cpu-s: char took 2,073 cpu-s against 1,698 on the same decks, and every part but
-signoff, the factorial and the timed path grew by 13 to 22%. The aim of 45 minutes is therefore
+signoff, the factorial, the latch confirmation and the timed path grew by 10 to 27%. The aim of 45 minutes is therefore
 met at f508aec on one run and missed by 6 minutes on the next, and CI stays within its 60. The
 timed-path part took 364, 417 and 424 cpu-s in the runs at b4b1630, f508aec and 62c4c72. The run at commit d894cdc, with the ring but before the timed path and with
 `make check` on the six other cores for most of it, took 2,588 s (43.1 min) for 4,903 cpu-s, the
