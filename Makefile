@@ -5,6 +5,12 @@
 CARGO_TARGET_DIR ?= build/target
 export CARGO_TARGET_DIR
 
+# Signoff's fault copies set CRATE_OPT_LEVEL=0 to rebuild the crate alone, unoptimised,
+# on their one core. The override goes on cargo's command line because one for "*" in
+# Cargo.toml would also raise the build scripts and proc macros to opt-level 3.
+CRATE_OPT_LEVEL ?=
+CRATE_PROFILE   := $(if $(CRATE_OPT_LEVEL),--config profile.release.package.epav.opt-level=$(CRATE_OPT_LEVEL))
+
 EPAV    := $(CARGO_TARGET_DIR)/release/epav
 CELLS   ?= cells/lpflow.toml
 JOBS    ?= $(shell nproc)
@@ -23,7 +29,7 @@ LIBRARY := build/lib/epav__tt_025C_1v80.lib
 all: merge aocv factorial dies ring
 
 build:
-	cargo build --release --locked
+	cargo build --release --locked $(CRATE_PROFILE)
 
 # ---------------------------------------------------------------------------
 # Characterisation

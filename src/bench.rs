@@ -11,7 +11,7 @@ use anyhow::{anyhow, bail, ensure, Context, Result};
 
 use crate::deck::{seconds, Bench};
 use crate::kit::shipped::Shipped;
-use crate::kit::{self, process, Paths, Section, Subckt};
+use crate::kit::{self, bins, process, Paths, Section, Subckt};
 use crate::spec::{self, Bars, CellEntry, Spec};
 use crate::spice::Runner;
 
@@ -48,10 +48,12 @@ pub fn setup(root: &Path, build: &Path, cell_list: &Path) -> Result<Setup> {
     Ok(Setup { root: root.to_path_buf(), build: build.to_path_buf(), spec, cells, paths, shipped, section, runner, bars })
 }
 
-/// The bench of one cell: its include set, supplies and the drawn-once copy
-/// of the FET parameter file in the build folder.
+/// The bench of one cell: its include set with the device files cut to the
+/// cell's bins, supplies and the drawn-once copy of the FET parameter file in
+/// the build folder.
 pub fn cell_bench(context: &Setup, subckt: &Subckt) -> Result<Bench> {
-    let models = kit::include_set(&context.section, &subckt.models())?;
+    let usages = bins::usages(&[subckt])?;
+    let models = bins::prune(&kit::include_set(&context.section, &subckt.models())?, &usages, &context.build)?;
     let files = kit::include_closure(&models)?;
     let drawn_once = write_drawn_once(&context.build, &process::fet_parameters(&models)?)?;
     let mut supplies = Vec::new();

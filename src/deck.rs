@@ -106,7 +106,8 @@ pub struct Bench {
     pub cell: String,
     pub netlist: String,
     pub ports: Vec<String>,
-    /// Include set of the section, in section order.
+    /// Include set of the section, in section order, each file that defines
+    /// a device of the cell replaced by its copy cut to the cell's bins.
     pub models: Vec<PathBuf>,
     /// Every file those read, for the cache key.
     pub files: Vec<PathBuf>,

@@ -78,6 +78,99 @@ fn include_set_equals_whole_section() {
 }
 
 // ---------------------------------------------------------------------------
+// Model files cut to their bins
+// ---------------------------------------------------------------------------
+
+/// The same bench over the whole files of its include set.
+fn whole_bench(context: &Setup, bench: &epav::deck::Bench) -> epav::deck::Bench {
+    let subckt = epav::kit::read_subckt(&context.paths.netlist, &bench.cell).unwrap();
+    let models = epav::kit::include_set(&context.section, &subckt.models()).unwrap();
+    let files = epav::kit::include_closure(&models).unwrap();
+    epav::deck::Bench { models, files, ..bench.clone() }
+}
+
+fn same_value(label: &str, cut: f64, whole: f64) {
+    assert!(cut.is_finite() && (cut - whole).abs() <= 1e-9 * whole.abs(), "{label}: {cut:e} s with the cut files, {whole:e} s with the whole");
+}
+
+/// Delay and transition of both edges of every arc at the middle of its grid,
+/// one deck an arc, each point under its pilot window.
+fn middle_points(job: &Job, windows_from: &Job) -> Vec<char::Measure> {
+    let mut measures = Vec::new();
+    for arc in 0..job.cell.arcs.len() {
+        let (slews, loads) = job.shipped_cell.grid(&job.cell.arcs[arc].output, &job.cell.arcs[arc].input).unwrap();
+        let points = job.points_for(arc, &[slews[slews.len() / 2]], &[loads[loads.len() / 2]]).unwrap();
+        let windows: Vec<stimulus::Window> = points
+            .iter()
+            .map(|point| {
+                let edge = char::stimulus(job.cell, job.shipped, job.bench.vdd, point, job.fastest().unwrap()).unwrap().1;
+                char::pilot_window(windows_from.input_2080(point.slew), stimulus::ramp_length(job.shipped, point.slew), edge)
+            })
+            .collect();
+        let deck = char::arc_deck(job.bench, job.cell, job.shipped, &points, &windows, &Frame::nominal(job.bench, 1).unwrap()).unwrap();
+        let outcome = job.runner.run(&deck.text, &job.bench.files, &deck.names).unwrap();
+        measures.extend(char::read_points(&outcome, points.len()).into_iter().map(|m| m.expect("measured point")));
+    }
+    measures
+}
+
+/// With both switches off, decks over the cut files give the delays and
+/// transitions of the same decks over the whole files: every listed cell at the
+/// middle of each arc, a chain of depth 2, and a chain on a frozen die.
+#[test]
+fn cut_bins_equal_whole_files() {
+    use epav::chain::{self, Chain};
+    let context = context("bins");
+    for entry in &context.cells {
+        let (bench, cell) = flow::model(&context, entry).unwrap();
+        let whole = whole_bench(&context, &bench);
+        let folder = std::fs::canonicalize(context.build.join(epav::kit::bins::BINS_FOLDER)).unwrap();
+        let cut_files = bench.models.iter().filter(|m| m.starts_with(&folder)).count();
+        assert!(cut_files >= 1 && bench.models.len() == whole.models.len(), "{}: {:?}", cell.name, bench.models);
+        let (cut_job, whole_job) = (job(&context, &bench, &cell), job(&context, &whole, &cell));
+        let (cut, full) = (middle_points(&cut_job, &cut_job), middle_points(&whole_job, &cut_job));
+        assert!(!cut.is_empty() && cut.len() == full.len());
+        for (k, (a, b)) in cut.iter().zip(&full).enumerate() {
+            same_value(&format!("{} point {k} delay", cell.name), a.delay, b.delay);
+            same_value(&format!("{} point {k} transition", cell.name), a.transition, b.transition);
+        }
+    }
+
+    // chains of one cell, the second on a frozen die with the process switch off
+    let (bench, cell) = flow::model(&context, &entry("sky130_fd_sc_hd__lpflow_clkinvkapwr_4")).unwrap();
+    let whole = whole_bench(&context, &bench);
+    let cut_job = flow::nominal_job(&context, &bench, &cell, &|_| {}).unwrap();
+    let whole_job = flow::nominal_job(&context, &whole, &cell, &|_| {}).unwrap();
+    let subckt = epav::kit::read_subckt(&context.paths.netlist, &cell.name).unwrap();
+    let variables = epav::kit::mismatch::variables(&subckt, &bench.models, "xdut").unwrap();
+    let plan = epav::variation::dies::Plan { arc: 0, depths: vec![1], dies: 1, samples: 1, seed: 1, folder: context.build.join("dies") };
+    let die = epav::variation::dies::DieBench::new(&cut_job, &plan, &variables).unwrap().draw(1).unwrap();
+    let slew = chain::middle_slew(&cut_job, 0).unwrap();
+    let frozen = chain::Frame { die: Some(&die.file), ..chain::Frame::nominal() };
+    for (depth, frame) in [(2, chain::Frame::nominal()), (1, frozen)] {
+        let chain = Chain { arc: 0, side: 0, depth, launch_rise: true, slew };
+        let (_, window) = chain::nominal(&cut_job, &chain).unwrap();
+        let (a, _) = chain::run(&cut_job, &chain, &window, &frame).unwrap();
+        let (b, _) = chain::run(&whole_job, &chain, &window, &frame).unwrap();
+        same_value(&format!("chain depth {depth} delay"), a.delay, b.delay);
+        same_value(&format!("chain depth {depth} transition"), a.output_transition, b.output_transition);
+    }
+}
+
+/// A device geometry that no bin of its model holds fails the bench and the
+/// check's model lines, rather than running on the whole file.
+#[test]
+fn geometry_without_a_bin_fails() {
+    let context = context("nobin");
+    let mut subckt = epav::kit::read_subckt(&context.paths.netlist, "sky130_fd_sc_hd__lpflow_clkinvkapwr_4").unwrap();
+    subckt.devices[0].params.insert("l".to_string(), "50000u".to_string());
+    let error = format!("{:#}", flow::bench(&context, &subckt).unwrap_err());
+    assert!(error.contains("no bin holds") && error.contains(&subckt.devices[0].model), "{error}");
+    let usages = epav::kit::bins::usages(&[&subckt]).unwrap();
+    assert!(epav::check::models(&context.build, &context.section, &usages).is_err());
+}
+
+// ---------------------------------------------------------------------------
 // Latch template
 // ---------------------------------------------------------------------------
 

@@ -275,7 +275,7 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
     let (bench, cell) = char::model(context, entry)?;
     let job = char::nominal_job(context, &bench, &cell, &|_| {})?;
     let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
-    let own = models(section, &subckt.models())?;
+    let own = models(&context.build, section, &kit::bins::usages(&[&subckt])?)?;
     let own = bench::Models { text: own.text, files: own.files };
     let mut printers = BTreeMap::new();
     let mut geometries = BTreeMap::new();

@@ -254,7 +254,7 @@ pub fn draw(context: &Setup, section: &Section, geometries: &[Geometry], count: 
     let template = Template::load(&context.root.join("decks"), "draws.sp")?;
     let mut plans = Vec::new();
     for geometry in geometries {
-        let models = models(section, &BTreeSet::from([geometry.model.clone()]))?;
+        let models = models(&context.build, section, &[kit::bins::Usage::new(&geometry.model, geometry.w, geometry.l)])?;
         let printer = Printer::new(geometry, &models.files)?;
         plans.push((printer, models));
     }

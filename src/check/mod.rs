@@ -12,7 +12,7 @@ pub mod points;
 pub mod reference;
 pub mod regression;
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -21,6 +21,7 @@ use rayon::prelude::*;
 use self::gate::{Budget, Figure, Measured};
 use self::library::What;
 use crate::bench::Setup;
+use crate::kit::bins::{self, Usage};
 use crate::kit::{self, Section};
 
 // ---------------------------------------------------------------------------
@@ -41,8 +42,9 @@ pub struct Models {
     pub files: Vec<PathBuf>,
 }
 
-pub fn models(section: &Section, devices: &BTreeSet<String>) -> Result<Models> {
-    let includes = kit::include_set(section, devices)?;
+/// The device files are cut to the bins of `usages`, under the build folder.
+pub fn models(build: &Path, section: &Section, usages: &[Usage]) -> Result<Models> {
+    let includes = bins::prune(&kit::include_set(section, &bins::devices(usages))?, usages, build)?;
     let files = kit::include_closure(&includes)?;
     let mut text = String::new();
     for (key, value) in &section.params {

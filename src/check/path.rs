@@ -2,7 +2,7 @@
 // check/path.rs : timed paths in ngspice Monte Carlo
 // ---------------------------------------------------------------------------
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
 use anyhow::{anyhow, bail, ensure, Context, Result};
@@ -205,10 +205,10 @@ pub fn run(inputs: &Inputs) -> Result<PathReference> {
 
     // model lines: the section as it stands for nominal runs, its mismatch twin for samples
     let subckts: Vec<(String, kit::Subckt)> = entry.stages.iter().map(|name| Ok((name.clone(), kit::read_subckt(&context.paths.netlist, name)?))).collect::<Result<_>>()?;
-    let devices: BTreeSet<String> = subckts.iter().flat_map(|(_, s)| s.models()).collect();
-    let nominal_models = models(&context.section, &devices)?;
+    let usages = kit::bins::usages(&subckts.iter().map(|(_, s)| s).collect::<Vec<_>>())?;
+    let nominal_models = models(&context.build, &context.section, &usages)?;
     let nominal_models = bench::Models { text: nominal_models.text, files: nominal_models.files };
-    let sample_models = models(&mismatch_section(context)?, &devices)?;
+    let sample_models = models(&context.build, &mismatch_section(context)?, &usages)?;
     let sample_models = bench::Models { text: sample_models.text, files: sample_models.files };
 
     // printed variables

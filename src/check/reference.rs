@@ -140,7 +140,7 @@ fn same_arc(arc: &Arc, pin: &str, related_pin: &str, timing_type: &str) -> bool 
 pub fn plan(context: &Setup, entry: &CellEntry, section: &Section, draws: &DrawTable, library_dir: &Path) -> Result<CellPlan> {
     let (bench, cell) = char::model(context, entry)?;
     let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
-    let models = models(section, &subckt.models())?;
+    let models = models(&context.build, section, &kit::bins::usages(&[&subckt])?)?;
     let mut printers = BTreeMap::new();
     for device in &subckt.devices {
         let geometry = Geometry::of(device)?;

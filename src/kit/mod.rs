@@ -2,6 +2,7 @@
 // kit/mod.rs : model sections, include sets and cell netlists
 // ---------------------------------------------------------------------------
 
+pub mod bins;
 pub mod lef;
 pub mod mismatch;
 pub mod process;
