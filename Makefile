@@ -24,7 +24,7 @@ NOISE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 NOISE_SEED := 3
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char aocv merge factorial dies ring report paths test check numpy unit steprule confirm draws sigma-check aocv-check read map coverage signoff pending-check sample clean
+.PHONY: all build char aocv merge factorial dies ring report paths test check numpy unit steprule confirm draws sigma-check aocv-check distance-check read map coverage signoff pending-check sample clean
 
 all: merge aocv factorial dies ring
 
@@ -74,24 +74,29 @@ ring: build
 	$(EPAV) ring --cells $(CELLS) --jobs $(JOBS) --output build/ring/ring.tsv
 
 # the timed path against ngspice Monte Carlo: CI's path where MC is ci, else
-# the six-cell path from the latch's enable
+# the six-cell path from the latch's enable; make check times it again with its
+# cells at the spec's [timed_paths] distance_um, on pairs of dies
 TIMED_PATH := $(if $(filter ci,$(MC)),ci,six)
 paths: build
 	$(EPAV) path --name $(TIMED_PATH) --library $(LIBRARY) --report build/report/paths.md --jobs $(JOBS)
+	$(if $(FAR),$(EPAV) path --name $(TIMED_PATH) --far --library $(LIBRARY) --report build/report/paths-far.md --jobs $(JOBS))
 
-# the variation report, from the reports of the parts above and of both checks
+# the variation report, from the reports of the parts above and of the checks
 report: build
 	$(EPAV) report --library $(LIBRARY) --ring build/ring/ring.tsv --output build/report/variation.md \
-		--short build/report/variation-short.md
+		--short build/report/variation-short.md --distance-check build/report/distance-check.md
 
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
 
-test: numpy unit steprule confirm draws sigma-check aocv-check paths factorial dies ring report read map pending-check coverage signoff
+test: numpy unit steprule confirm draws sigma-check aocv-check distance-check paths factorial dies ring report read map pending-check coverage signoff
 
-# the full proof: every part on every cell of the list
+# the full proof: every part on every cell of the list, with the AOCV check
+# at depth 16 and the timed path on far dies besides
 check: NOISE := --noise $(NOISE_CELL) --noise-seed $(NOISE_SEED)
+check: BEYOND := --beyond-fit
+check: FAR := yes
 check: merge aocv test
 
 # the least squares held to numpy's fits of synthetic designs
@@ -117,10 +122,18 @@ sigma-check: build
 		--report build/report/check.md --misses build/check/misses.txt --jobs $(JOBS) $(NOISE) || status=$$?; \
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
 
-# a cell whose derates miss at depth 1 or an unseen depth is taken out of its library
+# a cell whose derates miss at depth 1 or an unseen depth is taken out of its
+# library; make check also holds depth 16 for each launching edge
 aocv-check: build
-	status=0; $(EPAV) aocv-check --cells $(CELLS) --monte-carlo $(MC) --library-dir build/lib/cells --draws $(DRAWS) \
+	status=0; $(EPAV) aocv-check --cells $(CELLS) --monte-carlo $(MC) --library-dir build/lib/cells --draws $(DRAWS) $(BEYOND) \
 		--report build/report/aocv-check.md --misses build/check/aocv-misses.txt --jobs $(JOBS) || status=$$?; \
+	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
+
+# the derates by depth and distance at the spec's unseen points: with MC=ci
+# the first [ci] cell at the deepest point, else every cell at every point
+distance-check: build
+	status=0; $(EPAV) distance-check --cells $(CELLS) --monte-carlo $(MC) --library-dir build/lib/cells --aocv-dir build/aocv --draws $(DRAWS) \
+		--report build/report/distance-check.md --misses build/check/distance-misses.txt --jobs $(JOBS) || status=$$?; \
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
 
 read:
@@ -130,7 +143,7 @@ map:
 	tcl/map.sh $(LIBRARY)
 
 pending-check: build
-	$(EPAV) pending --misses build/char/misses.txt --misses build/aocv/misses.txt signoff/pending
+	$(EPAV) pending --misses build/char/misses.txt --misses build/aocv/misses.txt --library-dir build/lib signoff/pending
 
 coverage: build
 	$(EPAV) coverage --library $(LIBRARY) --report build/report/proof.md \

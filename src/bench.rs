@@ -36,13 +36,13 @@ pub fn setup(root: &Path, build: &Path, cell_list: &Path) -> Result<Setup> {
     let cells = spec::read_cells(cell_list)?;
     let paths = Paths::from_spec(&spec)?;
     let shipped = kit::shipped::read(&paths.liberty)?;
-    if (shipped.nom_voltage - spec.corner.voltage).abs() > 1e-9 || (shipped.nom_temperature - spec.corner.temperature).abs() > 1e-9 {
+    if (shipped.nom_voltage - spec.corner().voltage).abs() > 1e-9 || (shipped.nom_temperature - spec.corner().temperature).abs() > 1e-9 {
         bail!(
             "shipped library is at {} V {} C, the spec's corner at {} V {} C",
-            shipped.nom_voltage, shipped.nom_temperature, spec.corner.voltage, spec.corner.temperature
+            shipped.nom_voltage, shipped.nom_temperature, spec.corner().voltage, spec.corner().temperature
         );
     }
-    let section = kit::read_section(&paths.models, &spec.corner.section)?;
+    let section = kit::read_section(&paths.models, &spec.corner().section)?;
     let runner = Runner::new(build)?;
     let bars = spec::read_bars(&root.join("signoff/epav.limits.toml"))?;
     Ok(Setup { root: root.to_path_buf(), build: build.to_path_buf(), spec, cells, paths, shipped, section, runner, bars })
@@ -71,8 +71,8 @@ pub fn cell_bench(context: &Setup, subckt: &Subckt) -> Result<Bench> {
         drawn_once,
         params: context.section.params.clone(),
         supplies,
-        vdd: context.spec.corner.voltage,
-        temperature: context.spec.corner.temperature,
+        vdd: context.spec.corner().voltage,
+        temperature: context.spec.corner().temperature,
         templates: context.root.join("decks"),
     })
 }

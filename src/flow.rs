@@ -216,13 +216,11 @@ pub fn aocv(context: &Setup, jobs: usize, chosen: &[String], library_dir: &Path)
             raised: spec.monte_carlo.raised_samples,
             seed: spec.monte_carlo.table_seed,
             resamples: sigma::RESAMPLES,
+            spatial: spec.aocv.clone(),
         };
-        let chains = pool.install(|| crate::aocv::run(&job, &mismatch, &plan)).with_context(|| format!("{} chains", entry.name))?;
-        let derates = crate::liberty::CellDerates {
-            depths: chains.derates.iter().map(|d| d.depth as f64).collect(),
-            early: chains.derates.iter().map(|d| d.early).collect(),
-            late: chains.derates.iter().map(|d| d.late).collect(),
-        };
+        let chains = pool.install(|| crate::aocv::run(&job, &mismatch, &plan, &context.build)).with_context(|| format!("{} chains", entry.name))?;
+        let table = crate::aocv::distance::table(&chains.distance_derates, &crate::aocv::fit::TABLE_DEPTHS, &spec.aocv.distances_um)?;
+        let derates = crate::liberty::CellDerates { depths: table.depths, distances: table.distances, early: table.early, late: table.late };
 
         let path = library_dir.join(format!("{}.lib", entry.name));
         let text = fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
@@ -237,6 +235,8 @@ pub fn aocv(context: &Setup, jobs: usize, chosen: &[String], library_dir: &Path)
         fs::write(&path, written).with_context(|| format!("writing {}", path.display()))?;
         fs::create_dir_all(context.build.join("aocv"))?;
         fs::write(context.build.join(format!("aocv/{}.tsv", entry.name)), crate::aocv::report::tsv(&chains))?;
+        fs::write(context.build.join(format!("aocv/{}.process.tsv", entry.name)), crate::aocv::report::process_tsv(&chains))?;
+        fs::write(context.build.join(format!("aocv/{}.process-fit.tsv", entry.name)), crate::aocv::report::process_fit_tsv(&chains))?;
         found.push(chains);
     }
     Ok((found, misses))
@@ -489,16 +489,17 @@ fn latches<T: Send>(context: &Setup, jobs: usize, check: &LatchCheck<T>) -> Resu
 // Pooled versus individual dies
 // ---------------------------------------------------------------------------
 
-/// The die study on the spec's die cell, on its first `count` dies.
-/// OpenSTA on one path in `mode` (derated or pocv) by tcl/path.tcl. A run
-/// that exits badly or prints an error or warning fails with its text.
-pub fn sta_path(root: &Path, library: &Path, netlist: &Path, path: &crate::check::path::PathReference, mode: &str, depth: usize) -> Result<String> {
+/// OpenSTA on one path in `mode` (derated or pocv) by tcl/path.tcl, with
+/// the instances placed by the table at `placement`. A run that exits
+/// badly or prints an error or warning fails with its text.
+pub fn sta_path(root: &Path, library: &Path, netlist: &Path, placement: &Path, path: &crate::check::path::PathReference, mode: &str, depth: usize) -> Result<String> {
     let absolute = |p: &Path| fs::canonicalize(p).with_context(|| format!("{} is not there", p.display()));
     let output = std::process::Command::new("sta")
         .args(["-no_init", "-no_splash", "-exit"])
         .arg(root.join("tcl/path.tcl"))
         .env("EPAV_PATH_LIBS", absolute(library)?)
         .env("EPAV_PATH_NETLIST", absolute(netlist)?)
+        .env("EPAV_PATH_PLACEMENT", absolute(placement)?)
         .env("EPAV_PATH_TOP", format!("path_{}", path.name))
         .env("EPAV_PATH_MODE", mode)
         .env("EPAV_PATH_DEPTH", depth.to_string())

@@ -116,6 +116,9 @@ fn header_items(shipped: &Shipped, sizes: &BTreeSet<Shape>) -> Vec<GroupItem> {
         attributes.into_iter().partition(|item| names_group(item));
 
     let mut header = early;
+    if !header.iter().any(|item| matches!(item, GroupItem::SimpleAttr(name, _) if name == "distance_unit")) {
+        header.push(text("distance_unit", DISTANCE_UNIT));
+    }
     header.extend(kept_groups);
     header.extend(late);
     header
@@ -472,47 +475,87 @@ fn slew_by_load(table: &ShippedTable) -> Result<Table> {
 // Depth derates
 // ---------------------------------------------------------------------------
 
-/// Early and late derates of one cell by path depth.
+/// Early and late derates of one cell by path depth, and by path distance
+/// where `distances` is not empty. Values are one row a depth, one column a
+/// distance (a single column for a table by depth alone).
 #[derive(Clone, Debug, PartialEq)]
 pub struct CellDerates {
     pub depths: Vec<f64>,
-    pub early: Vec<f64>,
-    pub late: Vec<f64>,
+    pub distances: Vec<f64>,
+    pub early: Vec<Vec<f64>>,
+    pub late: Vec<Vec<f64>>,
 }
 
-pub fn derate_template(count: usize) -> String {
-    format!("aocv_depth_{count}")
+impl CellDerates {
+    /// Columns a row holds.
+    pub fn columns(&self) -> usize {
+        self.distances.len().max(1)
+    }
+
+    /// The derates at the first distance, by depth.
+    pub fn at_first_distance(&self) -> (Vec<f64>, Vec<f64>) {
+        (self.early.iter().map(|row| row[0]).collect(), self.late.iter().map(|row| row[0]).collect())
+    }
+}
+
+pub fn derate_template(depths: usize, distances: usize) -> String {
+    if distances == 0 {
+        format!("aocv_depth_{depths}")
+    } else {
+        format!("aocv_depth_distance_{depths}x{distances}")
+    }
 }
 
 pub fn derate_group(cell: &str) -> String {
     format!("epav_{}", cell.trim_start_matches("sky130_fd_sc_hd__"))
 }
 
+/// The distance unit of every written header, which the derates' distance index uses.
+pub const DISTANCE_UNIT: &str = "1um";
+
 /// A late derate below 1, an early one above 1, or one that is not finite
 /// can only come from a fault, so it fails the write.
 fn check_derates(derates: &CellDerates) -> Result<()> {
     let count = derates.depths.len();
     if count == 0 || derates.early.len() != count || derates.late.len() != count {
-        bail!("{} depths, {} early and {} late derates", count, derates.early.len(), derates.late.len());
+        bail!("{} depths, {} early and {} late rows", count, derates.early.len(), derates.late.len());
     }
     if derates.depths.iter().any(|&d| !(d >= 1.0)) || derates.depths.windows(2).any(|pair| pair[1] <= pair[0]) {
         bail!("depths {:?} are not increasing from 1", derates.depths);
     }
+    if derates.distances.iter().any(|&d| !(d >= 0.0)) || derates.distances.windows(2).any(|pair| pair[1] <= pair[0]) {
+        bail!("distances {:?} are not increasing from 0", derates.distances);
+    }
+    let columns = derates.columns();
     for (k, &depth) in derates.depths.iter().enumerate() {
-        let (early, late) = (derates.early[k], derates.late[k]);
-        check_number(&format!("early derate at depth {depth}"), early)?;
-        check_number(&format!("late derate at depth {depth}"), late)?;
-        if late < 1.0 {
-            bail!("late derate {late} at depth {depth} is below 1");
+        if derates.early[k].len() != columns || derates.late[k].len() != columns {
+            bail!("depth {depth} has {} early and {} late values for {columns} distances", derates.early[k].len(), derates.late[k].len());
         }
-        if early > 1.0 {
-            bail!("early derate {early} at depth {depth} is above 1");
+        for j in 0..columns {
+            let (early, late) = (derates.early[k][j], derates.late[k][j]);
+            let place = match derates.distances.get(j) {
+                Some(distance) => format!("depth {depth} distance {distance}"),
+                None => format!("depth {depth}"),
+            };
+            check_number(&format!("early derate at {place}"), early)?;
+            check_number(&format!("late derate at {place}"), late)?;
+            if late < 1.0 {
+                bail!("late derate {late} at {place} is below 1");
+            }
+            if early > 1.0 {
+                bail!("early derate {early} at {place} is above 1");
+            }
         }
     }
     Ok(())
 }
 
-fn derate_factors(template: &str, derate_type: &str, values: &[f64]) -> GroupItem {
+fn derate_factors(template: &str, derate_type: &str, values: &[Vec<f64>], by_distance: bool) -> GroupItem {
+    let values = if by_distance {
+        values.iter().cloned().map(Value::FloatGroup).collect()
+    } else {
+        vec![Value::FloatGroup(values.iter().map(|row| row[0]).collect())]
+    };
     GroupItem::Group(
         "ocv_derate_factors".to_string(),
         quote(template),
@@ -520,7 +563,7 @@ fn derate_factors(template: &str, derate_type: &str, values: &[f64]) -> GroupIte
             text("rf_type", "rise_and_fall"),
             text("derate_type", derate_type),
             text("path_type", "clock_and_data"),
-            GroupItem::ComplexAttr("values".to_string(), vec![Value::FloatGroup(values.to_vec())]),
+            GroupItem::ComplexAttr("values".to_string(), values),
         ],
     )
 }
@@ -560,26 +603,25 @@ fn with_cell<T>(text: &str, cell: &str, edit: impl FnOnce(&mut Vec<GroupItem>, &
     Ok((out, found))
 }
 
-/// A written library with one cell's depth derates in place of any it had:
-/// the path_depth template ahead of the cells, and the cell's ocv_derate
-/// group with its ocv_derate_group after the area.
+/// A written library with one cell's derates in place of any it had: the
+/// path_depth (and path_distance) template ahead of the cells, and the cell's
+/// ocv_derate group with its ocv_derate_group after the area.
 pub fn write_derates(library_text: &str, cell: &str, derates: &CellDerates) -> Result<String> {
     check_derates(derates).with_context(|| format!("cell {cell} derates"))?;
-    let template = derate_template(derates.depths.len());
+    let by_distance = !derates.distances.is_empty();
+    let template = derate_template(derates.depths.len(), derates.distances.len());
     let (out, ()) = with_cell(library_text, cell, |library, items| {
         library.retain(|item| !matches!(item, GroupItem::Group(kind, name, _) if kind == "ocv_table_template" && unquote(name) == template));
         let first_cell = library.iter().position(|item| matches!(item, GroupItem::Group(kind, _, _) if kind == "cell")).unwrap_or(library.len());
-        library.insert(
-            first_cell,
-            GroupItem::Group(
-                "ocv_table_template".to_string(),
-                quote(&template),
-                vec![
-                    text("variable_1", "path_depth"),
-                    GroupItem::ComplexAttr("index_1".to_string(), vec![Value::FloatGroup(derates.depths.clone())]),
-                ],
-            ),
-        );
+        let mut indices = vec![text("variable_1", "path_depth")];
+        if by_distance {
+            indices.push(text("variable_2", "path_distance"));
+        }
+        indices.push(GroupItem::ComplexAttr("index_1".to_string(), vec![Value::FloatGroup(derates.depths.clone())]));
+        if by_distance {
+            indices.push(GroupItem::ComplexAttr("index_2".to_string(), vec![Value::FloatGroup(derates.distances.clone())]));
+        }
+        library.insert(first_cell, GroupItem::Group("ocv_table_template".to_string(), quote(&template), indices));
 
         items.retain(|item| !is_derate_item(item));
         let after_area = items.iter().position(|item| matches!(item, GroupItem::SimpleAttr(name, _) if name == "area")).map_or(0, |k| k + 1);
@@ -587,22 +629,53 @@ pub fn write_derates(library_text: &str, cell: &str, derates: &CellDerates) -> R
         let group = GroupItem::Group(
             "ocv_derate".to_string(),
             quote(&name),
-            vec![derate_factors(&template, "early", &derates.early), derate_factors(&template, "late", &derates.late)],
+            vec![derate_factors(&template, "early", &derates.early, by_distance), derate_factors(&template, "late", &derates.late, by_distance)],
         );
         items.insert(after_area, group);
         items.insert(after_area + 1, text("ocv_derate_group", &name));
         Ok(())
     })?;
+    drop_unused_derate_templates(&out)
+}
+
+/// Names of the templates that some ocv_derate_factors group uses.
+fn used_derate_templates(items: &[GroupItem], used: &mut HashSet<String>) {
+    for item in items {
+        if let GroupItem::Group(kind, name, inner) = item {
+            if kind == "ocv_derate_factors" {
+                used.insert(unquote(name));
+            }
+            used_derate_templates(inner, used);
+        }
+    }
+}
+
+/// A library without the ocv_table_template groups that no factors group
+/// uses, as a cell written again on another index leaves its old one.
+fn drop_unused_derate_templates(text: &str) -> Result<String> {
+    let ast = liberty_parser::ast::LibertyAst::from_string(text).map_err(|e| anyhow::anyhow!("{e:?}"))?;
+    let mut top = ast.0;
+    let [GroupItem::Group(_, _, library)] = top.as_mut_slice() else {
+        bail!("expected one library group");
+    };
+    let mut used = HashSet::new();
+    used_derate_templates(library, &mut used);
+    library.retain(|item| !matches!(item, GroupItem::Group(kind, name, _) if kind == "ocv_table_template" && !used.contains(&unquote(name))));
+    let mut out = String::new();
+    for item in &top {
+        render(item, 0, &mut out);
+    }
     Ok(out)
 }
 
 /// A written library with one cell's depth derates taken out, and whether it had any.
 pub fn drop_derates(text: &str, cell: &str) -> Result<(String, bool)> {
-    with_cell(text, cell, |_, items| {
+    let (out, had) = with_cell(text, cell, |_, items| {
         let before = items.len();
         items.retain(|item| !is_derate_item(item));
         Ok(items.len() != before)
-    })
+    })?;
+    Ok((drop_unused_derate_templates(&out)?, had))
 }
 
 fn attribute_text(items: &[GroupItem], key: &str) -> Option<String> {
@@ -630,7 +703,64 @@ fn float_list(items: &[GroupItem], key: &str) -> Result<Vec<f64>> {
     }
 }
 
-/// The depth derates of every cell of a written library that names an
+/// Index of an ocv_table_template: depths, and distances where it has a second axis.
+type DerateIndex = (Vec<f64>, Vec<f64>);
+
+fn derate_index(items: &[GroupItem]) -> Result<DerateIndex> {
+    if attribute_text(items, "variable_1").as_deref() != Some("path_depth") {
+        bail!("variable_1 is not path_depth");
+    }
+    let depths = float_list(items, "index_1")?;
+    match attribute_text(items, "variable_2").as_deref() {
+        None => {
+            if items.iter().any(|item| matches!(item, GroupItem::ComplexAttr(name, _) if name == "index_2")) {
+                bail!("index_2 without variable_2");
+            }
+            Ok((depths, Vec::new()))
+        }
+        Some("path_distance") => Ok((depths, float_list(items, "index_2")?)),
+        Some(other) => bail!("variable_2 is {other}, not path_distance"),
+    }
+}
+
+/// Rows of a factors group's values: one list for a table by depth alone,
+/// one list a depth for a table by depth and distance.
+fn derate_values(items: &[GroupItem], index: &DerateIndex) -> Result<Vec<Vec<f64>>> {
+    let (depths, distances) = index;
+    let found: Vec<&Vec<Value>> = items
+        .iter()
+        .filter_map(|item| match item {
+            GroupItem::ComplexAttr(name, values) if name == "values" => Some(values),
+            _ => None,
+        })
+        .collect();
+    let [values] = found.as_slice() else {
+        bail!("{} values attributes, one expected", found.len());
+    };
+    let rows: Vec<Vec<f64>> = values
+        .iter()
+        .map(|value| match value {
+            Value::FloatGroup(numbers) => Ok(numbers.clone()),
+            Value::Float(number) => Ok(vec![*number]),
+            other => bail!("values hold {other:?}, not lists of numbers"),
+        })
+        .collect::<Result<_>>()?;
+    if distances.is_empty() {
+        let [row] = rows.as_slice() else {
+            bail!("{} value rows for a table by depth alone", rows.len());
+        };
+        if row.len() != depths.len() {
+            bail!("{} values for {} depths", row.len(), depths.len());
+        }
+        return Ok(row.iter().map(|&v| vec![v]).collect());
+    }
+    if rows.len() != depths.len() || rows.iter().any(|row| row.len() != distances.len()) {
+        bail!("values of {} rows for {} depths, each to hold {} distances", rows.len(), depths.len(), distances.len());
+    }
+    Ok(rows)
+}
+
+/// The derates of every cell of a written library that names an
 /// ocv_derate_group, through the template its factors name.
 pub fn read_derates(text: &str) -> Result<std::collections::BTreeMap<String, CellDerates>> {
     let ast = liberty_parser::ast::LibertyAst::from_string(text).map_err(|e| anyhow::anyhow!("{e:?}"))?;
@@ -641,10 +771,7 @@ pub fn read_derates(text: &str) -> Result<std::collections::BTreeMap<String, Cel
     for item in library {
         if let GroupItem::Group(kind, name, items) = item {
             if kind == "ocv_table_template" {
-                if attribute_text(items, "variable_1").as_deref() != Some("path_depth") {
-                    bail!("ocv_table_template {name} is not indexed by path_depth");
-                }
-                templates.insert(unquote(name), float_list(items, "index_1").with_context(|| format!("ocv_table_template {name}"))?);
+                templates.insert(unquote(name), derate_index(items).with_context(|| format!("ocv_table_template {name}"))?);
             }
         }
     }
@@ -668,7 +795,7 @@ pub fn read_derates(text: &str) -> Result<std::collections::BTreeMap<String, Cel
             let [factors] = groups.as_slice() else {
                 bail!("{} ocv_derate groups named {name}, one expected", groups.len());
             };
-            let mut sides: [Option<(Vec<f64>, Vec<f64>)>; 2] = [None, None];
+            let mut sides: [Option<(&DerateIndex, Vec<Vec<f64>>)>; 2] = [None, None];
             for item in factors.iter() {
                 let GroupItem::Group(kind, template, values) = item else { continue };
                 if kind != "ocv_derate_factors" {
@@ -682,20 +809,18 @@ pub fn read_derates(text: &str) -> Result<std::collections::BTreeMap<String, Cel
                 if sides[side].is_some() {
                     bail!("two {} factors", ["early", "late"][side]);
                 }
-                let depths = templates.get(&unquote(template)).with_context(|| format!("no ocv_table_template {template}"))?;
-                let numbers = float_list(values, "values")?;
-                if numbers.len() != depths.len() {
-                    bail!("{} values for {} depths", numbers.len(), depths.len());
-                }
-                sides[side] = Some((depths.clone(), numbers));
+                let index = templates.get(&unquote(template)).with_context(|| format!("no ocv_table_template {template}"))?;
+                let rows = derate_values(values, index).with_context(|| format!("{} factors", ["early", "late"][side]))?;
+                sides[side] = Some((index, rows));
             }
-            let [Some((early_depths, early)), Some((late_depths, late))] = sides else {
+            let [Some((early_index, early)), Some((late_index, late))] = sides else {
                 bail!("ocv_derate {name} lacks its early or late factors");
             };
-            if early_depths != late_depths {
-                bail!("early and late factors of {name} use other depths");
+            if early_index != late_index {
+                bail!("early and late factors of {name} use other indices");
             }
-            Ok(CellDerates { depths: early_depths, early, late })
+            let (depths, distances) = early_index.clone();
+            Ok(CellDerates { depths, distances, early, late })
         })();
         found.insert(cell.clone(), read.with_context(|| format!("cell {cell} derates"))?);
     }
@@ -1621,9 +1746,18 @@ mod tests {
 
     fn derates() -> CellDerates {
         let depths: Vec<f64> = [1, 2, 3, 4, 6, 8, 16, 24, 32].iter().map(|&d| d as f64).collect();
-        let late: Vec<f64> = depths.iter().map(|d| 1.0 + 0.12 / d.sqrt()).collect();
-        let early: Vec<f64> = depths.iter().map(|d| 1.0 - 0.11 / d.sqrt()).collect();
-        CellDerates { depths, early, late }
+        let late: Vec<Vec<f64>> = depths.iter().map(|d| vec![1.0 + 0.12 / d.sqrt()]).collect();
+        let early: Vec<Vec<f64>> = depths.iter().map(|d| vec![1.0 - 0.11 / d.sqrt()]).collect();
+        CellDerates { depths, distances: Vec::new(), early, late }
+    }
+
+    /// Depth by distance, every value its own: late 1 + (0.12 + 0.01 k) / sqrt(depth).
+    fn distance_derates() -> CellDerates {
+        let depths: Vec<f64> = [1, 2, 4, 8].iter().map(|&d| d as f64).collect();
+        let distances = vec![0.0, 500.0, 2000.0];
+        let late = depths.iter().map(|d| (0..3).map(|k| 1.0 + (0.12 + 0.01 * k as f64) / d.sqrt() + 1e-4 * d).collect()).collect();
+        let early = depths.iter().map(|d| (0..3).map(|k| 1.0 - (0.11 + 0.01 * k as f64) / d.sqrt() - 1e-4 * d).collect()).collect();
+        CellDerates { depths, distances, early, late }
     }
 
     #[test]
@@ -1634,18 +1768,21 @@ mod tests {
         assert_eq!(back.len(), 1);
         let found = &back["nokit_hold"];
         assert_eq!(found.depths, derates().depths);
-        assert!(found.late.iter().zip(&derates().late).all(|(a, b)| close(*a, *b)));
-        assert!(found.early.iter().zip(&derates().early).all(|(a, b)| close(*a, *b)));
+        assert!(found.distances.is_empty());
+        assert!(found.late.iter().zip(&derates().late).all(|(a, b)| close(a[0], b[0])));
+        assert!(found.early.iter().zip(&derates().early).all(|(a, b)| close(a[0], b[0])));
         assert!(text.contains("ocv_derate_group : \"epav_nokit_hold\""), "{text}");
         assert!(text.contains("ocv_table_template (\"aocv_depth_9\")"));
 
         // written again, the derates are replaced, not added
         let mut other = derates();
-        other.late[0] = 1.5;
+        other.late[0][0] = 1.5;
         let again = write_derates(&text, "nokit_hold", &other).unwrap();
+        let by_distance = write_derates(&again, "nokit_hold", &distance_derates()).unwrap();
+        assert_eq!(by_distance.matches("ocv_table_template").count(), 1, "{by_distance}");
         assert_eq!(again.matches("ocv_derate (").count(), 1);
         assert_eq!(again.matches("ocv_table_template").count(), 1);
-        assert!(close(read_derates(&again).unwrap()["nokit_hold"].late[0], 1.5));
+        assert!(close(read_derates(&again).unwrap()["nokit_hold"].late[0][0], 1.5));
 
         // taken out, the cell keeps its arcs and the library its other cell
         let (dropped, had) = drop_derates(&again, "nokit_hold").unwrap();
@@ -1656,16 +1793,54 @@ mod tests {
     }
 
     #[test]
+    fn distance_derate_round_trip() {
+        let text = write_derates(&written(), "nokit_hold", &distance_derates()).unwrap();
+        assert!(text.contains("ocv_table_template (\"aocv_depth_distance_4x3\")"), "{text}");
+        assert!(text.contains("variable_2 : \"path_distance\""));
+        let back = &read_derates(&text).unwrap()["nokit_hold"];
+        let sent = distance_derates();
+        assert_eq!((&back.depths, &back.distances), (&sent.depths, &sent.distances));
+        for (rows, sent_rows) in [(&back.late, &sent.late), (&back.early, &sent.early)] {
+            for (row, sent_row) in rows.iter().zip(sent_rows) {
+                assert_eq!(row.len(), 3);
+                assert!(row.iter().zip(sent_row).all(|(a, b)| close(*a, *b)), "{row:?} {sent_row:?}");
+            }
+        }
+        // the late values of depth 2 are its own row
+        assert!(close(back.late[1][2], 1.0 + 0.14 / 2f64.sqrt() + 2e-4));
+
+        // a ragged table is refused both ways
+        let mut ragged = distance_derates();
+        ragged.late[2].pop();
+        assert!(write_derates(&written(), "nokit_hold", &ragged).is_err());
+        let start = text.find("derate_type : \"late\"").unwrap();
+        let row = start + text[start..].find("values(\"").unwrap() + "values(\"".len();
+        let comma = row + text[row..].find(", ").unwrap();
+        let short = format!("{}{}", &text[..row], &text[comma + 2..]);
+        assert!(format!("{:#}", read_derates(&short).unwrap_err()).contains("rows"), "{short}");
+        let mut unordered = distance_derates();
+        unordered.distances.swap(0, 1);
+        assert!(write_derates(&written(), "nokit_hold", &unordered).is_err());
+    }
+
+    #[test]
+    fn header_names_the_distance_unit() {
+        let text = write_derates(&written(), "nokit_hold", &distance_derates()).unwrap();
+        assert_eq!(text.matches("distance_unit : \"1um\"").count(), 1, "{text}");
+        assert_eq!(written().matches("distance_unit : \"1um\"").count(), 1);
+    }
+
+    #[test]
     fn derates_past_their_bounds_fail_the_write() {
         let written = written();
         let mut below = derates();
-        below.late[3] = 0.999_999;
+        below.late[3][0] = 0.999_999;
         assert!(format!("{:#}", write_derates(&written, "nokit_hold", &below).unwrap_err()).contains("below 1"));
         let mut above = derates();
-        above.early[0] = 1.000_001;
+        above.early[0][0] = 1.000_001;
         assert!(format!("{:#}", write_derates(&written, "nokit_hold", &above).unwrap_err()).contains("above 1"));
         let mut nan = derates();
-        nan.late[2] = f64::NAN;
+        nan.late[2][0] = f64::NAN;
         assert!(write_derates(&written, "nokit_hold", &nan).is_err());
         let mut short = derates();
         short.early.pop();
@@ -1674,9 +1849,12 @@ mod tests {
         unordered.depths.swap(1, 2);
         assert!(write_derates(&written, "nokit_hold", &unordered).is_err());
         let mut at_bounds = derates();
-        at_bounds.late[8] = 1.0;
-        at_bounds.early[8] = 1.0;
+        at_bounds.late[8][0] = 1.0;
+        at_bounds.early[8][0] = 1.0;
         assert!(write_derates(&written, "nokit_hold", &at_bounds).is_ok());
+        let mut far_below = distance_derates();
+        far_below.late[1][2] = 0.999_999;
+        assert!(format!("{:#}", write_derates(&written, "nokit_hold", &far_below).unwrap_err()).contains("distance 2000"));
     }
 
     #[test]
@@ -1697,6 +1875,12 @@ mod tests {
         let comma = start + text[start..].find(", ").unwrap();
         let fewer = format!("{}{}", &text[..comma], &text[comma + 1 + text[comma + 1..].find(',').unwrap()..]);
         assert!(read_derates(&fewer).is_err());
+        let by_distance = write_derates(&written(), "nokit_hold", &distance_derates()).unwrap();
+        for (from, to) in [("variable_2 : \"path_distance\"", "variable_2 : \"path_depth\""), ("variable_2 : \"path_distance\";", "")] {
+            let garbled = by_distance.replacen(from, to, 1);
+            assert_ne!(garbled, by_distance, "{from}");
+            assert!(read_derates(&garbled).is_err(), "{from}");
+        }
     }
 
     #[test]
@@ -1711,10 +1895,7 @@ mod tests {
 
     #[test]
     fn kit_header() {
-        let Ok(root) = std::env::var("PDK_ROOT") else {
-            eprintln!("PDK_ROOT not set, kit header not checked");
-            return;
-        };
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so the shipped tt Liberty header cannot be read");
         let path = std::path::Path::new(&root)
             .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
         let kit = shipped::read(&path).unwrap();

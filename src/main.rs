@@ -102,6 +102,9 @@ enum Command {
         /// Miss lists, such as char's and the derates'
         #[arg(long, default_value = "build/char/misses.txt")]
         misses: Vec<PathBuf>,
+        /// Folder of the corners' merged libraries, whose contents say which release parts are built
+        #[arg(long, default_value = "build/lib")]
+        library_dir: PathBuf,
         list: PathBuf,
     },
     /// Hold every shipped arc of the listed cells to the written library and the
@@ -117,7 +120,8 @@ enum Command {
         list: PathBuf,
     },
     /// Gather the variation report: the factorial, the die study, the depth
-    /// derates, the ring against the written library, and error histograms
+    /// derates, the ring against the written library, error histograms and
+    /// the derates by distance
     Report {
         /// The written library, merged
         #[arg(long)]
@@ -132,6 +136,8 @@ enum Command {
         aocv_check: PathBuf,
         #[arg(long, default_value = "build/report/check.md")]
         sigma_check: PathBuf,
+        #[arg(long, default_value = "build/report/distance-check.md")]
+        distance_check: PathBuf,
         #[arg(long, default_value = "build/ring/ring.tsv")]
         ring: PathBuf,
         #[arg(long, default_value = "build/report/variation.md")]
@@ -208,6 +214,33 @@ enum Command {
         /// Cells whose derates are checked: all, ci or none
         #[arg(long, default_value = "all")]
         monte_carlo: String,
+        /// Hold depth 16, past the fitted depths, for each launching edge too
+        #[arg(long)]
+        beyond_fit: bool,
+    },
+    /// Hold the written derates by depth and distance at the specification's
+    /// unseen points to far and reference dies on the check seed
+    DistanceCheck {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value = "build/lib/cells")]
+        library_dir: PathBuf,
+        /// Folder of the process fit files that `epav aocv` writes
+        #[arg(long, default_value = "build/aocv")]
+        aocv_dir: PathBuf,
+        /// Device sigmas from printed draws
+        #[arg(long, default_value = "tests/cases/device_draws.toml")]
+        draws: PathBuf,
+        #[arg(long, default_value = "build/report/distance-check.md")]
+        report: PathBuf,
+        #[arg(long, default_value = "build/check/distance-misses.txt")]
+        misses: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+        /// all: every Monte Carlo cell at every unseen point; ci: the first of
+        /// the spec's [ci] cells at its deepest unseen point
+        #[arg(long, default_value = "all")]
+        monte_carlo: String,
     },
     /// Time one path in ngspice Monte Carlo and in OpenSTA, derated by depth
     /// and under POCV, and hold the path sigma composed from the library
@@ -229,6 +262,13 @@ enum Command {
         report: PathBuf,
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
+        /// Path distance in um, the diagonal of the placement's bounding box.
+        /// Above 0, ngspice runs the path on pairs of dies this far apart
+        #[arg(long, default_value_t = 0.0)]
+        distance: f64,
+        /// The specification's [timed_paths] distance_um, in place of --distance
+        #[arg(long, conflicts_with = "distance")]
+        far: bool,
     },
     /// Run the pooled-versus-die study of delay against chain depth on the die cell
     Dies {
@@ -431,6 +471,15 @@ fn run() -> Result<ExitCode> {
                 for derate in cell.derates.iter().filter(|d| epav::aocv::report::SHOWN_DEPTHS.contains(&d.depth)) {
                     println!("{}", epav::aocv::report::derate_line(cell, derate));
                 }
+                for chain in &cell.process {
+                    println!("{}", epav::aocv::report::process_line(cell, chain));
+                }
+                for fit in &cell.process_fits {
+                    println!("{}", epav::aocv::report::process_fit_line(cell, fit));
+                }
+                for derate in cell.distance_derates.iter().filter(|d| epav::aocv::report::SHOWN_DEPTHS.contains(&d.depth)) {
+                    println!("{}", epav::aocv::report::distance_line(cell, derate));
+                }
             }
             let mut list = String::new();
             for miss in &missed {
@@ -450,14 +499,64 @@ fn run() -> Result<ExitCode> {
             let cpu: f64 = found.iter().map(|c| c.cpu_seconds).sum();
             println!("aocv: {} cells, {} derate misses, {cpu:.1} cpu-s in ngspice; report in {}", found.len(), missed.len(), report.display());
         }
-        Command::AocvCheck { cells, library_dir, draws, report, misses, jobs, monte_carlo } => {
+        Command::DistanceCheck { cells, library_dir, aocv_dir, draws, report, misses, jobs, monte_carlo } => {
+            let mut context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let spec = context.spec.clone();
+            let mut points = spec.aocv.unseen_points.clone();
+            if monte_carlo == "ci" {
+                let first = spec.ci.cells.first().ok_or_else(|| anyhow::anyhow!("the spec's [ci] cells are empty"))?.clone();
+                context.cells.retain(|entry| entry.name == first);
+                let deepest = *points.iter().max_by_key(|(depth, _)| *depth).ok_or_else(|| anyhow::anyhow!("no unseen points"))?;
+                points = vec![deepest];
+            } else {
+                let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
+                context.cells.retain(|entry| chosen.contains(&entry.name));
+            }
+            let table = check::draws::read_table(&draws)?;
+            let (bar, samples, seed) = (spec.aocv.error, spec.aocv.check_samples, spec.monte_carlo.check_seed);
+            let inputs = check::distance::Inputs { context: &context, library_dir: &library_dir, aocv_dir: &aocv_dir, draws: &table, samples, points, jobs };
+            let checked = check::distance::run(&inputs)?;
+            for figure in &checked.figures {
+                println!("{}", figure.line(bar));
+            }
+            let found = check::distance::misses(&checked.figures, bar);
+            let run = format!("`epav distance-check --monte-carlo {monte_carlo}` at {}", epav::variation::report::describe(&cli.root));
+            let model = (spec.aocv.correlation_length_um, spec.aocv.distance_baseline);
+            let text = check::distance::report(&run, &checked, bar, &found, samples, seed, model);
+            let list: String = found.iter().map(|(cell, reason)| format!("{cell}/{}\t{reason}\n", epav::qa::DERATE_MISS)).collect();
+            for (path, text) in [(&report, text), (&misses, list)] {
+                if let Some(folder) = path.parent() {
+                    std::fs::create_dir_all(folder)?;
+                }
+                std::fs::write(path, text)?;
+            }
+
+            // a cell that misses loses its derates
+            for (cell, reason) in &found {
+                println!("miss: {cell} derates: {reason}");
+                let path = library_dir.join(format!("{cell}.lib"));
+                let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+                let (text, had) = epav::liberty::drop_derates(&text, cell)?;
+                if had {
+                    std::fs::write(&path, text)?;
+                    println!("distance-check: derates of {cell} taken out of {}", path.display());
+                }
+            }
+            let passed = checked.figures.iter().filter(|f| f.passes(bar)).count();
+            let cpu: f64 = checked.cpu_seconds.iter().map(|(_, c)| c).sum();
+            println!("distance-check: {passed} of {} points pass, {} cells missed, {cpu:.1} cpu-s in ngspice; report in {}", checked.figures.len(), found.len(), report.display());
+            if !found.is_empty() || checked.figures.is_empty() {
+                return Ok(ExitCode::FAILURE);
+            }
+        }
+        Command::AocvCheck { cells, library_dir, draws, report, misses, jobs, monte_carlo, beyond_fit } => {
             let mut context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
             let chosen = flow::monte_carlo_cells(&context, &monte_carlo)?;
             context.cells.retain(|entry| chosen.contains(&entry.name));
             let table = check::draws::read_table(&draws)?;
             let spec = &context.spec;
             let (bar, samples, seed) = (spec.aocv.error, spec.aocv.check_samples, spec.monte_carlo.check_seed);
-            let inputs = check::aocv::Inputs { context: &context, library_dir: &library_dir, draws: &table, samples, jobs };
+            let inputs = check::aocv::Inputs { context: &context, library_dir: &library_dir, draws: &table, samples, jobs, beyond_fit };
             let checked = check::aocv::run(&inputs)?;
             for figure in &checked.figures {
                 println!("{}", figure.line(bar));
@@ -494,7 +593,7 @@ fn run() -> Result<ExitCode> {
                 return Ok(ExitCode::FAILURE);
             }
         }
-        Command::Pending { misses, list } => {
+        Command::Pending { misses, library_dir, list } => {
             let rows = epav::qa::parse_pending(&std::fs::read_to_string(&list)?)?;
             let mut found = Vec::new();
             for path in &misses {
@@ -502,10 +601,17 @@ fn run() -> Result<ExitCode> {
                 found.extend(epav::qa::parse_misses(&text).with_context(|| path.display().to_string())?);
             }
             let misses = found;
-            epav::qa::check_pending(&rows, &misses, "epav", "tt")?;
-            println!("pending: {} rows, {} misses, all listed, no accuracy gate", rows.len(), misses.len());
+            let spec = epav::spec::read_spec(&cli.root.join("spec/limits.toml"))?;
+            let built = epav::qa::built_parts(&spec, &library_dir)?;
+            epav::qa::check_pending(&rows, &misses, "epav", &spec.corner().name, &built)?;
+            println!(
+                "pending: {} rows, {} misses, all listed, no accuracy gate; release parts built: {}",
+                rows.len(),
+                misses.len(),
+                if built.is_empty() { "none".to_string() } else { built.iter().copied().collect::<Vec<_>>().join(", ") }
+            );
         }
-        Command::Report { library, factorial, dies, aocv, aocv_check, sigma_check, ring, output, short } => {
+        Command::Report { library, factorial, dies, aocv, aocv_check, sigma_check, distance_check, ring, output, short } => {
             let spec = epav::spec::read_spec(&cli.root.join("spec/limits.toml"))?;
             let paths = epav::kit::Paths::from_spec(&spec)?;
             let kit = epav::kit::shipped::read(&paths.liberty)?;
@@ -513,7 +619,7 @@ fn run() -> Result<ExitCode> {
             let written_text = read(&library)?;
             let written = epav::kit::shipped::parse(&written_text).with_context(|| library.display().to_string())?;
             let runs = epav::aocv::ring::parse_tsv(&read(&ring)?).with_context(|| ring.display().to_string())?;
-            let texts = [read(&factorial)?, read(&dies)?, read(&aocv)?, read(&aocv_check)?, read(&sigma_check)?];
+            let texts = [read(&factorial)?, read(&dies)?, read(&aocv)?, read(&aocv_check)?, read(&sigma_check)?, read(&distance_check)?];
             let inputs = epav::report::variation::Inputs {
                 run: format!("`epav report` at {}", epav::variation::report::describe(&cli.root)),
                 factorial: &texts[0],
@@ -521,15 +627,17 @@ fn run() -> Result<ExitCode> {
                 aocv: &texts[2],
                 aocv_check: &texts[3],
                 sigma_check: &texts[4],
+                distance_check: &texts[5],
                 ring: &runs,
                 kit: &kit,
                 written: &written,
                 written_text: &written_text,
-                cells: &spec.cells.required,
+                cells: spec.required(),
                 unseen_depths: &spec.aocv.unseen_depths,
                 median_limit_pct: spec.reference.median_error_pct,
                 sigma_limit_ps: spec.sigma.error_ps,
                 derate_limit: spec.aocv.error,
+                derate_spec: &spec.aocv,
             };
             let folder = output.parent().map(PathBuf::from).unwrap_or_default();
             std::fs::create_dir_all(&folder)?;
@@ -564,6 +672,15 @@ fn run() -> Result<ExitCode> {
                     found.above
                 );
             }
+            let points = epav::report::variation::check_points(inputs.distance_check)?;
+            let derates = epav::report::variation::distance_derates(inputs.written_text, spec.aocv.correlation_length_um)?;
+            println!(
+                "report: derates by distance for {} cells, by depth alone for {}; distance check {} of {} points pass",
+                derates.rows.len() / epav::report::variation::DISTANCE_DEPTHS.len(),
+                derates.by_depth_alone.len(),
+                points.iter().filter(|p| p.passed).count(),
+                points.len()
+            );
             println!("report: {}", output.display());
         }
         Command::Coverage { library, report, run, list } => {
@@ -572,7 +689,7 @@ fn run() -> Result<ExitCode> {
             let kit = epav::kit::shipped::read(&paths.liberty)?;
             let written = epav::kit::shipped::read(&library)?;
             let rows = epav::qa::parse_pending(&std::fs::read_to_string(&list)?)?;
-            let (findings, mut faults) = epav::qa::coverage(&kit, &written, &spec.cells.required, &rows, "epav", &spec.corner.name)?;
+            let (findings, mut faults) = epav::qa::coverage(&kit, &written, spec.required(), &rows, "epav", &spec.corner().name)?;
 
             // depth derates as written
             let derates = epav::liberty::read_derates(&std::fs::read_to_string(&library)?).with_context(|| library.display().to_string())?;
@@ -807,14 +924,16 @@ fn run() -> Result<ExitCode> {
                 return Ok(ExitCode::FAILURE);
             }
         }
-        Command::Path { cells, paths, name, library, draws, report, jobs } => {
+        Command::Path { cells, paths, name, library, draws, report, jobs, distance, far } => {
             let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
             let spec = &context.spec;
+            let distance = if far { spec.timed_paths.distance_um } else { distance };
+            anyhow::ensure!(distance.is_finite() && distance >= 0.0, "--distance {distance} is not a length in um");
             let listed = epav::spec::read_paths(&cli.root.join(paths), &context.cells, spec.timed_paths.stages)?;
             let entry = listed.iter().find(|p| p.name == name).ok_or_else(|| anyhow::anyhow!("no path named {name}"))?;
             let table = check::draws::read_table(&draws)?;
             let inputs = check::path::Inputs { context: &context, path: entry, draws: &table, samples: spec.timed_paths.samples, jobs };
-            let found = check::path::run(&inputs)?;
+            let found = if distance > 0.0 { check::path::run_distance(&inputs, distance)? } else { check::path::run(&inputs)? };
             for launch in &found.launches {
                 let r = &launch.reference;
                 println!(
@@ -837,15 +956,24 @@ fn run() -> Result<ExitCode> {
             std::fs::create_dir_all(&folder)?;
             let netlist = folder.join(format!("{}.v", found.name));
             std::fs::write(&netlist, &found.verilog)?;
+            let stem = if distance == 0.0 { found.name.clone() } else { format!("{}-d{distance}", found.name) };
+            let placement = folder.join(format!("{stem}.placement"));
+            std::fs::write(&placement, check::path::placement(&found, distance)?)?;
+            // POCV carries no distance, so a far path is timed derated alone
+            let modes: &[&str] = if distance > 0.0 { &["derated"] } else { &["derated", "pocv"] };
             let mut logs = Vec::new();
-            for mode in ["derated", "pocv"] {
-                let text = flow::sta_path(&cli.root, &library, &netlist, &found, mode, spec.timed_paths.depth)?;
-                std::fs::write(folder.join(format!("{}-{mode}.log", found.name)), &text)?;
+            for mode in modes {
+                let text = flow::sta_path(&cli.root, &library, &netlist, &placement, &found, mode, spec.timed_paths.depth)?;
+                std::fs::write(folder.join(format!("{stem}-{mode}.log")), &text)?;
                 logs.push(text);
             }
             let written = epav::kit::shipped::read(&library)?;
             let limits = check::path::Limits { error_pct: spec.timed_paths.error_pct, sigma_error_pct: spec.timed_paths.sigma_error_pct };
-            let figures = check::path::evaluate(&found, &logs[0], &logs[1], &written, &limits)?;
+            let figures = if distance > 0.0 {
+                check::path::evaluate_distance(&found, &logs[0], &written, &limits)?
+            } else {
+                check::path::evaluate(&found, &logs[0], &logs[1], &written, &limits)?
+            };
             for figure in &figures {
                 for gate in figure.gates.iter().chain(&figure.beside) {
                     let error = gate.error().map_or("-".to_string(), |e| format!("{e:+.2}%"));

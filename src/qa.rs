@@ -4,7 +4,7 @@
 
 use std::collections::BTreeSet;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::kit::shipped::{Shipped, ShippedTable, ShippedTiming};
 use crate::liberty::CellDerates;
@@ -68,11 +68,67 @@ fn names_gate(key: &str) -> bool {
     parts.len() >= 2 && parts[0] != "arc" && parts[0] != "part" && parts[0] != "fault" && GATE_CHECKS.contains(&parts[1])
 }
 
+/// What a release part's row stands for.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Part {
+    /// Derates by depth and distance in the corner's library
+    Distance,
+    /// The corner's library
+    Library,
+    /// Sigma tables and derates in the corner's library
+    Variation,
+}
+
+/// Parts of the release that stand on the pending list, each under its own
+/// key, from the moment the specification names them until they are built.
+pub const RELEASE_PARTS: [(&str, &str, &str, Part); 7] = [
+    ("part:distance-aocv", "distance-indexed derates in the tt library", "tt", Part::Distance),
+    ("epav-corners:liberty:ss/present", "the ss library", "ss", Part::Library),
+    ("epav-corners:liberty:ff/present", "the ff library", "ff", Part::Library),
+    ("part:ocv-ss", "sigma tables and derates in the ss library", "ss", Part::Variation),
+    ("part:ocv-ff", "sigma tables and derates in the ff library", "ff", Part::Variation),
+    ("kit:sg13g2", "the sg13g2 library", "typ", Part::Library),
+    ("part:ocv-sg13g2", "sigma tables and derates in the sg13g2 library", "typ", Part::Variation),
+];
+
+/// The release parts that the libraries in `folder` hold. The built
+/// corner's library must be there; another corner's may be missing.
+pub fn built_parts(spec: &crate::spec::Spec, folder: &std::path::Path) -> Result<Built> {
+    let mut built = Built::new();
+    let built_corner = spec.corner().library_name()?;
+    let path = folder.join(format!("{built_corner}.lib"));
+    if !path.exists() {
+        bail!("no library {} of the built corner", path.display());
+    }
+    for (key, _, corner, part) in RELEASE_PARTS {
+        let path = folder.join(format!("{}.lib", spec.corner_named(corner)?.library_name()?));
+        if !path.exists() {
+            continue;
+        }
+        let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+        let derates = crate::liberty::read_derates(&text).with_context(|| path.display().to_string())?;
+        let holds = match part {
+            Part::Library => true,
+            Part::Distance => !derates.is_empty() && derates.values().all(|d| !d.distances.is_empty()),
+            Part::Variation => text.contains("ocv_sigma_cell_rise") && !derates.is_empty(),
+        };
+        if holds {
+            built.insert(key);
+        }
+    }
+    Ok(built)
+}
+
+/// The release parts that a run has built, by key.
+pub type Built = BTreeSet<&'static str>;
+
 /// The rules: no row names an accuracy gate or stands for more than it names;
 /// every miss stands on the list, an arc under arc:CELL/ARC and a cell's
 /// derates under derate:CELL with the measured error, and a whole cell as
-/// NAME:liberty:CELL/CORNER/present; every arc: and derate: row is a current miss.
-pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corner: &str) -> Result<()> {
+/// NAME:liberty:CELL/CORNER/present; every arc: and derate: row is a current
+/// miss; a release part stands on the list exactly while it is not built; and
+/// any other row is a fault of the sign-off tool, its reason starting 'tool:'.
+pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corner: &str, built: &Built) -> Result<()> {
     let mut faults = Vec::new();
     for row in rows {
         if names_gate(&row.key) {
@@ -107,6 +163,22 @@ pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corn
             faults.push(format!("{key} is on the pending list but was not missed"));
         }
     }
+
+    // the release's parts
+    for (key, part, _, _) in RELEASE_PARTS {
+        match (keys.contains(key), built.contains(key)) {
+            (true, true) => faults.push(format!("{key} stands on the pending list, but {part} is built")),
+            (false, false) => faults.push(format!("{key} is not on the pending list, and {part} is not built")),
+            _ => {}
+        }
+    }
+    let cell_present = |key: &str| key.starts_with(&format!("{name}:liberty:")) && key.ends_with(&format!("/{corner}/present"));
+    for row in rows {
+        let known = row.key.starts_with("arc:") || row.key.starts_with("derate:") || cell_present(&row.key) || RELEASE_PARTS.iter().any(|(key, _, _, _)| *key == row.key);
+        if !known && !row.reason.starts_with("tool:") {
+            faults.push(format!("{} is neither a miss, a part of the release nor a fault of the tool", row.key));
+        }
+    }
     if !faults.is_empty() {
         bail!("pending list:\n  {}", faults.join("\n  "));
     }
@@ -118,32 +190,60 @@ pub fn check_pending(rows: &[Row], misses: &[(String, String)], name: &str, corn
 // ---------------------------------------------------------------------------
 
 /// A late derate below 1, an early one above 1, or one that is not finite
-/// is an error. A late derate that rises with depth, or an early one that
-/// falls, makes the cell's table a miss, returned with its values.
+/// is an error. A late derate that rises with depth or falls with distance,
+/// or an early one that falls with depth or rises with distance, makes the
+/// cell's table a miss, returned with its values.
 pub fn derate_rules(derates: &CellDerates) -> Result<Option<String>> {
     let count = derates.depths.len();
+    let columns = derates.columns();
     if count == 0 || derates.early.len() != count || derates.late.len() != count {
-        bail!("{count} depths, {} early and {} late derates", derates.early.len(), derates.late.len());
+        bail!("{count} depths, {} early and {} late rows", derates.early.len(), derates.late.len());
     }
+    let place = |k: usize, j: usize| match derates.distances.get(j) {
+        Some(distance) => format!("depth {} distance {distance}", derates.depths[k]),
+        None => format!("depth {}", derates.depths[k]),
+    };
     for k in 0..count {
-        let (depth, early, late) = (derates.depths[k], derates.early[k], derates.late[k]);
-        if !late.is_finite() || !early.is_finite() {
-            bail!("derates at depth {depth} are {early} early and {late} late, not finite");
+        if derates.early[k].len() != columns || derates.late[k].len() != columns {
+            bail!("depth {} has {} early and {} late values for {columns} distances", derates.depths[k], derates.early[k].len(), derates.late[k].len());
         }
-        if late < 1.0 {
-            bail!("late derate {late:.6} at depth {depth} is below 1");
-        }
-        if early > 1.0 {
-            bail!("early derate {early:.6} at depth {depth} is above 1");
+        for j in 0..columns {
+            let (early, late) = (derates.early[k][j], derates.late[k][j]);
+            if !late.is_finite() || !early.is_finite() {
+                bail!("derates at {} are {early} early and {late} late, not finite", place(k, j));
+            }
+            if late < 1.0 {
+                bail!("late derate {late:.6} at {} is below 1", place(k, j));
+            }
+            if early > 1.0 {
+                bail!("early derate {early:.6} at {} is above 1", place(k, j));
+            }
         }
     }
-    for k in 1..count {
-        let (from, to) = (derates.depths[k - 1], derates.depths[k]);
-        if derates.late[k] > derates.late[k - 1] {
-            return Ok(Some(format!("late derate rises from {:.6} at depth {from} to {:.6} at depth {to}", derates.late[k - 1], derates.late[k])));
+
+    // with depth, at each distance
+    for j in 0..columns {
+        for k in 1..count {
+            let (late, early) = ((derates.late[k - 1][j], derates.late[k][j]), (derates.early[k - 1][j], derates.early[k][j]));
+            if late.1 > late.0 {
+                return Ok(Some(format!("late derate rises from {:.6} at {} to {:.6} at {}", late.0, place(k - 1, j), late.1, place(k, j))));
+            }
+            if early.1 < early.0 {
+                return Ok(Some(format!("early derate falls from {:.6} at {} to {:.6} at {}", early.0, place(k - 1, j), early.1, place(k, j))));
+            }
         }
-        if derates.early[k] < derates.early[k - 1] {
-            return Ok(Some(format!("early derate falls from {:.6} at depth {from} to {:.6} at depth {to}", derates.early[k - 1], derates.early[k])));
+    }
+
+    // with distance, at each depth
+    for k in 0..count {
+        for j in 1..columns {
+            let (late, early) = ((derates.late[k][j - 1], derates.late[k][j]), (derates.early[k][j - 1], derates.early[k][j]));
+            if late.1 < late.0 {
+                return Ok(Some(format!("late derate falls from {:.6} at {} to {:.6} at {}", late.0, place(k, j - 1), late.1, place(k, j))));
+            }
+            if early.1 > early.0 {
+                return Ok(Some(format!("early derate rises from {:.6} at {} to {:.6} at {}", early.0, place(k, j - 1), early.1, place(k, j))));
+            }
         }
     }
     Ok(None)
@@ -338,49 +438,92 @@ mod tests {
         parse_pending(text).unwrap()
     }
 
+    /// The release's rows, each with a reason.
+    fn release() -> String {
+        RELEASE_PARTS.iter().map(|(key, part, _, _)| format!("{key}  {part} is not built yet\n")).collect()
+    }
+
+    fn none_built() -> Built {
+        Built::new()
+    }
+
+    fn rows_with_release(text: &str) -> Vec<Row> {
+        rows(&format!("{text}{}", release()))
+    }
+
     #[test]
     fn clean_list_passes() {
-        let list = rows("part:sigma  not built yet\nfault:enable-sense  not written yet\n");
-        check_pending(&list, &[], "epav", "tt").unwrap();
+        check_pending(&rows(&release()), &[], "epav", "tt", &none_built()).unwrap();
+        let tool = rows_with_release("epav:liberty:ss/dropped  tool: signoff reads no corner of this name\n");
+        check_pending(&tool, &[], "epav", "tt", &none_built()).unwrap();
+    }
+
+    #[test]
+    fn built_part_on_the_list_fails() {
+        for (key, _, _, _) in RELEASE_PARTS {
+            let built: Built = [key].into_iter().collect();
+            let error = check_pending(&rows(&release()), &[], "epav", "tt", &built).unwrap_err().to_string();
+            assert!(error.contains(&format!("{key} stands on the pending list, but")), "{key}: {error}");
+            let without: Vec<Row> = rows(&release()).into_iter().filter(|r| r.key != key).collect();
+            check_pending(&without, &[], "epav", "tt", &built).unwrap();
+        }
+    }
+
+    #[test]
+    fn unbuilt_part_off_the_list_fails() {
+        for (key, _, _, _) in RELEASE_PARTS {
+            let without: Vec<Row> = rows(&release()).into_iter().filter(|r| r.key != key).collect();
+            let error = check_pending(&without, &[], "epav", "tt", &none_built()).unwrap_err().to_string();
+            assert!(error.contains(&format!("{key} is not on the pending list")), "{key}: {error}");
+        }
+    }
+
+    #[test]
+    fn unknown_row_fails() {
+        for text in ["part:sigma  not built yet\n", "fault:enable-sense  not written yet\n", "epav:liberty:nokit_inv/ss/present  not characterised\n"] {
+            let error = check_pending(&rows_with_release(text), &[], "epav", "tt", &none_built()).unwrap_err().to_string();
+            assert!(error.contains("neither a miss"), "{text}: {error}");
+        }
     }
 
     #[test]
     fn wildcard_rows_fail() {
         for key in ["arc:*", "arc:nokit_inv/*", "arc:*/A->Y/combinational", "epav:liberty:*/tt/present"] {
-            let list = rows(&format!("{key}  an arc that misses, with its measured error\n"));
-            let error = check_pending(&list, &[], "epav", "tt").unwrap_err().to_string();
+            let list = rows_with_release(&format!("{key}  an arc that misses, with its measured error\n"));
+            let error = check_pending(&list, &[], "epav", "tt", &none_built()).unwrap_err().to_string();
             assert!(error.contains("wildcard"), "{key}: {error}");
         }
         // nor does a wildcard stand in for the arc that missed
         let misses = vec![("nokit_inv/A->Y/combinational".to_string(), "between-point error 1.2".to_string())];
-        let list = rows("arc:*  an arc that misses, with its measured error\narc:nokit_inv/A->Y/combinational  between-point error 1.2 of the bar\n");
-        assert!(check_pending(&list, &misses, "epav", "tt").is_err());
+        let list = rows_with_release("arc:*  an arc that misses, with its measured error\narc:nokit_inv/A->Y/combinational  between-point error 1.2 of the bar\n");
+        assert!(check_pending(&list, &misses, "epav", "tt", &none_built()).is_err());
     }
 
     #[test]
     fn gate_rows_fail() {
         for key in ["epav:reference", "epav:arcs:nokit_inv/tt", "gate:sigma-unseen"] {
-            let list = rows(&format!("{key}  missed\n"));
-            assert!(check_pending(&list, &[], "epav", "tt").is_err(), "{key}");
+            let list = rows_with_release(&format!("{key}  missed\n"));
+            assert!(check_pending(&list, &[], "epav", "tt", &none_built()).is_err(), "{key}");
         }
-        let list = rows("epav:liberty:nokit_inv/tt/present  not characterised\n");
-        check_pending(&list, &[("nokit_inv/*".into(), "deck failed".into())], "epav", "tt").unwrap();
+        let list = rows_with_release("epav:liberty:nokit_inv/tt/present  not characterised\n");
+        check_pending(&list, &[("nokit_inv/*".into(), "deck failed".into())], "epav", "tt", &none_built()).unwrap();
     }
 
     #[test]
     fn unlisted_miss_fails() {
         let misses = vec![("nokit_inv/A->Y".to_string(), "between-point error 1.2".to_string())];
-        assert!(check_pending(&rows("part:sigma  not built yet\n"), &misses, "epav", "tt").is_err());
-        let listed = rows("arc:nokit_inv/A->Y  between-point error 1.2 of the bar\n");
-        check_pending(&listed, &misses, "epav", "tt").unwrap();
-        let no_error = rows("arc:nokit_inv/A->Y  does not work\n");
-        assert!(check_pending(&no_error, &misses, "epav", "tt").is_err());
+        assert!(check_pending(&rows(&release()), &misses, "epav", "tt", &none_built()).is_err());
+        let listed = rows_with_release("arc:nokit_inv/A->Y  between-point error 1.2 of the bar\n");
+        check_pending(&listed, &misses, "epav", "tt", &none_built()).unwrap();
+        let no_error = rows_with_release("arc:nokit_inv/A->Y  does not work\n");
+        assert!(check_pending(&no_error, &misses, "epav", "tt", &none_built()).is_err());
     }
 
     #[test]
     fn stale_arc_row_fails() {
-        let list = rows("arc:nokit_inv/A->Y  between-point error 1.2 of the bar\n");
-        assert!(check_pending(&list, &[], "epav", "tt").is_err());
+        let list = rows_with_release("arc:nokit_inv/A->Y  between-point error 1.2 of the bar\n");
+        let error = check_pending(&list, &[], "epav", "tt", &none_built()).unwrap_err().to_string();
+        assert!(error.contains("was not missed"), "{error}");
     }
 
     const SMALL: &str = include_str!("../tests/cases/liberty_small.lib");
@@ -516,7 +659,7 @@ mod tests {
         let spec = crate::spec::read_spec(&root.join("spec/limits.toml")).unwrap();
         let paths = crate::kit::Paths::from_spec(&spec).expect("PDK_ROOT names the kit");
         let kit = crate::kit::shipped::read(&paths.liberty).unwrap();
-        let (findings, faults) = coverage(&kit, &kit, &spec.cells.required, &[], "epav", "tt").unwrap();
+        let (findings, faults) = coverage(&kit, &kit, spec.required(), &[], "epav", "tt").unwrap();
         assert!(faults.is_empty(), "{faults:?}");
         let arcs: Vec<&str> = findings.iter().filter(|f| f.cell.ends_with("inputisolatch_1")).map(|f| f.arc.as_str()).collect();
         for arc in ["SLEEP_B->D/setup_falling", "SLEEP_B->D/hold_falling", "SLEEP_B->SLEEP_B/min_pulse_width", "D->Q/combinational", "SLEEP_B->Q/rising_edge"] {
@@ -526,13 +669,18 @@ mod tests {
         let mut written = kit.clone();
         let latch = written.cells.get_mut("sky130_fd_sc_hd__lpflow_inputisolatch_1").unwrap();
         latch.timings.retain(|t| t.timing_type != "min_pulse_width");
-        let (_, faults) = coverage(&kit, &written, &spec.cells.required, &[], "epav", "tt").unwrap();
+        let (_, faults) = coverage(&kit, &written, spec.required(), &[], "epav", "tt").unwrap();
         assert_eq!(faults.len(), 1, "{faults:?}");
         assert!(faults[0].contains("SLEEP_B->SLEEP_B/min_pulse_width"));
     }
 
     fn derates(late: &[f64], early: &[f64]) -> CellDerates {
-        CellDerates { depths: (1..=late.len()).map(|d| d as f64).collect(), early: early.to_vec(), late: late.to_vec() }
+        CellDerates {
+            depths: (1..=late.len()).map(|d| d as f64).collect(),
+            distances: Vec::new(),
+            early: early.iter().map(|&v| vec![v]).collect(),
+            late: late.iter().map(|&v| vec![v]).collect(),
+        }
     }
 
     #[test]
@@ -557,15 +705,52 @@ mod tests {
         assert_eq!(derate_rules(&derates(&[1.05, 1.04], &[0.9499999, 0.95])).unwrap(), None);
     }
 
+    /// Two depths by two distances: late rows and early rows.
+    fn by_distance(late: [[f64; 2]; 2], early: [[f64; 2]; 2]) -> CellDerates {
+        CellDerates {
+            depths: vec![1.0, 2.0],
+            distances: vec![0.0, 1000.0],
+            early: early.iter().map(|row| row.to_vec()).collect(),
+            late: late.iter().map(|row| row.to_vec()).collect(),
+        }
+    }
+
+    #[test]
+    fn derates_against_distance_in_both_orders() {
+        let sound_early = [[0.9, 0.89], [0.95, 0.94]];
+        let sound_late = [[1.1, 1.11], [1.05, 1.06]];
+        assert_eq!(derate_rules(&by_distance(sound_late, sound_early)).unwrap(), None);
+
+        // a late derate just falling with distance, and just rising
+        let falling = derate_rules(&by_distance([[1.1, 1.11], [1.05, 1.0499999]], sound_early)).unwrap().unwrap();
+        assert!(falling.contains("late derate falls") && falling.contains("depth 2 distance 0") && falling.contains("depth 2 distance 1000"), "{falling}");
+        assert_eq!(derate_rules(&by_distance([[1.1, 1.11], [1.05, 1.0500001]], sound_early)).unwrap(), None);
+
+        // an early derate just rising with distance, and just falling
+        let rising = derate_rules(&by_distance(sound_late, [[0.9, 0.9000001], [0.95, 0.94]])).unwrap().unwrap();
+        assert!(rising.contains("early derate rises") && rising.contains("depth 1 distance 1000"), "{rising}");
+        assert_eq!(derate_rules(&by_distance(sound_late, [[0.9, 0.8999999], [0.95, 0.94]])).unwrap(), None);
+
+        // the rules on depth hold at every distance
+        let far = derate_rules(&by_distance([[1.1, 1.06], [1.05, 1.0600001]], sound_early)).unwrap().unwrap();
+        assert!(far.contains("late derate rises") && far.contains("distance 1000"), "{far}");
+        let mut ragged = by_distance(sound_late, sound_early);
+        ragged.late[1].pop();
+        assert!(derate_rules(&ragged).is_err());
+        let mut below = by_distance(sound_late, sound_early);
+        below.late[0][1] = 0.9999999;
+        assert!(derate_rules(&below).unwrap_err().to_string().contains("distance 1000"));
+    }
+
     #[test]
     fn derate_misses_stand_under_their_own_key() {
         let misses = vec![("nokit_inv/ocv_derate".to_string(), "late derate rises".to_string())];
-        let listed = parse_pending("derate:nokit_inv   late derate rises, error 0.001 at depth 2\n").unwrap();
-        assert!(check_pending(&listed, &misses, "epav", "tt").is_ok());
-        assert!(check_pending(&[], &misses, "epav", "tt").is_err());
-        assert!(check_pending(&listed, &[], "epav", "tt").unwrap_err().to_string().contains("not missed"));
-        let no_error = parse_pending("derate:nokit_inv   late derate rises\n").unwrap();
-        assert!(check_pending(&no_error, &misses, "epav", "tt").is_err());
+        let listed = rows_with_release("derate:nokit_inv   late derate rises, error 0.001 at depth 2\n");
+        assert!(check_pending(&listed, &misses, "epav", "tt", &none_built()).is_ok());
+        assert!(check_pending(&rows(&release()), &misses, "epav", "tt", &none_built()).is_err());
+        assert!(check_pending(&listed, &[], "epav", "tt", &none_built()).unwrap_err().to_string().contains("not missed"));
+        let no_error = rows_with_release("derate:nokit_inv   late derate rises\n");
+        assert!(check_pending(&no_error, &misses, "epav", "tt", &none_built()).is_err());
     }
 
     #[test]

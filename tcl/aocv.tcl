@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# aocv.tcl : OpenSTA AOCV depth derates per instance
+# aocv.tcl : OpenSTA AOCV depth and distance derates per instance
 # ---------------------------------------------------------------------------
 
 proc epav_aocv_fail {message} {
@@ -55,10 +55,109 @@ proc epav_aocv_numbers {text what} {
     return $numbers
 }
 
+# Quoted rows of a two-axis values table
+proc epav_aocv_rows {text what} {
+    set rows [regexp -all -inline {"[^"]*"} $text]
+    regsub -all {"[^"]*"} $text "\x01" skeleton
+    regsub -all {\s} $skeleton "" skeleton
+    if {[llength $rows] == 0 || $skeleton ne [join [lrepeat [llength $rows] "\x01"] ","]} {
+        throw {EPAV AOCV} "$what are not a list of quoted rows"
+    }
+    set found {}
+    foreach row $rows {
+        lappend found [epav_aocv_numbers $row $what]
+    }
+    return $found
+}
+
+proc epav_aocv_increasing {index what} {
+    for {set i 1} {$i < [llength $index]} {incr i} {
+        if {[lindex $index $i] <= [lindex $index $i-1]} {
+            throw {EPAV AOCV} "$what does not increase"
+        }
+    }
+}
+
+proc epav_aocv_same {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {$a != $b} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# One factors table, a row a depth and a column a distance
+# A one-axis table holds one column and no distances, so it applies at
+# any distance.
+proc epav_aocv_table {group type factors templates scale} {
+    set name [dict get $factors template]
+    if {![dict exists $templates $name]} {
+        throw {EPAV AOCV} "template '$name' of the $type factors is not defined"
+    }
+    set template [dict get $templates $name]
+    set variables {}
+    foreach key {variable_1 variable_2 variable_3} {
+        if {[dict exists $template $key]} {
+            lappend variables [dict get $template $key]
+        }
+    }
+    if {$variables ni {path_depth {path_depth path_distance}}} {
+        set named [expr {[llength $variables] ? [join $variables " then "] : "nothing"}]
+        throw {EPAV AOCV} "template '$name' is indexed by $named, not path_depth then path_distance"
+    }
+
+    # A factors group may carry its own indices in place of the template's.
+    set depths [epav_aocv_get $factors index_1 [epav_aocv_get $template index_1 ""]]
+    set depths [epav_aocv_numbers $depths "template '$name' $type path_depth index"]
+    epav_aocv_increasing $depths "template '$name' path_depth index"
+    set distances {}
+    if {[llength $variables] == 2} {
+        set text [epav_aocv_get $factors index_2 [epav_aocv_get $template index_2 ""]]
+        if {[string trim [string map {\" ""} $text]] eq ""} {
+            throw {EPAV AOCV} "template '$name' has no path_distance index"
+        }
+        foreach distance [epav_aocv_numbers $text "template '$name' $type path_distance index"] {
+            lappend distances [expr {$scale == 1 ? $distance : $distance * $scale}]
+        }
+        epav_aocv_increasing $distances "template '$name' path_distance index"
+    }
+
+    if {![dict exists $factors values]} {
+        throw {EPAV AOCV} "group '$group' $type factors have no values"
+    }
+    set values [dict get $factors values]
+    if {[llength $distances] == 0} {
+        set rows {}
+        foreach value [epav_aocv_numbers $values "group '$group' $type values"] {
+            lappend rows [list $value]
+        }
+        if {[llength $depths] == 0 || [llength $depths] != [llength $rows]} {
+            throw {EPAV AOCV} "group '$group' has [llength $rows] $type values on [llength $depths] path_depth points"
+        }
+    } else {
+        set rows [epav_aocv_rows $values "group '$group' $type values"]
+        if {[llength $rows] != [llength $depths]} {
+            throw {EPAV AOCV} "group '$group' $type values have [llength $rows] rows on [llength $depths] path_depth points"
+        }
+        set i 0
+        foreach row $rows {
+            incr i
+            if {[llength $row] != [llength $distances]} {
+                throw {EPAV AOCV} "group '$group' $type values row $i has [llength $row] entries on [llength $distances] path_distance points"
+            }
+        }
+    }
+    return [dict create depths $depths distances $distances rows $rows]
+}
+
 # Early and late factors of one cell
 # Groups are keyed by owning cell and name, so a cell's own ocv_derate
 # shadows a library one of the same name.
-proc epav_aocv_resolve {cell group groups templates} {
+proc epav_aocv_resolve {cell group groups templates scale} {
     if {[dict exists $groups [list $cell $group]]} {
         set found [dict get $groups [list $cell $group]]
     } elseif {[dict exists $groups [list "" $group]]} {
@@ -80,37 +179,17 @@ proc epav_aocv_resolve {cell group groups templates} {
         if {$rf ne "rise_and_fall" || $path ne "clock_and_data"} {
             throw {EPAV AOCV} "group '$group' $type factors are $rf $path, not rise_and_fall clock_and_data"
         }
-
-        set name [dict get $factors template]
-        if {![dict exists $templates $name]} {
-            throw {EPAV AOCV} "template '$name' of the $type factors is not defined"
-        }
-        set template [dict get $templates $name]
-        if {[epav_aocv_get $template variable_1 ""] ne "path_depth" || [dict exists $template variable_2]} {
-            throw {EPAV AOCV} "template '$name' is not indexed by path_depth alone"
-        }
-
-        # A factors group may carry its own index_1 in place of the template's.
-        set index [epav_aocv_get $factors index_1 [epav_aocv_get $template index_1 ""]]
-        set index [epav_aocv_numbers $index "$type path_depth index"]
-        if {![dict exists $factors values]} {
-            throw {EPAV AOCV} "group '$group' $type factors have no values"
-        }
-        set values [epav_aocv_numbers [dict get $factors values] "$type values"]
-        if {[llength $index] == 0 || [llength $index] != [llength $values]} {
-            throw {EPAV AOCV} "group '$group' has [llength $values] $type values on [llength $index] path_depth points"
-        }
-        for {set i 1} {$i < [llength $index]} {incr i} {
-            if {[lindex $index $i] <= [lindex $index $i-1]} {
-                throw {EPAV AOCV} "template '$name' path_depth index does not increase"
-            }
-        }
-        dict set entry $type [list $index $values]
+        dict set entry $type [epav_aocv_table $group $type $factors $templates $scale]
     }
 
     foreach type {early late} {
         if {![dict exists $entry $type]} {
             throw {EPAV AOCV} "group '$group' has no $type ocv_derate_factors"
+        }
+    }
+    foreach key {depths distances} variable {path_depth path_distance} {
+        if {![epav_aocv_same [dict get $entry early $key] [dict get $entry late $key]]} {
+            throw {EPAV AOCV} "group '$group' has early and late factors on different $variable indices"
         }
     }
     return $entry
@@ -175,9 +254,14 @@ proc epav_aocv_read {paths} {
                             }
                         }
                         library {
+                            set unit [epav_aocv_get $attributes distance_unit 1um]
+                            if {![dict exists {1um 1 1mm 1000} $unit]} {
+                                epav_aocv_fail "library $name in $path has distance_unit '$unit', not 1um or 1mm"
+                            }
+                            set scale [dict get {1um 1 1mm 1000} $unit]
                             dict for {cell group} $named {
                                 try {
-                                    set entry [epav_aocv_resolve $cell $group $groups $templates]
+                                    set entry [epav_aocv_resolve $cell $group $groups $templates $scale]
                                 } trap {EPAV AOCV} message {
                                     set entry [dict create problem $message]
                                 }
@@ -199,36 +283,192 @@ proc epav_aocv_read {paths} {
 }
 
 # ---------------------------------------------------------------------------
-# Derates
+# Interpolation
 # ---------------------------------------------------------------------------
 
-# Factor at one depth
-proc epav_aocv_at {index values depth} {
-    set first [lindex $index 0]
-    set last  [lindex $index end]
-    if {$depth < $first || $depth > $last} {
-        throw {EPAV AOCV} "depth $depth is outside the path_depth index $first to $last"
-    }
+# Lower and upper index points around a value and the fraction between them
+proc epav_aocv_bracket {index value} {
     for {set i 0} {$i < [llength $index]} {incr i} {
         set upper [lindex $index $i]
-        if {$depth == $upper} {
-            return [lindex $values $i]
+        if {$value == $upper} {
+            return [list $i $i 0.0]
         }
-        if {$depth < $upper} {
-            set lower    [lindex $index $i-1]
-            set fraction [expr {double($depth - $lower) / ($upper - $lower)}]
-            set below    [lindex $values $i-1]
-            return [expr {$below + $fraction * ([lindex $values $i] - $below)}]
+        if {$value < $upper} {
+            set lower [lindex $index $i-1]
+            return [list [expr {$i - 1}] $i [expr {double($value - $lower) / ($upper - $lower)}]]
         }
     }
 }
 
-# Cell derates on matching leaf instances
-proc epav_aocv_derate {paths depth {pattern *}} {
+# Factor at one depth and distance, bilinear inside the index
+# The distance index ends at the correlation length, past which the
+# derates are flat, so the last column is held beyond it.
+proc epav_aocv_at {table depth distance} {
+    set depths    [dict get $table depths]
+    set distances [dict get $table distances]
+    set rows      [dict get $table rows]
+    set first [lindex $depths 0]
+    set last  [lindex $depths end]
+    if {$depth < $first || $depth > $last} {
+        throw {EPAV AOCV} "depth $depth is outside the path_depth index $first to $last"
+    }
+    if {$distance < 0} {
+        throw {EPAV AOCV} "distance $distance um is negative"
+    }
+    lassign [epav_aocv_bracket $depths $depth] above below across
+
+    if {[llength $distances] == 0} {
+        set left 0
+        set right 0
+        set along 0.0
+    } elseif {$distance < [lindex $distances 0]} {
+        throw {EPAV AOCV} "distance $distance um is below the path_distance index, which starts at [lindex $distances 0] um"
+    } elseif {$distance >= [lindex $distances end]} {
+        set left  [expr {[llength $distances] - 1}]
+        set right $left
+        set along 0.0
+    } else {
+        lassign [epav_aocv_bracket $distances $distance] left right along
+    }
+
+    set factors {}
+    foreach row [list $above $below] {
+        set near [lindex $rows $row $left]
+        set far  [lindex $rows $row $right]
+        lappend factors [expr {$along == 0.0 ? $near : $near + $along * ($far - $near)}]
+    }
+    lassign $factors upper lower
+    return [expr {$across == 0.0 ? $upper : $upper + $across * ($lower - $upper)}]
+}
+
+# ---------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------
+
+# Coordinates by instance or port name, um
+proc epav_aocv_placement {path} {
+    if {[catch {open $path r} handle]} {
+        epav_aocv_fail "cannot read placement $path"
+    }
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set table [dict create]
+    set count 0
+    foreach line $lines {
+        incr count
+        set words [regexp -all -inline {\S+} [lindex [split $line "#"] 0]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        lassign $words name x y
+        if {[llength $words] != 3 || ![regexp $number $x] || ![regexp $number $y]} {
+            epav_aocv_fail "placement $path line $count is not NAME X_UM Y_UM: [string trim $line]"
+        }
+        if {[dict exists $table $name]} {
+            epav_aocv_fail "placement $path line $count places $name a second time"
+        }
+
+        # Scanned, so that a leading zero is not read as octal
+        scan $x %f x
+        scan $y %f y
+        dict set table $name [list $x $y]
+    }
+    if {[dict size $table] == 0} {
+        epav_aocv_fail "placement $path places nothing"
+    }
+    return $table
+}
+
+# Distance of every instance whose delay a timing path includes
+# A path's distance is the diagonal of the box around its startpoint and
+# every leaf instance on it. A capture instance is in the box but its
+# delay is not on the path, so only instances with an output pin on the
+# path take the distance.
+proc epav_aocv_distances {placement} {
+    set limit 1000
+    set ends [find_timing_paths -unconstrained -path_delay max -group_path_count $limit \
+                  -endpoint_path_count $limit -unique_paths_to_endpoint]
+    if {[llength $ends] >= $limit} {
+        epav_aocv_fail "the design has $limit or more timing paths, past what the distances are found for"
+    }
+
+    set distances [dict create]
+    foreach end $ends {
+        set start [get_property $end startpoint]
+        set label "[get_full_name $start] to [get_full_name [get_property $end endpoint]]"
+
+        if {[$start is_top_level_port]} {
+            set site [get_full_name $start]
+        } else {
+            set site [get_full_name [$start instance]]
+        }
+        if {![dict exists $placement $site]} {
+            epav_aocv_fail "startpoint $site of the path $label is not in the placement"
+        }
+        set sites [list $site]
+        set timed {}
+        foreach point [get_property $end points] {
+            set pin [get_property $point pin]
+            if {[$pin is_top_level_port]} {
+                continue
+            }
+            set instance [get_full_name [$pin instance]]
+            if {![dict exists $placement $instance]} {
+                epav_aocv_fail "instance $instance on the path $label is not in the placement"
+            }
+            lappend sites $instance
+            if {[get_property $pin direction] ne "input"} {
+                lappend timed $instance
+            }
+        }
+
+        # Bounding box
+        lassign [dict get $placement $site] left bottom
+        set right $left
+        set top   $bottom
+        foreach site $sites {
+            lassign [dict get $placement $site] x y
+            set left   [expr {min($left, $x)}]
+            set right  [expr {max($right, $x)}]
+            set bottom [expr {min($bottom, $y)}]
+            set top    [expr {max($top, $y)}]
+        }
+        set distance [expr {hypot($right - $left, $top - $bottom)}]
+        puts [format "aocv distance: %s %.6f um" $label $distance]
+
+        foreach instance [lsort -unique $timed] {
+            if {[dict exists $distances $instance]} {
+                lassign [dict get $distances $instance] other path
+                if {abs($other - $distance) > 1e-9 * max(1.0, $distance)} {
+                    epav_aocv_fail [format "instance %s is on the path %s at %.6f um and the path %s at %.6f um" \
+                                        $instance $path $other $label $distance]
+                }
+            } else {
+                dict set distances $instance [list $distance $label]
+            }
+        }
+    }
+
+    set found [dict create]
+    dict for {instance entry} $distances {
+        dict set found $instance [lindex $entry 0]
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------------------
+# Derates
+# ---------------------------------------------------------------------------
+
+# Cell derates on matching leaf instances, each at its path's distance
+proc epav_aocv_derate {paths depth placement {pattern *}} {
     if {![string is double -strict $depth]} {
         epav_aocv_fail "depth '$depth' is not a number"
     }
-    set derates [epav_aocv_read $paths]
+    set derates   [epav_aocv_read $paths]
+    set distances [epav_aocv_distances [epav_aocv_placement $placement]]
 
     set applied {}
     foreach instance [get_cells -hierarchical $pattern] {
@@ -249,16 +489,20 @@ proc epav_aocv_derate {paths depth {pattern *}} {
         if {[dict exists $entry problem]} {
             epav_aocv_fail "cell $cell of instance $name: [dict get $entry problem]"
         }
+        if {![dict exists $distances $name]} {
+            epav_aocv_fail "instance $name times no path, so it has no path distance"
+        }
+        set distance [dict get $distances $name]
 
         try {
-            set late  [epav_aocv_at {*}[dict get $entry late] $depth]
-            set early [epav_aocv_at {*}[dict get $entry early] $depth]
+            set late  [epav_aocv_at [dict get $entry late] $depth $distance]
+            set early [epav_aocv_at [dict get $entry early] $depth $distance]
         } trap {EPAV AOCV} message {
             epav_aocv_fail "cell $cell of instance $name: $message"
         }
         set_timing_derate -cell_delay -late $late $instance
         set_timing_derate -cell_delay -early $early $instance
-        puts [format "aocv: %-16s %s depth %s late %.9f early %.9f" $name $cell $depth $late $early]
+        puts [format "aocv: %-16s %s depth %s distance %.6f late %.9f early %.9f" $name $cell $depth $distance $late $early]
         lappend applied $name $late $early
     }
     if {[llength $applied] == 0} {
@@ -273,7 +517,7 @@ proc epav_aocv_derate {paths depth {pattern *}} {
 
 # Sourced without the variables, the file only defines the procs.
 proc epav_aocv_main {} {
-    set names   {EPAV_AOCV_LIBS EPAV_AOCV_NETLIST EPAV_AOCV_TOP EPAV_AOCV_DEPTH}
+    set names   {EPAV_AOCV_LIBS EPAV_AOCV_NETLIST EPAV_AOCV_TOP EPAV_AOCV_DEPTH EPAV_AOCV_PLACEMENT}
     set missing {}
     foreach name $names {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -295,7 +539,7 @@ proc epav_aocv_main {} {
     read_verilog $::env(EPAV_AOCV_NETLIST)
     link_design $::env(EPAV_AOCV_TOP)
 
-    epav_aocv_derate $paths $::env(EPAV_AOCV_DEPTH)
+    epav_aocv_derate $paths $::env(EPAV_AOCV_DEPTH) $::env(EPAV_AOCV_PLACEMENT)
     report_checks -path_delay max -format full -digits 6 -unconstrained
     report_checks -path_delay min -format full -digits 6 -unconstrained
 }

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# path.tcl : one timed path, derated by depth or under POCV
+# path.tcl : one timed path, derated by depth and distance or under POCV
 # ---------------------------------------------------------------------------
 
 proc epav_path_fail {message} {
@@ -7,7 +7,7 @@ proc epav_path_fail {message} {
     exit 1
 }
 
-set names {EPAV_PATH_LIBS EPAV_PATH_NETLIST EPAV_PATH_TOP EPAV_PATH_MODE EPAV_PATH_DEPTH EPAV_PATH_SLEW EPAV_PATH_LAUNCH EPAV_PATH_CLOCKED EPAV_PATH_END}
+set names {EPAV_PATH_LIBS EPAV_PATH_NETLIST EPAV_PATH_TOP EPAV_PATH_MODE EPAV_PATH_DEPTH EPAV_PATH_SLEW EPAV_PATH_LAUNCH EPAV_PATH_CLOCKED EPAV_PATH_END EPAV_PATH_PLACEMENT}
 set missing {}
 foreach name $names {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -128,9 +128,11 @@ proc epav_path_derate_cells {paths} {
     }
 }
 
-# Both runs need both kinds of table, so neither times a library that lacks one.
+# Both runs need both kinds of table and the placement, so neither times a
+# path that the other could not.
 epav_path_sigma_cells $paths
 epav_path_derate_cells $paths
+epav_aocv_placement $::env(EPAV_PATH_PLACEMENT)
 
 if {$mode eq "derated"} {
     # The path at nominal, each edge at the end, with slews and loads
@@ -139,7 +141,7 @@ if {$mode eq "derated"} {
         report_checks -path_delay max -unconstrained -format full -fields {slew cap input_pins} -digits 7 -${edge}_to [get_ports $end]
         puts "path: end of report"
     }
-    epav_aocv_derate $paths $::env(EPAV_PATH_DEPTH)
+    epav_aocv_derate $paths $::env(EPAV_PATH_DEPTH) $::env(EPAV_PATH_PLACEMENT)
     lassign [epav_path_arrivals $end {}] rise_early rise_late fall_early fall_late
     foreach edge {rise fall} {
         puts [format "path: derated %s early %.7f late %.7f" $edge [set ${edge}_early] [set ${edge}_late]]

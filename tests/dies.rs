@@ -89,7 +89,7 @@ fn kit_redraws_each_reference() {
     let kit_file = kit::process::fet_parameters(&bench.models).unwrap();
 
     let (parameters, prints, printed) = chain::parameter_prints(&["sw_polycd".to_string(), "sw_polycd".to_string()]);
-    let frame = Frame { sample: 0, seed: 5, switches: Switches { process: 1, mismatch: 0 }, die: None, models: None, parameters, prints, printed };
+    let frame = Frame { sample: 0, seed: 5, switches: Switches { process: 1, mismatch: 0 }, die: None, models: None, parameters, prints, printed, between: Vec::new() };
     let deck = chain::deck(&job, &chain, &window, &frame).unwrap();
     let once = format!(".include \"{}\"", bench.drawn_once.display());
     assert!(deck.text.contains(&once), "{}", deck.text);

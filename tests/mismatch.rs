@@ -139,7 +139,7 @@ fn device_sigmas_of_the_listed_cells() {
     let kit = kit("mismatch-listed");
     let spec = epav::spec::read_spec(&root().join("spec/limits.toml")).unwrap();
     let mut variables = Vec::new();
-    for name in &spec.cells.required {
+    for name in spec.required() {
         variables.extend(cell(&kit, name).2);
     }
     let sigmas = mismatch::device_sigmas(&kit.section, &variables, &kit.runner, &kit.build).unwrap();

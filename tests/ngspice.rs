@@ -69,7 +69,7 @@ fn include_set_equals_whole_section() {
         let point = job.points_for(0, &[slews[3]], &[loads[3]]).unwrap().remove(0);
         let subset = measure(&job, &point, &|text| text);
         let models = epav::bench::models(&bench, epav::bench::Switches::OFF, None).unwrap().text;
-        let whole = format!(".lib \"{}\" {}\n", context.paths.models.display(), context.spec.corner.section);
+        let whole = format!(".lib \"{}\" {}\n", context.paths.models.display(), context.spec.corner().section);
         let full = measure(&job, &point, &|text| text.replace(&models, &whole));
         let relative = (subset.delay - full.delay).abs() / full.delay.abs();
         assert!(relative <= 1e-6, "{name}: {} s with the include set, {} s with the section", subset.delay, full.delay);
@@ -685,7 +685,7 @@ fn sample_deck_of_each_cell_outside_ci() {
     use epav::bench::Switches;
     use epav::sigma::{self, Sampler, Settings};
     let spec = epav::spec::read_spec(&root().join("spec/limits.toml")).unwrap();
-    let outside: Vec<&String> = spec.cells.required.iter().filter(|name| !spec.ci.cells.contains(name)).collect();
+    let outside: Vec<&String> = spec.required().iter().filter(|name| !spec.ci.cells.contains(name)).collect();
     assert!(!outside.is_empty(), "every required cell is in CI");
     let context = context("sigma-outside");
     let settings = Settings::from_spec(&context.spec);

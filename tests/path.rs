@@ -37,11 +37,12 @@ fn two_stages() -> PathReference {
         cpu_seconds: 0.0,
         verilog: String::new(),
         launch: "a".into(),
+        distance: None,
     }
 }
 
 fn sta(library: &Path, mode: &str) -> anyhow::Result<String> {
-    epav::flow::sta_path(&root(), library, &case("path_two.v"), &two_stages(), mode, DEPTH)
+    epav::flow::sta_path(&root(), library, &case("path_two.v"), &case("path_two.placement"), &two_stages(), mode, DEPTH)
 }
 
 /// The case library with a text change, in a file of its own.

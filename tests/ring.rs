@@ -29,7 +29,7 @@ fn context(tag: &str) -> Setup {
 fn period_of_a_synthetic_waveform() {
     let context = context("ring-synthetic");
     let thresholds = &context.shipped.thresholds;
-    let vdd = context.spec.corner.voltage;
+    let vdd = context.spec.corner().voltage;
     assert_eq!(vdd, 1.8, "the pulse levels below are written for 1.8 V");
     let (lines, names) = ring::measures(thresholds, vdd, CROSSINGS);
     let deck = format!(

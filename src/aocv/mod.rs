@@ -2,6 +2,7 @@
 // aocv/mod.rs : chains of one cell and its depth derates
 // ---------------------------------------------------------------------------
 
+pub mod distance;
 pub mod fit;
 pub mod report;
 pub mod ring;
@@ -31,6 +32,8 @@ pub struct Plan {
     pub raised: usize,
     pub seed: u64,
     pub resamples: usize,
+    /// The specification's distance index and spatial correlation.
+    pub spatial: crate::spec::Aocv,
 }
 
 // ---------------------------------------------------------------------------
@@ -122,6 +125,11 @@ pub struct CellChains {
     pub chains: Vec<ChainFigure>,
     pub fits: Vec<DepthFit>,
     pub derates: Vec<Derate>,
+    /// Process terms the cell's devices read, the process-only chains and their fits.
+    pub terms: Vec<String>,
+    pub process: Vec<ChainFigure>,
+    pub process_fits: Vec<distance::ProcessFit>,
+    pub distance_derates: Vec<distance::DistanceDerate>,
     pub cpu_seconds: f64,
 }
 
@@ -143,14 +151,16 @@ fn sample(job: &Job, mismatch: &Mismatch, plan: &Plan, runs: &[(&Chain, &Window)
         parameters: String::new(),
         prints,
         printed: printed.clone(),
+        between: Vec::new(),
     };
     let (measures, outcome) = chain::run_edges(job, runs, &frame)?;
     let draws = printed.iter().map(|name| outcome.get(name)).collect::<Result<Vec<f64>>>().with_context(|| format!("{} sample {sample} draws", chain.label(job)))?;
     Ok((measures.iter().map(|m| m.delay * 1e12).collect(), draws))
 }
 
-/// Runs both launching edges of every depth, fits them and derives the derates.
-pub fn run(job: &Job, mismatch: &Mismatch, plan: &Plan) -> Result<CellChains> {
+/// Runs both launching edges of every depth under local variation and under
+/// process variation alone, fits them and derives the derates.
+pub fn run(job: &Job, mismatch: &Mismatch, plan: &Plan, build: &std::path::Path) -> Result<CellChains> {
     let cpu_before = job.runner.stats.lock().unwrap().cpu_seconds;
     let slew = chain::middle_slew(job, plan.arc)?;
     let mut chains = Vec::new();
@@ -196,6 +206,13 @@ pub fn run(job: &Job, mismatch: &Mismatch, plan: &Plan) -> Result<CellChains> {
 
     let fits = [true, false].iter().map(|&rise| fit::depth_fit(&figures, rise)).collect::<Result<Vec<_>>>()?;
     let derates = fit::derates(&fits, &fit::TABLE_DEPTHS)?;
+
+    // process alone, for the distance term
+    let terms = distance::terms(job, build)?;
+    let process = distance::run(job, plan, &terms, slew)?;
+    let process_fits = [true, false].iter().map(|&rise| distance::process_fit(&process, rise)).collect::<Result<Vec<_>>>()?;
+    let spatial = &plan.spatial;
+    let distance_derates = distance::derates(&fits, &process_fits, &fit::TABLE_DEPTHS, &spatial.distances_um, &|d| spatial.correlation(d))?;
     let arc = &job.cell.arcs[plan.arc];
     Ok(CellChains {
         cell: job.cell.name.clone(),
@@ -206,6 +223,10 @@ pub fn run(job: &Job, mismatch: &Mismatch, plan: &Plan) -> Result<CellChains> {
         chains: figures,
         fits,
         derates,
+        terms: terms.names,
+        process,
+        process_fits,
+        distance_derates,
         cpu_seconds: job.runner.stats.lock().unwrap().cpu_seconds - cpu_before,
     })
 }
@@ -278,7 +299,8 @@ mod tests {
 
     #[test]
     fn samples_raised_just_past_three_a_regressor() {
-        let plan = Plan { arc: 0, depths: vec![1, 2, 4, 8], samples: 50, raised: 200, seed: 1, resamples: 20 };
+        let spatial = crate::spec::parse_spec(&std::fs::read_to_string(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("spec/limits.toml")).unwrap()).unwrap().aocv;
+        let plan = Plan { arc: 0, depths: vec![1, 2, 4, 8], samples: 50, raised: 200, seed: 1, resamples: 20, spatial };
         assert_eq!(samples_for(&plan, 16).unwrap(), 50);
         assert_eq!(samples_for(&plan, 17).unwrap(), 200);
         assert_eq!(samples_for(&plan, 66).unwrap(), 200);

@@ -118,6 +118,9 @@ pub struct Frame<'a> {
     pub parameters: String,
     pub prints: String,
     pub printed: Vec<String>,
+    /// Control lines run before the transient of run k, such as a switch
+    /// changed by `alterparam` and a `reset`.
+    pub between: Vec<(usize, String)>,
 }
 
 impl Frame<'_> {
@@ -131,6 +134,7 @@ impl Frame<'_> {
             parameters: String::new(),
             prints: String::new(),
             printed: Vec::new(),
+            between: Vec::new(),
         }
     }
 }
@@ -241,7 +245,10 @@ pub fn edges_deck(job: &Job, runs: &[(&Chain, &Window)], frame: &Frame) -> Resul
     let mut transients = Vec::new();
     let mut names = Vec::new();
     for (k, (run, window)) in runs.iter().enumerate() {
-        let alter = if k == 0 { String::new() } else { format!("alter @vramp[pwl] = [{} ]\n", ramp(run.launch_rise)) };
+        let mut alter: String = frame.between.iter().filter(|(at, _)| *at == k).map(|(_, text)| format!("{}\n", text.trim_end())).collect();
+        if k > 0 {
+            alter += &format!("alter @vramp[pwl] = [{} ]\n", ramp(run.launch_rise));
+        }
         let edges = Edges { input_rise: run.launch_rise, output_rise: run.output_rise(job)?, start: EDGE_START };
         let (text, measured) = transient(job, &prefix(k, runs.len()), window, (&node(0), &node(chain.depth)), &edges, alter)?;
         transients.push(text);

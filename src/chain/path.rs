@@ -132,10 +132,19 @@ fn pwl(wave: &bench::Pwl) -> String {
     wave.iter().map(|(t, v)| format!(" {} {v}", seconds(*t))).collect()
 }
 
+/// Values a path deck prints, and control lines run before the transient
+/// of run k, such as a switch changed by `alterparam` and a `reset`.
+#[derive(Clone, Debug, Default)]
+pub struct Prints {
+    pub text: String,
+    pub printed: Vec<String>,
+    pub between: Vec<(usize, String)>,
+}
+
 /// A deck of the path under each launch of `runs`, a transient each, with
 /// the inputs moved to the next launch by `alter`. With several launches,
 /// launch k's measures take the prefix `e{k}`.
-pub fn deck(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usize, seed: u64, prints: &str, printed: &[String]) -> Result<Deck> {
+pub fn deck(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usize, seed: u64, prints: &Prints) -> Result<Deck> {
     ensure!(!runs.is_empty(), "a path deck without a launch");
     let first = path.first()?;
     let job = first.job;
@@ -194,7 +203,7 @@ pub fn deck(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usiz
     for (k, (launch_rise, window)) in runs.iter().enumerate() {
         let edges = path.edges(*launch_rise)?;
         let (waves, start) = path.launch(*launch_rise)?;
-        let mut alter = String::new();
+        let mut alter: String = prints.between.iter().filter(|(at, _)| *at == k).map(|(_, text)| format!("{}\n", text.trim_end())).collect();
         if k > 0 {
             for (source, wave) in &waves {
                 writeln!(alter, "alter @{source}[pwl] = [{} ]", pwl(wave))?;
@@ -217,11 +226,11 @@ pub fn deck(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usiz
         ("supplies", supplies),
         ("inputs", inputs),
         ("stages", stages),
-        ("prints", prints.to_string()),
+        ("prints", prints.text.clone()),
         ("transients", transients.join("\n")),
     ]);
     let text = job.bench.template("path.sp")?.fill(&values)?;
-    names.extend(printed.iter().cloned());
+    names.extend(prints.printed.iter().cloned());
     Ok(Deck { text, names, files: models.files.clone() })
 }
 
@@ -230,8 +239,8 @@ pub fn deck(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usiz
 // ---------------------------------------------------------------------------
 
 /// Runs one deck of the path under each launch and checks every launch's measures.
-pub fn run(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usize, seed: u64, prints: &str, printed: &[String]) -> Result<(Vec<Measure>, Outcome)> {
-    let deck = deck(path, runs, models, sample, seed, prints, printed)?;
+pub fn run(path: &Path, runs: &[(bool, &Window)], models: &Models, sample: usize, seed: u64, prints: &Prints) -> Result<(Vec<Measure>, Outcome)> {
+    let deck = deck(path, runs, models, sample, seed, prints)?;
     let job = path.first()?.job;
     let outcome = job.runner.run(&deck.text, &deck.files, &deck.names).with_context(|| format!("path {} sample {sample}", path.name))?;
     let mut measures = Vec::new();
@@ -253,10 +262,10 @@ pub fn nominal(path: &Path, launch_rise: bool, models: &Models) -> Result<(Measu
     let ramp = ramp_length(job.shipped, path.slew);
     let single = char::pilot_window(job.input_2080(path.slew), ramp, edge);
     let pilot = Window { step: single.step, stop: edge + ramp + (path.stages.len() + 2) as f64 * PILOT_STAGE };
-    let (coarse, _) = run(path, &[(launch_rise, &pilot)], models, 0, 1, "", &[]).with_context(|| format!("{} pilot", path.label(launch_rise)))?;
+    let (coarse, _) = run(path, &[(launch_rise, &pilot)], models, 0, 1, &Prints::default()).with_context(|| format!("{} pilot", path.label(launch_rise)))?;
     let step = sample_step(coarse[0].input_transition, coarse[0].output_transition);
     let stop = edge + ramp + WINDOW_SHARE * (coarse[0].arrival - edge + coarse[0].output_transition) + 20e-12;
     let window = Window { step, stop };
-    let (measures, _) = run(path, &[(launch_rise, &window)], models, 0, 1, "", &[]).with_context(|| format!("{} nominal", path.label(launch_rise)))?;
+    let (measures, _) = run(path, &[(launch_rise, &window)], models, 0, 1, &Prints::default()).with_context(|| format!("{} nominal", path.label(launch_rise)))?;
     Ok((measures[0], window))
 }

@@ -228,7 +228,13 @@ pub struct Inputs<'a> {
     pub draws: &'a DrawTable,
     pub samples: usize,
     pub jobs: usize,
+    /// Hold BEYOND_FIT too, each launching edge on its own.
+    pub beyond_fit: bool,
 }
+
+/// A depth past the fitted ones, held for each launching edge on its own,
+/// because the table there is extrapolated from depths 1 to 8.
+pub const BEYOND_FIT: usize = 16;
 
 pub struct Checked {
     pub figures: Vec<DepthFigure>,
@@ -236,18 +242,33 @@ pub struct Checked {
     pub cpu_seconds: Vec<(String, f64)>,
 }
 
-/// Depths the check holds: 1, then the spec's unseen depths.
-pub fn depths(unseen: &[usize]) -> Vec<usize> {
+/// Depths the check holds: 1, then the spec's unseen depths, then BEYOND_FIT where asked.
+pub fn depths(unseen: &[usize], beyond_fit: bool) -> Vec<usize> {
     let mut found = vec![1];
     found.extend(unseen.iter().copied().filter(|&d| d != 1));
+    if beyond_fit && !found.contains(&BEYOND_FIT) {
+        found.push(BEYOND_FIT);
+    }
     found
+}
+
+/// The written derates against each launching edge on its own, taking the edge that misses by most.
+pub fn each_edge(references: &[Reference], written: (f64, f64)) -> Result<Compared> {
+    let mut worst: Option<Compared> = None;
+    for reference in references {
+        let compared = Compared::new(std::slice::from_ref(reference), written)?;
+        if worst.as_ref().is_none_or(|w| compared.error() > w.error()) {
+            worst = Some(compared);
+        }
+    }
+    worst.ok_or_else(|| anyhow!("no chains"))
 }
 
 pub fn run(inputs: &Inputs) -> Result<Checked> {
     let context = inputs.context;
     let spec = &context.spec;
     let section = mismatch_section(context)?;
-    let depths = depths(&spec.aocv.unseen_depths);
+    let depths = depths(&spec.aocv.unseen_depths, inputs.beyond_fit);
     let tail = regression::tail(context.cells.len() * depths.len() * 2)?;
     let pool = rayon::ThreadPoolBuilder::new().num_threads(inputs.jobs).build()?;
     let mut figures = Vec::new();
@@ -324,6 +345,7 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
             parameters: String::new(),
             prints: text,
             printed: names.clone(),
+            between: Vec::new(),
         };
         let runs: Vec<(&Chain, &crate::bench::Window)> = members.iter().map(|&c| (&chains[c], &windows[c])).collect();
         let (measures, outcome) = chain::run_edges(&job, &runs, &frame)?;
@@ -351,7 +373,11 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
         }
         let result = (|| -> Result<Compared> {
             let found: Vec<Reference> = references.iter().map(|r| r.clone().map_err(|e| anyhow!(e))).collect::<Result<_>>()?;
-            Compared::new(&found, written.at(depth)?)
+            if depth == BEYOND_FIT {
+                each_edge(&found, written.at(depth)?)
+            } else {
+                Compared::new(&found, written.at(depth)?)
+            }
         })();
         figures.push(DepthFigure { cell: entry.name.clone(), depth, references, result: result.map_err(|e| format!("{e:#}")) });
     }
@@ -510,7 +536,21 @@ mod tests {
 
     #[test]
     fn depth_one_first() {
-        assert_eq!(depths(&[3, 6]), vec![1, 3, 6]);
-        assert_eq!(depths(&[1, 3]), vec![1, 3]);
+        assert_eq!(depths(&[3, 6], false), vec![1, 3, 6]);
+        assert_eq!(depths(&[1, 3], false), vec![1, 3]);
+        assert_eq!(depths(&[3, 6], true), vec![1, 3, 6, 16]);
+    }
+
+    #[test]
+    fn each_edge_takes_the_worse_either_order() {
+        // written 1.12 from the larger edge; the smaller edge's direct 1.08 misses by 0.04
+        for (rise, fall) in [(1.2, 0.8), (0.8, 1.2)] {
+            let references = [reference(true, 30.0, rise), reference(false, 30.0, fall)];
+            let found = each_edge(&references, (0.88, 1.12)).unwrap();
+            assert!((found.error() - 0.04).abs() < 1e-12, "{found:?}");
+            assert_eq!(found.launch_rise, rise < fall);
+            assert!(Compared::new(&references, (0.88, 1.12)).unwrap().passes(0.02));
+        }
+        assert!(each_edge(&[], (0.88, 1.12)).is_err());
     }
 }

@@ -165,24 +165,77 @@ fn value_text(value: &Value) -> Option<String> {
 // Depth derates
 // ---------------------------------------------------------------------------
 
-/// Early and late derates of one cell by path depth, as written.
+/// Early and late derates of one cell as written: by path depth, and by
+/// path distance where `distances` is not empty, one row a depth.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Derates {
     pub depths: Vec<f64>,
-    pub early: Vec<f64>,
-    pub late: Vec<f64>,
+    pub distances: Vec<f64>,
+    pub early: Vec<Vec<f64>>,
+    pub late: Vec<Vec<f64>>,
 }
 
 impl Derates {
-    /// Early and late derate at a depth of the written index.
+    /// Early and late derate at a depth of the written index, at distance 0.
     pub fn at(&self, depth: usize) -> Result<(f64, f64)> {
         let k = self
             .depths
             .iter()
             .position(|&d| d == depth as f64)
             .ok_or_else(|| anyhow!("depth {depth} is not in the written index {:?}", self.depths))?;
-        Ok((self.early[k], self.late[k]))
+        if let Some(&first) = self.distances.first() {
+            if first != 0.0 {
+                bail!("the distance index starts at {first}, not at 0");
+            }
+        }
+        Ok((self.early[k][0], self.late[k][0]))
     }
+
+    /// Early and late derate at a depth and distance, as STA takes them:
+    /// bilinear inside the index, the last distance's column held past it.
+    /// A depth outside the depth index, a negative distance, or a table by
+    /// depth alone is an error.
+    pub fn interpolate(&self, depth: f64, distance: f64) -> Result<(f64, f64)> {
+        self.interpolate_with(depth, distance, &|v| v)
+    }
+
+    /// As `interpolate`, on each stored value mapped through `map` first.
+    pub fn interpolate_with(&self, depth: f64, distance: f64, map: &dyn Fn(f64) -> f64) -> Result<(f64, f64)> {
+        if self.distances.is_empty() {
+            bail!("the derates are indexed by depth alone");
+        }
+        if !(distance >= 0.0) {
+            bail!("distance {distance} is negative");
+        }
+        let (Some(&first), Some(&last)) = (self.depths.first(), self.depths.last()) else {
+            bail!("no depths");
+        };
+        if !(depth >= first && depth <= last) {
+            bail!("depth {depth} lies outside the written index {first} to {last}");
+        }
+        let (i, t) = segment(&self.depths, depth);
+        let held = distance.min(*self.distances.last().expect("checked not empty"));
+        if held < self.distances[0] {
+            bail!("distance {distance} lies below the index's first, {}", self.distances[0]);
+        }
+        let (j, u) = segment(&self.distances, held);
+        let value = |rows: &Vec<Vec<f64>>| {
+            let at = |a: usize, b: usize| map(rows[a][b]);
+            let (i1, j1) = ((i + 1).min(self.depths.len() - 1), (j + 1).min(self.distances.len() - 1));
+            (1.0 - t) * (1.0 - u) * at(i, j) + t * (1.0 - u) * at(i1, j) + (1.0 - t) * u * at(i, j1) + t * u * at(i1, j1)
+        };
+        Ok((value(&self.early), value(&self.late)))
+    }
+}
+
+/// The interval of an increasing index that holds `x`, and the share of the
+/// way into it. A point on the last entry is the end of the last interval.
+fn segment(index: &[f64], x: f64) -> (usize, f64) {
+    if index.len() == 1 {
+        return (0, 0.0);
+    }
+    let k = index.windows(2).position(|pair| x <= pair[1]).unwrap_or(index.len() - 2);
+    (k, (x - index[k]) / (index[k + 1] - index[k]))
 }
 
 pub fn read_derates(path: &Path, cell: &str) -> Result<Derates> {
@@ -232,9 +285,41 @@ pub fn parse_derates(text: &str, cell: &str) -> Result<Derates> {
             }
         };
         let depths = numbers(template, "index_1")?;
-        let values = numbers(factors, "values")?;
-        if values.len() != depths.len() || values.iter().any(|v| !v.is_finite()) {
-            bail!("{} values for {} depths, or one not finite", values.len(), depths.len());
+        let distances = match template.simple_attribute("variable_2").and_then(value_text).as_deref() {
+            None => Vec::new(),
+            Some("path_distance") => numbers(template, "index_2")?,
+            Some(other) => bail!("template {template_name} has variable_2 '{other}', not path_distance"),
+        };
+        let rows: Vec<Vec<f64>> = match factors.complex_attribute("values").map(Vec::as_slice) {
+            Some(values) if !values.is_empty() => values
+                .iter()
+                .map(|value| match value {
+                    Value::FloatGroup(numbers) => Ok(numbers.clone()),
+                    _ => bail!("ocv_derate_factors values are not lists of numbers"),
+                })
+                .collect::<Result<_>>()?,
+            _ => bail!("ocv_derate_factors has no values"),
+        };
+        let rows = if distances.is_empty() {
+            let [row] = rows.as_slice() else {
+                bail!("{} value rows for a table by depth alone", rows.len());
+            };
+            if row.len() != depths.len() {
+                bail!("{} values for {} depths", row.len(), depths.len());
+            }
+            row.iter().map(|&v| vec![v]).collect()
+        } else {
+            if rows.len() != depths.len() || rows.iter().any(|r| r.len() != distances.len()) {
+                bail!("values of {} rows for {} depths of {} distances", rows.len(), depths.len(), distances.len());
+            }
+            rows
+        };
+        if rows.iter().flatten().any(|v| !v.is_finite()) {
+            bail!("a derate of {template_name} is not finite");
+        }
+        let increasing = |index: &[f64]| index.windows(2).all(|pair| pair[1] > pair[0]);
+        if !increasing(&depths) || !increasing(&distances) {
+            bail!("template {template_name} has an index that does not increase");
         }
         let slot = match factors.simple_attribute("derate_type").and_then(value_text).as_deref() {
             Some("early") => &mut early,
@@ -244,15 +329,15 @@ pub fn parse_derates(text: &str, cell: &str) -> Result<Derates> {
         if slot.is_some() {
             bail!("ocv_derate {name} has two factors of one derate_type");
         }
-        *slot = Some((depths, values));
+        *slot = Some((depths, distances, rows));
     }
-    let (Some((early_depths, early)), Some((late_depths, late))) = (early, late) else {
+    let (Some((early_depths, early_distances, early)), Some((late_depths, late_distances, late))) = (early, late) else {
         bail!("ocv_derate {name} lacks its early or late factors");
     };
-    if early_depths != late_depths {
-        bail!("early and late factors of {name} are on other depths");
+    if early_depths != late_depths || early_distances != late_distances {
+        bail!("early and late factors of {name} are on other indices");
     }
-    Ok(Derates { depths: early_depths, early, late })
+    Ok(Derates { depths: early_depths, distances: early_distances, early, late })
 }
 
 // ---------------------------------------------------------------------------
@@ -539,6 +624,81 @@ mod tests {
         assert_eq!(found.at(1).unwrap(), (0.88, 1.12));
         assert_eq!(found.at(6).unwrap(), (0.95, 1.05));
         assert!(found.at(4).is_err());
+    }
+
+    /// Three depths by three distances, every value its own and no two
+    /// cells alike, so a wrong cell or weight shows. Early is 2 less late.
+    const DISTANCE_DERATES: &str = r#"library (nokit) {
+    ocv_table_template ("aocv_depth_distance_3x3") {
+        variable_1 : path_depth;
+        variable_2 : path_distance;
+        index_1 ("1, 2, 4");
+        index_2 ("0, 500, 2000");
+    }
+    cell ("nokit_inv") {
+        area : 1;
+        ocv_derate ("epav_nokit_inv") {
+            ocv_derate_factors ("aocv_depth_distance_3x3") {
+                rf_type : rise_and_fall;
+                derate_type : early;
+                path_type : clock_and_data;
+                values ("0.880, 0.850, 0.790", "0.920, 0.885, 0.810", "0.945, 0.905, 0.820");
+            }
+            ocv_derate_factors ("aocv_depth_distance_3x3") {
+                rf_type : rise_and_fall;
+                derate_type : late;
+                path_type : clock_and_data;
+                values ("1.120, 1.150, 1.210", "1.080, 1.115, 1.190", "1.055, 1.095, 1.180");
+            }
+        }
+        ocv_derate_group : epav_nokit_inv;
+    }
+}
+"#;
+
+    #[test]
+    fn interpolation_off_the_grid() {
+        let found = parse_derates(DISTANCE_DERATES, "nokit_inv").unwrap();
+        // by hand: the late corners around each point and their weights
+        let u = (1999.0 - 500.0) / 1500.0;
+        for (depth, distance, late) in [
+            // off the grid in both axes, the first cells: 1/4 of each corner
+            (1.5, 250.0, (1.120 + 1.080 + 1.150 + 1.115) / 4.0),
+            // the last interval of both axes
+            (3.0, 1250.0, (1.115 + 1.190 + 1.095 + 1.180) / 4.0),
+            // the last depth interval, the first distance interval
+            (3.0, 250.0, (1.080 + 1.115 + 1.055 + 1.095) / 4.0),
+            // the last distance interval, a quarter of the way in depth
+            (1.25, 1999.0, 0.75 * (1.150 + u * (1.210 - 1.150)) + 0.25 * (1.115 + u * (1.190 - 1.115))),
+            // the far corner, and past the last distance its column held
+            (4.0, 2000.0, 1.180),
+            (3.0, 4000.0, (1.190 + 1.180) / 2.0),
+        ] {
+            let (early, found_late) = found.interpolate(depth, distance).unwrap();
+            assert!((found_late - late).abs() < 1e-12, "{depth} {distance}: {found_late} against {late}");
+            assert!((early - (2.0 - late)).abs() < 1e-12, "{depth} {distance}: {early}");
+        }
+        // distance 0 is the depth table
+        assert_eq!(found.at(2).unwrap(), (0.920, 1.080));
+        // outside the depth index, a negative distance, a table by depth alone
+        assert!(found.interpolate(0.5, 100.0).is_err());
+        assert!(found.interpolate(4.5, 100.0).is_err());
+        assert!(found.interpolate(2.0, -1.0).is_err());
+        assert!(parse_derates(DERATES, "nokit_inv").unwrap().interpolate(1.0, 100.0).is_err());
+    }
+
+    #[test]
+    fn garbled_distance_derates_fail() {
+        for (from, to) in [
+            ("\"1.120, 1.150, 1.210\", ", "\"1.120, 1.150\", "),
+            ("variable_2 : path_distance", "variable_2 : path_depth"),
+            ("index_2 (\"0, 500, 2000\")", "index_2 (\"0, 2000, 500\")"),
+            (", \"1.055, 1.095, 1.180\");", ");"),
+        ] {
+            let garbled = DISTANCE_DERATES.replacen(from, to, 1);
+            assert_ne!(garbled, DISTANCE_DERATES, "{from}");
+            assert!(parse_derates(&garbled, "nokit_inv").is_err(), "{from}");
+        }
     }
 
     #[test]

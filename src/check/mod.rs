@@ -4,6 +4,7 @@
 
 pub mod aocv;
 pub mod compose;
+pub mod distance;
 pub mod draws;
 pub mod gate;
 pub mod library;
@@ -28,9 +29,9 @@ use crate::kit::{self, Section};
 // Models with local mismatch
 // ---------------------------------------------------------------------------
 
-/// The corner's section with local mismatch on, as the kit names it (tt_mm for tt).
+/// The corner's mismatch section, as the specification names it (tt_mm for tt).
 pub fn mismatch_section(context: &Setup) -> Result<Section> {
-    kit::read_section(&context.paths.models, &format!("{}_mm", context.spec.corner.section))
+    kit::read_section(&context.paths.models, &context.spec.corner().mismatch_section)
 }
 
 /// Model text of a deck: the section's own `.param` lines, then the includes

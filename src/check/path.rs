@@ -67,6 +67,9 @@ pub struct PathReference {
     /// The path for OpenSTA and its launching port.
     pub verilog: String,
     pub launch: String,
+    /// Distance of the far die from the reference die in um, and the
+    /// correlation of their process terms, where the run took pairs of dies.
+    pub distance: Option<(f64, f64)>,
 }
 
 /// What one path check needs.
@@ -174,6 +177,18 @@ pub fn verilog(path: &bench_path::Path, top: &str) -> Result<(String, String)> {
 /// the check seed, both launches in one deck, and fits each launch's sigma
 /// by the check's regression on every device's printed draws.
 pub fn run(inputs: &Inputs) -> Result<PathReference> {
+    run_with(inputs, None)
+}
+
+/// Runs the path on pairs of dies `distance` um apart: each sample's far die
+/// with mismatch less its reference die, as the distance check takes them.
+/// Each launch's sigma is the check's regression on both dies' draws and
+/// the far die's printed mismatch.
+pub fn run_distance(inputs: &Inputs, distance: f64) -> Result<PathReference> {
+    run_with(inputs, Some(distance))
+}
+
+fn run_with(inputs: &Inputs, distance: Option<f64>) -> Result<PathReference> {
     let context = inputs.context;
     let entry = inputs.path;
     let cpu_before = context.runner.stats.lock().unwrap().cpu_seconds;
@@ -233,15 +248,115 @@ pub fn run(inputs: &Inputs) -> Result<PathReference> {
     let nominal = launches.par_iter().map(|&rise| bench_path::nominal(&path, rise, &nominal_models)).collect::<Result<Vec<_>>>()?;
     let windows: Vec<&Window> = nominal.iter().map(|(_, w)| w).collect();
 
-    // samples, both launches in one deck
     let seed = context.spec.monte_carlo.check_seed;
     let pool = rayon::ThreadPoolBuilder::new().num_threads(inputs.jobs).build()?;
+    let labels = path
+        .stages
+        .iter()
+        .map(|s| {
+            let arc = &s.job.cell.arcs[s.arc];
+            StageLabel { cell: s.job.cell.name.clone(), input: arc.input.clone(), output: arc.output.clone(), timing_type: arc.timing_type.liberty().to_string() }
+        })
+        .collect();
+    let (verilog, launch) = verilog(&path, &format!("path_{}", path.name))?;
+
+    // pairs of dies
+    if let Some(distance) = distance {
+        let aocv = &context.spec.aocv;
+        let rho = super::distance::correlation(distance, aocv.correlation_length_um, aocv.distance_baseline);
+        let kit_file = super::distance::fet_parameters(&sample_models)?;
+        let kit_text = std::fs::read_to_string(&kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
+        let terms = super::distance::process_terms(&kit_text)?;
+        let folder = context.build.join("check/distance").join(format!("path-{}", path.name));
+        std::fs::create_dir_all(&folder)?;
+        let folder = folder.canonicalize()?;
+        let group = format!("{}/distance{distance}", path.name);
+        let (parameters, term_prints, term_names) = chain::parameter_prints(&terms);
+        let (before_text, before_names) = super::distance::draw_prints(&variables[0], "b");
+        let (after_text, after_names) = super::distance::draw_prints(&variables[0], "a");
+        let work: Vec<(usize, usize)> = (0..inputs.samples).map(|s| (0, s)).collect();
+        let found = pool.install(|| {
+            chain::every_sample(&work, |_, sample| {
+                let (reference_draws, far_draws) = super::distance::draw_pair(deck::seed(seed, super::distance::STUDY, &group, "-", sample), terms.len(), rho);
+                let mut decks = Vec::new();
+                for (name, draws) in [("far", &far_draws), ("reference", &reference_draws)] {
+                    let file = folder.join(format!("distance{distance}-sample{sample}-{name}.spice"));
+                    std::fs::write(&file, super::distance::die_text(&kit_text, draws, &format!("path {group} sample {sample} {name} die"))?)?;
+                    let mut models = super::distance::die_models(&sample_models, &kit_file, &file)?;
+                    models.text += &parameters;
+                    decks.push(models);
+                }
+                let (rise, fall) = (windows[0], windows[1]);
+                let far = bench_path::Prints {
+                    text: term_prints.clone() + &before_text,
+                    printed: term_names.iter().chain(&before_names).chain(&after_names).cloned().collect(),
+                    between: vec![(2, format!("alterparam MC_MM_SWITCH=1\nreset\n{after_text}"))],
+                };
+                let far_seed = deck::seed(seed, super::distance::FAR_STUDY, &group, "-", sample);
+                let (measures, outcome) = bench_path::run(&path, &[(true, rise), (false, fall), (true, rise), (false, fall)], &decks[0], sample, far_seed, &far)?;
+                let get = |names: &[String], outcome: &crate::spice::Outcome| names.iter().map(|n| outcome.get(n)).collect::<Result<Vec<f64>>>();
+                let (far_terms, before, after) = (get(&term_names, &outcome)?, get(&before_names, &outcome)?, get(&after_names, &outcome)?);
+                let reference_prints = bench_path::Prints { text: term_prints.clone(), printed: term_names.clone(), between: Vec::new() };
+                let reference_seed = deck::seed(seed, super::distance::REFERENCE_STUDY, &group, "-", sample);
+                let (reference, outcome) = bench_path::run(&path, &[(true, rise), (false, fall)], &decks[1], sample, reference_seed, &reference_prints)?;
+                let ps = |m: &chain::Measure| m.delay * 1e12;
+                Ok(super::distance::Sample {
+                    far_without: vec![ps(&measures[0]), ps(&measures[1])],
+                    far_with: vec![ps(&measures[2]), ps(&measures[3])],
+                    reference: reference.iter().map(ps).collect(),
+                    far_terms,
+                    reference_terms: get(&term_names, &outcome)?,
+                    before,
+                    after,
+                    far_draws,
+                    reference_draws,
+                })
+            })
+        })?;
+        let mut rows: Vec<(usize, &super::distance::Sample)> = found.iter().map(|((_, s), sample)| (*s, sample)).collect();
+        rows.sort_by_key(|(s, _)| *s);
+        let samples: Vec<&super::distance::Sample> = rows.into_iter().map(|(_, sample)| sample).collect();
+        let tail = regression::tail(launches.len())?;
+        let mut found_launches = Vec::new();
+        for (k, &rise) in launches.iter().enumerate() {
+            let figure = super::distance::edge_figure(&samples, k, rise, rho, &variables[k]).with_context(|| path.label(rise))?;
+            let differences: Vec<f64> = samples.iter().map(|s| s.far_with[k] - s.reference[k]).collect();
+            let boot = deck::seed(seed, "path-distance-bootstrap", &format!("{group}/{}", edge(rise)), "-", 0);
+            let reference = Reference {
+                launch_rise: rise,
+                samples: figure.samples,
+                regressors: figure.regressors,
+                mean: figure.mean,
+                sigma: figure.sigma,
+                spread: figure.sigma_spread,
+                plain: figure.plain,
+                interval: regression::plain_interval(&differences, tail, boot)?,
+                r_squared: figure.r_squared,
+            };
+            found_launches.push(Launch { launch_rise: rise, output_rise: path.output_rise(rise)?, nominal: nominal[k].0.delay * 1e12, step: nominal[k].1.step, reference });
+        }
+        return Ok(PathReference {
+            verilog,
+            launch,
+            name: path.name.clone(),
+            slew,
+            latch,
+            stages: labels,
+            launches: found_launches,
+            samples: inputs.samples,
+            cpu_seconds: context.runner.stats.lock().unwrap().cpu_seconds - cpu_before,
+            distance: Some((distance, rho)),
+        });
+    }
+
+    // samples, both launches in one deck
     let work: Vec<(usize, usize)> = (0..inputs.samples).map(|s| (0, s)).collect();
     let found = pool.install(|| {
         chain::every_sample(&work, |_, sample| {
             let runs: Vec<(bool, &Window)> = launches.iter().copied().zip(windows.iter().copied()).collect();
             let deck_seed = deck::seed(seed, STUDY, &path.name, "-", sample);
-            let (measures, outcome) = bench_path::run(&path, &runs, &sample_models, sample, deck_seed, &print_text, &printed)?;
+            let prints = bench_path::Prints { text: print_text.clone(), printed: printed.clone(), between: Vec::new() };
+            let (measures, outcome) = bench_path::run(&path, &runs, &sample_models, sample, deck_seed, &prints)?;
             let draws = printed.iter().map(|n| outcome.get(n)).collect::<Result<Vec<f64>>>()?;
             Ok((measures.iter().map(|m| m.delay * 1e12).collect::<Vec<f64>>(), draws))
         })
@@ -261,15 +376,6 @@ pub fn run(inputs: &Inputs) -> Result<PathReference> {
     }
     ensure!(found.iter().all(|l| l.reference.mean > 0.0), "path {}: a launch with no positive mean delay", path.name);
 
-    let labels = path
-        .stages
-        .iter()
-        .map(|s| {
-            let arc = &s.job.cell.arcs[s.arc];
-            StageLabel { cell: s.job.cell.name.clone(), input: arc.input.clone(), output: arc.output.clone(), timing_type: arc.timing_type.liberty().to_string() }
-        })
-        .collect();
-    let (verilog, launch) = verilog(&path, &format!("path_{}", path.name))?;
     Ok(PathReference {
         verilog,
         launch,
@@ -280,6 +386,7 @@ pub fn run(inputs: &Inputs) -> Result<PathReference> {
         launches: found,
         samples: inputs.samples,
         cpu_seconds: context.runner.stats.lock().unwrap().cpu_seconds - cpu_before,
+        distance: None,
     })
 }
 
@@ -384,6 +491,43 @@ pub fn evaluate(reference: &PathReference, derated: &str, pocv: &str, library: &
     Ok(found)
 }
 
+/// OpenSTA's derated run of a path on pairs of dies against the ngspice
+/// figures of each launch. POCV holds no distance, so only the derated
+/// arrivals are gated; the composed sigma and the nominal arrival stand beside.
+pub fn evaluate_distance(reference: &PathReference, derated: &str, library: &Shipped, limits: &Limits) -> Result<Vec<LaunchFigures>> {
+    ensure!(reference.distance.is_some(), "path {} ran on one die, not on pairs of dies", reference.name);
+    let ps = library.time_unit_ns * 1e3;
+    let reports = compose::parse_reports(derated).context("OpenSTA's path reports")?;
+    let arrivals = compose::parse_derated(derated).context("OpenSTA's derated arrivals")?;
+    let mut found = Vec::new();
+    for launch in &reference.launches {
+        let label = format!("path {} {} launch", reference.name, edge(launch.launch_rise));
+        let report = reports.iter().find(|r| r.end_rise == launch.output_rise).ok_or_else(|| anyhow!("{label}: no OpenSTA report ends on the {} edge", edge(launch.output_rise)))?;
+        let cells: Vec<&str> = report.stages.iter().map(|s| s.cell.as_str()).collect();
+        let simulated: Vec<&str> = reference.stages.iter().map(|s| s.cell.as_str()).collect();
+        ensure!(cells == simulated, "{label}: OpenSTA timed {cells:?}, not the simulated {simulated:?}");
+        let sigmas = report.stages.iter().map(|s| compose::stage_sigma(library, s)).collect::<Result<Vec<_>>>().with_context(|| label.clone())?;
+        let composed = compose::compose(&sigmas)?;
+        let (early, late) = arrivals[&launch.output_rise];
+        let gate = |name: &str, model: f64, reference: f64, limit: Option<f64>| Gate { name: name.to_string(), model, reference, limit };
+        found.push(LaunchFigures {
+            launch: launch.clone(),
+            stages: report.stages.clone(),
+            gates: vec![
+                gate("derated late against mean + 3σ", late * ps, launch.late(), Some(limits.error_pct)),
+                gate("derated early against mean - 3σ", early * ps, launch.early(), Some(limits.error_pct)),
+            ],
+            beside: vec![
+                gate("composed local sigma against the far less reference sigma", composed.sigma * ps, launch.reference.sigma, None),
+                gate("nominal arrival against the nominal delay", report.arrival * ps, launch.nominal, None),
+            ],
+            sigmas,
+            composed,
+        });
+    }
+    Ok(found)
+}
+
 /// Every gate that misses or has no figure, as lines.
 pub fn misses(figures: &[LaunchFigures], name: &str) -> Vec<String> {
     let mut found = Vec::new();
@@ -411,16 +555,26 @@ pub fn report(run: &str, reference: &PathReference, figures: &[LaunchFigures], d
     let mut text = String::from("# Epav timed path\n\n");
     let cells: Vec<String> = reference.stages.iter().map(|s| format!("{} ({}->{})", s.cell.trim_start_matches("sky130_fd_sc_hd__"), s.input, s.output)).collect();
     let launch = if reference.latch { "opens the latch's enable with its data already at the new level" } else { "drives the first input" };
+    let runs = match reference.distance {
+        None => format!(
+            "ngspice ran {} samples under local mismatch on check seed {seed}, both launches in each deck, with every device's draws printed, and the path sigma is the check's regression on them. \
+             OpenSTA timed the same path from the written library, once with every instance derated at depth {depth} by tcl/aocv.tcl and once under POCV.",
+            reference.samples
+        ),
+        Some((distance, rho)) => format!(
+            "ngspice ran {} samples on check seed {seed}, each a far die with mismatch less a reference die without, the two dies' process terms jointly normal at correlation {rho:.4} \
+             ({distance} um apart), and the sigma is the check's regression on both dies' draws and the far die's printed mismatch. OpenSTA timed the same path with its launch at one corner \
+             of a placement and every other cell {distance} um away, every instance derated at depth {depth} and that distance by tcl/aocv.tcl.",
+            reference.samples
+        ),
+    };
     let _ = writeln!(
         text,
-        "Made by {run}. Path {} has {} stages: {}. The library's driver waveform at {} ns {launch}, and one copy of the last cell loads the last output. \
-         ngspice ran {} samples under local mismatch on check seed {seed}, both launches in each deck, with every device's draws printed, and the path sigma is the check's regression on them. \
-         OpenSTA timed the same path from the written library, once with every instance derated at depth {depth} by tcl/aocv.tcl and once under POCV.\n",
+        "Made by {run}. Path {} has {} stages: {}. The library's driver waveform at {} ns {launch}, and one copy of the last cell loads the last output. {runs}\n",
         reference.name,
         reference.stages.len(),
         cells.join(", "),
         reference.slew,
-        reference.samples
     );
 
     let _ = writeln!(text, "## 1. Gates\n\nThe gates below fail CI when one misses. Times are in ps.\n");
@@ -494,4 +648,93 @@ pub fn report(run: &str, reference: &PathReference, figures: &[LaunchFigures], d
     }
     let _ = writeln!(text, "## 5. Cost\n\nThe ngspice runs took {:.1} cpu-seconds (a deck from the cache counts none).", reference.cpu_seconds);
     text
+}
+
+// ---------------------------------------------------------------------------
+// Placement
+// ---------------------------------------------------------------------------
+
+/// The placement table that tcl/aocv.tcl reads for the path written by
+/// `verilog`, in um: the launch at the origin and every other instance at
+/// (D/√2, D/√2), so each path's bounding box has the diagonal `distance`.
+/// A latch launches the path itself, so u1 is the launch; its enable and
+/// data ports start paths that end on u1 and time no cell, so they sit at
+/// the origin beside it.
+pub fn placement(reference: &PathReference, distance: f64) -> Result<String> {
+    ensure!(distance.is_finite() && distance >= 0.0, "path {}: distance {distance} um is not a length", reference.name);
+    let count = reference.stages.len();
+    ensure!(count > 0, "path {} has no stages", reference.name);
+    let corner = distance / std::f64::consts::SQRT_2;
+
+    let mut sites = vec![(reference.launch.clone(), 0.0)];
+    if reference.latch {
+        sites.push(("d".to_string(), 0.0));
+        sites.push(("u1".to_string(), 0.0));
+    } else {
+        sites.push(("u1".to_string(), corner));
+    }
+    sites.extend((2..=count).map(|k| (format!("u{k}"), corner)));
+    sites.push(("uload".to_string(), corner));
+
+    let width = sites.iter().map(|(name, _)| name.len()).max().unwrap_or(0);
+    let mut text = format!("# path {} placed for a path distance of {distance} um, written by epav path\n", reference.name);
+    for (name, at) in &sites {
+        let _ = writeln!(text, "{name:<width$}  {at:>16.9}  {at:>16.9}");
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn reference(latch: bool, count: usize) -> PathReference {
+        let label = StageLabel { cell: "nokit_inv".into(), input: "A".into(), output: "Y".into(), timing_type: "combinational".into() };
+        PathReference {
+            name: "nokit".into(),
+            slew: 0.05,
+            latch,
+            stages: vec![label; count],
+            launches: Vec::new(),
+            samples: 0,
+            cpu_seconds: 0.0,
+            verilog: String::new(),
+            launch: if latch { "gate".into() } else { "a".into() },
+            distance: None,
+        }
+    }
+
+    fn sites(text: &str) -> Vec<(String, f64, f64)> {
+        text.lines()
+            .filter(|line| !line.starts_with('#'))
+            .map(|line| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                assert_eq!(words.len(), 3, "{line}");
+                (words[0].to_string(), words[1].parse().unwrap(), words[2].parse().unwrap())
+            })
+            .collect()
+    }
+
+    #[test]
+    fn placement_diagonal_and_launch() {
+        let port = (false, vec!["a", "u1", "u2", "u3", "uload"], vec!["a"]);
+        let latch = (true, vec!["gate", "d", "u1", "u2", "u3", "uload"], vec!["gate", "d", "u1"]);
+        for (latch, names, origin) in [port, latch] {
+            let found = sites(&placement(&reference(latch, 3), 500.0).unwrap());
+            assert_eq!(found.iter().map(|(name, _, _)| name.as_str()).collect::<Vec<_>>(), names);
+            for (name, x, y) in &found {
+                let wanted = if origin.contains(&name.as_str()) { 0.0 } else { 500.0 };
+                assert!((x.hypot(*y) - wanted).abs() < 1e-6, "{name}: {x} {y}");
+            }
+        }
+    }
+
+    #[test]
+    fn placement_at_zero_and_refusals() {
+        let text = placement(&reference(false, 2), 0.0).unwrap();
+        assert!(sites(&text).iter().all(|(_, x, y)| *x == 0.0 && *y == 0.0), "{text}");
+        assert!(placement(&reference(false, 2), -1.0).is_err());
+        assert!(placement(&reference(false, 2), f64::NAN).is_err());
+        assert!(placement(&reference(false, 0), 100.0).is_err());
+    }
 }

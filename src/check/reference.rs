@@ -248,7 +248,7 @@ fn plan_edge(
         let output_2080 = seconds_of(interpolate(&transition_table, point.slew, point.load)?) * shipped.thresholds.slew_derate;
         for side in edge_sides(cell, arc, output_rise)? {
             let spec = Point { arc: a, side, output_rise, input_rise, slew: point.slew, load: point.load };
-            let (_, start) = char::stimulus(cell, shipped, context.spec.corner.voltage, &spec, fastest)?;
+            let (_, start) = char::stimulus(cell, shipped, context.spec.corner().voltage, &spec, fastest)?;
             let window = window(seconds_of(point.slew), ramp_length(shipped, point.slew), start, delay, output_2080)?;
             transients.push(Transient { edge: 0, point: p, spec, window, start });
         }
@@ -265,7 +265,7 @@ fn plan_edge(
 /// then each transient's delay, transition and output level at its edge.
 pub fn sample_deck(context: &Setup, plan: &CellPlan, sample: usize) -> Result<(String, Vec<String>)> {
     let shipped = &context.shipped;
-    let vdd = context.spec.corner.voltage;
+    let vdd = context.spec.corner().voltage;
     let thresholds = &shipped.thresholds;
     let fastest = *shipped.waveform.index_1.first().ok_or_else(|| anyhow!("empty driver waveform"))?;
     let mut preamble = String::new();
@@ -351,7 +351,7 @@ pub fn run_sample(context: &Setup, plan: &CellPlan, sample: usize) -> Result<Sam
         .map(|k| outcome.get(&format!("q{k}")))
         .collect::<Result<Vec<f64>>>()
         .context("device draws")?;
-    let vdd = context.spec.corner.voltage;
+    let vdd = context.spec.corner().voltage;
     let measures = plan
         .transients
         .iter()

@@ -111,10 +111,7 @@ END nokit_wide
 
     #[test]
     fn kit_lef() {
-        let Ok(root) = std::env::var("PDK_ROOT") else {
-            eprintln!("PDK_ROOT not set, kit LEF not checked");
-            return;
-        };
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so the kit's LEF cannot be read");
         let path =
             Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
         let (width, height) = read_size(&path, "sky130_fd_sc_hd__lpflow_clkinvkapwr_4").unwrap();

@@ -163,7 +163,7 @@ fn holds_through(expression: &str, params: &BTreeMap<String, String>, seen: &mut
     false
 }
 
-fn identifiers(text: &str) -> Vec<String> {
+pub(crate) fn identifiers(text: &str) -> Vec<String> {
     let mut out = Vec::new();
     let mut current = String::new();
     let mut number = false;
@@ -225,7 +225,7 @@ pub fn finger_groups(subckt: &Subckt) -> Vec<Vec<String>> {
 
 /// Statements of a SPICE file, with comment lines dropped and continuation
 /// lines joined. A comment line inside a continued statement does not end it.
-fn statements_of(text: &str) -> Vec<String> {
+pub(crate) fn statements_of(text: &str) -> Vec<String> {
     let mut out: Vec<String> = Vec::new();
     for line in text.lines() {
         let line = strip_inline_comment(line);

@@ -32,9 +32,9 @@ impl Paths {
         let root = pdk_root()?;
         let library = root.join("sky130A/libs.ref/sky130_fd_sc_hd");
         Ok(Paths {
-            models: PathBuf::from(expand(&spec.corner.models)?),
+            models: PathBuf::from(expand(&spec.corner().models)?),
             netlist: library.join("spice/sky130_fd_sc_hd.spice"),
-            liberty: PathBuf::from(expand(&spec.corner.liberty)?),
+            liberty: PathBuf::from(expand(&spec.corner().liberty)?),
             lef: library.join("lef/sky130_fd_sc_hd.lef"),
         })
     }

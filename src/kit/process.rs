@@ -2,9 +2,14 @@
 // kit/process.rs : process terms of the FET parameter file
 // ---------------------------------------------------------------------------
 
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, ensure, Context, Result};
+
+use super::mismatch::{identifiers, statements_of, substitute_text};
+use crate::deck::Template;
+use crate::spice::Runner;
 
 /// The switch that every process term carries.
 const SWITCH: &str = "mc_pr_switch";
@@ -139,6 +144,170 @@ pub fn read_die_file(path: &Path, names: &[String]) -> Result<Vec<(String, f64)>
 }
 
 // ---------------------------------------------------------------------------
+// Terms a cell reads
+// ---------------------------------------------------------------------------
+
+/// The process terms that the devices' subcircuits read, in the terms'
+/// order: named in a used subcircuit's text, or in a global parameter that
+/// such text reads, at any depth.
+pub fn referenced_terms(terms: &[String], files: &[PathBuf], devices: &BTreeSet<String>) -> Result<Vec<String>> {
+    let mut globals: BTreeMap<String, String> = BTreeMap::new();
+    let mut bodies: BTreeMap<String, String> = BTreeMap::new();
+    for file in files {
+        let text = std::fs::read_to_string(file).with_context(|| format!("reading {}", file.display()))?;
+        let mut inside: Option<(String, String)> = None;
+        for statement in statements_of(&text) {
+            let lower = statement.to_ascii_lowercase();
+            let keyword = lower.split_whitespace().next().unwrap_or("");
+            match (keyword, &mut inside) {
+                (".subckt", None) => {
+                    let name = lower.split_whitespace().nth(1).ok_or_else(|| anyhow!("{}: a .subckt without a name", file.display()))?;
+                    inside = Some((name.to_string(), String::new()));
+                }
+                (".subckt", Some((name, _))) => bail!("{}: a .subckt inside {name}", file.display()),
+                (".ends", Some(_)) => {
+                    let (name, body) = inside.take().expect("inside a subckt");
+                    bodies.insert(name, body);
+                }
+                (".ends", None) => bail!("{}: .ends outside a subckt", file.display()),
+                (_, Some((_, body))) => {
+                    body.push_str(&lower);
+                    body.push('\n');
+                }
+                (".param", None) => {
+                    for (name, value) in param_pairs(&lower[".param".len()..]) {
+                        globals.insert(name, value);
+                    }
+                }
+                (".model", None) => {
+                    // binned cards are named NAME.N and read by NAME
+                    let name = lower.split_whitespace().nth(1).unwrap_or("");
+                    let base = name.split('.').next().unwrap_or(name).to_string();
+                    let body = bodies.entry(base).or_default();
+                    body.push_str(&lower);
+                    body.push('\n');
+                }
+                _ => {}
+            }
+        }
+        if let Some((name, _)) = inside {
+            bail!("{}: subckt {name} has no .ends", file.display());
+        }
+    }
+
+    // names read, through subcircuits and parameters
+    let mut seen: BTreeSet<String> = BTreeSet::new();
+    let mut pending: Vec<String> = devices.iter().map(|d| d.to_ascii_lowercase()).collect();
+    for device in &pending {
+        ensure!(bodies.contains_key(device), "no subckt {device} in the model files");
+    }
+    while let Some(name) = pending.pop() {
+        if !seen.insert(name.clone()) {
+            continue;
+        }
+        let text = match (bodies.get(&name), globals.get(&name)) {
+            (Some(body), _) => body,
+            (None, Some(value)) => value,
+            (None, None) => continue,
+        };
+        pending.extend(identifiers(text).into_iter().filter(|n| !seen.contains(n)));
+    }
+    Ok(terms.iter().filter(|term| seen.contains(&term.to_ascii_lowercase())).cloned().collect())
+}
+
+/// `name = value` pairs of a `.param` statement's text, names in lower case.
+fn param_pairs(text: &str) -> Vec<(String, String)> {
+    let mut pairs = Vec::new();
+    let parts: Vec<&str> = text.split('=').collect();
+    for k in 0..parts.len().saturating_sub(1) {
+        let name = parts[k].split_whitespace().last().unwrap_or("").to_string();
+        let value = if k + 2 == parts.len() {
+            parts[k + 1].trim().to_string()
+        } else {
+            let next = parts[k + 1].trim_end();
+            let cut = next.rfind(char::is_whitespace).unwrap_or(next.len());
+            next[..cut].trim().to_string()
+        };
+        if !name.is_empty() {
+            pairs.push((name, value));
+        }
+    }
+    pairs
+}
+
+// ---------------------------------------------------------------------------
+// Term sigmas
+// ---------------------------------------------------------------------------
+
+/// A process term's value with its draw at 0, and its change for one
+/// standard deviation of the draw.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct TermSigma {
+    pub nominal: f64,
+    pub sigma: f64,
+}
+
+/// Largest difference between a term's change from draw 0 to 1 and from 1
+/// to 2, as a share of the change, for the term to count as linear.
+pub const LINEAR_SHARE: f64 = 1e-9;
+
+/// Each term's whole expression evaluated by ngspice with the process switch
+/// on and every AGAUSS of the kit's file at 0, 1 and 2 standard deviations.
+/// A term that moves must move linearly, because the regressions on printed
+/// terms take its variance as the square of one step.
+pub fn term_sigmas(kit_file: &Path, params: &[(String, String)], terms: &[String], runner: &Runner, build: &Path) -> Result<BTreeMap<String, TermSigma>> {
+    ensure!(!terms.is_empty(), "no process terms to evaluate");
+    let text = std::fs::read_to_string(kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
+    let folder = build.join("kit/process");
+    std::fs::create_dir_all(&folder)?;
+    let name = kit_file.file_name().ok_or_else(|| anyhow!("{} has no file name", kit_file.display()))?;
+    let copy = folder.canonicalize()?.join(name);
+    let substituted = substitute_text(&text).with_context(|| kit_file.display().to_string())?;
+    if std::fs::read_to_string(&copy).ok().as_deref() != Some(substituted.as_str()) {
+        static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let count = COUNT.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+        let staged = folder.join(format!(".process.{}.{count}", std::process::id()));
+        std::fs::write(&staged, &substituted)?;
+        std::fs::rename(&staged, &copy)?;
+    }
+
+    let template = Template { name: "process.sp".into(), text: include_str!("../../decks/process.sp").into() };
+    let mut parameters = String::new();
+    let mut prints = String::new();
+    let names: Vec<String> = (0..terms.len()).map(|k| format!("pr{k}")).collect();
+    for (term, name) in terms.iter().zip(&names) {
+        parameters += &format!(".csparam {name}={{{term}}}\n");
+        prints += &format!("print {name}\n");
+    }
+    let mut values = Vec::new();
+    for gauss in [0, 1, 2] {
+        let models = super::switch_lines(params, 1, 0)? + &format!(".param epav_gauss={gauss}\n.include \"{}\"\n", copy.display());
+        let fields = BTreeMap::from([
+            ("die", format!("process terms at AGAUSS {gauss}")),
+            ("seed", "1".to_string()),
+            ("models", models),
+            ("parameters", parameters.clone()),
+            ("prints", prints.clone()),
+        ]);
+        let outcome = runner.run(&template.fill(&fields)?, std::slice::from_ref(&copy), &names)?;
+        ensure!(outcome.is_clean(), "process term deck at AGAUSS {gauss} failed: {:?} {:?}", outcome.errors, outcome.failed);
+        values.push(names.iter().map(|n| outcome.get(n)).collect::<Result<Vec<f64>>>()?);
+    }
+
+    let mut out = BTreeMap::new();
+    for (k, term) in terms.iter().enumerate() {
+        let (v0, v1, v2) = (values[0][k], values[1][k], values[2][k]);
+        let step = v1 - v0;
+        ensure!(
+            (v2 - v1 - step).abs() <= LINEAR_SHARE * step.abs().max(f64::MIN_POSITIVE),
+            "process term {term} is not linear in its draw: {v0:e}, {v1:e} and {v2:e} at 0, 1 and 2 standard deviations"
+        );
+        out.insert(term.clone(), TermSigma { nominal: v0, sigma: step.abs() });
+    }
+    Ok(out)
+}
+
+// ---------------------------------------------------------------------------
 // Tests
 // ---------------------------------------------------------------------------
 
@@ -206,6 +375,39 @@ mod tests {
         assert!(read_frozen(&twice, &names).unwrap_err().to_string().contains("twice"));
         assert!(read_frozen(KIT, &names).unwrap_err().to_string().contains("switch"));
         assert!(read_frozen(&frozen.replace("= 2.5e-9", "= inf"), &names).is_err());
+    }
+
+    #[test]
+    fn terms_read_through_subckts_and_parameters() {
+        let folder = std::env::temp_dir().join(format!("epav_terms_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let models = folder.join("nokit_models.spice");
+        std::fs::write(
+            &models,
+            "* nokit\n.param sw_func_a = {sw_activecd/2} unused = 1\n\
+             .subckt nokit_nfet d g s b\n.param l = 1 w = 1\nXinner d g s b nokit_core\n.ends nokit_nfet\n\
+             .subckt nokit_core d g s b\nm1 d g s b core_model\n.model core_model nmos\n+ lint = {1e-8-sw_polycd} wint = {sw_func_a}\n.ends nokit_core\n\
+             .subckt nokit_pfet d g s b\nm1 d g s b pmodel\n.model pmodel pmos rsh = {sw_nw_rs_mult}\n.ends nokit_pfet\n",
+        )
+        .unwrap();
+        let terms: Vec<String> = ["sw_polycd", "sw_activecd", "sw_nw_rs_mult"].map(String::from).to_vec();
+        let nfet: BTreeSet<String> = ["nokit_nfet".to_string()].into();
+        assert_eq!(referenced_terms(&terms, std::slice::from_ref(&models), &nfet).unwrap(), ["sw_polycd", "sw_activecd"]);
+        let pfet: BTreeSet<String> = ["nokit_pfet".to_string()].into();
+        assert_eq!(referenced_terms(&terms, std::slice::from_ref(&models), &pfet).unwrap(), ["sw_nw_rs_mult"]);
+        let missing: BTreeSet<String> = ["nokit_nand".to_string()].into();
+        assert!(referenced_terms(&terms, std::slice::from_ref(&models), &missing).is_err());
+        std::fs::write(&models, ".subckt nokit_nfet d g s b\nm1 d g s b x\n").unwrap();
+        assert!(referenced_terms(&terms, std::slice::from_ref(&models), &nfet).unwrap_err().to_string().contains("no .ends"));
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn param_pairs_of_one_statement() {
+        assert_eq!(
+            param_pairs(" l = 1 w = {a + b} nf = 2"),
+            vec![("l".to_string(), "1".to_string()), ("w".to_string(), "{a + b}".to_string()), ("nf".to_string(), "2".to_string())]
+        );
     }
 
     #[test]

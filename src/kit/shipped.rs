@@ -802,10 +802,7 @@ mod tests {
 
     #[test]
     fn kit_library() {
-        let Ok(root) = std::env::var("PDK_ROOT") else {
-            eprintln!("PDK_ROOT not set, kit library not checked");
-            return;
-        };
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so the shipped tt Liberty cannot be read");
         let path = Path::new(&root)
             .join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
         let shipped = read(&path).unwrap();

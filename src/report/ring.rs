@@ -131,7 +131,10 @@ pub fn derate_ratio(library_text: &str, runs: &Runs, summaries: &[Summary]) -> R
     let derates = crate::liberty::read_derates(library_text)?;
     let cell = derates.get(&runs.cell).ok_or_else(|| anyhow!("{} has no depth derates in the written library", runs.cell))?;
     let at = cell.depths.iter().position(|&d| d == depth as f64).ok_or_else(|| anyhow!("the written derates of {} have no depth {depth}", runs.cell))?;
-    let late = *cell.late.get(at).ok_or_else(|| anyhow!("the written derates of {} have no late factor at depth {depth}", runs.cell))?;
+    if !(cell.distances.is_empty() || cell.distances[0] == 0.0) {
+        bail!("the written derates of {} start at distance {}, not at the ring's 0", runs.cell, cell.distances[0]);
+    }
+    let late = *cell.late.get(at).and_then(|row| row.first()).ok_or_else(|| anyhow!("the written derates of {} have no late factor at depth {depth}", runs.cell))?;
     let ring = *summaries.iter().find(|s| s.condition == Condition::Local).ok_or_else(|| anyhow!("no ring figures under local variation"))?;
     Ok(DerateRatio { depth, late, ring })
 }

@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{anyhow, ensure, Context, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 
 use super::histogram::{self, csv_field, Histogram};
 use super::ring::{self as compare, DerateRatio, StageDelay};
@@ -67,11 +67,26 @@ fn field<'a>(row: &'a BTreeMap<String, String>, name: &str) -> Result<&'a str> {
     row.get(name).map(String::as_str).ok_or_else(|| anyhow!("the table has no column '{name}'"))
 }
 
-fn number(row: &BTreeMap<String, String>, name: &str) -> Result<f64> {
-    let text = field(row, name)?;
-    let value: f64 = text.parse().with_context(|| format!("'{text}' in column '{name}' is not a number"))?;
+fn parse_number(text: &str, name: &str) -> Result<f64> {
+    let value: f64 = text.trim().parse().with_context(|| format!("'{text}' in column '{name}' is not a number"))?;
     ensure!(value.is_finite(), "'{text}' in column '{name}' is not finite");
     Ok(value)
+}
+
+fn number(row: &BTreeMap<String, String>, name: &str) -> Result<f64> {
+    parse_number(field(row, name)?, name)
+}
+
+fn whole_number(row: &BTreeMap<String, String>, name: &str) -> Result<usize> {
+    let text = field(row, name)?;
+    text.parse().with_context(|| format!("'{text}' in column '{name}' is not a whole number"))
+}
+
+/// A figure written as `value ± error`.
+fn with_error(row: &BTreeMap<String, String>, name: &str) -> Result<(f64, f64)> {
+    let text = field(row, name)?;
+    let (value, error) = text.split_once('±').ok_or_else(|| anyhow!("'{text}' in column '{name}' is not a value ± error"))?;
+    Ok((parse_number(value, name)?, parse_number(error, name)?))
 }
 
 /// The factorial's run, from the table of its design section.
@@ -216,6 +231,340 @@ fn largest_magnitude(figures: &[ErrorFigure]) -> f64 {
 }
 
 // ---------------------------------------------------------------------------
+// Derates by distance
+// ---------------------------------------------------------------------------
+
+/// Depths at which the written derates by distance are given.
+pub const DISTANCE_DEPTHS: [usize; 5] = [1, 3, 6, 8, 16];
+
+/// Depth of the g_N/mean_N figure.
+pub const RATIO_DEPTH: usize = 8;
+
+/// One launching edge's fit g_N = g0 + N·g1 from the AOCV report, ps.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ProcessSigmaFit {
+    pub cell: String,
+    pub edge: String,
+    pub intercept: (f64, f64),
+    pub slope: (f64, f64),
+    pub chi_square: f64,
+    pub scale: f64,
+}
+
+/// One process-only chain of the AOCV report, ps.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ProcessChain {
+    pub cell: String,
+    pub depth: usize,
+    pub edge: String,
+    pub mean: f64,
+    pub sigma: f64,
+    pub spread: f64,
+}
+
+pub fn process_sigma_fits(aocv: &str) -> Result<Vec<ProcessSigmaFit>> {
+    let table = rows(&section(aocv, "Process sigma on depth")?).context("the AOCV report's process sigma on depth")?;
+    table
+        .iter()
+        .map(|row| {
+            Ok(ProcessSigmaFit {
+                cell: field(row, "cell")?.to_string(),
+                edge: field(row, "edge")?.to_string(),
+                intercept: with_error(row, "g0")?,
+                slope: with_error(row, "g1")?,
+                chi_square: number(row, "chi²")?,
+                scale: number(row, "scale")?,
+            })
+        })
+        .collect()
+}
+
+pub fn process_chains(aocv: &str) -> Result<Vec<ProcessChain>> {
+    let table = rows(&section(aocv, "Process-only chains")?).context("the AOCV report's process-only chains")?;
+    table
+        .iter()
+        .map(|row| {
+            Ok(ProcessChain {
+                cell: field(row, "cell")?.to_string(),
+                depth: whole_number(row, "depth")?,
+                edge: field(row, "edge")?.to_string(),
+                mean: number(row, "mean")?,
+                sigma: number(row, "g_N")?,
+                spread: number(row, "spread")?,
+            })
+        })
+        .collect()
+}
+
+/// Each fit with its measured chains at the fit depths, in depth order.
+pub fn fitted_chains<'a>(fits: &'a [ProcessSigmaFit], chains: &'a [ProcessChain], fit_depths: &[usize]) -> Result<Vec<(&'a ProcessSigmaFit, Vec<&'a ProcessChain>)>> {
+    let mut depths = fit_depths.to_vec();
+    if !depths.contains(&RATIO_DEPTH) {
+        depths.push(RATIO_DEPTH);
+    }
+    depths.sort_unstable();
+    fits.iter()
+        .map(|fit| {
+            let found = depths
+                .iter()
+                .map(|&depth| {
+                    chains
+                        .iter()
+                        .find(|c| c.cell == fit.cell && c.edge == fit.edge && c.depth == depth)
+                        .ok_or_else(|| anyhow!("the AOCV report has no process-only chain of {} launching {} at depth {depth}", fit.cell, fit.edge))
+                })
+                .collect::<Result<Vec<_>>>()?;
+            Ok((fit, found))
+        })
+        .collect()
+}
+
+/// Written early and late derates of one cell at one depth, at distance 0,
+/// half the correlation length and twice it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DistanceRow {
+    pub cell: String,
+    pub depth: usize,
+    pub early: [f64; 3],
+    pub late: [f64; 3],
+}
+
+/// The written derates by distance, and the cells written by depth alone.
+#[derive(Clone, Debug, PartialEq)]
+pub struct DistanceDerates {
+    pub distances: [f64; 3],
+    pub rows: Vec<DistanceRow>,
+    pub last_distance: f64,
+    pub by_depth_alone: Vec<String>,
+}
+
+/// Early and late derate at a distance of the index, or past its last
+/// distance, where the table holds its last column, and at a depth inside
+/// the depth index, linear between its points as STA takes it.
+fn written_at(derates: &crate::liberty::CellDerates, depth: f64, distance: f64) -> Result<(f64, f64)> {
+    let last = derates.distances.len().checked_sub(1).ok_or_else(|| anyhow!("the derates are indexed by depth alone"))?;
+    let column = if distance >= derates.distances[last] {
+        last
+    } else {
+        derates.distances.iter().position(|&d| d == distance).ok_or_else(|| anyhow!("distance {distance} um is not in the written index {:?}", derates.distances))?
+    };
+    let depths = &derates.depths;
+    let upper = depths.iter().position(|&d| d >= depth).ok_or_else(|| anyhow!("depth {depth} lies past the written index {depths:?}"))?;
+    if depths[upper] == depth {
+        return Ok((derates.early[upper][column], derates.late[upper][column]));
+    }
+    ensure!(upper > 0, "depth {depth} lies before the written index {depths:?}");
+    let share = (depth - depths[upper - 1]) / (depths[upper] - depths[upper - 1]);
+    let between = |rows: &Vec<Vec<f64>>| rows[upper - 1][column] + share * (rows[upper][column] - rows[upper - 1][column]);
+    Ok((between(&derates.early), between(&derates.late)))
+}
+
+pub fn distance_derates(library_text: &str, correlation_length_um: f64) -> Result<DistanceDerates> {
+    let distances = [0.0, 0.5 * correlation_length_um, 2.0 * correlation_length_um];
+    let written = crate::liberty::read_derates(library_text).context("the written library's derates")?;
+    let mut rows = Vec::new();
+    let mut by_depth_alone = Vec::new();
+    let mut last_distance: Option<f64> = None;
+    for (cell, derates) in &written {
+        let name = cell.trim_start_matches("sky130_fd_sc_hd__").to_string();
+        let Some(&last) = derates.distances.last() else {
+            by_depth_alone.push(name);
+            continue;
+        };
+
+        // Past its last column a table holds that column, which is the
+        // model's figure only where the column lies at or past Xcorr.
+        ensure!(
+            last >= correlation_length_um,
+            "the derates of {cell} end at {last} um, short of the correlation length of {correlation_length_um} um"
+        );
+        ensure!(last_distance.is_none_or(|d| d == last), "the written distance indices end at {} um and {last} um", last_distance.unwrap_or(last));
+        last_distance = Some(last);
+
+        for depth in DISTANCE_DEPTHS {
+            let mut row = DistanceRow { cell: name.clone(), depth, early: [0.0; 3], late: [0.0; 3] };
+            for (k, &distance) in distances.iter().enumerate() {
+                (row.early[k], row.late[k]) = written_at(derates, depth as f64, distance).with_context(|| format!("the written derates of {cell}"))?;
+            }
+            rows.push(row);
+        }
+    }
+    let last_distance = last_distance.ok_or_else(|| anyhow!("no cell of the written library carries derates by distance"))?;
+    Ok(DistanceDerates { distances, rows, last_distance, by_depth_alone })
+}
+
+/// One point of the distance check, its two rows as read.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CheckPoint {
+    pub derate: Vec<String>,
+    pub variance: Vec<String>,
+    pub passed: bool,
+}
+
+const CHECK_DERATE_COLUMNS: [&str; 12] =
+    ["cell", "depth", "distance, um", "ρ", "late written", "late direct", "early written", "early direct", "error", "bar", "edge", "verdict"];
+const CHECK_VARIANCE_COLUMNS: [&str; 9] = ["cell", "depth", "distance, um", "table", "direct", "bounds", "doubled", "halved", "verdict"];
+
+/// The leading number of a cell such as `1.7766 (outside)`.
+fn leading_number(row: &BTreeMap<String, String>, name: &str) -> Result<f64> {
+    let text = field(row, name)?;
+    parse_number(text.split_whitespace().next().unwrap_or(""), name)
+}
+
+/// The points of the distance check, from its derates and spatial variance.
+pub fn check_points(check: &str) -> Result<Vec<CheckPoint>> {
+    let derates = rows(&section(check, "Derates")?).context("the distance check's derates")?;
+    let variances = rows(&section(check, "Spatial variance")?).context("the distance check's spatial variance")?;
+    let place = |row: &BTreeMap<String, String>| -> Result<(String, usize, f64)> {
+        Ok((field(row, "cell")?.to_string(), whole_number(row, "depth")?, number(row, "distance, um")?))
+    };
+    let copy = |row: &BTreeMap<String, String>, columns: &[&str]| columns.iter().map(|c| field(row, c).map(str::to_string)).collect::<Result<Vec<_>>>();
+
+    for row in &variances {
+        for name in ["table", "direct"] {
+            number(row, name)?;
+        }
+        let bounds = field(row, "bounds")?;
+        let (lower, upper) = bounds.split_once(" to ").ok_or_else(|| anyhow!("'{bounds}' in column 'bounds' is not a range"))?;
+        ensure!(parse_number(lower, "bounds")? <= parse_number(upper, "bounds")?, "bounds '{bounds}' run backwards");
+        leading_number(row, "doubled")?;
+        leading_number(row, "halved")?;
+    }
+
+    let mut found = Vec::new();
+    for row in &derates {
+        let point = place(row)?;
+        for name in ["ρ", "late written", "late direct", "early written", "early direct", "error", "bar"] {
+            number(row, name)?;
+        }
+        let matching: Vec<_> = variances.iter().filter(|v| place(v).ok().as_ref() == Some(&point)).collect();
+        let [variance] = matching.as_slice() else {
+            bail!("the distance check gives {} spatial variance rows for {} at depth {} and {} um", matching.len(), point.0, point.1, point.2);
+        };
+        let passed = field(row, "verdict")? == "pass" && field(variance, "verdict")? == "pass";
+        found.push(CheckPoint { derate: copy(row, &CHECK_DERATE_COLUMNS)?, variance: copy(variance, &CHECK_VARIANCE_COLUMNS)?, passed });
+    }
+    ensure!(variances.len() == found.len(), "the distance check gives {} spatial variance rows for {} points", variances.len(), found.len());
+    Ok(found)
+}
+
+fn table_lines(header: &[&str], body: impl Iterator<Item = String>) -> String {
+    let mut text = format!("| {} |\n|{}\n", header.join(" | "), "---|".repeat(header.len()));
+    for line in body {
+        text += &line;
+        text += "\n";
+    }
+    text
+}
+
+/// The section on derates by distance. A short report leaves out the per-chain g_N.
+pub fn distance_section(number: usize, aocv: &str, check: &str, library_text: &str, spec: &crate::spec::Aocv, short: bool) -> Result<String> {
+    let length = spec.correlation_length_um;
+    let baseline = spec.distance_baseline;
+    let fits = process_sigma_fits(aocv)?;
+    let chains = process_chains(aocv)?;
+    let fitted = fitted_chains(&fits, &chains, &spec.fit_depths)?;
+    let derates = distance_derates(library_text, length)?;
+    let points = check_points(check)?;
+
+    // model
+    let mut text = String::new();
+    let _ = writeln!(
+        text,
+        "A derate by distance adds to the local variance of a depth-N path the process variance that its two ends do not share. \
+         The late derate at depth N and distance D is 1 + 3·sqrt(var_N + 2(1 − ρ(D))·g_N²)/mean_N and the early derate is 1 less the same term. \
+         Here g_N is the process sigma of a depth-N chain, in which one die moves every stage alike, and ρ(D) is the correlation of the process terms \
+         of two points D apart. It falls linearly from 1 at D = 0 to the baseline at the correlation length Xcorr and holds the baseline beyond, \
+         so every derate is flat past Xcorr.\n"
+    );
+    let _ = writeln!(
+        text,
+        "The kit publishes no within-die correlation, so both figures of the model are assumptions of the specification and not kit data. They are given below.\n"
+    );
+    text += &table_lines(
+        &["figure", "value"],
+        [format!("| correlation length Xcorr | {length} um |"), format!("| baseline ρ past Xcorr | {baseline} |")].into_iter(),
+    );
+
+    // process sigma
+    let ratio = format!("g_{RATIO_DEPTH}/mean_{RATIO_DEPTH}");
+    let _ = writeln!(
+        text,
+        "\n### {number}.1 Process sigma on depth\n\n\
+         The table below gives each launching edge's weighted fit g_N = g0 + N·g1 with its standard errors, from the AOCV report's process-only chains. \
+         The errors are scaled by the reduced chi-square where that exceeds 1. The last column is the measured g_N over the mean of the depth-{RATIO_DEPTH} chain.\n"
+    );
+    text += &table_lines(
+        &["cell", "edge", "g0, ps", "g1, ps", "chi²", "scale", &ratio],
+        fitted.iter().map(|(fit, found)| {
+            let deepest = found.iter().find(|c| c.depth == RATIO_DEPTH).expect("fitted_chains holds the ratio depth");
+            format!(
+                "| {} | {} | {:.4} ± {:.4} | {:.4} ± {:.4} | {:.2} | {:.2} | {:.4} |",
+                fit.cell, fit.edge, fit.intercept.0, fit.intercept.1, fit.slope.0, fit.slope.1, fit.chi_square, fit.scale, deepest.sigma / deepest.mean
+            )
+        }),
+    );
+    if !short {
+        let _ = writeln!(text, "\nThe table below gives g_N of each process-only chain as measured, with its spread, beside the fit's g0 + N·g1.\n");
+        text += &table_lines(
+            &["cell", "depth", "edge", "mean, ps", "g_N, ps", "fit, ps", "g_N/mean_N"],
+            fitted.iter().flat_map(|(fit, found)| {
+                found.iter().map(move |chain| {
+                    let line = fit.intercept.0 + chain.depth as f64 * fit.slope.0;
+                    format!(
+                        "| {} | {} | {} | {:.3} | {:.4} ± {:.4} | {:.4} | {:.4} |",
+                        chain.cell, chain.depth, chain.edge, chain.mean, chain.sigma, chain.spread, line, chain.sigma / chain.mean
+                    )
+                })
+            }),
+        );
+    }
+
+    // derates at half and twice Xcorr
+    let [near, half, twice] = derates.distances;
+    let _ = write!(
+        text,
+        "\n### {number}.2 Derates at half and twice Xcorr\n\n\
+         The table below gives each cell's written derates at {near} um, at half Xcorr ({half} um, ρ = {}) and at twice Xcorr ({twice} um, ρ = {}), \
+         interpolated as STA takes them. Past its last distance, {} um, a table holds its last column, so the figures at {twice} um are that column's. \
+         This is the model's own figure, because ρ stays at the baseline past Xcorr.",
+        spec.correlation(half),
+        spec.correlation(twice),
+        derates.last_distance
+    );
+    if !derates.by_depth_alone.is_empty() {
+        let _ = write!(text, " The library gives derates by depth alone for {}, which the table leaves out.", derates.by_depth_alone.join(", "));
+    }
+    text += "\n\n";
+    let heading: Vec<String> = ["late", "early"].iter().flat_map(|side| derates.distances.iter().map(move |d| format!("{side}, {d} um"))).collect();
+    let mut header = vec!["cell", "depth"];
+    header.extend(heading.iter().map(String::as_str));
+    text += &table_lines(
+        &header,
+        derates.rows.iter().map(|row| {
+            let values: Vec<String> = row.late.iter().chain(row.early.iter()).map(|v| format!("{v:.4}")).collect();
+            format!("| {} | {} | {} |", row.cell, row.depth, values.join(" | "))
+        }),
+    );
+
+    // check
+    let passed = points.iter().filter(|p| p.passed).count();
+    let lead = opening(check).context("the distance check's report")?;
+    let lead = lead.split("\n\n").next().unwrap_or_default();
+    let _ = writeln!(
+        text,
+        "\n### {number}.3 Against the check\n\n{lead}\n\n\
+         {passed} of {} points pass, a point passing where both its derate and its spatial variance pass. \
+         The table below gives the written derates at each point against the direct ones.\n",
+        points.len()
+    );
+    text += &table_lines(&CHECK_DERATE_COLUMNS, points.iter().map(|p| format!("| {} |", p.derate.join(" | "))));
+    let _ = writeln!(text, "\nThe table below gives the spatial variance in ps² that the written table implies, the check's regressed variance with its bounds, and the planted copies.\n");
+    text += &table_lines(&CHECK_VARIANCE_COLUMNS, points.iter().map(|p| format!("| {} |", p.variance.join(" | "))));
+    Ok(text)
+}
+
+// ---------------------------------------------------------------------------
 // Report
 // ---------------------------------------------------------------------------
 
@@ -227,6 +576,7 @@ pub struct Inputs<'a> {
     pub aocv: &'a str,
     pub aocv_check: &'a str,
     pub sigma_check: &'a str,
+    pub distance_check: &'a str,
     pub ring: &'a Runs,
     pub kit: &'a Shipped,
     pub written: &'a Shipped,
@@ -236,6 +586,7 @@ pub struct Inputs<'a> {
     pub median_limit_pct: f64,
     pub sigma_limit_ps: f64,
     pub derate_limit: f64,
+    pub derate_spec: &'a crate::spec::Aocv,
 }
 
 /// The ring's figures and both comparisons.
@@ -444,17 +795,17 @@ fn histogram_section(kind: &Kind, found: &Histogram, number: usize, median_limit
 }
 
 /// The report. A short report leaves out the fits and plots that the
-/// factorial and die reports give in full.
+/// factorial and die reports give in full, and the per-chain g_N.
 pub fn render(inputs: &Inputs, folder: &Path, short: bool) -> Result<String> {
     let figures = ring_figures(inputs)?;
     let kinds = kinds(inputs)?;
     let mut text = String::from("# Epav variation report\n\n");
     let _ = writeln!(
         text,
-        "Made by {}. It gathers the factorial of global and local variation, the die study, the depth derates, the ring oscillator \
-         and the error of each kind of figure against its reference. Each gathered part names the run that made it.{}\n",
+        "Made by {}. It gathers the factorial of global and local variation, the die study, the depth derates, the ring oscillator, \
+         the error of each kind of figure against its reference and the derates by distance. Each gathered part names the run that made it.{}\n",
         inputs.run,
-        if short { " This short copy leaves out the fits and plots that the factorial and die reports give in full." } else { "" }
+        if short { " This short copy leaves out the fits and plots that the factorial and die reports give in full, and the g_N of each process-only chain." } else { "" }
     );
 
     let _ = writeln!(text, "## 1. Global and local variation\n\n{}\n", factorial_run(inputs.factorial).context("the factorial report")?);
@@ -477,6 +828,9 @@ pub fn render(inputs: &Inputs, folder: &Path, short: bool) -> Result<String> {
         let found = kind.write(&folder.join("variation"))?;
         text += &histogram_section(kind, &found, number + 1, inputs.median_limit_pct);
     }
+
+    let distance = distance_section(6, inputs.aocv, inputs.distance_check, inputs.written_text, inputs.derate_spec, short)?;
+    let _ = writeln!(text, "## 6. Distance\n\n{distance}");
     Ok(text)
 }
 
@@ -524,6 +878,140 @@ mod tests {
         assert!((found[0].error - 0.009).abs() < 1e-9 && (found[1].error + 0.263).abs() < 1e-9);
         assert!(sigma_errors(&check.replace("60.956", "")).is_err());
         assert!(sigma_errors("# Check\n\nrun\n").is_err());
+    }
+
+    const LIBRARY: &str = include_str!("../../tests/cases/report_distance.lib");
+
+    const AOCV: &str = "# AOCV\n\nMade by a run.\n\n## 4. Process-only chains\n\nThe table.\n\n\
+        | cell | depth | edge | samples | regressors | mean | g_N | spread | plain | R² |\n|---|---|---|---|---|---|---|---|---|---|\n\
+        | nokit_inv | 1 | rise | 50 | 2 | 25.000 | 0.2600 | 0.0040 | 0.2500 | 0.9900 |\n\
+        | nokit_inv | 2 | rise | 50 | 2 | 50.000 | 0.5100 | 0.0060 | 0.5000 | 0.9910 |\n\
+        | nokit_inv | 4 | rise | 50 | 2 | 100.000 | 1.0200 | 0.0110 | 1.0000 | 0.9920 |\n\
+        | nokit_inv | 8 | rise | 50 | 2 | 200.000 | 2.0000 | 0.0200 | 2.1000 | 0.9930 |\n\
+        | nokit_inv | 1 | fall | 50 | 2 | 24.000 | 0.2300 | 0.0030 | 0.2200 | 0.9800 |\n\
+        | nokit_inv | 2 | fall | 50 | 2 | 48.000 | 0.4700 | 0.0050 | 0.4600 | 0.9810 |\n\
+        | nokit_inv | 4 | fall | 50 | 2 | 96.000 | 0.9300 | 0.0090 | 0.9400 | 0.9820 |\n\
+        | nokit_inv | 8 | fall | 50 | 2 | 192.000 | 1.8500 | 0.0170 | 1.8000 | 0.9830 |\n\n\
+        ## 5. Process sigma on depth\n\nThe fits.\n\n\
+        | cell | edge | g0 | g1 | chi² | scale | terms |\n|---|---|---|---|---|---|---|\n\
+        | nokit_inv | rise | 0.0120 ± 0.0030 | 0.2490 ± 0.0020 | 1.10 | 1.05 | sw_polycd |\n\
+        | nokit_inv | fall | -0.0050 ± 0.0020 | 0.2320 ± 0.0010 | 0.80 | 1.00 | sw_polycd |\n\n## 6. Derates by distance\n\nmore\n";
+
+    const CHECK: &str = "# Distance check\n\nMade by a check run.\n\n1 of 2 points pass.\n\n## 1. Derates\n\nThe derates.\n\n\
+        | cell | depth | distance, um | ρ | late written | late direct | early written | early direct | error | bar | edge | verdict |\n\
+        |---|---|---|---|---|---|---|---|---|---|---|---|\n\
+        | nokit_inv | 3 | 750 | 0.8125 | 1.0721 | 1.0732 | 0.9279 | 0.9268 | 0.0011 | 0.02 | rise | pass |\n\
+        | nokit_inv | 6 | 1750 | 0.5625 | 1.0674 | 1.0686 | 0.9326 | 0.9314 | 0.0012 | 0.02 | fall | pass |\n\n\
+        ## 2. Spatial variance\n\nThe variances.\n\n\
+        | cell | depth | distance, um | table | direct | bounds | doubled | halved | verdict |\n|---|---|---|---|---|---|---|---|---|\n\
+        | nokit_inv | 3 | 750 | 0.8917 | 0.8731 | 0.8129 to 0.9334 | 1.7766 (outside) | 0.4470 (outside) | pass |\n\
+        | nokit_inv | 6 | 1750 | 8.7287 | 9.9733 | 9.1155 to 10.2310 | 17.4436 (outside) | 4.3682 (outside) | miss |\n\n## 3. Chains\n\nmore\n";
+
+    fn derate_spec() -> crate::spec::Aocv {
+        crate::spec::Aocv {
+            fit_depths: vec![1, 2, 4, 8],
+            unseen_depths: vec![3, 6],
+            error: 0.02,
+            check_samples: 100,
+            distances_um: vec![0.0, 500.0, 1000.0, 2000.0],
+            unseen_points: vec![(3, 750.0), (6, 1750.0)],
+            correlation_length_um: 2000.0,
+            distance_baseline: 0.5,
+        }
+    }
+
+    #[test]
+    fn distance_section_from_made_up_reports() {
+        let spec = derate_spec();
+        let text = distance_section(6, AOCV, CHECK, LIBRARY, &spec, false).unwrap();
+
+        // model
+        assert!(text.contains("| correlation length Xcorr | 2000 um |") && text.contains("| baseline ρ past Xcorr | 0.5 |"), "{text}");
+
+        // process sigma, the ratio at depth 8 from the measured chain
+        assert!(text.contains("| nokit_inv | rise | 0.0120 ± 0.0030 | 0.2490 ± 0.0020 | 1.10 | 1.05 | 0.0100 |"), "{text}");
+        assert!(text.contains("| nokit_inv | fall | -0.0050 ± 0.0020 | 0.2320 ± 0.0010 | 0.80 | 1.00 | 0.0096 |"), "{text}");
+        assert!(text.contains("| nokit_inv | 4 | rise | 100.000 | 1.0200 ± 0.0110 | 1.0080 | 0.0102 |"), "{text}");
+
+        // derates at 0, 1000 and 4000 um, depth 3 halfway between the rows of 2 and 4
+        assert!(text.contains("at half Xcorr (1000 um, ρ = 0.75) and at twice Xcorr (4000 um, ρ = 0.5)"), "{text}");
+        assert!(text.contains("| late, 0 um | late, 1000 um | late, 4000 um | early, 0 um | early, 1000 um | early, 4000 um |"), "{text}");
+        assert!(text.contains("| nokit_inv | 3 | 1.0675 | 1.0764 | 1.0849 | 0.9328 | 0.9238 | 0.9152 |"), "{text}");
+        assert!(text.contains("| nokit_inv | 16 | 1.0190 | 1.0280 | 1.0351 | 0.9812 | 0.9718 | 0.9646 |"), "{text}");
+        assert!(text.contains("depth alone for nokit_buf"), "{text}");
+        assert!(!text.contains("| nokit_buf |"), "{text}");
+
+        // check
+        assert!(text.contains("Made by a check run.\n\n1 of 2 points pass,"), "{text}");
+        assert!(text.contains("| nokit_inv | 6 | 1750 | 0.5625 | 1.0674 | 1.0686 | 0.9326 | 0.9314 | 0.0012 | 0.02 | fall | pass |"), "{text}");
+        assert!(text.contains("| nokit_inv | 6 | 1750 | 8.7287 | 9.9733 | 9.1155 to 10.2310 | 17.4436 (outside) | 4.3682 (outside) | miss |"), "{text}");
+
+        // the short copy leaves out the chains alone
+        let short = distance_section(6, AOCV, CHECK, LIBRARY, &spec, true).unwrap();
+        assert!(!short.contains("| nokit_inv | 4 | rise |") && short.contains("| nokit_inv | rise | 0.0120 ± 0.0030 |") && short.contains("1 of 2 points pass"), "{short}");
+    }
+
+    #[test]
+    fn distance_section_fails_on_a_missing_or_garbled_input() {
+        let spec = derate_spec();
+        let fails = |aocv: &str, check: &str, library: &str| distance_section(6, aocv, check, library, &spec, false).unwrap_err().to_string();
+
+        // missing sections
+        assert!(fails(&AOCV.replace("## 5. Process sigma on depth", "## 5. Sigma"), CHECK, LIBRARY).contains("Process sigma on depth"));
+        assert!(fails(&AOCV.replace("## 4. Process-only chains", "## 4. Chains"), CHECK, LIBRARY).contains("Process-only chains"));
+        assert!(fails(AOCV, &CHECK.replace("## 2. Spatial variance", "## 2. Variance"), LIBRARY).contains("Spatial variance"));
+        assert!(distance_section(6, AOCV, CHECK, &LIBRARY.replace("\"path_distance\"", "\"path_depth\""), &spec, false).is_err());
+
+        // missing columns
+        assert!(fails(&AOCV.replace("| chi² | scale | terms |\n|---|---|---|---|---|---|---|", "| chi² | terms | more |\n|---|---|---|---|---|---|---|"), CHECK, LIBRARY).contains("'scale'"));
+        assert!(fails(AOCV, &CHECK.replace("| late direct |", "| late check |"), LIBRARY).contains("'late direct'"));
+
+        // garbled numbers
+        assert!(fails(&AOCV.replace("0.2490 ± 0.0020", "0.2490 ± n/a"), CHECK, LIBRARY).contains("'g1'"));
+        assert!(fails(&AOCV.replace("| 200.000 | 2.0000 |", "| 200.000 | 2.0O00 |"), CHECK, LIBRARY).contains("'g_N'"));
+        assert!(fails(AOCV, &CHECK.replace("0.8129 to 0.9334", "0.8129 - 0.9334"), LIBRARY).contains("'bounds'"));
+        assert!(fails(AOCV, &CHECK.replace("17.4436 (outside)", "(outside)"), LIBRARY).contains("'doubled'"));
+
+        // a fit depth without its chain, a point without its variance
+        assert!(fails(&AOCV.replace("| nokit_inv | 8 | fall |", "| nokit_inv | 16 | fall |"), CHECK, LIBRARY).contains("fall at depth 8"));
+        assert!(fails(AOCV, &CHECK.replace("| nokit_inv | 6 | 1750 | 8.7287", "| nokit_inv | 6 | 1500 | 8.7287"), LIBRARY).contains("0 spatial variance rows"));
+
+        // a library without derates by distance, or with a table ending short of Xcorr
+        let alone = LIBRARY.replace("cell (\"nokit_inv\")", "cell (\"nokit_other\")").replace("ocv_derate_group : \"nokit_inv_derates\";", "");
+        assert!(fails(AOCV, CHECK, &alone).contains("no cell of the written library"));
+        let short = LIBRARY.replace("index_2(\"0, 500, 1000, 2000\")", "index_2(\"0, 500, 1000, 1900\")");
+        assert!(fails(AOCV, CHECK, &short).contains("short of the correlation length"));
+    }
+
+    #[test]
+    fn derate_at_twice_xcorr_is_the_last_column() {
+        let written = crate::liberty::read_derates(LIBRARY).unwrap();
+        let table = &written["nokit_inv"];
+        let found = distance_derates(LIBRARY, 2000.0).unwrap();
+        assert_eq!(found.distances, [0.0, 1000.0, 4000.0]);
+        assert_eq!(found.last_distance, 2000.0);
+        for row in &found.rows {
+            let Some(k) = table.depths.iter().position(|&d| d == row.depth as f64) else { continue };
+            assert_eq!(row.late[2], *table.late[k].last().unwrap(), "depth {}", row.depth);
+            assert_eq!(row.early[2], *table.early[k].last().unwrap(), "depth {}", row.depth);
+            assert_eq!(row.late[0], table.late[k][0]);
+        }
+        assert_eq!(found.rows.iter().filter(|r| table.depths.contains(&(r.depth as f64))).count(), 3);
+    }
+
+    #[test]
+    fn derate_at_half_xcorr_by_hand() {
+        // depth 8: mean 200 ps, local variance 4 ps², g_8 2 ps, and at 1000 um
+        // ρ = 1 - 0.5·1000/2000 = 0.75, so 1 + 3·sqrt(4 + 2·0.25·4)/200
+        let spec = derate_spec();
+        let rho = spec.correlation(1000.0);
+        assert_eq!(rho, 0.75);
+        let term = 3.0 * (4.0 + 2.0 * (1.0 - rho) * 2.0 * 2.0_f64).sqrt() / 200.0;
+        assert!((term - 0.036742346).abs() < 1e-9);
+        let found = distance_derates(LIBRARY, spec.correlation_length_um).unwrap();
+        let row = found.rows.iter().find(|r| r.cell == "nokit_inv" && r.depth == 8).unwrap();
+        assert!((row.late[1] - (1.0 + term)).abs() < 1e-7, "{row:?}");
+        assert!((row.early[1] - (1.0 - term)).abs() < 1e-7, "{row:?}");
     }
 
     #[test]

@@ -261,7 +261,7 @@ impl<'a> DieBench<'a> {
 
     fn process_frame<'b>(&'b self, sample: usize, seed: u64, switches: Switches, die: Option<&'b Path>) -> chain::Frame<'b> {
         let (parameters, prints, printed) = chain::parameter_prints(&self.terms);
-        chain::Frame { sample, seed, switches, die, models: None, parameters, prints, printed }
+        chain::Frame { sample, seed, switches, die, models: None, parameters, prints, printed, between: Vec::new() }
     }
 
     fn printed_values(&self, outcome: &crate::spice::Outcome) -> Result<Vec<(String, f64)>> {
