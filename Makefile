@@ -123,7 +123,7 @@ sigma-check: build
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
 
 # a cell whose derates miss at depth 1 or an unseen depth is taken out of its
-# library; make check also holds depth 16 for each launching edge
+# library; make check also holds depth 16
 aocv-check: build
 	status=0; $(EPAV) aocv-check --cells $(CELLS) --monte-carlo $(MC) --library-dir build/lib/cells --draws $(DRAWS) $(BEYOND) \
 		--report build/report/aocv-check.md --misses build/check/aocv-misses.txt --jobs $(JOBS) || status=$$?; \

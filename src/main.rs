@@ -214,7 +214,7 @@ enum Command {
         /// Cells whose derates are checked: all, ci or none
         #[arg(long, default_value = "all")]
         monte_carlo: String,
-        /// Hold depth 16, past the fitted depths, for each launching edge too
+        /// Hold depth 16 too, past the fitted depths
         #[arg(long)]
         beyond_fit: bool,
     },
@@ -313,6 +313,21 @@ enum Command {
         output: PathBuf,
         inputs: Vec<PathBuf>,
     },
+}
+
+/// Each cell that missed a derate check loses its derates from its library.
+fn drop_missed_derates(found: &std::collections::BTreeMap<String, String>, library_dir: &std::path::Path, command: &str) -> Result<()> {
+    for (cell, reason) in found {
+        println!("miss: {cell} derates: {reason}");
+        let path = library_dir.join(format!("{cell}.lib"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+        let (text, had) = epav::liberty::drop_derates(&text, cell)?;
+        if had {
+            std::fs::write(&path, text)?;
+            println!("{command}: derates of {cell} taken out of {}", path.display());
+        }
+    }
+    Ok(())
 }
 
 fn default_jobs() -> usize {
@@ -531,17 +546,7 @@ fn run() -> Result<ExitCode> {
                 std::fs::write(path, text)?;
             }
 
-            // a cell that misses loses its derates
-            for (cell, reason) in &found {
-                println!("miss: {cell} derates: {reason}");
-                let path = library_dir.join(format!("{cell}.lib"));
-                let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-                let (text, had) = epav::liberty::drop_derates(&text, cell)?;
-                if had {
-                    std::fs::write(&path, text)?;
-                    println!("distance-check: derates of {cell} taken out of {}", path.display());
-                }
-            }
+            drop_missed_derates(&found, &library_dir, "distance-check")?;
             let passed = checked.figures.iter().filter(|f| f.passes(bar)).count();
             let cpu: f64 = checked.cpu_seconds.iter().map(|(_, c)| c).sum();
             println!("distance-check: {passed} of {} points pass, {} cells missed, {cpu:.1} cpu-s in ngspice; report in {}", checked.figures.len(), found.len(), report.display());
@@ -572,18 +577,7 @@ fn run() -> Result<ExitCode> {
                 std::fs::write(path, text)?;
             }
 
-            // a cell that misses loses its derates
-            for (cell, reason) in &found {
-                println!("miss: {cell} derates: {reason}");
-                let path = library_dir.join(format!("{cell}.lib"));
-                if let Ok(text) = std::fs::read_to_string(&path) {
-                    let (text, had) = epav::liberty::drop_derates(&text, cell)?;
-                    if had {
-                        std::fs::write(&path, text)?;
-                        println!("aocv-check: derates of {cell} taken out of {}", path.display());
-                    }
-                }
-            }
+            drop_missed_derates(&found, &library_dir, "aocv-check")?;
             for (cell, cpu) in &checked.cpu_seconds {
                 println!("aocv-check: {cell} {samples} samples a chain, {cpu:.1} cpu-s in ngspice");
             }

@@ -136,6 +136,8 @@ pub struct Runner {
     pub cache: PathBuf,
     pub work: PathBuf,
     pub version: String,
+    /// The build folder as decks name it, which the cache key leaves out.
+    build: String,
     counter: AtomicUsize,
     pub stats: Mutex<Stats>,
 }
@@ -166,18 +168,24 @@ impl Runner {
         let work = build.join("runs");
         fs::create_dir_all(&cache)?;
         fs::create_dir_all(&work)?;
-        Ok(Runner { cache, work, version, counter: AtomicUsize::new(0), stats: Mutex::new(Stats::default()) })
+        let build = fs::canonicalize(build)?.to_string_lossy().to_string();
+        Ok(Runner { cache, work, version, build, counter: AtomicUsize::new(0), stats: Mutex::new(Stats::default()) })
     }
 
-    /// The cache key: deck text, every included file's content and the ngspice version.
+    /// The cache key: deck text, every included file's content and the ngspice
+    /// version. Decks name the model copies of the build folder by their whole
+    /// path, and a copy of the project (a planted fault's) sits at another, so
+    /// the key takes the build folder's path out of the deck and of each file's
+    /// name; the files' contents still enter it.
     pub fn key(&self, deck: &str, includes: &[PathBuf]) -> Result<String> {
+        let local = |text: &str| text.replace(&self.build, "<build>");
         let mut hash = Sha256::new();
         hash.update(self.version.as_bytes());
         hash.update([0u8]);
-        hash.update(deck.as_bytes());
+        hash.update(local(deck).as_bytes());
         for path in includes {
             hash.update([0u8]);
-            hash.update(path.to_string_lossy().as_bytes());
+            hash.update(local(&path.to_string_lossy()).as_bytes());
             hash.update(fs::read(path).with_context(|| format!("reading {}", path.display()))?);
         }
         Ok(hash.finalize().iter().map(|b| format!("{b:02x}")).collect())
@@ -300,6 +308,25 @@ pub fn cpu_of_children() -> f64 {
 
 #[cfg(test)]
 mod tests {
+
+    #[test]
+    fn key_leaves_out_the_build_folder() {
+        let base = std::env::temp_dir().join(format!("epav_key_{}", std::process::id()));
+        let mut keys = Vec::new();
+        for (folder, content) in [("one", "x"), ("two", "x"), ("three", "y")] {
+            let build = base.join(folder).join("build");
+            std::fs::create_dir_all(build.join("models")).unwrap();
+            let runner = Runner::new(&build).unwrap();
+            let file = std::fs::canonicalize(build.join("models")).unwrap().join("nokit.spice");
+            std::fs::write(&file, content).unwrap();
+            let deck = format!("* nokit\n.include \"{}\"\n.end\n", file.display());
+            keys.push(runner.key(&deck, &[file]).unwrap());
+        }
+        // the same deck and file under two folders, and another file's content
+        assert_eq!(keys[0], keys[1]);
+        assert_ne!(keys[0], keys[2]);
+        std::fs::remove_dir_all(&base).unwrap();
+    }
 
     #[test]
     fn eta0_check_keeps_the_deck() {

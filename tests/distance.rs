@@ -4,7 +4,7 @@
 
 use epav::aocv::distance::{self, process_fit};
 use epav::aocv::fit::{self, ChainFigure};
-use epav::check::distance::{compare, correlated_fit, draw_pair, pair_covariance, EdgeFigure, ProcessLine};
+use epav::check::distance::{compare, composed, draw_pair, edge_figure, Columns, EdgeFigure, ProcessLine};
 use epav::check::library::Derates;
 use epav::sigma::estimate;
 use rand::SeedableRng;
@@ -14,14 +14,29 @@ use rand_distr::{Distribution, StandardNormal};
 const FIT_DEPTHS: [usize; 4] = [1, 2, 4, 8];
 const TABLE_DISTANCES: [f64; 6] = [0.0, 250.0, 500.0, 1000.0, 1500.0, 2000.0];
 const POINT: (usize, f64) = (6, 1750.0);
-/// One stage's mean delay, local sigma and process slopes on two terms, ps,
-/// near the measured lpflow_clkinvkapwr_4.
-const STAGE_PS: f64 = 28.7;
-const LOCAL_PS: f64 = 1.2;
-const PROCESS_PS: [f64; 2] = [0.45, 0.29];
 /// Step jitter of one simulated delay, ps.
 const JITTER_PS: f64 = 0.03;
 const SEEDS: u64 = 400;
+
+/// One launching edge of a synthetic cell: a stage's mean delay, local
+/// sigma and process slopes on two terms, ps.
+#[derive(Clone, Copy)]
+struct Edge {
+    rise: bool,
+    stage: f64,
+    local: f64,
+    process: [f64; 2],
+}
+
+/// Near the measured lpflow_clkinvkapwr_4, one edge.
+const INVERTER: [Edge; 1] = [Edge { rise: true, stage: 28.7, local: 1.2, process: [0.45, 0.29] }];
+/// Two edges that part, as the latch's do: the rising launch has the larger
+/// local ratio and the falling one the larger process ratio, so the table
+/// takes the rising edge at distance 0 and the falling one far away.
+const PARTED: [Edge; 2] = [
+    Edge { rise: true, stage: 52.5, local: 4.1, process: [0.9, 0.6] },
+    Edge { rise: false, stage: 116.5, local: 8.5, process: [4.1, 2.6] },
+];
 
 fn correlation(distance: f64) -> f64 {
     1.0 - 0.5 * (distance / 2000.0).min(1.0)
@@ -31,25 +46,25 @@ fn normal(random: &mut ChaCha8Rng) -> f64 {
     StandardNormal.sample(random)
 }
 
-/// The product's process-only chains of one seed: 50 dies a depth, each
-/// regressed on its two standardised terms by the product's estimator.
-fn product_process(seed: u64, scale: f64) -> Vec<ChainFigure> {
-    let mut random = ChaCha8Rng::seed_from_u64(seed);
+/// The product's process-only chains of one seed and edge: 50 dies a depth,
+/// each regressed on its two standardised terms by the product's estimator.
+fn product_process(seed: u64, edge: &Edge, scale: f64) -> Vec<ChainFigure> {
+    let mut random = ChaCha8Rng::seed_from_u64(seed * 2 + u64::from(edge.rise));
     let mut figures = Vec::new();
     for &depth in &FIT_DEPTHS {
         let n = depth as f64;
         let terms: Vec<Vec<f64>> = (0..2).map(|_| (0..50).map(|_| normal(&mut random)).collect()).collect();
         let values: Vec<f64> = (0..50)
-            .map(|s| STAGE_PS * n + scale * n * (PROCESS_PS[0] * terms[0][s] + PROCESS_PS[1] * terms[1][s]) + JITTER_PS * normal(&mut random))
+            .map(|s| edge.stage * n + scale * n * (edge.process[0] * terms[0][s] + edge.process[1] * terms[1][s]) + JITTER_PS * normal(&mut random))
             .collect();
         let regressors: Vec<estimate::Regressor> = terms.iter().enumerate().map(|(k, t)| estimate::regressor(&format!("term{k}"), std::slice::from_ref(t)).unwrap()).collect();
         let found = estimate::estimate(&values, &regressors, &estimate::Settings { resamples: 20, seed }).unwrap();
         figures.push(ChainFigure {
             depth,
-            launch_rise: true,
+            launch_rise: edge.rise,
             samples: 50,
             regressors: 2,
-            mean: STAGE_PS * n,
+            mean: edge.stage * n,
             sigma: found.sigma,
             spread: found.delta_spread,
             plain: found.plain,
@@ -60,77 +75,94 @@ fn product_process(seed: u64, scale: f64) -> Vec<ChainFigure> {
     figures
 }
 
-/// Local chains as the product fits them, exact.
-fn product_local() -> fit::DepthFit {
+/// Local chains of one edge as the product fits them, exact.
+fn product_local(edge: &Edge) -> fit::DepthFit {
     let chains: Vec<ChainFigure> = FIT_DEPTHS
         .iter()
         .map(|&depth| {
-            let sigma = LOCAL_PS * (depth as f64).sqrt();
-            ChainFigure { depth, launch_rise: true, samples: 50, regressors: 4, mean: STAGE_PS * depth as f64, sigma, spread: 0.01 * sigma, plain: sigma, plain_spread: 0.1, r_squared: 0.99 }
+            let sigma = edge.local * (depth as f64).sqrt();
+            ChainFigure { depth, launch_rise: edge.rise, samples: 50, regressors: 4, mean: edge.stage * depth as f64, sigma, spread: 0.01 * sigma, plain: sigma, plain_spread: 0.1, r_squared: 0.99 }
         })
         .collect();
-    fit::depth_fit(&chains, true).unwrap()
+    fit::depth_fit(&chains, edge.rise).unwrap()
 }
 
-/// The written table of one seed, as the check reads it.
-fn written(process: &distance::ProcessFit) -> Derates {
+/// The written table of one seed, as the check reads it, and the product's
+/// fit lines as the check reads them from its file.
+fn written(edges: &[Edge], process: &[distance::ProcessFit]) -> (Derates, Vec<ProcessLine>) {
     let depths: Vec<usize> = (1..=16).collect();
-    let found = distance::derates(&[product_local()], std::slice::from_ref(process), &depths, &TABLE_DISTANCES, &correlation).unwrap();
+    let local: Vec<fit::DepthFit> = edges.iter().map(product_local).collect();
+    let found = distance::derates(&local, process, &depths, &TABLE_DISTANCES, &correlation).unwrap();
     let table = distance::table(&found, &depths, &TABLE_DISTANCES).unwrap();
-    Derates { depths: table.depths, distances: table.distances, early: table.early, late: table.late }
+    let lines = process
+        .iter()
+        .zip(&local)
+        .map(|(p, l)| ProcessLine {
+            launch_rise: p.launch_rise,
+            g0: p.line.intercept,
+            g1: p.line.slope,
+            g0_variance: p.line.intercept_variance,
+            g1_variance: p.line.slope_variance,
+            covariance: p.line.covariance,
+            m0: l.mean.intercept,
+            m1: l.mean.slope,
+            v0: l.variance.intercept,
+            v1: l.variance.slope,
+            v0_variance: l.variance.intercept_variance,
+            v1_variance: l.variance.slope_variance,
+            v_covariance: l.variance.covariance,
+        })
+        .collect();
+    (Derates { depths: table.depths, distances: table.distances, early: table.early, late: table.late }, lines)
 }
 
-/// The check of one seed: 100 pairs of dies at depth 6 and 1750 um, far less
-/// reference regressed on the four draws.
-fn check_edge(seed: u64, scale: f64) -> EdgeFigure {
+/// The check of one seed: 100 pairs of dies at depth 6 and 1750 um, each
+/// edge's far die without and with a local draw less its reference die.
+fn check_columns(seed: u64, edges: &[Edge]) -> Columns {
     let rho = correlation(POINT.1);
     let n = POINT.0 as f64;
     let mut random = ChaCha8Rng::seed_from_u64(1_000_000 + seed);
-    let (mut far, mut reference) = (vec![Vec::new(); 2], vec![Vec::new(); 2]);
-    let (mut with, mut without) = (Vec::new(), Vec::new());
+    let mut process = vec![Vec::new(); 4];
+    let mut mismatch = vec![Vec::new(); edges.len()];
+    let (mut far_with, mut with, mut without) = (vec![Vec::new(); edges.len()], vec![Vec::new(); edges.len()], vec![Vec::new(); edges.len()]);
     for s in 0..100 {
         let (r, f) = draw_pair(seed * 1000 + s, 2, rho);
-        let process = |z: &[f64]| scale * n * (PROCESS_PS[0] * z[0] + PROCESS_PS[1] * z[1]);
-        let local = LOCAL_PS * n.sqrt() * normal(&mut random);
-        let spatial = process(&f) - process(&r) + JITTER_PS * normal(&mut random);
-        without.push(spatial);
-        with.push(spatial + local);
         for k in 0..2 {
-            far[k].push(f[k]);
-            reference[k].push(r[k]);
+            process[k].push(f[k]);
+            process[2 + k].push(r[k]);
+        }
+        for (k, edge) in edges.iter().enumerate() {
+            let effect = |z: &[f64]| n * (edge.process[0] * z[0] + edge.process[1] * z[1]);
+            let draw = normal(&mut random);
+            mismatch[k].push(draw);
+            let reference = edge.stage * n + effect(&r) + JITTER_PS * normal(&mut random);
+            let far = edge.stage * n + effect(&f) + JITTER_PS * normal(&mut random);
+            let local = edge.local * n.sqrt() * draw;
+            without[k].push(far - reference);
+            with[k].push(far + local - reference);
+            far_with[k].push(far + local);
         }
     }
-    let columns: Vec<Vec<f64>> = far.iter().chain(&reference).cloned().collect();
-    let found = correlated_fit(&without, &columns, &pair_covariance(2, rho, 0)).unwrap();
-    let total = 1.0 * (LOCAL_PS * LOCAL_PS * n + found.variance);
-    EdgeFigure {
-        launch_rise: true,
-        samples: 100,
-        regressors: 4,
-        mean: STAGE_PS * n,
-        sigma: total.sqrt(),
-        sigma_spread: 0.05,
-        plain: total.sqrt(),
-        spatial: found.variance,
-        spatial_spread: found.spread,
-        plain_spatial: found.variance,
-        r_squared: 0.99,
-    }
+    Columns { terms: 2, process, mismatch, far_with, with, without }
 }
 
-fn line_of(process: &distance::ProcessFit) -> Vec<ProcessLine> {
-    let local = product_local();
-    let line = &process.line;
-    vec![ProcessLine {
-        launch_rise: true,
-        g0: line.intercept,
-        g1: line.slope,
-        g0_variance: line.intercept_variance,
-        g1_variance: line.slope_variance,
-        covariance: line.covariance,
-        m0: local.mean.intercept,
-        m1: local.mean.slope,
-    }]
+/// Counts over seeds: the sound table inside its bounds, and the planted
+/// copies outside.
+fn counts(edges: &[Edge], seeds: u64, scale: f64) -> (usize, usize) {
+    let z = epav::check::distance::quantile(0.025).unwrap();
+    let rho = correlation(POINT.1);
+    let (mut inside, mut caught) = (0, 0);
+    for seed in 0..seeds {
+        let process: Vec<distance::ProcessFit> = edges.iter().map(|e| process_fit(&product_process(seed, e, scale), e.rise).unwrap()).collect();
+        let (table, lines) = written(edges, &process);
+        let columns = check_columns(seed, edges);
+        let figures: Vec<EdgeFigure> = edges.iter().enumerate().map(|(k, e)| edge_figure(&columns, k, e.rise, rho).unwrap()).collect();
+        let found = composed(&columns, rho, 77 + seed).unwrap();
+        let compared = compare(&figures, &found, &table, &lines, POINT, rho, z).unwrap();
+        inside += usize::from(compared.variance_inside());
+        caught += usize::from(compared.planted_caught());
+    }
+    (inside, caught)
 }
 
 /// A sound table and a sound check pass at the bounds' own rate, counted over
@@ -140,19 +172,23 @@ fn line_of(process: &distance::ProcessFit) -> Vec<ProcessLine> {
 /// bound of 95% at 400 seeds (about 367).
 #[test]
 fn sound_pairs_pass_at_their_rate() {
-    let z = epav::check::distance::quantile(0.025).unwrap();
-    let rho = correlation(POINT.1);
-    let mut inside = 0;
-    let mut caught = 0;
-    for seed in 0..SEEDS {
-        let process = process_fit(&product_process(seed, 1.0), true).unwrap();
-        let table = written(&process);
-        let edge = check_edge(seed, 1.0);
-        let compared = compare(&[edge], &table, &line_of(&process), POINT, rho, z).unwrap();
-        inside += usize::from(compared.variance_inside());
-        caught += usize::from(compared.planted_caught());
-    }
-    eprintln!("sound pairs inside their bounds at {inside} of {SEEDS} seeds; planted tables caught at {caught}");
+    let (inside, caught) = counts(&INVERTER, SEEDS, 1.0);
+    eprintln!("one edge: sound pairs inside their bounds at {inside} of {SEEDS} seeds; planted tables caught at {caught}");
+    assert!(inside >= 367, "{inside} of {SEEDS}");
+    assert!(caught as u64 >= SEEDS - 4, "{caught} of {SEEDS}");
+}
+
+/// The same where the edges part, as the latch's did at depth 3 and 750 um:
+/// the table's rise from distance 0 then holds the two edges' local
+/// difference, and so does the check's composed figure.
+#[test]
+fn parted_edges_pass_at_their_rate() {
+    let process: Vec<distance::ProcessFit> = PARTED.iter().map(|e| process_fit(&product_process(0, e, 1.0), e.rise).unwrap()).collect();
+    let local: Vec<fit::DepthFit> = PARTED.iter().map(product_local).collect();
+    let found = distance::derates(&local, &process, &[POINT.0], &[0.0, 2000.0], &correlation).unwrap();
+    assert!(found[0].launch_rise && !found[1].launch_rise, "the edges do not part: {found:?}");
+    let (inside, caught) = counts(&PARTED, SEEDS, 1.0);
+    eprintln!("parted edges: sound pairs inside their bounds at {inside} of {SEEDS} seeds; planted tables caught at {caught}");
     assert!(inside >= 367, "{inside} of {SEEDS}");
     assert!(caught as u64 >= SEEDS - 4, "{caught} of {SEEDS}");
 }
@@ -161,19 +197,11 @@ fn sound_pairs_pass_at_their_rate() {
 /// writes a table that the check finds outside its bounds at nearly every seed.
 #[test]
 fn scaled_process_sigma_fails() {
-    let z = epav::check::distance::quantile(0.025).unwrap();
-    let rho = correlation(POINT.1);
     for factor in [2f64.sqrt(), 0.5f64.sqrt()] {
-        let mut outside = 0;
-        for seed in 0..100 {
-            let process = process_fit(&product_process(seed, factor), true).unwrap();
-            let compared = compare(&[check_edge(seed, 1.0)], &written(&process), &line_of(&process), POINT, rho, z).unwrap();
-            outside += usize::from(!compared.variance_inside());
-        }
-        assert!(outside >= 98, "factor {factor}: outside at {outside} of 100 seeds");
+        let (inside, _) = counts(&INVERTER, 100, factor);
+        assert!(inside <= 2, "factor {factor}: inside at {inside} of 100 seeds");
     }
 }
-
 
 /// The kit's FET parameter file and the section's parameters, through the
 /// project's set-up.

@@ -234,17 +234,7 @@ pub fn derates(local: &[DepthFit], process: &[ProcessFit], depths: &[usize], dis
                 let (value, spread) = ratio(fit, own, depth, rho);
                 ratios.push((value, spread, fit.launch_rise));
             }
-            let chosen = if ratios.iter().any(|(value, _, _)| !value.is_finite()) {
-                (f64::NAN, f64::NAN, ratios[0].2)
-            } else {
-                let mut best = ratios[0];
-                for &candidate in &ratios[1..] {
-                    if candidate.0 > best.0 {
-                        best = candidate;
-                    }
-                }
-                best
-            };
+            let chosen = fit::larger_ratio(&ratios);
             found.push(DistanceDerate { depth, distance, late: 1.0 + chosen.0, early: 1.0 - chosen.0, spread: chosen.1, launch_rise: chosen.2 });
         }
     }

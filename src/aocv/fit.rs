@@ -163,6 +163,21 @@ pub struct Derate {
     pub launch_rise: bool,
 }
 
+/// The (ratio, spread, launching edge) with the larger ratio, or NaN where
+/// a ratio of either edge is not finite.
+pub fn larger_ratio(ratios: &[(f64, f64, bool)]) -> (f64, f64, bool) {
+    if ratios.iter().any(|(ratio, _, _)| !ratio.is_finite()) {
+        return (f64::NAN, f64::NAN, ratios[0].2);
+    }
+    let mut best = ratios[0];
+    for &candidate in &ratios[1..] {
+        if candidate.0 > best.0 {
+            best = candidate;
+        }
+    }
+    best
+}
+
 /// Late 1 + 3σ/mean and early 1 - 3σ/mean at each depth, from the launching
 /// edge with the larger ratio. A ratio that is not finite on either edge
 /// gives a derate that is not finite.
@@ -174,17 +189,7 @@ pub fn derates(fits: &[DepthFit], depths: &[usize]) -> Result<Vec<Derate>> {
             let (ratio, spread) = ratio(fit, depth);
             (ratio, spread, fit.launch_rise)
         }).collect();
-        let chosen = if ratios.iter().any(|(ratio, _, _)| !ratio.is_finite()) {
-            (f64::NAN, f64::NAN, ratios[0].2)
-        } else {
-            let mut best = ratios[0];
-            for &candidate in &ratios[1..] {
-                if candidate.0 > best.0 {
-                    best = candidate;
-                }
-            }
-            best
-        };
+        let chosen = larger_ratio(&ratios);
         found.push(Derate { depth, late: 1.0 + chosen.0, early: 1.0 - chosen.0, spread: chosen.1, launch_rise: chosen.2 });
     }
     Ok(found)

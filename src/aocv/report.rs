@@ -17,26 +17,17 @@ fn short(cell: &str) -> &str {
 
 /// One line a chain for the log, with its regressor count.
 pub fn chain_line(cell: &CellChains, chain: &fit::ChainFigure) -> String {
-    format!(
-        "{} {} depth {} {} launch: {} samples, {} regressors, mean {:.3} ps, sigma {:.4} ps (spread {:.4}), plain {:.4} ps, R2 {:.4}",
-        short(&cell.cell),
-        cell.arc,
-        chain.depth,
-        edge_word(chain.launch_rise),
-        chain.samples,
-        chain.regressors,
-        chain.mean,
-        chain.sigma,
-        chain.spread,
-        chain.plain,
-        chain.r_squared
-    )
+    figure_line(cell, chain, "", "sigma")
 }
 
 /// One line a process-only chain for the log.
 pub fn process_line(cell: &CellChains, chain: &fit::ChainFigure) -> String {
+    figure_line(cell, chain, ", process only", "g")
+}
+
+fn figure_line(cell: &CellChains, chain: &fit::ChainFigure, kind: &str, sigma: &str) -> String {
     format!(
-        "{} {} depth {} {} launch, process only: {} samples, {} regressors, mean {:.3} ps, g {:.4} ps (spread {:.4}), plain {:.4} ps, R2 {:.4}",
+        "{} {} depth {} {} launch{kind}: {} samples, {} regressors, mean {:.3} ps, {sigma} {:.4} ps (spread {:.4}), plain {:.4} ps, R2 {:.4}",
         short(&cell.cell),
         cell.arc,
         chain.depth,
@@ -99,12 +90,21 @@ pub fn derate_line(cell: &CellChains, derate: &fit::Derate) -> String {
 pub const TSV_HEADER: &str = "cell\tdepth\tlaunch\tsamples\tregressors\tmean_ps\tsigma_ps\tspread_ps\tplain_ps\tplain_spread_ps\tr_squared";
 
 pub fn tsv(cell: &CellChains) -> String {
+    chain_rows(&cell.cell, &cell.chains)
+}
+
+/// The process-only chains, in the columns of the local ones.
+pub fn process_tsv(cell: &CellChains) -> String {
+    chain_rows(&cell.cell, &cell.process)
+}
+
+fn chain_rows(cell: &str, chains: &[fit::ChainFigure]) -> String {
     let mut text = format!("{TSV_HEADER}\n");
-    for chain in &cell.chains {
+    for chain in chains {
         let _ = writeln!(
             text,
             "{}\t{}\t{}\t{}\t{}\t{:.6}\t{:.6}\t{:.6}\t{:.6}\t{:.6}\t{:.6}",
-            cell.cell,
+            cell,
             chain.depth,
             edge_word(chain.launch_rise),
             chain.samples,
@@ -121,7 +121,8 @@ pub fn tsv(cell: &CellChains) -> String {
 }
 
 /// Columns of each cell's process fit file, which the distance check reads.
-pub const PROCESS_FIT_HEADER: &str = "cell\tlaunch\tg0_ps\tg1_ps\tg0_variance\tg1_variance\tcovariance\tscale\tm0_ps\tm1_ps\tv0_ps2\tv1_ps2";
+pub const PROCESS_FIT_HEADER: &str =
+    "cell\tlaunch\tg0_ps\tg1_ps\tg0_variance\tg1_variance\tcovariance\tscale\tm0_ps\tm1_ps\tv0_ps2\tv1_ps2\tv0_variance\tv1_variance\tv_covariance";
 
 /// The process sigma line and the local mean and variance lines of each launching edge.
 pub fn process_fit_tsv(cell: &CellChains) -> String {
@@ -131,7 +132,7 @@ pub fn process_fit_tsv(cell: &CellChains) -> String {
         let line = &process.line;
         let _ = writeln!(
             text,
-            "{}\t{}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}",
+            "{}\t{}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}\t{:e}",
             cell.cell,
             edge_word(process.launch_rise),
             line.intercept,
@@ -143,30 +144,10 @@ pub fn process_fit_tsv(cell: &CellChains) -> String {
             local.mean.intercept,
             local.mean.slope,
             local.variance.intercept,
-            local.variance.slope
-        );
-    }
-    text
-}
-
-/// Process-only chains, in the columns of the local ones.
-pub fn process_tsv(cell: &CellChains) -> String {
-    let mut text = format!("{TSV_HEADER}\n");
-    for chain in &cell.process {
-        let _ = writeln!(
-            text,
-            "{}\t{}\t{}\t{}\t{}\t{:.6}\t{:.6}\t{:.6}\t{:.6}\t{:.6}\t{:.6}",
-            cell.cell,
-            chain.depth,
-            edge_word(chain.launch_rise),
-            chain.samples,
-            chain.regressors,
-            chain.mean,
-            chain.sigma,
-            chain.spread,
-            chain.plain,
-            chain.plain_spread,
-            chain.r_squared
+            local.variance.slope,
+            local.variance.intercept_variance,
+            local.variance.slope_variance,
+            local.variance.covariance
         );
     }
     text

@@ -228,12 +228,12 @@ pub struct Inputs<'a> {
     pub draws: &'a DrawTable,
     pub samples: usize,
     pub jobs: usize,
-    /// Hold BEYOND_FIT too, each launching edge on its own.
+    /// Hold BEYOND_FIT too.
     pub beyond_fit: bool,
 }
 
-/// A depth past the fitted ones, held for each launching edge on its own,
-/// because the table there is extrapolated from depths 1 to 8.
+/// A depth past the fitted ones, where the table is extrapolated from
+/// depths 1 to 8 and the launching edge that sets it can change.
 pub const BEYOND_FIT: usize = 16;
 
 pub struct Checked {
@@ -250,18 +250,6 @@ pub fn depths(unseen: &[usize], beyond_fit: bool) -> Vec<usize> {
         found.push(BEYOND_FIT);
     }
     found
-}
-
-/// The written derates against each launching edge on its own, taking the edge that misses by most.
-pub fn each_edge(references: &[Reference], written: (f64, f64)) -> Result<Compared> {
-    let mut worst: Option<Compared> = None;
-    for reference in references {
-        let compared = Compared::new(std::slice::from_ref(reference), written)?;
-        if worst.as_ref().is_none_or(|w| compared.error() > w.error()) {
-            worst = Some(compared);
-        }
-    }
-    worst.ok_or_else(|| anyhow!("no chains"))
 }
 
 pub fn run(inputs: &Inputs) -> Result<Checked> {
@@ -290,12 +278,17 @@ pub fn run(inputs: &Inputs) -> Result<Checked> {
     Ok(Checked { figures, tail, cpu_seconds })
 }
 
-fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::Section, depths: &[usize], tail: f64) -> Result<Vec<DepthFigure>> {
-    let context = inputs.context;
-    let check_seed = context.spec.monte_carlo.check_seed;
-    let (bench, cell) = char::model(context, entry)?;
-    let job = char::nominal_job(context, &bench, &cell, &|_| {})?;
-    let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
+/// The check's own model lines of one cell, its device vectors by geometry,
+/// each device's geometry and every printed variable with its table sigma.
+pub struct CellDraws {
+    pub own: bench::Models,
+    pub printers: BTreeMap<String, Printer>,
+    pub geometries: BTreeMap<String, Geometry>,
+    pub variables: Vec<Variable>,
+}
+
+pub fn cell_draws(context: &Setup, cell: &str, section: &kit::Section, draws: &DrawTable) -> Result<CellDraws> {
+    let subckt = kit::read_subckt(&context.paths.netlist, cell)?;
     let own = models(&context.build, section, &kit::bins::usages(&[&subckt])?)?;
     let own = bench::Models { text: own.text, files: own.files };
     let mut printers = BTreeMap::new();
@@ -307,7 +300,16 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
         }
         geometries.insert(device.name.clone(), geometry);
     }
-    let variables = regression::variables(&subckt, inputs.draws, &printers)?;
+    let variables = regression::variables(&subckt, draws, &printers)?;
+    Ok(CellDraws { own, printers, geometries, variables })
+}
+
+fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::Section, depths: &[usize], tail: f64) -> Result<Vec<DepthFigure>> {
+    let context = inputs.context;
+    let check_seed = context.spec.monte_carlo.check_seed;
+    let (bench, cell) = char::model(context, entry)?;
+    let job = char::nominal_job(context, &bench, &cell, &|_| {})?;
+    let CellDraws { own, printers, geometries, variables } = cell_draws(context, &entry.name, section, inputs.draws)?;
     let written = library::read_derates(&inputs.library_dir.join(format!("{}.lib", entry.name)), &entry.name)?;
 
     // chains and their windows
@@ -373,11 +375,7 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
         }
         let result = (|| -> Result<Compared> {
             let found: Vec<Reference> = references.iter().map(|r| r.clone().map_err(|e| anyhow!(e))).collect::<Result<_>>()?;
-            if depth == BEYOND_FIT {
-                each_edge(&found, written.at(depth)?)
-            } else {
-                Compared::new(&found, written.at(depth)?)
-            }
+            Compared::new(&found, written.at(depth)?)
         })();
         figures.push(DepthFigure { cell: entry.name.clone(), depth, references, result: result.map_err(|e| format!("{e:#}")) });
     }
@@ -464,19 +462,25 @@ pub fn report(run: &str, checked: &Checked, bar: f64, misses: &BTreeMap<String, 
         }
     }
 
+    misses_and_cost(&mut text, misses, &checked.cpu_seconds, 3);
+    text
+}
+
+/// A derate check report's last sections, numbered from `section`: the cells
+/// whose derates were taken out, or a line that none was, and each cell's cost.
+pub fn misses_and_cost(text: &mut String, misses: &BTreeMap<String, String>, cpu_seconds: &[(String, f64)], section: usize) {
     if misses.is_empty() {
-        text += "\nNo cell missed.\n";
+        *text += "\nNo cell missed.\n";
     } else {
-        text += "\n## 3. Misses\n\nThese cells' derates were taken out of their libraries.\n\n| cell | error |\n|---|---|\n";
+        let _ = write!(text, "\n## {section}. Misses\n\nThese cells' derates were taken out of their libraries.\n\n| cell | error |\n|---|---|\n");
         for (cell, reason) in misses {
             let _ = writeln!(text, "| {} | {} |", cell.trim_start_matches("sky130_fd_sc_hd__"), reason.replace('|', "/"));
         }
     }
-    text += "\n## 4. Cost\n\n| cell | ngspice cpu-seconds |\n|---|---|\n";
-    for (cell, cpu) in &checked.cpu_seconds {
+    let _ = write!(text, "\n## {}. Cost\n\n| cell | ngspice cpu-seconds |\n|---|---|\n", section + 1);
+    for (cell, cpu) in cpu_seconds {
         let _ = writeln!(text, "| {} | {cpu:.1} |", cell.trim_start_matches("sky130_fd_sc_hd__"));
     }
-    text
 }
 
 #[cfg(test)]
@@ -541,16 +545,4 @@ mod tests {
         assert_eq!(depths(&[3, 6], true), vec![1, 3, 6, 16]);
     }
 
-    #[test]
-    fn each_edge_takes_the_worse_either_order() {
-        // written 1.12 from the larger edge; the smaller edge's direct 1.08 misses by 0.04
-        for (rise, fall) in [(1.2, 0.8), (0.8, 1.2)] {
-            let references = [reference(true, 30.0, rise), reference(false, 30.0, fall)];
-            let found = each_edge(&references, (0.88, 1.12)).unwrap();
-            assert!((found.error() - 0.04).abs() < 1e-12, "{found:?}");
-            assert_eq!(found.launch_rise, rise < fall);
-            assert!(Compared::new(&references, (0.88, 1.12)).unwrap().passes(0.02));
-        }
-        assert!(each_edge(&[], (0.88, 1.12)).is_err());
-    }
 }

@@ -14,11 +14,11 @@ use rand_distr::{Distribution, StandardNormal};
 use rayon::prelude::*;
 use statrs::distribution::{ContinuousCDF, Normal};
 
-use super::aocv::{chain_variables, edge};
-use super::draws::{Geometry, Printer, Table as DrawTable};
+use super::aocv::{cell_draws, chain_variables, edge, CellDraws};
+use super::draws::Table as DrawTable;
 use super::library::{self, Derates};
 use super::regression::{self, Variable, FAMILY_CONFIDENCE};
-use super::{mismatch_section, models};
+use super::mismatch_section;
 use crate::bench::{self, Setup, Switches, Window};
 use crate::chain::{self, Chain};
 use crate::char;
@@ -245,7 +245,8 @@ pub fn pair_covariance(terms: usize, rho: f64, independent: usize) -> DMatrix<f6
 // The product's process fits
 // ---------------------------------------------------------------------------
 
-/// One launching edge's process sigma line and local mean line, ps.
+/// One launching edge's process sigma line, local mean line and local
+/// variance line, ps and ps², with the variances of their coefficients.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct ProcessLine {
     pub launch_rise: bool,
@@ -256,6 +257,11 @@ pub struct ProcessLine {
     pub covariance: f64,
     pub m0: f64,
     pub m1: f64,
+    pub v0: f64,
+    pub v1: f64,
+    pub v0_variance: f64,
+    pub v1_variance: f64,
+    pub v_covariance: f64,
 }
 
 impl ProcessLine {
@@ -268,9 +274,49 @@ impl ProcessLine {
     pub fn mean_at(&self, depth: f64) -> f64 {
         self.m0 + depth * self.m1
     }
+
+    /// The local variance var_N and its standard error.
+    pub fn variance_at(&self, depth: f64) -> (f64, f64) {
+        let variance = self.v0_variance + 2.0 * depth * self.v_covariance + depth * depth * self.v1_variance;
+        (self.v0 + depth * self.v1, variance.max(0.0).sqrt())
+    }
 }
 
-pub const PROCESS_COLUMNS: [&str; 12] = ["cell", "launch", "g0_ps", "g1_ps", "g0_variance", "g1_variance", "covariance", "scale", "m0_ps", "m1_ps", "v0_ps2", "v1_ps2"];
+pub const PROCESS_COLUMNS: [&str; 15] = [
+    "cell", "launch", "g0_ps", "g1_ps", "g0_variance", "g1_variance", "covariance", "scale", "m0_ps", "m1_ps", "v0_ps2", "v1_ps2", "v0_variance", "v1_variance", "v_covariance",
+];
+
+/// The spread of the product's rise in (late - 1)²/9 from distance 0 to D at
+/// depth N: its g_N's share on the edge that sets the derate at D, and where
+/// another edge sets it at distance 0, both edges' local variances too.
+pub fn product_spread(lines: &[ProcessLine], depth: f64, rho: f64) -> Result<f64> {
+    ensure!(!lines.is_empty(), "no process fits");
+    let share = 2.0 * (1.0 - rho);
+    let mut far: Option<(f64, &ProcessLine)> = None;
+    let mut near: Option<(f64, &ProcessLine)> = None;
+    for line in lines {
+        let mean = line.mean_at(depth);
+        let (variance, _) = line.variance_at(depth);
+        let (g, _) = line.sigma_at(depth);
+        ensure!(mean > 0.0, "the product's mean at depth {depth} is {mean} ps");
+        let total = (variance + share * g * g) / (mean * mean);
+        let local = variance / (mean * mean);
+        if far.is_none_or(|(value, _)| total > value) {
+            far = Some((total, line));
+        }
+        if near.is_none_or(|(value, _)| local > value) {
+            near = Some((local, line));
+        }
+    }
+    let ((_, far), (_, near)) = (far.expect("lines not empty"), near.expect("lines not empty"));
+    let square = |line: &ProcessLine| line.mean_at(depth).powi(2);
+    let (g, g_error) = far.sigma_at(depth);
+    let mut variance = (share * 2.0 * g * g_error / square(far)).powi(2);
+    if far.launch_rise != near.launch_rise {
+        variance += (far.variance_at(depth).1 / square(far)).powi(2) + (near.variance_at(depth).1 / square(near)).powi(2);
+    }
+    Ok(variance.sqrt())
+}
 
 /// The product's process fit file of one cell: both launching edges.
 pub fn parse_process(text: &str, cell: &str) -> Result<Vec<ProcessLine>> {
@@ -301,6 +347,11 @@ pub fn parse_process(text: &str, cell: &str) -> Result<Vec<ProcessLine>> {
             covariance: numbers[4],
             m0: numbers[6],
             m1: numbers[7],
+            v0: numbers[8],
+            v1: numbers[9],
+            v0_variance: numbers[10],
+            v1_variance: numbers[11],
+            v_covariance: numbers[12],
         });
     }
     ensure!(found.len() == 2, "{} launching edges, both expected", found.len());
@@ -404,10 +455,12 @@ pub fn quantile(tail: f64) -> Result<f64> {
     Ok(Normal::new(0.0, 1.0).map_err(|e| anyhow!("{e}"))?.inverse_cdf(1.0 - tail))
 }
 
-/// The written table against the edges' figures: the derate from the edge
-/// with the larger ratio, and that edge's spatial variance inside the
-/// family-wise bounds that combine its spread with the product's g_N spread.
-pub fn compare(edges: &[EdgeFigure], written: &Derates, lines: &[ProcessLine], (depth, distance): (usize, f64), rho: f64, z: f64) -> Result<Compared> {
+/// The written table against the point's figures: the derate from the edge
+/// with the larger 3σ/mean, and the table's rise in (late - 1)²/9 from
+/// distance 0 inside the family-wise bounds of the check's composed figure,
+/// which combine its bootstrap spread with the product's. Variances are
+/// given in ps² at the chosen edge's mean.
+pub fn compare(edges: &[EdgeFigure], composed: &Composed, written: &Derates, lines: &[ProcessLine], (depth, distance): (usize, f64), rho: f64, z: f64) -> Result<Compared> {
     let first = edges.first().ok_or_else(|| anyhow!("no edges"))?;
     let mut chosen = first;
     for candidate in &edges[1..] {
@@ -417,21 +470,18 @@ pub fn compare(edges: &[EdgeFigure], written: &Derates, lines: &[ProcessLine], (
     }
     let ratio = chosen.ratio();
     ensure!(ratio.is_finite() && ratio > 0.0, "3σ/mean is {ratio}");
+    ensure!(composed.value.is_finite() && composed.spread.is_finite(), "the composed figure is {} with spread {}", composed.value, composed.spread);
     let n = depth as f64;
     let (written_early, written_late) = written.interpolate(n, distance)?;
-    let line = lines.iter().find(|l| l.launch_rise == chosen.launch_rise).ok_or_else(|| anyhow!("no process fit of the {} launch", edge(chosen.launch_rise)))?;
-    let (g, g_error) = line.sigma_at(n);
-    let mean_n = line.mean_at(n);
-    ensure!(g > 0.0 && mean_n > 0.0, "the product's g_N {g} ps or mean {mean_n} ps at depth {depth} is not above zero");
-    let share = 2.0 * (1.0 - rho) * (chosen.mean / mean_n).powi(2);
-    let model_spread = share * 2.0 * g * g_error;
-    let half = z * (chosen.spatial_spread.powi(2) + model_spread.powi(2)).sqrt();
-    let bounds = (chosen.spatial - half, chosen.spatial + half);
+    let product = product_spread(lines, n, rho)?;
+    let scale = chosen.mean * chosen.mean;
+    let half = z * (composed.spread.powi(2) + product.powi(2)).sqrt() * scale;
+    let check_variance = composed.value * scale;
+    let bounds = (check_variance - half, check_variance + half);
     let table = table_variance(written, n, distance, chosen.mean)?;
     let mut planted_figures = Vec::new();
     for factor in PLANTED {
-        let copy = planted(written, factor);
-        let value = table_variance(&copy, n, distance, chosen.mean)?;
+        let value = table_variance(&planted(written, factor), n, distance, chosen.mean)?;
         planted_figures.push((factor, value, value >= bounds.0 && value <= bounds.1));
     }
     Ok(Compared {
@@ -441,7 +491,7 @@ pub fn compare(edges: &[EdgeFigure], written: &Derates, lines: &[ProcessLine], (
         written_late,
         written_early,
         table_variance: table,
-        check_variance: chosen.spatial,
+        check_variance,
         bounds,
         planted: planted_figures,
     })
@@ -596,19 +646,7 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
     let check_seed = spec.monte_carlo.check_seed;
     let (bench, cell) = char::model(context, entry)?;
     let job = char::nominal_job(context, &bench, &cell, &|_| {})?;
-    let subckt = kit::read_subckt(&context.paths.netlist, &entry.name)?;
-    let own = models(&context.build, section, &kit::bins::usages(&[&subckt])?)?;
-    let own = bench::Models { text: own.text, files: own.files };
-    let mut printers = BTreeMap::new();
-    let mut geometries = BTreeMap::new();
-    for device in &subckt.devices {
-        let geometry = Geometry::of(device)?;
-        if !printers.contains_key(&geometry.name()) {
-            printers.insert(geometry.name(), Printer::new(&geometry, &own.files)?);
-        }
-        geometries.insert(device.name.clone(), geometry);
-    }
-    let variables = regression::variables(&subckt, inputs.draws, &printers)?;
+    let CellDraws { own, printers, geometries, variables } = cell_draws(context, &entry.name, section, inputs.draws)?;
     let written = library::read_derates(&inputs.library_dir.join(format!("{}.lib", entry.name)), &entry.name)?;
     let process_file = inputs.aocv_dir.join(format!("{}.process-fit.tsv", entry.name));
     let lines = parse_process(&std::fs::read_to_string(&process_file).with_context(|| format!("reading {}", process_file.display()))?, &entry.name)
@@ -713,14 +751,20 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
         let rise = &chains[2 * p];
         let inputs_edges = (0..rise.depth).map(|k| rise.edge_after(&job, k)).collect::<Result<Vec<bool>>>()?;
         let chain_vars = chain_variables(&variables, &printers, &geometries, &inputs_edges)?;
+        let found = columns(&samples, &chain_vars);
         let edges: Vec<Result<EdgeFigure, String>> = [true, false]
             .iter()
             .enumerate()
-            .map(|(k, &launch_rise)| edge_figure(&samples, k, launch_rise, rho, &chain_vars).map_err(|e| format!("{} launch: {e:#}", edge(launch_rise))))
+            .map(|(k, &launch_rise)| {
+                let figure = found.as_ref().map_err(|e| anyhow!("{e:#}")).and_then(|found| edge_figure(found, k, launch_rise, rho));
+                figure.map_err(|e| format!("{} launch: {e:#}", edge(launch_rise)))
+            })
             .collect();
         let result = (|| -> Result<Compared> {
-            let found: Vec<EdgeFigure> = edges.iter().map(|e| e.clone().map_err(|e| anyhow!(e))).collect::<Result<_>>()?;
-            compare(&found, &written, &lines, (depth, distance), rho, z)
+            let found_edges: Vec<EdgeFigure> = edges.iter().map(|e| e.clone().map_err(|e| anyhow!(e))).collect::<Result<_>>()?;
+            let bootstrap = deck::seed(check_seed, "distance-check-bootstrap", &format!("depth{depth}/distance{distance}"), &entry.name, 0);
+            let composed = composed(found.as_ref().map_err(|e| anyhow!("{e:#}"))?, rho, bootstrap)?;
+            compare(&found_edges, &composed, &written, &lines, (depth, distance), rho, z)
         })();
         figures.push(PointFigure { cell: entry.name.clone(), depth, distance, rho, edges, result: result.map_err(|e| format!("{e:#}")) });
     }
@@ -736,12 +780,28 @@ fn pearson(a: &[f64], b: &[f64]) -> f64 {
     covariance / (va * vb).sqrt()
 }
 
-/// One launching edge's figures over the samples. A term whose printed
-/// values move must follow its draws in both decks, so a die file that was
-/// not read fails here; terms that no draw moves are left out.
-pub fn edge_figure(samples: &[&Sample], k: usize, launch_rise: bool, rho: f64, chain_vars: &[Variable]) -> Result<EdgeFigure> {
+/// One point's samples as columns: the draws of the process terms that
+/// moved (far dies, then reference dies), the far dies' mismatch regressors,
+/// and for each launching edge the far die with mismatch, far with mismatch
+/// less reference, and far without mismatch less reference, ps.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Columns {
+    pub terms: usize,
+    pub process: Vec<Vec<f64>>,
+    pub mismatch: Vec<Vec<f64>>,
+    pub far_with: Vec<Vec<f64>>,
+    pub with: Vec<Vec<f64>>,
+    pub without: Vec<Vec<f64>>,
+}
+
+/// The columns of a point's samples. A term whose printed values move must
+/// follow its draws in both decks, so a die file that was not read fails
+/// here; terms that no draw moves are left out. The mismatch draws must
+/// stand still before the reset.
+pub fn columns(samples: &[&Sample], chain_vars: &[Variable]) -> Result<Columns> {
     ensure!(samples.len() >= 3, "{} samples", samples.len());
     let count = samples[0].far_draws.len();
+    let edges = samples[0].far_with.len();
     let column = |pick: &dyn Fn(&Sample) -> f64| -> Vec<f64> { samples.iter().map(|s| pick(s)).collect() };
 
     // the process terms that moved, and their draws
@@ -764,7 +824,6 @@ pub fn edge_figure(samples: &[&Sample], k: usize, launch_rise: bool, rho: f64, c
         reference_columns.push(reference_draws);
     }
     ensure!(!far_columns.is_empty(), "no process term moved");
-    let terms = far_columns.len();
 
     // mismatch off before the reset and on after it
     for (j, variable) in chain_vars.iter().enumerate() {
@@ -772,32 +831,101 @@ pub fn edge_figure(samples: &[&Sample], k: usize, launch_rise: bool, rho: f64, c
         ensure!(before.iter().all(|&v| v == before[0]), "{} {} varies with mismatch off", variable.device, variable.variable);
     }
     let after: Vec<Vec<f64>> = samples.iter().map(|s| s.after.clone()).collect();
-    let (_, mismatch_columns) = regression::regressors(&after, chain_vars)?;
+    let (_, mismatch) = regression::regressors(&after, chain_vars)?;
 
-    let far_with = column(&|s| s.far_with[k]);
-    let far_without = column(&|s| s.far_without[k]);
-    let reference = column(&|s| s.reference[k]);
-    let with: Vec<f64> = far_with.iter().zip(&reference).map(|(a, b)| a - b).collect();
-    let without: Vec<f64> = far_without.iter().zip(&reference).map(|(a, b)| a - b).collect();
+    let mut found = Columns { terms: far_columns.len(), process: far_columns.into_iter().chain(reference_columns).collect(), mismatch, far_with: Vec::new(), with: Vec::new(), without: Vec::new() };
+    for k in 0..edges {
+        ensure!(samples.iter().all(|s| s.far_with.len() == edges && s.far_without.len() == edges && s.reference.len() == edges), "a sample without every launching edge");
+        let far_with = column(&|s| s.far_with[k]);
+        let reference = column(&|s| s.reference[k]);
+        found.with.push(far_with.iter().zip(&reference).map(|(a, b)| a - b).collect());
+        found.without.push(column(&|s| s.far_without[k]).iter().zip(&reference).map(|(a, b)| a - b).collect());
+        found.far_with.push(far_with);
+    }
+    Ok(found)
+}
 
-    let process_columns: Vec<Vec<f64>> = far_columns.iter().chain(&reference_columns).cloned().collect();
-    let all_columns: Vec<Vec<f64>> = process_columns.iter().chain(&mismatch_columns).cloned().collect();
-    let total = correlated_fit(&with, &all_columns, &pair_covariance(terms, rho, mismatch_columns.len())).context("far with mismatch less reference")?;
-    let spatial = correlated_fit(&without, &process_columns, &pair_covariance(terms, rho, 0)).context("far without mismatch less reference")?;
+fn pick(values: &[f64], rows: &[usize]) -> Vec<f64> {
+    rows.iter().map(|&r| values[r]).collect()
+}
+
+/// Edge k's total variance (far with mismatch less reference, on every
+/// regressor) and spatial variance (far without mismatch less reference, on
+/// the process draws), and its far mean, over the given rows.
+fn edge_variances(columns: &Columns, k: usize, rows: &[usize], rho: f64) -> Result<(Spread, Spread, f64)> {
+    let process: Vec<Vec<f64>> = columns.process.iter().map(|c| pick(c, rows)).collect();
+    let all: Vec<Vec<f64>> = process.iter().cloned().chain(columns.mismatch.iter().map(|c| pick(c, rows))).collect();
+    let total = correlated_fit(&pick(&columns.with[k], rows), &all, &pair_covariance(columns.terms, rho, columns.mismatch.len())).context("far with mismatch less reference")?;
+    let spatial = correlated_fit(&pick(&columns.without[k], rows), &process, &pair_covariance(columns.terms, rho, 0)).context("far without mismatch less reference")?;
+    let far = pick(&columns.far_with[k], rows);
+    Ok((total, spatial, far.iter().sum::<f64>() / far.len() as f64))
+}
+
+/// One launching edge's figures over every sample.
+pub fn edge_figure(columns: &Columns, k: usize, launch_rise: bool, rho: f64) -> Result<EdgeFigure> {
+    let rows: Vec<usize> = (0..columns.with[k].len()).collect();
+    let (total, spatial, mean) = edge_variances(columns, k, &rows, rho)?;
     let sigma = total.variance.sqrt();
     Ok(EdgeFigure {
         launch_rise,
-        samples: samples.len(),
-        regressors: all_columns.len(),
-        mean: far_with.iter().sum::<f64>() / far_with.len() as f64,
+        samples: rows.len(),
+        regressors: columns.process.len() + columns.mismatch.len(),
+        mean,
         sigma,
         sigma_spread: total.spread / (2.0 * sigma),
-        plain: regression::plain_sigma(&with)?,
+        plain: regression::plain_sigma(&columns.with[k])?,
         spatial: spatial.variance,
         spatial_spread: spatial.spread,
-        plain_spatial: regression::plain_sigma(&without)?.powi(2),
+        plain_spatial: regression::plain_sigma(&columns.without[k])?.powi(2),
         r_squared: total.r_squared,
     })
+}
+
+/// The check's counterpart of a written table's rise in (late - 1)²/9 from
+/// distance 0 to the point: the larger over the edges of total variance
+/// over mean², less the larger of local variance (total less spatial) over
+/// mean². Where one edge has both larger figures this is that edge's spatial
+/// variance over its mean²; where the edges part, the table's rise holds the
+/// two edges' local difference as well, and so does this.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Composed {
+    pub value: f64,
+    /// Pairs-bootstrap deviation over the samples.
+    pub spread: f64,
+    pub resamples: usize,
+    /// Resamples drawn again because a fit on them was singular.
+    pub redrawn: usize,
+}
+
+/// Pairs-bootstrap resamples of the composed figure.
+pub const COMPOSED_RESAMPLES: usize = 400;
+
+fn composed_value(columns: &Columns, rows: &[usize], rho: f64) -> Result<f64> {
+    let mut total = f64::NEG_INFINITY;
+    let mut local = f64::NEG_INFINITY;
+    for k in 0..columns.with.len() {
+        let (t, s, mean) = edge_variances(columns, k, rows, rho)?;
+        total = total.max(t.variance / (mean * mean));
+        local = local.max((t.variance - s.variance) / (mean * mean));
+    }
+    Ok(total - local)
+}
+
+pub fn composed(columns: &Columns, rho: f64, seed: u64) -> Result<Composed> {
+    let n = columns.with.first().map(Vec::len).ok_or_else(|| anyhow!("no launching edge"))?;
+    let value = composed_value(columns, &(0..n).collect::<Vec<_>>(), rho)?;
+    let mut random = ChaCha8Rng::seed_from_u64(seed);
+    let mut values = Vec::with_capacity(COMPOSED_RESAMPLES);
+    let mut redrawn = 0;
+    while values.len() < COMPOSED_RESAMPLES {
+        let rows: Vec<usize> = (0..n).map(|_| rand::RngExt::random_range(&mut random, 0..n)).collect();
+        match composed_value(columns, &rows, rho) {
+            Ok(v) => values.push(v),
+            Err(_) if redrawn < COMPOSED_RESAMPLES / 10 => redrawn += 1,
+            Err(error) => return Err(error.context(format!("{redrawn} bootstrap resamples drawn again already"))),
+        }
+    }
+    Ok(Composed { value, spread: regression::plain_sigma(&values)?, resamples: COMPOSED_RESAMPLES, redrawn })
 }
 
 /// Cells whose distance derates missed at some point, with every miss.
@@ -932,18 +1060,7 @@ pub fn report(run: &str, checked: &Checked, bar: f64, misses: &BTreeMap<String, 
         }
     }
 
-    if misses.is_empty() {
-        text += "\nNo cell missed.\n";
-    } else {
-        text += "\n## 4. Misses\n\nThese cells' derates were taken out of their libraries.\n\n| cell | error |\n|---|---|\n";
-        for (cell, reason) in misses {
-            let _ = writeln!(text, "| {} | {} |", cell.trim_start_matches("sky130_fd_sc_hd__"), reason.replace('|', "/"));
-        }
-    }
-    text += "\n## 5. Cost\n\n| cell | ngspice cpu-seconds |\n|---|---|\n";
-    for (cell, cpu) in &checked.cpu_seconds {
-        let _ = writeln!(text, "| {} | {cpu:.1} |", cell.trim_start_matches("sky130_fd_sc_hd__"));
-    }
+    super::aocv::misses_and_cost(&mut text, misses, &checked.cpu_seconds, 4);
     text
 }
 
@@ -1070,9 +1187,9 @@ mod tests {
         assert!(correlated_fit(&y[..10].to_vec().into_iter().chain([0.0]).collect::<Vec<f64>>(), &few, &DMatrix::identity(4, 4)).is_err());
     }
 
-    const PROCESS: &str = "cell\tlaunch\tg0_ps\tg1_ps\tg0_variance\tg1_variance\tcovariance\tscale\tm0_ps\tm1_ps\tv0_ps2\tv1_ps2\n\
-nokit_inv\trise\t-0.05\t0.54\t1e-4\t2e-5\t-3e-5\t1\t0.5\t28.6\t0.1\t1.4\n\
-nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\n";
+    const PROCESS: &str = "cell\tlaunch\tg0_ps\tg1_ps\tg0_variance\tg1_variance\tcovariance\tscale\tm0_ps\tm1_ps\tv0_ps2\tv1_ps2\tv0_variance\tv1_variance\tv_covariance\n\
+nokit_inv\trise\t-0.05\t0.54\t1e-4\t2e-5\t-3e-5\t1\t0.5\t28.6\t0.1\t1.4\t4e-3\t2e-3\t-1e-3\n\
+nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\t3e-3\t1e-3\t-5e-4\n";
 
     #[test]
     fn process_fits_read_and_garbled_fail() {
@@ -1081,6 +1198,8 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\n";
         assert!((g - 3.19).abs() < 1e-12);
         assert!((error - (1e-4 - 12.0 * 3e-5 + 36.0 * 2e-5f64).sqrt()).abs() < 1e-12);
         assert!((lines[1].mean_at(6.0) - 176.3).abs() < 1e-9);
+        let (variance, error) = lines[0].variance_at(6.0);
+        assert!((variance - 8.5).abs() < 1e-12 && (error - (4e-3 - 12.0 * 1e-3 + 36.0 * 2e-3f64).sqrt()).abs() < 1e-12);
         assert!(parse_process(PROCESS, "nokit_buf").is_err());
         assert!(parse_process(&PROCESS.replace("0.543", "x"), "nokit_inv").is_err());
         assert!(parse_process(&PROCESS.replace("\tfall\t", "\trise\t"), "nokit_inv").is_err());
@@ -1107,7 +1226,28 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\n";
     }
 
     fn lines(g: f64, mean: f64) -> Vec<ProcessLine> {
-        [true, false].map(|launch_rise| ProcessLine { launch_rise, g0: 0.0, g1: g / 6.0, g0_variance: 0.0, g1_variance: (0.01 / 6.0f64).powi(2), covariance: 0.0, m0: 0.0, m1: mean / 6.0 }).to_vec()
+        [true, false]
+            .map(|launch_rise| ProcessLine {
+                launch_rise,
+                g0: 0.0,
+                g1: g / 6.0,
+                g0_variance: 0.0,
+                g1_variance: (0.01 / 6.0f64).powi(2),
+                covariance: 0.0,
+                m0: 0.0,
+                m1: mean / 6.0,
+                v0: 0.0,
+                v1: 9.0 / 6.0,
+                v0_variance: 0.0,
+                v1_variance: (0.05 / 6.0f64).powi(2),
+                v_covariance: 0.0,
+            })
+            .to_vec()
+    }
+
+    /// The check's composed figure of a spatial variance and its spread in ps², at `mean`.
+    fn composed_of(variance: f64, spread: f64, mean: f64) -> Composed {
+        Composed { value: variance / (mean * mean), spread: spread / (mean * mean), resamples: COMPOSED_RESAMPLES, redrawn: 0 }
     }
 
     #[test]
@@ -1159,7 +1299,7 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\n";
         let (_, late) = written.interpolate(6.0, 1750.0).unwrap();
         let sigma = (late - 1.0) * mean / 3.0;
         let edges = [figure(true, mean, sigma, implied, 0.27), figure(false, mean + 3.0, 0.9 * sigma, implied, 0.25)];
-        let compared = compare(&edges, &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
+        let compared = compare(&edges, &composed_of(implied, 0.27, mean), &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
         assert!(compared.passes(0.02), "{compared:?}");
         assert!(compared.launch_rise);
         assert!(compared.planted.iter().all(|(_, _, passed)| !passed));
@@ -1167,8 +1307,7 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\n";
         // the spatial variance just inside and just past its bounds, both sides
         let half = compared.bounds.1 - implied;
         for (shift, inside) in [(0.999, true), (1.001, false), (-0.999, true), (-1.001, false)] {
-            let moved = [figure(true, mean, sigma, implied - shift * half, 0.27), edges[1].clone()];
-            let found = compare(&moved, &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
+            let found = compare(&edges, &composed_of(implied - shift * half, 0.27, mean), &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
             assert_eq!(found.variance_inside(), inside, "{shift}: {found:?}");
         }
 
@@ -1176,9 +1315,32 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\n";
         for (change, passes) in [(0.0199, true), (0.0201, false), (-0.0199, true), (-0.0201, false)] {
             let moved_sigma = (late - 1.0 + change) * mean / 3.0;
             let moved = [figure(true, mean, moved_sigma, implied, 0.27), figure(false, mean, 0.5 * sigma, implied, 0.25)];
-            let found = compare(&moved, &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
+            let found = compare(&moved, &composed_of(implied, 0.27, mean), &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
             assert_eq!(found.derate_error() <= 0.02, passes, "{change}: {found:?}");
         }
+    }
+
+    /// Where one edge sets both the far and the near derate, only its g_N
+    /// spreads the table's rise; where the edges part, both local variances do.
+    #[test]
+    fn product_spread_by_hand() {
+        let same = lines(3.2, 172.0);
+        let rho = 0.5625;
+        let g_term = 2.0 * (1.0 - rho) * 2.0 * 3.2 * 0.01 / 172.0f64.powi(2);
+        assert!((product_spread(&same, 6.0, rho).unwrap() - g_term).abs() < 1e-15);
+
+        // the falling edge: less local variance, more process sigma
+        let mut parted = lines(3.2, 172.0);
+        parted[1].v1 = 6.0 / 6.0;
+        parted[1].g1 = 4.5 / 6.0;
+        let g_fall = 2.0 * (1.0 - rho) * 2.0 * 4.5 * 0.01 / 172.0f64.powi(2);
+        let local = 0.05 / 172.0f64.powi(2);
+        let expected = (g_fall.powi(2) + 2.0 * local * local).sqrt();
+        assert!((product_spread(&parted, 6.0, rho).unwrap() - expected).abs() < 1e-15, "{}", product_spread(&parted, 6.0, rho).unwrap());
+        // either order of the lines
+        parted.reverse();
+        assert!((product_spread(&parted, 6.0, rho).unwrap() - expected).abs() < 1e-15);
+        assert!(product_spread(&[], 6.0, rho).is_err());
     }
 
     #[test]
@@ -1186,7 +1348,7 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\n";
         let written = table(9.0, 3.2, 172.0);
         for (rise, fall) in [(4.0, 3.0), (3.0, 4.0)] {
             let edges = [figure(true, 172.0, rise, 8.6, 0.27), figure(false, 172.0, fall, 8.6, 0.27)];
-            let found = compare(&edges, &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).unwrap();
+            let found = compare(&edges, &composed_of(8.6, 0.27, 172.0), &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).unwrap();
             assert_eq!(found.launch_rise, rise > fall);
             assert!((found.reference_late - 1.0 - 3.0 * rise.max(fall) / 172.0).abs() < 1e-12);
         }
@@ -1195,12 +1357,15 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\n";
     #[test]
     fn missing_figures_fail() {
         let written = table(9.0, 3.2, 172.0);
-        assert!(compare(&[], &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
-        assert!(compare(&[figure(true, 172.0, 0.0, 8.6, 0.27)], &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
+        let sound = composed_of(8.6, 0.27, 172.0);
+        assert!(compare(&[], &sound, &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
+        assert!(compare(&[figure(true, 172.0, 0.0, 8.6, 0.27)], &sound, &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
         let mut flat = written.clone();
         flat.distances.clear();
-        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &flat, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
-        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &written, &lines(3.2, 172.0)[1..], (6, 1750.0), 0.5625, 2.24).is_err());
+        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &sound, &flat, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
+        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &sound, &written, &[], (6, 1750.0), 0.5625, 2.24).is_err());
+        let garbled = Composed { value: f64::NAN, ..sound };
+        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &garbled, &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
         assert!(quantile(0.0).is_err() && quantile(0.6).is_err());
     }
 }

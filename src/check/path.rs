@@ -318,8 +318,9 @@ fn run_with(inputs: &Inputs, distance: Option<f64>) -> Result<PathReference> {
         let samples: Vec<&super::distance::Sample> = rows.into_iter().map(|(_, sample)| sample).collect();
         let tail = regression::tail(launches.len())?;
         let mut found_launches = Vec::new();
+        let columns = super::distance::columns(&samples, &variables[0]).with_context(|| format!("path {}", path.name))?;
         for (k, &rise) in launches.iter().enumerate() {
-            let figure = super::distance::edge_figure(&samples, k, rise, rho, &variables[k]).with_context(|| path.label(rise))?;
+            let figure = super::distance::edge_figure(&columns, k, rise, rho).with_context(|| path.label(rise))?;
             let differences: Vec<f64> = samples.iter().map(|s| s.far_with[k] - s.reference[k]).collect();
             let boot = deck::seed(seed, "path-distance-bootstrap", &format!("{group}/{}", edge(rise)), "-", 0);
             let reference = Reference {
@@ -444,6 +445,20 @@ pub struct LaunchFigures {
     pub beside: Vec<Gate>,
 }
 
+/// OpenSTA's report of the path ending on a launch's output edge, which must
+/// time the simulated cells from the launch's own edge, and the launch's label.
+fn timed_report<'a>(reference: &PathReference, launch: &Launch, reports: &'a [compose::ReportedPath]) -> Result<(String, &'a compose::ReportedPath)> {
+    let label = format!("path {} {} launch", reference.name, edge(launch.launch_rise));
+    let report = reports.iter().find(|r| r.end_rise == launch.output_rise).ok_or_else(|| anyhow!("{label}: no OpenSTA report ends on the {} edge", edge(launch.output_rise)))?;
+    let cells: Vec<&str> = report.stages.iter().map(|s| s.cell.as_str()).collect();
+    let simulated: Vec<&str> = reference.stages.iter().map(|s| s.cell.as_str()).collect();
+    ensure!(cells == simulated, "{label}: OpenSTA timed {cells:?}, not the simulated {simulated:?}");
+    let first = &report.stages[0];
+    let launched = if reference.latch { first.output_rise } else { first.input_rise };
+    ensure!(launched == launch.launch_rise, "{label}: OpenSTA's path ending {} starts on the other edge", edge(launch.output_rise));
+    Ok((label, report))
+}
+
 /// OpenSTA's derated and POCV runs of the path and the composition from the
 /// written library, each against the ngspice figures of its launch.
 pub fn evaluate(reference: &PathReference, derated: &str, pocv: &str, library: &Shipped, limits: &Limits) -> Result<Vec<LaunchFigures>> {
@@ -453,14 +468,7 @@ pub fn evaluate(reference: &PathReference, derated: &str, pocv: &str, library: &
     let variances = compose::parse_pocv(pocv).context("OpenSTA's POCV arrivals")?;
     let mut found = Vec::new();
     for launch in &reference.launches {
-        let label = format!("path {} {} launch", reference.name, edge(launch.launch_rise));
-        let report = reports.iter().find(|r| r.end_rise == launch.output_rise).ok_or_else(|| anyhow!("{label}: no OpenSTA report ends on the {} edge", edge(launch.output_rise)))?;
-        let cells: Vec<&str> = report.stages.iter().map(|s| s.cell.as_str()).collect();
-        let simulated: Vec<&str> = reference.stages.iter().map(|s| s.cell.as_str()).collect();
-        ensure!(cells == simulated, "{label}: OpenSTA timed {cells:?}, not the simulated {simulated:?}");
-        let first = &report.stages[0];
-        let launched = if reference.latch { first.output_rise } else { first.input_rise };
-        ensure!(launched == launch.launch_rise, "{label}: OpenSTA's path ending {} starts on the other edge", edge(launch.output_rise));
+        let (label, report) = timed_report(reference, launch, &reports)?;
 
         let sigmas = report.stages.iter().map(|s| compose::stage_sigma(library, s)).collect::<Result<Vec<_>>>().with_context(|| label.clone())?;
         let composed = compose::compose(&sigmas)?;
@@ -501,11 +509,7 @@ pub fn evaluate_distance(reference: &PathReference, derated: &str, library: &Shi
     let arrivals = compose::parse_derated(derated).context("OpenSTA's derated arrivals")?;
     let mut found = Vec::new();
     for launch in &reference.launches {
-        let label = format!("path {} {} launch", reference.name, edge(launch.launch_rise));
-        let report = reports.iter().find(|r| r.end_rise == launch.output_rise).ok_or_else(|| anyhow!("{label}: no OpenSTA report ends on the {} edge", edge(launch.output_rise)))?;
-        let cells: Vec<&str> = report.stages.iter().map(|s| s.cell.as_str()).collect();
-        let simulated: Vec<&str> = reference.stages.iter().map(|s| s.cell.as_str()).collect();
-        ensure!(cells == simulated, "{label}: OpenSTA timed {cells:?}, not the simulated {simulated:?}");
+        let (label, report) = timed_report(reference, launch, &reports)?;
         let sigmas = report.stages.iter().map(|s| compose::stage_sigma(library, s)).collect::<Result<Vec<_>>>().with_context(|| label.clone())?;
         let composed = compose::compose(&sigmas)?;
         let (early, late) = arrivals[&launch.output_rise];

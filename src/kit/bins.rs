@@ -9,7 +9,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use sha2::{Digest, Sha256};
 
-use super::mismatch::spice_number;
+use super::mismatch::{spice_number, split_assignments, strip_inline_comment, words};
 use super::{normalise, Device, Subckt};
 
 // ---------------------------------------------------------------------------
@@ -183,10 +183,10 @@ fn statements(text: &str) -> Result<Vec<Statement>> {
             let last = out.last_mut().ok_or_else(|| anyhow!("line {}: a continuation with no statement before it", number + 1))?;
             last.lines.push(line.to_string());
             last.text.push(' ');
-            last.text.push_str(strip_comment(rest).trim());
+            last.text.push_str(strip_inline_comment(rest).trim());
             continue;
         }
-        let text = strip_comment(trimmed).trim().to_string();
+        let text = strip_inline_comment(trimmed).trim().to_string();
         let keyword = text.split_whitespace().next().unwrap_or("").to_ascii_lowercase();
         out.push(Statement { lines: vec![line.to_string()], text, keyword });
     }
@@ -215,75 +215,6 @@ fn scale(statements: &[&Statement]) -> Result<f64> {
         Some((first, rest)) if rest.iter().all(|v| same(*v, *first)) => Ok(*first),
         Some(_) => bail!("the .option lines set the scales {found:?}"),
     }
-}
-
-/// A line up to a `;` or `$` comment that starts a word outside braces and quotes.
-fn strip_comment(line: &str) -> &str {
-    let mut depth = 0usize;
-    let mut quoted = false;
-    let mut previous = ' ';
-    for (index, c) in line.char_indices() {
-        match c {
-            '{' if !quoted => depth += 1,
-            '}' if !quoted => depth = depth.saturating_sub(1),
-            '\'' => quoted = !quoted,
-            ';' | '$' if depth == 0 && !quoted && previous.is_whitespace() => return &line[..index],
-            _ => {}
-        }
-        previous = c;
-    }
-    line
-}
-
-/// Words of a statement: `=` alone, braced and quoted expressions whole.
-fn words(text: &str) -> Result<Vec<String>> {
-    let mut out = Vec::new();
-    let mut current = String::new();
-    let mut depth = 0usize;
-    let mut quoted = false;
-    for c in text.chars() {
-        match c {
-            '{' if !quoted => depth += 1,
-            '}' if !quoted => depth = depth.checked_sub(1).ok_or_else(|| anyhow!("unbalanced braces in '{text}'"))?,
-            '\'' => quoted = !quoted,
-            _ => {}
-        }
-        let split = depth == 0 && !quoted && (c.is_whitespace() || c == '=');
-        if split && !current.is_empty() {
-            out.push(std::mem::take(&mut current));
-        }
-        if split && c == '=' {
-            out.push("=".to_string());
-        } else if !split {
-            current.push(c);
-        }
-    }
-    ensure!(depth == 0 && !quoted, "unclosed expression in '{text}'");
-    if !current.is_empty() {
-        out.push(current);
-    }
-    Ok(out)
-}
-
-/// Leading positional words, then `name = value` pairs with names in lower case.
-fn assignments(text: &str) -> Result<(Vec<String>, Vec<(String, String)>)> {
-    let words = words(text)?;
-    let mut positional = Vec::new();
-    let mut pairs = Vec::new();
-    let mut index = 0;
-    while index < words.len() {
-        if words.get(index + 1).is_some_and(|w| w == "=") {
-            let value = words.get(index + 2).filter(|w| *w != "=").ok_or_else(|| anyhow!("no value of {} in '{text}'", words[index]))?;
-            pairs.push((words[index].to_ascii_lowercase(), value.clone()));
-            index += 3;
-        } else if words[index] == "=" || !pairs.is_empty() {
-            bail!("unparsed word '{}' in '{text}'", words[index]);
-        } else {
-            positional.push(words[index].clone());
-            index += 1;
-        }
-    }
-    Ok((positional, pairs))
 }
 
 // ---------------------------------------------------------------------------
@@ -365,7 +296,7 @@ fn card(statement: &Statement) -> Result<(String, Bin)> {
         Some(inner) => inner.trim_end().strip_suffix(')').ok_or_else(|| anyhow!("model {name}: unclosed parameter list"))?,
         None => rest,
     };
-    let (positional, pairs) = assignments(rest).with_context(|| format!("model {name}"))?;
+    let (positional, pairs) = split_assignments(rest).with_context(|| format!("model {name}"))?;
     ensure!(positional.is_empty(), "model {name}: unparsed words {positional:?}");
 
     let mut limits = [None; 4];
@@ -427,7 +358,7 @@ struct Element {
 }
 
 fn element(statement: &Statement) -> Result<Element> {
-    let (positional, pairs) = assignments(&statement.text).with_context(|| format!("'{}'", statement.text))?;
+    let (positional, pairs) = split_assignments(&statement.text).with_context(|| format!("'{}'", statement.text))?;
     ensure!(positional.len() >= 2, "unparsed element '{}'", statement.text);
     let model = positional[positional.len() - 1].to_ascii_lowercase();
     let value = |key: &str| pairs.iter().find(|(k, _)| k == key).map(|(_, v)| v.replace(' ', "").to_ascii_lowercase());
@@ -439,7 +370,7 @@ fn element(statement: &Statement) -> Result<Element> {
 /// Subckt named by an X line.
 fn instantiated(statement: &Statement) -> Result<String> {
     let text = statement.text.replace("params:", " ").replace("PARAMS:", " ");
-    let (positional, _) = assignments(&text).with_context(|| format!("'{}'", statement.text))?;
+    let (positional, _) = split_assignments(&text).with_context(|| format!("'{}'", statement.text))?;
     ensure!(positional.len() >= 2, "unparsed instance '{}'", statement.text);
     Ok(positional[positional.len() - 1].to_ascii_lowercase())
 }

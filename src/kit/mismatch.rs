@@ -245,7 +245,7 @@ pub(crate) fn statements_of(text: &str) -> Vec<String> {
 }
 
 /// Cuts a `;` or `$` comment that starts a word outside braces and quotes.
-fn strip_inline_comment(line: &str) -> &str {
+pub(crate) fn strip_inline_comment(line: &str) -> &str {
     let mut depth = 0usize;
     let mut quoted = false;
     let mut previous = ' ';
@@ -263,7 +263,7 @@ fn strip_inline_comment(line: &str) -> &str {
 }
 
 /// Words of a statement: `=` alone, and braced or quoted expressions whole.
-fn words(text: &str) -> Result<Vec<String>> {
+pub(crate) fn words(text: &str) -> Result<Vec<String>> {
     let mut out = Vec::new();
     let chars: Vec<char> = text.chars().collect();
     let mut index = 0;
@@ -305,10 +305,10 @@ fn words(text: &str) -> Result<Vec<String>> {
     Ok(out)
 }
 
-type Pairs = Vec<(String, String)>;
+pub(crate) type Pairs = Vec<(String, String)>;
 
 /// Leading positional words and the `name = value` pairs after them, names in lower case.
-fn split_assignments(text: &str) -> Result<(Vec<String>, Pairs)> {
+pub(crate) fn split_assignments(text: &str) -> Result<(Vec<String>, Pairs)> {
     let words = words(text)?;
     let mut positional = Vec::new();
     let mut pairs = Vec::new();
