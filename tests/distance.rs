@@ -4,7 +4,7 @@
 
 use epav::aocv::distance::{self, process_fit};
 use epav::aocv::fit::{self, ChainFigure};
-use epav::check::distance::{compare, composed, draw_pair, edge_figure, Columns, EdgeFigure, ProcessLine};
+use epav::check::distance::{compare, draw_pair, edge_figure, Columns, EdgeFigure, ProcessLine};
 use epav::check::library::Derates;
 use epav::sigma::estimate;
 use rand::SeedableRng;
@@ -157,8 +157,7 @@ fn counts(edges: &[Edge], seeds: u64, scale: f64) -> (usize, usize) {
         let (table, lines) = written(edges, &process);
         let columns = check_columns(seed, edges);
         let figures: Vec<EdgeFigure> = edges.iter().enumerate().map(|(k, e)| edge_figure(&columns, k, e.rise, rho).unwrap()).collect();
-        let found = composed(&columns, rho, 77 + seed).unwrap();
-        let compared = compare(&figures, &found, &table, &lines, POINT, rho, z).unwrap();
+        let compared = compare(&figures, &table, &lines, POINT, rho, z).unwrap();
         inside += usize::from(compared.variance_inside());
         caught += usize::from(compared.planted_caught());
     }
@@ -180,7 +179,7 @@ fn sound_pairs_pass_at_their_rate() {
 
 /// The same where the edges part, as the latch's did at depth 3 and 750 um:
 /// the table's rise from distance 0 then holds the two edges' local
-/// difference, and so does the check's composed figure.
+/// difference, which the product's fits take out.
 #[test]
 fn parted_edges_pass_at_their_rate() {
     let process: Vec<distance::ProcessFit> = PARTED.iter().map(|e| process_fit(&product_process(0, e, 1.0), e.rise).unwrap()).collect();
@@ -252,3 +251,4 @@ fn die_file_terms_by_hand() {
     assert_eq!(value("sw_nsd_pw_cj"), 0.00135);
     assert!(terms.iter().all(|t| found[t].sigma == 0.0));
 }
+

@@ -286,10 +286,20 @@ pub const PROCESS_COLUMNS: [&str; 15] = [
     "cell", "launch", "g0_ps", "g1_ps", "g0_variance", "g1_variance", "covariance", "scale", "m0_ps", "m1_ps", "v0_ps2", "v1_ps2", "v0_variance", "v1_variance", "v_covariance",
 ];
 
-/// The spread of the product's rise in (late - 1)²/9 from distance 0 to D at
-/// depth N: its g_N's share on the edge that sets the derate at D, and where
-/// another edge sets it at distance 0, both edges' local variances too.
-pub fn product_spread(lines: &[ProcessLine], depth: f64, rho: f64) -> Result<f64> {
+/// What the product's own fits say of its table's rise in (late - 1)²/9
+/// from distance 0 to D at depth N: the launching edge that sets the derate
+/// at D, the part of the rise that is not that edge's spatial term (the two
+/// edges' local difference where another edge sets the derate at distance
+/// 0, else nothing), and the spread of the rest, from its g_N and, where
+/// the edges part, both edges' local variances.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ProductShare {
+    pub far_launch_rise: bool,
+    pub local_difference: f64,
+    pub spread: f64,
+}
+
+pub fn product_share(lines: &[ProcessLine], depth: f64, rho: f64) -> Result<ProductShare> {
     ensure!(!lines.is_empty(), "no process fits");
     let share = 2.0 * (1.0 - rho);
     let mut far: Option<(f64, &ProcessLine)> = None;
@@ -312,10 +322,12 @@ pub fn product_spread(lines: &[ProcessLine], depth: f64, rho: f64) -> Result<f64
     let square = |line: &ProcessLine| line.mean_at(depth).powi(2);
     let (g, g_error) = far.sigma_at(depth);
     let mut variance = (share * 2.0 * g * g_error / square(far)).powi(2);
+    let mut local_difference = 0.0;
     if far.launch_rise != near.launch_rise {
+        local_difference = far.variance_at(depth).0 / square(far) - near.variance_at(depth).0 / square(near);
         variance += (far.variance_at(depth).1 / square(far)).powi(2) + (near.variance_at(depth).1 / square(near)).powi(2);
     }
-    Ok(variance.sqrt())
+    Ok(ProductShare { far_launch_rise: far.launch_rise, local_difference, spread: variance.sqrt() })
 }
 
 /// The product's process fit file of one cell: both launching edges.
@@ -368,8 +380,9 @@ pub struct EdgeFigure {
     pub launch_rise: bool,
     pub samples: usize,
     pub regressors: usize,
-    /// Mean of the far die with mismatch.
+    /// Mean of the far die with mismatch, and its standard error.
     pub mean: f64,
+    pub mean_spread: f64,
     /// Regression sigma of far with mismatch less reference, and its spread.
     pub sigma: f64,
     pub sigma_spread: f64,
@@ -417,7 +430,9 @@ pub fn planted(derates: &Derates, factor: f64) -> Derates {
 /// The written table against one point's figures.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Compared {
+    /// Edge of the derate figure, and of the spatial variance.
     pub launch_rise: bool,
+    pub spatial_launch_rise: bool,
     pub reference_late: f64,
     pub reference_early: f64,
     pub written_late: f64,
@@ -455,12 +470,16 @@ pub fn quantile(tail: f64) -> Result<f64> {
     Ok(Normal::new(0.0, 1.0).map_err(|e| anyhow!("{e}"))?.inverse_cdf(1.0 - tail))
 }
 
-/// The written table against the point's figures: the derate from the edge
-/// with the larger 3σ/mean, and the table's rise in (late - 1)²/9 from
-/// distance 0 inside the family-wise bounds of the check's composed figure,
-/// which combine its bootstrap spread with the product's. Variances are
-/// given in ps² at the chosen edge's mean.
-pub fn compare(edges: &[EdgeFigure], composed: &Composed, written: &Derates, lines: &[ProcessLine], (depth, distance): (usize, f64), rho: f64, z: f64) -> Result<Compared> {
+/// The written table against the point's figures. The derate is held to
+/// the edge with the larger 3σ/mean. The spatial variance is that of the
+/// edge that sets the table's derate at the point, by the product's own
+/// fits: the table's rise in (late - 1)²/9 from distance 0, less the two
+/// edges' local difference where another edge sets it at distance 0, is
+/// held to that edge's regressed spatial variance over its mean², inside
+/// family-wise bounds that combine the check's spread, its mean's, and the
+/// product's.
+/// Variances are given in ps² at that edge's mean.
+pub fn compare(edges: &[EdgeFigure], written: &Derates, lines: &[ProcessLine], (depth, distance): (usize, f64), rho: f64, z: f64) -> Result<Compared> {
     let first = edges.first().ok_or_else(|| anyhow!("no edges"))?;
     let mut chosen = first;
     for candidate in &edges[1..] {
@@ -470,28 +489,37 @@ pub fn compare(edges: &[EdgeFigure], composed: &Composed, written: &Derates, lin
     }
     let ratio = chosen.ratio();
     ensure!(ratio.is_finite() && ratio > 0.0, "3σ/mean is {ratio}");
-    ensure!(composed.value.is_finite() && composed.spread.is_finite(), "the composed figure is {} with spread {}", composed.value, composed.spread);
     let n = depth as f64;
     let (written_early, written_late) = written.interpolate(n, distance)?;
-    let product = product_spread(lines, n, rho)?;
-    let scale = chosen.mean * chosen.mean;
-    let half = z * (composed.spread.powi(2) + product.powi(2)).sqrt() * scale;
-    let check_variance = composed.value * scale;
-    let bounds = (check_variance - half, check_variance + half);
-    let table = table_variance(written, n, distance, chosen.mean)?;
+
+    // the edge whose spatial term the table carries at the point
+    let share = product_share(lines, n, rho)?;
+    let own = edges
+        .iter()
+        .find(|e| e.launch_rise == share.far_launch_rise)
+        .ok_or_else(|| anyhow!("no check figures of the {} launch, which sets the table at the point", edge(share.far_launch_rise)))?;
+    ensure!(own.spatial.is_finite() && own.spatial_spread.is_finite() && own.mean > 0.0, "the {} launch's spatial variance is {} with spread {}", edge(own.launch_rise), own.spatial, own.spatial_spread);
+    let scale = own.mean * own.mean;
+    let table = table_variance(written, n, distance, own.mean)? - share.local_difference * scale;
+
+    // the table's figure takes the check's mean, so its standard error spreads it too
+    let mean_part = 2.0 * table.abs() * own.mean_spread / own.mean;
+    let half = z * (own.spatial_spread.powi(2) + (share.spread * scale).powi(2) + mean_part.powi(2)).sqrt();
+    let bounds = (own.spatial - half, own.spatial + half);
     let mut planted_figures = Vec::new();
     for factor in PLANTED {
-        let value = table_variance(&planted(written, factor), n, distance, chosen.mean)?;
+        let value = table_variance(&planted(written, factor), n, distance, own.mean)? - share.local_difference * scale;
         planted_figures.push((factor, value, value >= bounds.0 && value <= bounds.1));
     }
     Ok(Compared {
         launch_rise: chosen.launch_rise,
+        spatial_launch_rise: own.launch_rise,
         reference_late: 1.0 + ratio,
         reference_early: 1.0 - ratio,
         written_late,
         written_early,
         table_variance: table,
-        check_variance,
+        check_variance: own.spatial,
         bounds,
         planted: planted_figures,
     })
@@ -534,7 +562,7 @@ impl PointFigure {
         match &self.result {
             Ok(c) => format!(
                 "{} {cell} depth {} distance {} um: late {:.4} written, {:.4} direct, early {:.4} written, {:.4} direct, error {:.4} of {bar}; \
-                 spatial variance {:.4} ps² from the table, {:.4} ({:.4} to {:.4}) direct; planted {} ({} launch)",
+                 spatial variance {:.4} ps² from the table, {:.4} ({:.4} to {:.4}) direct ({} launch); planted {} ({} launch)",
                 if c.passes(bar) { "pass" } else { "MISS" },
                 self.depth,
                 self.distance,
@@ -547,6 +575,7 @@ impl PointFigure {
                 c.check_variance,
                 c.bounds.0,
                 c.bounds.1,
+                edge(c.spatial_launch_rise),
                 c.planted
                     .iter()
                     .map(|(factor, value, passed)| format!("x{factor} {value:.4} {}", if *passed { "PASSED" } else { "caught" }))
@@ -762,9 +791,7 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
             .collect();
         let result = (|| -> Result<Compared> {
             let found_edges: Vec<EdgeFigure> = edges.iter().map(|e| e.clone().map_err(|e| anyhow!(e))).collect::<Result<_>>()?;
-            let bootstrap = deck::seed(check_seed, "distance-check-bootstrap", &format!("depth{depth}/distance{distance}"), &entry.name, 0);
-            let composed = composed(found.as_ref().map_err(|e| anyhow!("{e:#}"))?, rho, bootstrap)?;
-            compare(&found_edges, &composed, &written, &lines, (depth, distance), rho, z)
+            compare(&found_edges, &written, &lines, (depth, distance), rho, z)
         })();
         figures.push(PointFigure { cell: entry.name.clone(), depth, distance, rho, edges, result: result.map_err(|e| format!("{e:#}")) });
     }
@@ -871,6 +898,7 @@ pub fn edge_figure(columns: &Columns, k: usize, launch_rise: bool, rho: f64) -> 
         samples: rows.len(),
         regressors: columns.process.len() + columns.mismatch.len(),
         mean,
+        mean_spread: regression::plain_sigma(&columns.far_with[k])? / (rows.len() as f64).sqrt(),
         sigma,
         sigma_spread: total.spread / (2.0 * sigma),
         plain: regression::plain_sigma(&columns.with[k])?,
@@ -879,53 +907,6 @@ pub fn edge_figure(columns: &Columns, k: usize, launch_rise: bool, rho: f64) -> 
         plain_spatial: regression::plain_sigma(&columns.without[k])?.powi(2),
         r_squared: total.r_squared,
     })
-}
-
-/// The check's counterpart of a written table's rise in (late - 1)²/9 from
-/// distance 0 to the point: the larger over the edges of total variance
-/// over mean², less the larger of local variance (total less spatial) over
-/// mean². Where one edge has both larger figures this is that edge's spatial
-/// variance over its mean²; where the edges part, the table's rise holds the
-/// two edges' local difference as well, and so does this.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Composed {
-    pub value: f64,
-    /// Pairs-bootstrap deviation over the samples.
-    pub spread: f64,
-    pub resamples: usize,
-    /// Resamples drawn again because a fit on them was singular.
-    pub redrawn: usize,
-}
-
-/// Pairs-bootstrap resamples of the composed figure.
-pub const COMPOSED_RESAMPLES: usize = 400;
-
-fn composed_value(columns: &Columns, rows: &[usize], rho: f64) -> Result<f64> {
-    let mut total = f64::NEG_INFINITY;
-    let mut local = f64::NEG_INFINITY;
-    for k in 0..columns.with.len() {
-        let (t, s, mean) = edge_variances(columns, k, rows, rho)?;
-        total = total.max(t.variance / (mean * mean));
-        local = local.max((t.variance - s.variance) / (mean * mean));
-    }
-    Ok(total - local)
-}
-
-pub fn composed(columns: &Columns, rho: f64, seed: u64) -> Result<Composed> {
-    let n = columns.with.first().map(Vec::len).ok_or_else(|| anyhow!("no launching edge"))?;
-    let value = composed_value(columns, &(0..n).collect::<Vec<_>>(), rho)?;
-    let mut random = ChaCha8Rng::seed_from_u64(seed);
-    let mut values = Vec::with_capacity(COMPOSED_RESAMPLES);
-    let mut redrawn = 0;
-    while values.len() < COMPOSED_RESAMPLES {
-        let rows: Vec<usize> = (0..n).map(|_| rand::RngExt::random_range(&mut random, 0..n)).collect();
-        match composed_value(columns, &rows, rho) {
-            Ok(v) => values.push(v),
-            Err(_) if redrawn < COMPOSED_RESAMPLES / 10 => redrawn += 1,
-            Err(error) => return Err(error.context(format!("{redrawn} bootstrap resamples drawn again already"))),
-        }
-    }
-    Ok(Composed { value, spread: regression::plain_sigma(&values)?, resamples: COMPOSED_RESAMPLES, redrawn })
 }
 
 /// Cells whose distance derates missed at some point, with every miss.
@@ -962,10 +943,12 @@ pub fn report(run: &str, checked: &Checked, bar: f64, misses: &BTreeMap<String, 
         "Made by {run}. At each point each sample draws a reference die and a far die, their process terms jointly normal at \
          correlation ρ(D) (correlation length {length} um, baseline {baseline}), fixed into die files on check seed {seed}, {samples} samples. \
          The far die runs without mismatch and then, after `alterparam` and `reset`, with the kit's `tt_mm` mismatch; the reference die runs \
-         without. The written derate, interpolated as STA takes it, is held within {bar} of 1 + 3σ/mean of far with mismatch less reference, \
-         and the spatial variance the table implies, ((late(N,D) − 1)² − (late(N,0) − 1)²)·(mean/3)², within the bounds of the regressed \
-         variance of far without mismatch less reference, at ±{:.3} of their combined spread ({:.2e} in each tail, Bonferroni over the points). \
-         Copies of the written table with the spatial variance doubled and halved must each fall outside.\n",
+         without. The written derate, interpolated as STA takes it, is held within {bar} of 1 + 3σ/mean of far with mismatch less reference \
+         on the edge with the larger ratio. The spatial variance the table implies, ((late(N,D) − 1)² − (late(N,0) − 1)²)·(mean/3)² less \
+         the two edges' local difference where the product's fits put the derate at distance 0 on the other edge, is held for the edge that \
+         sets the derate at the point to the bounds of the regressed variance of far without mismatch less reference, at ±{:.3} of the \
+         check's and the product's spreads combined ({:.2e} in each tail, Bonferroni over the points). Copies of the written table with the \
+         spatial part doubled and halved must each fall outside.\n",
         checked.z, checked.tail
     );
     let passed = checked.figures.iter().filter(|f| f.passes(bar)).count();
@@ -999,8 +982,8 @@ pub fn report(run: &str, checked: &Checked, bar: f64, misses: &BTreeMap<String, 
         }
     }
 
-    text += "\n## 2. Spatial variance\n\nThe table gives the spatial variance in ps² that the written table implies, the check's regressed variance with its family-wise bounds, and the planted copies.\n\n";
-    text += "| cell | depth | distance, um | table | direct | bounds | doubled | halved | verdict |\n|---|---|---|---|---|---|---|---|---|\n";
+    text += "\n## 2. Spatial variance\n\nThe table gives, for the edge that sets the derate at the point, the spatial variance in ps² that the written table implies, the check's regressed variance with its family-wise bounds, and the planted copies.\n\n";
+    text += "| cell | depth | distance, um | edge | table | direct | bounds | doubled | halved | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for figure in &checked.figures {
         let cell = figure.cell.trim_start_matches("sky130_fd_sc_hd__");
         if let Ok(c) = &figure.result {
@@ -1012,9 +995,10 @@ pub fn report(run: &str, checked: &Checked, bar: f64, misses: &BTreeMap<String, 
             };
             let _ = writeln!(
                 text,
-                "| {cell} | {} | {} | {:.4} | {:.4} | {:.4} to {:.4} | {} | {} | {} |",
+                "| {cell} | {} | {} | {} | {:.4} | {:.4} | {:.4} to {:.4} | {} | {} | {} |",
                 figure.depth,
                 figure.distance,
+                edge(c.spatial_launch_rise),
                 c.table_variance,
                 c.check_variance,
                 c.bounds.0,
@@ -1222,7 +1206,7 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\t3e
     }
 
     fn figure(launch_rise: bool, mean: f64, sigma: f64, spatial: f64, spread: f64) -> EdgeFigure {
-        EdgeFigure { launch_rise, samples: 100, regressors: 12, mean, sigma, sigma_spread: 0.05, plain: sigma, spatial, spatial_spread: spread, plain_spatial: spatial, r_squared: 0.98 }
+        EdgeFigure { launch_rise, samples: 100, regressors: 12, mean, mean_spread: 0.0, sigma, sigma_spread: 0.05, plain: sigma, spatial, spatial_spread: spread, plain_spatial: spatial, r_squared: 0.98 }
     }
 
     fn lines(g: f64, mean: f64) -> Vec<ProcessLine> {
@@ -1245,10 +1229,6 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\t3e
             .to_vec()
     }
 
-    /// The check's composed figure of a spatial variance and its spread in ps², at `mean`.
-    fn composed_of(variance: f64, spread: f64, mean: f64) -> Composed {
-        Composed { value: variance / (mean * mean), spread: spread / (mean * mean), resamples: COMPOSED_RESAMPLES, redrawn: 0 }
-    }
 
     #[test]
     fn planted_tables_scale_the_spatial_variance() {
@@ -1299,7 +1279,7 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\t3e
         let (_, late) = written.interpolate(6.0, 1750.0).unwrap();
         let sigma = (late - 1.0) * mean / 3.0;
         let edges = [figure(true, mean, sigma, implied, 0.27), figure(false, mean + 3.0, 0.9 * sigma, implied, 0.25)];
-        let compared = compare(&edges, &composed_of(implied, 0.27, mean), &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
+        let compared = compare(&edges, &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
         assert!(compared.passes(0.02), "{compared:?}");
         assert!(compared.launch_rise);
         assert!(compared.planted.iter().all(|(_, _, passed)| !passed));
@@ -1307,7 +1287,8 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\t3e
         // the spatial variance just inside and just past its bounds, both sides
         let half = compared.bounds.1 - implied;
         for (shift, inside) in [(0.999, true), (1.001, false), (-0.999, true), (-1.001, false)] {
-            let found = compare(&edges, &composed_of(implied - shift * half, 0.27, mean), &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
+            let moved = [figure(true, mean, sigma, implied - shift * half, 0.27), edges[1].clone()];
+            let found = compare(&moved, &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
             assert_eq!(found.variance_inside(), inside, "{shift}: {found:?}");
         }
 
@@ -1315,19 +1296,21 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\t3e
         for (change, passes) in [(0.0199, true), (0.0201, false), (-0.0199, true), (-0.0201, false)] {
             let moved_sigma = (late - 1.0 + change) * mean / 3.0;
             let moved = [figure(true, mean, moved_sigma, implied, 0.27), figure(false, mean, 0.5 * sigma, implied, 0.25)];
-            let found = compare(&moved, &composed_of(implied, 0.27, mean), &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
+            let found = compare(&moved, &written, &lines(g, mean), (6, 1750.0), rho, 2.24).unwrap();
             assert_eq!(found.derate_error() <= 0.02, passes, "{change}: {found:?}");
         }
     }
 
     /// Where one edge sets both the far and the near derate, only its g_N
-    /// spreads the table's rise; where the edges part, both local variances do.
+    /// spreads the table's rise; where the edges part, both local variances
+    /// do, and their local difference is taken out.
     #[test]
-    fn product_spread_by_hand() {
+    fn product_share_by_hand() {
         let same = lines(3.2, 172.0);
         let rho = 0.5625;
         let g_term = 2.0 * (1.0 - rho) * 2.0 * 3.2 * 0.01 / 172.0f64.powi(2);
-        assert!((product_spread(&same, 6.0, rho).unwrap() - g_term).abs() < 1e-15);
+        let found = product_share(&same, 6.0, rho).unwrap();
+        assert!((found.spread - g_term).abs() < 1e-15 && found.local_difference == 0.0 && found.far_launch_rise);
 
         // the falling edge: less local variance, more process sigma
         let mut parted = lines(3.2, 172.0);
@@ -1336,11 +1319,16 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\t3e
         let g_fall = 2.0 * (1.0 - rho) * 2.0 * 4.5 * 0.01 / 172.0f64.powi(2);
         let local = 0.05 / 172.0f64.powi(2);
         let expected = (g_fall.powi(2) + 2.0 * local * local).sqrt();
-        assert!((product_spread(&parted, 6.0, rho).unwrap() - expected).abs() < 1e-15, "{}", product_spread(&parted, 6.0, rho).unwrap());
-        // either order of the lines
-        parted.reverse();
-        assert!((product_spread(&parted, 6.0, rho).unwrap() - expected).abs() < 1e-15);
-        assert!(product_spread(&[], 6.0, rho).is_err());
+        for order in [false, true] {
+            if order {
+                parted.reverse();
+            }
+            let found = product_share(&parted, 6.0, rho).unwrap();
+            assert!((found.spread - expected).abs() < 1e-15, "{found:?}");
+            assert!(!found.far_launch_rise);
+            assert!((found.local_difference - (6.0 - 9.0) / 172.0f64.powi(2)).abs() < 1e-15);
+        }
+        assert!(product_share(&[], 6.0, rho).is_err());
     }
 
     #[test]
@@ -1348,7 +1336,7 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\t3e
         let written = table(9.0, 3.2, 172.0);
         for (rise, fall) in [(4.0, 3.0), (3.0, 4.0)] {
             let edges = [figure(true, 172.0, rise, 8.6, 0.27), figure(false, 172.0, fall, 8.6, 0.27)];
-            let found = compare(&edges, &composed_of(8.6, 0.27, 172.0), &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).unwrap();
+            let found = compare(&edges, &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).unwrap();
             assert_eq!(found.launch_rise, rise > fall);
             assert!((found.reference_late - 1.0 - 3.0 * rise.max(fall) / 172.0).abs() < 1e-12);
         }
@@ -1357,15 +1345,17 @@ nokit_inv\tfall\t0.03\t0.543\t3e-5\t1.3e-5\t-1e-5\t1.02\t4.1\t28.7\t0.2\t1.1\t3e
     #[test]
     fn missing_figures_fail() {
         let written = table(9.0, 3.2, 172.0);
-        let sound = composed_of(8.6, 0.27, 172.0);
-        assert!(compare(&[], &sound, &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
-        assert!(compare(&[figure(true, 172.0, 0.0, 8.6, 0.27)], &sound, &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
+        assert!(compare(&[], &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
+        assert!(compare(&[figure(true, 172.0, 0.0, 8.6, 0.27)], &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
         let mut flat = written.clone();
         flat.distances.clear();
-        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &sound, &flat, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
-        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &sound, &written, &[], (6, 1750.0), 0.5625, 2.24).is_err());
-        let garbled = Composed { value: f64::NAN, ..sound };
-        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &garbled, &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
+        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &flat, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
+        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &written, &[], (6, 1750.0), 0.5625, 2.24).is_err());
+        assert!(compare(&[figure(true, 172.0, 4.0, f64::NAN, 0.27)], &written, &lines(3.2, 172.0), (6, 1750.0), 0.5625, 2.24).is_err());
+        // the check has no figures of the edge that sets the table
+        let mut falling = lines(3.2, 172.0);
+        falling[1].g1 *= 2.0;
+        assert!(compare(&[figure(true, 172.0, 4.0, 8.6, 0.27)], &written, &falling, (6, 1750.0), 0.5625, 2.24).is_err());
         assert!(quantile(0.0).is_err() && quantile(0.6).is_err());
     }
 }
