@@ -649,6 +649,15 @@ pub fn die_models(own: &bench::Models, kit_file: &Path, die: &Path) -> Result<be
     Ok(bench::Models { text, files })
 }
 
+/// Which of the kit's process terms the cells' devices read, through their
+/// subcircuits and the parameters those use. Only these enter the
+/// regressions, so a term that moves no delay costs the fit no sample.
+pub fn terms_read(terms: &[String], files: &[PathBuf], cells: &[&kit::Subckt]) -> Result<Vec<bool>> {
+    let devices: std::collections::BTreeSet<String> = cells.iter().flat_map(|c| c.models()).collect();
+    let read = kit::process::referenced_terms(terms, files, &devices)?;
+    Ok(terms.iter().map(|t| read.contains(t)).collect())
+}
+
 /// The kit's FET parameter file among the check's includes.
 pub fn fet_parameters(own: &bench::Models) -> Result<PathBuf> {
     let found: Vec<&PathBuf> = own.files.iter().filter(|f| f.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with("parameters_fet"))).collect();
@@ -684,6 +693,7 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
     let kit_file = fet_parameters(&own)?;
     let kit_text = std::fs::read_to_string(&kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
     let terms = process_terms(&kit_text)?;
+    let read = terms_read(&terms, &own.files, &[&kit::read_subckt(&context.paths.netlist, &entry.name)?])?;
 
     // chains and windows
     let arc = chain::data_arc(&cell, entry.chain_pin())?;
@@ -780,7 +790,7 @@ fn cell_figures(inputs: &Inputs, entry: &crate::spec::CellEntry, section: &kit::
         let rise = &chains[2 * p];
         let inputs_edges = (0..rise.depth).map(|k| rise.edge_after(&job, k)).collect::<Result<Vec<bool>>>()?;
         let chain_vars = chain_variables(&variables, &printers, &geometries, &inputs_edges)?;
-        let found = columns(&samples, &chain_vars);
+        let found = columns(&samples, &chain_vars, &read);
         let edges: Vec<Result<EdgeFigure, String>> = [true, false]
             .iter()
             .enumerate()
@@ -823,9 +833,10 @@ pub struct Columns {
 
 /// The columns of a point's samples. A term whose printed values move must
 /// follow its draws in both decks, so a die file that was not read fails
-/// here; terms that no draw moves are left out. The mismatch draws must
-/// stand still before the reset.
-pub fn columns(samples: &[&Sample], chain_vars: &[Variable]) -> Result<Columns> {
+/// here; terms that no draw moves, and terms that `read` marks as read by
+/// no device of the deck, are left out of the regressors. The mismatch
+/// draws must stand still before the reset.
+pub fn columns(samples: &[&Sample], chain_vars: &[Variable], read: &[bool]) -> Result<Columns> {
     ensure!(samples.len() >= 3, "{} samples", samples.len());
     let count = samples[0].far_draws.len();
     let edges = samples[0].far_with.len();
@@ -834,6 +845,7 @@ pub fn columns(samples: &[&Sample], chain_vars: &[Variable]) -> Result<Columns> 
     // the process terms that moved, and their draws
     let mut far_columns = Vec::new();
     let mut reference_columns = Vec::new();
+    ensure!(read.len() == count, "{} terms marked for {count} drawn", read.len());
     for term in 0..count {
         let reference_values = column(&|s| s.reference_terms[term]);
         let far_values = column(&|s| s.far_terms[term]);
@@ -847,10 +859,13 @@ pub fn columns(samples: &[&Sample], chain_vars: &[Variable]) -> Result<Columns> 
             let r = pearson(values, draws);
             ensure!(r.abs() >= APPLIED, "process term {term} of the {die} die follows its draws at a correlation of {r:.4}, under {APPLIED}");
         }
+        if !read[term] {
+            continue;
+        }
         far_columns.push(far_draws);
         reference_columns.push(reference_draws);
     }
-    ensure!(!far_columns.is_empty(), "no process term moved");
+    ensure!(!far_columns.is_empty(), "no process term that the devices read moved");
 
     // mismatch off before the reset and on after it
     for (j, variable) in chain_vars.iter().enumerate() {

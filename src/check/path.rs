@@ -267,6 +267,7 @@ fn run_with(inputs: &Inputs, distance: Option<f64>) -> Result<PathReference> {
         let kit_file = super::distance::fet_parameters(&sample_models)?;
         let kit_text = std::fs::read_to_string(&kit_file).with_context(|| format!("reading {}", kit_file.display()))?;
         let terms = super::distance::process_terms(&kit_text)?;
+        let read = super::distance::terms_read(&terms, &sample_models.files, &subckts.iter().map(|(_, s)| s).collect::<Vec<_>>())?;
         let folder = context.build.join("check/distance").join(format!("path-{}", path.name));
         std::fs::create_dir_all(&folder)?;
         let folder = folder.canonicalize()?;
@@ -318,7 +319,7 @@ fn run_with(inputs: &Inputs, distance: Option<f64>) -> Result<PathReference> {
         let samples: Vec<&super::distance::Sample> = rows.into_iter().map(|(_, sample)| sample).collect();
         let tail = regression::tail(launches.len())?;
         let mut found_launches = Vec::new();
-        let columns = super::distance::columns(&samples, &variables[0]).with_context(|| format!("path {}", path.name))?;
+        let columns = super::distance::columns(&samples, &variables[0], &read).with_context(|| format!("path {}", path.name))?;
         for (k, &rise) in launches.iter().enumerate() {
             let figure = super::distance::edge_figure(&columns, k, rise, rho).with_context(|| path.label(rise))?;
             let differences: Vec<f64> = samples.iter().map(|s| s.far_with[k] - s.reference[k]).collect();
