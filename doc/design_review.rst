@@ -17,7 +17,9 @@ constraints and the sigma tables, and row 24 one met while building the factoria
 the die study. Rows 31 to 33 are the findings of the review of the process-draw change that row
 30 led to, and rows 34 to 36 are cases met while building the AOCV chains and their check.
 Rows 37 and 38 are cases met while building the ring oscillator and the variation report.
-Each finding below gives its failing case, its severity, the fix or the
+Rows 39 to 44 are the findings of the review of the next-release plan, rows 45 and 46 are
+cases met while building the distance derates and their check, and row 47 a case of the first
+``make check`` run with them. Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 
@@ -516,3 +518,123 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - The NLDM histogram's bins leave out the farthest 1% of the figures at each end and count
        them apart in its table. The other two kinds bin every figure.
      - Test ``tails_left_out_at_each_end``; every figure stays in the CSV.
+   * - 39
+     - The distance check's spatial-variance test held a 100-sample variance to the model's
+       2(1 − ρ)·g_N² with a chi-square interval that takes g_N as exact, though g_N was a
+       50-sample plain sigma spread by about 20% in g_N². A sound build failed one of two points
+       in 31% of 400,000 simulated trials.
+     - high
+     - The product's g_N is the regression of each process-only chain on its deck's printed
+       process terms, standardised by the sigma of each term's whole expression, fitted as
+       g0 + N·g1 with its variances scaled by the reduced chi-square where that exceeds 1. The
+       check's variance is its own regression on the pair's draws, whose covariance it knows.
+       The bounds combine both spreads at a family-wise 95% over the points.
+     - Test ``sound_pairs_pass_at_their_rate``: on synthetic draws near lpflow_clkinvkapwr_4
+       through the product's estimator, fit and writer and the check's regression and bounds, a
+       sound table fell inside its bounds at 379 of 400 seeds (binomial floor of 95%: 367).
+       In ``make check`` at commit 1896c9e all twelve points of the six cells passed, the table's
+       spatial variance inside its bounds at each (``reports/distance-check.md``).
+   * - 40
+     - The variance test compared the check with the model's own term, and only the derate,
+       with its 0.02 bar, read the written Liberty. At depth 6 and 1,500 um on
+       lpflow_clkinvkapwr_4 a writer that doubles the spatial variance moves the derate by about
+       +0.015 and one that halves it by −0.009, so both passed.
+     - high
+     - The spatial variance is backed out of the written table,
+       ((late(N,D) − 1)² − (late(N,0) − 1)²)·(mean/3)² with the check's mean, and held to the
+       check's. Every run also holds copies of the written table with the spatial variance
+       doubled and halved, each of which must fall outside the bounds.
+     - Tests ``sound_table_passes_and_planted_ones_fail``,
+       ``planted_tables_scale_the_spatial_variance``, ``scaled_process_sigma_fails`` and
+       ``sound_pairs_pass_at_their_rate`` (the planted copies outside at 400 of 400 seeds).
+       In ``make check`` at commit 1896c9e the doubled and halved copies fell outside their bounds
+       at all twelve points; on lpflow_clkinvkapwr_4 at depth 6 and 1,750 um the table gave
+       8.755 ps² against 8.538 (7.724 to 9.351) direct, and the copies 17.51 and 4.377.
+   * - 41
+     - The check points were said to lie off both indices, but the depth index holds every depth
+       from 1 to 16; with Xcorr at 2,000 um every derate at 2,000 um equalled the one at
+       4,000 um, so a reader clamped at 2,000 um gave the same numbers.
+     - medium
+     - The distance index ends at Xcorr (0 to 2,000 um), and ``tcl/aocv.tcl`` and the check's
+       reader hold the last column past it. The points are depth 3 at 750 um and depth 6 at
+       1,750 um, off the distance index, and the specification's parser refuses a point on it.
+     - Tests ``interpolation_off_the_grid`` (a made-up 3 × 3 table whose cells all differ, off
+       the grid in both axes, the last interval of each, past the index),
+       ``distance_interpolation_by_hand`` (the same in OpenSTA) and ``distance_figures_held``.
+   * - 42
+     - The distance check was planned at 210 cpu-s, but its chains are 2.7 times the depth
+       check's work, with four to six model loads at 0.27 cpu-s, so 500 to 580 cpu-s, which put
+       CI at 60 to 68 minutes before savings.
+     - medium
+     - Far without and with mismatch share one deck (``alterparam`` and ``reset`` on the frozen
+       die). CI holds one point, ``make check`` both. The fault copies rebuild the crate at
+       opt-level 0 and the decks load only the model bins they use, both landed and measured
+       before the distance parts.
+     - CI at commit f78ed1d: the distance check 159 cpu-s (83 s) at one point, the whole run
+       1,590 s (26.5 min) on two pinned cores (Epav, section 18, which gives every part and
+       the later runs). ``make check`` at commit 1896c9e: the distance check 3,834 ngspice
+       cpu-s for twelve points at seven jobs.
+   * - 43
+     - The sg13g2 typ Liberty has no ``normalized_driver_waveform``, ``voltage_map``, ``pg_pin``
+       or ``related_power_pin``, and sg13g2_inv_4's ports are Y A VDD VSS, so a writer that
+       takes these as for tt stops, or keeps tt's 1.8 V map, waveform and sky130 pg_pins.
+     - medium
+     - The typ corner of the specification gives a straight ramp, the voltage map from its
+       voltage and the pg_pins VDD and VSS; ``spec::parse_spec`` reads them and a test holds
+       them. The sg13g2 kit is not built yet.
+     - The sg13g2 part, which stands on ``signoff/pending`` as ``kit:sg13g2``: a build of the
+       typ library with no sky130 file opened and its header against the corner's
+       specification. Until then test ``every_section_read`` holds the corner's figures.
+   * - 44
+     - The table is written to depth 32 from chains of depth 1 to 8, and nothing checked a depth
+       past 8; at depth 16 of lpflow_clkinvkapwr_4 the written late derate (rising launch) lay at
+       the lower end of the falling launch's direct interval.
+     - medium
+     - ``make check``'s AOCV check also holds depth 16 (``epav aocv-check --beyond-fit``), both
+       launching edges run and reported, the written derate against the edge with the larger
+       3σ/mean as at the other depths, and the AOCV reports name the edge that sets each derate.
+       Holding the written derate to each edge alone was tried first and dropped: the written
+       derate bounds the larger edge by design, and on lpflow_clkbufkapwr_8 the two edges' 3σ/mean
+       at depth 16 are 0.0341 and 0.0141, so a sound table stood 0.0200 from the smaller.
+     - ``make check`` at commit 1896c9e held depth 16 on all six cells within 0.0008 of the
+       direct derates (``reports/aocv-check.md``).
+   * - 45
+     - The spatial variance backed out of the table with late interpolated between distance
+       points, as STA takes it, falls short of the model because late is the root of a variance
+       linear in distance: by 0.25% at 1,750 um on synthetic draws near lpflow_clkinvkapwr_4,
+       about the check's own spread where the draws explain the delay closely, so a sound table
+       fell inside its bounds at only 346 of 400 seeds.
+     - medium
+     - The variance figure interpolates (late − 1)² between distance points, in which the model
+       is linear; the derate figure keeps STA's interpolation of late. The bounds were not
+       widened.
+     - Tests ``interpolating_late_falls_short`` (the shortfall kept, 0.1 to 0.5%),
+       ``table_variance_by_hand`` and ``sound_pairs_pass_at_their_rate`` (379 of 400 with the
+       fix).
+   * - 46
+     - A path launched by the latch's enable: OpenSTA also reports the short paths from the
+       enable and data ports that end on the latch's input pins. Each has its own bounding box,
+       so the latch would stand on three paths of different distances, which the script refuses.
+     - low
+     - An instance takes a path's distance only where the path runs through one of its outputs
+       (or the instance launches it); every instance on a path still counts in the path's box.
+     - Test ``latch_placement_as_written``: the main paths at 300 um and the side paths at 0 on
+       a latch netlist of the form ``epav path`` writes.
+   * - 47
+     - The latch at depth 3 and 750 um in ``make check`` at 121f6dd: its rising launch has the
+       larger local ratio and its falling launch the larger process ratio, so the table's rise
+       from distance 0 (63.2 ps²) held the two edges' local difference as well as the falling
+       edge's spatial variance, which the check measured at 83.1 ps² (78.7 to 87.6), and the
+       sound table missed.
+     - high
+     - The check reads from the product's process fit file which edge sets the derate at the
+       point and at distance 0 and takes the product's local difference between them out of the
+       table's figure, which it then holds to the spatial variance of the edge that sets the
+       table at the point. The product's spread adds both local variance fits where the edges
+       part, and the check's mean's spread enters the bounds. A composition of both edges'
+       figures on the check's side with a pairs-bootstrap spread was tried first at f78ed1d:
+       its bounds (23.0 to 75.4 ps²) held the halved copy, so the check failed for want of power.
+     - Test ``parted_edges_pass_at_their_rate`` (399 of 400 seeds, the planted copies outside at
+       400) and ``product_share_by_hand``. In ``make check`` at commit 1896c9e the latch
+       passed at both points: at depth 3 and 750 um the table gave 81.26 ps² against 82.73
+       (75.35 to 90.11) direct, and the copies 144.5 and 49.66 fell outside.

@@ -1,4 +1,4 @@
-/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at 4537e94 */
+/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at 1896c9e */
 library ("epav__tt_025C_1v80") {
     define(def_sim_opt, library, string);
     define(default_arc_mode, library, string);
@@ -56,6 +56,7 @@ library ("epav__tt_025C_1v80") {
     slew_upper_threshold_pct_fall : 80;
     slew_upper_threshold_pct_rise : 80;
     switching_power_split_model : "true";
+    distance_unit : "1um";
     operating_conditions ("tt_025C_1v80") {
         voltage : 1.8;
         process : 1;
@@ -106,17 +107,17 @@ library ("epav__tt_025C_1v80") {
         fanout_length(5, 86.2649);
         fanout_length(6, 84.2649);
     }
-    lu_table_template ("del_1_9_11") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-    }
     lu_table_template ("del_1_9_12") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+    }
+    lu_table_template ("del_1_10_11") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
     }
     lu_table_template ("del_1_11_12") {
         variable_1 : "input_net_transition";
@@ -145,25 +146,61 @@ library ("epav__tt_025C_1v80") {
     }
     default_operating_conditions : "tt_025C_1v80";
     default_wire_load : "Small";
-    ocv_table_template ("aocv_depth_18") {
+    ocv_table_template ("aocv_depth_distance_18x6") {
         variable_1 : "path_depth";
+        variable_2 : "path_distance";
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 24, 32");
+        index_2("0, 250, 500, 1000, 1500, 2000");
     }
 
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_4") {
         area : 8.7584;
         ocv_derate ("epav_lpflow_clkinvkapwr_4") {
-            ocv_derate_factors ("aocv_depth_18") {
+            ocv_derate_factors ("aocv_depth_distance_18x6") {
                 rf_type : "rise_and_fall";
                 derate_type : "early";
                 path_type : "clock_and_data";
-                values("0.8747278889, 0.9186195104, 0.9357499235, 0.945354271, 0.9516720355, 0.9562222216, 0.9596966765, 0.9624603035, 0.9647257692, 0.9666263469, 0.9682502999, 0.9696586819, 0.9708952367, 0.9719922284, 0.9729740412, 0.9738594903, 0.9787682422, 0.9816615211");
+                values("0.8732529368, 0.8720710895, 0.8709000609, 0.8685893059, 0.8663184876, 0.8640856042", \
+                       "0.9184431795, 0.9163478434, 0.9143037245, 0.9103552103, 0.9065734246, 0.9029388767", \
+                       "0.9358504154, 0.9330865817, 0.9304324653, 0.9254070073, 0.9206993869, 0.9162559859", \
+                       "0.9455491173, 0.9422473813, 0.9391244605, 0.933315939, 0.9279743332, 0.9230024068", \
+                       "0.951904828, 0.9481481575, 0.9446458533, 0.9382341717, 0.9324281602, 0.9270829956", \
+                       "0.9564706161, 0.9523173362, 0.9484979069, 0.9416037336, 0.9354416368, 0.9298185167", \
+                       "0.9599505074, 0.9554443603, 0.951353847, 0.9440631201, 0.9376187458, 0.9317804484", \
+                       "0.9627145516, 0.9578898401, 0.9535637376, 0.9459403269, 0.9392664009, 0.933256522", \
+                       "0.9649778446, 0.9598623574, 0.9553288758, 0.9474217982, 0.9405573784, 0.9343576997", \
+                       "0.966874898, 0.9614917081, 0.9567737961, 0.9486216289, 0.9415308466, 0.9349593487", \
+                       "0.9684946419, 0.9628632802, 0.9579799532, 0.9496136816, 0.9421278952, 0.9354748303", \
+                       "0.9698985028, 0.9640357596, 0.9590030118, 0.9502705684, 0.942645204, 0.935920917", \
+                       "0.9711304377, 0.9650509323, 0.9598823849, 0.9508122029, 0.9430974602, 0.9363104507", \
+                       "0.9722228342, 0.9659394309, 0.9605981875, 0.9512906549, 0.9434960375, 0.9366533722", \
+                       "0.9732001473, 0.9667242687, 0.9611439088, 0.951716281, 0.9438498512, 0.9369574675", \
+                       "0.974081232, 0.9674230985, 0.9616347101, 0.9520973174, 0.9441659735, 0.9372289076", \
+                       "0.9788865014, 0.9706688578, 0.9642949305, 0.9541314471, 0.9458428554, 0.9386642969", \
+                       "0.9815802259, 0.9725151755, 0.9657721885, 0.9552361968, 0.9467453938, 0.9394334409");
             }
-            ocv_derate_factors ("aocv_depth_18") {
+            ocv_derate_factors ("aocv_depth_distance_18x6") {
                 rf_type : "rise_and_fall";
                 derate_type : "late";
                 path_type : "clock_and_data";
-                values("1.125272111, 1.08138049, 1.064250077, 1.054645729, 1.048327964, 1.043777778, 1.040303324, 1.037539697, 1.035274231, 1.033373653, 1.0317497, 1.030341318, 1.029104763, 1.028007772, 1.027025959, 1.02614051, 1.021231758, 1.018338479");
+                values("1.126747063, 1.127928911, 1.129099939, 1.131410694, 1.133681512, 1.135914396", \
+                       "1.08155682, 1.083652157, 1.085696276, 1.08964479, 1.093426575, 1.097061123", \
+                       "1.064149585, 1.066913418, 1.069567535, 1.074592993, 1.079300613, 1.083744014", \
+                       "1.054450883, 1.057752619, 1.060875539, 1.066684061, 1.072025667, 1.076997593", \
+                       "1.048095172, 1.051851842, 1.055354147, 1.061765828, 1.06757184, 1.072917004", \
+                       "1.043529384, 1.047682664, 1.051502093, 1.058396266, 1.064558363, 1.070181483", \
+                       "1.040049493, 1.04455564, 1.048646153, 1.05593688, 1.062381254, 1.068219552", \
+                       "1.037285448, 1.04211016, 1.046436262, 1.054059673, 1.060733599, 1.066743478", \
+                       "1.035022155, 1.040137643, 1.044671124, 1.052578202, 1.059442622, 1.0656423", \
+                       "1.033125102, 1.038508292, 1.043226204, 1.051378371, 1.058469153, 1.065040651", \
+                       "1.031505358, 1.03713672, 1.042020047, 1.050386318, 1.057872105, 1.06452517", \
+                       "1.030101497, 1.03596424, 1.040996988, 1.049729432, 1.057354796, 1.064079083", \
+                       "1.028869562, 1.034949068, 1.040117615, 1.049187797, 1.05690254, 1.063689549", \
+                       "1.027777166, 1.034060569, 1.039401812, 1.048709345, 1.056503963, 1.063346628", \
+                       "1.026799853, 1.033275731, 1.038856091, 1.048283719, 1.056150149, 1.063042532", \
+                       "1.025918768, 1.032576902, 1.03836529, 1.047902683, 1.055834027, 1.062771092", \
+                       "1.021113499, 1.029331142, 1.035705069, 1.045868553, 1.054157145, 1.061335703", \
+                       "1.018419774, 1.027484824, 1.034227811, 1.044763803, 1.053254606, 1.060566559");
             }
         }
         ocv_derate_group : "epav_lpflow_clkinvkapwr_4";
@@ -269,57 +306,59 @@ library ("epav__tt_025C_1v80") {
                     sigma_type : "early_and_late";
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2("0.0005, 0.00170445, 0.00375738, 0.00581031, 0.012808555, 0.0198068, 0.0436631, 0.0675194, 0.1488432, 0.230167, 0.507392, 0.784617");
-                    values("7.56021903e-5, 9.460604146e-5, 0.000121044856, 0.0001460529045, 0.0002302782185, 0.0003143666083, 0.0005963986593, 0.0008793824855, 0.001853691321, 0.002817699552, 0.006110499443, 0.009404740029", \
-                           "0.0001283027875, 0.0001218293706, 0.0001375296152, 0.0001636492138, 0.0002495953337, 0.0003328506445, 0.000616872264, 0.0009020934676, 0.001880160193, 0.002848736322, 0.006136244007, 0.00942797464", \
-                           "0.0002519046173, 0.0002577016047, 0.0002662085898, 0.0002729817834, 0.0002915711915, 0.0003780604424, 0.000663212727, 0.0009551964909, 0.001921542619, 0.002896023455, 0.006184930801, 0.00947809832", \
-                           "0.0005956384753, 0.0005781218648, 0.0005728406183, 0.0005752723681, 0.0005938495172, 0.0006121404957, 0.0007779497808, 0.001059875546, 0.002031121067, 0.002987062226, 0.00629393904, 0.009590883707", \
-                           "0.001835829201, 0.001648908722, 0.001484308636, 0.001406961931, 0.001331058965, 0.001328576409, 0.001380196417, 0.001439192895, 0.002297566808, 0.003253962298, 0.006561381416, 0.009859268962", \
-                           "0.003704341768, 0.003322783063, 0.00291548772, 0.002671572285, 0.002326820036, 0.002231672422, 0.002212845766, 0.002263009287, 0.002598441493, 0.003565100871, 0.006869528317, 0.01016764289", \
-                           "0.005768701571, 0.005231366789, 0.004610592793, 0.004198182611, 0.003506015424, 0.003253314164, 0.003072736338, 0.003095096029, 0.003272198519, 0.003888575469, 0.007179036816, 0.01047489542", \
-                           "0.0105514425, 0.009798011731, 0.00879008648, 0.008288195961, 0.006806932589, 0.006063671713, 0.005252988764, 0.005095323436, 0.005165271739, 0.005374327474, 0.007881947189, 0.01118220353", \
-                           "0.01594738274, 0.01487893526, 0.0134767334, 0.01239399101, 0.0103524129, 0.009184242786, 0.007733131749, 0.007280321086, 0.007104079579, 0.00725943135, 0.008590912806, 0.01188743863");
+                    values("7.685263231e-5, 9.599301295e-5, 0.0001223601223, 0.0001473316383, 0.0002311792704, 0.0003150367686, 0.0005957563548, 0.0008779681579, 0.001852980559, 0.002816342339, 0.0061055338, 0.00939745261", \
+                           "0.0001301442639, 0.0001231569366, 0.0001390322208, 0.0001652971671, 0.0002509042329, 0.0003338203811, 0.0006171074044, 0.0009022878436, 0.00187956598, 0.002847591803, 0.006132722056, 0.009418978602", \
+                           "0.000250871963, 0.0002577910623, 0.0002668675313, 0.0002738899323, 0.0002921721956, 0.0003788647374, 0.0006630602747, 0.0009555782159, 0.001920839316, 0.002895439773, 0.006181958427, 0.009470143392", \
+                           "0.0005675203978, 0.0005570883867, 0.0005594686938, 0.0005662924393, 0.0005905185996, 0.0006097465578, 0.0007774910944, 0.001059175717, 0.002030142916, 0.002981693539, 0.006289182477, 0.009585550841", \
+                           "0.001747956448, 0.001561249039, 0.001405660302, 0.001339573719, 0.001290722766, 0.001301875347, 0.001368782716, 0.001431878258, 0.002294509699, 0.003247809509, 0.006557238613, 0.009852566442", \
+                           "0.003583960568, 0.003189146446, 0.002773500696, 0.002532053089, 0.002218563312, 0.002151396053, 0.00217622863, 0.002243251184, 0.002588600185, 0.003557241251, 0.006860865534, 0.01015879965", \
+                           "0.005585526654, 0.005071181513, 0.004426197068, 0.004004294371, 0.003324430984, 0.003103987201, 0.002996496063, 0.003050509956, 0.003249447834, 0.003876383532, 0.00716834527, 0.01046181587", \
+                           "0.01053436526, 0.009672984864, 0.008748110269, 0.007961587062, 0.006460042304, 0.005756564465, 0.005042491793, 0.004944840497, 0.00509535018, 0.005336782061, 0.007859362263, 0.01116179262", \
+                           "0.01571737409, 0.01465514569, 0.0133042468, 0.0122858989, 0.01014157464, 0.00892942515, 0.007360630198, 0.007005200553, 0.006972845054, 0.007178178607, 0.008555598628, 0.01185924924");
                 }
-                ocv_sigma_cell_fall ("del_1_9_11") {
+                ocv_sigma_cell_fall ("del_1_10_11") {
                     sigma_type : "early_and_late";
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.650743, 1.0753715, 1.5");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2("0.0005, 0.00170445, 0.00581031, 0.012808555, 0.0198068, 0.0436631, 0.0675194, 0.1488432, 0.230167, 0.507392, 0.784617");
-                    values("0.0003885317632, 0.0004731986287, 0.0007286570111, 0.001109779823, 0.001470473949, 0.002666657002, 0.003860384836, 0.007879458569, 0.01190278857, 0.02561538719, 0.03958210513", \
-                           "0.0006660469962, 0.0006872510512, 0.0008427900771, 0.001236998999, 0.001606446417, 0.002817910146, 0.004008817818, 0.008067796126, 0.01206583549, 0.02578245065, 0.03974809724", \
-                           "0.001421958123, 0.001458999475, 0.001538687978, 0.001600297094, 0.001930610606, 0.003163137262, 0.004363059931, 0.008412144404, 0.01244858505, 0.0261663394, 0.04047530785", \
-                           "0.003066221282, 0.003147530319, 0.00331002436, 0.003455944278, 0.003546280996, 0.003963773485, 0.00518140627, 0.009258038709, 0.01330395892, 0.0270377491, 0.04100160093", \
-                           "0.004817965272, 0.004967291583, 0.005257830094, 0.005499246906, 0.005643590499, 0.00592386482, 0.006191805096, 0.01022519875, 0.01427868476, 0.02802835594, 0.04199269472", \
-                           "0.006442697737, 0.006666478351, 0.007110995098, 0.007473650133, 0.007679876869, 0.00806435819, 0.008295016156, 0.01118488219, 0.01525371566, 0.02902444489, 0.04335109639", \
-                           "0.01282586438, 0.01353824295, 0.01471993492, 0.01585977717, 0.01646937428, 0.01749331517, 0.01801633778, 0.01896899993, 0.01990042785, 0.03349097293, 0.0475541535", \
-                           "0.02012877607, 0.02095245915, 0.02280108936, 0.02468030695, 0.02570330489, 0.02752445879, 0.02842226629, 0.03027419385, 0.03115280431, 0.03863559562, 0.05317756148", \
-                           "0.02674227612, 0.02779439376, 0.03025510636, 0.03280826208, 0.03445838583, 0.03747957655, 0.03903441184, 0.04117236426, 0.04231026201, 0.04494454696, 0.05835411179");
+                    values("0.0003961603458, 0.0004828562091, 0.000744748972, 0.00113553265, 0.001505332116, 0.002732745591, 0.003956167616, 0.00807783338, 0.01220446755, 0.02626905022, 0.04035032661", \
+                           "0.0006703892721, 0.0006911229677, 0.0008590757076, 0.001262999735, 0.001641846512, 0.002883731747, 0.004105264515, 0.008266828889, 0.01236816499, 0.02643630191, 0.04051777427", \
+                           "0.001433438146, 0.001470400391, 0.001549213331, 0.001608147099, 0.001967294882, 0.003230747055, 0.004461209018, 0.008615561543, 0.0127527731, 0.02682223174, 0.04090360872", \
+                           "0.003098625278, 0.003178034439, 0.003337736764, 0.003480533881, 0.003569475712, 0.004033042021, 0.005284086529, 0.00946294552, 0.01361280395, 0.02769772591, 0.0417800397", \
+                           "0.004883793398, 0.005029968136, 0.005311279474, 0.005545164797, 0.005686156332, 0.005962549396, 0.006257143166, 0.01043546232, 0.01459477322, 0.02869522435, 0.04277824527", \
+                           "0.006542938657, 0.006763516898, 0.007196482223, 0.007546949827, 0.007744815837, 0.008119977336, 0.008342153936, 0.01140178183, 0.0155754179, 0.0296967169, 0.04378172124", \
+                           "0.01005046474, 0.01044118689, 0.0112566545, 0.01193780001, 0.01231535276, 0.01296374061, 0.013314738, 0.0140464199, 0.01781591341, 0.03199017248, 0.04608676112", \
+                           "0.01320922926, 0.01375177784, 0.01509693535, 0.01626753772, 0.01659937442, 0.01765112947, 0.01815694326, 0.01908542577, 0.02012489776, 0.03426807432, 0.04838046492", \
+                           "0.02007427137, 0.02090405793, 0.02280931542, 0.02468233103, 0.02585704321, 0.02798437359, 0.02891951472, 0.03068372366, 0.03128032805, 0.03945808534, 0.0536362157", \
+                           "0.0267148404, 0.02777923089, 0.03026536449, 0.0328358241, 0.0344885166, 0.03750150016, 0.03899725587, 0.04139634179, 0.04278155021, 0.04548750773, 0.0588006631");
                 }
                 ocv_sigma_rise_transition ("del_1_9_12") {
                     sigma_type : "early_and_late";
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2("0.0005, 0.00170445, 0.00375738, 0.00581031, 0.012808555, 0.0198068, 0.0436631, 0.0675194, 0.1488432, 0.230167, 0.507392, 0.784617");
-                    values("3.543600059e-5, 5.481355531e-5, 8.738815073e-5, 0.0001200562242, 0.0002312551982, 0.0003451484222, 0.00073797029, 0.001121254619, 0.002425694611, 0.003731836243, 0.008191403158, 0.01265517379", \
-                           "4.32751089e-5, 3.355114909e-5, 5.539284e-5, 9.448269443e-5, 0.0002322786823, 0.0003450618594, 0.0007304394051, 0.001123141362, 0.002408124144, 0.003692213523, 0.008201449889, 0.01265294207", \
-                           "3.179828206e-5, 3.983761695e-5, 4.593721817e-5, 4.282011531e-5, 0.0001521085006, 0.0002811025408, 0.0007373300782, 0.001114919716, 0.002399026194, 0.003713219603, 0.008196696928, 0.01265126814", \
-                           "0.0001386339257, 0.0001016405039, 5.894185464e-5, 3.840852824e-5, 5.86021909e-5, 9.97978584e-5, 0.0005819745589, 0.001036464722, 0.002403252479, 0.00377168762, 0.008189407563, 0.01265932236", \
-                           "0.0006318463694, 0.0006372711158, 0.0005785225178, 0.0005066771831, 0.0003070290968, 0.0002113804578, 0.000172518799, 0.0006030647566, 0.002188924987, 0.003753788397, 0.008190464315, 0.01265651843", \
-                           "0.001020582878, 0.001143864904, 0.0011978606, 0.001163864187, 0.0009190619402, 0.0006927316489, 0.0003452428059, 0.0002825531856, 0.001728642257, 0.003239066386, 0.008189924992, 0.01265777534", \
-                           "0.001273392108, 0.001508610381, 0.001700659705, 0.001756443445, 0.00159453853, 0.001323576916, 0.0007332920057, 0.0005000421781, 0.001148620267, 0.002753570242, 0.008191235429, 0.01265324347", \
-                           "0.001585446407, 0.002030982718, 0.002504993394, 0.002793533777, 0.00304225333, 0.002882146241, 0.002006110183, 0.001432591025, 0.0007712674612, 0.001641282292, 0.007022406007, 0.0124835586", \
-                           "0.001709105743, 0.002312318811, 0.003018972534, 0.00347764232, 0.004175913446, 0.004279107235, 0.003559428672, 0.002713299029, 0.001384731269, 0.001110961054, 0.005864549684, 0.01130554474");
+                    values("3.534668109e-5, 5.508643393e-5, 8.705385174e-5, 0.0001201982652, 0.0002298783767, 0.0003431699983, 0.0007397427161, 0.001122845388, 0.002428460294, 0.003726988363, 0.008186290306, 0.01264604108", \
+                           "4.494197084e-5, 3.388063364e-5, 5.437720152e-5, 9.346651926e-5, 0.0002327983525, 0.0003458510099, 0.0007316999796, 0.001127389813, 0.002394993378, 0.003674196944, 0.00819034157, 0.01264379913", \
+                           "3.46104525e-5, 4.364292738e-5, 4.592906282e-5, 4.432355158e-5, 0.0001522488026, 0.0002785842104, 0.0007379476066, 0.001113017703, 0.002386238632, 0.003695357429, 0.008180398792, 0.01264607529", \
+                           "0.0001330176789, 9.688509616e-5, 5.594377301e-5, 3.662306644e-5, 6.352367609e-5, 0.000103436766, 0.0005845881047, 0.001037721438, 0.002397097573, 0.003784949297, 0.008184762082, 0.01264644133", \
+                           "0.0006196438775, 0.0006266255435, 0.000568752251, 0.0004970639064, 0.0003041667124, 0.0002151707036, 0.0001845785763, 0.000610302676, 0.002191445963, 0.003764892746, 0.008180219515, 0.01264560906", \
+                           "0.001003886996, 0.001128110307, 0.001187339021, 0.001155099686, 0.000909164174, 0.0006896986027, 0.0003409662789, 0.0002817068812, 0.001749653908, 0.003248044811, 0.008192887971, 0.0126466099", \
+                           "0.001261669244, 0.001492151484, 0.001687815463, 0.001741060041, 0.001581963077, 0.001314599512, 0.0007387228284, 0.0005004278735, 0.001160854063, 0.002740697166, 0.008177700902, 0.01264477847", \
+                           "0.001600669209, 0.002026154857, 0.002503634219, 0.002797074805, 0.003055057621, 0.002873171443, 0.002007859636, 0.001425355541, 0.0007838377886, 0.001683935822, 0.007015459688, 0.01247670175", \
+                           "0.00176762991, 0.002365521788, 0.003063733548, 0.003519303264, 0.004200313267, 0.004330596794, 0.003542481155, 0.00271536228, 0.001405442178, 0.001138491825, 0.005881455683, 0.01130031649");
                 }
-                ocv_sigma_fall_transition ("del_1_9_11") {
+                ocv_sigma_fall_transition ("del_1_10_11") {
                     sigma_type : "early_and_late";
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.650743, 1.0753715, 1.5");
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     index_2("0.0005, 0.00170445, 0.00581031, 0.012808555, 0.0198068, 0.0436631, 0.0675194, 0.1488432, 0.230167, 0.507392, 0.784617");
-                    values("0.0001662245208, 0.0002452823937, 0.0005136736927, 0.0009718082532, 0.001427568542, 0.002987470284, 0.004551156649, 0.009869007099, 0.01519376578, 0.03333228592, 0.05181731663", \
-                           "2.939152824e-5, 4.134086402e-5, 0.0004033611605, 0.0009706336834, 0.001430276542, 0.002990400448, 0.00455039352, 0.009867767938, 0.01519340992, 0.03333160782, 0.05181402531", \
-                           "6.133225197e-5, 7.260204245e-5, 0.0001026765099, 0.0005087889803, 0.001099402445, 0.002985120349, 0.004551425801, 0.009862954671, 0.01518685945, 0.03332387824, 0.05226607757", \
-                           "0.0001969548784, 0.0002006853921, 0.0002134503977, 0.000250760392, 0.0002835367016, 0.001992215247, 0.003959605584, 0.009871814427, 0.01518979695, 0.03333101865, 0.05181713717", \
-                           "0.0003858606303, 0.0004090201204, 0.0004104145106, 0.0004166814969, 0.0004385341847, 0.0008525171341, 0.002733531933, 0.009389222844, 0.01518374603, 0.03333697869, 0.05181694082", \
-                           "0.0005489510472, 0.0006123657759, 0.0006474699913, 0.0006279402012, 0.0006249621056, 0.0007193467095, 0.001594376883, 0.008173701859, 0.01480817099, 0.0333401781, 0.05226675608", \
-                           "0.0009971520104, 0.001271561841, 0.001710261618, 0.001814470931, 0.001769664467, 0.001632161275, 0.001636787156, 0.002952398203, 0.009281735325, 0.03181755266, 0.05181639265", \
-                           "0.00119125392, 0.00165209892, 0.002547144652, 0.00303771946, 0.003184043951, 0.003063952142, 0.002939858542, 0.002852750102, 0.003844370584, 0.02539227927, 0.04908604166", \
-                           "0.001261799465, 0.001823099788, 0.003103974559, 0.00404485051, 0.004387853969, 0.004409328024, 0.00413736128, 0.003948811152, 0.004212079578, 0.01916225835, 0.04262574768");
+                    values("0.0001707252584, 0.0002516315738, 0.00052653362, 0.0009960299308, 0.001466967065, 0.00306420579, 0.004669474131, 0.01012251551, 0.01558631336, 0.03419884983, 0.05283788659", \
+                           "2.171979601e-5, 4.840120625e-5, 0.0004221343718, 0.0009971978089, 0.001465519656, 0.0030663524, 0.004670147473, 0.01012607557, 0.01559041284, 0.03419810644, 0.05283804929", \
+                           "6.045128305e-5, 7.288402023e-5, 9.755940443e-5, 0.0005387877249, 0.001146247332, 0.00306803796, 0.004665719109, 0.01011787472, 0.01558396559, 0.03419425621, 0.05283422926", \
+                           "0.0001897157063, 0.0001949030645, 0.0002082820175, 0.0002467954456, 0.0002723509178, 0.002083382742, 0.004105731202, 0.01012382969, 0.01558635445, 0.03419737336, 0.05283705449", \
+                           "0.0003787529872, 0.0003973714565, 0.000397100826, 0.0004044370947, 0.0004321342482, 0.0009074665762, 0.002867450039, 0.009694048181, 0.01557439462, 0.0341952066, 0.05283124891", \
+                           "0.0005473304919, 0.0006023734018, 0.0006262073351, 0.0006071881442, 0.000607037869, 0.0007074028898, 0.001707296846, 0.008472938294, 0.01526611184, 0.03419020535, 0.05283405949", \
+                           "0.0008282252723, 0.0009975471063, 0.001178616932, 0.001163662772, 0.001122158213, 0.001107622355, 0.001181113834, 0.005693889149, 0.01247512832, 0.03419590757, 0.05283430768", \
+                           "0.001005342196, 0.001281723709, 0.00165569015, 0.001684114636, 0.001752516851, 0.00158242217, 0.001604860792, 0.003155769416, 0.009694930559, 0.03294536617, 0.05283298824", \
+                           "0.001270584288, 0.001736203747, 0.002626037823, 0.003121037634, 0.003185464127, 0.0028940872, 0.002745051696, 0.002703427951, 0.004100170957, 0.02645564815, 0.04990054096", \
+                           "0.001385370875, 0.001960274407, 0.003254324766, 0.004193234868, 0.004520243137, 0.004500179773, 0.004244863886, 0.00390211299, 0.004023926193, 0.02020600679, 0.04343923342");
                 }
             }
         }

@@ -252,3 +252,94 @@ fn die_file_terms_by_hand() {
     assert!(terms.iter().all(|t| found[t].sigma == 0.0));
 }
 
+
+// ---------------------------------------------------------------------------
+// The committed figures by hand
+// ---------------------------------------------------------------------------
+
+fn root() -> &'static std::path::Path {
+    std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// One launching edge's line of a committed process fit file, by column name.
+struct FitRow {
+    rise: bool,
+    values: std::collections::HashMap<String, f64>,
+}
+
+impl FitRow {
+    fn get(&self, name: &str) -> f64 {
+        *self.values.get(name).unwrap_or_else(|| panic!("no column {name}"))
+    }
+}
+
+fn committed_fits(cell: &str) -> Vec<FitRow> {
+    let path = root().join(format!("reports/aocv/{cell}.process-fit.tsv"));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+    let mut lines = text.lines();
+    let header: Vec<&str> = lines.next().expect("a header").split('\t').collect();
+    assert_eq!(header.join("\t"), epav::aocv::report::PROCESS_FIT_HEADER);
+    let rows: Vec<FitRow> = lines
+        .map(|line| {
+            let fields: Vec<&str> = line.split('\t').collect();
+            assert_eq!(fields.len(), header.len(), "{line}");
+            assert_eq!(fields[0], cell);
+            let values = header.iter().zip(&fields).skip(2).map(|(h, f)| (h.to_string(), f.parse::<f64>().expect(f))).collect();
+            FitRow { rise: fields[1] == "rise", values }
+        })
+        .collect();
+    assert_eq!(rows.len(), 2, "both launching edges");
+    assert_ne!(rows[0].rise, rows[1].rise);
+    rows
+}
+
+/// The sample library's late and early derates at depth 6 and 1500 um, both
+/// on the index, against 1 ± 3 sqrt(v_N + 2 (1 - rho) g_N²) / m_N worked from
+/// the printed fits of both edges, the larger taken. On the fits of make check
+/// at commit 1896c9e, doubling g_N moves the late derate by 0.040 at this point,
+/// and the local-only figure lies 0.021 below it, both far past the tolerance.
+#[test]
+fn committed_distance_derate_by_hand() {
+    let cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
+    let spec = epav::spec::read_spec(&root().join("spec/limits.toml")).unwrap();
+    let rho = spec.aocv.correlation(1500.0);
+    assert!((rho - 0.625).abs() < 1e-12, "rho(1500) {rho}");
+    let n = 6.0;
+    let ratios: Vec<f64> = committed_fits(cell)
+        .iter()
+        .map(|row| {
+            let mean = row.get("m0_ps") + n * row.get("m1_ps");
+            let variance = row.get("v0_ps2") + n * row.get("v1_ps2");
+            let g = row.get("g0_ps") + n * row.get("g1_ps");
+            3.0 * (variance + 2.0 * (1.0 - rho) * g * g).sqrt() / mean
+        })
+        .collect();
+    let hand = ratios[0].max(ratios[1]);
+    let written = epav::check::library::read_derates(&root().join("samples/epav_lpflow_clkinvkapwr_4.lib"), cell).unwrap();
+    assert!(written.depths.contains(&6.0) && written.distances.contains(&1500.0), "{:?} {:?}", written.depths, written.distances);
+    let (early, late) = written.interpolate(6.0, 1500.0).unwrap();
+    assert!((late - (1.0 + hand)).abs() < 5e-4, "written late {late}, by hand {}", 1.0 + hand);
+    assert!((early - (1.0 - hand)).abs() < 5e-4, "written early {early}, by hand {}", 1.0 - hand);
+}
+
+/// The rising launch's process slope g1 of lpflow_clkinvkapwr_4 (ps a stage)
+/// against the die study's between-die slope standard deviation, the square
+/// root of its variance interval in the committed die report. The interval
+/// spans less than a factor of 2 either side of g1, so a doubled or halved
+/// process sigma falls outside it.
+#[test]
+fn process_sigma_against_the_die_study() {
+    let cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
+    let rise = committed_fits(cell).into_iter().find(|r| r.rise).unwrap();
+    let g1 = rise.get("g1_ps");
+    let report = std::fs::read_to_string(root().join("reports/dies.md")).unwrap();
+    let line = report.lines().find(|l| l.starts_with("| between-die slope variance |")).expect("the die report's variance row");
+    // | between-die slope variance | 2.405e-1 ps² (1.318e-1 to 5.616e-1) | not given |
+    let cell_text = line.split('|').nth(2).unwrap();
+    let inside = cell_text.split('(').nth(1).and_then(|s| s.split(')').next()).expect("an interval");
+    let bounds: Vec<f64> = inside.split(" to ").map(|s| s.trim().parse::<f64>().expect(s)).collect();
+    assert_eq!(bounds.len(), 2);
+    let (low, high) = (bounds[0].sqrt(), bounds[1].sqrt());
+    assert!(low < g1 && g1 < high, "g1 {g1} ps against the die study's {low} to {high} ps");
+    assert!(2.0 * g1 > high && 0.5 * g1 < low, "the interval {low} to {high} would hold a factor of 2 on g1 {g1}");
+}

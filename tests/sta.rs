@@ -290,18 +290,24 @@ fn missing_parts_fail() {
     assert_error(&run, "late values entry '1.084853 1.069282' is not a number");
 }
 
-/// The committed sample as the writer renders it: every instance takes the
-/// derates that the check's own reader finds at the same depth.
+/// The committed sample as the writer renders it: every instance of the chain,
+/// whose placement spans 40 um in a row, takes the derates that the check's own
+/// reader interpolates at depth 3 and 40 um, between the index's 0 and 250 um
+/// and apart from the figures at distance 0.
 #[test]
 fn written_sample_read_at_depth() {
     let cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
     let sample = root().join("samples/epav_lpflow_clkinvkapwr_4.lib");
-    let (early, late) = epav::check::library::read_derates(&sample, cell).unwrap().at(3).unwrap();
+    let written = epav::check::library::read_derates(&sample, cell).unwrap();
+    let (early, late) = written.interpolate(3.0, 40.0).unwrap();
+    let (early_0, late_0) = written.at(3).unwrap();
+    assert!(late - late_0 > 1e-5 && early_0 - early > 1e-5, "{late} {late_0} {early} {early_0}");
     let run = driver(&sample, "3");
     assert!(run.success, "{}", run.text);
     let found = applied(&run.text);
     assert_eq!(found.len(), STAGES.len(), "{}", run.text);
     for line in &found {
+        assert_eq!(line.distance, 40.0, "{line:?}");
         assert!((line.late - late).abs() < 1e-9 && (line.early - early).abs() < 1e-9, "{line:?}");
     }
 }

@@ -12,17 +12,21 @@ Two commands set up a fresh machine and run the work.
 
 | command | what it does |
 |---|---|
-| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, adds the depth derates from chains of each Monte Carlo cell (`build/report/aocv.md`), merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation with its global-only cell against reference dies (`build/report/factorial.md`), the die study (`build/report/dies.md`) and the ring oscillator (`build/ring/ring.tsv`) |
-| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the AOCV check at depths 1, 3 and 6, the timed path (`build/report/paths.md`), the factorial, the die study, the ring, the variation report (`build/report/variation.md`), the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
+| `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the tt corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, adds the derates by depth and distance from local and process-only chains of each Monte Carlo cell (`build/report/aocv.md`), merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation with its global-only cell against reference dies (`build/report/factorial.md`), the die study (`build/report/dies.md`) and the ring oscillator (`build/ring/ring.tsv`) |
+| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the AOCV check at depths 1, 3 and 6, the distance check at the unseen points of depth and distance (`build/report/distance-check.md`), the timed path (`build/report/paths.md`), the factorial, the die study, the ring, the variation report (`build/report/variation.md`), the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds and wall seconds
 of each part and `signoff/pending`. `make check` is the full proof: `make` and `make test` with
-every Monte Carlo part on every cell of `cells/lpflow.toml`.
+every Monte Carlo part on every cell of `cells/lpflow.toml`, the AOCV check at depth 16 besides,
+and the six-cell path timed again with its cells at `[timed_paths] distance_um` from its launch
+(`build/report/paths-far.md`).
 
 The variable `MC` chooses the cells of the Monte Carlo parts (sigma tables, the Monte Carlo step
-test, the sigma check, the chains of depth with their check, and the factorial), and the table below gives which cells those are in
-each run. With `MC=ci` the die study also runs only the first `[ci] dies` of its dies, and the
-timed path is CI's path of the two cells in place of the six-cell path.
+test, the sigma check, the chains of depth with their check, the distance check and the
+factorial), and the table below gives which cells those are in each run. With `MC=ci` the die
+study also runs only the first `[ci] dies` of its dies, the distance check holds only the
+deepest of `[aocv] unseen_points` on the first of `[ci] cells`, and the timed path is CI's path
+of the two cells in place of the six-cell path.
 
 | run | `MC` | cells of the Monte Carlo parts |
 |---|---|---|
@@ -57,8 +61,30 @@ list holds a row.
 `epav pending` holds that list to its rules. No row names an accuracy gate, and no row key
 holds a wildcard, because every row must name what fails. Every arc that the last run missed
 stands as `arc:CELL/RELATED->PIN/TIMING_TYPE` with its measured error, and every such row is a
-current miss. A cell whose depth derates missed the rules on depth stands as `derate:CELL` with
-its values, and a cell that missed whole as `epav:liberty:CELL/tt/present`.
+current miss. A cell whose derates missed the rules on depth or distance stands as
+`derate:CELL` with its values, and a cell that missed whole as `epav:liberty:CELL/tt/present`.
+
+The specification names the whole next release: the ss and ff corners of sky130A and the typ
+corner of the sg13g2 kit beside tt, each with its cells. Each part of it that is not built stands
+on the list under its own key from the locked list, and `epav pending` reads the corners'
+libraries in `build/lib` to tell which are built. A row must stand while its part is missing and
+must go once the part is there, so the list names the whole release until the release is whole.
+The table below gives the keys and what builds each.
+
+| key | built when `build/lib` holds |
+|---|---|
+| `part:distance-aocv` | the tt library, every derate table of it indexed by depth and distance |
+| `epav-corners:liberty:ss/present`, `epav-corners:liberty:ff/present` | `epav__ss_100C_1v60.lib`, `epav__ff_n40C_1v95.lib` |
+| `part:ocv-ss`, `part:ocv-ff` | that library with sigma tables and derates |
+| `kit:sg13g2` | `epav_sg13g2__typ_1p20V_25C.lib` |
+| `part:ocv-sg13g2` | that library with sigma tables and derates |
+
+Any other row must be a miss of the kinds above or a fault of the sign-off tool, whose reason
+starts with `tool:`. The epav-corners rows are signoff's own keys for a corner left out of a
+configuration, but signoff judges no configuration of ss and ff yet: with no corner library at
+all, `signoff run` on one stops with "no [[corner]] has a lib", so those rows are held by
+`epav pending` alone until the first corner library is written. The limits files of both new
+configurations are kept and parsed, and a test holds their corners to the specification's.
 
 ## 3. Flow
 
@@ -80,6 +106,38 @@ Pin capacitance is the charge drawn from the input source over a rising and then
 ramp at the middle slew of the kit grid, with the middle load on the output, divided by the
 supply. Each integral runs until the cell has settled, so it holds the Miller charge of the
 output edge, and rise and fall differ only by leakage.
+
+A file of the include set that defines a device the deck uses is cut first (`kit::bins`). The
+cut copy, under `build/models/bins/` and named by a hash of its text, holds every `.param` and
+`.option` line of the file and of everything it includes, the subcircuits the deck's devices
+name and any they instantiate, and of the binned model cards only those whose bin holds one of
+the deck's geometries (the netlist's w and l at the models' own `.option scale`, bin edges
+inclusive, w/nf too where a device has fingers). models_fet.spice keeps 3 of its 373 cards for
+lpflow_clkinvkapwr_4, and the latch's corners/tt.spice keeps one special-FET bin and four
+unbinned diode cards. A geometry that no bin holds fails the bench, and a deck never falls back
+to the whole file. The check's decks take the same cut on their own switch lines. The test
+`cut_bins_equal_whole_files` holds the delay and transition of every arc of the six cells at its
+middle grid point, both edges, a depth-2 chain and a chain on a frozen die file to the same
+decks on the whole files within 1e-9, and they printed the same values. With mismatch or process
+on, a cut deck takes other draws under the same seed, because the kit's AGAUSS calls in the cards
+that are left out no longer consume random numbers.
+
+The table below gives the ngspice cpu-seconds of one deck of each kind on the whole and the cut
+files, the mean of six runs of each on one pinned core at the code of commit 6f3d136.
+
+| deck | transients | whole | cut |
+|---|---|---|---|
+| lpflow_clkinvkapwr_4 nominal arc deck, one slew row | 7 | 0.416 | 0.238 |
+| lpflow_clkinvkapwr_4 sample deck, middle point | 2 | 0.096 | 0.031 |
+| lpflow_clkinvkapwr_4 sample deck, whole kit grid | 98 | 1.374 | 1.291 |
+| chain sample deck, depth 1, both edges | 2 | 0.279 | 0.162 |
+| chain sample deck, depth 8, both edges | 2 | 0.979 | 0.697 |
+| latch nominal arc deck | 7 | 0.653 | 0.473 |
+| latch sample deck, middle point | 4 | 0.219 | 0.118 |
+| latch sample deck, whole kit grid | 196 | 6.58 | 6.11 |
+
+A nominal deck, which resets before each point, saves about 0.025 cpu-s a point, and a sample
+deck, which moves from point to point by `alter`, saves 0.06 to 0.1 cpu-s once.
 
 The decks are SPICE templates in `decks/`, and results are cached in `build/cache`, keyed by
 deck text, included files and the ngspice version.
@@ -547,23 +605,23 @@ templates. `samples/epav_lpflow_clkinvkapwr_4.lib` is one written cell with its 
 made by `make sample` from the run that its first line names.
 
 ```
-ocv_table_template ("aocv_depth_18") {
-    variable_1 : "path_depth";
-    index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 24, 32");
-}
 cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_4") {
     area : 8.7584;
     ocv_derate ("epav_lpflow_clkinvkapwr_4") {
-        ocv_derate_factors ("aocv_depth_18") {
+        ocv_derate_factors ("aocv_depth_distance_18x6") {
             rf_type : "rise_and_fall";
             derate_type : "early";
             path_type : "clock_and_data";
-            values("0.8759..., 0.9186..., ...");
+            values("0.8732..., 0.8720..., ...", \
+                   "0.9184..., 0.9163..., ...", ...);
         }
-        ocv_derate_factors ("aocv_depth_18") { ... derate_type : "late"; ... }
+        ocv_derate_factors ("aocv_depth_distance_18x6") { ... derate_type : "late"; ... }
     }
     ocv_derate_group : "epav_lpflow_clkinvkapwr_4";
 ```
+
+The template `aocv_depth_distance_18x6` and the distance column are those of section 13; a
+row of the table is one depth, and its first column, at distance 0, is the depth derate.
 
 The rules on derates run before the write and again on the merged library (`epav coverage`).
 A late derate below 1, an early one above 1, or one that is not finite fails, because the fit
@@ -586,31 +644,33 @@ is merged again, and `make aocv-check` fails, because the check is an accuracy g
 is held because a flat derate, as one die a sample gives, lies within 0.02 of the local figures
 at depths 3 and 6 (row 31 of the Epav design review).
 
-The table below gives the derates and the check of `make check` at commit 4537e94 (table seed 1,
-check seed 2), with the check's error at depths 1, 3 and 6, the larger of late and early. Every
-late derate fell and every early one rose with depth, and no cell missed. The chains took 2,634
-ngspice cpu-seconds and the check 2,100 (`reports/aocv.md` and `reports/aocv-check.md`).
+The table below gives the derates at distance 0 and the check of `make check` at commit 1896c9e
+(table seed 1, check seed 2), with the check's error at depths 1, 3, 6 and 16, the larger of late
+and early. Every late derate fell and every early one rose with depth, and no cell missed. The
+chains, local and process-only, took 2,915 ngspice cpu-seconds and the check at four depths 5,004
+(`reports/aocv.md` and `reports/aocv-check.md`).
 
-| cell | late at 1, 2, 4, 8, 16 | early at 1, 2, 4, 8, 16 | spread at 1 | check error at 1, 3, 6 |
+| cell | late at 1, 2, 4, 8, 16 | early at 1, 2, 4, 8, 16 | spread at 1 | check error at 1, 3, 6, 16 |
 |---|---|---|---|---|
-| lpflow_inputiso1p_1 | 1.1564, 1.1085, 1.0760, 1.0534, 1.0377 | 0.8436, 0.8915, 0.9240, 0.9466, 0.9623 | 0.0023 | 0.0030, 0.0000, 0.0005 |
-| lpflow_inputiso0n_1 | 1.1486, 1.1023, 1.0713, 1.0501, 1.0353 | 0.8514, 0.8977, 0.9287, 0.9499, 0.9647 | 0.0026 | 0.0065, 0.0015, 0.0013 |
-| lpflow_isobufsrc_2 | 1.1596, 1.1116, 1.0785, 1.0553, 1.0391 | 0.8404, 0.8884, 0.9215, 0.9447, 0.9609 | 0.0018 | 0.0020, 0.0017, 0.0003 |
-| lpflow_clkinvkapwr_4 | 1.1253, 1.0814, 1.0546, 1.0375, 1.0261 | 0.8747, 0.9186, 0.9454, 0.9625, 0.9739 | 0.0011 | 0.0010, 0.0003, 0.0003 |
-| lpflow_clkbufkapwr_8 | 1.1299, 1.0937, 1.0669, 1.0475, 1.0337 | 0.8701, 0.9063, 0.9331, 0.9525, 0.9663 | 0.0015 | 0.0036, 0.0011, 0.0009 |
-| lpflow_inputisolatch_1 | 1.1195, 1.0828, 1.0580, 1.0408, 1.0288 | 0.8805, 0.9172, 0.9420, 0.9592, 0.9712 | 0.0007 | 0.0029, 0.0008, 0.0003 |
+| lpflow_inputiso1p_1 | 1.1598, 1.1098, 1.0765, 1.0537, 1.0378 | 0.8402, 0.8902, 0.9235, 0.9463, 0.9622 | 0.0025 | 0.0007, 0.0001, 0.0005, 0.0003 |
+| lpflow_inputiso0n_1 | 1.1467, 1.1017, 1.0712, 1.0501, 1.0353 | 0.8533, 0.8983, 0.9288, 0.9499, 0.9647 | 0.0025 | 0.0064, 0.0002, 0.0003, 0.0008 |
+| lpflow_isobufsrc_2 | 1.1613, 1.1128, 1.0793, 1.0559, 1.0395 | 0.8387, 0.8872, 0.9207, 0.9441, 0.9605 | 0.0023 | 0.0016, 0.0010, 0.0001, 0.0001 |
+| lpflow_clkinvkapwr_4 | 1.1267, 1.0816, 1.0545, 1.0373, 1.0259 | 0.8733, 0.9184, 0.9455, 0.9627, 0.9741 | 0.0012 | 0.0011, 0.0035, 0.0016, 0.0006 |
+| lpflow_clkbufkapwr_8 | 1.1314, 1.0947, 1.0676, 1.0480, 1.0340 | 0.8686, 0.9053, 0.9324, 0.9520, 0.9660 | 0.0013 | 0.0011, 0.0008, 0.0001, 0.0001 |
+| lpflow_inputisolatch_1 | 1.1172, 1.0821, 1.0578, 1.0408, 1.0288 | 0.8828, 0.9179, 0.9422, 0.9592, 0.9712 | 0.0008 | 0.0005, 0.0007, 0.0007, 0.0002 |
 
 The larger 3σ/mean came from the rising launch at every depth shown and every checked depth
-of every cell. The plan's figures for lpflow_clkinvkapwr_4 (0.123, 0.070 and 0.050 at depths 1, 3 and 6) compare with
-0.1263, 0.0646 and 0.0440 from its direct chains here.
+of every cell. The plan's figures for lpflow_clkinvkapwr_4 (0.123, 0.070 and 0.050 at depths 1, 3
+and 6) compare with 0.1279, 0.0676 and 0.0452 from its direct chains here.
 
 `tcl/aocv.tcl` applies the derates in OpenSTA, which reads `ocv_derate` but applies none of it.
-Sourced with `EPAV_AOCV_LIBS`, `EPAV_AOCV_NETLIST`, `EPAV_AOCV_TOP` and `EPAV_AOCV_DEPTH` set,
-it reads each instance's derates at that depth from the written libraries (linear between
-index points) and sets them with `set_timing_derate -cell_delay -late` and `-early` on that
-instance. A cell without `ocv_derate_group`, a group or factor that is not there, a template not
-indexed by `path_depth`, a depth outside the index or a garbled values list stops it with an
-`Error:` line. On the four-stage chain `tests/cases/aocv_chain.v` with made-up derates
+Sourced with `EPAV_AOCV_LIBS`, `EPAV_AOCV_NETLIST`, `EPAV_AOCV_TOP`, `EPAV_AOCV_DEPTH` and
+`EPAV_AOCV_PLACEMENT` set, it reads each instance's derates at that depth and at its path's
+distance (section 13) from the written libraries, linear between index points, and sets them
+with `set_timing_derate -cell_delay -late` and `-early` on that instance. A cell without
+`ocv_derate_group`, a group or factor that is not there, a template not indexed by
+`path_depth`, a depth outside the index or a garbled values list stops it with an `Error:`
+line. On the four-stage chain `tests/cases/aocv_chain.v` with made-up derates
 (`tests/cases/aocv_clkinvkapwr_4.lib`), derating u2 alone at depth 3 (late 1.069282) moved the
 late arrival from 0.091198 to 0.093075 ns, which is 0.069282 times u2's delay of 0.027098 ns,
 and the other stages' delays did not change (`tests/sta.rs`).
@@ -627,7 +687,171 @@ The tests below cover the parts that no simulation re-runs.
 | `derate_round_trip`, `garbled_derates_not_read`, `missing_or_garbled_derates_fail` | the writer, its reader and the check's reader, with a missing group, factor or template and a short values list |
 | `one_failed_sample_fails_the_chain` | one failed sample of ten fails with its chain and sample named |
 
-## 13. Ring oscillator
+## 13. AOCV derates by distance
+
+The derate tables carry a second index, path distance, the diagonal in um of the bounding box
+that holds a path's cells and its launch. The kit's process terms are die to die only and the
+kit publishes no within-die correlation, so the spatial model is the linear correlation of the
+study Modeling the Impact of Process Variation on Critical Charge Distribution (section II,
+equation 3). The process terms of two points D apart correlate by ρ(D) = 1 − (1 − ρmin)·D/Xcorr
+below the correlation length Xcorr and by ρmin beyond it. The specification gives both,
+`[aocv] correlation_length_um` (2000) and `distance_baseline` (0.5), as its own assumptions to be
+replaced by foundry figures where a user has them. A path is timed against its corner, which
+stands for the die, and a cell D away from the launch differs from it by the process field's
+difference, whose variance is 2(1 − ρ(D)) times one point's process variance.
+
+`epav aocv` runs a second set of chains for that term: the process switch on over the drawn-once
+parameter file (section 3), so each deck is one die, mismatch off, both launching edges of each
+fit depth in one deck, `[monte_carlo] table_samples` (50) samples on seeds of their own (study
+`aocv-process`). Each deck prints the process terms that the cell's devices read, found through
+the subcircuits of the devices and the global parameters those use (`kit::process::referenced_terms`).
+For the sky130A FETs these are sw_polycd and sw_activecd. Each printed term is standardised by
+the sigma of its whole expression, which ngspice evaluates with every AGAUSS of the kit's file at
+0, 1 and 2 standard deviations (`kit::process::term_sigmas`). A term that the devices read must
+be linear in its draw, and a term that no draw moves is left out. The chain's process sigma g_N
+is the regression of section 6 on those terms, with its delta-method spread. One die moves every
+stage alike, so g_N = g0 + N·g1 is fitted by weighted least squares over the fit depths, its
+variances scaled by the reduced chi-square where that exceeds 1.
+
+The late derate at depth N and distance D is 1 + 3·sqrt(var_N + 2(1 − ρ(D))·g_N²)/mean_N and the
+early derate 1 less the same term, with var_N and mean_N the local fits of section 12, from the
+launching edge with the larger ratio at that point. At distance 0 this is the depth derate. The
+tables use `[aocv] distances_um` (0, 250, 500, 1000, 1500 and 2000 um), which ends at Xcorr,
+past which every derate is flat, and the header gains `distance_unit : "1um"`.
+
+```
+ocv_table_template ("aocv_depth_distance_18x6") {
+    variable_1 : "path_depth";
+    variable_2 : "path_distance";
+    index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 24, 32");
+    index_2("0, 250, 500, 1000, 1500, 2000");
+}
+```
+
+The rules of section 12 gain two. A late derate that falls with distance, or an early one that
+rises, makes the cell's table a miss, as a rise with depth does. `epav aocv` writes each cell's
+process-only chains to `build/aocv/CELL.process.tsv` and its fits to
+`build/aocv/CELL.process-fit.tsv`, which the check reads for the spread of g_N.
+
+`tcl/aocv.tcl` reads both kinds of table and takes the distance of each timing path from a
+placement table (`NAME X_UM Y_UM` a line, given by `EPAV_AOCV_PLACEMENT` or
+`EPAV_PATH_PLACEMENT`). The distance is the diagonal of the bounding box of the path's
+startpoint and every instance on it. Each instance takes the derate at the script's depth and its
+path's distance, bilinear inside the index and with the last column held past it. An instance
+counts a path's distance where the path runs through one of its outputs, so the side paths that
+OpenSTA reports from a latch's data and enable ports end on the latch and do not give it a second
+distance. An instance or startpoint missing from the table, a garbled line, a name given twice,
+an instance on two paths of different distances, a ragged table and a template not indexed by
+`path_depth` and then `path_distance` each stop the script.
+
+### 13.1 The check at unseen points
+
+`epav distance-check` holds the written tables at `[aocv] unseen_points`, depth 3 at 750 um and
+depth 6 at 1,750 um, which lie off the distance index. Each of `[aocv] check_samples` (100)
+samples draws standard normal pairs for every process term of the kit's FET parameter file on
+the check seed, the far die's correlated with the reference die's at ρ(D), and fixes them into
+two die files (AGAUSS(a,b,n) written a+b/n·z, GAUSS(a,b,n) written a·(1+b/n·z), the process
+switch taken out). This is the check's own code: it uses none of the product's process terms,
+term sigmas or drawn-once copy. Each sample runs two decks with the kit's `tt_mm` model lines:
+the far die with mismatch off, then after `alterparam MC_MM_SWITCH=1` and `reset` with mismatch
+on, both launching edges each time, and the reference die with mismatch off. A term whose printed
+values move must follow its draws at a correlation of 0.99 or more in both decks, the mismatch
+draws must stay still before the reset, and the far die's draws after it are printed through the
+check's own vectors.
+
+Each edge's figures are regressions on the pair's draws, whose population covariance is known
+(unit variances, ρ between the far and the reference draw of one term). The total variance T is
+that of far with mismatch less reference, on both dies' draws and the far die's mismatch
+regressors of section 12, and the spatial variance S that of far without mismatch less
+reference, on both dies' draws alone. The variance of a figure is b'Pb less the bias of the
+fitted slopes plus the residual variance, P the regressors' covariance, with its delta-method
+spread. The table below gives the two figures held.
+
+| figure | written | direct | limit |
+|---|---|---|---|
+| derate | late and early at the point, interpolated as STA takes them | 1 ± 3σ/mean of far with mismatch less reference (σ² = T) on the edge with the larger ratio, the mean that of the far die with mismatch | `[aocv] error` (0.02) |
+| spatial variance | ((late(N,D) − 1)² − (late(N,0) − 1)²)·(mean/3)², (late − 1)² interpolated between distance points, the mean the check's own, less the product's local difference between the edges where they part | S of the edge that sets the written derate at the point | inside ± z of the spreads of S, of the check's mean and of the product's figures combined, z the normal quantile at a family-wise 95% over the points |
+
+The table's rise from distance 0 is an edge's spatial variance only where one edge sets the
+derate both at distance 0 and at the point. On the latch the rising launch has the larger local
+ratio and the falling launch the larger process ratio, so at depth 3 and 750 um the rise also
+holds the two edges' local difference. The check reads from the product's process fit file which
+edge sets the derate at the point and at distance 0, and the two edges' local variance lines,
+and takes the local difference out of the table's figure. The product's spread is then that of
+g_N on the far edge and, where the edges part, of both local variance fits. A writer that gets
+the distance term wrong still moves the figure, because the difference comes from the product's
+fits and not from the written table. Between distance points the figure interpolates
+(late − 1)², in which the model is linear in distance. Interpolating late itself, as STA does
+for the derate, fell 0.25% short of the model at 1,750 um on synthetic draws near
+lpflow_clkinvkapwr_4's figures, as large as the check's own spread where the draws explain the
+delay closely, and that variant passed a sound table at 346 of 400 seeds (test
+`interpolating_late_falls_short` keeps the shortfall).
+
+Copies of the written table with the spatial part doubled and halved at every depth and distance
+are held to the same bounds in every run, and each must fall outside them, so a check too loose
+to see a factor of 2 fails. A cell that misses loses its derates from its library, which is
+merged again, and `make distance-check` fails, because the check is an accuracy gate. CI holds
+the deepest point on the first of `[ci] cells`, lpflow_clkinvkapwr_4, and `make check` both
+points on every Monte Carlo cell.
+
+The tables below give the distance figures of `make check` at commit 1896c9e (table seed 1,
+check seed 2, seven jobs, from an empty build folder; `reports/aocv.md` sections 4 to 6 and
+`reports/distance-check.md`). The chains of `epav aocv`, local and process-only, took 2,915
+ngspice cpu-seconds and the distance check 3,834. Every late derate rose and every early one
+fell with distance, and no cell missed. The first table gives g1, the process slope of each launching edge in ps a stage with
+its standard error, and the late derate at depth 6 at distance 0, at half the correlation length
+(1,000 um) and at the correlation length and past it, where twice the length (4,000 um) takes
+the last column.
+
+| cell | g1 rise | g1 fall | late at depth 6: 0, 1,000, 2,000 um and past | late at depth 16: 0, 2,000 um and past |
+|---|---|---|---|---|
+| lpflow_inputiso1p_1 | 0.9444 ± 0.0064 | 3.1923 ± 0.0287 | 1.0621, 1.0741, 1.0845 | 1.0378, 1.0707 |
+| lpflow_inputiso0n_1 | 1.3797 ± 0.0290 | 1.6489 ± 0.0249 | 1.0579, 1.0736, 1.0865 | 1.0353, 1.0733 |
+| lpflow_isobufsrc_2 | 1.7029 ± 0.0081 | 2.5090 ± 0.0456 | 1.0647, 1.0786, 1.0905 | 1.0395, 1.0747 |
+| lpflow_clkinvkapwr_4 | 0.5366 ± 0.0045 | 0.5430 ± 0.0036 | 1.0435, 1.0584, 1.0702 | 1.0259, 1.0628 |
+| lpflow_clkbufkapwr_8 | 1.7870 ± 0.0095 | 1.1975 ± 0.0212 | 1.0553, 1.0751, 1.0906 | 1.0340, 1.0795 |
+| lpflow_inputisolatch_1 | 1.5421 ± 0.0151 | 4.9005 ± 0.0337 | 1.0471, 1.0639, 1.0779 | 1.0288, 1.0689 |
+
+The process fits of lpflow_inputiso0n_1 took the largest scales, the reduced chi-square of 13.4
+on the rising launch and 4.7 on the falling one, so the line g0 + N·g1 misses its four points by
+more than their spreads there, and the wider spread goes into the check's bounds as section 13
+says. The second table gives the check at both points: the derate error against the 0.02 bar,
+and the spatial variance in ps² that the table implies against the check's regressed variance
+and its bounds, for the edge that sets the derate. Every planted copy fell outside its bounds.
+
+| cell | depth 3, 750 um: error; table, direct (bounds) | depth 6, 1,750 um: error; table, direct (bounds) |
+|---|---|---|
+| lpflow_inputiso1p_1 | 0.0014; 2.970, 2.792 (2.604 to 2.980) | 0.0017; 28.16, 28.64 (26.95 to 30.34) |
+| lpflow_inputiso0n_1 | 0.0014; 6.471, 6.550 (5.958 to 7.142) | 0.0001; 60.04, 60.55 (54.47 to 66.64) |
+| lpflow_isobufsrc_2 | 0.0002; 9.755, 9.821 (9.418 to 10.224) | 0.0005; 90.98, 92.34 (88.92 to 95.75) |
+| lpflow_clkinvkapwr_4 | 0.0013; 0.897, 0.870 (0.796 to 0.944) | 0.0012; 8.755, 8.538 (7.724 to 9.351) |
+| lpflow_clkbufkapwr_8 | 0.0001; 10.75, 10.67 (10.11 to 11.23) | 0.0009; 99.51, 98.11 (94.22 to 102.01) |
+| lpflow_inputisolatch_1 (falling launch) | 0.0010; 81.26, 82.73 (75.35 to 90.11) | 0.0006; 752.0, 761.0 (718.7 to 803.3) |
+
+The rising launch set the derate at both points on every cell but the latch, whose falling launch
+set it, and whose rising launch sets it at distance 0, so the check took the product's local
+difference between the edges out of the latch's table figures at both points (row 47 of the Epav
+design review). lpflow_inputiso1p_1's table figure at depth 3 lay 0.0099 ps² inside its upper
+bound, the nearest of the twelve. The depth-16 check of `epav aocv-check --beyond-fit` in the same
+run held all six cells within 0.0008 of the direct derates (`reports/aocv-check.md`).
+
+The tests below cover the parts that no simulation re-runs.
+
+| test | holds |
+|---|---|
+| `sound_pairs_pass_at_their_rate`, `parted_edges_pass_at_their_rate` | the product's estimator, fit and writer and the check's regressions and bounds on synthetic draws over 400 seeds: near lpflow_clkinvkapwr_4 the sound table inside its bounds at 379, and with two edges that part, as the latch's do, at 399 (the binomial floor of 95% is 367); the doubled and halved copies outside at 400 of 400 in both |
+| `scaled_process_sigma_fails` | a product whose g_N is √2 or 1/√2 times the truth, inside the bounds at no more than 2 of 100 seeds each |
+| `interpolation_off_the_grid`, `garbled_distance_derates_fail` | the check's reader on a made-up 3 × 3 table whose cells all differ: off the grid in both axes, in the last interval of each, past the last distance (held), against the hand sums in the test; a ragged or unordered table |
+| `sound_table_passes_and_planted_ones_fail`, `larger_ratio_edge_either_order`, `missing_figures_fail`, `product_share_by_hand` | the bounds at 0.999 and 1.001 of their half width on both sides, the derate bar at 0.0199 and 0.0201 both ways, the edge taken in either order, missing or garbled inputs, no figures of the edge that sets the table, and the product's share (edge, local difference and spread) by hand with one edge and with parted edges in either order |
+| `table_variance_by_hand`, `planted_tables_scale_the_spatial_variance`, `interpolating_late_falls_short` | the implied variance worked by hand and equal to 2(1 − ρ)g², the planted copies exactly 2 and 0.5 times it, and STA's interpolation short by 0.1 to 0.5% |
+| `correlated_pairs_against_their_population`, `independent_regressors_agree_with_the_sigma_fit` | the regression on correlated pairs unbiased over 200 seeds with standardised errors of unit spread, and equal to the sigma check's regression where the regressors are independent |
+| `die_file_terms_by_hand`, `term_sigmas_by_hand` | a die file read back through ngspice: sw_polycd at 1.5e-9·z, sw_activecd at 5e-9·z and sw_nw_rs_mult at 1 + exp(0.12·z); the product's term sigmas 1.5e-9 and 5e-9, and the exponential term refused as not linear |
+| `committed_distance_derate_by_hand`, `process_sigma_against_the_die_study` | the committed sample's derate at depth 6 and 1,500 um against the committed fits by hand; the rising launch's g1 of the committed fits inside the square root of the die study's between-die slope variance interval, which holds neither 2·g1 nor g1/2 |
+| `derate_against_a_hand_calculation`, `process_line_recovered`, `missed_line_widens_its_spread` | the product's derate at depth 4 and 1,000 um against the formula by hand, the process line, and a line that misses its points given a wider spread |
+| `derates_against_distance_in_both_orders`, `distance_derate_round_trip` | the two new rules with a change of 1e-7 each way, and the two-axis writer and reader |
+| `distance_interpolation_by_hand`, `placement_box_by_hand`, `placement_faults_fail`, `table_faults_fail` | `tcl/aocv.tcl` in OpenSTA on made-up tables and placements (a 300 by 400 um box gives 500 um) |
+
+## 14. Ring oscillator
 
 `epav ring` runs a ring of `[ring] stages` (7) stages of the die cell, lpflow_clkinvkapwr_4,
 through its arc A to Y. Each stage drives the next and the last drives the first, and KAPWR and
@@ -653,31 +877,31 @@ copy, so one die a deck) and both. Each seed hashes the table seed with the stud
 condition, the cell and the sample. `build/ring/ring.tsv` holds every run, and `reports/ring.tsv`
 is the copy from the run named below.
 
-The variation report (section 14) compares the nominal ring with the written library in two
+The variation report (section 15) compares the nominal ring with the written library in two
 ways. The mean stage delay T/(2N) is set against the mean of cell_rise and cell_fall, each at the
 ring's own input transition (the previous stage's 20-80% time over the slew derate) and one
 stage's input load (the written rise or fall capacitance of A), interpolated as OpenSTA does.
 3σ/mean of the period under local variation is set against the written late derate at depth 2N
 less 1. Both are reported with what they show and are not gates.
 
-The table below gives the ring of `make check` at commit 1357785 (table seed 1), whose 151
-decks took 236 ngspice cpu-seconds at six jobs. CI runs the same decks. Times are in ps with
+The table below gives the ring of `make check` at commit 1896c9e (table seed 1), whose 151
+decks took 200 ngspice cpu-seconds at seven jobs (`reports/ring.tsv`). CI runs the same decks. Times are in ps with
 their 95% intervals, and the interval of 3σ/mean takes the mean as exact.
 
 | condition | period | sigma | 3σ/mean |
 |---|---|---|---|
 | nominal | 396.766 (2.520 GHz) | – | – |
-| local | 396.199 (395.244 to 397.154) | 3.360 (2.807 to 4.187) | 0.0254 (0.0213 to 0.0317) |
+| local | 396.033 (395.045 to 397.021) | 3.476 (2.904 to 4.331) | 0.0263 (0.0220 to 0.0328) |
 | global | 397.818 (395.681 to 399.956) | 7.521 (6.283 to 9.372) | 0.0567 (0.0474 to 0.0707) |
 | both | 395.864 (394.132 to 397.596) | 6.096 (5.092 to 7.596) | 0.0462 (0.0386 to 0.0576) |
 
 The written tables give a stage delay of 27.870 ps against T/(2N) = 28.340 ps, 1.7% below.
 Edge by edge, cell_rise is 7.4% below the ring's rising-output delay and cell_fall 4.6% above
 its falling one, at input transitions of 0.0196 and 0.0216 ns and loads of 0.00899 pF. The
-written late derate at depth 14 less 1 is 0.0280, inside the interval of the local 3σ/mean. The
-local and global sigmas added in quadrature give 8.238 ps, outside the interval under both. Each
-sigma rests on 50 samples, and the lower end of the global one's interval (6.283 ps) with the
-local sigma gives 7.1 ps, inside it.
+written late derate at depth 14 and distance 0 less 1 is 0.0278, inside the interval of the local
+3σ/mean. The local and global sigmas added in quadrature give 8.285 ps, outside the interval under
+both. Each sigma rests on 50 samples, and the lower end of the global one's interval (6.283 ps)
+with the local sigma gives 7.2 ps, inside it.
 
 The tests below cover the ring.
 
@@ -689,13 +913,18 @@ The tests below cover the ring.
 | `known_period_and_stage_delays`, `start_up_cycles_are_left_out`, `one_cycle_just_past_the_settled_share` | the measure on synthetic crossings, a slow start left out, and one cycle at 0.99 and 1.01 of the settled share |
 | `too_few_or_garbled_crossings_fail`, `a_failed_measure_fails_the_run`, `table_round_trip_and_faults` | too few, NaN or swapped crossings, a transition over half the period, a failed `meas`, and a ring table that is garbled, even or short of a condition |
 
-## 14. Variation report
+## 15. Variation report
 
 `epav report` gathers `build/report/variation.md` from the reports of the parts and of both
 checks, the written library and the ring's runs. Its sections are the factorial's summary, what
 its split shows and its fits (section 10), the die study's figures, fits and plots (section 11),
-the depth derates with their spreads and their check (section 12), the ring (section 13), and
-three error histograms. A missing report, section, table column or number fails the command.
+the depth derates with their spreads and their check (section 12), the ring (section 14),
+three error histograms, and the distance section (section 13). The distance section gives the
+model's two figures as the specification's assumptions, each cell's g0 and g1 with their
+standard errors and g_N of every process-only chain with its spread, the written derates at
+depths 1, 3, 6, 8 and 16 at 0 um, at half the correlation length and at twice it (where the
+table holds its last column), and the distance check's rows. A missing report, section, table
+column or number fails the command.
 
 Each histogram counts one kind of figure by its error against its reference, in equal bins
 between the least and the greatest error, as many as the square root of the count but between
@@ -713,12 +942,13 @@ study's fits and plots, which their own reports give. It is committed as `report
 with the histograms' SVG and the CSV of the two checks' figures in `reports/variation/`, from
 the run that its first line names.
 
-In `make check` at commit 1357785 the report held 1,960 NLDM figures with a median magnitude
+In `make check` at commit 1896c9e the report held 1,960 NLDM figures with a median magnitude
 of 13.3% (19 below -40.9% and 19 above 14.6%), 160 sigma figures with a median magnitude of
-0.099 ps and a largest of 0.967 ps, and 12 derate figures with a median magnitude of 0.0006 and
-a largest of 0.0017.
+0.105 ps and a largest of 0.980 ps, and 12 derate figures with a median magnitude of 0.0006 and
+a largest of 0.0035, and its distance section gave the twelve points of the distance check, all
+passing (`reports/variation.md`).
 
-## 15. Timed paths
+## 16. Timed paths
 
 `epav path` times one path of `[timed_paths] stages` (10) stages from `cells/paths.toml` in
 ngspice Monte Carlo and in OpenSTA, and holds the written library to the simulation. CI times
@@ -775,26 +1005,55 @@ POCV mean are reported beside the gates with their errors. OpenSTA adds the stag
 as if they were independent and carries no slew variation from one stage to the next, so its
 sigma equals the root sum of squares of the stage sigmas and leaves out the slew term.
 
-The table below gives both paths, in ps: path `six` from `make check` at commit 6140b4e
-(659 ngspice cpu-seconds at six jobs), and path `ci` from `epav path --name ci` at the same
-code on the merged library of that run, whose tables of the two cells CI writes alike (352
-ngspice cpu-seconds). Each error is against the ngspice figure in the row above it, and every
-gate passes.
+The table below gives both paths, in ps: path `six` from `make check` at commit 1896c9e
+(516 ngspice cpu-seconds at seven jobs, `reports/paths.md`), and path `ci` from
+`epav path --name ci` at the same commit on the merged library of that run, whose tables of the
+two cells CI writes alike (314 ngspice cpu-seconds). Each error is against the ngspice figure in
+the row above it, and every gate passes.
 
 | path, launch | ngspice mean, sigma (plain sigma and interval) | mean - 3σ, mean + 3σ | derated early, late | POCV mean + 3σ | composed sigma | OpenSTA POCV sigma |
 |---|---|---|---|---|---|---|
-| ci, rising | 876.814, 11.227 (10.596, 9.484 to 11.637) | 843.132, 910.496 | 848.402, 929.203 | 921.589 | 11.513 | 10.929 |
-| error | | | +0.63%, +2.05% | +1.22% | +2.55% | -2.66% |
-| ci, falling | 797.356, 10.217 (10.341, 9.323 to 11.260) | 766.704, 828.008 | 770.790, 843.423 | 836.387 | 10.405 | 9.760 |
-| error | | | +0.53%, +1.86% | +1.01% | +1.83% | -4.48% |
-| six, rising | 828.094, 11.127 (11.466, 9.969 to 12.822) | 794.715, 861.474 | 789.502, 861.822 | 858.499 | 11.411 | 10.946 |
-| error | | | -0.66%, +0.04% | -0.35% | +2.55% | -1.62% |
-| six, falling | 1080.120, 15.559 (17.297, 15.351 to 19.270) | 1033.443, 1126.797 | 1037.283, 1132.852 | 1129.962 | 15.643 | 14.965 |
-| error | | | +0.37%, +0.54% | +0.28% | +0.54% | -3.82% |
+| ci, rising | 878.067, 11.196 (12.371, 11.068 to 13.589) | 844.479, 911.656 | 848.318, 929.287 | 922.060 | 11.688 | 11.086 |
+| error | | | +0.45%, +1.93% | +1.14% | +4.40% | -0.99% |
+| ci, falling | 797.397, 10.104 (10.167, 8.924 to 11.319) | 767.085, 827.709 | 770.724, 843.489 | 836.826 | 10.570 | 9.906 |
+| error | | | +0.47%, +1.91% | +1.10% | +4.62% | -1.96% |
+| six, rising | 829.779, 11.430 (10.143, 9.080 to 11.336) | 795.488, 864.070 | 789.320, 862.004 | 858.648 | 11.457 | 10.995 |
+| error | | | -0.78%, -0.24% | -0.63% | +0.23% | -3.81% |
+| six, falling | 1080.646, 15.402 (15.311, 13.592 to 16.985) | 1034.440, 1126.851 | 1037.071, 1133.064 | 1130.007 | 15.678 | 14.980 |
+| error | | | +0.25%, +0.55% | +0.28% | +1.80% | -2.74% |
 
 OpenSTA's nominal arrival lay within 1.3% of the nominal ngspice delay on both paths. On these
 paths the slew term adds 4 to 7% to the stages' sigmas in quadrature, against 16 and 30% on the chain
 of lpflow_clkinvkapwr_4 in row 25 of the Epav design review.
+
+`make check` also times path `six` with its cells `[timed_paths] distance_um` (1,750 um) from
+its launch (`epav path --far`, `build/report/paths-far.md`). Each of the 200 samples draws a
+reference die and a far die on the check seed as the distance check does (section 13.1), the
+process terms jointly normal at ρ(1,750 um) = 0.5625, and runs the path twice: on the far die with
+mismatch and on the reference die without. The ngspice figure is the far path less the reference
+path, its sigma the check's regression on both dies' draws and the far die's printed mismatch.
+OpenSTA times the same netlist with a placement that puts the launching latch at the origin and
+every other cell 1,750 um away, so `tcl/aocv.tcl` derates every instance at depth 10 and 1,750 um.
+POCV carries no distance, so this path holds the two derated gates alone, and the composed local
+sigma stands beside them against the far less reference sigma, which also holds the spatial part.
+
+The table below gives path `six` at 1,750 um from `make check` at commit 1896c9e, in ps
+(1,572 ngspice cpu-seconds at seven jobs, `reports/paths-far.md`). The mean is the far die's
+with mismatch and the sigma that of far less reference. Each error is against the ngspice figure
+in the row above it, and both derated gates pass on both launches.
+
+| path, launch | ngspice mean, sigma (plain sigma and interval) | mean - 3σ, mean + 3σ | derated early, late | composed local sigma |
+|---|---|---|---|---|
+| six at 1,750 um, rising | 832.383, 17.395 (18.095, 15.721 to 20.422) | 780.197, 884.569 | 764.968, 886.356 | 11.457 |
+| error | | | -1.95%, +0.20% | -34.14% |
+| six at 1,750 um, falling | 1083.369, 25.804 (25.527, 22.436 to 28.418) | 1005.958, 1160.779 | 1006.012, 1164.123 | 15.678 |
+| error | | | +0.01%, +0.29% | -39.24% |
+
+The composed local sigma falls short by the spatial part, as it should: the same path's sigma
+without distance was 11.430 and 15.402 ps in the same run (table above), so the spatial share
+is sqrt(17.395² − 11.430²) = 13.11 ps on the rising launch and sqrt(25.804² − 15.402²) =
+20.70 ps on the falling one. The derated early arrival of the rising launch lies 1.95% below
+mean − 3σ, on the safe side of the gate.
 
 The tests below cover the parts that no simulation re-runs.
 
@@ -808,7 +1067,7 @@ The tests below cover the parts that no simulation re-runs.
 | `report_read_and_garbled_report_fails`, `figures_read_and_garbled_figures_fail` | OpenSTA's path report and arrival lines, and a garbled number, an unknown line, a missing point, "No paths found", a missing or doubled line |
 | `paths_by_their_stages` | a path of the wrong length, of a cell off the list, or with a latch past its first stage |
 
-## 16. Planted faults
+## 17. Planted faults
 
 Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the
 project, with an entry in `signoff/epav.toml`. Its build remakes only what the patch touches,
@@ -840,30 +1099,44 @@ or above that at depth 1. On the seeds of commit 4537e94 it is above, so the rul
 catch the swap first. The test `one_die_a_sample_fails_at_depth_one` holds the check's side on
 synthetic chains, where a flat derate passes depths 3 and 6 and misses depth 1.
 
-## 17. CI budget
+## 18. CI budget
 
 CI must end within 60 minutes on a machine with two cores, and the specification's aim is
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit f508aec, with the rest of the machine idle, against the planned
-cpu-seconds of the architecture's budget (section 10) and the same part at commit d7bf149,
-before the ring and the timed path.
+of that run at commit f78ed1d, with `make check` on the machine's six other cores, against the
+same part at commit f508aec (an idle machine) and the architecture's planned cpu-seconds for the
+parts this release added.
 
-| part | cpu-s | wall s | planned cpu-s | cpu-s at d7bf149 |
+| part | cpu-s | wall s | cpu-s at f508aec | planned cpu-s |
 |---|---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 465 | 250 | 420 | 608 |
-| step rules (NLDM, constraints, Monte Carlo) | 365 | 202 | 350 | 430 |
-| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,698 | 851 | 1,530 | 1,923 |
-| chains of two cells, 2 edges × 50 samples at four depths | 312 | 158 | 850 with the check | 311 |
-| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 381 | 192 | (above) | 459 |
-| timed path `ci`, 200 samples of both launches, and its two OpenSTA runs | 417 | 215 | 500 | – |
-| sigma check | 123 | 62 | 110 | 125 |
-| factorial, with its global-only cell against 200 reference dies | 108 | 57 | 80 and 120 | 83 |
-| die study, 3 dies of 50 samples at four depths | 296 | 150 | 250 | 297 |
-| ring, 3 conditions × 50 samples, and the variation report | 254 | 138 | 200 | – |
-| signoff with its seven faults | 765 | 409 | 350 | 799 |
-| total | 5,184 | 2,684 (44.7 min) | about 4,750 | 5,035, 2,631 s (43.9 min) |
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 324 | 182 | 465 | |
+| step rules (NLDM, constraints, Monte Carlo) | 257 | 144 | 365 | |
+| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,035 | 525 | 1,698 | |
+| chains of two cells at four depths, local (2 edges × 50 samples) and process only (2 edges × 50) | 283 | 145 | 312 | 310 for the process chains |
+| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 202 | 106 | 381 | |
+| distance check, lpflow_clkinvkapwr_4 at depth 6 and 1,750 um, 100 samples × two decks | 159 | 83 | – | 290 |
+| timed path `ci`, 200 samples of both launches, and its two OpenSTA runs | 186 | 94 | 417 | |
+| sigma check | 65 | 37 | 123 | |
+| factorial, with its global-only cell against 200 reference dies | 19 | 10 | 108 | |
+| die study, 3 dies of 50 samples at four depths | 100 | 51 | 296 | |
+| ring, 3 conditions × 50 samples, and the variation report | 115 | 62 | 254 | |
+| signoff with its seven faults | 271 | 152 | 765 | |
+| total | 3,015 | 1,590 (26.5 min) | 5,184, 2,684 s (44.7 min) | |
+
+Two savings landed before the distance parts, and a third came from the first run with them.
+
+| saving | measured |
+|---|---|
+| fault copies rebuild the crate at opt-level 0 | one core, each of the seven entries' build and command as written: 478 s with the crate at 3 and 268 s at 0; the rebuild took 12.0 s against 47.6 s (the test build 14.8 against 59.1); the crate's own run time grew most on the two sigma-writer faults, 4 to 23 cpu-s, and under 3 cpu-s on the others |
+| decks load only the model bins their devices select | 0.06 to 0.28 cpu-s a deck (section 3); CI's char took 1,035 cpu-s against 1,698 at f508aec, the chains and both checks together 644 against 693 with the process chains and the distance check added |
+| the cache key leaves out the build folder's path | the first run with cut model files, at commit 121f6dd, reran every deck in the fault copies, whose cut files lie under the copy's own build folder: signoff took 1,846 cpu-s and 1,103 s of a 2,759 s (46.0 min) run. With the key, the copies found CI's decks in its cache and signoff took 152 s |
+
+The opt-level is set on cargo's command line (`--config profile.release.package.epav.opt-level=0`,
+the Makefile's `CRATE_OPT_LEVEL`), because an override for every package in Cargo.toml would
+also raise the build scripts and proc macros of the dependencies to opt-level 3 and rebuild all
+94 of them. The main build is unchanged.
 
 The release profile leaves out the local ThinLTO pass (`lto = "off"`). Signoff rebuilds the
 crate on one core for each fault copy, and that pass took 44 s of a 74 s rebuild. Without it a
@@ -906,7 +1179,7 @@ ran on the machine's six other cores, took 23.6 minutes. At commit caebaeb, befo
 switch-swap fault moved to the sample-deck test, it took 36.5 minutes with `make check` beside
 it, 626 s of them in signoff.
 
-## 18. Module order
+## 19. Module order
 
 The crate's modules import in one order, lowest first: spec, deck, spice, stats, kit, bench,
 cell, char, chain, sigma, aocv, variation, liberty, qa, report, check, flow and main. A module
@@ -930,12 +1203,20 @@ moved to meet the order, with the module each sits in.
 | Monte Carlo switches, the sample step and window share | bench | chain, sigma |
 | the factorial's cell and its cross-checks | variation | flow |
 | Prob>\|t\| text | stats | variation |
+| the cut of the model files to their bins (`kit::bins`) | kit | bench, check |
+| the process terms a cell's devices read and their sigmas | kit | aocv |
+| the derate table by depth and distance (`aocv::distance::Table`), turned into Liberty's by flow | aocv | flow |
+
+The distance check (`check::distance`) takes its correlation, its draws and its die files from
+code of its own and reads the product's process fits only from the file `epav aocv` writes, so
+it shares nothing of `aocv::distance` but the chain bench. The variation report reads the written
+derates through `liberty`, because the check's reader sits above it in the order.
 
 The plan put the run set-up in spec or deck. It holds the kit's parsed header and the ngspice
 runner, and spec and deck sit below kit and spice, so it sits in bench, the lowest module above
 both.
 
-## 19. Crates
+## 20. Crates
 
 The crates below were chosen over writing the same code here.
 
@@ -948,8 +1229,8 @@ The crates below were chosen over writing the same code here.
 | sha2 | the cache key and deck seeds |
 | serde, toml | the spec, the cell list and the signoff limits |
 | anyhow | errors with their context |
-| nalgebra | QR least squares of the stats module (the factorial's fits and the sigma estimator) and of the sigma check |
-| statrs | Student's t for Prob>\|t\| and the 95% intervals, the normal quantile of the split's cross-checks, F for the die study, and chi-squared for the interval of the ring's sigma |
-| rand, rand_chacha | the seeded bootstraps of the sigma estimator and of the sigma check |
-| rand_distr | normal draws in the tests of both estimators and of the die study |
+| nalgebra | QR least squares of the stats module (the factorial's fits and the sigma estimator), of the sigma check, and the distance check's regression on correlated draws |
+| statrs | Student's t for Prob>\|t\| and the 95% intervals, the normal quantile of the split's cross-checks and of the distance check's family-wise bounds, F for the die study, and chi-squared for the interval of the ring's sigma |
+| rand, rand_chacha | the seeded bootstraps of the sigma estimator and of the sigma check, and the distance check's pairs of dies on the check seed |
+| rand_distr | the distance check's standard normal draws, and normal draws in the tests of both estimators and of the die study |
 | plotters | the die study's figures and the variation report's histograms, as SVG, with its SVG backend alone and no font files |
