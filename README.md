@@ -291,7 +291,7 @@ left when the centre's miss is taken as the sum of one slew edge's and one load 
 | delay sigma | 0.278 | 0.304 | 0.200 | 0.409 | 0.180 | 0.227 |
 | transition sigma | 0.203 | 0.248 | 0.234 | 0.340 | 0.151 | 0.146 |
 
-The noise of these decisions was measured in `make check` at commit f6d777c
+The noise of these decisions was measured in `make check` at commit 1896c9e
 (`reports/check.md`, section 5), which passes `--noise` and `--noise-seed 3` to `epav check`;
 CI does not run it. Every centre of lpflow_clkinvkapwr_4 judged on table seed 1, 58 in all, ran
 again on seed 3 with its corners at their written counts and its two edge midpoints. The table
@@ -302,11 +302,12 @@ that raising would give it).
 
 | rule | misses on both seeds | seed 1 only | seed 3 only | spread, delay sigma | spread, transition sigma |
 |---|---|---|---|---|---|
-| each point on all its samples | 16 | 3 | 0 | 0.091 ps | 0.077 ps |
-| shared first samples | 16 | 0 | 0 | 0.014 ps | 0.017 ps |
+| each point on all its samples | 13 | 2 | 6 | 0.157 ps | 0.188 ps |
+| shared first samples | 15 | 2 | 1 | 0.021 ps | 0.027 ps |
 
-On the shared samples, 15 of the 16 centres that missed on both seeds added the same axes on
-both.
+On the shared samples, 13 of the 15 centres that missed on both seeds added the same axes on
+both. At commit f6d777c the same run gave 16, 3 and 0 with spreads of 0.091 and
+0.077 ps before shared draws, and 16, 0 and 0 with 0.014 and 0.017 ps after.
 
 `epav char` writes every judged centre, with its miss, its midpoints' misses and the axes it
 added, to `build/char/sigma/CELL.centres.tsv`. It counts per cell, arc and edge the raised
@@ -457,25 +458,26 @@ sigma_L beside the figure of the run before one die a deck, read from
 as it was written). A failed cross-check, F test or fit fails the command.
 
 The table below gives lpflow_clkinvkapwr_4 at its reference point (slew 0.122474 ns, load
-0.0198068 pF) from `make check` at commit c87dd61 in an empty build folder (run seed 1, 50
-replicates, 200 reference dies on seed 2), with the figures before one die a deck from commit f1d1bd0. Sigma is in ps with its
-95% interval.
+0.0198068 pF) from `make check` at commit 1896c9e in an empty build folder (run seed 1, 50
+replicates, 200 reference dies on seed 2; `reports/factorial.md`), with the figures before one die
+a deck from commit f1d1bd0. Sigma is in ps with its 95% interval.
 
 | table | sigma_G before | sigma_G | sigma_L | sigma both | G+L- variance over the reference dies' |
 |---|---|---|---|---|---|
-| cell_rise | 0.434 (0.225 to 0.571) | 1.268 (1.050 to 1.454) | 0.714 (0.063 to 1.008) | 1.455 (1.270 to 1.620) | 1.518 / 1.607 = 0.944 |
+| cell_rise | 0.434 (0.225 to 0.571) | 1.273 (1.054 to 1.459) | 0.706 (0.000 to 1.003) | 1.455 (1.269 to 1.621) | 1.518 / 1.607 = 0.944 |
 | rise_transition | 0.288 (0.238 to 0.330) | 0.616 (0.497 to 0.715) | 0.100 (0.000 to 0.377) | 0.624 (0.507 to 0.722) | 0.356 / 0.557 = 0.639 |
-| cell_fall | 0.887 (0.000 to 2.074) | 0.812 (0.000 to 1.952) | 3.243 (2.714 to 3.697) | 3.343 (2.833 to 3.785) | 1.249 / 1.123 = 1.112 |
-| fall_transition | 0.295 (0.214 to 0.358) | 0.484 (0.381 to 0.568) | 0.323 (0.124 to 0.440) | 0.582 (0.499 to 0.654) | 0.213 / 0.209 = 1.021 |
+| cell_fall | 0.887 (0.000 to 2.074) | variance below zero (−4.031 to 2.705 ps²) | 3.441 (2.911 to 3.900) | 3.343 (2.794 to 3.814) | 1.249 / 1.123 = 1.112 |
+| fall_transition | 0.295 (0.214 to 0.358) | 0.460 (0.343 to 0.553) | 0.356 (0.182 to 0.470) | 0.582 (0.495 to 0.658) | 0.213 / 0.209 = 1.021 |
 
 All 40 F tests of that run passed, each ratio inside 0.447 to 1.965 (Bonferroni over 40). The
 ratios ran from 0.639 to 1.768. Over the 32 figures whose sigma_G is above zero in both runs,
-sigma_G grew by a factor of 0.76 to 2.92, 1.51 at the median, because per-device draws partly
-cancel over the devices of a cell. At cell_fall the fitted sigma_G hardly moved, since its
-standard error there (about 1.6 ps²) is larger than the change, while the G+L- cell's mean
-square deviation from nominal rose from 0.337 ± 0.065 ps² to 1.227 ± 0.278 ps². The reference dies took 215.2 ngspice
-cpu-seconds over the six cells in that run (`make check` at 77693bb gave the same figures), and
-35.0 for lpflow_clkinvkapwr_4 alone in CI.
+sigma_G grew by a factor of 0.65 to 2.93, 1.53 at the median, because per-device draws partly
+cancel over the devices of a cell. At cell_fall the fitted sigma_G² fell below zero, since its
+spread there is larger than the change, while the G+L- cell's mean square deviation from
+nominal rose from 0.337 ± 0.065 ps² to 1.227 ± 0.278 ps². At commit c87dd61 the same run gave
+the same G+L- figures and F ratios and a sigma_G of 0.812 (0.000 to 1.952) ps at cell_fall; the
+figures that the mismatch decks enter moved between the two runs. The reference dies took 132.8
+ngspice cpu-seconds over the six cells in the run at 1896c9e.
 
 The test `reference_dies_catch_doubled_and_per_device_draws` holds the comparison on 50
 reference dies of lpflow_clkinvkapwr_4 with both edges' delay. The sound G+L- replicates gave
