@@ -50,7 +50,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        it took 2,631 s (43.9 min) for 5,035 cpu-s. At f508aec, with the ring (254 cpu-s with
        the report) and the timed path (417), every part in, it took 2,684 s (44.7 min) for
        5,184 cpu-s, after the release profile dropped the local ThinLTO pass that took most of
-       each fault copy's rebuild.
+       each fault copy's rebuild. At 6512701, with the process chains and the distance check at
+       one point (213 cpu-s), after the fault copies at opt-level 0 and the cut model files, it
+       took 2,111 s (35.2 min) for 4,065 cpu-s on an idle machine (Epav, section 18).
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
        200-sample reference spreads by about 3 ps, and a reference sharing the product's code
@@ -571,8 +573,9 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        opt-level 0 and the decks load only the model bins they use, both landed and measured
        before the distance parts.
      - CI at commit f78ed1d: the distance check 159 cpu-s (83 s) at one point, the whole run
-       1,590 s (26.5 min) on two pinned cores (Epav, section 18, which gives every part and
-       the later runs). ``make check`` at commit 1896c9e: the distance check 3,834 ngspice
+       1,590 s (26.5 min) on two pinned cores with ``make check`` beside; at commit 6512701 on
+       an idle machine 213 cpu-s (108 s) and 2,111 s (35.2 min) (Epav, section 18, which gives
+       every part). ``make check`` at commit 1896c9e: the distance check 3,834 ngspice
        cpu-s for twelve points at seven jobs.
    * - 43
      - The sg13g2 typ Liberty has no ``normalized_driver_waveform``, ``voltage_map``, ``pg_pin``

@@ -1107,25 +1107,30 @@ CI must end within 60 minutes on a machine with two cores, and the specification
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit f78ed1d, with `make check` on the machine's six other cores, against the
-same part at commit f508aec (an idle machine) and the architecture's planned cpu-seconds for the
-parts this release added.
+of that run at commit 6512701 on an idle machine, at commit f78ed1d with `make check` on the
+machine's six other cores, and at commit f508aec (an idle machine, before this release's parts),
+with the architecture's planned cpu-seconds for the parts this release added.
 
-| part | cpu-s | wall s | cpu-s at f508aec | planned cpu-s |
-|---|---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 324 | 182 | 465 | |
-| step rules (NLDM, constraints, Monte Carlo) | 257 | 144 | 365 | |
-| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,035 | 525 | 1,698 | |
-| chains of two cells at four depths, local (2 edges × 50 samples) and process only (2 edges × 50) | 283 | 145 | 312 | 310 for the process chains |
-| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 202 | 106 | 381 | |
-| distance check, lpflow_clkinvkapwr_4 at depth 6 and 1,750 um, 100 samples × two decks | 159 | 83 | – | 290 |
-| timed path `ci`, 200 samples of both launches, and its two OpenSTA runs | 186 | 94 | 417 | |
-| sigma check | 65 | 37 | 123 | |
-| factorial, with its global-only cell against 200 reference dies | 19 | 10 | 108 | |
-| die study, 3 dies of 50 samples at four depths | 100 | 51 | 296 | |
-| ring, 3 conditions × 50 samples, and the variation report | 115 | 62 | 254 | |
-| signoff with its seven faults | 271 | 152 | 765 | |
-| total | 3,015 | 1,590 (26.5 min) | 5,184, 2,684 s (44.7 min) | |
+| part | cpu-s at 6512701 | wall s at 6512701 | cpu-s at f78ed1d | wall s at f78ed1d | cpu-s at f508aec | planned cpu-s |
+|---|---|---|---|---|---|---|
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 351 | 193 | 324 | 182 | 465 | |
+| step rules (NLDM, constraints, Monte Carlo) | 314 | 174 | 257 | 144 | 365 | |
+| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,302 | 655 | 1,035 | 525 | 1,698 | |
+| chains of two cells at four depths, local (2 edges × 50 samples) and process only (2 edges × 50) | 365 | 186 | 283 | 145 | 312 | 310 for the process chains |
+| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 262 | 134 | 202 | 106 | 381 | |
+| distance check, lpflow_clkinvkapwr_4 at depth 6 and 1,750 um, 100 samples × two decks | 213 | 108 | 159 | 83 | – | 290 |
+| timed path `ci`, 200 samples of both launches, and its two OpenSTA runs | 280 | 142 | 186 | 94 | 417 | |
+| sigma check | 76 | 39 | 65 | 37 | 123 | |
+| factorial, with its global-only cell against 200 reference dies | 36 | 20 | 19 | 10 | 108 | |
+| die study, 3 dies of 50 samples at four depths | 172 | 87 | 100 | 51 | 296 | |
+| ring, 3 conditions × 50 samples, and the variation report | 203 | 108 | 115 | 62 | 254 | |
+| signoff with its seven faults | 491 | 265 | 271 | 152 | 765 | |
+| total | 4,065 | 2,111 (35.2 min) | 3,015 | 1,590 (26.5 min) | 5,184, 2,684 s (44.7 min) | |
+
+The run at 6512701 took more cpu-seconds in every part than the one at f78ed1d, although the
+source between the two commits changed only the regressions of the distance check and of the far
+path, which CI does not run; the machine had been restarted between the two runs, and the cause
+was not measured.
 
 Two savings landed before the distance parts, and a third came from the first run with them.
 
