@@ -205,9 +205,9 @@ fn scaled_process_sigma_fails() {
 /// The kit's FET parameter file and the section's parameters, through the
 /// project's set-up.
 fn kit_parameters(tag: &str) -> (std::path::PathBuf, Vec<(String, String)>, epav::spice::Runner, std::path::PathBuf) {
-    let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let root = root();
     let build = root.join("build/test").join(tag);
-    let context = epav::flow::setup(&root, &build, &root.join("cells/lpflow.toml")).expect("set-up");
+    let context = epav::flow::setup(root, &build, &root.join("cells/lpflow.toml")).expect("set-up");
     let includes: Vec<std::path::PathBuf> = context.section.includes.clone();
     let kit_file = epav::kit::process::fet_parameters(&includes).unwrap();
     let runner = epav::spice::Runner::new(&build).unwrap();
@@ -261,35 +261,14 @@ fn root() -> &'static std::path::Path {
     std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// One launching edge's line of a committed process fit file, by column name.
-struct FitRow {
-    rise: bool,
-    values: std::collections::HashMap<String, f64>,
-}
-
-impl FitRow {
-    fn get(&self, name: &str) -> f64 {
-        *self.values.get(name).unwrap_or_else(|| panic!("no column {name}"))
-    }
-}
-
-fn committed_fits(cell: &str) -> Vec<FitRow> {
+/// Both launching edges' lines of a committed process fit file, as the
+/// distance check reads them, under the header that the writer gives.
+fn committed_fits(cell: &str) -> Vec<ProcessLine> {
     let path = root().join(format!("reports/aocv/{cell}.process-fit.tsv"));
     let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
-    let mut lines = text.lines();
-    let header: Vec<&str> = lines.next().expect("a header").split('\t').collect();
-    assert_eq!(header.join("\t"), epav::aocv::report::PROCESS_FIT_HEADER);
-    let rows: Vec<FitRow> = lines
-        .map(|line| {
-            let fields: Vec<&str> = line.split('\t').collect();
-            assert_eq!(fields.len(), header.len(), "{line}");
-            assert_eq!(fields[0], cell);
-            let values = header.iter().zip(&fields).skip(2).map(|(h, f)| (h.to_string(), f.parse::<f64>().expect(f))).collect();
-            FitRow { rise: fields[1] == "rise", values }
-        })
-        .collect();
+    assert_eq!(text.lines().next(), Some(epav::aocv::report::PROCESS_FIT_HEADER));
+    let rows = epav::check::distance::parse_process(&text, cell).unwrap_or_else(|e| panic!("{}: {e:#}", path.display()));
     assert_eq!(rows.len(), 2, "both launching edges");
-    assert_ne!(rows[0].rise, rows[1].rise);
     rows
 }
 
@@ -308,9 +287,9 @@ fn committed_distance_derate_by_hand() {
     let ratios: Vec<f64> = committed_fits(cell)
         .iter()
         .map(|row| {
-            let mean = row.get("m0_ps") + n * row.get("m1_ps");
-            let variance = row.get("v0_ps2") + n * row.get("v1_ps2");
-            let g = row.get("g0_ps") + n * row.get("g1_ps");
+            let mean = row.m0 + n * row.m1;
+            let variance = row.v0 + n * row.v1;
+            let g = row.g0 + n * row.g1;
             3.0 * (variance + 2.0 * (1.0 - rho) * g * g).sqrt() / mean
         })
         .collect();
@@ -330,8 +309,8 @@ fn committed_distance_derate_by_hand() {
 #[test]
 fn process_sigma_against_the_die_study() {
     let cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
-    let rise = committed_fits(cell).into_iter().find(|r| r.rise).unwrap();
-    let g1 = rise.get("g1_ps");
+    let rise = committed_fits(cell).into_iter().find(|r| r.launch_rise).unwrap();
+    let g1 = rise.g1;
     let report = std::fs::read_to_string(root().join("reports/dies.md")).unwrap();
     let line = report.lines().find(|l| l.starts_with("| between-die slope variance |")).expect("the die report's variance row");
     // | between-die slope variance | 2.405e-1 ps² (1.318e-1 to 5.616e-1) | not given |
