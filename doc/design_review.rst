@@ -52,7 +52,8 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        5,184 cpu-s, after the release profile dropped the local ThinLTO pass that took most of
        each fault copy's rebuild. At 6512701, with the process chains and the distance check at
        one point (213 cpu-s), after the fault copies at opt-level 0 and the cut model files, it
-       took 2,111 s (35.2 min) for 4,065 cpu-s on an idle machine (Epav, section 18).
+       took 2,111 s (35.2 min) for 4,065 cpu-s on an idle machine, and at 2cf6be6, with only a
+       test changed, 2,496 s (41.6 min) for 4,795 cpu-s (Epav, section 18).
    * - 2
      - Sigma gate at clkinvkapwr_4 cell_fall, slew 1.5 ns, load 0.78 pF (sigma 62 ps). A plain
        200-sample reference spreads by about 3 ps, and a reference sharing the product's code

@@ -1130,7 +1130,10 @@ with the architecture's planned cpu-seconds for the parts this release added.
 The run at 6512701 took more cpu-seconds in every part than the one at f78ed1d, although the
 source between the two commits changed only the regressions of the distance check and of the far
 path, which CI does not run; the machine had been restarted between the two runs, and the cause
-was not measured.
+was not measured. The same run at commit 2cf6be6, which changed only a test's reading of the
+process fit file, on the same idle machine, took 2,496 s (41.6 min) for 4,795 cpu-s: char
+1,679 cpu-s against 1,302 on the same decks, the chains 442, the distance check 257 (134 s) and
+signoff 462.
 
 Two savings landed before the distance parts, and a third came from the first run with them.
 
