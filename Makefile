@@ -24,7 +24,7 @@ NOISE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 NOISE_SEED := 3
 LIBRARY := build/lib/epav__tt_025C_1v80.lib
 
-.PHONY: all build char aocv merge factorial dies ring report paths test check numpy unit steprule confirm draws sigma-check aocv-check distance-check read map coverage signoff pending-check sample clean
+.PHONY: all build char aocv merge factorial dies ring report paths test check numpy unit steprule confirm constraint-check draws sigma-check aocv-check distance-check read map coverage signoff pending-check sample clean
 
 all: merge aocv factorial dies ring
 
@@ -90,7 +90,7 @@ report: build
 # Tests
 # ---------------------------------------------------------------------------
 
-test: numpy unit steprule confirm draws sigma-check aocv-check distance-check paths factorial dies ring report read map pending-check coverage signoff
+test: numpy unit steprule confirm constraint-check draws sigma-check aocv-check distance-check paths factorial dies ring report read map pending-check coverage signoff
 
 # the full proof: every part on every cell of the list, with the AOCV check
 # at depth 16 and the timed path on far dies besides
@@ -112,6 +112,13 @@ steprule: build
 
 confirm: build
 	$(EPAV) confirm --cells $(CELLS) --jobs $(JOBS)
+
+# a latch timing group that misses between its grid points is taken out of its
+# cell's library, which is merged again, and must stand on the pending list
+constraint-check: build
+	status=0; $(EPAV) constraint-check --cells $(CELLS) --jobs $(JOBS) --report build/report/constraint-check.md \
+		--misses build/check/constraint-misses.txt || status=$$?; \
+	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
 
 draws: build
 	$(EPAV) draws --cells $(CELLS) --count 2000 --seed $(FRESH_SEED) --jobs $(JOBS) --verify $(DRAWS)
@@ -143,7 +150,7 @@ map:
 	tcl/map.sh $(LIBRARY)
 
 pending-check: build
-	$(EPAV) pending --misses build/char/misses.txt --misses build/aocv/misses.txt --library-dir build/lib signoff/pending
+	$(EPAV) pending --misses build/char/misses.txt --misses build/aocv/misses.txt --misses build/check/constraint-misses.txt --library-dir build/lib signoff/pending
 
 coverage: build
 	$(EPAV) coverage --library $(LIBRARY) --report build/report/proof.md \

@@ -465,6 +465,11 @@ pub fn constraint_step_rule(context: &Setup, jobs: usize) -> Result<Vec<char::co
     latches(context, jobs, &char::constraint::step_check)
 }
 
+/// Every latch's written constraint tables searched between their grid points.
+pub fn constraint_between(context: &Setup, jobs: usize) -> Result<Vec<char::constraint::Between>> {
+    latches(context, jobs, &char::constraint::between)
+}
+
 type LatchCheck<T> = dyn Fn(&Job, &kit::shipped::ShippedCell, char::constraint::Rules) -> Result<Vec<T>> + Sync;
 
 /// Runs `check` on each latch of the cell list against its written library.

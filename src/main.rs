@@ -78,6 +78,18 @@ enum Command {
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
     },
+    /// Search each latch's written constraint tables between their grid points;
+    /// a timing group that misses is taken out of its cell's library
+    ConstraintCheck {
+        #[arg(long, default_value = "cells/lpflow.toml")]
+        cells: PathBuf,
+        #[arg(long, default_value = "build/report/constraint-check.md")]
+        report: PathBuf,
+        #[arg(long, default_value = "build/check/constraint-misses.txt")]
+        misses: PathBuf,
+        #[arg(long, default_value_t = default_jobs())]
+        jobs: usize,
+    },
     /// Run the chains of depth of every Monte Carlo cell, fit them and write
     /// the depth derates into each cell's library
     Aocv {
@@ -394,7 +406,9 @@ fn run() -> Result<ExitCode> {
             // latch constraints, where the cell list has a latch
             let mut constraint_failed = 0;
             let latches = context.cells.iter().any(|e| e.kind.as_deref() == Some("latch"));
+            let before = context.runner.stats.lock().unwrap().cpu_seconds;
             let constraints = if latches { flow::constraint_step_rule(&context, jobs)? } else { Vec::new() };
+            let constraint_cpu = context.runner.stats.lock().unwrap().cpu_seconds - before;
             let figure = |found: &Result<epav::char::constraint::Found, String>| match found {
                 Ok(found) => format!("{:.3} ps (bracket {:.3} ps)", found.value * 1e12, found.resolution * 1e12),
                 Err(reason) => format!("no figure ({reason})"),
@@ -413,7 +427,7 @@ fn run() -> Result<ExitCode> {
             }
             if latches {
                 println!(
-                    "steprule: {} of {} written constraint figures within the last bracket of the table step's search",
+                    "steprule: {} of {} written constraint figures within the last bracket of the table step's search, {constraint_cpu:.1} cpu-s in ngspice",
                     constraints.len() - constraint_failed,
                     constraints.len()
                 );
@@ -472,6 +486,55 @@ fn run() -> Result<ExitCode> {
             }
             println!("confirm: {} of {} constraint tables work at their figure and fail 30% short", found.len() - failed, found.len());
             if failed > 0 {
+                return Ok(ExitCode::FAILURE);
+            }
+        }
+        Command::ConstraintCheck { cells, report, misses, jobs } => {
+            let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
+            let bars = context.bars;
+            let points = flow::constraint_between(&context, jobs)?;
+            let found = check::between::misses(&points, &bars);
+            let cpu_seconds = context.runner.stats.lock().unwrap().cpu_seconds;
+            let run = check::between::Run {
+                label: format!("`epav constraint-check` at {}", epav::variation::report::describe(&cli.root)),
+                cpu_seconds,
+            };
+            let text = check::between::report(&run, &points, &bars, &found);
+            let list: String = found.iter().map(|(name, reason)| format!("{name}\t{reason}\n")).collect();
+            for (path, text) in [(&report, text), (&misses, list)] {
+                if let Some(folder) = path.parent() {
+                    std::fs::create_dir_all(folder)?;
+                }
+                std::fs::write(path, text)?;
+            }
+            for point in &points {
+                let verdict = if point.passes(&bars) { "pass" } else { "MISS" };
+                println!("{verdict} {} {} {}", point.cell, point.group, point.describe(&bars));
+            }
+
+            // a timing group that misses leaves the written library and stands on the pending list
+            for name in found.keys() {
+                let parsed = name.split_once('/').and_then(|(cell, arc)| {
+                    let (related, rest) = arc.split_once("->")?;
+                    let (pin, kind) = rest.split_once('/')?;
+                    Some((cell, related, pin, kind))
+                });
+                let Some((cell, related, pin, kind)) = parsed else {
+                    anyhow::bail!("unparsed miss name '{name}'");
+                };
+                let path = cli.build.join(format!("lib/cells/{cell}.lib"));
+                let text = std::fs::read_to_string(&path)?;
+                std::fs::write(&path, epav::liberty::drop_arc(&text, cell, related, pin, kind)?)?;
+                println!("constraint-check: {related} -> {pin} ({kind}) taken out of {}", path.display());
+            }
+            let passed = points.iter().filter(|p| p.passes(&bars)).count();
+            println!(
+                "constraint-check: {passed} of {} points within the bar, {} timing groups left out, {cpu_seconds:.1} cpu-s in ngspice; report in {}",
+                points.len(),
+                found.len(),
+                report.display()
+            );
+            if points.iter().any(|p| p.direct.is_err()) {
                 return Ok(ExitCode::FAILURE);
             }
         }

@@ -6,7 +6,8 @@ use std::collections::BTreeSet;
 
 use anyhow::{bail, Context, Result};
 
-use crate::kit::shipped::{Shipped, ShippedTable, ShippedTiming};
+use crate::char::table_value;
+use crate::kit::shipped::{Shipped, ShippedTiming};
 use crate::liberty::CellDerates;
 
 /// signoff checks that are accuracy gates, and the project's own gate prefix.
@@ -294,18 +295,6 @@ fn keyed(timings: &[ShippedTiming]) -> Vec<(String, &ShippedTiming)> {
         }
     }
     keys
-}
-
-/// A table's value at one point: bilinear, or linear for one axis.
-pub fn table_value(table: &ShippedTable, x: f64, y: Option<f64>) -> Result<f64> {
-    let values = if table.index_2.is_empty() {
-        table.values.first().map(|row| row.iter().map(|&v| vec![v]).collect()).unwrap_or_default()
-    } else {
-        table.values.clone()
-    };
-    let index_2 = if table.index_2.is_empty() { vec![0.0] } else { table.index_2.clone() };
-    let lookup = crate::char::Table { index_1: table.index_1.clone(), index_2, values };
-    crate::char::interpolate(&lookup, x, y.unwrap_or(0.0))
 }
 
 fn median(mut values: Vec<f64>) -> Option<f64> {
@@ -624,23 +613,6 @@ mod tests {
         written.cells.remove("nokit_inv");
         assert!(nldm_points(&small(), &written, &cells()).unwrap().is_empty());
         assert!(nldm_points(&small(), &written, &["nokit_none".to_string()]).is_err());
-    }
-
-    #[test]
-    fn table_values_off_the_grid() {
-        let table = ShippedTable {
-            variables: vec!["a".into(), "b".into()],
-            index_1: vec![1.0, 2.0, 4.0],
-            index_2: vec![10.0, 20.0],
-            values: vec![vec![1.0, 2.0], vec![3.0, 5.0], vec![4.0, 9.0]],
-        };
-        // off the grid in both axes, and in the last interval
-        assert!((table_value(&table, 1.5, Some(15.0)).unwrap() - 2.75).abs() < 1e-12);
-        assert!((table_value(&table, 3.0, Some(20.0)).unwrap() - 7.0).abs() < 1e-12);
-        assert!((table_value(&table, 3.0, Some(15.0)).unwrap() - 5.25).abs() < 1e-12);
-        let line = ShippedTable { variables: vec!["a".into()], index_1: vec![1.0, 2.0, 4.0], index_2: Vec::new(), values: vec![vec![1.0, 3.0, 4.0]] };
-        assert!((table_value(&line, 3.0, None).unwrap() - 3.5).abs() < 1e-12);
-        assert!((table_value(&line, 1.25, None).unwrap() - 1.5).abs() < 1e-12);
     }
 
     #[test]

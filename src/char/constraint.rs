@@ -7,7 +7,7 @@ use std::collections::BTreeMap;
 use anyhow::{anyhow, bail, Context, Result};
 use rayon::prelude::*;
 
-use super::{interpolate, CellResult, Job, Miss, Table};
+use super::{interpolate, table_value, Bars, CellResult, Job, Miss, Table};
 use crate::bench::{frame, ramp, ramp_length, Block, Frame, Pwl, Window, EDGE_START, LATCH_SETTLE};
 use crate::deck::seconds;
 use crate::kit::shipped::ShippedTable;
@@ -1083,6 +1083,200 @@ pub fn step_check(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: 
         .collect()
 }
 
+// ---------------------------------------------------------------------------
+// Check between grid points
+// ---------------------------------------------------------------------------
+
+/// Share of a kit interval at which the check searches. A third is never a grid
+/// point, a centre or a point that refinement can add, because refinement halves.
+pub const CHECK_SHARE: f64 = 1.0 / 3.0;
+
+/// Index values of the check on one axis: a third of the way into the first
+/// interval of the kit's index and into its last.
+pub fn check_values(kit: &[f64]) -> Result<Vec<f64>> {
+    if kit.len() < 2 || kit.iter().any(|v| !v.is_finite()) || kit.windows(2).any(|w| w[1] <= w[0]) {
+        bail!("index {kit:?} has no interval to check");
+    }
+    let n = kit.len();
+    let first = kit[0] + CHECK_SHARE * (kit[1] - kit[0]);
+    let last = kit[n - 2] + CHECK_SHARE * (kit[n - 1] - kit[n - 2]);
+    Ok(if n == 2 { vec![first] } else { vec![first, last] })
+}
+
+/// A written constraint table, interpolated at a point off its grid, against
+/// its own search there.
+#[derive(Clone, Debug)]
+pub struct Between {
+    pub cell: String,
+    /// RELATED->PIN/TIMING_TYPE, as the miss list names the timing group.
+    pub group: String,
+    pub table: String,
+    /// Library units; a pulse width has no constrained transition.
+    pub related_slew: f64,
+    pub constrained_slew: Option<f64>,
+    /// Seconds.
+    pub written: f64,
+    /// The widest over the point's output edges, or the reason there is none.
+    pub direct: Result<Found, String>,
+}
+
+impl Between {
+    /// Error against the bar: max(pct of the direct figure, ps), in seconds.
+    pub fn bound(&self, bars: &Bars) -> Option<f64> {
+        self.direct.as_ref().ok().map(|d| (bars.pct / 100.0 * d.value.abs()).max(bars.ps * 1e-12))
+    }
+
+    pub fn error(&self) -> Option<f64> {
+        self.direct.as_ref().ok().map(|d| (self.written - d.value).abs())
+    }
+
+    /// Measured, and within the bar.
+    pub fn passes(&self, bars: &Bars) -> bool {
+        matches!((self.error(), self.bound(bars)), (Some(error), Some(bound)) if error <= bound)
+    }
+
+    pub fn point(&self) -> String {
+        match self.constrained_slew {
+            Some(constrained) => format!("related {:.4} ns, constrained {:.4} ns", self.related_slew, constrained),
+            None => format!("related {:.4} ns", self.related_slew),
+        }
+    }
+
+    /// What the pending list and the report give for a point that misses.
+    pub fn describe(&self, bars: &Bars) -> String {
+        match (&self.direct, self.error(), self.bound(bars)) {
+            (Ok(direct), Some(error), Some(bound)) => format!(
+                "{} at {}: written {:.1} ps, direct {:.1} ps, error {:.1} ps against {:.1} ps",
+                self.table,
+                self.point(),
+                self.written * 1e12,
+                direct.value * 1e12,
+                error * 1e12,
+                bound * 1e12
+            ),
+            (Err(reason), _, _) => format!("{} at {}: no figure ({reason})", self.table, self.point()),
+            _ => format!("{} at {}: no figure", self.table, self.point()),
+        }
+    }
+}
+
+/// The wider of two output edges' figures, with the wider last bracket; an
+/// edge without a figure leaves the point without one.
+pub fn wider(a: Result<Found, String>, b: Result<Found, String>) -> Result<Found, String> {
+    let (a, b) = (a?, b?);
+    Ok(Found { value: a.value.max(b.value), resolution: a.resolution.max(b.resolution) })
+}
+
+/// Each written constraint table of the latch searched at the check values of
+/// the kit's grid on both axes, and interpolated there.
+pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rules) -> Result<Vec<Between>> {
+    let cell = job.cell;
+    let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{}: not a latch", cell.name))?;
+    let (output, load) = output_and_load(job)?;
+    let nominal = |input: &str, rise: bool, delay: bool| -> Result<Table> {
+        let kind = match (delay, rise) {
+            (true, true) => "cell_rise",
+            (true, false) => "cell_fall",
+            (false, true) => "rise_transition",
+            (false, false) => "fall_transition",
+        };
+        written
+            .timings
+            .iter()
+            .find(|t| t.pin == output && t.related_pin == input)
+            .and_then(|t| t.tables.get(kind))
+            .map(table_of)
+            .ok_or_else(|| anyhow!("{}: no written {kind} from {input}", cell.name))
+    };
+
+    // one bisection for each table and output edge, over its check points
+    struct Batch {
+        group: String,
+        table: String,
+        kind: Kind,
+        degrade: f64,
+        written: ShippedTable,
+        searches: Vec<Search>,
+    }
+    let mut batches = Vec::new();
+    for timing in &written.timings {
+        let kind = match timing.timing_type.as_str() {
+            "setup_falling" => Kind::Setup,
+            "hold_falling" => Kind::Hold,
+            "min_pulse_width" => Kind::Pulse,
+            _ => continue,
+        };
+        let degrade = timing
+            .violation_delay_degrade_pct
+            .ok_or_else(|| anyhow!("{} {}: no violation_delay_degrade_pct", cell.name, timing.timing_type))?;
+        for (name, table) in &timing.tables {
+            let rise = match name.as_str() {
+                "rise_constraint" => true,
+                "fall_constraint" => false,
+                _ => continue,
+            };
+            let (kit, _) = shipped_table(job, &timing.pin, &timing.related_pin, kind, name)?
+                .ok_or_else(|| anyhow!("{}: the kit ships no {} {name} to take the check's grid from", cell.name, timing.timing_type))?;
+            let related = check_values(&kit.index_1)?;
+            let constrained = if kind == Kind::Pulse { vec![job.fastest()?] } else { check_values(&kit.index_2)? };
+            let reference = if kind == Kind::Pulse { &latch.enable } else { &latch.data };
+            let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
+            for edge in edges {
+                let estimate = |delay: bool, slew: f64| interpolate(&nominal(reference, edge, delay)?, slew, load);
+                let mut searches = Vec::new();
+                for &related_slew in &related {
+                    for &constrained_slew in &constrained {
+                        searches.push(search_at(job, kind, edge, related_slew, constrained_slew, &estimate)?);
+                    }
+                }
+                batches.push(Batch {
+                    group: format!("{}->{}/{}", timing.related_pin, timing.pin, timing.timing_type),
+                    table: name.clone(),
+                    kind,
+                    degrade,
+                    written: table.clone(),
+                    searches,
+                });
+            }
+        }
+    }
+    if batches.is_empty() {
+        bail!("{}: the written library has no constraint table", cell.name);
+    }
+
+    let found: Vec<Vec<(Result<Found, String>, Option<f64>)>> = batches
+        .par_iter()
+        .map(|batch| {
+            let bench = testbench(job, batch.degrade, rules, STEP_SHARE)?;
+            Ok(bench.search(&format!("{} {} between grid points", batch.group, batch.table), &batch.searches))
+        })
+        .collect::<Result<_>>()?;
+
+    // a pulse width is the wider of its two output edges at each point
+    let seconds_of = |library: f64| library * job.shipped.time_unit_ns * 1e-9;
+    let mut points: Vec<Between> = Vec::new();
+    for (batch, results) in batches.iter().zip(found) {
+        for (search, (result, _)) in batch.searches.iter().zip(results) {
+            let constrained_slew = (batch.kind != Kind::Pulse).then_some(search.constrained_slew);
+            let written = seconds_of(table_value(&batch.written, search.related_slew, constrained_slew)?);
+            let same = |p: &Between| p.group == batch.group && p.table == batch.table && p.related_slew == search.related_slew && p.constrained_slew == constrained_slew;
+            match points.iter_mut().find(|p| same(p)) {
+                Some(point) => point.direct = wider(point.direct.clone(), result),
+                None => points.push(Between {
+                    cell: cell.name.clone(),
+                    group: batch.group.clone(),
+                    table: batch.table.clone(),
+                    related_slew: search.related_slew,
+                    constrained_slew,
+                    written,
+                    direct: result,
+                }),
+            }
+        }
+    }
+    Ok(points)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -1188,6 +1382,38 @@ mod tests {
         assert!(!check(1.0102e-10, 1.0e-10).passes());
         let none = StepCheck { label: String::new(), written: 1.0e-10, fine: Err("no figure".into()) };
         assert!(!none.passes());
+    }
+
+    #[test]
+    fn check_values_lie_between_refinement_points() {
+        let values = check_values(&[0.01, 0.5, 1.5]).unwrap();
+        assert_eq!(values.len(), 2);
+        assert!((values[0] - (0.01 + 0.49 / 3.0)).abs() < 1e-15);
+        assert!((values[1] - (0.5 + 1.0 / 3.0)).abs() < 1e-15);
+        // halving an interval up to ten times never reaches a third of it
+        for k in 1..=10 {
+            let step = 1.0 / f64::from(1 << k);
+            for m in 0..(1 << k) {
+                assert!((f64::from(m) * step - CHECK_SHARE).abs() > 1e-4);
+            }
+        }
+        assert_eq!(check_values(&[0.1, 0.4]).unwrap().len(), 1);
+        assert!(check_values(&[0.1]).is_err());
+        assert!(check_values(&[0.5, 0.1]).is_err());
+        assert!(check_values(&[0.1, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn wider_edge_in_either_order() {
+        let a = Ok(Found { value: 1.0e-10, resolution: 0.3e-12 });
+        let b = Ok(Found { value: 1.2e-10, resolution: 0.1e-12 });
+        for (x, y) in [(a.clone(), b.clone()), (b.clone(), a.clone())] {
+            let found = wider(x, y).unwrap();
+            assert_eq!(found.value, 1.2e-10);
+            assert_eq!(found.resolution, 0.3e-12);
+        }
+        assert!(wider(a.clone(), Err("no bracket".into())).is_err());
+        assert!(wider(Err("no bracket".into()), a).is_err());
     }
 
     #[test]

@@ -66,7 +66,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use crate::bench::{self, frame, rail, ramp, ramp_length, Block, Deck, Frame, Pwl, Window, EDGE_START};
 use crate::cell::{Sense, TimingType};
 use crate::deck::{seconds, Bench};
-use crate::kit::shipped::{Shipped, ShippedCell, Thresholds};
+use crate::kit::shipped::{Shipped, ShippedCell, ShippedTable, Thresholds};
 use crate::spice::{Outcome, Runner};
 
 // ---------------------------------------------------------------------------
@@ -313,6 +313,18 @@ pub fn interpolate(table: &Table, x: f64, y: f64) -> Result<f64> {
     }
     Ok(v[i][j] * (1.0 - tx) * (1.0 - ty) + v[i + 1][j] * tx * (1.0 - ty) + v[i][j + 1] * (1.0 - tx) * ty
         + v[i + 1][j + 1] * tx * ty)
+}
+
+/// A table's value at one point: bilinear, or linear for one axis.
+pub fn table_value(table: &ShippedTable, x: f64, y: Option<f64>) -> Result<f64> {
+    let values = if table.index_2.is_empty() {
+        table.values.first().map(|row| row.iter().map(|&v| vec![v]).collect()).unwrap_or_default()
+    } else {
+        table.values.clone()
+    };
+    let index_2 = if table.index_2.is_empty() { vec![0.0] } else { table.index_2.clone() };
+    let lookup = Table { index_1: table.index_1.clone(), index_2, values };
+    interpolate(&lookup, x, y.unwrap_or(0.0))
 }
 
 fn segment(index: &[f64], x: f64) -> Result<(usize, f64)> {
@@ -990,6 +1002,23 @@ mod tests {
         // and off the grid in y too
         let expected = 0.25 * (0.5 * 3.0 + 0.5 * 5.0) + 0.75 * (0.5 * 4.0 + 0.5 * 9.0);
         assert!((interpolate(&table(), 0.35, 2.0).unwrap() - expected).abs() < 1e-12);
+    }
+
+    #[test]
+    fn table_values_off_the_grid() {
+        let table = ShippedTable {
+            variables: vec!["a".into(), "b".into()],
+            index_1: vec![1.0, 2.0, 4.0],
+            index_2: vec![10.0, 20.0],
+            values: vec![vec![1.0, 2.0], vec![3.0, 5.0], vec![4.0, 9.0]],
+        };
+        // off the grid in both axes, and in the last interval
+        assert!((table_value(&table, 1.5, Some(15.0)).unwrap() - 2.75).abs() < 1e-12);
+        assert!((table_value(&table, 3.0, Some(20.0)).unwrap() - 7.0).abs() < 1e-12);
+        assert!((table_value(&table, 3.0, Some(15.0)).unwrap() - 5.25).abs() < 1e-12);
+        let line = ShippedTable { variables: vec!["a".into()], index_1: vec![1.0, 2.0, 4.0], index_2: Vec::new(), values: vec![vec![1.0, 3.0, 4.0]] };
+        assert!((table_value(&line, 3.0, None).unwrap() - 3.5).abs() < 1e-12);
+        assert!((table_value(&line, 1.25, None).unwrap() - 1.5).abs() < 1e-12);
     }
 
     #[test]

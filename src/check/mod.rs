@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod aocv;
+pub mod between;
 pub mod compose;
 pub mod distance;
 pub mod draws;

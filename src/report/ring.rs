@@ -6,7 +6,7 @@ use anyhow::{anyhow, bail, ensure, Context, Result};
 
 use crate::aocv::ring::{Condition, Runs, Summary};
 use crate::kit::shipped::{Shipped, ShippedTable};
-use crate::qa::table_value;
+use crate::char::table_value;
 
 /// One stage edge of the nominal ring against the tables at its own slew and load.
 #[derive(Clone, Copy, Debug, PartialEq)]

@@ -13,7 +13,7 @@ Two commands set up a fresh machine and run the work.
 | command | what it does |
 |---|---|
 | `make` | builds `epav`, characterises the cells of `cells/lpflow.toml` at the tt corner of `spec/limits.toml`, writes `build/lib/cells/CELL.lib`, adds the derates by depth and distance from local and process-only chains of each Monte Carlo cell (`build/report/aocv.md`), merges them into `build/lib/epav__tt_025C_1v80.lib`, and runs the factorial of global and local variation with its global-only cell against reference dies (`build/report/factorial.md`), the die study (`build/report/dies.md`) and the ring oscillator (`build/ring/ring.tsv`) |
-| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the fresh device draws, the sigma check at unseen points, the AOCV check at depths 1, 3 and 6, the distance check at the unseen points of depth and distance (`build/report/distance-check.md`), the timed path (`build/report/paths.md`), the factorial, the die study, the ring, the variation report (`build/report/variation.md`), the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
+| `make test` | the least-squares cross-check against numpy, cargo tests, the step rules, the second simulation of the latch constraints, the latch constraints between their grid points (`build/report/constraint-check.md`), the fresh device draws, the sigma check at unseen points, the AOCV check at depths 1, 3 and 6, the distance check at the unseen points of depth and distance (`build/report/distance-check.md`), the timed path (`build/report/paths.md`), the factorial, the die study, the ring, the variation report (`build/report/variation.md`), the OpenSTA read, the Yosys map, the pending-list check, the arc coverage and `signoff run signoff/epav.toml` |
 
 `.ci/run` runs both on a clean clone with `MC=ci` and prints the cpu-seconds and wall seconds
 of each part and `signoff/pending`. `make check` is the full proof: `make` and `make test` with
@@ -194,6 +194,19 @@ at the tables' step, and the written figure must lie within that search's last b
 figure of each written table again in a deck of its own, at the tables' 2% step and with Q's
 crossing found by `meas when`. The cell must work at the figure and fail 30% short of it (a
 negative figure is moved 30% of its size further below zero).
+
+`epav constraint-check` holds every written constraint table between its grid points. On each
+axis it takes a third of the way into the first and into the last interval of the kit's index
+(0.1733 and 0.8333 ns on the kit's 0.01, 0.5 and 1.5 ns), and it searches each table at the
+four points those values give, or at the two of a pulse width, with the tables' own search and
+pass rules. A third is never a grid point or a point that halving an interval can reach. The
+table's bilinear value there must lie within the larger of 5% of the searched figure and 2 ps,
+signoff's arc bars. A timing group with a point that misses, or that gives no figure, is taken
+out of the cell's library, the library is merged again, and the group must stand on
+`signoff/pending` under its `arc:` key with the measured errors, which `make pending-check`
+holds. A point without a figure also fails the command. The report is written to
+`build/report/constraint-check.md` and the groups that missed to
+`build/check/constraint-misses.txt`.
 
 ## 5. Arc coverage
 
