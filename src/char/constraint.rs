@@ -2,7 +2,7 @@
 // constraint.rs : latch setup, hold and pulse width by bisection
 // ---------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{anyhow, bail, Context, Result};
 use rayon::prelude::*;
@@ -371,6 +371,17 @@ pub fn judge(kind: Kind, new_high: bool, reading: &Reading, vdd: f64, output_lev
 // Decks
 // ---------------------------------------------------------------------------
 
+/// Stop time 0.3 of a step past a whole number of steps. Latch runs whose stop
+/// fell on a whole or a half step failed now and then with "timestep too
+/// small" at the stop itself, after every measurement, and the same runs
+/// stopped 0.3 of a step past ran clean.
+pub fn past_stop(step: f64, stop: f64) -> f64 {
+    Window { step, stop }.aligned_stop() + PAST_STOP * step
+}
+
+/// Share of a step by which a latch run stops past a whole number of steps.
+pub const PAST_STOP: f64 = 0.3;
+
 /// What a group of searches shares: the cell's pins, the load and the rules.
 pub struct Testbench<'a> {
     pub job: &'a Job<'a>,
@@ -419,8 +430,7 @@ impl Testbench<'_> {
         let settle = SETTLE + 2.0 * (search.delay + search.transition);
         let degraded = delay.map(|d| stimulus.reference + (1.0 + self.degrade_pct / 100.0) * d);
         let end = degraded.map_or(stimulus.last, |t| t.max(stimulus.last)) + settle;
-        let window = Window { step, stop: end };
-        let stop = window.aligned_stop();
+        let stop = past_stop(step, end);
         let point = format!("p{index}");
         let new_high = self.new_high(search);
         let edge_word = |rise: bool| if rise { "rise" } else { "fall" }.to_string();
@@ -628,7 +638,144 @@ fn arc_table<'a>(nominal: &'a CellResult, input: &str, rise: bool, delay: bool) 
     })
 }
 
-/// Setup, hold and high pulse width of the latch on the kit's constraint grids.
+/// One constraint table: its timing group, the output edges whose wider
+/// figure it holds (both for a pulse width) and its grid, which starts as
+/// the kit's and gains points where a centre misses interpolation.
+struct Plan {
+    kind: Kind,
+    pin: String,
+    related: String,
+    table: &'static str,
+    degrade: f64,
+    edges: Vec<bool>,
+    kit: (usize, usize),
+    related_grid: Vec<f64>,
+    /// A pulse width has the fastest slew alone here, and is never split on it.
+    constrained_grid: Vec<f64>,
+}
+
+impl Plan {
+    fn pulse(&self) -> bool {
+        self.kind == Kind::Pulse
+    }
+
+    /// Centre of every grid cell, with its row and column.
+    fn centres(&self) -> Vec<(usize, usize, f64, f64)> {
+        let mut centres = Vec::new();
+        for i in 0..self.related_grid.len() - 1 {
+            let related = 0.5 * (self.related_grid[i] + self.related_grid[i + 1]);
+            if self.pulse() {
+                centres.push((i, 0, related, self.constrained_grid[0]));
+                continue;
+            }
+            for j in 0..self.constrained_grid.len() - 1 {
+                centres.push((i, j, related, 0.5 * (self.constrained_grid[j] + self.constrained_grid[j + 1])));
+            }
+        }
+        centres
+    }
+
+    /// Midpoints of the four edges of cell (i, j): two across the related
+    /// interval, then two across the constrained one.
+    fn edge_midpoints(&self, i: usize, j: usize) -> [(f64, f64); 4] {
+        let (r, c) = (&self.related_grid, &self.constrained_grid);
+        let related = 0.5 * (r[i] + r[i + 1]);
+        let constrained = 0.5 * (c[j] + c[j + 1]);
+        [(related, c[j]), (related, c[j + 1]), (r[i], constrained), (r[i + 1], constrained)]
+    }
+}
+
+fn point_key(related: f64, constrained: f64) -> String {
+    format!("{related:.9e}:{constrained:.9e}")
+}
+
+/// Every search run, by table, output edge and point.
+type Store = BTreeMap<(usize, bool, String), Point>;
+
+/// Searches the points not yet in the store, one bisection for each table and
+/// output edge, all of them in parallel.
+fn search_points(job: &Job, nominal: &CellResult, rules: Rules, load: f64, plans: &[Plan], wanted: &[(usize, f64, f64)], round: usize, store: &mut Store) -> Result<()> {
+    let mut batches: BTreeMap<(usize, bool), Vec<Search>> = BTreeMap::new();
+    for &(p, related, constrained) in wanted {
+        let plan = &plans[p];
+        for &edge in &plan.edges {
+            let key = (p, edge, point_key(related, constrained));
+            let batch = batches.entry((p, edge)).or_default();
+            if store.contains_key(&key) || batch.iter().any(|s| s.related_slew == related && s.constrained_slew == constrained) {
+                continue;
+            }
+            let estimate = |delay: bool, slew: f64| interpolate(arc_table(nominal, &plan.pin, edge, delay)?, slew, load);
+            batch.push(search_at(job, plan.kind, edge, related, constrained, &estimate)?);
+        }
+    }
+    batches.retain(|_, searches| !searches.is_empty());
+    let batches: Vec<((usize, bool), Vec<Search>)> = batches.into_iter().collect();
+    let found: Vec<Vec<(Result<Found, String>, Option<f64>)>> = batches
+        .par_iter()
+        .map(|((p, edge), searches)| {
+            let plan = &plans[*p];
+            let bench = testbench(job, plan.degrade, rules, STEP_SHARE)?;
+            let title = format!("{} {} {} round {round}", plan.kind.timing_type(), plan.table, if *edge { "rise" } else { "fall" });
+            Ok(bench.search(&title, searches))
+        })
+        .collect::<Result<_>>()?;
+    for (((p, edge), searches), results) in batches.into_iter().zip(found) {
+        for (search, (found, relaxed_delay)) in searches.into_iter().zip(results) {
+            let key = (p, edge, point_key(search.related_slew, search.constrained_slew));
+            store.insert(key, Point { search, found, relaxed_delay });
+        }
+    }
+    Ok(())
+}
+
+/// The wider of two output edges' figures, with the wider last bracket; an
+/// edge without a figure leaves the point without one.
+pub fn wider(a: Result<Found, String>, b: Result<Found, String>) -> Result<Found, String> {
+    let (a, b) = (a?, b?);
+    Ok(Found { value: a.value.max(b.value), resolution: a.resolution.max(b.resolution) })
+}
+
+/// A table's figure at one point in library units: the wider of its output edges.
+fn figure(job: &Job, store: &Store, p: usize, plan: &Plan, related: f64, constrained: f64) -> Result<f64, String> {
+    let mut widest: Option<Result<Found, String>> = None;
+    for &edge in &plan.edges {
+        let point = store.get(&(p, edge, point_key(related, constrained))).ok_or_else(|| format!("related {related} constrained {constrained} not searched"))?;
+        let found = point.found.clone().map_err(|reason| {
+            format!("{} edge at related {related} constrained {constrained}: {reason}", if edge { "rise" } else { "fall" })
+        });
+        widest = Some(match widest {
+            Some(before) => wider(before, found),
+            None => found,
+        });
+    }
+    let found = widest.ok_or_else(|| "no output edge".to_string())??;
+    Ok(found.value * 1e9 / job.shipped.time_unit_ns)
+}
+
+/// A plan's table on its grid, with a pulse width's single column.
+fn plan_table(job: &Job, store: &Store, p: usize, plan: &Plan) -> Result<Table, String> {
+    let mut values = Vec::new();
+    for &related in &plan.related_grid {
+        let mut row = Vec::new();
+        for &constrained in &plan.constrained_grid {
+            row.push(figure(job, store, p, plan, related, constrained)?);
+        }
+        values.push(row);
+    }
+    Ok(Table { index_1: plan.related_grid.clone(), index_2: plan.constrained_grid.clone(), values })
+}
+
+/// Error of a table at a point against its search there, as a share of the bar.
+fn between_ratio(job: &Job, store: &Store, p: usize, plan: &Plan, table: &Table, related: f64, constrained: f64) -> Result<f64, String> {
+    let simulated = figure(job, store, p, plan, related, constrained)?;
+    let model = interpolate(table, related, constrained).map_err(|e| format!("{e:#}"))?;
+    let picoseconds = 1e-3 / job.shipped.time_unit_ns;
+    Ok(super::error_ratio(model, simulated, job.bars.pct, job.bars.ps * picoseconds))
+}
+
+/// Setup, hold and high pulse width of the latch. Each table starts on the
+/// kit's grid and gains index points where a cell centre, searched, misses
+/// bilinear interpolation by more than the between-point margin of the bar.
 pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Outcome> {
     let cell = job.cell;
     let Some(latch) = cell.latch.as_ref() else {
@@ -636,141 +783,251 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
     };
     let (_, load) = output_and_load(job)?;
 
-    // searches, grouped by timing group and edge
-    struct Group {
-        kind: Kind,
-        pin: String,
-        related: String,
-        table: &'static str,
-        grid: (Vec<f64>, Vec<f64>),
-        degrade: f64,
-        searches: Vec<Search>,
-    }
-    let mut groups = Vec::new();
+    // tables on the kit's grids
+    let mut plans = Vec::new();
     for kind in [Kind::Setup, Kind::Hold, Kind::Pulse] {
-        let (pin, reference) = match kind {
-            Kind::Pulse => (&latch.enable, &latch.enable),
-            _ => (&latch.data, &latch.data),
+        let pin = match kind {
+            Kind::Pulse => &latch.enable,
+            _ => &latch.data,
         };
         for (table, rise) in [("rise_constraint", true), ("fall_constraint", false)] {
             let Some((shipped, degrade)) = shipped_table(job, pin, &latch.enable, kind, table)? else { continue };
             if kind == Kind::Pulse && !rise {
                 bail!("{}: a low pulse width of {pin} is not supported", cell.name);
             }
-            let related = shipped.index_1.clone();
             let constrained = if kind == Kind::Pulse { vec![job.fastest()?] } else { shipped.index_2.clone() };
-            // a high pulse stores either level, so both output edges are searched
-            let edges: Vec<bool> = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
-            for edge in edges {
-                let estimate = |delay: bool, slew: f64| interpolate(arc_table(nominal, reference, edge, delay)?, slew, load);
-                let mut searches = Vec::new();
-                for &related_slew in &related {
-                    for &constrained_slew in &constrained {
-                        searches.push(search_at(job, kind, edge, related_slew, constrained_slew, &estimate)?);
+            let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
+            plans.push(Plan {
+                kind,
+                pin: pin.clone(),
+                related: latch.enable.clone(),
+                table,
+                degrade,
+                edges,
+                kit: (shipped.index_1.len(), if kind == Kind::Pulse { 1 } else { shipped.index_2.len() }),
+                related_grid: shipped.index_1.clone(),
+                constrained_grid: constrained,
+            });
+        }
+    }
+
+    // refinement rounds: grid points and open centres, then the edge midpoints of missed cells
+    let margin = job.bars.margin;
+    let mut store = Store::new();
+    let mut open = vec![true; plans.len()];
+    let mut failures: Vec<Option<String>> = vec![None; plans.len()];
+    let mut passed: Vec<BTreeSet<String>> = vec![BTreeSet::new(); plans.len()];
+    let mut ratios: Vec<BTreeMap<String, f64>> = vec![BTreeMap::new(); plans.len()];
+    for round in 0..=super::REFINE_ROUNDS {
+        let mut wanted = Vec::new();
+        for (p, plan) in plans.iter().enumerate().filter(|(p, _)| open[*p]) {
+            for &related in &plan.related_grid {
+                for &constrained in &plan.constrained_grid {
+                    wanted.push((p, related, constrained));
+                }
+            }
+            for (_, _, related, constrained) in plan.centres() {
+                if !passed[p].contains(&point_key(related, constrained)) {
+                    wanted.push((p, related, constrained));
+                }
+            }
+        }
+        if wanted.is_empty() {
+            break;
+        }
+        search_points(job, nominal, rules, load, &plans, &wanted, 2 * round, &mut store)?;
+
+        // centres that miss
+        let mut failing: Vec<Vec<(usize, usize)>> = vec![Vec::new(); plans.len()];
+        for (p, plan) in plans.iter().enumerate() {
+            if !open[p] {
+                continue;
+            }
+            let verdict = plan_table(job, &store, p, plan).and_then(|table| {
+                let mut cells = Vec::new();
+                for (i, j, related, constrained) in plan.centres() {
+                    let key = point_key(related, constrained);
+                    if passed[p].contains(&key) {
+                        continue;
+                    }
+                    let ratio = between_ratio(job, &store, p, plan, &table, related, constrained)?;
+                    ratios[p].insert(key.clone(), ratio);
+                    if ratio > margin {
+                        cells.push((i, j));
+                    } else {
+                        passed[p].insert(key);
                     }
                 }
-                let grid = (related.clone(), if kind == Kind::Pulse { Vec::new() } else { constrained.clone() });
-                groups.push(Group { kind, pin: pin.clone(), related: latch.enable.clone(), table, grid, degrade, searches });
-            }
-        }
-    }
-
-    // one bisection a group, groups in parallel
-    let results: Vec<Vec<(Result<Found, String>, Option<f64>)>> = groups
-        .par_iter()
-        .map(|group| {
-            let bench = testbench(job, group.degrade, rules, STEP_SHARE)?;
-            let edge = if group.searches.first().is_some_and(|s| s.rise) { "rise" } else { "fall" };
-            Ok(bench.search(&format!("{} {} {edge}", group.kind.timing_type(), group.table), &group.searches))
-        })
-        .collect::<Result<_>>()?;
-
-    // tables per timing group; a pulse width keeps the wider of its two output edges
-    struct Assembly {
-        table: Table,
-        faults: Vec<String>,
-        resolution: f64,
-    }
-    let mut points = Vec::new();
-    let mut assemblies: BTreeMap<(Kind, &'static str), Assembly> = BTreeMap::new();
-    for (group, found) in groups.iter().zip(results) {
-        let (related, constrained) = &group.grid;
-        let columns = constrained.len().max(1);
-        let entry = assemblies.entry((group.kind, group.table)).or_insert_with(|| {
-            let (rows, width) = if group.kind == Kind::Pulse { (1, related.len()) } else { (related.len(), columns) };
-            let values = vec![vec![f64::NEG_INFINITY; width]; rows];
-            Assembly { table: Table { index_1: related.clone(), index_2: constrained.clone(), values }, faults: Vec::new(), resolution: 0.0 }
-        });
-        for (k, (search, (result, relaxed_delay))) in group.searches.iter().zip(found).enumerate() {
-            let (i, j) = (k / columns, k % columns);
-            match &result {
-                Ok(found) => {
-                    let value = found.value * 1e9 / job.shipped.time_unit_ns;
-                    let slot = if group.kind == Kind::Pulse { &mut entry.table.values[0][i] } else { &mut entry.table.values[i][j] };
-                    *slot = slot.max(value);
-                    entry.resolution = entry.resolution.max(found.resolution);
+                Ok(cells)
+            });
+            match verdict {
+                Ok(cells) => failing[p] = cells,
+                Err(reason) => {
+                    failures[p] = Some(format!("no figure and no error measured: {reason}"));
+                    open[p] = false;
                 }
-                Err(reason) => entry.faults.push(format!(
-                    "{} edge at related {} constrained {}: {reason}",
-                    if search.rise { "rise" } else { "fall" },
-                    search.related_slew,
-                    search.constrained_slew
-                )),
             }
-            points.push(Point { search: search.clone(), found: result, relaxed_delay });
+        }
+
+        // the last round only reports, so it needs no edge midpoints
+        let mut wanted = Vec::new();
+        for (p, plan) in plans.iter().enumerate().filter(|(p, plan)| open[*p] && !plan.pulse() && round < super::REFINE_ROUNDS) {
+            for &(i, j) in &failing[p] {
+                wanted.extend(plan.edge_midpoints(i, j).iter().map(|&(related, constrained)| (p, related, constrained)));
+            }
+        }
+        search_points(job, nominal, rules, load, &plans, &wanted, 2 * round + 1, &mut store)?;
+
+        // split the axes whose edge midpoints miss, or both where none does
+        for p in 0..plans.len() {
+            if !open[p] {
+                continue;
+            }
+            if failing[p].is_empty() {
+                open[p] = false;
+                continue;
+            }
+            if round == super::REFINE_ROUNDS {
+                failures[p] = Some(format!(
+                    "between-point error {} after {} refinements",
+                    worst_centre(&plans[p], &ratios[p]),
+                    super::REFINE_ROUNDS
+                ));
+                open[p] = false;
+                continue;
+            }
+            let plan = &plans[p];
+            let verdict = plan_table(job, &store, p, plan).and_then(|table| {
+                let mut split_related = BTreeSet::new();
+                let mut split_constrained = BTreeSet::new();
+                for &(i, j) in &failing[p] {
+                    if plan.pulse() {
+                        split_related.insert(i);
+                        continue;
+                    }
+                    let mut related_miss = false;
+                    let mut constrained_miss = false;
+                    for (k, (related, constrained)) in plan.edge_midpoints(i, j).iter().enumerate() {
+                        if between_ratio(job, &store, p, plan, &table, *related, *constrained)? > margin {
+                            if k < 2 {
+                                related_miss = true;
+                            } else {
+                                constrained_miss = true;
+                            }
+                        }
+                    }
+                    if related_miss || !constrained_miss {
+                        split_related.insert(i);
+                    }
+                    if constrained_miss || !related_miss {
+                        split_constrained.insert(j);
+                    }
+                }
+                Ok((split_related, split_constrained))
+            });
+            match verdict {
+                Ok((split_related, split_constrained)) => {
+                    let plan = &mut plans[p];
+                    let related: Vec<f64> = split_related.iter().map(|&i| 0.5 * (plan.related_grid[i] + plan.related_grid[i + 1])).collect();
+                    let constrained: Vec<f64> =
+                        split_constrained.iter().map(|&j| 0.5 * (plan.constrained_grid[j] + plan.constrained_grid[j + 1])).collect();
+                    plan.related_grid.extend(related);
+                    plan.constrained_grid.extend(constrained);
+                    plan.related_grid.sort_by(f64::total_cmp);
+                    plan.constrained_grid.sort_by(f64::total_cmp);
+                }
+                Err(reason) => {
+                    failures[p] = Some(format!("no figure and no error measured: {reason}"));
+                    open[p] = false;
+                }
+            }
         }
     }
 
+    // tables per timing group; a group with any table missed is left out whole
     let mut tables: BTreeMap<Kind, ConstraintTables> = BTreeMap::new();
-    let mut failures: BTreeMap<Kind, Vec<String>> = BTreeMap::new();
+    let mut reasons: BTreeMap<Kind, Vec<String>> = BTreeMap::new();
     let mut notes = Vec::new();
-    for ((kind, table_name), assembly) in assemblies {
-        let group = groups.iter().find(|g| g.kind == kind).ok_or_else(|| anyhow!("no search of {}", kind.timing_type()))?;
-        let entry = tables.entry(kind).or_insert_with(|| ConstraintTables {
-            pin: group.pin.clone(),
-            related_pin: group.related.clone(),
-            kind,
+    for (p, plan) in plans.iter().enumerate() {
+        let entry = tables.entry(plan.kind).or_insert_with(|| ConstraintTables {
+            pin: plan.pin.clone(),
+            related_pin: plan.related.clone(),
+            kind: plan.kind,
             rise: None,
             fall: None,
-            degrade_pct: group.degrade,
+            degrade_pct: plan.degrade,
         });
-        if !assembly.faults.is_empty() {
-            failures.entry(kind).or_default().extend(assembly.faults);
+        if let Some(reason) = &failures[p] {
+            reasons.entry(plan.kind).or_default().push(format!("{} {reason}", plan.table));
             continue;
         }
-        let table = assembly.table;
+        let mut table = match plan_table(job, &store, p, plan) {
+            Ok(table) => table,
+            Err(reason) => {
+                reasons.entry(plan.kind).or_default().push(format!("{} no figure and no error measured: {reason}", plan.table));
+                continue;
+            }
+        };
+        let resolution = store
+            .iter()
+            .filter(|((q, _, _), _)| *q == p)
+            .filter_map(|(_, point)| point.found.as_ref().ok().map(|f| f.resolution))
+            .fold(0.0, f64::max);
         notes.push(format!(
-            "{} {}->{} {} {table_name}: {}x{}, {} halvings, widest last bracket {:.3} ps",
+            "{} {}->{} {} {}: {}x{} (kit {}x{}), {} halvings, widest last bracket {:.3} ps, worst between-point error {}",
             cell.name,
-            group.related,
-            group.pin,
-            kind.timing_type(),
-            table.index_1.len(),
-            table.index_2.len().max(1),
+            plan.related,
+            plan.pin,
+            plan.kind.timing_type(),
+            plan.table,
+            plan.related_grid.len(),
+            if plan.pulse() { 1 } else { plan.constrained_grid.len() },
+            plan.kit.0,
+            plan.kit.1,
             rules.halvings,
-            assembly.resolution * 1e12
+            resolution * 1e12,
+            worst_centre(plan, &ratios[p])
         ));
-        if table_name == "rise_constraint" {
+        if plan.pulse() {
+            table = Table { index_1: table.index_1, index_2: Vec::new(), values: vec![table.values.iter().map(|row| row[0]).collect()] };
+        }
+        if plan.table == "rise_constraint" {
             entry.rise = Some(table);
         } else {
             entry.fall = Some(table);
         }
     }
-
-    // a timing group with any point missed is left out whole
     let mut misses = Vec::new();
     let mut written = Vec::new();
     for (kind, group) in tables {
-        match failures.get(&kind) {
+        match reasons.get(&kind) {
             Some(reasons) => misses.push(Miss {
                 cell: cell.name.clone(),
                 arc: format!("{}->{}/{}", group.related_pin, group.pin, kind.timing_type()),
-                reason: format!("no figure and no error measured: {}", reasons.join("; ")),
+                reason: reasons.join("; "),
             }),
             None => written.push(group),
         }
     }
+    let points = store.into_values().collect();
     Ok(Outcome { tables: written, misses, notes, points })
+}
+
+/// The worst ratio over the centres of a plan's final grid, with its point.
+fn worst_centre(plan: &Plan, ratios: &BTreeMap<String, f64>) -> String {
+    let mut worst: Option<(f64, f64, f64)> = None;
+    for (_, _, related, constrained) in plan.centres() {
+        if let Some(&ratio) = ratios.get(&point_key(related, constrained)) {
+            if worst.is_none_or(|(w, _, _)| ratio > w) {
+                worst = Some((ratio, related, constrained));
+            }
+        }
+    }
+    match worst {
+        Some((ratio, related, _)) if plan.pulse() => format!("{ratio:.2} of the bar at related {related}"),
+        Some((ratio, related, constrained)) => format!("{ratio:.2} of the bar at related {related} constrained {constrained}"),
+        None => "not measured".to_string(),
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -835,7 +1092,7 @@ impl Testbench<'_> {
         let step = super::STEP_FRACTION * self.shortest(search);
         let settle = SETTLE + 2.0 * (search.delay + search.transition);
         let degraded = delay.map(|d| stimulus.reference + (1.0 + self.degrade_pct / 100.0) * d);
-        let stop = Window { step, stop: degraded.map_or(stimulus.last, |t| t.max(stimulus.last)) + settle }.aligned_stop();
+        let stop = past_stop(step, degraded.map_or(stimulus.last, |t| t.max(stimulus.last)) + settle);
         let new_high = self.new_high(search);
         let (level, direction, which) = match search.kind {
             Kind::Hold => {
@@ -1160,13 +1417,6 @@ impl Between {
     }
 }
 
-/// The wider of two output edges' figures, with the wider last bracket; an
-/// edge without a figure leaves the point without one.
-pub fn wider(a: Result<Found, String>, b: Result<Found, String>) -> Result<Found, String> {
-    let (a, b) = (a?, b?);
-    Ok(Found { value: a.value.max(b.value), resolution: a.resolution.max(b.resolution) })
-}
-
 /// Each written constraint table of the latch searched at the check values of
 /// the kit's grid on both axes, and interpolated there.
 pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rules) -> Result<Vec<Between>> {
@@ -1384,6 +1634,34 @@ mod tests {
         assert!(!none.passes());
     }
 
+    fn plan(kind: Kind, related: Vec<f64>, constrained: Vec<f64>) -> Plan {
+        Plan {
+            kind,
+            pin: "D".to_string(),
+            related: "SLEEP_B".to_string(),
+            table: "rise_constraint",
+            degrade: 10.0,
+            edges: vec![true],
+            kit: (related.len(), constrained.len()),
+            related_grid: related,
+            constrained_grid: constrained,
+        }
+    }
+
+    #[test]
+    fn centres_and_edge_midpoints_of_a_constraint_grid() {
+        let setup = plan(Kind::Setup, vec![0.01, 0.5, 1.5], vec![0.01, 0.5, 1.5]);
+        let centres = setup.centres();
+        assert_eq!(centres.len(), 4);
+        assert_eq!(centres[0], (0, 0, 0.255, 0.255));
+        assert_eq!(centres[3], (1, 1, 1.0, 1.0));
+        assert_eq!(setup.edge_midpoints(0, 1), [(0.255, 0.5), (0.255, 1.5), (0.01, 1.0), (0.5, 1.0)]);
+
+        // a pulse width has one column, and its centres lie on it
+        let pulse = plan(Kind::Pulse, vec![0.01, 0.5, 1.5], vec![0.01]);
+        assert_eq!(pulse.centres(), vec![(0, 0, 0.255, 0.01), (1, 0, 1.0, 0.01)]);
+    }
+
     #[test]
     fn check_values_lie_between_refinement_points() {
         let values = check_values(&[0.01, 0.5, 1.5]).unwrap();
@@ -1404,6 +1682,21 @@ mod tests {
     }
 
     #[test]
+    fn worst_centre_in_either_order() {
+        let setup = plan(Kind::Setup, vec![0.01, 0.5, 1.5], vec![0.01, 0.5, 1.5]);
+        let mut ratios = BTreeMap::new();
+        ratios.insert(point_key(0.255, 0.255), 1.3);
+        ratios.insert(point_key(1.0, 1.0), 0.4);
+        assert!(worst_centre(&setup, &ratios).starts_with("1.30 of the bar at related 0.255 constrained 0.255"));
+        ratios.insert(point_key(0.255, 0.255), 0.2);
+        assert!(worst_centre(&setup, &ratios).starts_with("0.40 of the bar at related 1 constrained 1"));
+        // a centre of an earlier grid, no longer a centre, is not counted
+        ratios.insert(point_key(0.5, 0.5), 9.0);
+        assert!(worst_centre(&setup, &ratios).starts_with("0.40"));
+        assert_eq!(worst_centre(&setup, &BTreeMap::new()), "not measured");
+    }
+
+    #[test]
     fn wider_edge_in_either_order() {
         let a = Ok(Found { value: 1.0e-10, resolution: 0.3e-12 });
         let b = Ok(Found { value: 1.2e-10, resolution: 0.1e-12 });
@@ -1414,6 +1707,14 @@ mod tests {
         }
         assert!(wider(a.clone(), Err("no bracket".into())).is_err());
         assert!(wider(Err("no bracket".into()), a).is_err());
+    }
+
+    #[test]
+    fn stop_lies_off_whole_and_half_steps() {
+        let stop = past_stop(0.5e-12, 1.0003e-9);
+        let steps = stop / 0.5e-12;
+        assert!((steps - 2001.3).abs() < 1e-6, "{steps}");
+        assert!(past_stop(0.5e-12, 1.0e-9) > 1.0e-9);
     }
 
     #[test]

@@ -161,10 +161,19 @@ them.
 
 The isolation latch is transparent while SLEEP_B is high, so its data pin D gets `setup_falling`
 and `hold_falling` against SLEEP_B, and SLEEP_B gets `min_pulse_width` for a high pulse. Each
-table takes the grid of the kit's own timing group, indexed by the related pin's transition and
-then the constrained pin's. `rise_constraint` is for D rising (for the pulse width, the high
-pulse) and `fall_constraint` for D falling. A figure is the time between the two edges at the
-input thresholds, and Q carries the smallest load of its delay grid.
+table is indexed by the related pin's transition and then the constrained pin's.
+`rise_constraint` is for D rising (for the pulse width, the high pulse) and `fall_constraint`
+for D falling. A figure is the time between the two edges at the input thresholds, and Q
+carries the smallest load of its delay grid.
+
+Each table starts on the grid of the kit's own timing group and is refined as the NLDM tables
+are. The centre of every grid cell is searched, and where the table's bilinear value there
+misses the searched figure by more than 0.8 of signoff's arc bar (the larger of 5% and 2 ps),
+the midpoints of the cell's four edges are searched too. The axis whose edge midpoints miss is
+split at the cell's middle, or both axes where neither does. A pulse width table has one axis,
+so a missed centre splits its interval. After three refinements a centre that still misses
+leaves its timing group out, listed with its error. A pulse width is the wider of the figures
+for Q rising and Q falling at each point, centres included.
 
 Every figure is found by bisection over the offset between the two edges. Both ends are run
 first, and then the bracket is halved 14 times. The figure written is the passing end of the
@@ -182,6 +191,11 @@ The relaxed end must pass and the low end must fail. A range that does not brack
 boundary, or a run whose Q does not start within 10% of its old rail, gives no figure, and the
 whole timing group is then left out and listed as `arc:CELL/SLEEP_B->D/setup_falling` (or the
 group's own key) on `signoff/pending`.
+
+Each run stops 0.3 of a step past a whole number of steps after the last edge and its settling
+time. Runs at refined points that stopped on a whole or a half step failed now and then with
+"timestep too small" at the stop itself, after every measurement, and the same runs stopped 0.3
+of a step past ran clean and gave the same figures.
 
 A pulse narrower than its ramps is cut where the rising and falling ramps meet, so it does not
 reach the rail. The kit's pulse widths at 0.5 and 1.5 ns equal the full ramp (0.833 and 2.5 ns),
