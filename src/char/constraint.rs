@@ -37,6 +37,11 @@ pub enum Kind {
 }
 
 impl Kind {
+    /// The kind of a Liberty timing_type, for the latch's own constraint types.
+    pub fn of(timing_type: &str) -> Option<Kind> {
+        [Kind::Setup, Kind::Hold, Kind::Pulse].into_iter().find(|kind| kind.timing_type() == timing_type)
+    }
+
     /// Liberty timing_type for a latch that is transparent while its enable is high.
     pub fn timing_type(self) -> &'static str {
         match self {
@@ -1159,60 +1164,78 @@ pub fn middle(values: &[Vec<f64>]) -> Result<(usize, usize)> {
     Ok((values.len() / 2, row.len() / 2))
 }
 
-/// The latch's pins, and the written constraint tables at the point `pick` chooses.
-fn cases(job: &Job, written: &crate::kit::shipped::ShippedCell, pick: &dyn Fn(&[Vec<f64>]) -> Result<(usize, usize)>) -> Result<Vec<Case>> {
-    let cell = job.cell;
-    let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{}: not a latch", cell.name))?;
-    let (output, load) = output_and_load(job)?;
-    let nominal = |input: &str, rise: bool, delay: bool| -> Result<Table> {
-        let kind = match (delay, rise) {
-            (true, true) => "cell_rise",
-            (true, false) => "cell_fall",
-            (false, true) => "rise_transition",
-            (false, false) => "fall_transition",
-        };
-        written
-            .timings
-            .iter()
-            .find(|t| t.pin == output && t.related_pin == input)
-            .and_then(|t| t.tables.get(kind))
-            .map(table_of)
-            .ok_or_else(|| anyhow!("{}: no written {kind} from {input}", cell.name))
+/// Q's delay (true) or transition (false) table of one edge from `input`, as written.
+fn written_nominal(written: &crate::kit::shipped::ShippedCell, cell: &str, output: &str, input: &str, rise: bool, delay: bool) -> Result<Table> {
+    let kind = match (delay, rise) {
+        (true, true) => "cell_rise",
+        (true, false) => "cell_fall",
+        (false, true) => "rise_transition",
+        (false, false) => "fall_transition",
     };
+    written
+        .timings
+        .iter()
+        .find(|t| t.pin == output && t.related_pin == input)
+        .and_then(|t| t.tables.get(kind))
+        .map(table_of)
+        .ok_or_else(|| anyhow!("{cell}: no written {kind} from {input}"))
+}
 
-    let mut cases = Vec::new();
+/// One written constraint table of the latch, with its timing group.
+struct WrittenTable<'a> {
+    timing: &'a crate::kit::shipped::ShippedTiming,
+    kind: Kind,
+    degrade: f64,
+    name: &'a str,
+    rise: bool,
+    table: &'a ShippedTable,
+}
+
+/// Every written rise_constraint and fall_constraint table of the latch's own timing types.
+fn written_constraints<'a>(written: &'a crate::kit::shipped::ShippedCell, cell: &str) -> Result<Vec<WrittenTable<'a>>> {
+    let mut tables = Vec::new();
     for timing in &written.timings {
-        let kind = match timing.timing_type.as_str() {
-            "setup_falling" => Kind::Setup,
-            "hold_falling" => Kind::Hold,
-            "min_pulse_width" => Kind::Pulse,
-            _ => continue,
-        };
+        let Some(kind) = Kind::of(&timing.timing_type) else { continue };
         let degrade = timing
             .violation_delay_degrade_pct
-            .ok_or_else(|| anyhow!("{} {}: no violation_delay_degrade_pct", cell.name, timing.timing_type))?;
+            .ok_or_else(|| anyhow!("{cell} {}: no violation_delay_degrade_pct", timing.timing_type))?;
         for (name, table) in &timing.tables {
             let rise = match name.as_str() {
                 "rise_constraint" => true,
                 "fall_constraint" => false,
                 _ => continue,
             };
-            let (i, j) = pick(&table.values)?;
-            let (related_slew, constrained_slew, figure) = if kind == Kind::Pulse {
-                (table.index_1[j], job.fastest()?, table.values[0][j])
-            } else {
-                (table.index_1[i], table.index_2[j], table.values[i][j])
-            };
-            let reference = if kind == Kind::Pulse { &latch.enable } else { &latch.data };
-            let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
-            let mut searches = Vec::new();
-            for edge in edges {
-                let estimate = |delay: bool, slew: f64| interpolate(&nominal(reference, edge, delay)?, slew, load);
-                searches.push(search_at(job, kind, edge, related_slew, constrained_slew, &estimate)?);
-            }
-            let label = format!("{} {} {name} at related {related_slew} constrained {constrained_slew}", cell.name, kind.timing_type());
-            cases.push(Case { label, kind, degrade, figure, searches });
+            tables.push(WrittenTable { timing, kind, degrade, name, rise, table });
         }
+    }
+    Ok(tables)
+}
+
+/// The latch's pins, and the written constraint tables at the point `pick` chooses.
+fn cases(job: &Job, written: &crate::kit::shipped::ShippedCell, pick: &dyn Fn(&[Vec<f64>]) -> Result<(usize, usize)>) -> Result<Vec<Case>> {
+    let cell = job.cell;
+    let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{}: not a latch", cell.name))?;
+    let (output, load) = output_and_load(job)?;
+    let nominal = |input: &str, rise: bool, delay: bool| written_nominal(written, &cell.name, output, input, rise, delay);
+
+    let mut cases = Vec::new();
+    for written in written_constraints(written, &cell.name)? {
+        let WrittenTable { kind, degrade, name, rise, table, .. } = written;
+        let (i, j) = pick(&table.values)?;
+        let (related_slew, constrained_slew, figure) = if kind == Kind::Pulse {
+            (table.index_1[j], job.fastest()?, table.values[0][j])
+        } else {
+            (table.index_1[i], table.index_2[j], table.values[i][j])
+        };
+        let reference = if kind == Kind::Pulse { &latch.enable } else { &latch.data };
+        let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
+        let mut searches = Vec::new();
+        for edge in edges {
+            let estimate = |delay: bool, slew: f64| interpolate(&nominal(reference, edge, delay)?, slew, load);
+            searches.push(search_at(job, kind, edge, related_slew, constrained_slew, &estimate)?);
+        }
+        let label = format!("{} {} {name} at related {related_slew} constrained {constrained_slew}", cell.name, kind.timing_type());
+        cases.push(Case { label, kind, degrade, figure, searches });
     }
     if cases.is_empty() {
         bail!("{}: the written library has no constraint table", cell.name);
@@ -1423,21 +1446,7 @@ pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
     let cell = job.cell;
     let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{}: not a latch", cell.name))?;
     let (output, load) = output_and_load(job)?;
-    let nominal = |input: &str, rise: bool, delay: bool| -> Result<Table> {
-        let kind = match (delay, rise) {
-            (true, true) => "cell_rise",
-            (true, false) => "cell_fall",
-            (false, true) => "rise_transition",
-            (false, false) => "fall_transition",
-        };
-        written
-            .timings
-            .iter()
-            .find(|t| t.pin == output && t.related_pin == input)
-            .and_then(|t| t.tables.get(kind))
-            .map(table_of)
-            .ok_or_else(|| anyhow!("{}: no written {kind} from {input}", cell.name))
-    };
+    let nominal = |input: &str, rise: bool, delay: bool| written_nominal(written, &cell.name, output, input, rise, delay);
 
     // one bisection for each table and output edge, over its check points
     struct Batch {
@@ -1449,45 +1458,30 @@ pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
         searches: Vec<Search>,
     }
     let mut batches = Vec::new();
-    for timing in &written.timings {
-        let kind = match timing.timing_type.as_str() {
-            "setup_falling" => Kind::Setup,
-            "hold_falling" => Kind::Hold,
-            "min_pulse_width" => Kind::Pulse,
-            _ => continue,
-        };
-        let degrade = timing
-            .violation_delay_degrade_pct
-            .ok_or_else(|| anyhow!("{} {}: no violation_delay_degrade_pct", cell.name, timing.timing_type))?;
-        for (name, table) in &timing.tables {
-            let rise = match name.as_str() {
-                "rise_constraint" => true,
-                "fall_constraint" => false,
-                _ => continue,
-            };
-            let (kit, _) = shipped_table(job, &timing.pin, &timing.related_pin, kind, name)?
-                .ok_or_else(|| anyhow!("{}: the kit ships no {} {name} to take the check's grid from", cell.name, timing.timing_type))?;
-            let related = check_values(&kit.index_1)?;
-            let constrained = if kind == Kind::Pulse { vec![job.fastest()?] } else { check_values(&kit.index_2)? };
-            let reference = if kind == Kind::Pulse { &latch.enable } else { &latch.data };
-            let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
-            for edge in edges {
-                let estimate = |delay: bool, slew: f64| interpolate(&nominal(reference, edge, delay)?, slew, load);
-                let mut searches = Vec::new();
-                for &related_slew in &related {
-                    for &constrained_slew in &constrained {
-                        searches.push(search_at(job, kind, edge, related_slew, constrained_slew, &estimate)?);
-                    }
+    for written in written_constraints(written, &cell.name)? {
+        let WrittenTable { timing, kind, degrade, name, rise, table } = written;
+        let (kit, _) = shipped_table(job, &timing.pin, &timing.related_pin, kind, name)?
+            .ok_or_else(|| anyhow!("{}: the kit ships no {} {name} to take the check's grid from", cell.name, timing.timing_type))?;
+        let related = check_values(&kit.index_1)?;
+        let constrained = if kind == Kind::Pulse { vec![job.fastest()?] } else { check_values(&kit.index_2)? };
+        let reference = if kind == Kind::Pulse { &latch.enable } else { &latch.data };
+        let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
+        for edge in edges {
+            let estimate = |delay: bool, slew: f64| interpolate(&nominal(reference, edge, delay)?, slew, load);
+            let mut searches = Vec::new();
+            for &related_slew in &related {
+                for &constrained_slew in &constrained {
+                    searches.push(search_at(job, kind, edge, related_slew, constrained_slew, &estimate)?);
                 }
-                batches.push(Batch {
-                    group: format!("{}->{}/{}", timing.related_pin, timing.pin, timing.timing_type),
-                    table: name.clone(),
-                    kind,
-                    degrade,
-                    written: table.clone(),
-                    searches,
-                });
             }
+            batches.push(Batch {
+                group: format!("{}->{}/{}", timing.related_pin, timing.pin, timing.timing_type),
+                table: name.to_string(),
+                kind,
+                degrade,
+                written: table.clone(),
+                searches,
+            });
         }
     }
     if batches.is_empty() {
