@@ -376,6 +376,19 @@ pub fn judge(kind: Kind, new_high: bool, reading: &Reading, vdd: f64, output_lev
 // Decks
 // ---------------------------------------------------------------------------
 
+/// The figures that lie within `margin` of the bar of a table value:
+/// (foot, top], where the bar is taken at the figure itself, in the units of
+/// `model` with `floor` the bar's absolute part in the same units.
+pub fn band(model: f64, pct: f64, floor: f64, margin: f64) -> (f64, f64) {
+    let bar = |figure: f64| (pct / 100.0 * figure.abs()).max(floor);
+    let (mut foot, mut top) = (model, model);
+    for _ in 0..60 {
+        foot = model - margin * bar(foot);
+        top = model + margin * bar(top);
+    }
+    (foot, top)
+}
+
 /// Stop time 0.3 of a step past a whole number of steps. Latch runs whose stop
 /// fell on a whole or a half step failed now and then with "timestep too
 /// small" at the stop itself, after every measurement, and the same runs
@@ -538,6 +551,66 @@ impl Testbench<'_> {
         Ok((verdicts, measured))
     }
 
+    /// Each search's verdicts at the top and at the foot of its band, one deck
+    /// for both. Setup and pulse width first run their relaxed end, as a search
+    /// does, for Q's delay that the degraded time is taken from.
+    pub fn band(&self, title: &str, searches: &[Search], bands: &[(f64, f64)]) -> Vec<Result<(bool, bool), String>> {
+        let mut results: Vec<Result<(bool, bool), String>> = vec![Err("not run".to_string()); searches.len()];
+        let relaxed: Vec<Option<f64>> = searches.iter().map(|s| (s.kind != Kind::Hold).then_some(s.high)).collect();
+        let mut delays = vec![None; searches.len()];
+        let mut open = vec![true; searches.len()];
+        if relaxed.iter().any(Option::is_some) {
+            match self.run(title, searches, &relaxed, Stage::Relaxed, &delays) {
+                Ok((verdicts, measured)) => {
+                    for (k, verdict) in verdicts.into_iter().enumerate().filter(|(k, _)| relaxed[*k].is_some()) {
+                        match verdict {
+                            Ok(true) => {}
+                            Ok(false) => {
+                                results[k] = Err(format!("the relaxed end at {:.4} ns fails", searches[k].high * 1e9));
+                                open[k] = false;
+                            }
+                            Err(reason) => {
+                                results[k] = Err(reason);
+                                open[k] = false;
+                            }
+                        }
+                    }
+                    delays = measured;
+                }
+                Err(error) => return vec![Err(format!("{error:#}")); searches.len()],
+            }
+        }
+
+        // top and foot of every open band in one deck
+        let mut doubled = Vec::new();
+        let mut offsets = Vec::new();
+        let mut doubled_delays = Vec::new();
+        for (k, search) in searches.iter().enumerate().filter(|(k, _)| open[*k]) {
+            let (foot, top) = bands[k];
+            for offset in [top.min(search.high), foot.max(search.low)] {
+                doubled.push(search.clone());
+                offsets.push(Some(offset));
+                doubled_delays.push(delays[k]);
+            }
+        }
+        if doubled.is_empty() {
+            return results;
+        }
+        let verdicts = match self.run(title, &doubled, &offsets, Stage::Halving(0), &doubled_delays) {
+            Ok((verdicts, _)) => verdicts,
+            Err(error) => vec![Err(format!("{error:#}")); doubled.len()],
+        };
+        let mut pairs = verdicts.chunks(2);
+        for k in (0..searches.len()).filter(|&k| open[k]) {
+            let pair = pairs.next().expect("two verdicts a band");
+            results[k] = match (&pair[0], &pair[1]) {
+                (Ok(top), Ok(foot)) => Ok((*top, *foot)),
+                (Err(reason), _) | (_, Err(reason)) => Err(reason.clone()),
+            };
+        }
+        results
+    }
+
     /// Bisection of one group of searches, one deck a stage.
     pub fn search(&self, title: &str, searches: &[Search]) -> Vec<(Result<Found, String>, Option<f64>)> {
         let ranges: Vec<(f64, f64)> = searches.iter().map(|s| (s.low, s.high)).collect();
@@ -664,6 +737,15 @@ impl Plan {
         self.kind == Kind::Pulse
     }
 
+    /// A point of the table as the reports give it.
+    fn label(&self, related: f64, constrained: f64) -> String {
+        if self.pulse() {
+            format!("related {related}")
+        } else {
+            format!("related {related} constrained {constrained}")
+        }
+    }
+
     /// Centre of every grid cell, with its row and column.
     fn centres(&self) -> Vec<(usize, usize, f64, f64)> {
         let mut centres = Vec::new();
@@ -778,6 +860,94 @@ fn between_ratio(job: &Job, store: &Store, p: usize, plan: &Plan, table: &Table,
     Ok(super::error_ratio(model, simulated, job.bars.pct, job.bars.ps * picoseconds))
 }
 
+/// Each open plan's table on its current grid; a plan with a point that has
+/// no figure is closed with its reason.
+fn current_tables(job: &Job, store: &Store, plans: &[Plan], open: &mut [bool], failures: &mut [Option<String>]) -> Vec<Option<Table>> {
+    let mut tables = Vec::new();
+    for (p, plan) in plans.iter().enumerate() {
+        if !open[p] {
+            tables.push(None);
+            continue;
+        }
+        match plan_table(job, store, p, plan) {
+            Ok(table) => tables.push(Some(table)),
+            Err(reason) => {
+                failures[p] = Some(format!("no figure and no error measured: {reason}"));
+                open[p] = false;
+                tables.push(None);
+            }
+        }
+    }
+    tables
+}
+
+/// Whether each point's figure lies within the between-point margin of the bar
+/// of its table's bilinear value. The figure lies in the band (foot, top]
+/// exactly when every output edge passes at the top and one fails at the foot,
+/// so two runs a point decide it where a search would take sixteen.
+fn test_points(
+    job: &Job,
+    nominal: &CellResult,
+    rules: Rules,
+    load: f64,
+    plans: &[Plan],
+    tables: &[Option<Table>],
+    points: &[(usize, f64, f64)],
+    title: &str,
+) -> Result<Vec<Result<bool, String>>> {
+    let seconds = job.shipped.time_unit_ns * 1e-9;
+    let floor = job.bars.ps * 1e-3 / job.shipped.time_unit_ns;
+    let mut batches: BTreeMap<(usize, bool), Vec<(usize, Search, (f64, f64))>> = BTreeMap::new();
+    for (k, &(p, related, constrained)) in points.iter().enumerate() {
+        let plan = &plans[p];
+        let table = tables[p].as_ref().ok_or_else(|| anyhow!("{}: no table to test against", plan.label(related, constrained)))?;
+        let model = interpolate(table, related, constrained)?;
+        let (foot, top) = band(model, job.bars.pct, floor, job.bars.margin);
+        for &edge in &plan.edges {
+            let estimate = |delay: bool, slew: f64| interpolate(arc_table(nominal, &plan.pin, edge, delay)?, slew, load);
+            let search = search_at(job, plan.kind, edge, related, constrained, &estimate)?;
+            batches.entry((p, edge)).or_default().push((k, search, (foot * seconds, top * seconds)));
+        }
+    }
+    let batches: Vec<((usize, bool), Vec<(usize, Search, (f64, f64))>)> = batches.into_iter().collect();
+    let found: Vec<Vec<Result<(bool, bool), String>>> = batches
+        .par_iter()
+        .map(|((p, edge), members)| {
+            let plan = &plans[*p];
+            let bench = testbench(job, plan.degrade, rules, STEP_SHARE)?;
+            let searches: Vec<Search> = members.iter().map(|(_, search, _)| search.clone()).collect();
+            let bands: Vec<(f64, f64)> = members.iter().map(|(_, _, band)| *band).collect();
+            let title = format!("{} {} {} {title}", plan.kind.timing_type(), plan.table, if *edge { "rise" } else { "fall" });
+            Ok(bench.band(&title, &searches, &bands))
+        })
+        .collect::<Result<_>>()?;
+
+    let mut edges: Vec<Vec<Result<(bool, bool), String>>> = vec![Vec::new(); points.len()];
+    for ((_, members), results) in batches.iter().zip(found) {
+        for ((k, _, _), result) in members.iter().zip(results) {
+            edges[*k].push(result);
+        }
+    }
+    Ok(edges.iter().map(|edges| within_band(edges)).collect())
+}
+
+/// A point's verdict from its output edges' verdicts at the top and the foot
+/// of its band: within when every edge passes at the top and one fails at the
+/// foot, as the wider edge sets a pulse width.
+pub fn within_band(edges: &[Result<(bool, bool), String>]) -> Result<bool, String> {
+    if edges.is_empty() {
+        return Err("no output edge tested".to_string());
+    }
+    let mut top = true;
+    let mut foot_fails = false;
+    for edge in edges {
+        let (edge_top, edge_foot) = edge.clone()?;
+        top &= edge_top;
+        foot_fails |= !edge_foot;
+    }
+    Ok(top && foot_fails)
+}
+
 /// Setup, hold and high pulse width of the latch. Each table starts on the
 /// kit's grid and gains index points where a cell centre, searched, misses
 /// bilinear interpolation by more than the between-point margin of the bar.
@@ -816,13 +986,13 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
         }
     }
 
-    // refinement rounds: grid points and open centres, then the edge midpoints of missed cells
-    let margin = job.bars.margin;
+    // refinement rounds: grid points searched, then open centres tested, then the
+    // edge midpoints of the cells whose centre missed
     let mut store = Store::new();
     let mut open = vec![true; plans.len()];
     let mut failures: Vec<Option<String>> = vec![None; plans.len()];
     let mut passed: Vec<BTreeSet<String>> = vec![BTreeSet::new(); plans.len()];
-    let mut ratios: Vec<BTreeMap<String, f64>> = vec![BTreeMap::new(); plans.len()];
+    let mut tested = vec![0; plans.len()];
     for round in 0..=super::REFINE_ROUNDS {
         let mut wanted = Vec::new();
         for (p, plan) in plans.iter().enumerate().filter(|(p, _)| open[*p]) {
@@ -831,59 +1001,107 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
                     wanted.push((p, related, constrained));
                 }
             }
-            for (_, _, related, constrained) in plan.centres() {
-                if !passed[p].contains(&point_key(related, constrained)) {
-                    wanted.push((p, related, constrained));
-                }
-            }
         }
         if wanted.is_empty() {
             break;
         }
-        search_points(job, nominal, rules, load, &plans, &wanted, 2 * round, &mut store)?;
+        search_points(job, nominal, rules, load, &plans, &wanted, round, &mut store)?;
+        let tables = current_tables(job, &store, &plans, &mut open, &mut failures);
 
         // centres that miss
-        let mut failing: Vec<Vec<(usize, usize)>> = vec![Vec::new(); plans.len()];
-        for (p, plan) in plans.iter().enumerate() {
-            if !open[p] {
-                continue;
-            }
-            let verdict = plan_table(job, &store, p, plan).and_then(|table| {
-                let mut cells = Vec::new();
-                for (i, j, related, constrained) in plan.centres() {
-                    let key = point_key(related, constrained);
-                    if passed[p].contains(&key) {
-                        continue;
-                    }
-                    let ratio = between_ratio(job, &store, p, plan, &table, related, constrained)?;
-                    ratios[p].insert(key.clone(), ratio);
-                    if ratio > margin {
-                        cells.push((i, j));
-                    } else {
-                        passed[p].insert(key);
-                    }
+        let mut centres = Vec::new();
+        let mut cells = Vec::new();
+        for (p, plan) in plans.iter().enumerate().filter(|(p, _)| open[*p]) {
+            for (i, j, related, constrained) in plan.centres() {
+                if !passed[p].contains(&point_key(related, constrained)) {
+                    centres.push((p, related, constrained));
+                    cells.push((i, j));
                 }
-                Ok(cells)
-            });
+            }
+        }
+        for &(p, _, _) in &centres {
+            tested[p] += 1;
+        }
+        let verdicts = test_points(job, nominal, rules, load, &plans, &tables, &centres, &format!("round {round} centres"))?;
+        let mut failing: Vec<Vec<(usize, usize)>> = vec![Vec::new(); plans.len()];
+        for ((&(p, related, constrained), &cell), verdict) in centres.iter().zip(&cells).zip(verdicts) {
             match verdict {
-                Ok(cells) => failing[p] = cells,
+                Ok(true) => {
+                    passed[p].insert(point_key(related, constrained));
+                }
+                Ok(false) => failing[p].push(cell),
                 Err(reason) => {
-                    failures[p] = Some(format!("no figure and no error measured: {reason}"));
+                    failures[p].get_or_insert(format!("no figure and no error measured: centre at {}: {reason}", plans[p].label(related, constrained)));
                     open[p] = false;
                 }
             }
         }
 
-        // the last round only reports, so it needs no edge midpoints
-        let mut wanted = Vec::new();
-        for (p, plan) in plans.iter().enumerate().filter(|(p, plan)| open[*p] && !plan.pulse() && round < super::REFINE_ROUNDS) {
+        // a centre that still misses after the last refinement is searched for its error
+        if round == super::REFINE_ROUNDS {
+            let mut missed = Vec::new();
+            for (p, plan) in plans.iter().enumerate().filter(|(p, _)| open[*p] && !failing[*p].is_empty()) {
+                let centres = plan.centres();
+                for &(i, j) in &failing[p] {
+                    let (_, _, related, constrained) = centres.iter().find(|c| c.0 == i && c.1 == j).copied().expect("a centre of the grid");
+                    missed.push((p, related, constrained));
+                }
+            }
+            search_points(job, nominal, rules, load, &plans, &missed, round + 1, &mut store)?;
+            for p in 0..plans.len() {
+                if !open[p] || failing[p].is_empty() {
+                    continue;
+                }
+                let plan = &plans[p];
+                let errors: Vec<String> = missed
+                    .iter()
+                    .filter(|(q, _, _)| *q == p)
+                    .map(|&(_, related, constrained)| {
+                        let table = tables[p].as_ref().expect("an open plan has a table");
+                        match between_ratio(job, &store, p, plan, table, related, constrained) {
+                            Ok(ratio) => format!("{ratio:.2} of the bar at {}", plan.label(related, constrained)),
+                            Err(reason) => format!("no figure at {}: {reason}", plan.label(related, constrained)),
+                        }
+                    })
+                    .collect();
+                failures[p] = Some(format!("between-point error {} after {} refinements", errors.join(", "), super::REFINE_ROUNDS));
+                open[p] = false;
+            }
+            break;
+        }
+
+        // edge midpoints of the missed cells
+        let mut midpoints = Vec::new();
+        let mut sides = Vec::new();
+        for (p, plan) in plans.iter().enumerate().filter(|(p, plan)| open[*p] && !plan.pulse()) {
             for &(i, j) in &failing[p] {
-                wanted.extend(plan.edge_midpoints(i, j).iter().map(|&(related, constrained)| (p, related, constrained)));
+                for (k, (related, constrained)) in plan.edge_midpoints(i, j).into_iter().enumerate() {
+                    midpoints.push((p, related, constrained));
+                    sides.push(((p, i, j), k < 2));
+                }
             }
         }
-        search_points(job, nominal, rules, load, &plans, &wanted, 2 * round + 1, &mut store)?;
+        let verdicts = test_points(job, nominal, rules, load, &plans, &tables, &midpoints, &format!("round {round} edge midpoints"))?;
 
         // split the axes whose edge midpoints miss, or both where none does
+        let mut split: Vec<(BTreeSet<usize>, BTreeSet<usize>)> = vec![(BTreeSet::new(), BTreeSet::new()); plans.len()];
+        let mut misses: BTreeMap<(usize, usize, usize), (bool, bool)> = BTreeMap::new();
+        for ((&(p, related, constrained), &(cell, across_related)), verdict) in midpoints.iter().zip(&sides).zip(verdicts) {
+            match verdict {
+                Ok(within) => {
+                    let entry = misses.entry(cell).or_insert((false, false));
+                    if !within && across_related {
+                        entry.0 = true;
+                    } else if !within {
+                        entry.1 = true;
+                    }
+                }
+                Err(reason) => {
+                    failures[p].get_or_insert(format!("no figure and no error measured: edge midpoint at {}: {reason}", plans[p].label(related, constrained)));
+                    open[p] = false;
+                }
+            }
+        }
         for p in 0..plans.len() {
             if !open[p] {
                 continue;
@@ -892,60 +1110,26 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
                 open[p] = false;
                 continue;
             }
-            if round == super::REFINE_ROUNDS {
-                failures[p] = Some(format!(
-                    "between-point error {} after {} refinements",
-                    worst_centre(&plans[p], &ratios[p]),
-                    super::REFINE_ROUNDS
-                ));
-                open[p] = false;
-                continue;
-            }
-            let plan = &plans[p];
-            let verdict = plan_table(job, &store, p, plan).and_then(|table| {
-                let mut split_related = BTreeSet::new();
-                let mut split_constrained = BTreeSet::new();
-                for &(i, j) in &failing[p] {
-                    if plan.pulse() {
-                        split_related.insert(i);
-                        continue;
-                    }
-                    let mut related_miss = false;
-                    let mut constrained_miss = false;
-                    for (k, (related, constrained)) in plan.edge_midpoints(i, j).iter().enumerate() {
-                        if between_ratio(job, &store, p, plan, &table, *related, *constrained)? > margin {
-                            if k < 2 {
-                                related_miss = true;
-                            } else {
-                                constrained_miss = true;
-                            }
-                        }
-                    }
-                    if related_miss || !constrained_miss {
-                        split_related.insert(i);
-                    }
-                    if constrained_miss || !related_miss {
-                        split_constrained.insert(j);
-                    }
+            for &(i, j) in &failing[p] {
+                if plans[p].pulse() {
+                    split[p].0.insert(i);
+                    continue;
                 }
-                Ok((split_related, split_constrained))
-            });
-            match verdict {
-                Ok((split_related, split_constrained)) => {
-                    let plan = &mut plans[p];
-                    let related: Vec<f64> = split_related.iter().map(|&i| 0.5 * (plan.related_grid[i] + plan.related_grid[i + 1])).collect();
-                    let constrained: Vec<f64> =
-                        split_constrained.iter().map(|&j| 0.5 * (plan.constrained_grid[j] + plan.constrained_grid[j + 1])).collect();
-                    plan.related_grid.extend(related);
-                    plan.constrained_grid.extend(constrained);
-                    plan.related_grid.sort_by(f64::total_cmp);
-                    plan.constrained_grid.sort_by(f64::total_cmp);
+                let (related_miss, constrained_miss) = misses.get(&(p, i, j)).copied().unwrap_or((false, false));
+                if related_miss || !constrained_miss {
+                    split[p].0.insert(i);
                 }
-                Err(reason) => {
-                    failures[p] = Some(format!("no figure and no error measured: {reason}"));
-                    open[p] = false;
+                if constrained_miss || !related_miss {
+                    split[p].1.insert(j);
                 }
             }
+            let plan = &mut plans[p];
+            let related: Vec<f64> = split[p].0.iter().map(|&i| 0.5 * (plan.related_grid[i] + plan.related_grid[i + 1])).collect();
+            let constrained: Vec<f64> = split[p].1.iter().map(|&j| 0.5 * (plan.constrained_grid[j] + plan.constrained_grid[j + 1])).collect();
+            plan.related_grid.extend(related);
+            plan.constrained_grid.extend(constrained);
+            plan.related_grid.sort_by(f64::total_cmp);
+            plan.constrained_grid.sort_by(f64::total_cmp);
         }
     }
 
@@ -979,7 +1163,7 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
             .filter_map(|(_, point)| point.found.as_ref().ok().map(|f| f.resolution))
             .fold(0.0, f64::max);
         notes.push(format!(
-            "{} {}->{} {} {}: {}x{} (kit {}x{}), {} halvings, widest last bracket {:.3} ps, worst between-point error {}",
+            "{} {}->{} {} {}: {}x{} (kit {}x{}), {} halvings, widest last bracket {:.3} ps, {} centres tested, every centre of the grid within {} of the bar",
             cell.name,
             plan.related,
             plan.pin,
@@ -991,7 +1175,8 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
             plan.kit.1,
             rules.halvings,
             resolution * 1e12,
-            worst_centre(plan, &ratios[p])
+            tested[p],
+            job.bars.margin
         ));
         if plan.pulse() {
             table = Table { index_1: table.index_1, index_2: Vec::new(), values: vec![table.values.iter().map(|row| row[0]).collect()] };
@@ -1016,23 +1201,6 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
     }
     let points = store.into_values().collect();
     Ok(Outcome { tables: written, misses, notes, points })
-}
-
-/// The worst ratio over the centres of a plan's final grid, with its point.
-fn worst_centre(plan: &Plan, ratios: &BTreeMap<String, f64>) -> String {
-    let mut worst: Option<(f64, f64, f64)> = None;
-    for (_, _, related, constrained) in plan.centres() {
-        if let Some(&ratio) = ratios.get(&point_key(related, constrained)) {
-            if worst.is_none_or(|(w, _, _)| ratio > w) {
-                worst = Some((ratio, related, constrained));
-            }
-        }
-    }
-    match worst {
-        Some((ratio, related, _)) if plan.pulse() => format!("{ratio:.2} of the bar at related {related}"),
-        Some((ratio, related, constrained)) => format!("{ratio:.2} of the bar at related {related} constrained {constrained}"),
-        None => "not measured".to_string(),
-    }
 }
 
 // ---------------------------------------------------------------------------
@@ -1676,21 +1844,6 @@ mod tests {
     }
 
     #[test]
-    fn worst_centre_in_either_order() {
-        let setup = plan(Kind::Setup, vec![0.01, 0.5, 1.5], vec![0.01, 0.5, 1.5]);
-        let mut ratios = BTreeMap::new();
-        ratios.insert(point_key(0.255, 0.255), 1.3);
-        ratios.insert(point_key(1.0, 1.0), 0.4);
-        assert!(worst_centre(&setup, &ratios).starts_with("1.30 of the bar at related 0.255 constrained 0.255"));
-        ratios.insert(point_key(0.255, 0.255), 0.2);
-        assert!(worst_centre(&setup, &ratios).starts_with("0.40 of the bar at related 1 constrained 1"));
-        // a centre of an earlier grid, no longer a centre, is not counted
-        ratios.insert(point_key(0.5, 0.5), 9.0);
-        assert!(worst_centre(&setup, &ratios).starts_with("0.40"));
-        assert_eq!(worst_centre(&setup, &BTreeMap::new()), "not measured");
-    }
-
-    #[test]
     fn wider_edge_in_either_order() {
         let a = Ok(Found { value: 1.0e-10, resolution: 0.3e-12 });
         let b = Ok(Found { value: 1.2e-10, resolution: 0.1e-12 });
@@ -1709,6 +1862,45 @@ mod tests {
         let steps = stop / 0.5e-12;
         assert!((steps - 2001.3).abs() < 1e-6, "{steps}");
         assert!(past_stop(0.5e-12, 1.0e-9) > 1.0e-9);
+    }
+
+    #[test]
+    fn band_holds_the_margin_at_its_ends() {
+        // 0.8 of the bar, the bar taken at the figure: 5% of it or a floor of 2
+        let (foot, top) = band(100.0, 5.0, 2.0, 0.8);
+        assert!((top - 100.0 / 0.96).abs() < 1e-9, "{top}");
+        assert!((foot - 100.0 / 1.04).abs() < 1e-9, "{foot}");
+        for end in [foot, top] {
+            assert!((error_ratio_at(100.0, end) - 0.8).abs() < 1e-9);
+        }
+        // a negative hold, and a figure under the floor
+        let (foot, top) = band(-140.0, 5.0, 2.0, 0.8);
+        assert!((top + 140.0 / 1.04).abs() < 1e-9 && (foot + 140.0 / 0.96).abs() < 1e-9, "{foot} {top}");
+        let (foot, top) = band(1.0, 5.0, 2.0, 0.8);
+        assert!((foot + 0.6).abs() < 1e-12 && (top - 2.6).abs() < 1e-12, "{foot} {top}");
+    }
+
+    fn error_ratio_at(model: f64, figure: f64) -> f64 {
+        crate::char::error_ratio(model, figure, 5.0, 2.0)
+    }
+
+    #[test]
+    fn band_verdict_over_the_output_edges() {
+        let inside = Ok((true, false));
+        let above = Ok((false, false));
+        let below = Ok((true, true));
+        assert_eq!(within_band(&[inside.clone()]), Ok(true));
+        assert_eq!(within_band(&[above.clone()]), Ok(false));
+        assert_eq!(within_band(&[below.clone()]), Ok(false));
+        // the wider edge sets a pulse width: inside with one edge below, in either order
+        assert_eq!(within_band(&[inside.clone(), below.clone()]), Ok(true));
+        assert_eq!(within_band(&[below.clone(), inside.clone()]), Ok(true));
+        assert_eq!(within_band(&[inside.clone(), above.clone()]), Ok(false));
+        assert_eq!(within_band(&[above, inside.clone()]), Ok(false));
+        assert_eq!(within_band(&[below.clone(), below]), Ok(false));
+        assert!(within_band(&[inside.clone(), Err("deck failed".into())]).is_err());
+        assert!(within_band(&[Err("deck failed".into()), inside]).is_err());
+        assert!(within_band(&[]).is_err());
     }
 
     #[test]

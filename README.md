@@ -167,13 +167,17 @@ for D falling. A figure is the time between the two edges at the input threshold
 carries the smallest load of its delay grid.
 
 Each table starts on the grid of the kit's own timing group and is refined as the NLDM tables
-are. The centre of every grid cell is searched, and where the table's bilinear value there
-misses the searched figure by more than 0.8 of signoff's arc bar (the larger of 5% and 2 ps),
-the midpoints of the cell's four edges are searched too. The axis whose edge midpoints miss is
-split at the cell's middle, or both axes where neither does. A pulse width table has one axis,
-so a missed centre splits its interval. After three refinements a centre that still misses
-leaves its timing group out, listed with its error. A pulse width is the wider of the figures
-for Q rising and Q falling at each point, centres included.
+are. The centre of every grid cell is tested against the table's bilinear value there, with
+0.8 of signoff's arc bar (the larger of 5% and 2 ps) as the margin. The figures within that
+margin form a band, and the centre's figure lies in it exactly when the run at the top of the
+band passes and the run at its foot fails, so two runs decide a centre where a search takes
+sixteen. Where a centre misses, the midpoints of the cell's four edges are tested the same way.
+The axis whose edge midpoints miss is split at the cell's middle, or both axes where neither
+does, and every new grid point is searched. A pulse width table has one axis, so a missed centre
+splits its interval. After three refinements a centre that still misses is searched for its
+error, and its timing group is left out and listed with that error. A pulse width is the wider
+of the figures for Q rising and Q falling, so its centre passes when both edges pass at the top
+and one fails at the foot.
 
 Every figure is found by bisection over the offset between the two edges. Both ends are run
 first, and then the bracket is halved 14 times. The figure written is the passing end of the
