@@ -46,13 +46,16 @@ aocv: build
 merge: char
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib
 
-# the committed Liberty sample: the die cell with its sigma tables and depth derates
-SAMPLE_CELL := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
+# the committed Liberty samples: the die cell with its sigma tables and derates,
+# and the latch with its refined constraint tables
+SAMPLE_CELLS := lpflow_clkinvkapwr_4 lpflow_inputisolatch_1
 sample:
 	mkdir -p samples
 	run=$$(git describe --always --dirty); \
-	{ echo "/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at $$run */"; \
-		cat build/lib/cells/$(SAMPLE_CELL).lib; } > samples/epav_lpflow_clkinvkapwr_4.lib
+	for cell in $(SAMPLE_CELLS); do \
+		{ echo "/* epav_$$cell.lib : written by make sample from the run at $$run */"; \
+			cat build/lib/cells/sky130_fd_sc_hd__$$cell.lib; } > samples/epav_$$cell.lib; \
+	done
 
 # global and local variation at each arc's reference point, on the Monte Carlo cells
 factorial: build

@@ -19,7 +19,7 @@ the die study. Rows 31 to 33 are the findings of the review of the process-draw 
 Rows 37 and 38 are cases met while building the ring oscillator and the variation report.
 Rows 39 to 44 are the findings of the review of the next-release plan, rows 45 and 46 are
 cases met while building the distance derates and their check, and row 47 a case of the first
-``make check`` run with them. Each finding below gives its failing case, its severity, the fix or the
+``make check`` run with them. Row 48 is a case found between the latch's constraint grid points. Each finding below gives its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Where the part is not built yet, the row
 names the part, and the rule stands in that part's row of ``signoff/pending``.
 
@@ -642,3 +642,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
        400) and ``product_share_by_hand``. In ``make check`` at commit 1896c9e the latch
        passed at both points: at depth 3 and 750 um the table gave 81.26 ps² against 82.73
        (75.35 to 90.11) direct, and the copies 144.5 and 49.66 fell outside.
+   * - 48
+     - Latch constraint tables kept the kit's 3x3 grid, missing the arc bar between points by
+       up to 15.1 ps.
+     - high
+     - Grids refined as the NLDM tables; ``epav constraint-check`` searches a third into each
+       interval.
+     - Fault constraint-kit-grid; CI runs the check.

@@ -96,8 +96,12 @@ pub fn characterise(context: &Setup, jobs: usize, monte_carlo_cells: &[String]) 
     let progress = |count: usize| points_bar.inc(count as u64);
     let results = Mutex::new(Vec::new());
 
+    // A latch starts first: its constraint refinement is a long chain of
+    // bisection stages, which the other cells' work can then run beside.
+    let mut queue: Vec<&CellEntry> = context.cells.iter().collect();
+    queue.sort_by_key(|entry| entry.kind.as_deref() != Some("latch"));
     pool.install(|| {
-        context.cells.par_iter().for_each(|entry| {
+        queue.par_iter().for_each(|entry| {
             let outcome = (|| -> Result<CellOutcome> {
                 let (bench, cell) = model(context, entry)?;
                 let shipped_cell = context.shipped.cell(&entry.name)?;

@@ -1873,6 +1873,9 @@ mod tests {
         for end in [foot, top] {
             assert!((error_ratio_at(100.0, end) - 0.8).abs() < 1e-9);
         }
+        // just inside and just past either end
+        assert!(error_ratio_at(100.0, top - 1e-6) < 0.8 && error_ratio_at(100.0, top + 1e-6) > 0.8);
+        assert!(error_ratio_at(100.0, foot + 1e-6) < 0.8 && error_ratio_at(100.0, foot - 1e-6) > 0.8);
         // a negative hold, and a figure under the floor
         let (foot, top) = band(-140.0, 5.0, 2.0, 0.8);
         assert!((top + 140.0 / 1.04).abs() < 1e-9 && (foot + 140.0 / 0.96).abs() < 1e-9, "{foot} {top}");

@@ -226,6 +226,27 @@ holds. A point without a figure also fails the command. The report is written to
 `build/report/constraint-check.md` and the groups that missed to
 `build/check/constraint-misses.txt`.
 
+The table below gives each table of lpflow_inputisolatch_1 from `make check` at commit cf0c53a,
+with the point of the check nearest its bar (SLEEP_B's transition, then D's). On the kit's grid alone the same check
+found 8 of its 18 points outside the bar, the worst 6.3 ps against 2.2 ps (hold_falling
+`rise_constraint` at 0.1733 ns on SLEEP_B and 0.8333 ns on D) and 15.1 ps against 8.9 ps
+(setup_falling `fall_constraint` at 0.1733 ns on both pins).
+
+| table | grid (kit) | centres tested | worst check point | error | bar |
+|---|---|---|---|---|---|
+| setup_falling `rise_constraint` | 8 × 9 (3 × 3) | 88 | 0.1733, 0.1733 ns | 0.64 ps | 2.00 ps |
+| setup_falling `fall_constraint` | 5 × 3 (3 × 3) | 12 | 0.1733, 0.1733 ns | 3.22 ps | 8.93 ps |
+| hold_falling `rise_constraint` | 7 × 9 (3 × 3) | 76 | 0.8333, 0.8333 ns | 2.40 ps | 6.41 ps |
+| hold_falling `fall_constraint` | 5 × 4 (3 × 3) | 18 | 0.8333, 0.1733 ns | 1.69 ps | 3.04 ps |
+| min_pulse_width `rise_constraint` | 5 (3) | 6 | 0.8333 ns | 3.06 ps | 9.00 ps |
+
+Every point of the check lay within the bar, the worst at 0.56 of it. The refined tables took
+768 ngspice cpu-seconds in `epav char` on the latch alone at commit cf0c53a, against 240 for the
+kit's grid, and the check took 65 cpu-seconds in CI at that commit.
+`samples/epav_lpflow_inputisolatch_1.lib` is the latch as written by that `make check`, which
+reused the ngspice cache of an interrupted run at commit 6c8d9b3 and reproduced every figure
+but the cpu-seconds of the reports committed from commit 1896c9e.
+
 ## 5. Arc coverage
 
 `epav coverage` reads every timing group of the listed cells from the kit's library (pin,
@@ -1115,13 +1136,15 @@ on one cell, and the check named below must then fail on a value. The table belo
 | early-late-swap-check | the same patch | the AOCV check of lpflow_clkinvkapwr_4, whose written late derate of 0.8747 misses the direct 1.1263 at depth 1 |
 | linear-sigma | the written sigma, slopes and residual summed linearly | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
 | variance-sigma | the written sigma tables squared | the sigma check at unseen points on lpflow_clkinvkapwr_4 |
+| constraint-kit-grid | each latch constraint table written on the kit's grid alone, its refined points dropped | the check between grid points, which leaves setup_falling, hold_falling and min_pulse_width out, and then `make pending-check`, on which they stand on no row |
 
 A fault's build in signoff sees one core (its `make` ran `epav char --jobs 1`). Remaking the
 sigma tables under the swapped switches ran 602 decks (397 ngspice cpu-s), and in CI at two
 cores at commit caebaeb that one fault took 610 s of signoff's 626 s, so the switch swap is
 caught at the sample decks instead. The switch swap's AOCV entry remakes only the chains of
 lpflow_clkinvkapwr_4 (200 decks, 177 ngspice cpu-s), and its check's decks, whose switch lines
-are the kit's, come from CI's cache. The early-late swap remakes no deck.
+are the kit's, come from CI's cache. The early-late swap remakes no deck, and neither does the
+constraint-kit-grid fault, whose latch decks and check decks all come from CI's cache.
 
 Review row 31 expected the switch swap to reach the written library and miss the AOCV check at
 depth 1, and at commit fd8ed32, where each edge of a chain had decks and seeds of its own, it
@@ -1138,25 +1161,37 @@ CI must end within 60 minutes on a machine with two cores, and the specification
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit 6512701 on an idle machine, at commit f78ed1d with `make check` on the
-machine's six other cores, and at commit f508aec (an idle machine, before this release's parts),
-with the architecture's planned cpu-seconds for the parts this release added.
+of that run at commit cf0c53a, with the latch's refined constraint tables and their check and
+with `make check` on the machine's six other cores, at commit 6512701 on an idle machine, at
+commit f78ed1d with `make check` on the six other cores, and at commit f508aec (an idle machine,
+before the distance parts), with the architecture's planned cpu-seconds for the distance parts.
 
-| part | cpu-s at 6512701 | wall s at 6512701 | cpu-s at f78ed1d | wall s at f78ed1d | cpu-s at f508aec | planned cpu-s |
-|---|---|---|---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 351 | 193 | 324 | 182 | 465 | |
-| step rules (NLDM, constraints, Monte Carlo) | 314 | 174 | 257 | 144 | 365 | |
-| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 1,302 | 655 | 1,035 | 525 | 1,698 | |
-| chains of two cells at four depths, local (2 edges × 50 samples) and process only (2 edges × 50) | 365 | 186 | 283 | 145 | 312 | 310 for the process chains |
-| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 262 | 134 | 202 | 106 | 381 | |
-| distance check, lpflow_clkinvkapwr_4 at depth 6 and 1,750 um, 100 samples × two decks | 213 | 108 | 159 | 83 | – | 290 |
-| timed path `ci`, 200 samples of both launches, and its two OpenSTA runs | 280 | 142 | 186 | 94 | 417 | |
-| sigma check | 76 | 39 | 65 | 37 | 123 | |
-| factorial, with its global-only cell against 200 reference dies | 36 | 20 | 19 | 10 | 108 | |
-| die study, 3 dies of 50 samples at four depths | 172 | 87 | 100 | 51 | 296 | |
-| ring, 3 conditions × 50 samples, and the variation report | 203 | 108 | 115 | 62 | 254 | |
-| signoff with its seven faults | 491 | 265 | 271 | 152 | 765 | |
-| total | 4,065 | 2,111 (35.2 min) | 3,015 | 1,590 (26.5 min) | 5,184, 2,684 s (44.7 min) | |
+| part | cpu-s at cf0c53a | wall s at cf0c53a | cpu-s at 6512701 | wall s at 6512701 | cpu-s at f78ed1d | wall s at f78ed1d | cpu-s at f508aec | planned cpu-s |
+|---|---|---|---|---|---|---|---|---|
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 440 | 241 | 351 | 193 | 324 | 182 | 465 | |
+| step rules (NLDM, constraints, Monte Carlo) | 381 | 209 | 314 | 174 | 257 | 144 | 365 | |
+| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 2,490 | 1,343 | 1,302 | 655 | 1,035 | 525 | 1,698 | |
+| latch constraints between grid points (`between`) | 65 | 35 | – | – | – | – | – | |
+| chains of two cells at four depths, local (2 edges × 50 samples) and process only (2 edges × 50) | 505 | 258 | 365 | 186 | 283 | 145 | 312 | 310 for the process chains |
+| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 299 | 153 | 262 | 134 | 202 | 106 | 381 | |
+| distance check, lpflow_clkinvkapwr_4 at depth 6 and 1,750 um, 100 samples × two decks | 301 | 153 | 213 | 108 | 159 | 83 | – | 290 |
+| timed path `ci`, 200 samples of both launches, and its two OpenSTA runs | 361 | 185 | 280 | 142 | 186 | 94 | 417 | |
+| sigma check | 89 | 47 | 76 | 39 | 65 | 37 | 123 | |
+| factorial, with its global-only cell against 200 reference dies | 43 | 24 | 36 | 20 | 19 | 10 | 108 | |
+| die study, 3 dies of 50 samples at four depths | 187 | 96 | 172 | 87 | 100 | 51 | 296 | |
+| ring, 3 conditions × 50 samples, and the variation report | 232 | 125 | 203 | 108 | 115 | 62 | 254 | |
+| signoff with its faults (eight at cf0c53a, seven before) | 575 | 309 | 491 | 265 | 271 | 152 | 765 | |
+| total | 5,968 | 3,178 (53.0 min) | 4,065 | 2,111 (35.2 min) | 3,015 | 1,590 (26.5 min) | 5,184, 2,684 s (44.7 min) | |
+
+The run at cf0c53a missed the aim of 45 minutes by 8 and stayed within the 60. Its char took
+2,490 cpu-s against 1,302 at 6512701 and 1,679 at 2cf6be6. In the latch's own runs the refined
+constraint tables took 768 ngspice cpu-s against 240 for the kit's grid, and every part whose
+decks did not change took 9 to 41% more cpu-seconds than at 6512701. The check between grid
+points took 65 cpu-s, and its planted fault took 0 ngspice cpu-s, every deck coming from CI's
+cache, and 25 s to rebuild the crate. No saving paid for these parts before they landed. Before
+this run, the refinement's centres and edge midpoints came to be tested against their band in
+two runs rather than searched, 768 ngspice cpu-s for the latch alone against 1,336. After it,
+char starts the latch first, so that its chain of bisection stages runs beside the other cells.
 
 The run at 6512701 took more cpu-seconds in every part than the one at f78ed1d, although the
 source between the two commits changed only the regressions of the distance check and of the far
