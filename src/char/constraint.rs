@@ -949,8 +949,8 @@ pub fn within_band(edges: &[Result<(bool, bool), String>]) -> Result<bool, Strin
 }
 
 /// Setup, hold and high pulse width of the latch. Each table starts on the
-/// kit's grid and gains index points where a cell centre, searched, misses
-/// bilinear interpolation by more than the between-point margin of the bar.
+/// kit's grid and gains index points where a cell centre misses bilinear
+/// interpolation by more than the between-point margin of the bar.
 pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Outcome> {
     let cell = job.cell;
     let Some(latch) = cell.latch.as_ref() else {

@@ -242,7 +242,7 @@ found 8 of its 18 points outside the bar, the worst 6.3 ps against 2.2 ps (hold_
 
 Every point of the check lay within the bar, the worst at 0.56 of it. The refined tables took
 768 ngspice cpu-seconds in `epav char` on the latch alone at commit cf0c53a, against 240 for the
-kit's grid, and the check took 65 cpu-seconds in CI at that commit.
+kit's grid, and the check took 58 cpu-seconds in CI at commit 644d183.
 `samples/epav_lpflow_inputisolatch_1.lib` is the latch as written by that `make check`, which
 reused the ngspice cache of an interrupted run at commit 6c8d9b3 and reproduced every figure
 but the cpu-seconds of the reports committed from commit 1896c9e.
@@ -1161,37 +1161,39 @@ CI must end within 60 minutes on a machine with two cores, and the specification
 `[ci] minutes_at_two_cores`. The figure is the wall time of `taskset -c 0,1 bash .ci/run` on a
 clean clone with an empty HOME, because cpu-seconds over two understate it: the build, the
 unit tests' compile and each fault copy run on about one core. The table below gives each part
-of that run at commit cf0c53a, with the latch's refined constraint tables and their check and
-with `make check` on the machine's six other cores, at commit 6512701 on an idle machine, at
+of that run at commit 644d183, with the latch's refined constraint tables and their check, on an
+idle machine, at commit 6512701 on an idle machine, at
 commit f78ed1d with `make check` on the six other cores, and at commit f508aec (an idle machine,
 before the distance parts), with the architecture's planned cpu-seconds for the distance parts.
 
-| part | cpu-s at cf0c53a | wall s at cf0c53a | cpu-s at 6512701 | wall s at 6512701 | cpu-s at f78ed1d | wall s at f78ed1d | cpu-s at f508aec | planned cpu-s |
+| part | cpu-s at 644d183 | wall s at 644d183 | cpu-s at 6512701 | wall s at 6512701 | cpu-s at f78ed1d | wall s at f78ed1d | cpu-s at f508aec | planned cpu-s |
 |---|---|---|---|---|---|---|---|---|
-| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 440 | 241 | 351 | 193 | 324 | 182 | 465 | |
-| step rules (NLDM, constraints, Monte Carlo) | 381 | 209 | 314 | 174 | 257 | 144 | 365 | |
-| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 2,490 | 1,343 | 1,302 | 655 | 1,035 | 525 | 1,698 | |
-| latch constraints between grid points (`between`) | 65 | 35 | – | – | – | – | – | |
-| chains of two cells at four depths, local (2 edges × 50 samples) and process only (2 edges × 50) | 505 | 258 | 365 | 186 | 283 | 145 | 312 | 310 for the process chains |
-| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 299 | 153 | 262 | 134 | 202 | 106 | 381 | |
-| distance check, lpflow_clkinvkapwr_4 at depth 6 and 1,750 um, 100 samples × two decks | 301 | 153 | 213 | 108 | 159 | 83 | – | 290 |
-| timed path `ci`, 200 samples of both launches, and its two OpenSTA runs | 361 | 185 | 280 | 142 | 186 | 94 | 417 | |
-| sigma check | 89 | 47 | 76 | 39 | 65 | 37 | 123 | |
-| factorial, with its global-only cell against 200 reference dies | 43 | 24 | 36 | 20 | 19 | 10 | 108 | |
-| die study, 3 dies of 50 samples at four depths | 187 | 96 | 172 | 87 | 100 | 51 | 296 | |
-| ring, 3 conditions × 50 samples, and the variation report | 232 | 125 | 203 | 108 | 115 | 62 | 254 | |
-| signoff with its faults (eight at cf0c53a, seven before) | 575 | 309 | 491 | 265 | 271 | 152 | 765 | |
-| total | 5,968 | 3,178 (53.0 min) | 4,065 | 2,111 (35.2 min) | 3,015 | 1,590 (26.5 min) | 5,184, 2,684 s (44.7 min) | |
+| build, unit tests, numpy, confirm, fresh draws, OpenSTA, Yosys, pending, coverage | 416 | 227 | 351 | 193 | 324 | 182 | 465 | |
+| step rules (NLDM, constraints, Monte Carlo) | 370 | 203 | 314 | 174 | 257 | 144 | 365 | |
+| char: NLDM, pin capacitance, latch constraints of six cells, sigma tables of two | 2,361 | 1,183 | 1,302 | 655 | 1,035 | 525 | 1,698 | |
+| latch constraints between grid points (`between`) | 58 | 31 | – | – | – | – | – | |
+| chains of two cells at four depths, local (2 edges × 50 samples) and process only (2 edges × 50) | 452 | 232 | 365 | 186 | 283 | 145 | 312 | 310 for the process chains |
+| AOCV check, 2 edges × 100 samples at depths 1, 3 and 6 | 280 | 143 | 262 | 134 | 202 | 106 | 381 | |
+| distance check, lpflow_clkinvkapwr_4 at depth 6 and 1,750 um, 100 samples × two decks | 247 | 124 | 213 | 108 | 159 | 83 | – | 290 |
+| timed path `ci`, 200 samples of both launches, and its two OpenSTA runs | 335 | 170 | 280 | 142 | 186 | 94 | 417 | |
+| sigma check | 90 | 46 | 76 | 39 | 65 | 37 | 123 | |
+| factorial, with its global-only cell against 200 reference dies | 36 | 19 | 36 | 20 | 19 | 10 | 108 | |
+| die study, 3 dies of 50 samples at four depths | 179 | 91 | 172 | 87 | 100 | 51 | 296 | |
+| ring, 3 conditions × 50 samples, and the variation report | 216 | 119 | 203 | 108 | 115 | 62 | 254 | |
+| signoff with its faults (eight at 644d183, seven before) | 539 | 287 | 491 | 265 | 271 | 152 | 765 | |
+| total | 5,577 | 2,875 (47.9 min) | 4,065 | 2,111 (35.2 min) | 3,015 | 1,590 (26.5 min) | 5,184, 2,684 s (44.7 min) | |
 
-The run at cf0c53a missed the aim of 45 minutes by 8 and stayed within the 60. Its char took
-2,490 cpu-s against 1,302 at 6512701 and 1,679 at 2cf6be6. In the latch's own runs the refined
-constraint tables took 768 ngspice cpu-s against 240 for the kit's grid, and every part whose
-decks did not change took 9 to 41% more cpu-seconds than at 6512701. The check between grid
-points took 65 cpu-s, and its planted fault took 0 ngspice cpu-s, every deck coming from CI's
-cache, and 25 s to rebuild the crate. No saving paid for these parts before they landed. Before
-this run, the refinement's centres and edge midpoints came to be tested against their band in
-two runs rather than searched, 768 ngspice cpu-s for the latch alone against 1,336. After it,
-char starts the latch first, so that its chain of bisection stages runs beside the other cells.
+The run at 644d183 missed the aim of 45 minutes by 3 and stayed within the 60. Its char took
+2,361 cpu-s against 1,302 at 6512701 and 1,679 at 2cf6be6. In the latch's own runs the refined
+constraint tables took 768 ngspice cpu-s against 240 for the kit's grid, and the parts whose
+decks did not change took up to 24% more cpu-seconds than at 6512701. The check between grid
+points took 58 cpu-s, and its planted fault took no ngspice cpu-second, every deck coming from
+CI's cache, and 25 s to rebuild the crate. No saving paid for these parts before they landed.
+The refinement's centres and edge midpoints are tested against their band in two runs rather
+than searched, 768 ngspice cpu-s for the latch alone against 1,336, and char starts the latch
+first, so that its chain of bisection stages runs beside the other cells. The same run at commit
+cf0c53a, before the latch started first and with `make check` on the six other cores, took
+3,178 s (53.0 min) for 5,968 cpu-s, char 2,490 cpu-s and 1,343 s.
 
 The run at 6512701 took more cpu-seconds in every part than the one at f78ed1d, although the
 source between the two commits changed only the regressions of the distance check and of the far
