@@ -2,9 +2,12 @@
 
 Epav characterises the sky130_fd_sc_hd lpflow cells in ngspice and writes Liberty that OpenSTA
 and Yosys read. The kit ships these cells with no on-chip-variation data. Every number in the
-written library comes from Epav's own ngspice runs on the kit's netlists and device models. The
-kit's shipped Liberty is read for its conventions and index grids, and its tables serve only as
-a reference.
+written library comes from Epav's own ngspice runs on the kit's netlists and device models.
+These netlists carry no layout parasitics (no junction areas and no wiring capacitance), so the
+library describes the cells before layout: its delays, transitions and pin capacitances are
+smaller than those of the laid-out cells, most at light loads, and its latch constraints differ
+from theirs. The kit's shipped Liberty is read for its conventions and index grids, and its
+tables serve only as a reference.
 
 ## 1. Set-up
 
