@@ -342,6 +342,19 @@ fn drop_missed_derates(found: &std::collections::BTreeMap<String, String>, libra
     Ok(())
 }
 
+/// Takes one missed arc (RELATED->PIN/TIMING_TYPE) out of its cell's written library.
+fn drop_missed_arc(library_dir: &std::path::Path, cell: &str, arc: &str, command: &str) -> Result<()> {
+    let parsed = arc.split_once("->").and_then(|(related, rest)| rest.split_once('/').map(|(pin, kind)| (related, pin, kind)));
+    let Some((related, pin, kind)) = parsed else {
+        anyhow::bail!("unparsed missed arc '{arc}' of {cell}");
+    };
+    let path = library_dir.join(format!("{cell}.lib"));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+    std::fs::write(&path, epav::liberty::drop_arc(&text, cell, related, pin, kind)?)?;
+    println!("{command}: {related} -> {pin} ({kind}) taken out of {}", path.display());
+    Ok(())
+}
+
 fn default_jobs() -> usize {
     std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
 }
@@ -514,18 +527,8 @@ fn run() -> Result<ExitCode> {
 
             // a timing group that misses leaves the written library and stands on the pending list
             for name in found.keys() {
-                let parsed = name.split_once('/').and_then(|(cell, arc)| {
-                    let (related, rest) = arc.split_once("->")?;
-                    let (pin, kind) = rest.split_once('/')?;
-                    Some((cell, related, pin, kind))
-                });
-                let Some((cell, related, pin, kind)) = parsed else {
-                    anyhow::bail!("unparsed miss name '{name}'");
-                };
-                let path = cli.build.join(format!("lib/cells/{cell}.lib"));
-                let text = std::fs::read_to_string(&path)?;
-                std::fs::write(&path, epav::liberty::drop_arc(&text, cell, related, pin, kind)?)?;
-                println!("constraint-check: {related} -> {pin} ({kind}) taken out of {}", path.display());
+                let (cell, arc) = name.split_once('/').ok_or_else(|| anyhow::anyhow!("unparsed miss name '{name}'"))?;
+                drop_missed_arc(&cli.build.join("lib/cells"), cell, arc, "constraint-check")?;
             }
             let passed = points.iter().filter(|p| p.passes(&bars)).count();
             println!(
@@ -898,18 +901,8 @@ fn run() -> Result<ExitCode> {
 
             // an arc that misses leaves the written library, and a cell that missed whole has none
             for name in found.keys().filter(|name| !name.ends_with(" *")) {
-                let parsed = name.split_once(' ').and_then(|(cell, arc)| {
-                    let (related, rest) = arc.split_once("->")?;
-                    let (pin, kind) = rest.split_once('/')?;
-                    Some((cell, related, pin, kind))
-                });
-                let Some((cell, related, pin, kind)) = parsed else {
-                    anyhow::bail!("unparsed miss name '{name}'");
-                };
-                let path = library_dir.join(format!("{cell}.lib"));
-                let text = std::fs::read_to_string(&path)?;
-                std::fs::write(&path, epav::liberty::drop_arc(&text, cell, related, pin, kind)?)?;
-                println!("check: {related} -> {pin} ({kind}) taken out of {}", path.display());
+                let (cell, arc) = name.split_once(' ').ok_or_else(|| anyhow::anyhow!("unparsed miss name '{name}'"))?;
+                drop_missed_arc(&library_dir, cell, arc, "check")?;
             }
             for (cell, cpu) in &checked.cpu_seconds {
                 println!("check: {cell} {samples} samples, {cpu:.1} cpu-s in ngspice");

@@ -779,6 +779,13 @@ fn point_key(related: f64, constrained: f64) -> String {
 /// Every search run, by table, output edge and point.
 type Store = BTreeMap<(usize, bool, String), Point>;
 
+/// One point of a plan's table for one output edge, with Q's delay and
+/// transition there from the cell's characterised arc.
+fn plan_search(job: &Job, nominal: &CellResult, load: f64, plan: &Plan, edge: bool, related: f64, constrained: f64) -> Result<Search> {
+    let estimate = |delay: bool, slew: f64| interpolate(arc_table(nominal, &plan.pin, edge, delay)?, slew, load);
+    search_at(job, plan.kind, edge, related, constrained, &estimate)
+}
+
 /// Searches the points not yet in the store, one bisection for each table and
 /// output edge, all of them in parallel.
 fn search_points(job: &Job, nominal: &CellResult, rules: Rules, load: f64, plans: &[Plan], wanted: &[(usize, f64, f64)], round: usize, store: &mut Store) -> Result<()> {
@@ -791,8 +798,7 @@ fn search_points(job: &Job, nominal: &CellResult, rules: Rules, load: f64, plans
             if store.contains_key(&key) || batch.iter().any(|s| s.related_slew == related && s.constrained_slew == constrained) {
                 continue;
             }
-            let estimate = |delay: bool, slew: f64| interpolate(arc_table(nominal, &plan.pin, edge, delay)?, slew, load);
-            batch.push(search_at(job, plan.kind, edge, related, constrained, &estimate)?);
+            batch.push(plan_search(job, nominal, load, plan, edge, related, constrained)?);
         }
     }
     batches.retain(|_, searches| !searches.is_empty());
@@ -904,8 +910,7 @@ fn test_points(
         let model = interpolate(table, related, constrained)?;
         let (foot, top) = band(model, job.bars.pct, floor, job.bars.margin);
         for &edge in &plan.edges {
-            let estimate = |delay: bool, slew: f64| interpolate(arc_table(nominal, &plan.pin, edge, delay)?, slew, load);
-            let search = search_at(job, plan.kind, edge, related, constrained, &estimate)?;
+            let search = plan_search(job, nominal, load, plan, edge, related, constrained)?;
             batches.entry((p, edge)).or_default().push((k, search, (foot * seconds, top * seconds)));
         }
     }
