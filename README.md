@@ -1196,7 +1196,9 @@ The refinement's centres and edge midpoints are tested against their band in two
 than searched, 768 ngspice cpu-s for the latch alone against 1,336, and char starts the latch
 first, so that its chain of bisection stages runs beside the other cells. The same run at commit
 cf0c53a, before the latch started first and with `make check` on the six other cores, took
-3,178 s (53.0 min) for 5,968 cpu-s, char 2,490 cpu-s and 1,343 s.
+3,178 s (53.0 min) for 5,968 cpu-s, char 2,490 cpu-s and 1,343 s. At commit 9ee7cdf, which
+changed no deck, the same run on an idle machine took 2,746 s (45.8 min) for 5,318 cpu-s: char
+2,210 cpu-s and 1,108 s, `between` 66 and 35 s, signoff 518 and 282 s.
 
 The run at 6512701 took more cpu-seconds in every part than the one at f78ed1d, although the
 source between the two commits changed only the regressions of the distance check and of the far
