@@ -119,8 +119,8 @@ confirm: build
 # a latch timing group that misses between its grid points is taken out of its
 # cell's library, which is merged again, and must stand on the pending list
 constraint-check: build
-	status=0; $(EPAV) constraint-check --cells $(CELLS) --jobs $(JOBS) --report build/report/constraint-check.md \
-		--misses build/check/constraint-misses.txt || status=$$?; \
+	status=0; $(EPAV) constraint-check --cells $(CELLS) --points cells/between.toml --jobs $(JOBS) \
+		--report build/report/constraint-check.md --misses build/check/constraint-misses.txt || status=$$?; \
 	$(EPAV) merge --output $(LIBRARY) build/lib/cells/*.lib && exit $$status
 
 draws: build

@@ -15,7 +15,7 @@ use crate::char::{self, CellOutcome, Job, Miss};
 use crate::deck::Bench;
 use crate::kit;
 use crate::sigma;
-use crate::spec::CellEntry;
+use crate::spec::{self, CellEntry};
 use crate::variation::factorial::{self, FactorialCell};
 use crate::variation::{dies, reference};
 
@@ -470,14 +470,17 @@ pub fn constraint_step_rule(context: &Setup, jobs: usize) -> Result<Vec<char::co
 }
 
 /// Every latch's written constraint tables searched between their grid points.
-pub fn constraint_between(context: &Setup, jobs: usize) -> Result<Vec<char::constraint::Between>> {
-    latches(context, jobs, &char::constraint::between)
+/// The latches' constraint tables held between their grid points, at the
+/// kit's check points and at the points of the list at `points`.
+pub fn constraint_between(context: &Setup, jobs: usize, points: &Path) -> Result<Vec<char::constraint::Between>> {
+    let listed = spec::read_check_points(points, &context.cells)?;
+    latches(context, jobs, &|job, written, rules| char::constraint::between(job, written, rules, &listed))
 }
 
-type LatchCheck<T> = dyn Fn(&Job, &kit::shipped::ShippedCell, char::constraint::Rules) -> Result<Vec<T>> + Sync;
+type LatchCheck<'a, T> = dyn Fn(&Job, &kit::shipped::ShippedCell, char::constraint::Rules) -> Result<Vec<T>> + Sync + 'a;
 
 /// Runs `check` on each latch of the cell list against its written library.
-fn latches<T: Send>(context: &Setup, jobs: usize, check: &LatchCheck<T>) -> Result<Vec<T>> {
+fn latches<T: Send>(context: &Setup, jobs: usize, check: &LatchCheck<'_, T>) -> Result<Vec<T>> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(jobs).build()?;
     let mut all = Vec::new();
     for entry in context.cells.iter().filter(|e| e.kind.as_deref() == Some("latch")) {

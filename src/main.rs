@@ -87,6 +87,9 @@ enum Command {
         report: PathBuf,
         #[arg(long, default_value = "build/check/constraint-misses.txt")]
         misses: PathBuf,
+        /// Points searched besides those taken from the kit's grid
+        #[arg(long, default_value = "cells/between.toml")]
+        points: PathBuf,
         #[arg(long, default_value_t = default_jobs())]
         jobs: usize,
     },
@@ -502,10 +505,10 @@ fn run() -> Result<ExitCode> {
                 return Ok(ExitCode::FAILURE);
             }
         }
-        Command::ConstraintCheck { cells, report, misses, jobs } => {
+        Command::ConstraintCheck { cells, report, misses, points, jobs } => {
             let context = flow::setup(&cli.root, &cli.build, &cli.root.join(cells))?;
             let bars = context.bars;
-            let points = flow::constraint_between(&context, jobs)?;
+            let points = flow::constraint_between(&context, jobs, &cli.root.join(points))?;
             let found = check::between::misses(&points, &bars);
             let cpu_seconds = context.runner.stats.lock().unwrap().cpu_seconds;
             let run = check::between::Run {

@@ -453,6 +453,58 @@ pub fn read_paths(path: &Path, cells: &[CellEntry], stages: usize) -> Result<Vec
     parse_paths(&text, cells, stages).with_context(|| format!("parsing {}", path.display()))
 }
 
+/// A point where the constraint check holds a latch's written table, besides
+/// those it takes from the kit's grid. A pulse width has no constrained transition.
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CheckPoint {
+    pub cell: String,
+    pub timing_type: String,
+    pub table: String,
+    /// Related and constrained pin transitions, in library units.
+    pub related: f64,
+    pub constrained: Option<f64>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CheckPointList {
+    point: Vec<CheckPoint>,
+}
+
+/// The check points of a point list, each on a latch of the cell list and a
+/// constraint table of the latch's own timing types.
+pub fn parse_check_points(text: &str, cells: &[CellEntry]) -> Result<Vec<CheckPoint>> {
+    let list: CheckPointList = toml::from_str(text)?;
+    for (k, point) in list.point.iter().enumerate() {
+        let name = format!("point {} ({} {} {})", k + 1, point.cell, point.timing_type, point.table);
+        let entry = cells.iter().find(|c| c.name == point.cell).ok_or_else(|| anyhow!("{name}: the cell is not in the cell list"))?;
+        if entry.kind.as_deref() != Some("latch") {
+            bail!("{name}: the cell is not a latch");
+        }
+        let pulse = match point.timing_type.as_str() {
+            "setup_falling" | "hold_falling" => false,
+            "min_pulse_width" => true,
+            other => bail!("{name}: '{other}' is not a latch constraint"),
+        };
+        if !matches!(point.table.as_str(), "rise_constraint" | "fall_constraint") {
+            bail!("{name}: '{}' is not a constraint table", point.table);
+        }
+        if pulse != point.constrained.is_none() {
+            bail!("{name}: a pulse width has no constrained transition, and a setup or hold time has one");
+        }
+        if !point.related.is_finite() || point.related <= 0.0 || point.constrained.is_some_and(|c| !c.is_finite() || c <= 0.0) {
+            bail!("{name}: transitions must be positive");
+        }
+    }
+    Ok(list.point)
+}
+
+pub fn read_check_points(path: &Path, cells: &[CellEntry]) -> Result<Vec<CheckPoint>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    parse_check_points(&text, cells).with_context(|| format!("parsing {}", path.display()))
+}
+
 pub fn read_cells(path: &Path) -> Result<Vec<CellEntry>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     parse_cells(&text).with_context(|| format!("parsing {}", path.display()))
@@ -653,11 +705,38 @@ mod tests {
     }
 
     #[test]
+    fn check_points_parse_and_garbled_ones_fail() {
+        let cells = parse_cells("[[cell]]\nname = \"nokit_latch\"\nkind = \"latch\"\ndata = \"D\"\nenable = \"G\"\n[[cell]]\nname = \"nokit_inv\"\n").unwrap();
+        let hold = "[[point]]\ncell = \"nokit_latch\"\ntiming_type = \"hold_falling\"\ntable = \"fall_constraint\"\nrelated = 1.5\nconstrained = 0.1\n";
+        let pulse = "[[point]]\ncell = \"nokit_latch\"\ntiming_type = \"min_pulse_width\"\ntable = \"rise_constraint\"\nrelated = 0.3\n";
+        let points = parse_check_points(&format!("{hold}{pulse}"), &cells).unwrap();
+        assert_eq!(points.len(), 2);
+        assert_eq!(points[0].constrained, Some(0.1));
+        assert_eq!(points[1].constrained, None);
+        for bad in [
+            hold.replace("nokit_latch", "nokit_inv"),
+            hold.replace("nokit_latch", "nokit_other"),
+            hold.replace("hold_falling", "recovery_rising"),
+            hold.replace("fall_constraint", "cell_fall"),
+            hold.replace("constrained = 0.1\n", ""),
+            pulse.replace("related = 0.3\n", "related = 0.3\nconstrained = 0.1\n"),
+            hold.replace("related = 1.5", "related = -1.5"),
+            hold.replace("constrained = 0.1", "constrained = nan"),
+            hold.replace("related = 1.5", "related = \"1.5\""),
+            hold.replace("table", "tables"),
+            String::new(),
+        ] {
+            assert!(parse_check_points(&bad, &cells).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
     fn project_files_parse() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let spec = read_spec(&root.join("spec/limits.toml")).unwrap();
         assert_eq!(spec.corner().section, "tt");
         let cells = read_cells(&root.join("cells/lpflow.toml")).unwrap();
         assert_eq!(cells.len(), spec.required().len());
+        assert!(!read_check_points(&root.join("cells/between.toml"), &cells).unwrap().is_empty());
     }
 }

@@ -1556,6 +1556,79 @@ pub fn check_values(kit: &[f64]) -> Result<Vec<f64>> {
     Ok(if n == 2 { vec![first] } else { vec![first, last] })
 }
 
+/// Where a check point lies on its table.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Place {
+    /// A third into the kit's first or last interval on both axes, or on a
+    /// pulse width's one row.
+    Inside,
+    /// On an outer grid line of the table, a third into a kit interval of the other axis.
+    Outer,
+    /// Named in the check's point list.
+    Listed,
+}
+
+impl Place {
+    pub fn word(self) -> &'static str {
+        match self {
+            Place::Inside => "inside",
+            Place::Outer => "outer line",
+            Place::Listed => "listed",
+        }
+    }
+}
+
+/// The check's points of a table whose kit indices are `related` and, for a
+/// 2-D table, `constrained`: the check values of both axes crossed, then each
+/// outer grid line (the first and last kit index of one axis) at the check
+/// values of the other. A pulse width's points are its check values.
+pub fn check_points(related: &[f64], constrained: Option<&[f64]>) -> Result<Vec<(f64, Option<f64>, Place)>> {
+    let across = check_values(related)?;
+    let Some(constrained) = constrained else {
+        return Ok(across.into_iter().map(|r| (r, None, Place::Inside)).collect());
+    };
+    let along = check_values(constrained)?;
+    let mut points = Vec::new();
+    for &r in &across {
+        for &c in &along {
+            points.push((r, Some(c), Place::Inside));
+        }
+    }
+    for r in [related[0], related[related.len() - 1]] {
+        for &c in &along {
+            points.push((r, Some(c), Place::Outer));
+        }
+    }
+    for &r in &across {
+        for c in [constrained[0], constrained[constrained.len() - 1]] {
+            points.push((r, Some(c), Place::Outer));
+        }
+    }
+    Ok(points)
+}
+
+/// Adds the listed points of one table to its check points, each within the
+/// kit's range on both axes; one that coincides with a check point adds nothing.
+pub fn with_listed(
+    mut points: Vec<(f64, Option<f64>, Place)>,
+    listed: &[(f64, Option<f64>)],
+    related: &[f64],
+    constrained: Option<&[f64]>,
+) -> Result<Vec<(f64, Option<f64>, Place)>> {
+    let within = |value: f64, index: &[f64]| index.first().is_some_and(|&low| value >= low) && index.last().is_some_and(|&high| value <= high);
+    for &(r, c) in listed {
+        match (c, constrained) {
+            (Some(c), Some(index)) if within(r, related) && within(c, index) => {}
+            (None, None) if within(r, related) => {}
+            _ => bail!("listed point related {r} constrained {c:?} lies off the kit's grid of its table"),
+        }
+        if !points.iter().any(|p| p.0 == r && p.1 == c) {
+            points.push((r, c, Place::Listed));
+        }
+    }
+    Ok(points)
+}
+
 /// A written constraint table, interpolated at a point off its grid, against
 /// its own search there.
 #[derive(Clone, Debug)]
@@ -1567,6 +1640,7 @@ pub struct Between {
     /// Library units; a pulse width has no constrained transition.
     pub related_slew: f64,
     pub constrained_slew: Option<f64>,
+    pub place: Place,
     /// Seconds.
     pub written: f64,
     /// The widest over the point's output edges, or the reason there is none.
@@ -1613,9 +1687,10 @@ impl Between {
     }
 }
 
-/// Each written constraint table of the latch searched at the check values of
-/// the kit's grid on both axes, and interpolated there.
-pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rules) -> Result<Vec<Between>> {
+/// Each written constraint table of the latch searched at its check points and
+/// at the listed points of its table, and interpolated there. A listed point
+/// of the cell whose table is not written fails the check.
+pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rules, listed: &[crate::spec::CheckPoint]) -> Result<Vec<Between>> {
     let cell = job.cell;
     let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{}: not a latch", cell.name))?;
     let (output, load) = output_and_load(job)?;
@@ -1631,30 +1706,35 @@ pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
         searches: Vec<Search>,
     }
     let mut batches = Vec::new();
-    for written in written_constraints(written, &cell.name)? {
+    let mut places = BTreeMap::new();
+    let tables = written_constraints(written, &cell.name)?;
+    let ours: Vec<&crate::spec::CheckPoint> = listed.iter().filter(|p| p.cell == cell.name).collect();
+    if let Some(point) = ours.iter().find(|p| !tables.iter().any(|t| t.timing.timing_type == p.timing_type && t.name == p.table)) {
+        bail!("{}: a listed point names {} {}, which the written library does not hold", cell.name, point.timing_type, point.table);
+    }
+    for written in tables {
         let WrittenTable { timing, kind, degrade, name, rise, table } = written;
         let (kit, _) = shipped_table(job, &timing.pin, &timing.related_pin, kind, name)?
             .ok_or_else(|| anyhow!("{}: the kit ships no {} {name} to take the check's grid from", cell.name, timing.timing_type))?;
-        let related = check_values(&kit.index_1)?;
-        let constrained = if kind == Kind::Pulse { vec![job.fastest()?] } else { check_values(&kit.index_2)? };
+        let kit_constrained = (kind != Kind::Pulse).then_some(kit.index_2.as_slice());
+        let own: Vec<(f64, Option<f64>)> =
+            ours.iter().filter(|p| p.timing_type == timing.timing_type && p.table == name).map(|p| (p.related, p.constrained)).collect();
+        let points = with_listed(check_points(&kit.index_1, kit_constrained)?, &own, &kit.index_1, kit_constrained)
+            .with_context(|| format!("{} {} {name}", cell.name, timing.timing_type))?;
+        let group = format!("{}->{}/{}", timing.related_pin, timing.pin, timing.timing_type);
+        let fastest = job.fastest()?;
+        for &(related_slew, constrained_slew, place) in &points {
+            places.insert(format!("{group} {name} {}", point_key(related_slew, constrained_slew.unwrap_or(fastest))), place);
+        }
         let reference = if kind == Kind::Pulse { &latch.enable } else { &latch.data };
         let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
         for edge in edges {
             let estimate = |delay: bool, slew: f64| interpolate(&nominal(reference, edge, delay)?, slew, load);
             let mut searches = Vec::new();
-            for &related_slew in &related {
-                for &constrained_slew in &constrained {
-                    searches.push(search_at(job, kind, edge, related_slew, constrained_slew, &estimate)?);
-                }
+            for &(related_slew, constrained_slew, _) in &points {
+                searches.push(search_at(job, kind, edge, related_slew, constrained_slew.unwrap_or(fastest), &estimate)?);
             }
-            batches.push(Batch {
-                group: format!("{}->{}/{}", timing.related_pin, timing.pin, timing.timing_type),
-                table: name.to_string(),
-                kind,
-                degrade,
-                written: table.clone(),
-                searches,
-            });
+            batches.push(Batch { group: group.clone(), table: name.to_string(), kind, degrade, written: table.clone(), searches });
         }
     }
     if batches.is_empty() {
@@ -1685,6 +1765,7 @@ pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
                     table: batch.table.clone(),
                     related_slew: search.related_slew,
                     constrained_slew,
+                    place: places[&format!("{} {} {}", batch.group, batch.table, point_key(search.related_slew, search.constrained_slew))],
                     written,
                     direct: result,
                 }),
@@ -1846,6 +1927,58 @@ mod tests {
         assert!(check_values(&[0.1]).is_err());
         assert!(check_values(&[0.5, 0.1]).is_err());
         assert!(check_values(&[0.1, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn check_points_inside_and_on_the_outer_grid_lines() {
+        let kit = [0.01, 0.5, 1.5];
+        let (first, last) = (0.01 + 0.49 / 3.0, 0.5 + 1.0 / 3.0);
+        let points = check_points(&kit, Some(&kit)).unwrap();
+        assert_eq!(points.len(), 12);
+        let near = |a: f64, b: f64| (a - b).abs() < 1e-12;
+        let has = |r: f64, c: f64, place: Place| points.iter().any(|p| near(p.0, r) && p.1.is_some_and(|x| near(x, c)) && p.2 == place);
+        for (r, c) in [(first, first), (first, last), (last, first), (last, last)] {
+            assert!(has(r, c, Place::Inside), "{r} {c}");
+        }
+        // each of the four outer grid lines at both check values of the other axis
+        for value in [first, last] {
+            for edge in [0.01, 1.5] {
+                assert!(has(edge, value, Place::Outer), "related {edge} constrained {value}");
+                assert!(has(value, edge, Place::Outer), "related {value} constrained {edge}");
+            }
+        }
+        // unequal axes keep their own values
+        let points = check_points(&[0.01, 0.5, 1.5], Some(&[0.1, 0.4])).unwrap();
+        // one check value on a two-point axis: 2 inside, 2 on the related lines, 4 on the constrained ones
+        assert_eq!(points.len(), 2 + 2 + 4);
+        assert!(points.iter().any(|p| p.0 == 1.5 && p.1 == Some(0.2) && p.2 == Place::Outer));
+        assert!(points.iter().any(|p| near(p.0, first) && p.1 == Some(0.4) && p.2 == Place::Outer));
+        // a pulse width's row holds its check values alone
+        let pulse = check_points(&kit, None).unwrap();
+        assert_eq!(pulse.len(), 2);
+        assert!(pulse.iter().all(|p| p.1.is_none() && p.2 == Place::Inside));
+        assert!(check_points(&[0.01], Some(&kit)).is_err());
+        assert!(check_points(&kit, Some(&[0.5, 0.1])).is_err());
+    }
+
+    #[test]
+    fn listed_points_join_within_the_kit_range() {
+        let kit = [0.01, 0.5, 1.5];
+        let points = check_points(&kit, Some(&kit)).unwrap();
+        let joined = with_listed(points.clone(), &[(1.5, Some(0.1)), (0.13, Some(0.01))], &kit, Some(&kit)).unwrap();
+        assert_eq!(joined.len(), points.len() + 2);
+        assert_eq!(joined[points.len()], (1.5, Some(0.1), Place::Listed));
+        // one that is already a check point adds nothing
+        let again = with_listed(points.clone(), &[(points[5].0, points[5].1)], &kit, Some(&kit)).unwrap();
+        assert_eq!(again, points);
+        // the grid's ends are within, a point past either end on either axis is not
+        assert!(with_listed(points.clone(), &[(0.01, Some(1.5))], &kit, Some(&kit)).is_ok());
+        for bad in [(1.6, Some(0.1)), (0.005, Some(0.1)), (0.1, Some(1.51)), (0.1, Some(0.009)), (0.1, None)] {
+            assert!(with_listed(points.clone(), &[bad], &kit, Some(&kit)).is_err(), "{bad:?}");
+        }
+        let pulse = check_points(&kit, None).unwrap();
+        assert_eq!(with_listed(pulse.clone(), &[(0.3, None)], &kit, None).unwrap().len(), 3);
+        assert!(with_listed(pulse, &[(0.3, Some(0.1))], &kit, None).is_err());
     }
 
     #[test]

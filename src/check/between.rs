@@ -28,9 +28,10 @@ pub fn report(run: &Run, points: &[Between], bars: &Bars, misses: &BTreeMap<Stri
     let mut text = String::from("# Latch constraints between grid points\n\n");
     text += "## 1. Run\n\n";
     text += "Each written constraint table of the latch was searched a third of the way into the first \
-             and the last interval of the kit's grid on both axes, with the search and pass rules of \
-             its own table points, and its bilinear value there was held to the larger of the bars \
-             below. The run is given below.\n\n";
+             and the last interval of the kit's grid on both axes (inside), at those values on each of \
+             the table's four outer grid lines (outer line), and at the points of the check's point \
+             list (listed), with the search and pass rules of its own table points. Its bilinear value \
+             there was held to the larger of the bars below. The run is given below.\n\n";
     text += "| item | value |\n|---|---|\n";
     let _ = writeln!(text, "| run | {} |", run.label);
     let _ = writeln!(text, "| bar | {}% of the direct figure or {} ps, whichever is larger |", bars.pct, bars.ps);
@@ -39,8 +40,8 @@ pub fn report(run: &Run, points: &[Between], bars: &Bars, misses: &BTreeMap<Stri
 
     text += "\n## 2. Points\n\nEvery point is listed below, in ps, with the transitions in ns. A pulse width is the \
              wider of its two output edges.\n\n";
-    text += "| cell | timing group | table | related | constrained | written | direct | last bracket | error | bar | verdict |\n";
-    text += "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    text += "| cell | timing group | table | place | related | constrained | written | direct | last bracket | error | bar | verdict |\n";
+    text += "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for point in points {
         let constrained = point.constrained_slew.map_or("–".to_string(), |c| format!("{c:.4}"));
         let figures = match (&point.direct, point.error(), point.bound(bars)) {
@@ -56,10 +57,11 @@ pub fn report(run: &Run, points: &[Between], bars: &Bars, misses: &BTreeMap<Stri
         };
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {:.4} | {constrained} | {:.2} | {figures} | {verdict} |",
+            "| {} | {} | {} | {} | {:.4} | {constrained} | {:.2} | {figures} | {verdict} |",
             point.cell.trim_start_matches("sky130_fd_sc_hd__"),
             point.group,
             point.table,
+            point.place.word(),
             point.related_slew,
             point.written * 1e12
         );
@@ -81,7 +83,7 @@ pub fn report(run: &Run, points: &[Between], bars: &Bars, misses: &BTreeMap<Stri
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::char::constraint::Found;
+    use crate::char::constraint::{Found, Place};
 
     fn bars() -> Bars {
         Bars { pct: 5.0, ps: 2.0, margin: 0.8 }
@@ -94,6 +96,7 @@ mod tests {
             table: "fall_constraint".to_string(),
             related_slew: 0.1733,
             constrained_slew: Some(0.1733),
+            place: Place::Outer,
             written: written_ps * 1e-12,
             direct: direct_ps.map(|v| Found { value: v * 1e-12, resolution: 0.05e-12 }),
         }
@@ -136,6 +139,7 @@ mod tests {
         assert!(found.contains_key("nokit_latch/SLEEP_B->SLEEP_B/min_pulse_width"));
         let text = report(&Run { label: "test".to_string(), cpu_seconds: 1.0 }, &points, &bars(), &found);
         assert_eq!(text.matches("| miss |").count(), 1);
+        assert_eq!(text.matches("| outer line |").count(), 4);
         assert!(text.contains("no figure: deck failed"));
     }
 }

@@ -218,9 +218,12 @@ negative figure is moved 30% of its size further below zero).
 
 `epav constraint-check` holds every written constraint table between its grid points. On each
 axis it takes a third of the way into the first and into the last interval of the kit's index
-(0.1733 and 0.8333 ns on the kit's 0.01, 0.5 and 1.5 ns), and it searches each table at the
-four points those values give, or at the two of a pulse width, with the tables' own search and
-pass rules. A third is never a grid point or a point that halving an interval can reach. The
+(0.1733 and 0.8333 ns on the kit's 0.01, 0.5 and 1.5 ns). It searches each table at the four
+points those values give inside the table, at those values on each of the table's four outer
+grid lines (SLEEP_B or D at 0.01 or 1.5 ns, eight points), and at the points that
+`cells/between.toml` lists for the table; a pulse width has one row, searched at its two check
+values. Every search has the tables' own range, halvings and pass rules. A third is never a grid
+point or a point that halving an interval can reach. The
 table's bilinear value there must lie within the larger of 5% of the searched figure and 2 ps,
 signoff's arc bars. A timing group with a point that misses, or that gives no figure, is taken
 out of the cell's library, the library is merged again, and the group must stand on
