@@ -649,3 +649,10 @@ names the part, and the rule stands in that part's row of ``signoff/pending``.
      - Grids refined as the NLDM tables; ``epav constraint-check`` searches a third into each
        interval.
      - Fault constraint-kit-grid; CI runs the check.
+   * - 49
+     - Refined latch tables missed the bar along their outer grid lines, where cell centres
+       passed.
+     - high
+     - Every edge midpoint is tested and splits its interval; the check searches the outer lines
+       and listed points.
+     - Tests ``edges_split_their_interval_and_a_lone_centre_both``; CI runs the check.

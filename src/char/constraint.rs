@@ -718,7 +718,8 @@ fn arc_table<'a>(nominal: &'a CellResult, input: &str, rise: bool, delay: bool) 
 
 /// One constraint table: its timing group, the output edges whose wider
 /// figure it holds (both for a pulse width) and its grid, which starts as
-/// the kit's and gains points where a centre misses interpolation.
+/// the kit's and gains points where a cell centre or an edge midpoint misses
+/// interpolation.
 struct Plan {
     kind: Kind,
     pin: String,
@@ -762,14 +763,101 @@ impl Plan {
         centres
     }
 
-    /// Midpoints of the four edges of cell (i, j): two across the related
-    /// interval, then two across the constrained one.
-    fn edge_midpoints(&self, i: usize, j: usize) -> [(f64, f64); 4] {
+    /// Every point that refinement tests: the centre of each grid cell and,
+    /// on a 2-D table, the midpoint of each edge of the grid, outer and
+    /// inner. A pulse width's centres are the midpoints of its one row.
+    fn spots(&self) -> Vec<Spot> {
         let (r, c) = (&self.related_grid, &self.constrained_grid);
-        let related = 0.5 * (r[i] + r[i + 1]);
-        let constrained = 0.5 * (c[j] + c[j + 1]);
-        [(related, c[j]), (related, c[j + 1]), (r[i], constrained), (r[i + 1], constrained)]
+        let mut spots: Vec<Spot> = self
+            .centres()
+            .into_iter()
+            .map(|(i, j, related, constrained)| {
+                let high = if self.pulse() { c[0] } else { c[j + 1] };
+                Spot::new(Shape::Centre(i, j), related, constrained, (r[i], r[i + 1]), (c[j], high))
+            })
+            .collect();
+        if self.pulse() {
+            return spots;
+        }
+        for i in 0..r.len() - 1 {
+            for (j, &line) in c.iter().enumerate() {
+                spots.push(Spot::new(Shape::Related(i, j), 0.5 * (r[i] + r[i + 1]), line, (r[i], r[i + 1]), (line, line)));
+            }
+        }
+        for (i, &line) in r.iter().enumerate() {
+            for j in 0..c.len() - 1 {
+                spots.push(Spot::new(Shape::Constrained(i, j), line, 0.5 * (c[j] + c[j + 1]), (line, line), (c[j], c[j + 1])));
+            }
+        }
+        spots
     }
+}
+
+/// What a tested point is on its grid.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Shape {
+    /// Centre of cell (i, j).
+    Centre(usize, usize),
+    /// Midpoint of related interval i on constrained grid line j.
+    Related(usize, usize),
+    /// Midpoint of constrained interval j on related grid line i.
+    Constrained(usize, usize),
+}
+
+impl Shape {
+    fn word(self) -> &'static str {
+        match self {
+            Shape::Centre(..) => "centre",
+            _ => "edge midpoint",
+        }
+    }
+}
+
+/// A point that refinement tests, keyed by itself and the grid values that
+/// bound its interpolation, so a verdict stands while those stay on the grid.
+#[derive(Clone, Debug, PartialEq)]
+struct Spot {
+    shape: Shape,
+    related: f64,
+    constrained: f64,
+    key: String,
+}
+
+impl Spot {
+    fn new(shape: Shape, related: f64, constrained: f64, across: (f64, f64), along: (f64, f64)) -> Spot {
+        let key = format!("{} [{}, {}] [{}, {}]", point_key(related, constrained), across.0, across.1, along.0, along.1);
+        Spot { shape, related, constrained, key }
+    }
+}
+
+/// Intervals to split, related then constrained, from the points that missed:
+/// an edge midpoint splits the interval it lies in; a centre splits both of
+/// its cell's intervals when no edge of the cell missed, and a pulse width's
+/// centre its one interval.
+fn splits(missed: &[Spot], pulse: bool) -> (BTreeSet<usize>, BTreeSet<usize>) {
+    let (mut related, mut constrained) = (BTreeSet::new(), BTreeSet::new());
+    let shapes: Vec<Shape> = missed.iter().map(|s| s.shape).collect();
+    for &shape in &shapes {
+        match shape {
+            Shape::Related(i, _) => {
+                related.insert(i);
+            }
+            Shape::Constrained(_, j) => {
+                constrained.insert(j);
+            }
+            Shape::Centre(i, _) if pulse => {
+                related.insert(i);
+            }
+            Shape::Centre(i, j) => {
+                let edges = [Shape::Related(i, j), Shape::Related(i, j + 1), Shape::Constrained(i, j), Shape::Constrained(i + 1, j)];
+                if !edges.iter().any(|e| shapes.contains(e)) {
+                    related.insert(i);
+                    constrained.insert(j);
+                }
+            }
+        }
+    }
+    (related, constrained)
 }
 
 fn point_key(related: f64, constrained: f64) -> String {
@@ -954,8 +1042,9 @@ pub fn within_band(edges: &[Result<(bool, bool), String>]) -> Result<bool, Strin
 }
 
 /// Setup, hold and high pulse width of the latch. Each table starts on the
-/// kit's grid and gains index points where a cell centre misses bilinear
-/// interpolation by more than the between-point margin of the bar.
+/// kit's grid and gains index points where a cell centre or the midpoint of
+/// a grid edge misses bilinear interpolation by more than the between-point
+/// margin of the bar.
 pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Outcome> {
     let cell = job.cell;
     let Some(latch) = cell.latch.as_ref() else {
@@ -991,13 +1080,13 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
         }
     }
 
-    // refinement rounds: grid points searched, then open centres tested, then the
-    // edge midpoints of the cells whose centre missed
+    // refinement rounds: grid points searched, then every centre and edge
+    // midpoint not yet within the margin tested, then the intervals split
     let mut store = Store::new();
     let mut open = vec![true; plans.len()];
     let mut failures: Vec<Option<String>> = vec![None; plans.len()];
     let mut passed: Vec<BTreeSet<String>> = vec![BTreeSet::new(); plans.len()];
-    let mut tested = vec![0; plans.len()];
+    let mut tested = vec![(0, 0); plans.len()];
     for round in 0..=super::REFINE_ROUNDS {
         let mut wanted = Vec::new();
         for (p, plan) in plans.iter().enumerate().filter(|(p, _)| open[*p]) {
@@ -1013,59 +1102,59 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
         search_points(job, nominal, rules, load, &plans, &wanted, round, &mut store)?;
         let tables = current_tables(job, &store, &plans, &mut open, &mut failures);
 
-        // centres that miss
-        let mut centres = Vec::new();
-        let mut cells = Vec::new();
+        let mut points = Vec::new();
+        let mut spots = Vec::new();
         for (p, plan) in plans.iter().enumerate().filter(|(p, _)| open[*p]) {
-            for (i, j, related, constrained) in plan.centres() {
-                if !passed[p].contains(&point_key(related, constrained)) {
-                    centres.push((p, related, constrained));
-                    cells.push((i, j));
+            for spot in plan.spots() {
+                if !passed[p].contains(&spot.key) {
+                    match spot.shape {
+                        Shape::Centre(..) => tested[p].0 += 1,
+                        _ => tested[p].1 += 1,
+                    }
+                    points.push((p, spot.related, spot.constrained));
+                    spots.push(spot);
                 }
             }
         }
-        for &(p, _, _) in &centres {
-            tested[p] += 1;
-        }
-        let verdicts = test_points(job, nominal, rules, load, &plans, &tables, &centres, &format!("round {round} centres"))?;
-        let mut failing: Vec<Vec<(usize, usize)>> = vec![Vec::new(); plans.len()];
-        for ((&(p, related, constrained), &cell), verdict) in centres.iter().zip(&cells).zip(verdicts) {
+        let verdicts = test_points(job, nominal, rules, load, &plans, &tables, &points, &format!("round {round} centres and edge midpoints"))?;
+        let mut missed: Vec<Vec<Spot>> = vec![Vec::new(); plans.len()];
+        for ((&(p, _, _), spot), verdict) in points.iter().zip(spots).zip(verdicts) {
             match verdict {
                 Ok(true) => {
-                    passed[p].insert(point_key(related, constrained));
+                    passed[p].insert(spot.key);
                 }
-                Ok(false) => failing[p].push(cell),
+                Ok(false) => missed[p].push(spot),
                 Err(reason) => {
-                    failures[p].get_or_insert(format!("no figure and no error measured: centre at {}: {reason}", plans[p].label(related, constrained)));
+                    failures[p].get_or_insert(format!(
+                        "no figure and no error measured: {} at {}: {reason}",
+                        spot.shape.word(),
+                        plans[p].label(spot.related, spot.constrained)
+                    ));
                     open[p] = false;
                 }
             }
         }
 
-        // a centre that still misses after the last refinement is searched for its error
+        // a point that still misses after the last refinement is searched for its error
         if round == super::REFINE_ROUNDS {
-            let mut missed = Vec::new();
-            for (p, plan) in plans.iter().enumerate().filter(|(p, _)| open[*p] && !failing[*p].is_empty()) {
-                let centres = plan.centres();
-                for &(i, j) in &failing[p] {
-                    let (_, _, related, constrained) = centres.iter().find(|c| c.0 == i && c.1 == j).copied().expect("a centre of the grid");
-                    missed.push((p, related, constrained));
-                }
+            let mut searched = Vec::new();
+            for p in (0..plans.len()).filter(|&p| open[p]) {
+                searched.extend(missed[p].iter().map(|spot| (p, spot.related, spot.constrained)));
             }
-            search_points(job, nominal, rules, load, &plans, &missed, round + 1, &mut store)?;
+            search_points(job, nominal, rules, load, &plans, &searched, round + 1, &mut store)?;
             for p in 0..plans.len() {
-                if !open[p] || failing[p].is_empty() {
+                if !open[p] || missed[p].is_empty() {
                     continue;
                 }
                 let plan = &plans[p];
-                let errors: Vec<String> = missed
+                let table = tables[p].as_ref().expect("an open plan has a table");
+                let errors: Vec<String> = missed[p]
                     .iter()
-                    .filter(|(q, _, _)| *q == p)
-                    .map(|&(_, related, constrained)| {
-                        let table = tables[p].as_ref().expect("an open plan has a table");
-                        match between_ratio(job, &store, p, plan, table, related, constrained) {
-                            Ok(ratio) => format!("{ratio:.2} of the bar at {}", plan.label(related, constrained)),
-                            Err(reason) => format!("no figure at {}: {reason}", plan.label(related, constrained)),
+                    .map(|spot| {
+                        let at = format!("{} at {}", spot.shape.word(), plan.label(spot.related, spot.constrained));
+                        match between_ratio(job, &store, p, plan, table, spot.related, spot.constrained) {
+                            Ok(ratio) => format!("{ratio:.2} of the bar at the {at}"),
+                            Err(reason) => format!("no figure at the {at}: {reason}"),
                         }
                     })
                     .collect();
@@ -1075,69 +1164,24 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
             break;
         }
 
-        // edge midpoints of the missed cells
-        let mut midpoints = Vec::new();
-        let mut sides = Vec::new();
-        for (p, plan) in plans.iter().enumerate().filter(|(p, plan)| open[*p] && !plan.pulse()) {
-            for &(i, j) in &failing[p] {
-                for (k, (related, constrained)) in plan.edge_midpoints(i, j).into_iter().enumerate() {
-                    midpoints.push((p, related, constrained));
-                    sides.push(((p, i, j), k < 2));
-                }
-            }
-        }
-        let verdicts = test_points(job, nominal, rules, load, &plans, &tables, &midpoints, &format!("round {round} edge midpoints"))?;
-
-        // split the axes whose edge midpoints miss, or both where none does
-        let mut split: Vec<(BTreeSet<usize>, BTreeSet<usize>)> = vec![(BTreeSet::new(), BTreeSet::new()); plans.len()];
-        let mut misses: BTreeMap<(usize, usize, usize), (bool, bool)> = BTreeMap::new();
-        for ((&(p, related, constrained), &(cell, across_related)), verdict) in midpoints.iter().zip(&sides).zip(verdicts) {
-            match verdict {
-                Ok(within) => {
-                    let entry = misses.entry(cell).or_insert((false, false));
-                    if !within && across_related {
-                        entry.0 = true;
-                    } else if !within {
-                        entry.1 = true;
-                    }
-                }
-                Err(reason) => {
-                    failures[p].get_or_insert(format!("no figure and no error measured: edge midpoint at {}: {reason}", plans[p].label(related, constrained)));
-                    open[p] = false;
-                }
-            }
-        }
         for p in 0..plans.len() {
             if !open[p] {
                 continue;
             }
-            if failing[p].is_empty() {
+            if missed[p].is_empty() {
                 open[p] = false;
                 continue;
             }
-            for &(i, j) in &failing[p] {
-                if plans[p].pulse() {
-                    split[p].0.insert(i);
-                    continue;
-                }
-                let (related_miss, constrained_miss) = misses.get(&(p, i, j)).copied().unwrap_or((false, false));
-                if related_miss || !constrained_miss {
-                    split[p].0.insert(i);
-                }
-                if constrained_miss || !related_miss {
-                    split[p].1.insert(j);
-                }
-            }
+            let (related, constrained) = splits(&missed[p], plans[p].pulse());
             let plan = &mut plans[p];
-            let related: Vec<f64> = split[p].0.iter().map(|&i| 0.5 * (plan.related_grid[i] + plan.related_grid[i + 1])).collect();
-            let constrained: Vec<f64> = split[p].1.iter().map(|&j| 0.5 * (plan.constrained_grid[j] + plan.constrained_grid[j + 1])).collect();
+            let related: Vec<f64> = related.iter().map(|&i| 0.5 * (plan.related_grid[i] + plan.related_grid[i + 1])).collect();
+            let constrained: Vec<f64> = constrained.iter().map(|&j| 0.5 * (plan.constrained_grid[j] + plan.constrained_grid[j + 1])).collect();
             plan.related_grid.extend(related);
             plan.constrained_grid.extend(constrained);
             plan.related_grid.sort_by(f64::total_cmp);
             plan.constrained_grid.sort_by(f64::total_cmp);
         }
     }
-
     // tables per timing group; a group with any table missed is left out whole
     let mut tables: BTreeMap<Kind, ConstraintTables> = BTreeMap::new();
     let mut reasons: BTreeMap<Kind, Vec<String>> = BTreeMap::new();
@@ -1168,7 +1212,7 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
             .filter_map(|(_, point)| point.found.as_ref().ok().map(|f| f.resolution))
             .fold(0.0, f64::max);
         notes.push(format!(
-            "{} {}->{} {} {}: {}x{} (kit {}x{}), {} halvings, widest last bracket {:.3} ps, {} centres tested, every centre of the grid within {} of the bar",
+            "{} {}->{} {} {}: {}x{} (kit {}x{}), {} halvings, widest last bracket {:.3} ps, {} centres and {} edge midpoints tested, every centre and edge midpoint of the grid within {} of the bar",
             cell.name,
             plan.related,
             plan.pin,
@@ -1180,7 +1224,8 @@ pub fn characterise(job: &Job, nominal: &CellResult, rules: Rules) -> Result<Out
             plan.kit.1,
             rules.halvings,
             resolution * 1e12,
-            tested[p],
+            tested[p].0,
+            tested[p].1,
             job.bars.margin
         ));
         if plan.pulse() {
@@ -1903,11 +1948,62 @@ mod tests {
         assert_eq!(centres.len(), 4);
         assert_eq!(centres[0], (0, 0, 0.255, 0.255));
         assert_eq!(centres[3], (1, 1, 1.0, 1.0));
-        assert_eq!(setup.edge_midpoints(0, 1), [(0.255, 0.5), (0.255, 1.5), (0.01, 1.0), (0.5, 1.0)]);
 
-        // a pulse width has one column, and its centres lie on it
+        // 4 centres, then 6 edges across the related intervals and 6 across the constrained ones
+        let spots = setup.spots();
+        assert_eq!(spots.len(), 4 + 6 + 6);
+        let at = |shape: Shape| spots.iter().find(|s| s.shape == shape).map(|s| (s.related, s.constrained)).unwrap();
+        assert_eq!(at(Shape::Centre(0, 1)), (0.255, 1.0));
+        // the outer grid lines: D at 0.01 and 1.5 ns, SLEEP_B at 0.01 and 1.5 ns
+        assert_eq!(at(Shape::Related(0, 0)), (0.255, 0.01));
+        assert_eq!(at(Shape::Related(1, 2)), (1.0, 1.5));
+        assert_eq!(at(Shape::Constrained(2, 0)), (1.5, 0.255));
+        assert_eq!(at(Shape::Constrained(0, 1)), (0.01, 1.0));
+        // an inner line
+        assert_eq!(at(Shape::Constrained(1, 0)), (0.5, 0.255));
+        let mut keys: Vec<&str> = spots.iter().map(|s| s.key.as_str()).collect();
+        keys.sort();
+        keys.dedup();
+        assert_eq!(keys.len(), spots.len());
+
+        // a centre and an edge midpoint at the same point keep their own keys
+        let finer = plan(Kind::Setup, vec![0.01, 0.255, 0.5], vec![0.01, 0.5, 1.5]);
+        let edge = finer.spots().into_iter().find(|s| s.shape == Shape::Constrained(1, 0)).unwrap();
+        let centre = setup.spots().into_iter().find(|s| s.shape == Shape::Centre(0, 0)).unwrap();
+        assert_eq!((edge.related, edge.constrained), (centre.related, centre.constrained));
+        assert_ne!(edge.key, centre.key);
+
+        // a pulse width has one column, and its centres lie on it with no edges
         let pulse = plan(Kind::Pulse, vec![0.01, 0.5, 1.5], vec![0.01]);
         assert_eq!(pulse.centres(), vec![(0, 0, 0.255, 0.01), (1, 0, 1.0, 0.01)]);
+        assert!(pulse.spots().iter().all(|s| matches!(s.shape, Shape::Centre(_, 0)) && s.constrained == 0.01));
+        assert_eq!(pulse.spots().len(), 2);
+    }
+
+    fn spot(shape: Shape) -> Spot {
+        Spot::new(shape, 0.0, 0.0, (0.0, 0.0), (0.0, 0.0))
+    }
+
+    #[test]
+    fn edges_split_their_interval_and_a_lone_centre_both() {
+        let set = |v: &[usize]| v.iter().copied().collect::<BTreeSet<usize>>();
+        // an outer edge whose cell's centre passed splits its own interval alone
+        assert_eq!(splits(&[spot(Shape::Constrained(2, 0))], false), (set(&[]), set(&[0])));
+        assert_eq!(splits(&[spot(Shape::Related(0, 0))], false), (set(&[0]), set(&[])));
+        // a centre whose cell has a missed edge leaves the split to the edge, in either order
+        for missed in [
+            vec![spot(Shape::Centre(1, 0)), spot(Shape::Related(1, 1))],
+            vec![spot(Shape::Related(1, 1)), spot(Shape::Centre(1, 0))],
+        ] {
+            assert_eq!(splits(&missed, false), (set(&[1]), set(&[])));
+        }
+        // a missed edge of another cell does not
+        assert_eq!(splits(&[spot(Shape::Centre(1, 0)), spot(Shape::Related(0, 2))], false), (set(&[0, 1]), set(&[0])));
+        // a centre with no missed edge splits both of its intervals
+        assert_eq!(splits(&[spot(Shape::Centre(1, 2))], false), (set(&[1]), set(&[2])));
+        // a pulse width's centre splits its one axis
+        assert_eq!(splits(&[spot(Shape::Centre(3, 0))], true), (set(&[3]), set(&[])));
+        assert_eq!(splits(&[], false), (set(&[]), set(&[])));
     }
 
     #[test]

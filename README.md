@@ -169,18 +169,21 @@ table is indexed by the related pin's transition and then the constrained pin's.
 for D falling. A figure is the time between the two edges at the input thresholds, and Q
 carries the smallest load of its delay grid.
 
-Each table starts on the grid of the kit's own timing group and is refined as the NLDM tables
-are. The centre of every grid cell is tested against the table's bilinear value there, with
-0.8 of signoff's arc bar (the larger of 5% and 2 ps) as the margin. The figures within that
-margin form a band, and the centre's figure lies in it exactly when the run at the top of the
-band passes and the run at its foot fails, so two runs decide a centre where a search takes
-sixteen. Where a centre misses, the midpoints of the cell's four edges are tested the same way.
-The axis whose edge midpoints miss is split at the cell's middle, or both axes where neither
-does, and every new grid point is searched. A pulse width table has one axis, so a missed centre
-splits its interval. After three refinements a centre that still misses is searched for its
-error, and its timing group is left out and listed with that error. A pulse width is the wider
-of the figures for Q rising and Q falling, so its centre passes when both edges pass at the top
-and one fails at the foot.
+Each table starts on the grid of the kit's own timing group and is refined. The centre of
+every grid cell and the midpoint of every edge of the grid, on the outer grid lines and the inner
+ones, are tested against the table's bilinear value there, with 0.8 of signoff's arc bar (the
+larger of 5% and 2 ps) as the margin. On an edge the bilinear value is the straight line between
+the edge's two grid points. The figures within that margin form a band, and a point's figure
+lies in it exactly when the run at the top of the band passes and the run at its foot fails, so
+two runs decide a point where a search takes sixteen. An edge midpoint that misses splits the
+interval it lies in, and a centre that misses splits both of its cell's intervals where none of
+the cell's four edges missed; every new grid point is searched, and the new centres and edge
+midpoints are tested. A verdict stands while the grid points around its point stay. A pulse
+width table has one axis, so its centres are its only points and a missed one splits its
+interval. After three refinements a centre or edge midpoint that still misses is searched for
+its error, and its timing group is left out and listed with that error. A pulse width is the
+wider of the figures for Q rising and Q falling, so its centre passes when both edges pass at the
+top and one fails at the foot.
 
 Every figure is found by bisection over the offset between the two edges. Both ends are run
 first, and then the bracket is halved 14 times. The figure written is the passing end of the
