@@ -1,4 +1,4 @@
-/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at cf0c53a */
+/* epav_lpflow_clkinvkapwr_4.lib : written by make sample from the run at e9b1c45 */
 library ("epav__tt_025C_1v80") {
     define(def_sim_opt, library, string);
     define(default_arc_mode, library, string);

@@ -1,4 +1,4 @@
-/* epav_lpflow_inputisolatch_1.lib : written by make sample from the run at cf0c53a */
+/* epav_lpflow_inputisolatch_1.lib : written by make sample from the run at e9b1c45 */
 library ("epav__tt_025C_1v80") {
     define(def_sim_opt, library, string);
     define(default_arc_mode, library, string);
@@ -131,17 +131,17 @@ library ("epav__tt_025C_1v80") {
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    lu_table_template ("vio_5_3") {
+    lu_table_template ("vio_6_6") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4, 5, 6");
+        index_2("1, 2, 3, 4, 5, 6");
     }
-    lu_table_template ("vio_5_4") {
+    lu_table_template ("vio_7_3") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5");
-        index_2("1, 2, 3, 4");
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3");
     }
     lu_table_template ("vio_7_9") {
         variable_1 : "related_pin_transition";
@@ -149,10 +149,10 @@ library ("epav__tt_025C_1v80") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    lu_table_template ("vio_8_9") {
+    lu_table_template ("vio_9_9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     lu_table_template ("constraint_5") {
@@ -269,11 +269,12 @@ library ("epav__tt_025C_1v80") {
                 related_pin : "SLEEP_B";
                 timing_type : "setup_falling";
                 violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_8_9") {
-                    index_1("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
+                rise_constraint ("vio_9_9") {
+                    index_1("0.01, 0.1325, 0.19375, 0.255, 0.3775, 0.5, 0.75, 1, 1.5");
                     index_2("0.01, 0.1325, 0.255, 0.3775, 0.5, 0.75, 1, 1.25, 1.5");
                     values("0.004901071344, 0.04160906389, 0.07138681205, 0.09319574637, 0.1101241983, 0.1351502523, 0.1523615853, 0.16383597, 0.171970857", \
                            "-0.04710416661, -0.01334271976, 0.01451716431, 0.03586308986, 0.05263674153, 0.07797099662, 0.09500273434, 0.1069724253, 0.1148132692", \
+                           "-0.0701265931, -0.03697106535, -0.009874961596, 0.01093341344, 0.02745199199, 0.05274657585, 0.06996434888, 0.08197048144, 0.09025426494", \
                            "-0.09006551921, -0.05751152645, -0.03100753413, -0.01064876261, 0.005731644531, 0.03085317848, 0.04810100472, 0.05995844133, 0.06821029244", \
                            "-0.1240434054, -0.09260909973, -0.06733129555, -0.04740070252, -0.03160067658, -0.007236895607, 0.0100594854, 0.02240424808, 0.03079911913", \
                            "-0.1532411994, -0.1228394759, -0.09853459278, -0.07902130514, -0.0634456782, -0.03962581297, -0.02251317306, -0.0103993151, -0.002118732382", \
@@ -281,11 +282,13 @@ library ("epav__tt_025C_1v80") {
                            "-0.2482048187, -0.2214583174, -0.2001069339, -0.1823835744, -0.1673349877, -0.1448392234, -0.1286427573, -0.1170949764, -0.10877115", \
                            "-0.3258966835, -0.302418852, -0.2828831014, -0.2666330225, -0.2522683625, -0.2304728988, -0.2149467462, -0.2035513979, -0.1956789723");
                 }
-                fall_constraint ("vio_5_3") {
-                    index_1("0.01, 0.255, 0.5, 1, 1.5");
+                fall_constraint ("vio_7_3") {
+                    index_1("0.01, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5");
                     index_2("0.01, 0.5, 1.5");
                     values("0.1721872128, 0.3328965908, 0.572351338", \
+                           "0.1309612752, 0.2920167899, 0.5294305405", \
                            "0.1063560482, 0.2664799137, 0.5010739035", \
+                           "0.08760139713, 0.2467004651, 0.4791205873", \
                            "0.07920824858, 0.229373753, 0.4596650978", \
                            "0.05533787892, 0.1761910834, 0.3946924385", \
                            "0.03779315138, 0.138615591, 0.3379239435");
@@ -306,14 +309,15 @@ library ("epav__tt_025C_1v80") {
                            "0.2596283389, 0.2326203195, 0.2119842117, 0.1959934693, 0.1833696929, 0.164685053, 0.1524356085, 0.1440077885, 0.1389517869", \
                            "0.3388944639, 0.3141908441, 0.2950495234, 0.2798807029, 0.2679381558, 0.25, 0.2381073305, 0.2301996661, 0.225165479");
                 }
-                fall_constraint ("vio_5_4") {
-                    index_1("0.01, 0.1325, 0.255, 0.5, 1.5");
-                    index_2("0.01, 0.255, 0.5, 1.5");
-                    values("-0.1328605946, -0.2165180889, -0.2894544881, -0.5112102478", \
-                           "-0.09485467476, -0.1790373501, -0.251753899, -0.4712800827", \
-                           "-0.07273108555, -0.1562298342, -0.2281463863, -0.4450685637", \
-                           "-0.04200911806, -0.1219496078, -0.192070645, -0.4050755861", \
-                           "0.0494209239, -0.01971146527, -0.08126012542, -0.28397712");
+                fall_constraint ("vio_6_6") {
+                    index_1("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    index_2("0.01, 0.07125, 0.1325, 0.255, 0.5, 1.5");
+                    values("-0.1328605946, -0.1556122446, -0.1760581242, -0.2165180889, -0.2894544881, -0.5112102478", \
+                           "-0.09485467476, -0.1176604131, -0.13824283, -0.1790373501, -0.251753899, -0.4712800827", \
+                           "-0.07273108555, -0.09531049671, -0.1158115995, -0.1562298342, -0.2281463863, -0.4450685637", \
+                           "-0.04200911806, -0.06402505352, -0.08345392294, -0.1219496078, -0.192070645, -0.4050755861", \
+                           "0.004840850205, -0.01606700225, -0.03337258706, -0.06718006711, -0.1331215414, -0.3404187215", \
+                           "0.0494209239, 0.02852486041, 0.01189554561, -0.01971146527, -0.08126012542, -0.28397712");
                 }
             }
         }

@@ -235,26 +235,25 @@ holds. A point without a figure also fails the command. The report is written to
 `build/report/constraint-check.md` and the groups that missed to
 `build/check/constraint-misses.txt`.
 
-The table below gives each table of lpflow_inputisolatch_1 from `make check` at commit cf0c53a,
-with the point of the check nearest its bar (SLEEP_B's transition, then D's). On the kit's grid alone the same check
-found 8 of its 18 points outside the bar, the worst 6.3 ps against 2.2 ps (hold_falling
-`rise_constraint` at 0.1733 ns on SLEEP_B and 0.8333 ns on D) and 15.1 ps against 8.9 ps
-(setup_falling `fall_constraint` at 0.1733 ns on both pins).
+The table below gives each table of lpflow_inputisolatch_1 from `make check` at commit e9b1c45,
+with the point of the check nearest its bar (SLEEP_B's transition, then D's) and where it lies.
 
-| table | grid (kit) | centres tested | worst check point | error | bar |
-|---|---|---|---|---|---|
-| setup_falling `rise_constraint` | 8 × 9 (3 × 3) | 88 | 0.1733, 0.1733 ns | 0.64 ps | 2.00 ps |
-| setup_falling `fall_constraint` | 5 × 3 (3 × 3) | 12 | 0.1733, 0.1733 ns | 3.22 ps | 8.93 ps |
-| hold_falling `rise_constraint` | 7 × 9 (3 × 3) | 76 | 0.8333, 0.8333 ns | 2.40 ps | 6.41 ps |
-| hold_falling `fall_constraint` | 5 × 4 (3 × 3) | 18 | 0.8333, 0.1733 ns | 1.69 ps | 3.04 ps |
-| min_pulse_width `rise_constraint` | 5 (3) | 6 | 0.8333 ns | 3.06 ps | 9.00 ps |
+| table | grid (kit) | centres tested | edge midpoints tested | worst check point | place | error | bar |
+|---|---|---|---|---|---|---|---|
+| setup_falling `rise_constraint` | 9 × 9 (3 × 3) | 92 | 200 | 0.01, 0.1733 ns | outer line | 1.12 ps | 2.63 ps |
+| setup_falling `fall_constraint` | 7 × 3 (3 × 3) | 20 | 44 | 0.1733, 0.8333 ns | inside | 8.28 ps | 18.53 ps |
+| hold_falling `rise_constraint` | 7 × 9 (3 × 3) | 68 | 152 | 0.8333, 1.5 ns | outer line | 2.85 ps | 5.32 ps |
+| hold_falling `fall_constraint` | 6 × 6 (3 × 3) | 40 | 84 | 1.5, 0.8333 ns | outer line | 6.43 ps | 7.76 ps |
+| min_pulse_width `rise_constraint` | 5 (3) | 6 | – | 0.8333 ns | inside | 3.06 ps | 9.00 ps |
 
-Every point of the check lay within the bar, the worst at 0.56 of it. The refined tables took
-768 ngspice cpu-seconds in `epav char` on the latch alone at commit cf0c53a, against 240 for the
-kit's grid, and the check took 58 cpu-seconds in CI at commit 644d183.
-`samples/epav_lpflow_inputisolatch_1.lib` is the latch as written by that `make check`, which
-reused the ngspice cache of an interrupted run at commit 6c8d9b3 and reproduced every figure
-but the cpu-seconds of the reports committed from commit 1896c9e.
+All 56 points of the check lay within the bar, the worst at 0.83 of it, and the six listed
+points at 0.10 of it or less on hold_falling and 0.31 or less on setup_falling. With the tables
+written on the kit's grid alone (the planted fault constraint-kit-grid, run on the latch from the
+ngspice cache of its run at e9b1c45), 28 of the 56 points missed, the worst 19.5 ps against
+6.1 ps (setup_falling `fall_constraint` on the outer line D 0.01 ns at SLEEP_B 0.1733 ns). The
+latch's constraint decks took 1,001 ngspice cpu-seconds in CI's `epav char` at commit e9b1c45,
+322 of them in the band tests, and the check took 186. `samples/epav_lpflow_inputisolatch_1.lib`
+is the latch as written by that `make check`.
 
 ## 5. Arc coverage
 
@@ -1204,7 +1203,14 @@ first, so that its chain of bisection stages runs beside the other cells. The sa
 cf0c53a, before the latch started first and with `make check` on the six other cores, took
 3,178 s (53.0 min) for 5,968 cpu-s, char 2,490 cpu-s and 1,343 s. At commit 9ee7cdf, which
 changed no deck, the same run on an idle machine took 2,746 s (45.8 min) for 5,318 cpu-s: char
-2,210 cpu-s and 1,108 s, `between` 66 and 35 s, signoff 518 and 282 s.
+2,210 cpu-s and 1,108 s, `between` 66 and 35 s, signoff 518 and 282 s. At commit e9b1c45, which
+tests every edge midpoint of the latch's constraint grids and searches 56 points in the check
+against 18, the same run with `make check` on the six other cores took 2,643 s (44.0 min) for
+5,002 cpu-s: char 2,172 cpu-s and 1,115 s, of them 1,002 ngspice cpu-s in the latch's
+constraint decks (322 in the band tests), `between` 187 cpu-s and 135 s, signoff 438 and 232 s.
+No saving paid for the added points. The run met the aim of 45 minutes while most parts whose
+decks did not change took fewer cpu-seconds than at 9ee7cdf, so its margin lies within the
+spread from run to run.
 
 The run at 6512701 took more cpu-seconds in every part than the one at f78ed1d, although the
 source between the two commits changed only the regressions of the distance check and of the far
