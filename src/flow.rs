@@ -469,9 +469,8 @@ pub fn constraint_step_rule(context: &Setup, jobs: usize) -> Result<Vec<char::co
     latches(context, jobs, &char::constraint::step_check)
 }
 
-/// Every latch's written constraint tables searched between their grid points.
-/// The latches' constraint tables held between their grid points, at the
-/// kit's check points and at the points of the list at `points`.
+/// Every latch's written constraint tables searched between their grid points,
+/// at the kit's check points and at the points of the list at `points`.
 pub fn constraint_between(context: &Setup, jobs: usize, points: &Path) -> Result<Vec<char::constraint::Between>> {
     let listed = spec::read_check_points(points, &context.cells)?;
     latches(context, jobs, &|job, written, rules| char::constraint::between(job, written, rules, &listed))

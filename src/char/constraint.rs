@@ -1749,9 +1749,10 @@ pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
         degrade: f64,
         written: ShippedTable,
         searches: Vec<Search>,
+        /// Where each search's point lies, in the same order.
+        places: Vec<Place>,
     }
     let mut batches = Vec::new();
-    let mut places = BTreeMap::new();
     let tables = written_constraints(written, &cell.name)?;
     let ours: Vec<&crate::spec::CheckPoint> = listed.iter().filter(|p| p.cell == cell.name).collect();
     if let Some(point) = ours.iter().find(|p| !tables.iter().any(|t| t.timing.timing_type == p.timing_type && t.name == p.table)) {
@@ -1768,9 +1769,6 @@ pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
             .with_context(|| format!("{} {} {name}", cell.name, timing.timing_type))?;
         let group = format!("{}->{}/{}", timing.related_pin, timing.pin, timing.timing_type);
         let fastest = job.fastest()?;
-        for &(related_slew, constrained_slew, place) in &points {
-            places.insert(format!("{group} {name} {}", point_key(related_slew, constrained_slew.unwrap_or(fastest))), place);
-        }
         let reference = if kind == Kind::Pulse { &latch.enable } else { &latch.data };
         let edges = if kind == Kind::Pulse { vec![true, false] } else { vec![rise] };
         for edge in edges {
@@ -1779,7 +1777,8 @@ pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
             for &(related_slew, constrained_slew, _) in &points {
                 searches.push(search_at(job, kind, edge, related_slew, constrained_slew.unwrap_or(fastest), &estimate)?);
             }
-            batches.push(Batch { group: group.clone(), table: name.to_string(), kind, degrade, written: table.clone(), searches });
+            let places = points.iter().map(|p| p.2).collect();
+            batches.push(Batch { group: group.clone(), table: name.to_string(), kind, degrade, written: table.clone(), searches, places });
         }
     }
     if batches.is_empty() {
@@ -1798,7 +1797,7 @@ pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
     let seconds_of = |library: f64| library * job.shipped.time_unit_ns * 1e-9;
     let mut points: Vec<Between> = Vec::new();
     for (batch, results) in batches.iter().zip(found) {
-        for (search, (result, _)) in batch.searches.iter().zip(results) {
+        for ((search, &place), (result, _)) in batch.searches.iter().zip(&batch.places).zip(results) {
             let constrained_slew = (batch.kind != Kind::Pulse).then_some(search.constrained_slew);
             let written = seconds_of(table_value(&batch.written, search.related_slew, constrained_slew)?);
             let same = |p: &Between| p.group == batch.group && p.table == batch.table && p.related_slew == search.related_slew && p.constrained_slew == constrained_slew;
@@ -1810,7 +1809,7 @@ pub fn between(job: &Job, written: &crate::kit::shipped::ShippedCell, rules: Rul
                     table: batch.table.clone(),
                     related_slew: search.related_slew,
                     constrained_slew,
-                    place: places[&format!("{} {} {}", batch.group, batch.table, point_key(search.related_slew, search.constrained_slew))],
+                    place,
                     written,
                     direct: result,
                 }),
