@@ -1210,9 +1210,11 @@ against 18, the same run with `make check` on the six other cores took 2,643 s (
 constraint decks (322 in the band tests), `between` 187 cpu-s and 135 s, signoff 438 and 232 s.
 At commit 1231f7f, which changed no deck after e9b1c45, the same run on an idle machine took
 2,481 s (41.4 min) for 4,744 cpu-s: char 2,035 cpu-s and 1,030 s, `between` 181 cpu-s and
-130 s, signoff 432 and 230 s. No saving paid for the added points. Both runs met the aim of 45
-minutes while most parts whose decks did not change took fewer cpu-seconds than at 9ee7cdf, so
-the margin lies within the spread from run to run.
+130 s, signoff 432 and 230 s. At commit e5bd829, which changed no deck, the same run on an idle
+machine took 2,704 s (45.1 min) for 5,137 cpu-s: char 2,073 cpu-s and 1,048 s, `between` 207
+and 151 s, signoff 544 and 296 s. No saving paid for the added points. The runs at e9b1c45 and
+1231f7f met the aim of 45 minutes and the one at e5bd829 missed it by 0.1 min on the same decks,
+so the margin lies within the spread from run to run.
 
 The run at 6512701 took more cpu-seconds in every part than the one at f78ed1d, although the
 source between the two commits changed only the regressions of the distance check and of the far
